@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# Makefile: build, lane run and tests of samphire-dq
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CORNER  ?= tt
+XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+SCHEMATICS := $(wildcard cells/*.sch)
+LEVELS     := $(wildcard spice/*.sp)
+CELL_NETS  := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+LEVEL_NETS := $(patsubst spice/%.sp,build/spice/%.sp,$(LEVELS))
+CHANNELS   := build/channel/board.sp build/channel/pop.sp
+
+.PHONY: all deps cells levels channels lane resolve strobe test check clean
+
+all: cells levels channels
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+deps:
+	bash tools/install-deps
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+cells: $(CELL_NETS)
+levels: $(LEVEL_NETS)
+channels: $(CHANNELS)
+
+# xschem needs $HOME/.xschem, and writes the raw netlist beside its name
+build/cells/%.spice: cells/%.sch cells/devices/nfet.sym cells/devices/pfet.sym samphire/netlist.py
+	@mkdir -p build/cells/raw "$(HOME)/.xschem"
+	$(XSCHEM) -o build/cells/raw $< </dev/null
+	@test -s build/cells/raw/$*.spice || { echo "xschem wrote no netlist for $<"; exit 1; }
+	$(PYTHON) -m samphire.netlist build/cells/raw/$*.spice $@
+
+build/spice/%.sp: spice/%.sp samphire/netlist.py
+	@mkdir -p build/spice
+	$(PYTHON) -m samphire.netlist $< $@
+
+$(CHANNELS) &: samphire/channel.py
+	$(PYTHON) -m samphire.channel build/channel
+
+# ----------------------------------------------------------------------------
+# Benches, one corner (CORNER=tt by default)
+# ----------------------------------------------------------------------------
+lane: deps all
+	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+resolve: all
+	$(PYTHON) benches/resolve.py --corner $(CORNER)
+
+strobe: all
+	$(PYTHON) benches/strobe.py --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: deps all
+	$(PYTHON) -m pytest -q tests
+	@cat signoff/pending
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

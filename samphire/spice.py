@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# spice.py: corner headers, cell netlists and ngspice runs
+# ----------------------------------------------------------------------------
+"""Runs ngspice on the corner's header and the lane's netlists.
+
+Under `signoff run` a bench takes the header and the leaf-cell netlist that
+signoff wrote ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and works in $SIGNOFF_DIR.
+Run by make, it writes the same header from the locked corner table and
+joins the netlisted leaf cells from build/cells.
+"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "samphire_dq.limits.toml"
+CELLS = ROOT / "build" / "cells"
+LEVELS = ROOT / "build" / "spice"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, stopped early or left a measure undone."""
+
+
+def corners():
+    """The locked corner table, by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def header_text(corner):
+    """The corner's header, as signoff writes it."""
+    c = corners()[corner]
+    lines = ["* " + corner,
+             ".include %s" % (PDK_ROOT / "asap7/models/ngspice" /
+                              MODELS[c["process"]]),
+             ".temp %g" % c["temp"],
+             ".param vdd=%g" % c["vdd"]]
+    lines += [".param %s=%g" % item for item in c["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+class Context:
+    """Where a bench runs and what it includes."""
+
+    def __init__(self, bench, corner=None, cells=None):
+        self.under_signoff = "SIGNOFF_HEADER" in os.environ
+        if self.under_signoff:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.workdir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            self.corner = corner or "tt"
+            self.workdir = ROOT / "build" / "run" / bench / self.corner
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            self.header = self.workdir / "header.spice"
+            self.header.write_text(header_text(self.corner))
+            self.netlist = self.workdir / "cells.spice"
+            self.netlist.write_text(leaf_netlist(cells))
+        self.params = self.read_params()
+
+    def read_params(self):
+        """The .param values of the header, with temp and vdd."""
+        params = {}
+        for line in self.header.read_text().splitlines():
+            match = re.match(r"\.param\s+(\w+)\s*=\s*(\S+)", line.strip(), re.I)
+            if match:
+                params[match.group(1).lower()] = float(match.group(2))
+            match = re.match(r"\.temp\s+(\S+)", line.strip(), re.I)
+            if match:
+                params["temp"] = float(match.group(1))
+        for key in ("vdd", "vddq", "rscale", "cscale", "wscale", "temp"):
+            if key not in params:
+                raise SimulationError("header %s sets no %s" % (self.header, key))
+        return params
+
+    def includes(self, levels=()):
+        """Include lines for the header, the cells and SPICE levels."""
+        lines = [".include %s" % self.header, ".include %s" % self.netlist]
+        for name in levels:
+            path = LEVELS / (name + ".sp")
+            if not path.exists():
+                raise SimulationError("no built SPICE level %s (run make)" % path)
+            lines.append(".include %s" % path)
+        return "\n".join(lines) + "\n"
+
+
+def leaf_netlist(cells=None):
+    """The netlisted leaf cells, as make builds them (all by default)."""
+    if cells is None:
+        files = sorted(CELLS.glob("*.spice"))
+    else:
+        files = [CELLS / (name + ".spice") for name in cells]
+    missing = [str(path) for path in files if not path.exists()]
+    if missing or not files:
+        raise SimulationError("leaf cells not built (run make): %s" %
+                              (", ".join(missing) or CELLS))
+    return "".join(path.read_text() for path in files)
+
+
+def run(deck_text, workdir, name="deck", tstop=None):
+    """Runs one deck in batch mode and returns its printed figures.
+
+    The deck's .control block must print `t_end = <last time point>` after
+    the transient when tstop is given; a run that stops short of tstop, an
+    ngspice error or a failed measure raises SimulationError.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        "osdi %s\nset num_threads=1\n" % OSDI)
+    deck = workdir / (name + ".sp")
+    deck.write_text(deck_text)
+    log = workdir / (name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                                stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if re.search(r"^\s*(error|fatal)|\bfailed\b|simulation\(s\) aborted|"
+                             r"timestep too small|singular matrix", line, re.I)]
+    if result.returncode != 0 or problems:
+        raise SimulationError("%s: ngspice exit %d: %s" % (
+            deck, result.returncode, "; ".join(problems[:5]) or "see log"))
+    figures = parse_figures(text)
+    if tstop is not None:
+        if "t_end" not in figures:
+            raise SimulationError("%s printed no t_end" % deck)
+        if figures["t_end"] < tstop * (1 - 1e-6):
+            raise SimulationError("%s: transient stopped at %g s of %g s" % (
+                deck, figures["t_end"], tstop))
+    return figures
+
+
+def parse_figures(text):
+    """Reads `name = value` lines as ngspice prints measures and echoes."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\b",
+                         line, re.I)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def read_wrdata(path):
+    """Reads a wrdata file written with wr_singlescale and wr_vecnames."""
+    import numpy
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = numpy.loadtxt(handle, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError("%s: garbled wrdata file" % path)
+    return {name.lower(): data[:, k] for k, name in enumerate(names)}
