@@ -16,6 +16,8 @@ CHANNELS   := build/channel/board.sp build/channel/pop.sp
 
 all: cells levels channels
 
+.SECONDEXPANSION:
+
 # ----------------------------------------------------------------------------
 # Set-up
 # ----------------------------------------------------------------------------
@@ -30,18 +32,18 @@ levels: $(LEVEL_NETS)
 channels: $(CHANNELS)
 
 # xschem needs $HOME/.xschem, and writes the raw netlist beside its name
-build/cells/%.spice: cells/%.sch cells/devices/nfet.sym cells/devices/pfet.sym samphire/netlist.py
+build/cells/%.spice: cells/%.sch $$(wildcard cells/%.sym) cells/devices/nfet.sym cells/devices/pfet.sym samphire/netlist.py
 	@mkdir -p build/cells/raw "$(HOME)/.xschem"
 	$(XSCHEM) -o build/cells/raw $< </dev/null
 	@test -s build/cells/raw/$*.spice || { echo "xschem wrote no netlist for $<"; exit 1; }
-	$(PYTHON) -m samphire.netlist build/cells/raw/$*.spice $@
+	$(PYTHON) -m samphire.netlist build/cells/raw/$*.spice $@ $(wildcard cells/$*.sym)
 
 build/spice/%.sp: spice/%.sp samphire/netlist.py
 	@mkdir -p build/spice
 	$(PYTHON) -m samphire.netlist $< $@
 
 $(CHANNELS) &: samphire/channel.py
-	$(PYTHON) -m samphire.channel build/channel
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m samphire.channel build/channel
 
 # ----------------------------------------------------------------------------
 # Benches, one corner (CORNER=tt by default)

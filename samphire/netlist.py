@@ -136,7 +136,14 @@ def add_wire_loads(text, top=False):
     level is loaded too, ahead of .end. Nets that already carry a Cwire_
     capacitor are left as they are.
     """
-    source = text.splitlines()
+    source = []
+    for line in text.splitlines():
+        if line.strip().startswith("+") and source:
+            last = max(k for k, kept in enumerate(source)
+                       if not kept.strip().startswith("*"))
+            source[last] += " " + line.strip()[1:].strip()
+        else:
+            source.append(line)
     out, top_body, body, ports, inside = [], [], [], [], False
     for number, line in enumerate(source):
         lower = line.strip().lower()
@@ -168,11 +175,38 @@ def add_wire_loads(text, top=False):
     return "\n".join(out) + "\n"
 
 
+def symbol_parameters(path):
+    """name=value pairs of a symbol's template, less its instance name."""
+    text = open(path).read()
+    match = re.search(r'template="([^"]*)"', text)
+    if not match:
+        raise ValueError("%s has no template" % path)
+    pairs = [p for p in match.group(1).split() if "=" in p]
+    return [p for p in pairs if not p.lower().startswith("name=")]
+
+
+def add_parameters(text, parameters):
+    """Puts parameters with their defaults on every .subckt line."""
+    if not parameters:
+        return text
+    out, found = [], False
+    for line in text.splitlines():
+        if line.strip().lower().startswith(".subckt"):
+            line = line.rstrip() + " " + " ".join(parameters)
+            found = True
+        out.append(line)
+    if not found:
+        raise ValueError("no .subckt line to carry %s" % parameters)
+    return "\n".join(out) + "\n"
+
+
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m samphire.netlist IN OUT")
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: python3 -m samphire.netlist IN OUT [SYMBOL]")
     with open(argv[1]) as handle:
         text = handle.read()
+    if len(argv) == 4:
+        text = add_parameters(text, symbol_parameters(argv[3]))
     with open(argv[2], "w") as handle:
         handle.write(add_wire_loads(text))
 

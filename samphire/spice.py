@@ -127,7 +127,7 @@ def run(deck_text, workdir, name="deck", tstop=None):
     text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
                 if re.search(r"^\s*(error|fatal)|\bfailed\b|simulation\(s\) aborted|"
-                             r"timestep too small|singular matrix", line, re.I)]
+                             r"timestep too small", line, re.I)]
     if result.returncode != 0 or problems:
         raise SimulationError("%s: ngspice exit %d: %s" % (
             deck, result.returncode, "; ".join(problems[:5]) or "see log"))

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model l=20n nfin=@nfin asej=\{@nfin *1.188e-15\} adej=\{@nfin *1.188e-15\} psej=\{(@nfin *54+88)*1e-9\} pdej=\{(@nfin *54+88)*1e-9\}"
+format="@name @pinlist @model l=20n nfin=\{@nfin \} asej=\{@nfin *1.188e-15\} adej=\{@nfin *1.188e-15\} psej=\{(@nfin *54+88)*1e-9\} pdej=\{(@nfin *54+88)*1e-9\}"
 template="name=N1 model=nmos_rvt nfin=2"}
 V {}
 S {}

@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# resolve.py: decision, tap settling and trip-point measures
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy
+
+
+def _waveform(t, v):
+    """Both arrays as floats, checked for length, order and finite values."""
+    if t is None or v is None:
+        raise ValueError("missing waveform")
+    t = numpy.asarray(t, dtype=float)
+    v = numpy.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError("time and value arrays differ in shape: %s, %s"
+                         % (t.shape, v.shape))
+    if t.size < 2:
+        raise ValueError("waveform has fewer than two points")
+    if not (numpy.all(numpy.isfinite(t)) and numpy.all(numpy.isfinite(v))):
+        raise ValueError("waveform holds a non-finite value")
+    if numpy.any(numpy.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return t, v
+
+
+def _number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError("%s is not a number: %r" % (name, value))
+    if not math.isfinite(value):
+        raise ValueError("%s is not finite" % name)
+    return value
+
+
+def _value_at(t, v, when):
+    if when < t[0] or when > t[-1]:
+        raise ValueError("%g s lies outside the waveform" % when)
+    return float(numpy.interp(when, t, v))
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+def edge_time(t, v, level, rising, after):
+    """Time of the first crossing of level in one direction at or after `after`."""
+    t, v = _waveform(t, v)
+    level = _number(level, "level")
+    after = _number(after, "after")
+    if rising:
+        index = numpy.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        index = numpy.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (
+        v[index + 1] - v[index])
+    times = times[times >= after]
+    if times.size == 0:
+        raise ValueError("no %s crossing of %g after %g s"
+                         % ("rising" if rising else "falling", level, after))
+    return float(times[0])
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+def settle_time(t, v, start, stop, fraction=0.1, minimum_step=0.0, final=None):
+    """Time after `start` from which v stays within fraction of its step.
+
+    The step runs from v at `start` to `final`, which is v at `stop` unless
+    given, and the band is taken around it. A waveform still outside the
+    band at `stop` returns `stop`. A step no larger than minimum_step
+    raises, because the band would then be noise.
+    """
+    t, v = _waveform(t, v)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    fraction = _number(fraction, "fraction")
+    if not start < stop:
+        raise ValueError("window start %g s is not before stop %g s" % (start, stop))
+    if not 0 < fraction < 1:
+        raise ValueError("fraction %g is not between 0 and 1" % fraction)
+    initial = _value_at(t, v, start)
+    if final is None:
+        final = _value_at(t, v, stop)
+    final = _number(final, "final")
+    step = final - initial
+    if abs(step) <= _number(minimum_step, "minimum_step"):
+        raise ValueError("step of %g is too small to settle on" % step)
+
+    band = fraction * abs(step)
+    inside = (t > start) & (t < stop)
+    times = numpy.concatenate(([start], t[inside], [stop]))
+    values = numpy.concatenate(([initial], v[inside], [_value_at(t, v, stop)]))
+    outside = numpy.nonzero(numpy.abs(values - final) > band)[0]
+    last = outside[-1]
+    if last == len(values) - 1:
+        return stop
+
+    # interpolate where the waveform enters the band for good
+    a, b = values[last] - final, values[last + 1] - final
+    edge = band if a > 0 else -band
+    return float(times[last] + (edge - a) * (times[last + 1] - times[last]) / (b - a))
+
+
+# ----------------------------------------------------------------------------
+# Trip point and gain
+# ----------------------------------------------------------------------------
+def trip_point(x, y):
+    """Input at which y crosses zero once, with the slope dy/dx there."""
+    x, y = _waveform(x, y)
+    change = numpy.nonzero(((y[:-1] < 0) & (y[1:] >= 0)) |
+                           ((y[:-1] > 0) & (y[1:] <= 0)))[0]
+    if change.size == 0:
+        raise ValueError("no zero crossing in %g to %g" % (x[0], x[-1]))
+    if change.size > 1:
+        raise ValueError("%d zero crossings" % change.size)
+    k = int(change[0])
+    slope = (y[k + 1] - y[k]) / (x[k + 1] - x[k])
+    return float(x[k] - y[k] / slope), float(slope)
+
+
+# ----------------------------------------------------------------------------
+# Worst case and loop slack
+# ----------------------------------------------------------------------------
+def worst(figures, largest=True):
+    """The worst entry of a {case: value} mapping as (case, value)."""
+    if not figures:
+        raise ValueError("no figures to choose from")
+    checked = {case: _number(value, str(case)) for case, value in figures.items()}
+    pick = max if largest else min
+    case = pick(checked, key=checked.get)
+    return case, checked[case]
+
+
+def loop_slack(t_clock_a, t_clock_b, t_settled_b, aperture):
+    """Time left at slicer B's edge after summer B settles and its aperture."""
+    t_clock_a = _number(t_clock_a, "t_clock_a")
+    t_clock_b = _number(t_clock_b, "t_clock_b")
+    t_settled_b = _number(t_settled_b, "t_settled_b")
+    aperture = _number(aperture, "aperture")
+    if t_clock_b <= t_clock_a:
+        raise ValueError("clk_b edge at %g s is not after clk_a edge at %g s"
+                         % (t_clock_b, t_clock_a))
+    if t_settled_b < t_clock_a:
+        raise ValueError("summer B settled before the clk_a edge")
+    if aperture < 0:
+        raise ValueError("negative aperture")
+    return t_clock_b - t_settled_b - aperture

@@ -1,0 +1,57 @@
+* ----------------------------------------------------------------------------
+* samphire_dq.sp: one DQ bit with its byte's strobe path
+* ----------------------------------------------------------------------------
+* Supplies are split by what the read energy counts: vdd_rx (summers, tap
+* DACs, slicers), vdd_des (deserialisers), vdd_clk (the bit's clock
+* buffers), vdd_strobe (receiver to clock tree, one eighth counted), vdd_tx
+* (write path and strobe termination) and vdd_load (the other seven bits'
+* clock loads).
+.subckt samphire_dq dq dqs_t dqs_c vref rd_gate rx_rst vbias ibias_a ibias_b iref_a iref_b sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 tc0 tc1 tc2 tc3 tc4 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 odt0 odt1 odt2 odt3 odt4 odt_en wck tx_rst tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 wr_clk rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rd_clk word_valid vddq vdd_rx vdd_des vdd_clk vdd_strobe vdd_tx vdd_load vss
+
+* ----------------------------------------------------------------------------
+* Pads
+* ----------------------------------------------------------------------------
+cpad_dq    dq    vss {250f*cscale}
+cpad_dqs_t dqs_t vss {250f*cscale}
+cpad_dqs_c dqs_c vss {250f*cscale}
+
+* ----------------------------------------------------------------------------
+* Write path and terminations
+* ----------------------------------------------------------------------------
+* The DQ driver's pull-down legs terminate the pad in read (odt_en high).
+xtx     wck tx_rst tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 pu0 pu1 pu2 pu3 pu4
++       pd0 pd1 pd2 pd3 pd4 odt0 odt1 odt2 odt3 odt4 odt_en wr_clk dq
++       vddq vdd_tx vss tx_path
+xodt_t  odt0 odt1 odt2 odt3 odt4 odt_en dqs_t vddq vdd_tx vss dqs_odt
+xodt_c  odt0 odt1 odt2 odt3 odt4 odt_en dqs_c vddq vdd_tx vss dqs_odt
+
+* ----------------------------------------------------------------------------
+* Read data path
+* ----------------------------------------------------------------------------
+xpair   dq vref clk_a clk_b tc0 tc1 tc2 tc3 tc4 ibias_a ibias_b iref_a iref_b
++       qa qa_b qb qb_b vdd_rx vss dfe_pair
+
+* The slicers' clocks come from clk_buf alone. The deserialisers take their
+* own buffers from clk, so their flops don't unbalance clk_a against clk_b.
+xclkbuf clk clk_a clk_b vdd_clk vss clk_buf
+xdcb    clk dclk_b vdd_clk vss inv4
+xdca    dclk_b dclk_a vdd_clk vss inv4
+
+* rx_word bit 2k is slicer A's k-th oldest bit and bit 2k+1 slicer B's.
+xdesa   qa dclk_a dclk_a rd_clk rx0 rx2 rx4 rx6 vdd_des vss des_1to4
+xdesb   qb dclk_b dclk_a rd_clk rx1 rx3 rx5 rx7 vdd_des vss des_1to4
+
+* ----------------------------------------------------------------------------
+* Strobe path and the byte's other seven bits
+* ----------------------------------------------------------------------------
+xstrobe dqs_t dqs_c rd_gate vbias sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 rx_rst
++       clk rd_clk word_valid vdd_strobe vss strobe_path
+xload1  clk rd_clk vdd_load vss bit_clock_load
+xload2  clk rd_clk vdd_load vss bit_clock_load
+xload3  clk rd_clk vdd_load vss bit_clock_load
+xload4  clk rd_clk vdd_load vss bit_clock_load
+xload5  clk rd_clk vdd_load vss bit_clock_load
+xload6  clk rd_clk vdd_load vss bit_clock_load
+xload7  clk rd_clk vdd_load vss bit_clock_load
+
+.ends samphire_dq

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# test_measure_resolve.py: edges, settling, trip point and loop slack
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy
+import pytest
+
+from samphire.measure.resolve import (edge_time, loop_slack, settle_time, trip_point,
+                                      worst)
+
+PS = 1e-12
+
+
+def exponential(step, tau, start=100 * PS, stop=400 * PS, initial=0.2):
+    """First-order step of `step` from `initial`, starting at `start`."""
+    t = numpy.linspace(0, stop, int(round(stop / (0.1 * PS))) + 1)
+    v = initial + step * (1 - numpy.exp(-numpy.clip(t - start, 0, None) / tau))
+    return t, v
+
+
+# ----------------------------------------------------------------------------
+# edge_time
+# ----------------------------------------------------------------------------
+def test_edges_in_both_directions():
+    t = numpy.array([0, 100, 120, 300, 340, 500]) * PS
+    v = numpy.array([0, 0, 0.7, 0.7, 0, 0])
+    assert edge_time(t, v, 0.35, True, 0) == pytest.approx(110 * PS, abs=1e-16)
+    assert edge_time(t, v, 0.35, False, 0) == pytest.approx(320 * PS, abs=1e-16)
+    assert edge_time(t, v, 0.175, False, 0) == pytest.approx(330 * PS, abs=1e-16)
+
+
+def test_edge_after_skips_earlier_ones():
+    t = numpy.array([0, 100, 120, 300, 340, 600, 620, 800]) * PS
+    v = numpy.array([0, 0, 0.7, 0.7, 0, 0, 0.7, 0.7])
+    assert edge_time(t, v, 0.35, True, 111 * PS) == pytest.approx(610 * PS, abs=1e-16)
+
+
+def test_missing_edge_raises():
+    t = numpy.array([0, 100, 120]) * PS
+    v = numpy.array([0, 0, 0.7])
+    with pytest.raises(ValueError):
+        edge_time(t, v, 0.35, False, 0)
+    with pytest.raises(ValueError):
+        edge_time(t, v, 0.35, True, 115 * PS)
+
+
+# ----------------------------------------------------------------------------
+# settle_time
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_settling_of_a_first_order_step(step):
+    tau = 10 * PS
+    t, v = exponential(step, tau)
+    settled = settle_time(t, v, 100 * PS, 400 * PS)
+    assert settled == pytest.approx(100 * PS + tau * math.log(10), abs=0.05 * PS)
+
+
+def test_settling_scales_with_the_time_constant():
+    fast = settle_time(*exponential(0.1, 10 * PS), 100 * PS, 400 * PS)
+    slow = settle_time(*exponential(0.1, 20 * PS), 100 * PS, 400 * PS)
+    assert (slow - 100 * PS) / (fast - 100 * PS) == pytest.approx(2, rel=0.01)
+
+
+def test_settling_against_a_given_final_value():
+    t, v = exponential(0.1, 10 * PS)
+    # a final value 5 percent short of the step moves the band edge to 15 percent
+    settled = settle_time(t, v, 100 * PS, 300 * PS, final=0.2 + 0.095)
+    expected = 100 * PS - 10 * PS * math.log(0.05 + 0.1 * 0.095 / 0.1)
+    assert settled == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_late_excursion_sets_the_settling_time():
+    t, v = exponential(0.1, 10 * PS)
+    v = v.copy()
+    v[(t > 250 * PS) & (t < 252 * PS)] -= 0.05
+    assert settle_time(t, v, 100 * PS, 400 * PS) >= 252 * PS - 0.2 * PS
+
+
+def test_unsettled_waveform_returns_the_window_end():
+    t, v = exponential(0.1, 100 * PS)
+    assert settle_time(t, v, 100 * PS, 150 * PS, final=0.3) == 150 * PS
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(start=200 * PS, stop=100 * PS),
+    dict(start=100 * PS, stop=500 * PS),
+    dict(start=100 * PS, stop=400 * PS, fraction=1.5),
+    dict(start=100 * PS, stop=400 * PS, minimum_step=0.2),
+])
+def test_bad_settling_window_raises(arguments):
+    t, v = exponential(0.1, 10 * PS)
+    with pytest.raises(ValueError):
+        settle_time(t, v, **arguments)
+
+
+# ----------------------------------------------------------------------------
+# trip_point
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("gain, trip", [(2.0, 0.125), (-3.0, 0.080)])
+def test_trip_point_and_gain(gain, trip):
+    x = numpy.linspace(0, 0.3, 301)
+    y = gain * (x - trip)
+    found, slope = trip_point(x, y)
+    assert found == pytest.approx(trip, abs=1e-9)
+    assert slope == pytest.approx(gain, rel=1e-9)
+
+
+def test_trip_point_needs_exactly_one_crossing():
+    x = numpy.linspace(0, 0.3, 301)
+    with pytest.raises(ValueError):
+        trip_point(x, x + 0.1)
+    with pytest.raises(ValueError):
+        trip_point(x, numpy.sin(60 * x))
+
+
+# ----------------------------------------------------------------------------
+# worst and loop_slack
+# ----------------------------------------------------------------------------
+def test_worst_picks_in_both_orders():
+    assert worst({"rise": 47e-12, "fall": 52e-12}) == ("fall", 52e-12)
+    assert worst({"fall": 52e-12, "rise": 47e-12}) == ("fall", 52e-12)
+    assert worst({"a": 3.0, "b": -1.0}, largest=False) == ("b", -1.0)
+    assert worst({"b": -1.0, "a": 3.0}, largest=False) == ("b", -1.0)
+
+
+def test_loop_slack_subtracts_settling_and_aperture():
+    slack = loop_slack(100 * PS, 201.2 * PS, 170 * PS, 3 * PS)
+    assert slack == pytest.approx(28.2 * PS, abs=1e-16)
+
+
+def test_loop_slack_rejects_swapped_edges():
+    with pytest.raises(ValueError):
+        loop_slack(201.2 * PS, 100 * PS, 170 * PS, 3 * PS)
+    with pytest.raises(ValueError):
+        loop_slack(100 * PS, 201.2 * PS, 90 * PS, 3 * PS)
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("t, v", [
+    (None, [0.0, 1.0]),
+    ([0.0, 1.0], None),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+    ([0.0], [0.0]),
+    (["a", "b"], [0.0, 1.0]),
+])
+def test_garbled_waveforms_raise(t, v):
+    with pytest.raises(ValueError):
+        edge_time(t, v, 0.5, True, 0.0)
+    with pytest.raises(ValueError):
+        trip_point(t, v)
+
+
+def test_garbled_figures_raise():
+    with pytest.raises(ValueError):
+        worst({})
+    with pytest.raises(ValueError):
+        worst({"rise": "late"})
+    with pytest.raises(ValueError):
+        loop_slack(None, 1.0, 0.5, 0.0)

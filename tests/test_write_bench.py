@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------
+# test_write_bench.py: write bench sampling, compare and code choice
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("write_bench", ROOT / "benches" / "write.py")
+write = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(write)
+
+UI = 1 / 9.6e9
+HIGH = 0.25
+START = 300e-12
+IDLE = 4
+
+
+def waveform(bits, ui=UI, start=START, edge=15e-12, high=HIGH, step=0.5e-12):
+    """Idle zeros, then bits, then zeros, with linear edges centred on the boundaries."""
+    levels = numpy.concatenate([numpy.zeros(IDLE), bits, numpy.zeros(IDLE)]) * high
+    t = numpy.arange(0, start + (len(levels) + 1) * ui, step)
+    v = numpy.zeros_like(t)
+    for k, level in enumerate(levels):
+        v[t >= start + k * ui] = level
+    kernel = numpy.ones(int(round(edge / step)))
+    return t, numpy.convolve(v, kernel / kernel.size, mode="same")
+
+
+BITS = numpy.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1])
+
+
+# ----------------------------------------------------------------------------
+# Sampling
+# ----------------------------------------------------------------------------
+def test_reads_known_bits_at_the_centre():
+    t, v = waveform(BITS)
+    result = write.sample_burst(t, v, HIGH / 2, UI, START, BITS.size)
+    assert list(result["bits"]) == list(BITS)
+    first_bit = START + IDLE * UI
+    assert abs(result["anchor"] - first_bit) < 2e-12
+    assert abs(result["instants"][0] - (first_bit + UI / 2)) < 3e-12
+    assert numpy.all(result["levels"][BITS == 1] > 0.9 * HIGH)
+
+
+def test_wrong_ui_reads_wrong_bits():
+    t, v = waveform(BITS)
+    result = write.sample_burst(t, v, HIGH / 2, 2 * UI, START, BITS.size // 2)
+    assert list(result["bits"]) != list(BITS[::2])
+
+
+def test_anchor_ignores_edges_before_start():
+    t, v = waveform(BITS)
+    late = START + (IDLE + 1.5) * UI
+    result = write.sample_burst(t, v, HIGH / 2, UI, late, 4)
+    assert abs(result["anchor"] - (START + (IDLE + 3) * UI)) < 2e-12
+
+
+def test_inverted_waveform_reads_errors():
+    t, v = waveform(BITS)
+    result = write.sample_burst(t, HIGH - v, HIGH / 2, UI, START, BITS.size)
+    assert write.count_errors(BITS, result["bits"]) > 0
+
+
+def test_rising_and_falling_crossings_differ():
+    t, v = waveform(numpy.array([1, 0]))
+    up = write.crossings(t, v, HIGH / 2, rising=True)
+    down = write.crossings(t, v, HIGH / 2, rising=False)
+    assert up.size == 1 and down.size == 1
+    assert abs((down[0] - up[0]) - UI) < 2e-12
+
+
+def test_sampling_fails_without_a_rising_edge():
+    t, v = waveform(numpy.zeros(8))
+    with pytest.raises(ValueError):
+        write.sample_burst(t, v, HIGH / 2, UI, START, 8)
+
+
+def test_sampling_fails_on_a_short_waveform():
+    t, v = waveform(BITS)
+    with pytest.raises(ValueError):
+        write.sample_burst(t, v, HIGH / 2, UI, START, 4 * BITS.size)
+
+
+def test_sampling_fails_on_missing_input():
+    t, v = waveform(BITS)
+    with pytest.raises(ValueError):
+        write.sample_burst(t, None, HIGH / 2, UI, START, BITS.size)
+    with pytest.raises(ValueError):
+        write.sample_burst(t, v[:-3], HIGH / 2, UI, START, BITS.size)
+
+
+# ----------------------------------------------------------------------------
+# Compare and code choice
+# ----------------------------------------------------------------------------
+def test_count_errors():
+    sent = numpy.array([1, 0, 1, 1, 0])
+    received = numpy.array([1, 1, 1, 0, 0])
+    assert write.count_errors(sent, received) == 2
+    assert write.count_errors(received, sent) == 2
+    assert write.count_errors(sent, sent) == 0
+
+
+def test_count_errors_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        write.count_errors([1, 0, 1], [1, 0])
+    with pytest.raises(ValueError):
+        write.count_errors([1, 0, 2], [1, 0, 1])
+    with pytest.raises(ValueError):
+        write.count_errors([], [])
+
+
+def test_nearest_code_in_both_orders():
+    assert write.nearest_code({15: 42.7, 16: 40.1, 17: 37.7}) == 16
+    assert write.nearest_code({17: 37.7, 16: 40.1, 15: 42.7}) == 16
+    assert write.nearest_code({20: 44.0, 22: 39.0}) == 22
+    assert write.nearest_code({22: 39.0, 20: 44.0}) == 22
+
+
+def test_nearest_code_rejects_bad_tables():
+    with pytest.raises(ValueError):
+        write.nearest_code({})
+    with pytest.raises(ValueError):
+        write.nearest_code({16: float("nan")})
+    with pytest.raises(ValueError):
+        write.nearest_code({16: -40.0})
