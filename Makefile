@@ -12,7 +12,7 @@ CELL_NETS  := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 LEVEL_NETS := $(patsubst spice/%.sp,build/spice/%.sp,$(LEVELS))
 CHANNELS   := build/channel/board.sp build/channel/pop.sp
 
-.PHONY: all deps cells levels channels lane resolve strobe test check clean
+.PHONY: all deps cells levels channels lane resolve strobe plots test check clean
 
 all: cells levels channels
 
@@ -56,6 +56,12 @@ resolve: all
 
 strobe: all
 	$(PYTHON) benches/strobe.py --corner $(CORNER)
+
+# committed plots, remade by hand: the lane runs twice at typical
+plots: deps all
+	mkdir -p doc/plots
+	cp build/channel/channel_loss.png doc/plots/channel_loss.png
+	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/eye_tt.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -20,33 +20,34 @@ CELLS = ["dqs_rx", "delay_bias", "delay_cell", "interp_xor", "interp_mux",
          "interp_mix", "inv", "inv4", "nand2", "dlatch", "dffr", "clk_buf"]
 LEVELS = ["slave_delay", "quad_interp", "clk_tree", "strobe_path"]
 
-UI           = 1 / 9.6e9
-PERIOD       = 2 * UI
-CODES        = 256
-MID_CODES    = (32, 96, 160, 224)
-PARK_CODES   = (0, 32, 64, 96, 128, 160, 192, 224)
-PAD_RES      = 40.0
-PAD_CAP      = "250f*cscale"
-TERMINATION  = "40*rscale"
-STROBE_EDGE  = 27e-12
-CONTROL_RES  = 100.0
-CONTROL_EDGE = 25e-12
-STEP         = 1e-12
-RSHUNT       = 1e9
+UI             = 1 / 9.6e9
+PERIOD         = 2 * UI
+CODES          = 256
+MID_CODES      = (32, 96, 160, 224)
+PARK_CODES     = (0, 32, 64, 96, 128, 160, 192, 224)
+PAD_RES        = 40.0
+PAD_CAP        = "250f*cscale"
+TERMINATION    = "40*rscale"
+STROBE_EDGE    = 27e-12
+CONTROL_RES    = 100.0
+CONTROL_EDGE   = 25e-12
+STEP           = 1e-12
+RSHUNT         = 1e9
 
 # release case: preamble driven, gate opened, rst released, strobe started
-PREAMBLE     = 0.2e-9
-GATE_OPEN    = 0.4e-9
-RELEASE      = 0.7e-9
-TOGGLE       = 1.0e-9
+PREAMBLE       = 0.2e-9
+GATE_OPEN      = 0.4e-9
+RELEASE        = 0.7e-9
+TOGGLE         = 1.0e-9
 RELEASE_CYCLES = 9
 
-# sweep: code 0 for the first cycles, then one code a strobe cycle
-SWEEP_START  = 0.5e-9
+# sweep: code 0 for the first cycles, then each code for a few strobe cycles
 SWEEP_PREAMBLE = 0.05e-9
-FIRST_CYCLES = 5
-CODE_SETTLE  = 20e-12
-PARK_HOLD    = 0.3e-9
+CODE_CYCLES    = 2
+SWEEP_START    = 0.5e-9
+FIRST_CYCLES   = 5
+CODE_SETTLE    = 20e-12
+PARK_HOLD      = 0.3e-9
 
 
 # ----------------------------------------------------------------------------
@@ -212,10 +213,10 @@ def release_case(ctx, vbias, code):
     steady = rises[-5:]
     period_start, period_stop = steady[0], steady[-1]
     window = (t >= period_start) & (t <= period_stop)
-    power = -vdd * numpy.trapezoid(waves["i(vsup)"][window], t[window]) / (period_stop - period_start)
-    phases = measure.code_phases(reference, clock=steady[-1:],
-                                 windows=[(steady[-1] - 1e-12, steady[-1] + 1e-12)],
-                                 period=PERIOD)
+    power = (-vdd * numpy.trapezoid(waves["i(vsup)"][window], t[window])
+             / (period_stop - period_start))
+    phases = measure.code_phases(reference, steady[-1:],
+                                 [(steady[-1] - 1e-12, steady[-1] + 1e-12)], PERIOD)
     return {"false": false,
             "first_delay": first - reference[0],
             "phase": float(phases[0]),
@@ -260,16 +261,19 @@ def parked_case(ctx, vbias, gate_open):
 
 
 def sweep_case(ctx, vbias, first_delay):
-    """Every code for one strobe cycle, in order, after a run-in at code 0."""
+    """Every code in order after a run-in at code 0, each read on its last
+    strobe cycle."""
     vdd = ctx.params["vdd"]
-    cycles = FIRST_CYCLES + CODES
+    cycles = FIRST_CYCLES + CODE_CYCLES * (CODES - 1)
     estimate = [first_delay + code * PERIOD / CODES for code in range(CODES)]
+
+    # strobe edge whose clock edge is read for each code
+    last = [FIRST_CYCLES - 1 + CODE_CYCLES * code for code in range(CODES)]
     schedule = [(0.0, 0)]
     for code in range(1, CODES):
-        edge = FIRST_CYCLES - 2 + code
-        schedule.append((SWEEP_START + edge * PERIOD + estimate[code - 1] + CODE_SETTLE,
-                         code))
-    tstop = SWEEP_START + (cycles - 1) * PERIOD + estimate[-1] + PERIOD / 2
+        schedule.append((SWEEP_START + last[code - 1] * PERIOD + estimate[code - 1]
+                         + CODE_SETTLE, code))
+    tstop = SWEEP_START + last[-1] * PERIOD + estimate[-1] + PERIOD / 2
     waves = simulate(
         ctx, vbias, "sweep", tstop,
         strobe_t=strobe_points(SWEEP_PREAMBLE, SWEEP_START, cycles, False),
@@ -282,13 +286,13 @@ def sweep_case(ctx, vbias, first_delay):
     rises = measure.crossings(t, waves["v(clk)"], vdd / 2, True)
     falls = measure.crossings(t, waves["v(clk)"], vdd / 2, False)
 
-    # code 0 is read on the last run-in cycle, every other code on its own
+    # code 0 is read on the last run-in cycle
     windows = []
     for code in range(CODES):
-        edge = FIRST_CYCLES - 1 + code
-        centre = SWEEP_START + edge * PERIOD + estimate[code]
+        centre = SWEEP_START + last[code] * PERIOD + estimate[code]
         windows.append((centre - PERIOD / 2, centre + PERIOD / 2))
     phases = measure.code_phases(reference, rises, windows, PERIOD)
+
     # the first strobe edge after the preamble anchors the absolute delay
     reference = reference[reference > SWEEP_START - PERIOD / 4]
     start = rises[rises > SWEEP_START][0] - reference[0]

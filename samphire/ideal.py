@@ -5,9 +5,11 @@
 
 The IP is the subcircuit named as the top and every subcircuit it calls.
 Inside it only transistors (N, M), resistors, capacitors and subcircuit
-calls may stand. At the deck's top level, no voltage or current source may
-touch an IP port other than a supply, because clocks, data and codes must
-reach the IP through a real source impedance.
+calls may stand. At the deck's top level, no voltage source may touch an IP
+port other than a supply, because clocks, data and codes must reach the IP
+through a real source impedance. Bias currents are the one kind of current
+source at a port, each with a shunt standing for a bias generator's output
+resistance.
 """
 
 import re
@@ -15,7 +17,7 @@ import re
 from samphire import netlist
 
 ALLOWED = set("nmrcx")
-SOURCES = set("vi")
+SOURCES = set("v")
 SUPPLY = re.compile(r"^(vdd\w*|vddq\w*|vss\w*|0|gnd)$", re.I)
 
 

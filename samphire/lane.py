@@ -31,7 +31,7 @@ from pathlib import Path
 
 import numpy
 
-from samphire import netlist, spice, strobe
+from samphire import channel, netlist, spice, strobe
 from samphire.measure import bits, energy, eye, latency, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -108,6 +108,7 @@ class Plan:
     read_bits: list = field(default_factory=prbs.read_burst)
     write_bits: list = field(default_factory=lambda: prbs.prbs7(WRITE_BITS))
     write: bool = True
+    flight: float = 0.0             # board channel, DRAM pad to AP pad
     summer_delay: float = 0.0       # DRAM bit start to summer-output peak
     gain: float = 1.0               # summer gain at the tap code
     notes: list = field(default_factory=list)
@@ -132,11 +133,12 @@ class Plan:
 
     @property
     def t_gate_open(self):
-        return self.t_static + TCK
+        """One strobe period into the static preamble at the AP pads."""
+        return self.t_static + self.flight + TCK
 
     @property
     def t_gate_close(self):
-        return self.t_postamble_end + 4 * TCK
+        return self.t_postamble_end + self.flight + 4 * TCK
 
     @property
     def t_turnaround(self):
@@ -345,25 +347,27 @@ def probe_plan(vbias):
     """A toggling strobe whose code steps through PROBE_CODES every
     PROBE_CYCLES strobe periods, and a lone DQ bit 1 UI after the fourth.
     rx_rst falls in the static preamble, where code 0 rests low."""
-    plan = Plan(vbias=vbias, write=False)
+    plan = Plan(vbias=vbias, write=False, flight=channel.delay("board"))
     cycles = len(PROBE_CODES) * PROBE_CYCLES
     plan.read_bits = [0] * 4 + [1] + [0] * (2 * cycles - TOGGLE_PREAMBLE * 2 - 5)
-    plan.release = plan.t_static + 2 * TCK
+    plan.release = plan.t_static + plan.flight + 2 * TCK
     return plan
 
 
 def segment_start(plan, index):
+    """Where code index takes over, in DRAM time; the code changes half a
+    UI later, after the strobe edge has crossed the channel."""
     return plan.t_toggle + index * PROBE_CYCLES * TCK
 
 
 def probe(ctx, vbias):
     """One transient of the IP for the strobe delay and the pad pulse."""
     plan = probe_plan(vbias)
-    tstop = segment_start(plan, len(PROBE_CODES))
+    tstop = segment_start(plan, len(PROBE_CODES)) + plan.flight + TCK
     vdd = ctx.params["vdd"]
     steps = []
     for index, value in enumerate(PROBE_CODES):
-        steps.append((segment_start(plan, index) + UI / 2, value))
+        steps.append((segment_start(plan, index) + plan.flight + UI / 2, value))
     text = deck_text(ctx, plan, tstop, nodes(currents=False))
     for bit in range(8):
         events = [(time, vdd * ((value >> bit) & 1)) for time, value in steps[1:]]
@@ -390,8 +394,8 @@ def strobe_delays(plan, wave, vdd):
         raise spice.SimulationError("only %d clk_a edges in the probe run" % edges.size)
     delays = {}
     for index, value in enumerate(PROBE_CODES):
-        end = segment_start(plan, index + 1)
-        last = edges[edges < end - UI / 2][-1]
+        end = segment_start(plan, index + 1) + plan.flight
+        last = edges[edges < end][-1]
         phase = (last - plan.t_toggle) % TCK
         near = edges[0] - plan.t_toggle if index == 0 else \
             delays[0] + value * TCK / STROBE_CODES
@@ -404,8 +408,8 @@ def pad_pulse(plan, wave):
     """Cursors of the pad pulse and the summer outputs' peak time."""
     t = wave["time"]
     start = plan.t_bit0 + 4 * UI
-    window = (t > start) & (t < start + 6 * UI)
-    pad = wave["v(dq)"] - float(numpy.interp(start, t, wave["v(dq)"]))
+    window = (t > start + plan.flight - UI) & (t < start + plan.flight + 6 * UI)
+    pad = wave["v(dq)"] - float(numpy.interp(start + plan.flight - UI, t, wave["v(dq)"]))
     peak = t[window][numpy.argmax(pad[window])]
     cursors = [float(numpy.interp(peak + k * UI, t, pad)) for k in range(-1, 15)
                if peak + k * UI < t[-1]]
@@ -478,7 +482,8 @@ def plan(ctx, tap_off=False):
     chosen = choose_strobe_code(delays, target)
     delay = delay_at(delays, chosen)
 
-    result = Plan(vref_code=vref, tap_code=tap, strobe_code=chosen, vbias=vbias)
+    result = Plan(vref_code=vref, tap_code=tap, strobe_code=chosen, vbias=vbias,
+                  flight=base.flight)
     result.summer_delay = target
     result.gain = float(numpy.interp(tap, codes, gains))
 
@@ -548,7 +553,7 @@ def read_figures(plan, wave, vdd):
         for position, n in enumerate(index):
             if 0 <= n < len(sent):
                 received[n] = int(value[position])
-                if n == 0:
+                if n == bits.WORD_BITS - 1:
                     first_word = capture
     assembled = numpy.concatenate([
         bits.sample_words(t, waves, [capture + WORD / 2], vdd)[0] for capture, _ in words])
@@ -558,8 +563,10 @@ def read_figures(plan, wave, vdd):
     missing = stream.count(-1)
     errors = missing + sum(1 for n, bit in enumerate(stream) if bit >= 0 and bit != sent[n])
     if first_word is None:
-        raise ValueError("bit 0 of the burst reached no valid word")
+        raise ValueError("bit 7 of the burst reached no valid word")
 
+    # the first 8-bit word is whole once bit 7 is captured, whatever the
+    # rotation, so the latency runs to the word that holds bit 7
     pad_start = latency.first_edge(t, wave["v(dq)"], plan.vref_code * VREF_STEP,
                                    rising=True, after=plan.t_bit0)
     ready = latency.word_ready_time(t, waves, first_word, vdd)

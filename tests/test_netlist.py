@@ -90,6 +90,11 @@ def test_source_on_a_signal_port_is_found():
     assert ideal.driven_ports(deck, "ip") == ["Vin in 0 pulse(0 0.7 0 20p 20p 50p 100p)"]
 
 
+def test_current_source_on_a_bias_port_is_allowed():
+    deck = IP + "Ibias in 0 100u\nRbias in 0 1meg\nVdd vdd 0 0.7\nXip in out vdd 0 ip\n"
+    assert ideal.driven_ports(deck, "ip") == []
+
+
 def test_source_behind_a_resistor_and_supply_are_allowed():
     deck = IP + ("Vin src 0 0.7\nRin src in 200\nVdd vdd 0 0.7\n"
                  "Xip in out vdd 0 ip\n")

@@ -134,11 +134,14 @@ release         static preamble, gate opened, rst released, then 11 strobe
                 cycles, at codes 32, 96, 160 and 224
 parked          both pads at 0 V, rd_gate low, codes 0 to 224 in steps of 32
 parked_open     as parked, with rd_gate high
-sweep           code 0 for five cycles, then one code a strobe cycle up to 255
+sweep           code 0 for five cycles, then codes 1 to 255 in order
 ==============  ==============================================================
 
-In the sweep each code is applied 20 ps after the expected clock edge of the
-previous code and is read on the next edge. The delay is taken from the
+In the sweep each code is applied 20 ps after the expected clock edge on
+which the previous code was read, is held for ``CODE_CYCLES`` strobe cycles
+and is read on the last of them. The figures of section 6.2 were made with
+one cycle a code. The bench now holds each code for two cycles, which has
+not been run. The delay is taken from the
 rising zero crossing of dqs_t minus dqs_c to the rising crossing of ``clk``
 at VDD/2. The first edge after the preamble anchors the absolute delay, and
 the other codes are unwrapped from it. The table is written to
@@ -147,7 +150,71 @@ the other codes are unwrapped from it. The table is written to
 6.2 Figures
 -----------
 
-RESULTS
+The figures below come from the schematic, one run of
+``python3 benches/strobe.py`` at each corner named. The ff_cold and ss_cold
+corners were not run. The limits are the specification's, held at the slow
+corners, and reversals must be 0 at every corner.
+
+=========================  ==========  ==========  ======================
+Figure                     tt          ss_hot      Limit
+=========================  ==========  ==========  ======================
+vbias_v                    0.3045      0.3375
+slave_delay_ps             51.76       51.98       52.1 within 15%
+range_ui                   1.976       1.966       at least 1
+max_step_ps                21.52       28.43       at most 5
+reversals                  9           16          0
+insertion_ps (code 0)      162.8       223.7
+dcd_ps                     3.822       8.17
+interp_edge_ps             47.49       49.05       at least 60 at ff_cold
+parked_edges               0           0           0
+parked_open_edges          1           0
+false_edges                0           0           0
+clk4_after_clk_ps          343.6       363.4
+word_valid_after_clk_ps    1192        1217
+power_mw                   0.9602      0.6912
+=========================  ==========  ==========  ======================
+
+``parked_edges`` counts edges of ``clk`` and ``clk4`` with both pads at 0 V
+and ``rd_gate`` low while the code visits every quadrant at weights 0 and
+32. ``parked_open_edges`` is the same case with ``rd_gate`` high. The
+receiver then holds its outputs complementary, so a code that moves the
+interpolator to the other pair of phases also moves ``clk``, and the figure
+can be non-zero. Codes change only while the gate is closed, so only
+``parked_edges`` is held at 0. ``false_edges`` adds, over the four release
+cases, every edge of ``clk``, ``clk4`` and ``word_valid`` before the first
+rising edge of ``clk``, every runt, every period of ``clk`` that is more than
+a quarter period off, and every period without exactly one falling edge.
+``power_mw`` is the mean power from VDD of the whole strobe path over the
+last four periods of the release case at code 32, without the clock loads.
+``dcd_ps`` is the largest of the run-in at code 0 and the four release cases.
+
+6.3 Open faults
+---------------
+
+The delay range is met at both corners, but the step limit and the
+monotonic row are not met by the sweeps. The large steps sit at codes 32,
+96, 160 and 224, where both mixer sides carry 32 units, and smaller
+reversals of up to 5 ps sit at other multiples of 16.
+
+The sweep that made these figures held each code for one strobe cycle. At tt
+the static release cases read 184.8, 185.7 and 186.5 ps at codes 31, 32 and
+33, where the sweep read 195.0, 183.5 and 196.2 ps, so at tt the large steps
+come from the sweep and not from the design. At ss_hot the static release
+cases read 233.4, 283.6, 337.5 and 387.7 ps at codes 32, 96, 160 and 224,
+where the sweep read 227.9, 289.6, 332.0 and 393.7 ps. Codes 31 and 33 were
+not run statically at ss_hot, so the step there is not known. The bench now
+holds each code for two cycles, and that sweep must be run at every corner
+before the step and monotonic rows can be judged.
+
+At ss_hot the first strobe edge after the preamble was lost in the release
+cases at codes 32 and 160, whose first clock edge came 449 and 541 ps after
+the first strobe edge. No runt or false edge was seen. The word framing
+then starts one strobe period later than at tt.
+
+The bench took 23 CPU minutes at tt and 18 at ss_hot with one cycle a code,
+well above the 2 minutes planned, because the sweep is one 55 ns transient
+of about 650 BSIM-CMG devices at a 1 ps step. Two cycles a code will about
+double the sweep.
 
 7. Design changes
 =================
@@ -221,6 +288,10 @@ phases, the mixing node sits between the rails while one side pulls up and
 the other pulls down, and its crossing jumps to one end of that interval. A
 20 fF capacitor on each mixing node made it integrate the currents. Static
 runs at tt then gave 180.3, 181.2 and 182.0 ps at codes 31, 32 and 33.
+
+The sweeps with the capacitors still show the pattern (section 6.3), but
+static release cases in the bench at tt read 184.8, 185.7 and 186.5 ps at
+codes 31, 32 and 33, so at tt the pattern comes from the sweep.
 
 7.7 Testbench operating point
 -----------------------------
