@@ -61,6 +61,7 @@ strobe: all
 plots: deps all
 	mkdir -p doc/plots
 	cp build/channel/channel_loss.png doc/plots/channel_loss.png
+	$(PYTHON) -c "from samphire import plots; plots.small('doc/plots/channel_loss.png')"
 	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/eye_tt.png
 
 # ----------------------------------------------------------------------------

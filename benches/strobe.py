@@ -273,11 +273,13 @@ def sweep_case(ctx, vbias, first_delay):
     for code in range(1, CODES):
         schedule.append((SWEEP_START + last[code - 1] * PERIOD + estimate[code - 1]
                          + CODE_SETTLE, code))
-    tstop = SWEEP_START + last[-1] * PERIOD + estimate[-1] + PERIOD / 2
+    # the last codes mix in the next cycle's p0, so the strobe runs two
+    # cycles past the last code read, and the run one period past its window
+    tstop = SWEEP_START + last[-1] * PERIOD + estimate[-1] + 1.5 * PERIOD
     waves = simulate(
         ctx, vbias, "sweep", tstop,
-        strobe_t=strobe_points(SWEEP_PREAMBLE, SWEEP_START, cycles, False),
-        strobe_c=strobe_points(SWEEP_PREAMBLE, SWEEP_START, cycles, True),
+        strobe_t=strobe_points(SWEEP_PREAMBLE, SWEEP_START, cycles + 2, False),
+        strobe_c=strobe_points(SWEEP_PREAMBLE, SWEEP_START, cycles + 2, True),
         gate=steps([(0.1e-9, "{vdd}")], 0.0, CONTROL_EDGE),
         reset=steps([(0.3e-9, 0.0)], "{vdd}", CONTROL_EDGE),
         schedule=schedule)

@@ -65,11 +65,13 @@ vss                               supply     ground
 
 A read burst is a static preamble of three strobe periods, a toggling
 preamble of four, 128 UI of data (127 PRBS7 bits and a fill bit) and a
-postamble of eight strobe periods. rd_gate opens one strobe period into the
-static preamble as it reaches the AP pads, and closes four strobe periods
-after the postamble. rx_rst falls in the high half of the interpolator
-output before the second clock edge of the toggling preamble, so the clock
-gate opens on a whole low half and passes that edge first.
+postamble of eight strobe periods. The toggling preamble is longer than the
+strobe path's insertion delay at every corner, so the edge that samples bit
+0 is a steady one. rd_gate opens and rx_rst falls in the static preamble as
+it reaches the AP pads. The clock gate after the interpolator opens only
+while its input is low, so the first edge that it passes is a whole edge of
+the toggling preamble, in any quadrant. rd_gate closes and rx_rst rises four
+strobe periods after the postamble.
 
 4. Results
 ==========

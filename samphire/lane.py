@@ -14,9 +14,9 @@ a short probe run of the same IP and bench at the same corner:
 * The strobe code puts the slicers' clock edges on the peak of the summer
   output's pulse. The strobe delay is measured at codes 0, 64, 128 and 192,
   interpolated, and measured once more at the code picked.
-* rx_rst falls in the high phase of the interpolator output before the
-  second clock edge of the toggling preamble, so the clock gate opens on a
-  whole low phase and passes that edge first.
+* rd_gate opens and rx_rst falls in the static preamble at the AP pads.
+  The clock gate after the interpolator opens only while its input is low,
+  so the first edge it passes is a whole edge of the toggling preamble.
 
 The word position of every bit follows from the simulated clock edges, not
 from the data. Bit n is the bit whose summer-output peak falls within half
@@ -298,6 +298,9 @@ def deck_text(ctx, plan, tstop, nodes):
 
     lines += ["* IP and its next stages", ip_call()] + next_stages()
     lines += ["", ".end"]
+    # A 1 Gohm shunt on every node lets the operating point converge at the
+    # cold corners, where gmin and source stepping both failed without it.
+    lines.insert(-1, ".option rshunt=1e9")
     circuit = netlist.add_wire_loads("\n".join(lines) + "\n", top=True)
     circuit = circuit.replace(
         ".include %s" % ctx.netlist,
@@ -314,7 +317,7 @@ def deck_text(ctx, plan, tstop, nodes):
 
 def nodes(currents=True):
     names = ["v(dq)", "v(dram_dq)", "v(vref)", "v(rd_clk)", "v(word_valid)",
-             "v(wr_clk)", "v(xip.clk_a)", "v(xip.clk_b)", "v(xip.xstrobe.iclk)",
+             "v(wr_clk)", "v(xip.clk_a)", "v(xip.clk_b)",
              "v(xip.xpair.sum_a_p)", "v(xip.xpair.sum_a_n)",
              "v(xip.xpair.sum_b_p)", "v(xip.xpair.sum_b_n)",
              "v(xip.qa)", "v(xip.qb)"]
@@ -340,37 +343,37 @@ def rising(t, v, level, after=0.0):
 
 
 PROBE_CODES = [0, 64, 128, 192]
-PROBE_CYCLES = 3
+PROBE_LEAD = 5              # strobe periods at code 0 before the first step
+PROBE_CYCLES = 3            # strobe periods at each later code
+PROBE_PASSED = 150e-12      # an edge this long after a step has seen the new code
+PROBE_BEFORE = 40e-12       # and one this soon after the next step has not
 
 
 def probe_plan(vbias):
-    """A toggling strobe whose code steps through PROBE_CODES every
-    PROBE_CYCLES strobe periods, and a lone DQ bit 1 UI after the fourth.
-    rx_rst falls in the static preamble, where code 0 rests low."""
+    """A toggling strobe whose code steps through PROBE_CODES, and a lone DQ
+    bit 1 UI after the fourth. rx_rst falls in the static preamble."""
     plan = Plan(vbias=vbias, write=False, flight=channel.delay("board"))
-    cycles = len(PROBE_CODES) * PROBE_CYCLES
-    plan.read_bits = [0] * 4 + [1] + [0] * (2 * cycles - TOGGLE_PREAMBLE * 2 - 5)
+    plan.read_bits = [0] * 4 + [1] + [0] * 35
     plan.release = plan.t_static + plan.flight + 2 * TCK
     return plan
 
 
-def segment_start(plan, index):
-    """Where code index takes over, in DRAM time; the code changes half a
-    UI later, after the strobe edge has crossed the channel."""
-    return plan.t_toggle + index * PROBE_CYCLES * TCK
+def code_step(plan, index):
+    """When PROBE_CODES[index] reaches the interpolator: half a UI after a
+    strobe edge reaches the AP pads, so no edge is mid-way through it."""
+    return plan.t_toggle + plan.flight + UI / 2 + \
+        (PROBE_LEAD + (index - 1) * PROBE_CYCLES) * TCK
 
 
 def probe(ctx, vbias):
     """One transient of the IP for the strobe delay and the pad pulse."""
     plan = probe_plan(vbias)
-    tstop = segment_start(plan, len(PROBE_CODES)) + plan.flight + TCK
+    tstop = code_step(plan, len(PROBE_CODES)) + PROBE_BEFORE
     vdd = ctx.params["vdd"]
-    steps = []
-    for index, value in enumerate(PROBE_CODES):
-        steps.append((segment_start(plan, index) + plan.flight + UI / 2, value))
     text = deck_text(ctx, plan, tstop, nodes(currents=False))
     for bit in range(8):
-        events = [(time, vdd * ((value >> bit) & 1)) for time, value in steps[1:]]
+        events = [(code_step(plan, index), vdd * ((value >> bit) & 1))
+                  for index, value in enumerate(PROBE_CODES) if index > 0]
         start = vdd * ((PROBE_CODES[0] >> bit) & 1)
         old = "vsc%d sc%d_src 0 %.5g" % (bit, bit, start)
         if old not in text:
@@ -383,25 +386,29 @@ def probe(ctx, vbias):
 
 def strobe_delays(plan, wave, vdd):
     """Absolute delay from the DRAM's dqs_t rising edge to clk_a rising at
-    every probe code, with the interpolator-to-clk_a delay.
+    every probe code.
 
-    The last clk_a edge of each segment gives the phase modulo TCK. The first
-    edge after the static preamble, at code 0, fixes the whole periods.
+    The last clk_a edge that saw each code gives its phase modulo TCK. The
+    first edge after the strobe reaches the AP, at code 0, fixes the whole
+    periods; a first edge lost in the slew-limited phases makes every delay
+    one period long, which moves no code and no sampling edge.
     """
     t = wave["time"]
-    edges = rising(t, wave["v(xip.clk_a)"], vdd / 2, plan.t_toggle)
-    if edges.size < PROBE_CYCLES * len(PROBE_CODES) - 2:
-        raise spice.SimulationError("only %d clk_a edges in the probe run" % edges.size)
+    edges = rising(t, wave["v(xip.clk_a)"], vdd / 2, plan.t_toggle + plan.flight)
+    if edges.size == 0:
+        raise spice.SimulationError("no clk_a edge in the probe run")
     delays = {}
     for index, value in enumerate(PROBE_CODES):
-        end = segment_start(plan, index + 1) + plan.flight
-        last = edges[edges < end][-1]
-        phase = (last - plan.t_toggle) % TCK
+        low = plan.t_toggle if index == 0 else code_step(plan, index) + PROBE_PASSED
+        high = code_step(plan, index + 1) + PROBE_BEFORE
+        inside = edges[(edges > low) & (edges < high)]
+        if inside.size == 0:
+            raise spice.SimulationError("no clk_a edge at probe code %d" % value)
+        phase = (inside[-1] - plan.t_toggle) % TCK
         near = edges[0] - plan.t_toggle if index == 0 else \
             delays[0] + value * TCK / STROBE_CODES
         delays[value] = absolute(phase, near)
-    source = rising(t, wave["v(xip.xstrobe.iclk)"], vdd / 2, edges[2] - TCK)[0]
-    return delays, edges[2] - source
+    return delays
 
 
 def pad_pulse(plan, wave):
@@ -470,7 +477,7 @@ def plan(ctx, tap_off=False):
     vdd = ctx.params["vdd"]
     vbias, slave = strobe.slave_bias(ctx)
     base, wave = probe(ctx, vbias)
-    delays, buffer_delay = strobe_delays(base, wave, vdd)
+    delays = strobe_delays(base, wave, vdd)
     pulse = pad_pulse(base, wave)
 
     codes, shift, gains = tap_table(ctx)
@@ -487,9 +494,9 @@ def plan(ctx, tap_off=False):
     result.summer_delay = target
     result.gain = float(numpy.interp(tap, codes, gains))
 
-    # second clock edge of the toggling preamble, less three quarters of a period
-    second = result.t_toggle + delay + TCK
-    result.release = second - buffer_delay - 0.75 * TCK
+    # released in the static preamble, as the strobe bench's release cases
+    # run it, so the first toggling edge is the first passed
+    result.release = result.t_static + result.flight + 2 * TCK
 
     result.notes = [
         "slave delay bias %.4f V for %.1f ps" % (vbias, slave * 1e12),
@@ -573,7 +580,8 @@ def read_figures(plan, wave, vdd):
     return {"read_errors": errors, "read_bits": len(sent) - missing,
             "latency_ns": latency.latency(pad_start, ready),
             "read_words": len(words), "rotation": predicted,
-            "rotation_search": search}, words, pad_start
+            "rotation_search": search,
+            "framing_error_bits": abs(predicted - search)}, words, pad_start
 
 
 def eye_figure(plan, wave, vdd):

@@ -43,3 +43,12 @@ def summer_eyes(path, ctx, runs):
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
+    small(path)
+
+
+def small(path, colors=64):
+    """Rewrites a PNG with a palette of a few colours, to keep it small."""
+    from PIL import Image
+    with Image.open(path) as image:
+        reduced = image.convert("RGB").quantize(colors=colors)
+    reduced.save(path, optimize=True)

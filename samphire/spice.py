@@ -22,6 +22,7 @@ LEVELS = ROOT / "build" / "spice"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+END_TOLERANCE = 1e-12
 
 
 class SimulationError(RuntimeError):
@@ -135,7 +136,9 @@ def run(deck_text, workdir, name="deck", tstop=None):
     if tstop is not None:
         if "t_end" not in figures:
             raise SimulationError("%s printed no t_end" % deck)
-        if figures["t_end"] < tstop * (1 - 1e-6):
+        # decks print tstop rounded to six digits, so 1 ps of shortfall is
+        # rounding, not an early stop
+        if figures["t_end"] < tstop - END_TOLERANCE:
             raise SimulationError("%s: transient stopped at %g s of %g s" % (
                 deck, figures["t_end"], tstop))
     return figures

@@ -132,3 +132,50 @@ def test_word_map_without_a_valid_word_fails():
     plan = lane.Plan(summer_delay=1.05e-9)
     with pytest.raises(ValueError):
         lane.word_map(plan, clocked_wave(plan, valid_from=20e-9), 0.7)
+
+
+# ----------------------------------------------------------------------------
+# Strobe delays from the probe run
+# ----------------------------------------------------------------------------
+def probe_clock(plan, delays, lost_first=False):
+    """clk_a of a probe run: edges at the DRAM's dqs_t edges plus the delay
+    of the code that the interpolator held when each edge passed it."""
+    t = numpy.arange(0, 6e-9, 0.5 * PS)
+    v = numpy.zeros_like(t)
+    first = 1 if lost_first else 0
+    for k in range(first, 40):
+        launch = plan.t_toggle + k * TCK
+        code = 0
+        for index, value in enumerate(lane.PROBE_CODES):
+            if index and launch + delays[value] - 60 * PS > lane.code_step(plan, index):
+                code = value
+        rise = launch + delays[code]
+        # square() crosses VDD/2 half its 10 ps edge after it starts
+        pulse = square(t, rise - 5 * PS, TCK)
+        v = numpy.maximum(v, pulse * ((t > rise - 20 * PS) & (t < rise + UI - 10 * PS)))
+    return {"time": t, "v(xip.clk_a)": v}
+
+
+def test_strobe_delays_of_a_known_probe():
+    plan = lane.probe_plan(0.3)
+    delays = {0: 1400 * PS, 64: 1445 * PS, 128: 1490 * PS, 192: 1550 * PS}
+    found = lane.strobe_delays(plan, probe_clock(plan, delays), 0.7)
+    for code, delay in delays.items():
+        assert found[code] == pytest.approx(delay, abs=0.5 * PS)
+
+
+def test_strobe_delays_with_a_lost_first_edge_are_one_period_long():
+    plan = lane.probe_plan(0.3)
+    delays = {0: 1400 * PS, 64: 1445 * PS, 128: 1490 * PS, 192: 1550 * PS}
+    found = lane.strobe_delays(plan, probe_clock(plan, delays, lost_first=True), 0.7)
+    for code, delay in delays.items():
+        assert found[code] == pytest.approx(delay + TCK, abs=0.5 * PS)
+    assert lane.choose_strobe_code(found, 1046.5 * PS) == \
+        lane.choose_strobe_code(delays, 1046.5 * PS)
+
+
+def test_strobe_delays_without_edges_fail():
+    plan = lane.probe_plan(0.3)
+    t = numpy.arange(0, 6e-9, 1 * PS)
+    with pytest.raises(Exception):
+        lane.strobe_delays(plan, {"time": t, "v(xip.clk_a)": 0 * t}, 0.7)

@@ -12,6 +12,8 @@ WORD_PERIOD = 1 / 1.2e9
 
 def crossings(t, v, level, rising=True):
     """Interpolated times at which v crosses level in one direction."""
+    t, v = check_waveform(t, v)
+    level = check_number(level, "level")
     if rising:
         index = numpy.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     else:

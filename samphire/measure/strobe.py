@@ -5,23 +5,12 @@
 import numpy
 
 from samphire.measure.bits import check_number, check_waveform
+from samphire.measure.latency import crossings
 
 
 # ----------------------------------------------------------------------------
 # Edges
 # ----------------------------------------------------------------------------
-def crossings(t, v, level, rising=True):
-    """Interpolated times at which v crosses level in one direction."""
-    t, v = check_waveform(t, v)
-    level = check_number(level, "level")
-    if rising:
-        index = numpy.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        index = numpy.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    slope = (v[index + 1] - v[index]) / (t[index + 1] - t[index])
-    return t[index] + (level - v[index]) / slope
-
-
 def count_edges(t, v, level, start=None, stop=None):
     """Crossings of level in either direction between start and stop."""
     t, v = check_waveform(t, v)
