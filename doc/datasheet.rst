@@ -64,7 +64,7 @@ vss                               supply     ground
 ================
 
 A read burst is a static preamble of three strobe periods, a toggling
-preamble of four, 128 UI of data (127 PRBS7 bits and a fill bit) and a
+preamble of eight, 128 UI of data (127 PRBS7 bits and a fill bit) and a
 postamble of eight strobe periods. The toggling preamble is longer than the
 strobe path's insertion delay at every corner, so the edge that samples bit
 0 is a steady one. rd_gate opens and rx_rst falls in the static preamble as

@@ -109,9 +109,10 @@ part stands on signoff/pending.
        about 0.3 ns after bit 0 reached the summer, so bits 0 and 1 are
        never sampled.
      - breaks prbs_read_bits
-     - The DRAM toggles the strobe for four strobe cycles before bit 0,
-       longer than the strobe path's delay at every corner, and the lane
-       counts the bits from the edge that samples bit 0.
+     - The DRAM toggles the strobe for eight strobe cycles before bit 0,
+       longer than the strobe path's delay at every corner (about 4.2
+       strobe periods at ss_hot, where the first toggling edge is also
+       lost), and the lane counts the bits from the edge that samples bit 0.
      - lane read_bits and read_errors, compared at fixed word positions,
        at every corner.
    * - S2

@@ -81,7 +81,7 @@ STEP = "1p"
 # read protocol, in strobe periods
 T_START = 0.4e-9
 STATIC_PREAMBLE = 3
-TOGGLE_PREAMBLE = 4
+TOGGLE_PREAMBLE = 8         # longer than the strobe path's delay at ss_hot
 POSTAMBLE = 8
 WRITE_BITS = 32
 
@@ -565,7 +565,8 @@ def read_figures(plan, wave, vdd):
     assembled = numpy.concatenate([
         bits.sample_words(t, waves, [capture + WORD / 2], vdd)[0] for capture, _ in words])
     search = bits.align(sent, assembled, 8 * 4)
-    predicted = int(numpy.where(numpy.concatenate([i for _, i in words]) == 0)[0][0])
+    where = numpy.nonzero(numpy.concatenate([i for _, i in words]) == 0)[0]
+    predicted = int(where[0]) if where.size else -1
     stream = [received.get(n, -1) for n in range(len(sent))]
     missing = stream.count(-1)
     errors = missing + sum(1 for n, bit in enumerate(stream) if bit >= 0 and bit != sent[n])
@@ -577,11 +578,12 @@ def read_figures(plan, wave, vdd):
     pad_start = latency.first_edge(t, wave["v(dq)"], plan.vref_code * VREF_STEP,
                                    rising=True, after=plan.t_bit0)
     ready = latency.word_ready_time(t, waves, first_word, vdd)
-    return {"read_errors": errors, "read_bits": len(sent) - missing,
-            "latency_ns": latency.latency(pad_start, ready),
-            "read_words": len(words), "rotation": predicted,
-            "rotation_search": search,
-            "framing_error_bits": abs(predicted - search)}, words, pad_start
+    framing = abs(predicted - search) if predicted >= 0 else len(sent)
+    figures = {"read_errors": errors, "read_bits": len(sent) - missing,
+               "latency_ns": latency.latency(pad_start, ready),
+               "read_words": len(words), "rotation": predicted,
+               "rotation_search": search, "framing_error_bits": framing}
+    return figures, words, pad_start
 
 
 def eye_figure(plan, wave, vdd):
