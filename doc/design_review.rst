@@ -1,17 +1,16 @@
-======================
+=========================
 samphire-dq design review
-======================
+=========================
 
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who read only the
-specification and the plan, and who reported faults that they could show
-with a failing case. A second reading of the plan and the specification
-added the cases S1 to S5. Each finding is listed below with its severity,
-the fix taken into the design and the test or run that covers it. A finding
-whose test belongs to a part that is not built yet is marked *later*, and the
-part stands on signoff/pending.
+The findings below were raised against the plan before design work, each
+with a failing case worked from the specification and the plan. A second
+reading of the plan and the specification added the cases S1 to S5. Each
+finding is listed with its severity, the fix taken into the design and the
+test or run that covers it. A finding whose test belongs to a part that is
+not built yet is marked *later*, and the part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +122,8 @@ part stands on signoff/pending.
      - The clock is gated after the interpolator by a latch that opens only
        while its input is low, and rx_rst releases it and the dividers while
        the strobe toggles.
-     - strobe bench gate_false_edges, gate opened in a static preamble in all
-       four quadrants at mid weight.
+     - the own row gate_release_false_edges: strobe bench, gate opened in a
+       static preamble in all four quadrants at mid weight.
    * - S3
      - Word framing follows the trained strobe code. A code 1 UI later hands
        the odd bits to slicer A and shifts every word by one bit, while a
@@ -133,8 +132,9 @@ part stands on signoff/pending.
      - The lane compares rx_word at fixed positions, with the rotation from
        its stated timing calculation. A word-rotation training step with a
        known non-repeating pattern belongs to the logic.
-     - lane read_errors at fixed positions. The rotation training is
-       *later*.
+     - lane read_errors at fixed positions, and the own row word_framing
+       (the position of bit 0 from the clock edges against a single
+       alignment search). The rotation training is *later*.
    * - S4
      - A stuck DQ bit, a Vref above the pad high level or a missing strobe
        passes the self-synchronising PRBS check, because the checker seeds

@@ -12,8 +12,8 @@ a short probe run of the same IP and bench at the same corner:
   decision, so the tap code is h1 over the DAC's two-sided trip shift per
   code (the resolve bench's DC sweep, run at the corner).
 * The strobe code puts the slicers' clock edges on the peak of the summer
-  output's pulse. The strobe delay is measured at codes 0, 64, 128 and 192,
-  interpolated, and measured once more at the code picked.
+  output's pulse. The strobe delay is measured at codes 0, 64, 128 and 192
+  in one probe run and interpolated linearly between them.
 * rd_gate opens and rx_rst falls in the static preamble at the AP pads.
   The clock gate after the interpolator opens only while its input is low,
   so the first edge it passes is a whole edge of the toggling preamble.
