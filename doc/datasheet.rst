@@ -76,12 +76,60 @@ strobe periods after the postamble.
 4. Results
 ==========
 
-LANE_RESULTS
+The lane figures below come from the schematic, from the ``signoff run`` of
+``.ci/run`` on a clean clone at commit 185770d, one burst a corner (128 read
+bits and 32 write bits compared). They prove no low error rate.
+
+==============================================  ======  ======  =======  =======  =====================
+Figure                                          tt      ss_hot  ss_cold  ff_cold  Limit
+==============================================  ======  ======  =======  =======  =====================
+read errors / bits                              0/128   0/128   0/128    0/128    0 errors, 127 bits
+write errors / bits                             0/32    0/32    0/32     0/32     0 errors, 32 bits
+eye width after the DFE (UI)                    0.420   0.406   0.429    0.457    0.20 at ss
+latency to the 8-bit word (ns)                  1.46    1.39    1.68     1.65     2.5 at ss
+read energy (pJ/bit)                            0.248   0.215   0.216    0.279    0.6 at tt
+summer gain at the tap code                     1.87    1.21    2.41     2.28
+Vref / tap / strobe code                        43/12/  46/11/  44/15/   40/14/
+                                                106     156     70       164
+==============================================  ======  ======  =======  =======  =====================
+
+The read energy counts the summers and tap DACs, the slicers, the
+deserialisers, the bit's clock buffers and one eighth of the strobe path,
+integrated over the 128 UI of the burst at the pad.
 
 5. Block figures
 ================
 
-BLOCK_RESULTS
+The block figures below come from the schematic. The resolve and strobe
+figures are from the same signoff run as section 4. The write and
+deserialiser figures are from ``python3 benches/write.py`` and
+``python3 benches/des.py`` at the corners named, and the channel figures
+from ``make channels`` (channel model and its ngspice fit).
+
+=================================================  ======  ======  =======  =======
+Figure                                             tt      ss_hot  ss_cold  ff_cold
+=================================================  ======  ======  =======  =======
+resolve time, 20 mV, tap within 10% (ps)           48.0    70.1    56.6     43.2
+tap span referred to the pad (mV)                  88.4    105.8   74.6     70.6
+DFE loop slack with clk_b 3 ps early (ps)          44.9    23.0    35.5     58.5
+summer output common mode at code 0 (V)            0.193   0.209   0.213    0.163
+strobe range (UI)                                  1.98    1.97    1.97     1.99
+largest strobe step (ps)                           3.05    3.91    3.76     1.83
+strobe reversals                                   2       5       4        0
+clock duty-cycle error (ps)                        3.8     8.2     4.5      3.2
+strobe insertion delay at code 0 (ps)              163     224     196      122
+interpolator input edge, 10 to 90% (ps)            47.5    49.1    41.9     43.1
+write errors / bits, board channel                 0/32    not run not run  not run
+driver pull-up / pull-down at its code (ohm)       40.1    39.2    40.8     40.3
+                                                   /39.5   /40.5   /40.7    /41.0
+dff clock-to-q, rising / falling (ps)              13.1    17.6    not run  not run
+                                                   /15.6   /21.4
+=================================================  ======  ======  =======  =======
+
+The board channel loses 8.00 dB and the package-on-package channel 3.00 dB
+at 4.8 GHz. With 40 ohm at both ends, the board channel's main cursor is
+153 mV and its first post-cursor 33 mV at a 250 mV swing, and the
+package-on-package channel's echo is 18.9% of its main cursor at 2.5 UI.
 
 6. Open items
 =============
