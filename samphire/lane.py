@@ -553,18 +553,16 @@ def read_figures(plan, wave, vdd):
     words = word_map(plan, wave, vdd)
     sent = numpy.array(plan.read_bits)
     waves = [wave["v(rx%d)" % k] for k in range(8)]
+    values = bits.sample_words(t, waves, [capture + WORD / 2 for capture, _ in words], vdd)
     received = {}
     first_word = None
-    for capture, index in words:
-        value = bits.sample_words(t, waves, [capture + WORD / 2], vdd)[0]
+    for (capture, index), value in zip(words, values):
         for position, n in enumerate(index):
             if 0 <= n < len(sent):
                 received[n] = int(value[position])
                 if n == bits.WORD_BITS - 1:
                     first_word = capture
-    assembled = numpy.concatenate([
-        bits.sample_words(t, waves, [capture + WORD / 2], vdd)[0] for capture, _ in words])
-    search = bits.align(sent, assembled, 8 * 4)
+    search = bits.align(sent, values.reshape(-1), 8 * 4)
     where = numpy.nonzero(numpy.concatenate([i for _, i in words]) == 0)[0]
     predicted = int(where[0]) if where.size else -1
     stream = [received.get(n, -1) for n in range(len(sent))]
