@@ -12,11 +12,13 @@ CELL_NETS  := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 LEVEL_NETS := $(patsubst spice/%.sp,build/spice/%.sp,$(LEVELS))
 CHANNELS   := build/channel/board.sp build/channel/pop.sp
 
-.PHONY: all deps cells levels channels lane resolve strobe plots test check clean
+.PHONY: all deps cells levels channels lane model logic resolve strobe plots test check clean
 
 all: cells levels channels
 
 .SECONDEXPANSION:
+
+include rtl/logic.mk
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -51,18 +53,24 @@ $(CHANNELS) &: samphire/channel.py
 lane: deps all
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
+model: all
+	$(PYTHON) benches/lane.py --model --corner $(CORNER)
+
+logic: logic-lint logic-synth
+	$(PYTHON) benches/logic.py
+
 resolve: all
 	$(PYTHON) benches/resolve.py --corner $(CORNER)
 
 strobe: all
 	$(PYTHON) benches/strobe.py --corner $(CORNER)
 
-# committed plots, remade by hand: the lane runs twice at typical
+# committed plots, remade by hand: the model bench at ss_hot
 plots: deps all
 	mkdir -p doc/plots
 	cp build/channel/channel_loss.png doc/plots/channel_loss.png
 	$(PYTHON) -c "from samphire import plots; plots.small('doc/plots/channel_loss.png')"
-	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/eye_tt.png
+	$(PYTHON) benches/lane.py --model --corner ss_hot --plots doc/plots
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -70,7 +78,7 @@ plots: deps all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-check: deps all
+check: deps all logic-lint logic-synth
 	$(PYTHON) -m pytest -q tests
 	@cat signoff/pending
 	@for config in signoff/*.toml; do \

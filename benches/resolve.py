@@ -91,7 +91,8 @@ def code_sources(code, vdd):
 # ----------------------------------------------------------------------------
 # DC deck: trip points, gain, common mode and pin capacitance
 # ----------------------------------------------------------------------------
-def dc_deck(ctx, codes):
+def dc_deck(ctx, codes, pins=True):
+    """The summers' DC sweep, and with pins the pad and clock pin loads."""
     vdd = ctx.params["vdd"]
     lines = ["resolve bench: summer trip points", ctx.includes(),
              "Vdd vdd 0 %g" % vdd,
@@ -117,26 +118,25 @@ def dc_deck(ctx, codes):
                       "Xdac%s %s iref%s itap%s idummy%s vdd 0 tap_dac"
                       % (name, bits, name, name, name)]
     lines += ["",
-              "* slicer alone for its clock pin charge",
-              "Vslc_in slc_in 0 0.2",
-              "Vclk clk_src 0 pulse(0 %g 20p 20p 20p 80p 200p)" % vdd,
-              "Rclk clk_src clk_meter %g" % CLOCK_RES,
-              "Vclk_meter clk_meter clk 0",
-              "Xslc slc_in slc_in clk q qb vdd 0 slicer",
-              "",
               "* a 1 nA shunt per node keeps the floating tap node off a singular first step",
-              ".option rshunt=%g" % RSHUNT,
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "ac lin 1 1e9 1e9",
-              "let cin = imag((v(pad_src) - v(in)) / %g / v(in)) / (2 * pi * 1e9) / %d"
-              % (PAD_RES, len(names)),
-              "print cin",
-              "tran 0.5p 100p",
-              "meas tran clk_charge integ i(vclk_meter) from=10p to=100p",
-              "print clk_charge",
-              "dc vpad %g %g %g" % SWEEP]
+              ".option rshunt=%g" % RSHUNT]
+    if pins:
+        lines += ["* slicer alone for its clock pin charge",
+                  "Vslc_in slc_in 0 0.2",
+                  "Vclk clk_src 0 pulse(0 %g 20p 20p 20p 80p 200p)" % vdd,
+                  "Rclk clk_src clk_meter %g" % CLOCK_RES,
+                  "Vclk_meter clk_meter clk 0",
+                  "Xslc slc_in slc_in clk q qb vdd 0 slicer"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    if pins:
+        lines += ["ac lin 1 1e9 1e9",
+                  "let cin = imag((v(pad_src) - v(in)) / %g / v(in)) / (2 * pi * 1e9) / %d"
+                  % (PAD_RES, len(names)),
+                  "print cin",
+                  "tran 0.5p 100p",
+                  "meas tran clk_charge integ i(vclk_meter) from=10p to=100p",
+                  "print clk_charge"]
+    lines.append("dc vpad %g %g %g" % SWEEP)
     for name in names:
         lines += ["let vd%s = v(out_p%s) - v(out_n%s)" % (name, name, name),
                   "let cm%s = (v(out_p%s) + v(out_n%s)) / 2" % (name, name, name)]
@@ -145,8 +145,8 @@ def dc_deck(ctx, codes):
     return "\n".join(lines) + "\n"
 
 
-def run_dc(ctx, codes):
-    figures = spice.run(dc_deck(ctx, codes), ctx.workdir, "dc")
+def run_dc(ctx, codes, pins=True):
+    figures = spice.run(dc_deck(ctx, codes, pins), ctx.workdir, "dc")
     data = spice.read_wrdata(Path(ctx.workdir) / "dc.txt")
     sweep = next(iter(data.values()))
     table = {}

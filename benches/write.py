@@ -209,11 +209,11 @@ def read_deck(ctx, codes):
     return finish(lines, control)
 
 
-def schedule():
+def schedule(burst_words=BURST_WORDS, idle_after=IDLE_AFTER, idle_before=IDLE_BEFORE):
     """Times of the wck edges, the reset release and the word changes."""
     release = FIRST_WCK + (RESET_EDGES + 0.5) * WCK_PERIOD
     first_edge = FIRST_WCK + (RESET_EDGES + 1) * WCK_PERIOD
-    words = IDLE_BEFORE + BURST_WORDS + IDLE_AFTER
+    words = idle_before + burst_words + idle_after
     stop = first_edge + (words + 0.5) * WORD_PERIOD
     return release, first_edge, stop
 
@@ -231,30 +231,40 @@ def word_source(k, word_bits, first_edge):
     return "Vword%d word%d_src 0 PWL(%s)" % (k, k, " ".join(points))
 
 
-def burst_words():
-    """Idle words, the four burst words (first 32 PRBS7 bits), idle words."""
-    burst = prbs7(8 * BURST_WORDS)
-    words = [[0] * 8] * IDLE_BEFORE
-    words += [list(burst[8 * w:8 * w + 8]) for w in range(BURST_WORDS)]
-    words += [[0] * 8] * IDLE_AFTER
+def burst_words(count=BURST_WORDS, idle_after=IDLE_AFTER, idle_before=IDLE_BEFORE):
+    """Idle words, the burst words (the first PRBS7 bits), idle words."""
+    burst = prbs7(8 * count)
+    words = [[0] * 8] * idle_before
+    words += [list(burst[8 * w:8 * w + 8]) for w in range(count)]
+    words += [[0] * 8] * idle_after
     return burst, words
 
 
-def write_deck(ctx, codes, line):
-    release, first_edge, stop = schedule()
-    burst, words = burst_words()
+def clock_and_reset(wck="wck", rst="rst", start=FIRST_WCK, cycles=None):
+    """wck from start, for a number of cycles if given, and the reset
+    release half a period before its sixth rising edge, behind the bench's
+    source resistance."""
+    release = start + (RESET_EDGES + 0.5) * WCK_PERIOD
+    high = WCK_PERIOD / 2 - EDGE
+    count = "" if cycles is None else " %d" % cycles
+    return ["V%s %s_src 0 PULSE(0 {vdd} %.6g %g %g %g %g%s)"
+            % (wck, wck, start, EDGE, EDGE, high, WCK_PERIOD, count),
+            "R%s %s_src %s %g" % (wck, wck, wck, SOURCE_RES),
+            "V%s %s_src 0 PWL(0 {vdd} %.6g {vdd} %.6g 0)" % (rst, rst, release, release + EDGE),
+            "R%s %s_src %s %g" % (rst, rst, rst, SOURCE_RES)]
+
+
+def write_deck(ctx, codes, line, count=BURST_WORDS, idle_after=IDLE_AFTER,
+               idle_before=IDLE_BEFORE, step=STEP):
+    release, first_edge, stop = schedule(count, idle_after, idle_before)
+    burst, words = burst_words(count, idle_after, idle_before)
     lines = ["* write burst", ctx.includes(levels=LEVELS)]
     if line == "board":
         lines.append(".include %s" % BOARD)
     lines += ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vbench vdd_bench 0 {vdd}", ""]
 
     # clock and reset
-    high = WCK_PERIOD / 2 - EDGE
-    lines += ["Vwck wck_src 0 PULSE(0 {vdd} %g %g %g %g %g)"
-              % (FIRST_WCK, EDGE, EDGE, high, WCK_PERIOD),
-              "Rwck wck_src wck %g" % SOURCE_RES,
-              "Vrst rst_src 0 PWL(0 {vdd} %g {vdd} %g 0)" % (release, release + EDGE),
-              "Rrst rst_src rst %g" % SOURCE_RES, ""]
+    lines += clock_and_reset() + [""]
 
     # static codes
     lines += code_sources("pu", codes["pu"]) + code_sources("pd", codes["pd"])
@@ -272,7 +282,7 @@ def write_deck(ctx, codes, line):
     lines += [tx_path_call(), "Cpad dq 0 {%g*cscale}" % PAD_CAP]
     lines += line_lines(line) + dram_lines()
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               "tran %g %g 0 %g" % (STEP / 2, stop, STEP),
+               "tran %g %g 0 %g" % (STEP / 2, stop, step),
                "let t_end = time[length(time)-1]", "print t_end",
                "wrdata write.txt v(dram) v(dq) v(wr_clk) i(vdd) i(vddq)"]
     return finish(lines, control), burst, stop
@@ -299,6 +309,41 @@ def choose_codes(table, forced=None):
         return {"pu": forced, "pd": forced, "odt": forced}
     pd = nearest_code(table["pd"])
     return {"pu": nearest_code(table["pu"]), "pd": pd, "odt": pd}
+
+
+def launch_timing(ctx, codes, idle_before=IDLE_BEFORE, line="board", step=5e-12):
+    """When the first burst word is launched and reaches the AP pad.
+
+    One burst word is written after idle_before idle words at a maximum
+    step of step. Returns the launch edge of that word (the first wr_clk
+    edge that takes it) after the first wck edge that follows the reset
+    release, and the time from that edge to the word's first bit crossing
+    VDDQ/4 at the AP pad, both in seconds.
+    """
+    deck, burst, stop = write_deck(ctx, codes, line, count=1, idle_after=3,
+                                   idle_before=idle_before, step=step)
+    spice.run(deck, ctx.workdir, "launch", tstop=stop)
+    data = spice.read_wrdata(ctx.workdir / "write.txt")
+    return first_launch(data, burst, ctx.params["vdd"], ctx.params["vddq"], idle_before)
+
+
+def first_launch(data, burst, vdd, vddq, idle_before=IDLE_BEFORE):
+    """launch_offset and tx_latency of a burst's first bit (see launch_timing)."""
+    t = data["time"]
+    if burst[0] != 1:
+        raise ValueError("the burst must start with a 1 to time its first edge")
+    _, first_edge, _ = schedule()
+    launch_after = first_edge + (idle_before - 0.5) * WORD_PERIOD
+    edges = rising_edges(t, data["v(wr_clk)"], vdd)
+    edges = edges[edges > launch_after]
+    if edges.size == 0:
+        raise spice.SimulationError("wr_clk made no edge after %g s" % launch_after)
+    at_dq = crossings(t, data["v(dq)"], vddq / 4, rising=True)
+    at_dq = at_dq[at_dq > edges[0]]
+    if at_dq.size == 0:
+        raise spice.SimulationError("no bit at the AP pad after %g s" % edges[0])
+    return {"launch_offset": float(edges[0] - first_edge),
+            "tx_latency": float(at_dq[0] - edges[0])}
 
 
 def write_burst(ctx, codes, line):

@@ -108,30 +108,30 @@ C {devices/lab_pin.sym} 1040 710 0 0 {name=l62 lab=rd_gate}
 C {devices/lab_pin.sym} 1080 740 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1080 710 0 0 {name=l64 lab=vss}
 T {2 fins: drives the N1 gate only} 1000 760 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -200 950 0 0 {name=N17 model=pmos_lvt nfin=3}
+C {devices/pfet.sym} -200 950 0 0 {name=N17 model=pmos_lvt nfin=6}
 C {devices/lab_pin.sym} -180 920 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} -220 950 0 0 {name=l66 lab=s2b}
 C {devices/lab_pin.sym} -180 980 0 0 {name=l67 lab=x}
 C {devices/lab_pin.sym} -180 950 0 0 {name=l68 lab=vdd}
-T {3:2 ratio: trip point near second stage CM} -260 1000 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 220 950 0 0 {name=N18 model=nmos_lvt nfin=2}
+T {6 fins, 3:2 with N18: twice the 2-fin cross pair, so x flips on the first strobe edges} -260 1000 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 220 950 0 0 {name=N18 model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 240 920 0 0 {name=l69 lab=x}
 C {devices/lab_pin.sym} 200 950 0 0 {name=l70 lab=s2b}
 C {devices/lab_pin.sym} 240 980 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 240 950 0 0 {name=l72 lab=vss}
-T {2 fins: light load on s2b} 160 1000 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 640 950 0 0 {name=N19 model=pmos_lvt nfin=3}
+T {4 fins: twice the cross pair, as N17} 160 1000 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 640 950 0 0 {name=N19 model=pmos_lvt nfin=6}
 C {devices/lab_pin.sym} 660 920 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 620 950 0 0 {name=l74 lab=s2}
 C {devices/lab_pin.sym} 660 980 0 0 {name=l75 lab=y}
 C {devices/lab_pin.sym} 660 950 0 0 {name=l76 lab=vdd}
-T {3 fins: matches N17} 580 1000 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1060 950 0 0 {name=N20 model=nmos_lvt nfin=2}
+T {6 fins: matches N17} 580 1000 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1060 950 0 0 {name=N20 model=nmos_lvt nfin=4}
 C {devices/lab_pin.sym} 1080 920 0 0 {name=l77 lab=y}
 C {devices/lab_pin.sym} 1040 950 0 0 {name=l78 lab=s2}
 C {devices/lab_pin.sym} 1080 980 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1080 950 0 0 {name=l80 lab=vss}
-T {2 fins: matches N18} 1000 1000 0 0 0.2 0.2 {}
+T {4 fins: matches N18} 1000 1000 0 0 0.2 0.2 {}
 C {devices/pfet.sym} -200 1190 0 0 {name=N21 model=pmos_lvt nfin=2}
 C {devices/lab_pin.sym} -180 1160 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} -220 1190 0 0 {name=l82 lab=y}

@@ -63,17 +63,124 @@ vss                               supply     ground
 3. Read protocol
 ================
 
-A read burst is a static preamble of three strobe periods, a toggling
-preamble of eight, 128 UI of data (127 PRBS7 bits and a fill bit) and a
-postamble of eight strobe periods. The toggling preamble is longer than the
-strobe path's insertion delay at every corner, so the edge that samples bit
-0 is a steady one. rd_gate opens and rx_rst falls in the static preamble as
-it reaches the AP pads. The clock gate after the interpolator opens only
-while its input is low, so the first edge that it passes is a whole edge of
-the toggling preamble, in any quadrant. rd_gate closes and rx_rst rises four
-strobe periods after the postamble.
+A read burst is a static preamble, a toggling preamble of eight strobe
+periods, 128 UI of data (127 PRBS7 bits and a fill bit) and a postamble of
+eight strobe periods. The lane bench starts from the static preamble as its
+operating point, with every latch and flip-flop held at its reset state.
+rd_gate opens two strobe periods and rx_rst falls one strobe period before
+the first toggling edge reaches the AP pads. The clock gate after the
+interpolator opens only while its input is low, so the first edge that it
+passes is a whole edge of the toggling preamble, in any quadrant. rd_gate
+closes one strobe period after the postamble, and the write burst follows
+with odt_en low two UI before its first bit reaches the AP pad.
 
-4. Results
+4. Training logic
+=================
+
+``dq_byte_ctrl`` (``rtl/``) trains one byte on the core clock clk (600 MHz).
+Read words cross from rd_clk through an asynchronous FIFO with Gray
+pointers, written only while word_valid is high, and write words cross to
+wr_clk the same way. Every time-out counts clk. Each check opens rd_gate for
+one burst, and a bit passes when its checker synchronised on its first 1
+within 32 bits, seeded its PRBS7 from the next seven bits and compared the
+following 120 bits without error. A stuck bit, a missing strobe or a Vref
+above the pad's high level therefore fails.
+
+The sequence is listed below.
+
+1. Strobe centring at tap code 0 and Vref at VDDQ/4: a coarse sweep in steps
+   of 8 codes, the longest circular run of the byte's composite passes kept
+   on the fly, its edges found by binary search and its centre taken modulo
+   256. A bit with no passing code is swept again at tap codes 8, 16 and 24
+   before it is flagged.
+2. Vref: both edges of the passing range in 2.5 mV steps, centred, with a
+   programmable wait after each step.
+3. DFE weight of every bit in parallel. A weight's figure is the smallest of
+   the three eye widths, in passing strobe codes, at Vref and at Vref
+   +-10 codes, with their sum breaking ties. The scan passes ties and dips,
+   stops after three weights in a row below the best or at code 31, and
+   takes the centre of the longest run of weights at the best figure. The
+   three Vref levels are the inner loop, and each eye edge is tracked from
+   the previous weight's.
+4. Strobe and Vref re-centring with the trained weights, within 64 codes of
+   the first centre.
+5. Word rotation of every bit, from a known 128-bit pattern that is not a
+   PRBS, at the final strobe code.
+
+A bit that passes at no setting is flagged in FLAGS and left out of the
+byte's composite window. A step that reaches its limit sets its bit in
+STATUS, and a byte with no unflagged bit sets cal_fail.
+
+The ports added to those of the architecture are listed below.
+
+==================  =========  ============================================
+Port                Direction  Function
+==================  =========  ============================================
+rd_pattern          out        1: the DRAM sends the rotation pattern, 0: PRBS7
+busy, done          out        training under way, training finished
+rd_data[8][15:0]    out        16-bit word of each bit at its trained rotation
+rd_valid[8]         out        rd_data of that bit is valid
+==================  =========  ============================================
+
+The registers are listed below. The code registers can be written only while
+the sequencer is idle.
+
+=======  ===============  =====================================================
+Address  Name             Contents (reset value)
+=======  ===============  =====================================================
+00       CTRL             [0] train, [1] one read at the trained rotation,
+                          [2] that read uses the pattern, [3] PRBS7 on tx_word
+01       STATUS           [0] busy, [1] done, [2] cal_fail, [3] FIFO overflow,
+                          [4] read timed out, [7:5] step, [12:8] step time-outs
+02       FLAGS            [7:0] bits flagged
+03       PASS             [7:0] pass and [15:8] synced, last read
+04       VREF_START       Vref code of step 1 (50)
+05       VREF_WAIT        clk after a Vref step (32)
+06       READ_TIMEOUT     clk for one read (48)
+07       DRIVE            pu [4:0], pd [9:5], odt [14:10] (16 each)
+08-0C    STEP_LIMIT 1-5   step time-outs in units of 1024 clk (32, 8, 255, 8, 1)
+0D       CHECKS           reads made in training
+0E, 0F   STROBE, VREF     trained codes
+10-17    TAP 0-7          trained tap code of each bit
+18-1F    ERRORS 0-7       [7:0] wrong bits, [14:8] bits compared, last read
+20-27    ROTATION 0-7     [4:0] rotation, [15:8] sync position, last read
+28-31    STEP_END, TOTAL  clk at the end of steps 1 to 4 and in all (24 bits)
+34       CENTRE           [7:0] step-1 strobe centre, [14:8] step-2 Vref
+35       TAP_START        2 bits a bit: tap code of its step-1 pass, in eights
+=======  ===============  =====================================================
+
+Yosys (read_slang) synthesises the logic with no latch to 15,886 generic
+cells, and Verilator lints it clean (``make logic-lint logic-synth``, run by
+``make check``). Mapped to the kit's typical libraries it is 17,349 cells
+with 3,006 flip-flops (``make logic-cells``), of which the 8 x 128-bit read
+FIFO takes about 4,000.
+
+5. Link model
+=============
+
+The link model (``samphire/model``) takes its parameters from short block
+simulations at the corner (``samphire/characterise.py``): the pad pulse of
+each channel with the ODT at its code, the summer's DC transfer at all 32
+tap codes and both previous-bit states, its delay and pole, the slicer's
+sampling instant, the loop delay from the other slice's clock edge to its
+tap current, the strobe's absolute delay with the byte's clock load at eight
+probe codes, and the settled duty-cycle error. The summer output at each
+sampling edge is the DC transfer of the filtered pad voltage at the state of
+the other slice's last decision, with the tap switching at that slice's edge
+plus the loop delay and settling through the pole. Each bit adds its own
+skew, offset and crosstalk (a fraction of its two neighbours' dv/dt).
+
+The model bench trains two bytes of 16 bits on each channel with the logic
+in Icarus, each with skew (4 ps rms), crosstalk (1.0 +- 0.3 ps of dv/dt) and
+offset (4 mV rms) drawn from fixed, named seeds, and a third byte that holds
+a bit whose receiver offset (0.5 V) keeps it at 0 at every setting. Bit 0
+of the first byte carries nothing injected and is the lane's own bit. Its
+codes go to the transistor lane unchanged. The eye that is compared with the
+lane is computed as the lane computes it, and the timing margin at 1e-12 is
+an estimate that assumes 2 mV rms input noise, 1 ps rms random jitter,
+random data and correct previous decisions.
+
+6. Results
 ==========
 
 The lane figures below come from the schematic, from the ``signoff run`` of
@@ -97,7 +204,7 @@ The read energy counts the summers and tap DACs, the slicers, the
 deserialisers, the bit's clock buffers and one eighth of the strobe path,
 integrated over the 128 UI of the burst at the pad.
 
-5. Block figures
+7. Block figures
 ================
 
 The block figures below come from the schematic. The resolve and strobe
@@ -131,7 +238,7 @@ at 4.8 GHz. With 40 ohm at both ends, the board channel's main cursor is
 153 mV and its first post-cursor 33 mV at a 250 mV swing, and the
 package-on-package channel's echo is 18.9% of its main cursor at 2.5 UI.
 
-6. Open items
+8. Open items
 =============
 
 Every row of the specification that is not met, and every part that is not

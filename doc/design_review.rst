@@ -151,3 +151,164 @@ not built yet is marked *later*, and the part stands on signoff/pending.
      - With no passing code at tap 0, the coarse strobe sweep is repeated at
        higher tap codes before the bit is flagged.
      - logic bench case of a DFE-only bit (*later*).
+
+2. Review of the first lane and of the revised plan
+===================================================
+
+The first lane on transistors was read once more as a design review, and the
+plan's revised sections were read again. The findings L1 to L15 and P1 to P5
+are listed below with their fixes. Findings marked *corners work* are repaired
+with the receiver, strobe and offset work, and their tests are built there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The StrongARM's 8-fin cross pair and 32-fin input pair give 7.8 mV
+       sigma at its input, about 19 mV at 3 sigma at the pad through a
+       summer gain of 1.28 at ss_hot.
+     - breaks offset_3sigma
+     - Slicer share under 3.5 mV sigma at the lowest gain and a higher
+       summer gain.
+     - offset bench (*corners work*).
+   * - L2
+     - The summer pair leaves saturation below Vref at ss_hot, so the gain
+       at the two previous-bit states is 1.36 and 0.90 at code 31.
+     - breaks offset_3sigma, eye margin
+     - Pair saturated over Vref +-60 mV at both slow corners.
+     - resolve bench gain at both states (*corners work*).
+   * - L3
+     - The tap DAC's mirror sources are in triode at code 31 at ss_hot, so
+       full scale is 0.18 mA against 0.40 mA.
+     - breaks tap_span at a crossed corner
+     - Replica switch in the diode leg, or wider switches.
+     - resolve tap_span_mv at every corner and crossed corner (*corners
+       work*).
+   * - L4
+     - The dummy pair's common node floats at code 31 and joins out_p to
+       out_n.
+     - degrades gain and offset
+     - Two separate dummy halves.
+     - resolve gain at code 31 (*corners work*).
+   * - L5
+     - The loop-slack case advances clk_b by 3 ps against a measured 4.2
+       to 8.2 ps, holds the pad still and takes its reference after clk_b.
+     - optimistic dfe_loop_slack
+     - Measured duty-cycle error plus its mismatch share, a toggling pad,
+       a reference before clk_b.
+     - resolve loop_slack_ps (*corners work*).
+   * - L6
+     - The strobe sweep read codes before the weight nets settled, and
+       never judged the wrap step or the falling edge.
+     - mis-measures strobe_monotonic
+     - Thermometer MSBs, weight nets that settle within a period, a two-
+       read settle check.
+     - strobe bench with the settle check (*corners work*).
+   * - L7
+     - The mixing node drags its later input, so the mixer sees 71 to 74
+       ps of spacing and edges on a reduced swing.
+     - breaks the 60 ps edge rule
+     - Enable device at the mixing node, full-swing buffers into slew
+       capacitors.
+     - strobe bench edge time (*corners work*).
+   * - L8
+     - The single-ended clock tree makes 4.2 to 5.0 ps of settled duty-
+       cycle error, and dqs_rx's small loads add about 8 ps at 3 sigma.
+     - breaks the loop's 3 ps budget
+     - Both phases to the clock buffers, or a trained corrector; dqs_rx
+       loads scaled with its pair.
+     - strobe dcd_ps, offset bench dcd_3sigma_ps (*corners work*).
+   * - L9
+     - The first clock edge after the preamble arrives 23 ps late, and the
+       strobe bench anchored its delays on it.
+     - breaks model centring
+     - Whole periods from the first edge, phase from a settled edge.
+     - the model's strobe delays are taken from settled edges in the block
+       simulation; the strobe bench's anchor is *corners work*.
+   * - L10
+     - The lane's ODT and drive codes were 16 at every corner, about 51
+       ohm at ss_hot and 30 ohm at ff_cold.
+     - optimistic eye_width_dfe
+     - Codes nearest 40 ohm from the write bench's impedance table at each
+       corner.
+     - lane and model benches print the codes and their impedance at every
+       corner.
+   * - L11
+     - The write turnaround came from guessed latencies, a bit 1 mV past
+       VDDQ/4 passed, and write_bits was a constant.
+     - weak write_burst
+     - Turnaround from the measured first write edge, write eye height and
+       width at the DRAM pad, bits counted.
+     - lane write figures at every corner, with known-answer tests.
+   * - L12
+     - The eye's +-25 mV was referred through a slope taken at 125 mV,
+       away from the lane's Vref and tap state.
+     - mis-measures eye_width_dfe
+     - Thresholds from a DC sweep at the lane's own Vref and tap code,
+       both previous-bit states.
+     - lane eye_width_ui, with a measurement test.
+   * - L13
+     - The lane's figure functions had no tests, and a VCVS, a B source,
+       an I source or a 1 milliohm source resistor passed the ideal-
+       element test.
+     - a wrong figure or an ideal source passes CI
+     - Known-answer tests for every figure function; every non-RC element
+       on a signal net flagged, a floor on source resistors.
+     - pytest.
+   * - L14
+     - A whole CI run took 521 CPU minutes, which a 2-core CI machine
+       cannot finish in 120 minutes.
+     - CI cannot land on a 2-core machine
+     - A 5 ps maximum step checked once against 1 ps, bursts without idle
+       spans.
+     - the benches' printed cpu_s and README's record of the whole run.
+   * - L15
+     - On a second machine the lane's operating point converged only by
+       source stepping, and the runner took the warning of the failed gmin
+       stepping as an error.
+     - CI fails on a clean clone
+     - A .nodeset for every latch, flip-flop and divider from the reset
+       state, and an error rule that judges the operating point and the
+       transient, not a warning whose fallback succeeded.
+     - the lane at every corner in CI; runner tests on both kinds of log.
+   * - P1
+     - The revised strobe sweep needs three cycles a code at a 1 ps step,
+       about 68 CPU minutes a corner.
+     - CI cannot land on a 2-core machine
+     - Code changed just after the read edge, two reads a code, fine steps
+       only near the read edges.
+     - the strobe bench's cpu_s; the rebuilt sweep is *corners work*.
+   * - P2
+     - A 224-fin dqs_rx pair alone spends 2.95 ps of the 3 ps duty-cycle
+       budget, and a 16-fin restoring stage adds 3.6 ps.
+     - breaks loop slack
+     - Root-sum-square budget: 480-fin dqs_rx, 64-fin restoring stage.
+     - offset bench dcd_3sigma_ps (*corners work*).
+   * - P3
+     - A model eye taken as a window of t_n with the tap fully applied
+       reads about 31% wider than the lane's eye at ss.
+     - breaks model_agreement
+     - The compared eye is computed as the lane computes it, with the tap
+       switching at the other slice's edge plus the loop delay through the
+       summer's pole.
+     - lane model_eye_error_pct and centre_offset_ps at every corner.
+   * - P4
+     - A 0.35 mA tap at 10 mS gives exactly 70 mV at tt, and the cold
+       corners read about 61 to 64 mV.
+     - breaks tap_span
+     - Full scale about 0.42 mA or a tap reference that tracks gm, with 5%
+       margin.
+     - resolve tap_span_mv at every corner and crossed corner (*corners
+       work*).
+   * - P5
+     - Fifteen 4-unit cells and the binary LSBs make 63 units, so each
+       quadrant boundary gives a 0 ps step.
+     - a correct circuit fails strobe_monotonic
+     - A 64th unit tied to the earlier phase.
+     - strobe bench reversals over all 256 codes (*corners work*).

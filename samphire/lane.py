@@ -1,22 +1,14 @@
 # ----------------------------------------------------------------------------
-# lane.py: transistor lane deck, its codes and its figures
+# lane.py: transistor lane deck, its run and its figures
 # ----------------------------------------------------------------------------
 """The whole lane in one transient: a PRBS7 read burst from the bench DRAM
 through the board channel into the IP, then a 32-bit write burst back.
 
-Until the training logic exists, the codes come from a stated calculation on
-a short probe run of the same IP and bench at the same corner:
-
-* Vref is half the pad's DC high level, the sum of the pad pulse's cursors.
-* The DFE weight cancels the first post-cursor h1, half on each side of the
-  decision, so the tap code is h1 over the DAC's two-sided trip shift per
-  code (the resolve bench's DC sweep, run at the corner).
-* The strobe code puts the slicers' clock edges on the peak of the summer
-  output's pulse. The strobe delay is measured at codes 0, 64, 128 and 192
-  in one probe run and interpolated linearly between them.
-* rd_gate opens and rx_rst falls in the static preamble at the AP pads.
-  The clock gate after the interpolator opens only while its input is low,
-  so the first edge it passes is a whole edge of the toggling preamble.
+The strobe, Vref and tap codes come from the training logic. The ODT and
+driver codes are those nearest 40 ohm in the write bench's impedance table,
+and the write clock is started so that the first write bit reaches the AP
+pad a stated gap after odt_en falls, from the write path's launch timing
+measured at the same corner.
 
 The word position of every bit follows from the simulated clock edges, not
 from the data. Bit n is the bit whose summer-output peak falls within half
@@ -25,13 +17,15 @@ edges m-5 to m-2 (and of the clk_b edge after each) into the word captured
 between clk_a edges m and m+1, oldest in rx_word bit 0.
 """
 
+import re
+import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
-from samphire import channel, netlist, spice, strobe
+from samphire import channel, ideal, netlist, spice, strobe
 from samphire.measure import bits, energy, eye, latency, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,44 +44,64 @@ LEVELS = ["dfe_pair", "des_1to4", "slave_delay", "quad_interp", "clk_tree",
 CHANNEL = ROOT / "build" / "channel" / "board.sp"
 
 # bench DRAM, nominal at every corner
-DRAM_OHMS = 40.0
-DRAM_PAD = 200e-15
-DRAM_EDGE = 30e-12          # 0 to 100 percent, linear
+DRAM_OHMS  = 40.0
+DRAM_PAD   = 200e-15
+DRAM_EDGE  = 30e-12         # 0 to 100 percent, linear
 
 # bench sources into the IP
-SOURCE_OHMS = 200.0
-CODE_OHMS = 1000.0
-VREF_OHMS = 500.0
-VREF_DECAP = 2e-12
-WCK_OHMS = 50.0
+SOURCE_OHMS  = 200.0
+CODE_OHMS    = 1000.0
+VREF_OHMS    = 500.0
+VREF_DECAP   = 2e-12
 CONTROL_EDGE = 30e-12
-BIAS = {"ibias_a": 100e-6, "ibias_b": 100e-6, "iref_a": 52e-6, "iref_b": 52e-6}
-BIAS_SHUNT = 1e6
-WCK_LEAD = 3.0e-9           # wck start ahead of the write turnaround
-WR_CLK_DELAY = 100e-12      # wck edge to wr_clk, about, at tt
-TX_LATENCY = 2.2e-9         # wr_clk edge to bit 0 at the AP pad, about
-CHANNEL_DELAY = 1.0e-9
+BIAS         = {"ibias_a": 100e-6, "ibias_b": 100e-6, "iref_a": 52e-6, "iref_b": 52e-6}
+BIAS_SHUNT   = 1e6
 
 # codes
-VREF_STEP = 2.5e-3
-VREF_CODES = 128
-TAP_CODES = 32
+VREF_STEP    = 2.5e-3
+VREF_CODES   = 128
+TAP_CODES    = 32
 STROBE_CODES = 256
-DRIVE_CODE = 16
-ODT_CODE = 16
-EYE_MARGIN = 25e-3
-STEP = "1p"
+EYE_MARGIN   = 25e-3
+SWEEP        = 100e-3       # threshold sweep either side of Vref
+SWEEP_STEP   = 0.5e-3
 
-# read protocol, in strobe periods
-T_START = 0.4e-9
-STATIC_PREAMBLE = 3
+# transient
+OUTPUT_STEP  = 1e-12
+MAX_STEP     = 5e-12
+
+# bursts
+T_TOGGLE        = 50e-12    # first dqs_t edge at the DRAM
 TOGGLE_PREAMBLE = 8         # longer than the strobe path's delay at ss_hot
-POSTAMBLE = 8
-WRITE_BITS = 32
+POSTAMBLE       = 8
+WRITE_BITS      = 32
+WRITE_GAP       = 2 * UI    # odt_en falling to the first write bit at the AP pad
+IDLE_WORDS      = 1         # tx_word idle words ahead of the write burst
 
 SUPPLIES = ["vdd_rx", "vdd_des", "vdd_clk", "vdd_strobe", "vdd_tx", "vdd_load"]
 ENERGY_WEIGHTS = {"vdd_rx": 1.0, "vdd_des": 1.0, "vdd_clk": 1.0,
                   "vdd_strobe": 1.0 / 8}
+
+# Storage nodes of every flip-flop without reset, latch, slicer and strobe
+# receiver at reset, as a fraction of VDD. Each holds a 0, because every
+# data input is 0 at reset, and dqs_rx holds the static preamble (dqs_t
+# low). The slicers start in their reset phase. dffr is left out, because
+# rx_rst and tx_rst are high at t = 0 and set it alone.
+RESET_STATE = {
+    "dff":    {"mx": 0, "my": 1, "sx": 1, "sy": 0},
+    "dlatch": {"x": 0, "y": 1},
+    "slicer": {"q": 0, "qb": 1, "op": 0, "on": 0},
+    "dqs_rx": {"x": 0, "y": 1},
+}
+
+# The initial states pin every storage node through the operating point,
+# and Gillespie's source stepping is its one method. At tt, direct Newton
+# failed from the same start and gmin stepping took several times longer.
+# KLU gave the same waveforms as the sparse solver on a 4 ns slice at tt
+# (clock edges within 0.001 ps, summer outputs within 0.001 mV) for 19%
+# less CPU.
+OPERATING_POINT = ".option rshunt=1e9 noopiter gminsteps=0 klu"
+OP_PATH = "source"
 
 
 # ----------------------------------------------------------------------------
@@ -97,27 +111,25 @@ ENERGY_WEIGHTS = {"vdd_rx": 1.0, "vdd_des": 1.0, "vdd_clk": 1.0,
 class Plan:
     """Codes and event times of one lane run."""
 
+    strobe_code: int = 0
     vref_code: int = 50
     tap_code: int = 0
-    strobe_code: int = 0
     vbias: float = 0.3
-    odt_code: int = ODT_CODE
-    pu_code: int = DRIVE_CODE
-    pd_code: int = DRIVE_CODE
-    release: float = T_START + 2 * TCK
+    odt_code: int = 16
+    pu_code: int = 16
+    pd_code: int = 16
+    flight: float = 0.0             # board channel, DRAM pad to AP pad
+    summer_delay: float = None      # DRAM bit start to summer-output peak
+    thresholds: dict = None         # previous bit -> summer output at Vref -+ 25 mV
+    gain: float = 1.0               # summer slope about the trip points, both states' mean
+    launch_offset: float = WORD + 100e-12   # first wck edge after release to the launch edge
+    tx_latency: float = 2.2e-9      # launch edge to the first write bit at the AP pad
     read_bits: list = field(default_factory=prbs.read_burst)
     write_bits: list = field(default_factory=lambda: prbs.prbs7(WRITE_BITS))
     write: bool = True
-    flight: float = 0.0             # board channel, DRAM pad to AP pad
-    summer_delay: float = 0.0       # DRAM bit start to summer-output peak
-    gain: float = 1.0               # summer gain at the tap code
     notes: list = field(default_factory=list)
 
-    t_static = T_START
-
-    @property
-    def t_toggle(self):
-        return self.t_static + STATIC_PREAMBLE * TCK
+    t_toggle = T_TOGGLE
 
     @property
     def t_bit0(self):
@@ -133,46 +145,70 @@ class Plan:
 
     @property
     def t_gate_open(self):
-        """One strobe period into the static preamble at the AP pads."""
-        return self.t_static + self.flight + TCK
+        """Two strobe periods before the first toggling edge reaches the AP."""
+        return self.t_toggle + self.flight - 2 * TCK
+
+    @property
+    def release(self):
+        """rx_rst falls one strobe period before the first toggling edge."""
+        return self.t_toggle + self.flight - TCK
 
     @property
     def t_gate_close(self):
-        return self.t_postamble_end + self.flight + 4 * TCK
+        return self.t_postamble_end + self.flight + TCK
 
     @property
-    def t_turnaround(self):
-        return self.t_gate_close + 2 * TCK
+    def t_strobe_off(self):
+        """The DRAM lets dqs_c fall once rd_gate has closed at the AP."""
+        return self.t_gate_close - self.flight + TCK
 
     @property
-    def t_wck(self):
-        """wck starts here; it is held low through the read burst."""
-        return self.t_turnaround - WCK_LEAD
+    def t_odt_off(self):
+        return self.t_gate_close + UI
 
     @property
-    def t_tx_release(self):
-        """tx_rst falls in the middle of a low half of wck."""
-        return self.t_wck + 3 * TCK + 1.5 * UI
-
-    def wr_clk(self, index):
-        """Predicted rising edge of wr_clk, from the first wck edge after
-        tx_rst falls; the launch flops take their data half a word earlier,
-        so a prediction within 400 ps serves."""
-        return self.t_wck + 4 * TCK + WR_CLK_DELAY + index * WORD
+    def t_write_pad(self):
+        """First write bit at the AP pad, as planned."""
+        return self.t_odt_off + WRITE_GAP
 
     @property
     def write_edges(self):
-        """The wr_clk edges that launch the four write words."""
-        first = 0
-        while self.wr_clk(first) < self.t_turnaround - TX_LATENCY:
-            first += 1
-        return [self.wr_clk(first + w) for w in range(WRITE_BITS // 8 + 1)]
+        """The wr_clk edges that launch the four write words, and one more."""
+        launch = self.t_write_pad - self.tx_latency
+        return [launch + w * WORD for w in range(WRITE_BITS // 8 + 1)]
+
+    @property
+    def t_wck(self):
+        """wck starts here, held low before; tx_rst falls 4.5 periods later."""
+        return self.write_edges[0] - self.launch_offset - 5 * TCK
+
+    @property
+    def wck_cycles(self):
+        """wck stops once the last write bit has left the AP pad."""
+        stop = self.t_write_pad + (WRITE_BITS + 2) * UI
+        return int(numpy.ceil((stop - self.t_wck) / TCK))
 
     @property
     def t_end(self):
         if not self.write:
             return self.t_gate_close
-        return self.write_edges[0] + TX_LATENCY + CHANNEL_DELAY + (WRITE_BITS + 8) * UI
+        return self.t_write_pad + self.flight + (WRITE_BITS + 2.5) * UI
+
+
+def check_codes(codes):
+    """The training codes as ints, or ValueError."""
+    limits = {"strobe_code": STROBE_CODES, "vref_code": VREF_CODES, "tap_code": TAP_CODES}
+    if codes is None:
+        raise ValueError("no codes")
+    out = {}
+    for name, count in limits.items():
+        value = codes.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, numpy.integer)):
+            raise ValueError("%s must be an integer, got %r" % (name, value))
+        if not 0 <= value < count:
+            raise ValueError("%s %d is outside 0 to %d" % (name, value, count - 1))
+        out[name] = int(value)
+    return out
 
 
 # ----------------------------------------------------------------------------
@@ -195,20 +231,22 @@ def pwl(events, start, edge):
 def dram(plan, vddq):
     """The DRAM's drivers: 40 ohm behind a PWL source, 200 fF pad.
 
-    While it receives, the same 40 ohm to a source at 0 V is its ODT.
+    The static preamble (dqs_t low, dqs_c high) is already there at t = 0.
+    While the DRAM receives, the same 40 ohm to a source at 0 V is its ODT.
     """
     dq = [(plan.t_bit0 + k * UI, vddq * bit) for k, bit in enumerate(plan.read_bits)]
     dq.append((plan.t_burst_end, 0.0))
-    strobe_t, strobe_c = [], [(plan.t_static, vddq)]
+    strobe_t, strobe_c = [], []
     cycles = TOGGLE_PREAMBLE + len(plan.read_bits) // 2 + POSTAMBLE
     for cycle in range(cycles):
         start = plan.t_toggle + cycle * TCK
         strobe_t += [(start, vddq), (start + UI, 0.0)]
         strobe_c += [(start, 0.0), (start + UI, vddq)]
-    strobe_c.append((plan.t_postamble_end + UI, 0.0))
+    strobe_c.append((plan.t_strobe_off, 0.0))
     lines = []
-    for pin, events in (("dq", dq), ("dqs_t", strobe_t), ("dqs_c", strobe_c)):
-        lines += ["vdram_%s dram_src_%s 0 %s" % (pin, pin, pwl(events, 0.0, DRAM_EDGE)),
+    for pin, events, start in (("dq", dq, 0.0), ("dqs_t", strobe_t, 0.0),
+                               ("dqs_c", strobe_c, vddq)):
+        lines += ["vdram_%s dram_src_%s 0 %s" % (pin, pin, pwl(events, start, DRAM_EDGE)),
                   "rdram_%s dram_src_%s dram_%s %g" % (pin, pin, pin, DRAM_OHMS),
                   "cdram_%s dram_%s 0 %g" % (pin, pin, DRAM_PAD),
                   "xch_%s dram_%s %s board_channel" % (pin, pin, pin)]
@@ -232,6 +270,14 @@ def code(prefix, value, width, vdd):
     return lines
 
 
+def bias_sinks(currents):
+    lines = []
+    for node, current in currents.items():
+        lines += ["i%s %s 0 %g" % (node, node, current),
+                  "r%s_shunt %s 0 %g" % (node, node, BIAS_SHUNT)]
+    return lines
+
+
 def ip_call():
     ports = ["dq", "dqs_t", "dqs_c", "vref", "rd_gate", "rx_rst", "vbias",
              "ibias_a", "ibias_b", "iref_a", "iref_b"]
@@ -252,10 +298,60 @@ def next_stages():
     return lines
 
 
+def write_bench():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import write
+    return write
+
+
+def reset_state(text, vdd):
+    """Initial voltage of every storage node below the deck's top level.
+
+    Walks the subcircuit calls from the top and names each node as ngspice
+    does (xip.xpair.xslc_a.op), with a port taking the name of the net it
+    is wired to. Raises on an undefined subcircuit or a node given two
+    values.
+    """
+    blocks = netlist.parse(text)
+    values = {}
+
+    def walk(name, prefix, outer):
+        for line in blocks[name][1]:
+            called = netlist.subcircuit_call(line)
+            if called is None:
+                continue
+            if called not in blocks:
+                raise ValueError("%s calls %s, which is not defined" % (name or "top", called))
+            nodes = [outer(node) for node in netlist.element_nodes(line)]
+            ports = [port.lower() for port in blocks[called][0]]
+            if len(nodes) != len(ports):
+                raise ValueError("call with %d nodes for %d ports: %s"
+                                 % (len(nodes), len(ports), line))
+            instance = prefix + line.split()[0].lower()
+            wired = dict(zip(ports, nodes))
+
+            def inner(node, wired=wired, instance=instance):
+                key = node.lower()
+                if key in netlist.GROUND:
+                    return "0"
+                return wired.get(key, instance + "." + key)
+
+            for node, level in RESET_STATE.get(called, {}).items():
+                net = inner(node)
+                if values.get(net, level) != level:
+                    raise ValueError("node %s held at two levels" % net)
+                values[net] = level
+            walk(called, instance + ".", inner)
+
+    walk("", "", lambda node: "0" if node.lower() in netlist.GROUND else node.lower())
+    return {net: level * vdd for net, level in values.items()}
+
+
 def deck_text(ctx, plan, tstop, nodes):
     vdd, vddq = ctx.params["vdd"], ctx.params["vddq"]
+    write = write_bench()
     lines = ["samphire-dq lane at %s" % ctx.corner,
-             ctx.includes(LEVELS).rstrip(), ""]
+             ctx.includes(LEVELS).rstrip(), ".include %s" % CHANNEL, ""]
     lines += ["* supplies"] + ["v%s %s 0 {vdd}" % (s, s) for s in SUPPLIES]
     lines += ["vvddq vddq 0 {vddq}", ""]
     lines += ["* bench DRAM and board channels"] + dram(plan, vddq) + [""]
@@ -264,10 +360,7 @@ def deck_text(ctx, plan, tstop, nodes):
               "vvref vref_src 0 %.5g" % (plan.vref_code * VREF_STEP),
               "rvref vref_src vref %g" % VREF_OHMS,
               "cvref vref 0 %g" % VREF_DECAP]
-    lines += static("vbias", plan.vbias)
-    for node, current in BIAS.items():
-        lines += ["i%s %s 0 %g" % (node, node, current),
-                  "r%s_shunt %s 0 %g" % (node, node, BIAS_SHUNT)]
+    lines += static("vbias", plan.vbias) + bias_sinks(BIAS)
     lines += code("sc", plan.strobe_code, 8, vdd) + code("tc", plan.tap_code, 5, vdd)
     lines += code("odt", plan.odt_code, 5, vdd) + code("pu", plan.pu_code, 5, vdd)
     lines += code("pd", plan.pd_code, 5, vdd) + [""]
@@ -275,16 +368,15 @@ def deck_text(ctx, plan, tstop, nodes):
     lines += ["* read controls"]
     lines += control("rd_gate", 0.0, [(plan.t_gate_open, vdd), (plan.t_gate_close, 0.0)])
     lines += control("rx_rst", vdd, [(plan.release, 0.0), (plan.t_gate_close, vdd)])
-    lines += control("odt_en", vdd, [(plan.t_turnaround, 0.0)]) + [""]
+    lines += control("odt_en", vdd, [(plan.t_odt_off, 0.0)]) + [""]
 
+    # wck and tx_rst as the write bench drives them, so that its launch
+    # timing holds here
     lines += ["* write clock, and tx_word from the RTL's launch flops on wr_clk"]
     if plan.write:
-        lines += ["vwck wck_src 0 pulse(0 %g %.5e %.5e %.5e %.5e %.5e)"
-                  % (vdd, plan.t_wck, CONTROL_EDGE, CONTROL_EDGE, UI - CONTROL_EDGE, TCK)]
+        lines += write.clock_and_reset("wck", "tx_rst", plan.t_wck, plan.wck_cycles)
     else:
-        lines += ["vwck wck_src 0 0"]
-    lines += ["rwck wck_src wck %g" % WCK_OHMS]
-    lines += control("tx_rst", vdd, [(plan.t_tx_release, 0.0)] if plan.write else [])
+        lines += static("wck", 0.0, write.SOURCE_RES) + static("tx_rst", vdd, write.SOURCE_RES)
     words = [plan.write_bits[8 * w:8 * w + 8] for w in range(WRITE_BITS // 8)]
     for bit in range(8):
         events = []
@@ -296,28 +388,42 @@ def deck_text(ctx, plan, tstop, nodes):
         lines.append("xlaunch%d txd%d wr_clk tx%d tx%d_b vdd_load 0 dff" % (bit, bit, bit, bit))
     lines.append("")
 
-    lines += ["* IP and its next stages", ip_call()] + next_stages()
-    lines += ["", ".end"]
+    lines += ["* IP and its next stages", ip_call()] + next_stages() + [""]
+
     # A 1 Gohm shunt on every node lets the operating point converge at the
     # cold corners, where gmin and source stepping both failed without it.
-    lines.insert(-1, ".option rshunt=1e9")
-    circuit = netlist.add_wire_loads("\n".join(lines) + "\n", top=True)
-    circuit = circuit.replace(
-        ".include %s" % ctx.netlist,
-        ".include %s\n.include %s" % (ctx.netlist, CHANNEL), 1)
-    body = circuit.rstrip()
+    lines += ["* operating point", OPERATING_POINT]
+    if plan.write and plan.t_wck <= 0:
+        raise ValueError("wck would start at %g s, before the run" % plan.t_wck)
+    body = netlist.add_wire_loads("\n".join(lines + [".end"]) + "\n", top=True)
+    expanded = ideal.expand_includes(
+        body, lambda path: "" if Path(path) == Path(ctx.header) else Path(path).read_text())
+    state = reset_state(expanded, vdd)
+    body = body.rstrip()
     if not body.endswith(".end"):
         raise ValueError("deck without .end")
-    run = [".control", "tran %s %.5e" % (STEP, tstop),
+    held = [".ic v(%s)=%.4g" % item for item in sorted(state.items())]
+    run = [".control",
+           "save " + " ".join(saved(name) for name in nodes),
+           "tran %g %.6e 0 %g" % (OUTPUT_STEP, tstop, MAX_STEP),
            "let t_end = time[length(time)-1]", "print t_end",
            "linearize", "set wr_singlescale", "set wr_vecnames",
            "wrdata %s %s" % ("lane.data", " ".join(nodes)), ".endc", ".end"]
-    return body[:-4] + "\n".join(run) + "\n"
+    return body[:-4] + "\n".join(held + run) + "\n"
+
+
+def saved(name):
+    """The save-list name of a wrdata vector, v(node) or i(source)."""
+    match = re.match(r"^([vi])\((\S+)\)$", name.strip(), re.I)
+    if not match:
+        raise ValueError("vector %r is neither v(node) nor i(source)" % name)
+    kind, what = match.groups()
+    return what if kind.lower() == "v" else what + "#branch"
 
 
 def nodes(currents=True):
     names = ["v(dq)", "v(dram_dq)", "v(vref)", "v(rd_clk)", "v(word_valid)",
-             "v(wr_clk)", "v(xip.clk_a)", "v(xip.clk_b)",
+             "v(wr_clk)", "v(rd_gate)", "v(odt_en)", "v(xip.clk_a)", "v(xip.clk_b)",
              "v(xip.xpair.sum_a_p)", "v(xip.xpair.sum_a_n)",
              "v(xip.xpair.sum_b_p)", "v(xip.xpair.sum_b_n)",
              "v(xip.qa)", "v(xip.qb)"]
@@ -328,194 +434,214 @@ def nodes(currents=True):
 
 
 def simulate(ctx, plan, name, tstop, currents=True):
+    """One lane transient; returns its waveforms and its operating point's
+    path in words."""
     text = deck_text(ctx, plan, tstop, nodes(currents)).replace(
         "wrdata lane.data", "wrdata %s.data" % name)
     spice.run(text, ctx.workdir, name, tstop=tstop)
-    return spice.read_wrdata(ctx.workdir / (name + ".data"))
+    log = (Path(ctx.workdir) / (name + ".log")).read_text(errors="replace")
+    paths = spice.operating_points(log)
+    return spice.read_wrdata(ctx.workdir / (name + ".data")), paths
 
 
-# ----------------------------------------------------------------------------
-# Probe runs and codes
-# ----------------------------------------------------------------------------
 def rising(t, v, level, after=0.0):
     edges = latency.crossings(t, v, level, rising=True)
     return edges[edges > after]
 
 
-PROBE_CODES = [0, 64, 128, 192]
-PROBE_LEAD = 5              # strobe periods at code 0 before the first step
-PROBE_CYCLES = 3            # strobe periods at each later code
-PROBE_PASSED = 150e-12      # an edge this long after a step has seen the new code
-PROBE_BEFORE = 40e-12       # and one this soon after the next step has not
-
-
-def probe_plan(vbias):
-    """A toggling strobe whose code steps through PROBE_CODES, and a lone DQ
-    bit 1 UI after the fourth. rx_rst falls in the static preamble."""
-    plan = Plan(vbias=vbias, write=False, flight=channel.delay("board"))
-    plan.read_bits = [0] * 4 + [1] + [0] * 35
-    plan.release = plan.t_static + plan.flight + 2 * TCK
-    return plan
-
-
-def code_step(plan, index):
-    """When PROBE_CODES[index] reaches the interpolator: half a UI after a
-    strobe edge reaches the AP pads, so no edge is mid-way through it."""
-    return plan.t_toggle + plan.flight + UI / 2 + \
-        (PROBE_LEAD + (index - 1) * PROBE_CYCLES) * TCK
-
-
-def probe(ctx, vbias):
-    """One transient of the IP for the strobe delay and the pad pulse."""
-    plan = probe_plan(vbias)
-    tstop = code_step(plan, len(PROBE_CODES)) + PROBE_BEFORE
+# ----------------------------------------------------------------------------
+# Summer thresholds
+# ----------------------------------------------------------------------------
+def threshold_deck(ctx, vref_code, tap_code):
+    """Summer and tap DAC at the lane's Vref and tap code, one pair for each
+    previous bit, with the pad input swept about Vref."""
     vdd = ctx.params["vdd"]
-    text = deck_text(ctx, plan, tstop, nodes(currents=False))
-    for bit in range(8):
-        events = [(code_step(plan, index), vdd * ((value >> bit) & 1))
-                  for index, value in enumerate(PROBE_CODES) if index > 0]
-        start = vdd * ((PROBE_CODES[0] >> bit) & 1)
-        old = "vsc%d sc%d_src 0 %.5g" % (bit, bit, start)
-        if old not in text:
-            raise ValueError("no strobe code source %d in the probe deck" % bit)
-        text = text.replace(old, "vsc%d sc%d_src 0 %s" % (bit, bit, pwl(events, start, CONTROL_EDGE)))
-    text = text.replace("wrdata lane.data", "wrdata probe.data")
-    spice.run(text, ctx.workdir, "probe", tstop=tstop)
-    return plan, spice.read_wrdata(ctx.workdir / "probe.data")
+    vref = vref_code * VREF_STEP
+    lines = ["samphire-dq lane: summer thresholds at Vref %.4g V, tap code %d"
+             % (vref, tap_code), ctx.includes().rstrip(),
+             "vvdd vdd 0 {vdd}",
+             "vvref vref_src 0 %.5g" % vref,
+             "rvref vref_src vref %g" % VREF_OHMS,
+             "vpad pad_src 0 %.5g" % vref,
+             "rpad pad_src pad %g" % SOURCE_OHMS]
+    lines += code("tc", tap_code, 5, vdd)
+
+    # state 1 is a previous 1, which steers the tap current to out_n
+    for state in (0, 1):
+        lines += static("tap_p%d" % state, vdd if state else 0.0)
+        lines += static("tap_n%d" % state, 0.0 if state else vdd)
+        lines += bias_sinks({"ibias_a%d" % state: BIAS["ibias_a"],
+                             "iref_a%d" % state: BIAS["iref_a"]})
+        lines += ["xsum%d pad vref tap_p%d tap_n%d itap%d idummy%d out_p%d out_n%d ibias_a%d vdd 0 rx_summer"
+                  % ((state,) * 8),
+                  "xdac%d tc0 tc1 tc2 tc3 tc4 iref_a%d itap%d idummy%d vdd 0 tap_dac"
+                  % ((state,) * 4)]
+    lines += [".option rshunt=1e9",
+              ".control",
+              "dc vpad %.6g %.6g %g" % (vref - SWEEP, vref + SWEEP, SWEEP_STEP),
+              "let vd0 = v(out_p0) - v(out_n0)",
+              "let vd1 = v(out_p1) - v(out_n1)",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata thresholds.data vd0 vd1",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def strobe_delays(plan, wave, vdd):
-    """Absolute delay from the DRAM's dqs_t rising edge to clk_a rising at
-    every probe code.
+def thresholds_from_sweep(sweep, transfer, vref):
+    """Summer outputs EYE_MARGIN either side of each state's trip point.
 
-    The last clk_a edge that saw each code gives its phase modulo TCK. The
-    first edge after the strobe reaches the AP, at code 0, fixes the whole
-    periods; a first edge lost in the slew-limited phases makes every delay
-    one period long, which moves no code and no sampling edge.
+    transfer maps the previous bit (0, 1) to the summer output along a pad
+    sweep about vref. The tap moves each state's trip point, the pad input
+    at which the output crosses zero, so the eye after the DFE is judged
+    25 mV at the pad either side of it. Returns ({state: (low, high)},
+    mean slope over the margins, {state: trip point}).
     """
-    t = wave["time"]
-    edges = rising(t, wave["v(xip.clk_a)"], vdd / 2, plan.t_toggle + plan.flight)
-    if edges.size == 0:
-        raise spice.SimulationError("no clk_a edge in the probe run")
-    delays = {}
-    for index, value in enumerate(PROBE_CODES):
-        low = plan.t_toggle if index == 0 else code_step(plan, index) + PROBE_PASSED
-        high = code_step(plan, index + 1) + PROBE_BEFORE
-        inside = edges[(edges > low) & (edges < high)]
-        if inside.size == 0:
-            raise spice.SimulationError("no clk_a edge at probe code %d" % value)
-        phase = (inside[-1] - plan.t_toggle) % TCK
-        near = edges[0] - plan.t_toggle if index == 0 else \
-            delays[0] + value * TCK / STROBE_CODES
-        delays[value] = absolute(phase, near)
-    return delays
+    sweep = numpy.asarray(sweep, dtype=float)
+    vref = bits.check_number(vref, "vref")
+    if sweep.ndim != 1 or sweep.size < 3 or numpy.any(numpy.diff(sweep) <= 0):
+        raise ValueError("sweep must rise over three points or more")
+    if transfer is None or set(transfer) != {0, 1}:
+        raise ValueError("need the transfer at both previous-bit states")
+    thresholds, slopes, trips = {}, [], {}
+    for state in (0, 1):
+        vd = numpy.asarray(transfer[state], dtype=float)
+        if vd.shape != sweep.shape or not numpy.all(numpy.isfinite(vd)):
+            raise ValueError("garbled transfer at state %d" % state)
+        crossing = numpy.nonzero((vd[:-1] < 0) & (vd[1:] >= 0))[0]
+        if crossing.size != 1:
+            raise ValueError("summer output crosses zero %d times over the sweep at state %d"
+                             % (crossing.size, state))
+        k = int(crossing[0])
+        trip = float(sweep[k] - vd[k] * (sweep[k + 1] - sweep[k]) / (vd[k + 1] - vd[k]))
+        if sweep[0] > trip - EYE_MARGIN or sweep[-1] < trip + EYE_MARGIN:
+            raise ValueError("sweep %g to %g V misses the trip point %g V -+ %g V"
+                             % (sweep[0], sweep[-1], trip, EYE_MARGIN))
+        near = (sweep >= trip - EYE_MARGIN) & (sweep <= trip + EYE_MARGIN)
+        if numpy.any(numpy.diff(vd[near]) <= 0):
+            raise ValueError("summer output does not rise with the pad at state %d" % state)
+        low, high = numpy.interp([trip - EYE_MARGIN, trip + EYE_MARGIN], sweep, vd)
+        thresholds[state] = (float(low), float(high))
+        slopes.append((high - low) / (2 * EYE_MARGIN))
+        trips[state] = trip
+    return thresholds, float(numpy.mean(slopes)), trips
 
 
-def pad_pulse(plan, wave):
-    """Cursors of the pad pulse and the summer outputs' peak time."""
-    t = wave["time"]
-    start = plan.t_bit0 + 4 * UI
-    window = (t > start + plan.flight - UI) & (t < start + plan.flight + 6 * UI)
-    pad = wave["v(dq)"] - float(numpy.interp(start + plan.flight - UI, t, wave["v(dq)"]))
-    peak = t[window][numpy.argmax(pad[window])]
-    cursors = [float(numpy.interp(peak + k * UI, t, pad)) for k in range(-1, 15)
-               if peak + k * UI < t[-1]]
-    peaks = []
-    for side in ("a", "b"):
-        vd = wave["v(xip.xpair.sum_%s_p)" % side] - wave["v(xip.xpair.sum_%s_n)" % side]
-        peaks.append(t[window][numpy.argmax(vd[window])])
-    return {"h0": cursors[1], "h1": cursors[2], "dc_high": float(sum(cursors)),
-            "summer_delay": float(numpy.mean(peaks)) - start}
+def eye_thresholds(ctx, vref_code, tap_code):
+    spice.run(threshold_deck(ctx, vref_code, tap_code), ctx.workdir, "thresholds")
+    data = spice.read_wrdata(Path(ctx.workdir) / "thresholds.data")
+    sweep = next(iter(data.values()))
+    return thresholds_from_sweep(sweep, {0: data["vd0"], 1: data["vd1"]},
+                                 vref_code * VREF_STEP)
 
 
-def tap_table(ctx):
-    """Two-sided trip shift and summer gain at tap codes 0, 8, 16 and 31."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import resolve
-    codes = [0, 8, 16, 31]
-    _, table = resolve.run_dc(ctx, codes)
-    shift = [abs(table[c, 0]["trip"] - table[c, 1]["trip"]) for c in codes]
-    gain = [(table[c, 0]["gain"] + table[c, 1]["gain"]) / 2 for c in codes]
-    return codes, shift, gain
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def absolute(phase, near):
-    """The delay congruent to phase modulo TCK nearest to near."""
-    return phase + TCK * round((near - phase) / TCK)
+def termination_codes(ctx):
+    """ODT and driver codes nearest 40 ohm at the context's corner, with
+    their impedances at VDDQ/2 from the write bench's table."""
+    write = write_bench()
+    table = write.impedance_table(ctx)
+    chosen = write.choose_codes(table)
+    return {"odt": chosen["odt"], "pu": chosen["pu"], "pd": chosen["pd"],
+            "odt_ohms": table["pd"][chosen["odt"]], "pu_ohms": table["pu"][chosen["pu"]],
+            "pd_ohms": table["pd"][chosen["pd"]]}
 
 
-def delay_at(delays, code_value):
-    knots = sorted(delays) + [STROBE_CODES]
-    values = [delays[c] for c in sorted(delays)] + [delays[0] + TCK]
-    return float(numpy.interp(code_value, knots, values))
+def run_codes(ctx, codes, name="lane", drive=None):
+    """The lane at the context's corner with the training codes.
 
-
-def choose_strobe_code(delays, target):
-    """The code whose delay lands on target modulo 1 UI.
-
-    delays maps the probe codes to absolute delays, and code 256 is code 0
-    one strobe period later. Of the codes that fit, the one nearest the
-    middle of the range is taken, away from the wrap.
+    codes holds strobe_code, vref_code and tap_code. It may hold
+    summer_delay (s), which is otherwise taken from the lane's own summer
+    outputs, and vbias (V), the slave delay bias that strobe.slave_bias
+    gives at the corner, which is otherwise found again here. drive holds
+    the termination codes as termination_codes gives them, which are
+    otherwise found again here. Returns (figures, plan, wave) and prints
+    the plan's notes as they are made.
     """
-    knots = sorted(delays) + [STROBE_CODES]
-    values = [delays[c] for c in sorted(delays)] + [delays[0] + TCK]
-    if any(b <= a for a, b in zip(values, values[1:])):
-        raise spice.SimulationError("strobe delay not rising over the probe codes: %s ps"
-                                    % ["%.1f" % (v * 1e12) for v in values])
-    fits = []
-    for turn in range(-8, 9):
-        want = target + turn * UI
-        if values[0] <= want < values[-1]:
-            fits.append(int(round(float(numpy.interp(want, values, knots)))) % STROBE_CODES)
-    if not fits:
-        raise spice.SimulationError("no strobe code reaches %.1f ps" % (target * 1e12))
-    return min(fits, key=lambda c: abs(c - STROBE_CODES / 2))
+    start = cpu_seconds()
+    chosen = check_codes(codes)
+    write = write_bench()
 
+    def note(text):
+        plan.notes.append(text)
+        print("* " + text, flush=True)
 
-def plan(ctx, tap_off=False):
-    """The codes and times of the lane at the context's corner."""
-    vdd = ctx.params["vdd"]
-    vbias, slave = strobe.slave_bias(ctx)
-    base, wave = probe(ctx, vbias)
-    delays = strobe_delays(base, wave, vdd)
-    pulse = pad_pulse(base, wave)
+    if codes.get("vbias") is None:
+        vbias, slave = strobe.slave_bias(ctx)
+        bias_note = "slave delay bias %.4f V for %.1f ps" % (vbias, slave * 1e12)
+    else:
+        vbias = bits.check_number(codes["vbias"], "vbias")
+        bias_note = "slave delay bias %.4f V, as given" % vbias
+    drive = termination_codes(ctx) if drive is None else drive
+    timing = write.launch_timing(ctx, drive, IDLE_WORDS)
+    thresholds, gain, trips = eye_thresholds(ctx, chosen["vref_code"], chosen["tap_code"])
 
-    codes, shift, gains = tap_table(ctx)
-    per_code = float(numpy.polyfit(codes, shift, 1)[0])
-    tap = 0 if tap_off else int(numpy.clip(round(pulse["h1"] / per_code), 0, TAP_CODES - 1))
-    vref = int(numpy.clip(round(pulse["dc_high"] / 2 / VREF_STEP), 0, VREF_CODES - 1))
+    plan = Plan(strobe_code=chosen["strobe_code"], vref_code=chosen["vref_code"],
+                tap_code=chosen["tap_code"], vbias=vbias,
+                odt_code=drive["odt"], pu_code=drive["pu"], pd_code=drive["pd"],
+                flight=channel.delay("board"), thresholds=thresholds, gain=gain,
+                launch_offset=timing["launch_offset"], tx_latency=timing["tx_latency"])
+    if codes.get("summer_delay") is not None:
+        plan.summer_delay = bits.check_number(codes["summer_delay"], "summer_delay")
+    impedance = {"odt_ohm": drive["odt_ohms"], "pu_ohm": drive["pu_ohms"],
+                 "pd_ohm": drive["pd_ohms"]}
 
-    target = pulse["summer_delay"]
-    chosen = choose_strobe_code(delays, target)
-    delay = delay_at(delays, chosen)
+    note("codes strobe %d, vref %d (%.1f mV), tap %d"
+         % (plan.strobe_code, plan.vref_code, plan.vref_code * VREF_STEP * 1e3, plan.tap_code))
+    note(bias_note)
+    note("ODT code %d (%.1f ohm), pull-up %d (%.1f ohm), pull-down %d (%.1f ohm), "
+         "nearest 40 ohm at VDDQ/2"
+         % (plan.odt_code, impedance["odt_ohm"], plan.pu_code, impedance["pu_ohm"],
+            plan.pd_code, impedance["pd_ohm"]))
+    note("summer thresholds %s mV at 25 mV either side of the trip points %.1f / %.1f mV "
+         "for a previous 0 / 1, slope %.2f"
+         % (" / ".join("%.1f..%.1f" % (low * 1e3, high * 1e3)
+                       for low, high in (thresholds[0], thresholds[1])),
+            trips[0] * 1e3, trips[1] * 1e3, gain))
+    note("write launch %.1f ps after the first wck edge, %.1f ps to the AP pad"
+         % (plan.launch_offset * 1e12, plan.tx_latency * 1e12))
 
-    result = Plan(vref_code=vref, tap_code=tap, strobe_code=chosen, vbias=vbias,
-                  flight=base.flight)
-    result.summer_delay = target
-    result.gain = float(numpy.interp(tap, codes, gains))
+    before = cpu_seconds()
+    wave, paths = simulate(ctx, plan, name, plan.t_end)
+    tran_cpu = cpu_seconds() - before
+    note("operating point by %s" % "; ".join(spice.describe(p) for p in paths))
+    if plan.summer_delay is None:
+        plan.summer_delay = summer_peak(plan, wave)
+        note("summer peak %.1f ps after the DRAM bit, from the lane's summer outputs"
+             % (plan.summer_delay * 1e12))
 
-    # released in the static preamble, as the strobe bench's release cases
-    # run it, so the first toggling edge is the first passed
-    result.release = result.t_static + result.flight + 2 * TCK
-
-    result.notes = [
-        "slave delay bias %.4f V for %.1f ps" % (vbias, slave * 1e12),
-        "pad pulse h0 %.1f mV, h1 %.1f mV, DC high %.1f mV; summer peak %.1f ps after the DRAM bit"
-        % (pulse["h0"] * 1e3, pulse["h1"] * 1e3, pulse["dc_high"] * 1e3, target * 1e12),
-        "vref code %d (%.1f mV), half the DC high level" % (vref, vref * VREF_STEP * 1e3),
-        "tap code %d, h1 over %.2f mV a code%s" % (tap, per_code * 1e3,
-                                                  " (tap held off)" if tap_off else ""),
-        "strobe delay %s ps at codes %s; code %d for %.1f ps (interpolated)"
-        % ("/".join("%.1f" % (delays[c] * 1e12) for c in PROBE_CODES),
-           "/".join(str(c) for c in PROBE_CODES), chosen, delay * 1e12),
-        "summer gain %.2f at the tap code; rx_rst falls at %.3f ns"
-        % (result.gain, result.release * 1e9)]
-    return result
+    figures = measure(ctx, plan, wave)
+    figures.update(impedance)
+    figures.update({"op_stated_path": int(all(p[0] == OP_PATH and not p[1] for p in paths)),
+                    "tran_cpu_s": tran_cpu, "cpu_s": cpu_seconds() - start})
+    return figures, plan, wave
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+def summer_peak(plan, wave):
+    """DRAM bit start to the summers' pulse peak, by correlating their
+    outputs with the sent burst over delays from the flight time on."""
+    t = wave["time"]
+    sent = 2.0 * numpy.asarray(plan.read_bits, dtype=float) - 1.0
+    vd = sum(wave["v(xip.xpair.sum_%s_p)" % s] - wave["v(xip.xpair.sum_%s_n)" % s]
+             for s in ("a", "b")) / 2
+    delays = plan.flight + numpy.arange(-UI, 8 * UI, 0.5e-12)
+    starts = plan.t_bit0 + numpy.arange(sent.size) * UI
+    if starts[0] + delays[0] < t[0] or starts[-1] + delays[-1] > t[-1]:
+        raise ValueError("the waveform does not hold the read burst")
+    match = [numpy.dot(sent, numpy.interp(starts + d, t, vd)) for d in delays]
+    return float(delays[int(numpy.argmax(match))])
+
+
 def word_map(plan, wave, vdd):
     """Burst bit index of every rx_word position, word by word.
 
@@ -530,7 +656,7 @@ def word_map(plan, wave, vdd):
     out = []
     for capture in captures:
         before = clk_a[clk_a < capture]
-        if before.size < 6:
+        if before.size < 6 or capture + WORD / 2 > t[-1]:
             continue
         valid = float(numpy.interp(capture + WORD / 2, t, wave["v(word_valid)"]))
         if valid < vdd / 2:
@@ -584,31 +710,106 @@ def read_figures(plan, wave, vdd):
     return figures, words, pad_start
 
 
-def eye_figure(plan, wave, vdd):
-    """Summer-output eye of both slices at Vref +-25 mV referred to the pad."""
+def eye_slices(plan, wave, vdd):
+    """Both slices as (sampling edges, bits, summer output, previous bits)."""
     t = wave["time"]
+    sent = numpy.asarray(plan.read_bits)
     centre = plan.t_bit0 + plan.summer_delay
     slices = []
     for side, clock in (("a", "v(xip.clk_a)"), ("b", "v(xip.clk_b)")):
         edges = rising(t, wave[clock], vdd / 2)
         index = numpy.round((edges - centre) / UI).astype(int)
-        keep = (index >= 1) & (index < len(plan.read_bits) - 1)
-        keep &= (edges - UI / 2 > t[0]) & (edges + UI / 2 < t[-1])
-        values = numpy.array(plan.read_bits)[index[keep]]
+        keep = (index >= 1) & (index < sent.size - 1)
+        keep &= (edges - UI > t[0]) & (edges + UI < t[-1])
+        if not keep.any():
+            raise ValueError("slice %s sampled no bit of the burst" % side)
         vd = wave["v(xip.xpair.sum_%s_p)" % side] - wave["v(xip.xpair.sum_%s_n)" % side]
-        slices.append((edges[keep], values, vd))
-    threshold = EYE_MARGIN * plan.gain
-    return eye.eye_width_two_slices(t, slices[0], slices[1], threshold, UI), slices
+        slices.append((edges[keep], sent[index[keep]], vd, sent[index[keep] - 1]))
+    return slices
 
 
-def write_figures(plan, wave, vddq):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import write
+def eye_figures(plan, wave, vdd):
+    """Summer-output eye of both slices at Vref -+ 25 mV referred to the pad.
+
+    A 1 must lie at or above the summer output for Vref + 25 mV at the pad
+    and a 0 at or below that for Vref - 25 mV, each taken at the state of
+    the bit before it. The width is taken within half a UI of the clk
+    edge. The centre is that of the open window around the edge, or of
+    the widest one when the edge itself is closed, both sought within one
+    UI so that an off-centre edge does not clip them, and is positive when
+    the eye is later than the edge.
+    """
+    if plan.thresholds is None or set(plan.thresholds) != {0, 1}:
+        raise ValueError("no summer thresholds for both previous-bit states")
     t = wave["time"]
-    start = plan.write_edges[0]
-    received = write.sample_burst(t, wave["v(dram_dq)"], vddq / 4, UI, start, WRITE_BITS)
-    errors = write.count_errors(plan.write_bits, received["bits"])
-    return {"write_errors": errors, "write_bits": WRITE_BITS}
+    figures = {}
+    for side, (edges, values, vd, previous) in zip("ab", eye_slices(plan, wave, vdd)):
+        low = numpy.array([plan.thresholds[p][0] for p in previous])
+        high = numpy.array([plan.thresholds[p][1] for p in previous])
+        window = eye.eye_window(t, vd, edges, values, high, low, UI)
+        width = 0.0 if window is None else (window[1] - window[0]) / UI
+        whole = eye.eye_window(t, vd, edges, values, high, low, UI, span=UI)
+        if whole is None:
+            whole = eye.widest_window(t, vd, edges, values, high, low, UI, span=UI)
+        centre = float("nan") if whole is None else (whole[0] + whole[1]) / 2
+        figures["eye_width_%s_ui" % side] = width
+        figures["eye_centre_%s_ps" % side] = centre * 1e12
+    figures["eye_width_ui"] = min(figures["eye_width_a_ui"], figures["eye_width_b_ui"])
+    figures["eye_centre_ps"] = (figures["eye_centre_a_ps"] + figures["eye_centre_b_ps"]) / 2
+    return figures
+
+
+def eye_figure(plan, wave, vdd):
+    """Eye width and the slices as (edges, bits, summer output), for plots."""
+    figures = eye_figures(plan, wave, vdd)
+    slices = [(edges, values, vd) for edges, values, vd, _ in eye_slices(plan, wave, vdd)]
+    return figures["eye_width_ui"], slices
+
+
+def write_figures(plan, wave, vdd, vddq):
+    """Write burst at the DRAM pad, read as the bench DRAM receiver does.
+
+    The turnaround runs from odt_en falling at the IP to the first write
+    edge at the AP pad. Bits that the waveform does not reach count as
+    errors and not as bits.
+    """
+    write = write_bench()
+    t = wave["time"]
+    level = vddq / 4
+    odt_off = latency.first_edge(t, wave["v(odt_en)"], vdd / 2, rising=False,
+                                 after=plan.t_gate_close)
+    gate_closed = latency.first_edge(t, wave["v(rd_gate)"], vdd / 2, rising=False,
+                                     after=plan.t_gate_open + UI)
+    first_pad = latency.first_edge(t, wave["v(dq)"], level, rising=True, after=odt_off)
+    anchor = latency.first_edge(t, wave["v(dram_dq)"], level, rising=True, after=first_pad)
+
+    # a bit counts when the whole UI about the receiver's instant is there
+    sent = bits.check_bits(plan.write_bits, "write bits")
+    span = (t[-1] - anchor) / UI
+    count = min(sent.size, int(numpy.floor(span - 1.0)))
+    if count < 2:
+        raise ValueError("the waveform ends before the write burst")
+    received = write.sample_burst(t, wave["v(dram_dq)"], level, UI, first_pad, count)
+    whole = min(sent.size, int(numpy.floor(span - received["shift"] / UI)),
+                int(numpy.floor(span - 0.5)))
+    if whole > count:
+        count = whole
+        received = write.sample_burst(t, wave["v(dram_dq)"], level, UI, first_pad, count)
+    errors = write.count_errors(sent[:count], received["bits"]) + sent.size - count
+
+    instants, compared = received["instants"], sent[:count]
+    window = eye.eye_window(t, wave["v(dram_dq)"], instants, compared, level, level, UI)
+    if window is None:
+        width, offset = 0.0, 0.0
+    else:
+        width, offset = (window[1] - window[0]) / UI, (window[0] + window[1]) / 2
+    lowest_one, highest_zero = eye.eye_levels(t, wave["v(dram_dq)"], instants + offset, compared)
+    return {"write_errors": int(errors), "write_bits": int(count),
+            "write_eye_width_ui": float(width),
+            "write_eye_height_mv": (lowest_one - highest_zero) * 1e3,
+            "write_eye_margin_mv": min(lowest_one - level, level - highest_zero) * 1e3,
+            "write_turnaround_ps": (first_pad - odt_off) * 1e12,
+            "odt_after_gate_ps": (odt_off - gate_closed) * 1e12}
 
 
 def energy_figure(plan, wave, vdd, pad_start):
@@ -619,15 +820,19 @@ def energy_figure(plan, wave, vdd, pad_start):
 
 
 def measure(ctx, plan, wave):
+    if plan.summer_delay is None:
+        raise ValueError("no summer delay to frame the words by")
     vdd, vddq = ctx.params["vdd"], ctx.params["vddq"]
     figures, _, pad_start = read_figures(plan, wave, vdd)
-    figures.update(write_figures(plan, wave, vddq))
-    width, _ = eye_figure(plan, wave, vdd)
-    figures["eye_width_ui"] = width
+    if plan.write:
+        figures.update(write_figures(plan, wave, vdd, vddq))
+    figures.update(eye_figures(plan, wave, vdd))
     figures["energy_pj_bit"], parts = energy_figure(plan, wave, vdd, pad_start)
     for supply, value in parts.items():
         figures["energy_%s_pj" % supply] = value * 1e12
     figures.update({"vref_code": plan.vref_code, "tap_code": plan.tap_code,
                     "strobe_code": plan.strobe_code, "vbias_v": plan.vbias,
-                    "summer_gain": plan.gain})
+                    "odt_code": plan.odt_code, "pu_code": plan.pu_code,
+                    "pd_code": plan.pd_code, "summer_gain": plan.gain,
+                    "summer_delay_ps": plan.summer_delay * 1e12})
     return figures

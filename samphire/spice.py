@@ -111,8 +111,7 @@ def run(deck_text, workdir, name="deck", tstop=None):
     """Runs one deck in batch mode and returns its printed figures.
 
     The deck's .control block must print `t_end = <last time point>` after
-    the transient when tstop is given; a run that stops short of tstop, an
-    ngspice error or a failed measure raises SimulationError.
+    the transient when tstop is given. check_log judges the log.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -125,13 +124,79 @@ def run(deck_text, workdir, name="deck", tstop=None):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                                 stdout=handle, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if re.search(r"^\s*(error|fatal)|\bfailed\b|simulation\(s\) aborted|"
-                             r"timestep too small", line, re.I)]
-    if result.returncode != 0 or problems:
+    return check_log(log.read_text(errors="replace"), result.returncode, tstop, deck)
+
+
+# ----------------------------------------------------------------------------
+# Log judgement
+# ----------------------------------------------------------------------------
+# A stepping method that fails hands over to the next one, so its warning
+# alone is no fault. The run fails when no method completed an operating
+# point, when the transient aborted or stopped short, or on any error line.
+STEPPING_FAILED = re.compile(r"(gmin|source) stepping failed", re.I)
+PROBLEM = re.compile(r"^\s*(error|fatal)|\bfailed\b|simulation\(s\) aborted|"
+                     r"timestep too small|could not be simulated", re.I)
+OP_STARTED = re.compile(r"starting (dynamic gmin|true gmin|spice3 gmin|source) stepping|"
+                        r"(transient op) started", re.I)
+OP_COMPLETED = re.compile(r"(dynamic gmin|true gmin|spice3 gmin|source) stepping completed|"
+                          r"(transient op) finished successfully", re.I)
+OP_FAILED = re.compile(r"(dynamic gmin|true gmin|spice3 gmin|source) stepping failed|"
+                       r"(transient op) failed", re.I)
+DIRECT = "direct Newton iteration"
+
+
+def operating_points(text):
+    """How each operating point in a log converged.
+
+    Returns one entry per operating point that needed a fallback, each the
+    completing method with the methods that failed before it, or a single
+    DIRECT entry when ngspice reported no fallback. Raises SimulationError
+    when a fallback was started and none completed.
+    """
+    paths, failed, searching = [], [], False
+    for line in text.splitlines():
+        started = OP_STARTED.search(line)
+        completed = OP_COMPLETED.search(line)
+        lost = OP_FAILED.search(line)
+        if started:
+            searching = True
+        elif lost:
+            failed.append((lost.group(1) or lost.group(2)).lower())
+        elif completed:
+            method = (completed.group(1) or completed.group(2)).lower()
+            paths.append((method, failed))
+            failed, searching = [], False
+    if searching or failed:
+        raise SimulationError("operating point not found: %s failed"
+                              % (", ".join(failed) or "a stepping method"))
+    return paths or [(DIRECT, [])]
+
+
+def describe(path):
+    """One operating point's path in words."""
+    method, failed = path
+    if method == DIRECT:
+        return DIRECT
+    if method in ("dynamic gmin", "true gmin", "spice3 gmin", "source"):
+        method += " stepping"
+    if not failed:
+        return method
+    return "%s, after %s stepping failed" % (method, " and ".join(failed))
+
+
+def check_log(text, returncode, tstop=None, deck="deck"):
+    """Figures of one ngspice log, or SimulationError.
+
+    A run fails on a non-zero exit, an error line, an operating point that
+    no method completed, an aborted transient or one that stopped short
+    of tstop.
+    """
+    problems = [line.strip() for line in text.splitlines()
+                if PROBLEM.search(line) and not STEPPING_FAILED.search(line)]
+    if returncode != 0 or problems:
         raise SimulationError("%s: ngspice exit %d: %s" % (
-            deck, result.returncode, "; ".join(problems[:5]) or "see log"))
+            deck, returncode, "; ".join(problems[:5]) or "see log"))
+    operating_points(text)
     figures = parse_figures(text)
     if tstop is not None:
         if "t_end" not in figures:

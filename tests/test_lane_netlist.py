@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_lane_netlist.py: no ideal element in or between the IP's blocks
+# test_lane_netlist.py: ideal elements and the reset state of the lane deck
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -9,16 +9,28 @@ import pytest
 from samphire import ideal, lane, netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
+VDD = 0.7
 
 
 @pytest.fixture(scope="module")
-def deck():
-    ctx = spice.Context("lane_netlist", "tt", cells=lane.LEAF_CELLS)
-    plan = lane.Plan(flight=0.9e-9)
-    text = lane.deck_text(ctx, plan, plan.t_end, lane.nodes())
+def ctx():
+    return spice.Context("lane_netlist", "tt", cells=lane.LEAF_CELLS)
+
+
+@pytest.fixture(scope="module")
+def text(ctx):
+    plan = lane.Plan(strobe_code=106, vref_code=43, tap_code=12, flight=0.9e-9)
+    return lane.deck_text(ctx, plan, plan.t_end, lane.nodes())
+
+
+@pytest.fixture(scope="module")
+def deck(text):
     return ideal.expand_includes(text, lambda path: Path(path).read_text())
 
 
+# ----------------------------------------------------------------------------
+# Ideal elements
+# ----------------------------------------------------------------------------
 def test_every_block_of_the_data_path_is_in_the_ip(deck):
     blocks = netlist.parse(deck)
     below = ideal.hierarchy(blocks, "samphire_dq")
@@ -43,9 +55,107 @@ def test_bench_sources_reach_the_ip_through_an_impedance(deck):
     assert ideal.driven_ports(deck, "samphire_dq") == []
 
 
+def test_signal_nets_carry_only_passives_and_bias_sinks(deck):
+    assert ideal.bench_faults(deck, "samphire_dq", bias_nets=lane.BIAS) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xch_dq dram_dq dq board_channel", "edq dq 0 dram_dq 0 1"),
+    ("rvref vref_src vref 500", "bvref vref 0 v=v(vref_src)"),
+    ("Rwck wck_src wck 100", "Rwck wck_src wck 100\niwck 0 wck 1m"),
+    ("rvref vref_src vref 500", "rvref vref_src vref 0.001"),
+])
+def test_a_planted_ideal_element_on_a_signal_net_is_found(deck, old, new):
+    assert old in deck
+    planted = deck.replace(old, new, 1)
+    found = ideal.bench_faults(planted, "samphire_dq", bias_nets=lane.BIAS)
+    assert [line for line in found if line.split()[0] == new.split("\n")[-1].split()[0]]
+
+
+def test_a_bias_sink_on_a_signal_net_is_found(deck):
+    planted = deck.replace("rvref vref_src vref 500", "rvref vref_src vref 500\nivref vref 0 1u", 1)
+    assert ideal.bench_faults(planted, "samphire_dq", bias_nets=lane.BIAS) == ["ivref vref 0 1u"]
+
+
 def test_a_planted_amplifier_is_found(deck):
-    planted = deck.replace(".subckt dfe_pair", ".subckt dfe_pair", 1)
-    planted = planted.replace("Xslc_a  sum_a_p sum_a_n clk_a qa qa_b vdd vss slicer",
-                              "Eslc_a qa 0 sum_a_p sum_a_n 100", 1)
+    planted = deck.replace("Xslc_a  sum_a_p sum_a_n clk_a qa qa_b vdd vss slicer",
+                           "Eslc_a qa 0 sum_a_p sum_a_n 100", 1)
     assert planted != deck
     assert any("Eslc_a" in line for line in ideal.ideal_elements(planted, "samphire_dq"))
+
+
+@pytest.mark.parametrize("token, value", [("10", 10.0), ("1k", 1e3), ("2.5meg", 2.5e6),
+                                          ("1m", 1e-3), ("1e-3", 1e-3), ("40ohm", 40.0)])
+def test_resistor_values(token, value):
+    assert ideal.value_of(token) == pytest.approx(value)
+
+
+def test_an_unreadable_resistor_value_fails():
+    with pytest.raises(ValueError):
+        ideal.value_of("{100*rscale}")
+
+
+# ----------------------------------------------------------------------------
+# Reset state
+# ----------------------------------------------------------------------------
+def held(text):
+    return {line[len(".ic v("):line.index(")")]: float(line.split("=")[1])
+            for line in text.splitlines() if line.startswith(".ic ")}
+
+
+def test_every_storage_node_starts_from_reset(text, deck):
+    state = held(text)
+    blocks = netlist.parse(deck)
+    expected = 0
+    for name in ideal.hierarchy(blocks, "samphire_dq") | {""}:
+        for line in blocks[name][1]:
+            called = netlist.subcircuit_call(line)
+            if called in lane.RESET_STATE:
+                expected += len(lane.RESET_STATE[called])
+    # the eight rx_word flops and word_valid at the top share no node
+    assert len(state) == expected + 9 * len(lane.RESET_STATE["dff"])
+    assert state["xip.qa"] == 0 and state["xip.qb"] == 0
+    assert state["xip.qa_b"] == pytest.approx(VDD) and state["xip.qb_b"] == pytest.approx(VDD)
+    assert state["xip.xpair.xslc_b.op"] == 0 and state["xip.xpair.xslc_b.on"] == 0
+    assert state["xip.xstrobe.xrx.x"] == 0
+    assert state["xip.xstrobe.xrx.y"] == pytest.approx(VDD)
+    assert state["xip.xdesb.xsample.my"] == pytest.approx(VDD)
+    assert state["xrtl_valid.sy"] == 0
+    assert not [net for net in state if ".xd1." in net or ".xdiv2." in net]
+
+
+def test_the_operating_point_has_one_method(text):
+    assert lane.OPERATING_POINT in text
+    assert "noopiter" in lane.OPERATING_POINT and "gminsteps=0" in lane.OPERATING_POINT
+
+
+CHAIN = """.subckt dff d clk q qb vdd vss
+N1 q d vss vss nmos_lvt l=20n nfin=1
+.ends
+.subckt pair a b vdd vss
+x1 a b mid midb vdd vss dff
+x2 mid b out outb vdd vss dff
+.ends
+xtop in clk vdd 0 pair
+"""
+
+
+def test_reset_state_names_nodes_as_ngspice_does():
+    state = lane.reset_state(CHAIN, VDD)
+    assert state["xtop.x1.mx"] == 0 and state["xtop.x1.my"] == pytest.approx(VDD)
+    assert state["xtop.x2.sx"] == pytest.approx(VDD)
+    assert len(state) == 8
+
+
+def test_reset_state_fails_on_an_undefined_cell():
+    with pytest.raises(ValueError):
+        lane.reset_state(CHAIN.replace("xtop in clk vdd 0 pair", "xtop in clk vdd 0 nothere"), VDD)
+
+
+def test_reset_state_fails_on_a_node_held_two_ways():
+    # the storage nodes as ports, so that x2 holds net b low and x1 high
+    clash = "\n".join([".subckt dff mx my q qb vdd vss", "N1 q mx vss vss nmos_lvt l=20n nfin=1",
+                       ".ends", "x1 a b q1 q1b vdd 0 dff", "x2 b a q2 q2b vdd 0 dff", ""])
+    with pytest.raises(ValueError):
+        lane.reset_state(clash, VDD)
+    assert lane.reset_state(clash.replace("x2 b a", "x2 c d"), VDD)["b"] == pytest.approx(VDD)

@@ -5,7 +5,8 @@
 import numpy
 import pytest
 
-from samphire.measure.eye import eye_width, eye_width_two_slices
+from samphire.measure.eye import (eye_levels, eye_width, eye_width_two_slices, eye_window,
+                                  widest_window)
 from samphire.measure.prbs import read_burst
 
 UI = 104.2e-12
@@ -176,3 +177,71 @@ def test_garbled_input_raises(case):
         centres, bits = [], []
     with pytest.raises(ValueError):
         eye_width(t, v, centres, bits, threshold, ui)
+
+
+# ----------------------------------------------------------------------------
+# Windows with per-bit levels, widest window and levels
+# ----------------------------------------------------------------------------
+def test_window_with_per_bit_levels_takes_each_bits_own_level():
+    bits = read_burst()
+    t, v, centres = trapezoid_eye(bits, 80e-12)
+    high = numpy.full(bits.size, THRESHOLD)
+    low = numpy.full(bits.size, -THRESHOLD)
+    left, right = eye_window(t, v, centres, bits, high, low, UI)
+    half = open_width(80e-12, THRESHOLD) * UI / 2
+    assert (left, right) == pytest.approx((-half, half), abs=0.05e-12)
+
+    # one 1 that needs twice the level narrows both sides by the same
+    one = int(numpy.nonzero((bits[:-2] == 0) & (bits[1:-1] == 1) & (bits[2:] == 0))[0][0]) + 1
+    high[one] = 2 * THRESHOLD
+    left, right = eye_window(t, v, centres, bits, high, low, UI)
+    half = open_width(80e-12, 2 * THRESHOLD) * UI / 2
+    assert (left, right) == pytest.approx((-half, half), abs=0.05e-12)
+
+
+def test_window_of_a_late_clock_is_clipped_unless_the_span_is_wider():
+    bits = read_burst()
+    t, v, centres = trapezoid_eye(bits, 80e-12)
+    half = open_width(80e-12, THRESHOLD) * UI / 2
+    delay = 20e-12
+    clipped = eye_window(t, v, centres + delay, bits, THRESHOLD, -THRESHOLD, UI)
+    whole = eye_window(t, v, centres + delay, bits, THRESHOLD, -THRESHOLD, UI, span=UI)
+    assert clipped == pytest.approx((-UI / 2, half - delay), abs=0.05e-12)
+    assert whole == pytest.approx((-half - delay, half - delay), abs=0.05e-12)
+
+
+def test_widest_window_when_the_instant_is_closed():
+    bits = read_burst()
+    t, v, centres = trapezoid_eye(bits, 80e-12)
+    half = open_width(80e-12, THRESHOLD) * UI / 2
+    late = centres + UI / 2
+    assert eye_window(t, v, late, bits, THRESHOLD, -THRESHOLD, UI) is None
+    left, right = widest_window(t, v, late, bits, THRESHOLD, -THRESHOLD, UI, span=UI)
+    assert (left, right) == pytest.approx((-UI / 2 - half, -UI / 2 + half), abs=0.05e-12)
+    assert widest_window(t, v, centres, 1 - bits, THRESHOLD, -THRESHOLD, UI) is None
+
+
+def test_levels_of_the_lowest_one_and_highest_zero():
+    bits = read_burst()
+    t, v, centres = trapezoid_eye(bits, 80e-12)
+    assert eye_levels(t, v, centres, bits) == pytest.approx((AMPLITUDE, -AMPLITUDE))
+    assert eye_levels(t, v, centres, 1 - bits) == pytest.approx((-AMPLITUDE, AMPLITUDE))
+
+
+@pytest.mark.parametrize("case", ["crossed", "count", "nan", "missing", "span"])
+def test_window_with_garbled_levels_fails(case):
+    bits = read_burst()
+    t, v, centres = trapezoid_eye(bits, 80e-12)
+    high, low, span = THRESHOLD, -THRESHOLD, None
+    if case == "crossed":
+        high, low = -THRESHOLD, THRESHOLD
+    elif case == "count":
+        high = numpy.full(bits.size - 1, THRESHOLD)
+    elif case == "nan":
+        low = numpy.full(bits.size, numpy.nan)
+    elif case == "missing":
+        high = None
+    elif case == "span":
+        span = 2 * UI
+    with pytest.raises(ValueError):
+        eye_window(t, v, centres, bits, high, low, UI, span=span)

@@ -127,3 +127,52 @@ def test_nearest_code_rejects_bad_tables():
         write.nearest_code({16: float("nan")})
     with pytest.raises(ValueError):
         write.nearest_code({16: -40.0})
+
+
+# ----------------------------------------------------------------------------
+# Launch timing
+# ----------------------------------------------------------------------------
+VDD = 0.7
+VDDQ = 0.5
+
+
+def launch_data(wr_clk_phase, latency, step=1e-12):
+    """wr_clk rising every word from wr_clk_phase after the first wck edge,
+    and the AP pad rising latency after the edge that takes the first
+    burst word."""
+    _, first_edge, stop = write.schedule(1, 3)
+    t = numpy.arange(0, stop, step)
+    phase = (t - first_edge - wr_clk_phase) % write.WORD_PERIOD
+    wr_clk = numpy.where(phase < write.WORD_PERIOD / 2, VDD, 0.0)
+    wr_clk[t < first_edge] = 0.0
+    edges = first_edge + wr_clk_phase + numpy.arange(12) * write.WORD_PERIOD
+    launch = edges[edges > first_edge + (write.IDLE_BEFORE - 0.5) * write.WORD_PERIOD][0]
+    dq = numpy.where(t > launch + latency, VDDQ / 2, 0.0)
+    return {"time": t, "v(wr_clk)": wr_clk, "v(dq)": dq}, launch - first_edge
+
+
+@pytest.mark.parametrize("phase", [0.1e-9, 0.7e-9])
+def test_first_launch_of_a_known_burst(phase):
+    data, offset = launch_data(phase, 2.2e-9)
+    burst, _ = write.burst_words(1, 3)
+    timing = write.first_launch(data, burst, VDD, VDDQ)
+    assert timing["launch_offset"] == pytest.approx(offset, abs=1.5e-12)
+    assert timing["tx_latency"] == pytest.approx(2.2e-9, abs=1.5e-12)
+
+
+def test_first_launch_without_a_bit_at_the_pad_fails():
+    data, _ = launch_data(0.1e-9, 2.2e-9)
+    data["v(dq)"] = 0 * data["v(dq)"]
+    burst, _ = write.burst_words(1, 3)
+    with pytest.raises(Exception):
+        write.first_launch(data, burst, VDD, VDDQ)
+    with pytest.raises(ValueError):
+        write.first_launch(launch_data(0.1e-9, 2.2e-9)[0], 1 - burst, VDD, VDDQ)
+
+
+def test_clock_and_reset_release_between_wck_edges():
+    lines = write.clock_and_reset("wck", "tx_rst", start=1e-9)
+    assert lines[0].startswith("Vwck wck_src 0 PULSE(0 {vdd} 1e-09 ")
+    release = 1e-9 + (write.RESET_EDGES + 0.5) * write.WCK_PERIOD
+    assert "%.6g {vdd} %.6g 0)" % (release, release + write.EDGE) in lines[2]
+    assert lines[1] == "Rwck wck_src wck %g" % write.SOURCE_RES

@@ -299,3 +299,21 @@ codes 31, 32 and 33, so at tt the pattern comes from the sweep.
 With both pads at 0 V, gmin stepping failed and warned before source
 stepping found the operating point. The strobe bench therefore sets
 ``gminsteps=0``.
+
+7.8 Receiver latch after a static preamble
+------------------------------------------
+
+With the read termination at the code nearest 40 ohm (code 20 at ss_hot,
+where code 16 had given about 51 ohm) and the receiver's x/y latch held at
+its reset state from the operating point, the receiver ignored the first 12
+strobe periods after the static preamble at ss_hot. The pads toggled from
+1.06 ns, but dqs_rx first switched at 3.45 ns, so the first clock edge
+reached the slicers about 15 strobe periods after the toggling began and the
+lane would have lost the start of every burst. The static preamble leaves the
+pad difference shifted for several periods through the channel's slow tail
+(-151 to +103 mV over the first 2 ns), and the 3-fin and 2-fin inverters
+into x and y could not overcome their 2-fin cross-coupled pair on the smaller
+swing. Doubling those inverters (6 and 4 fins) against the same cross pair
+made dqs_rx switch 0.28 ns after the first toggling edge in the same start at
+ss_hot (one transient of the strobe path with its clock load and the board
+channel).

@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# test_spice_run.py: judging ngspice logs and operating-point paths
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from samphire import spice
+
+HEAD = """
+Note: No compatibility mode selected!
+
+
+Circuit: samphire-dq lane at tt
+
+Warning: Model issue on line 35 :
+  .model nmos_lvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod= ...
+unrecognized parameter (version) - ignored
+"""
+
+SOLUTION = """
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+dq                                 2.47749e-05
+"""
+
+END = """
+No. of Data Rows : 22555
+t_end = 2.255368e-08
+Note: Simulation executed from .control section
+"""
+
+TSTOP = 2.255368e-08
+
+SOURCE_AFTER_GMIN = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+
+OP_FAILED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+
+
+Error: The operating point could not be simulated successfully.
+    Any of the following steps may fail.!
+"""
+
+ABORTED = """
+doAnalyses: TRAN:  Timestep too small; time = 1.31244e-08, timestep = 1.25e-22: trouble with node "xip.xpair.sum_a_p"
+
+tran simulation(s) aborted
+"""
+
+
+def log(*parts):
+    return HEAD + "".join(parts)
+
+
+# ----------------------------------------------------------------------------
+# Passing runs
+# ----------------------------------------------------------------------------
+def test_source_stepping_after_failed_gmin_stepping_passes():
+    text = log(SOURCE_AFTER_GMIN, SOLUTION, END)
+    figures = spice.check_log(text, 0, TSTOP)
+    assert figures["t_end"] == pytest.approx(TSTOP)
+    paths = spice.operating_points(text)
+    assert paths == [("source", ["dynamic gmin", "true gmin"])]
+    assert spice.describe(paths[0]) == \
+        "source stepping, after dynamic gmin and true gmin stepping failed"
+
+
+def test_direct_newton_passes():
+    text = log(SOLUTION, END)
+    spice.check_log(text, 0, TSTOP)
+    assert spice.operating_points(text) == [(spice.DIRECT, [])]
+
+
+def test_gmin_stepping_that_completes_passes():
+    text = log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n",
+               SOLUTION, END)
+    spice.check_log(text, 0, TSTOP)
+    assert spice.operating_points(text) == [("dynamic gmin", [])]
+
+
+# ----------------------------------------------------------------------------
+# Failing runs
+# ----------------------------------------------------------------------------
+def test_failed_operating_point_fails_though_the_transient_ends():
+    with pytest.raises(spice.SimulationError, match="operating point"):
+        spice.check_log(log(OP_FAILED, SOLUTION, END), 0, TSTOP)
+
+
+def test_stepping_that_never_completes_fails():
+    text = log("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+               SOLUTION, END)
+    with pytest.raises(spice.SimulationError, match="operating point"):
+        spice.check_log(text, 0, TSTOP)
+
+
+def test_aborted_transient_fails():
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.check_log(log(SOLUTION, ABORTED, END), 0, TSTOP)
+
+
+def test_transient_that_stops_short_fails():
+    short = END.replace("t_end = 2.255368e-08", "t_end = 1.312440e-08")
+    with pytest.raises(spice.SimulationError, match="stopped at"):
+        spice.check_log(log(SOLUTION, short), 0, TSTOP)
+
+
+def test_missing_t_end_fails():
+    with pytest.raises(spice.SimulationError, match="t_end"):
+        spice.check_log(log(SOLUTION, "No. of Data Rows : 22555\n"), 0, TSTOP)
+
+
+def test_error_line_and_exit_code_fail():
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(log("Error: no such vector dq\n", SOLUTION, END), 0, TSTOP)
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(log(SOLUTION, END), 1, TSTOP)
+
+
+def test_failed_measure_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.check_log(log(SOLUTION, "meas tran tdiff failed!\n", END), 0, TSTOP)
+
+
+# ----------------------------------------------------------------------------
+# ngspice itself
+# ----------------------------------------------------------------------------
+def test_ngspice_run_by_gmin_stepping_passes(tmp_path):
+    deck = "\n".join(["gmin path", "v1 1 0 1", "r1 1 2 1k", "d1 2 0 dmod",
+                      ".model dmod d is=1e-14", ".option noopiter", ".control",
+                      "tran 1n 10n", "let t_end = time[length(time)-1]", "print t_end",
+                      ".endc", ".end", ""])
+    figures = spice.run(deck, tmp_path, "gmin", tstop=10e-9)
+    assert figures["t_end"] == pytest.approx(10e-9)
+    text = (tmp_path / "gmin.log").read_text()
+    assert spice.operating_points(text) == [("dynamic gmin", [])]
