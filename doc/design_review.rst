@@ -9,8 +9,9 @@ The findings below were raised against the plan before design work, each
 with a failing case worked from the specification and the plan. A second
 reading of the plan and the specification added the cases S1 to S5. Each
 finding is listed with its severity, the fix taken into the design and the
-test or run that covers it. A finding whose test belongs to a part that is
-not built yet is marked *later*, and the part stands on signoff/pending.
+test or run that covers it. A test marked *corners work* belongs to the
+receiver, strobe and offset work, which is not built yet, and stands on
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -38,16 +39,16 @@ not built yet is marked *later*, and the part stands on signoff/pending.
      - breaks prbs_read_bits
      - Read burst of 128 UI (127 PRBS7 bits and a fill bit), 8 strobe cycles
        of postamble, FIFO written only on word_valid.
-     - lane read_bits counted from rx_word at every corner. The logic
-       bench's short-postamble case is *later*.
+     - lane read_bits counted from rx_word at every corner, and the logic
+       bench's short-postamble case.
    * - R3
      - A parked or missing strobe leaves dqs_rx at its trip point and the
        clock tree's input at VDD/2, so the dividers take false edges.
      - blocks the lane
      - rd_gate parks dqs_rx low, rx_rst holds the clock gate and dividers,
        strobe_code changes only while the gate is closed.
-     - strobe bench parked_edges = 0. The lane's stopped-strobe run is
-       *later*.
+     - strobe bench parked_edges = 0, and the logic bench's missing-strobe
+       case. The lane's stopped-strobe run is not built yet (listed).
    * - R4
      - Sharp phases 52 ps apart interpolate with one 30 ps step at mid
        weight, and 64 codes a period give 4.15 ps steps.
@@ -62,8 +63,8 @@ not built yet is marked *later*, and the part stands on signoff/pending.
        may wrap. Centring on the first and last pass lands between them.
      - blocks the lane
      - Centre the longest circular run modulo 256.
-     - logic bench cases with a wrapped window and two unequal windows
-       (*later*).
+     - logic bench cases with a window across the wrap and two unequal
+       windows.
    * - R6
      - One DAC step moves each eye edge by less than a strobe code, so a
        raise-while-it-improves search stops near code 0.
@@ -71,8 +72,8 @@ not built yet is marked *later*, and the part stands on signoff/pending.
      - The sum of the three widths breaks ties, the search passes ties and
        dips, the trained weight is the centre of the best weights, and brute
        force uses the same rule.
-     - model bench weight errors and the logic bench's flat-top and dip
-       cases (*later*).
+     - model bench weight_error_board_steps and weight_error_pop_steps
+       (not met, listed), and the logic bench's flat-top and dip cases.
    * - R7
      - Resolve at 90 ps, summer settling, aperture and duty-cycle error add
        to 106 ps at ss_hot, more than 1 UI.
@@ -80,14 +81,14 @@ not built yet is marked *later*, and the part stands on signoff/pending.
      - Design target of 80 ps, two-slice loop simulation with clk_b
        advanced by 3 ps, dqs_rx pair of 224 fins a side or more.
      - resolve bench loop_slack_ps at every corner, strobe bench dcd_ps.
-       The offset bench's dcd_3sigma_ps is *later*.
+       The offset bench's dcd_3sigma_ps is *corners work*.
    * - R8
      - A 4.4 mV sigma with a 30-seed estimate misses the offset row by
        chance in one seed set of four or five.
      - breaks offset_3sigma by chance
      - Design target of 4.0 mV sigma, 48 seeds, the mean's magnitude plus 3
        sigma.
-     - offset bench (*later*).
+     - offset bench (*corners work*).
    * - R9
      - The model left out the summer's delay and the slicer's sampling
        instant, so codes trained on the model sample near an eye edge on
@@ -95,14 +96,15 @@ not built yet is marked *later*, and the part stands on signoff/pending.
      - breaks prbs_read_corners, eye_width_dfe
      - The model takes the pad-to-summer delay, the sampling instant and the
        strobe's absolute delay with the byte's clock load.
-     - lane centre_offset_ps (*later*, with the model).
+     - lane centre_offset_ps at every corner.
    * - R10
      - Full sweeps at three Vref levels per weight take 50 to 90 us of
        training.
      - degrades a stretch row
      - Vref as the outer loop, eye edges tracked from the previous weight,
        binary searches elsewhere.
-     - model bench train_time_us (*later*).
+     - model bench train_time_us (a stretch row, not met: the logic
+       makes about 2,500 checks a byte).
    * - S1
      - With a static preamble the first strobe edge reaches the slicers
        about 0.3 ns after bit 0 reached the summer, so bits 0 and 1 are
@@ -132,9 +134,9 @@ not built yet is marked *later*, and the part stands on signoff/pending.
      - The lane compares rx_word at fixed positions, with the rotation from
        its stated timing calculation. A word-rotation training step with a
        known non-repeating pattern belongs to the logic.
-     - lane read_errors at fixed positions, and the own row word_framing
-       (the position of bit 0 from the clock edges against a single
-       alignment search). The rotation training is *later*.
+     - lane read_errors at fixed positions, the own row word_framing, and
+       the logic's rotation step with the logic bench's rotated-word
+       case.
    * - S4
      - A stuck DQ bit, a Vref above the pad high level or a missing strobe
        passes the self-synchronising PRBS check, because the checker seeds
@@ -142,15 +144,14 @@ not built yet is marked *later*, and the part stands on signoff/pending.
      - breaks closed_bit_flagged and Vref training
      - A check passes only when the expected number of bits was compared and
        the seed was not the lock-up state.
-     - logic bench stuck-at-0, stuck-at-1 and missing-strobe cases
-       (*later*).
+     - logic bench stuck-at-0, stuck-at-1 and missing-strobe cases.
    * - S5
      - A bit whose eye opens only with the DFE fails every strobe code at
        tap 0 and is flagged before the DFE is trained.
      - breaks train_all_bits
      - With no passing code at tap 0, the coarse strobe sweep is repeated at
        higher tap codes before the bit is flagged.
-     - logic bench case of a DFE-only bit (*later*).
+     - logic bench case of a DFE-only bit.
 
 2. Review of the first lane and of the revised plan
 ===================================================

@@ -21,7 +21,7 @@ from scipy import optimize, signal
 from samphire import channel, netlist, spice, strobe
 from samphire.lane import (BIAS, CODE_OHMS, CONTROL_EDGE, DRAM_EDGE,
                            DRAM_OHMS, DRAM_PAD, OP_PATH, OPERATING_POINT, SOURCE_OHMS,
-                           T_TOGGLE, TCK, UI, pwl)
+                           STROBE_START, T_TOGGLE, TCK, UI, pwl)
 from samphire.measure.bits import check_number, check_waveform
 from samphire.measure.latency import crossings
 from samphire.model.params import STROBE_CODES, TAP_CODES, BlockParams
@@ -486,24 +486,25 @@ def strobe_schedule(arrival, codes=PROBE_CODES):
     codes = list(codes)
     if not codes or codes[0] != 0:
         raise ValueError("probe codes must start at 0: %s" % codes)
-    origin = T_TOGGLE + 2 * TCK
+    origin = STROBE_START + 2 * TCK
     first = origin + arrival + STROBE_LEAD
     order = [0] + codes[1:] + [0]
     changes = [0.0] + [first + HOLD_CYCLES * TCK * k for k in range(len(order) - 1)]
-    return {"preamble": "mid", "toggle": T_TOGGLE, "gate": T_TOGGLE,
-            "release": T_TOGGLE + arrival + TCK + 1.5 * UI, "origin": origin,
+    return {"preamble": "mid", "toggle": STROBE_START, "gate": STROBE_START,
+            "release": STROBE_START + arrival + TCK + 1.5 * UI, "origin": origin,
             "arrival": arrival, "changes": changes, "codes": order,
             "stop": changes[-1] + (HOLD_CYCLES + 0.5) * TCK}
 
 
 def first_edge_schedule(flight, arrival):
     """Event times of the lane's own read start at code 0: static preamble
-    from t = 0, rd_gate open two periods and rx_rst low one period before
-    the first toggling edge reaches the AP pads."""
-    toggle = T_TOGGLE
-    return {"preamble": "static", "toggle": toggle, "gate": toggle + flight - 2 * TCK,
-            "release": toggle + flight - TCK, "origin": toggle, "arrival": arrival,
-            "changes": [0.0], "codes": [0], "stop": toggle + arrival + FIRST_EDGE_WAIT}
+    from t = 0, toggling from STROBE_START, rd_gate open two periods before
+    the first toggling edge reaches the AP pads, and rx_rst low one period
+    before the edge at T_TOGGLE does, which is the origin of the frame."""
+    return {"preamble": "static", "toggle": STROBE_START,
+            "gate": STROBE_START + flight - 2 * TCK,
+            "release": T_TOGGLE + flight - TCK, "origin": T_TOGGLE, "arrival": arrival,
+            "changes": [0.0], "codes": [0], "stop": T_TOGGLE + arrival + FIRST_EDGE_WAIT}
 
 
 def harmonics(count=HARMONICS):
@@ -704,9 +705,10 @@ def first_edge(ctx, vbias, odt_code, schedule):
                                     " at the pads" % (FIRST_EDGE_WAIT * 1e9))
     wave = spice.read_wrdata(workdir / "first_edge.txt")
     rises = crossings(wave["time"], wave["v(clk_a)"], vdd / 2, True)
-    if rises.size == 0 or rises[0] < schedule["origin"] + schedule["arrival"]:
-        raise spice.SimulationError("lane start: clk_a rose before the first strobe edge"
-                                    " reached the pads")
+    # the strobe toggles before the release, so the first edge passed may
+    # come from a DRAM edge ahead of the origin, but never before rx_rst falls
+    if rises.size == 0 or rises[0] < schedule["release"]:
+        raise spice.SimulationError("lane start: clk_a rose before rx_rst fell")
     return float(rises[-1]) - schedule["origin"], rises.size - 1
 
 

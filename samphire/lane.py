@@ -71,7 +71,9 @@ OUTPUT_STEP  = 1e-12
 MAX_STEP     = 5e-12
 
 # bursts
-T_TOGGLE        = 50e-12    # first dqs_t edge at the DRAM
+STROBE_START    = 50e-12    # first dqs_t edge at the DRAM
+EARLY_CYCLES    = 8         # toggling ahead of the release, for the strobe path to settle
+T_TOGGLE        = STROBE_START + EARLY_CYCLES * TCK   # first edge after rx_rst falls
 TOGGLE_PREAMBLE = 8         # longer than the strobe path's delay at ss_hot
 POSTAMBLE       = 8
 WRITE_BITS      = 32
@@ -146,7 +148,7 @@ class Plan:
     @property
     def t_gate_open(self):
         """Two strobe periods before the first toggling edge reaches the AP."""
-        return self.t_toggle + self.flight - 2 * TCK
+        return STROBE_START + self.flight - 2 * TCK
 
     @property
     def release(self):
@@ -237,9 +239,9 @@ def dram(plan, vddq):
     dq = [(plan.t_bit0 + k * UI, vddq * bit) for k, bit in enumerate(plan.read_bits)]
     dq.append((plan.t_burst_end, 0.0))
     strobe_t, strobe_c = [], []
-    cycles = TOGGLE_PREAMBLE + len(plan.read_bits) // 2 + POSTAMBLE
+    cycles = EARLY_CYCLES + TOGGLE_PREAMBLE + len(plan.read_bits) // 2 + POSTAMBLE
     for cycle in range(cycles):
-        start = plan.t_toggle + cycle * TCK
+        start = STROBE_START + cycle * TCK
         strobe_t += [(start, vddq), (start + UI, 0.0)]
         strobe_c += [(start, 0.0), (start + UI, vddq)]
     strobe_c.append((plan.t_strobe_off, 0.0))

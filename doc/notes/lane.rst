@@ -51,3 +51,32 @@ fix.
    * - The pad pulse read 0.05 mV of main cursor.
      - The same missing flight time put the search window before the pulse.
      - The window starts one UI before the pulse's arrival at the AP pad.
+   * - With the thresholds of the read eye taken from a DC sweep as the
+       summer outputs at pad inputs of Vref +-25 mV, the lane's eye at tt
+       read 0.20 UI at tap code 12, and the model's eye did not change
+       with the tap code.
+     - Those outputs carry the tap current of their state, so a bit clears
+       its threshold exactly when its pad voltage clears Vref +-25 mV, and
+       a settled tap cancels out of the eye.
+     - The thresholds sit 25 mV at the pad either side of each state's own
+       trip point, in the lane and in the model alike, so the eye is the
+       one after the DFE.
+   * - At ss_hot the lane with the trained codes missed bits 1 and 3, and
+       slice B's eye was closed, with its centre 23 ps after its clock
+       edge against 4 ps for slice A.
+     - With the strobe toggling from the operating point only eight
+       periods before bit 0, the strobe path had not settled when the
+       burst began. The channel's slow tail shifts the pad difference for
+       several periods after the static preamble.
+     - The DRAM toggles the strobe for eight periods more, with rd_gate
+       open from the first of them and rx_rst released, as before, eight
+       periods before bit 0, so the word framing and the model's frame are
+       unchanged.
+   * - The lane's transient cost about 13.5 CPU minutes at tt with a 5 ps
+       maximum step, and the whole lane bench about 21.
+     - Most steps are set by ngspice's accuracy control, not by the step
+       limit, and the bench also characterises the blocks and trains its
+       byte before the lane runs.
+     - KLU took 19% off a 4 ns slice at tt with the same waveforms (clock
+       edges within 0.001 ps), and the lane bench trains only its own
+       byte. The lane still misses its 15-minute budget (listed).
