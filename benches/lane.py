@@ -11,7 +11,6 @@ environment."""
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -37,12 +36,6 @@ MODEL_FIGURES = ["weight_error_board_steps", "weight_error_pop_steps",
 LANE_FIGURES = ["read_errors", "read_bits", "write_errors", "write_bits",
                 "eye_width_ui", "latency_ns", "energy_pj_bit",
                 "model_eye_error_pct", "centre_offset_ps"]
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -203,7 +196,7 @@ def main(argv=None):
         order = LANE_FIGURES
     for note in notes:
         print("* " + note)
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.cpu_seconds()
     for key in [k for k in order if k in figures] + sorted(set(figures) - set(order)):
         value = figures[key]
         if isinstance(value, (int, float, numpy.integer, numpy.floating)):

@@ -333,6 +333,7 @@ def main():
             print("# resolve %s %.1f ps" % (case, resolve[case] * 1e12))
         for case in sorted(slack):
             print("# slack %s %.1f ps" % (case, slack[case] * 1e12))
+    figures["cpu_s"] = spice.cpu_seconds()
     for name in sorted(figures):
         print("%s = %.4g" % (name, figures[name]))
 

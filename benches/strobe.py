@@ -350,6 +350,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     figures = run(args.corner)
+    figures["cpu_s"] = spice.cpu_seconds()
     for name in sorted(figures):
         print("%s = %.4g" % (name, figures[name]))
 

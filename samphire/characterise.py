@@ -58,7 +58,7 @@ HOLD_CYCLES    = 4
 HARMONICS      = 8              # odd harmonics of the DRAM strobe, to the 15th
 STROBE_LEAD    = 1.0e-9         # first passed strobe edge at the pads to the first code step
 FIRST_EDGE_WAIT = 6e-9          # longest wait for the lane start's first clock edge
-STROBE_STEP    = 5e-12
+STROBE_STEP    = 2e-12          # 5 ps stopped on 'timestep too small' at ff_cold
 SLICER_INPUT   = (0.19, 0.21)   # in_p, in_n of the clock-load slicers
 SLICER_OHMS    = 300.0
 

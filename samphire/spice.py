@@ -11,6 +11,7 @@ joins the netlisted leaf cells from build/cells.
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -229,3 +230,10 @@ def read_wrdata(path):
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise SimulationError("%s: garbled wrdata file" % path)
     return {name.lower(): data[:, k] for k, name in enumerate(names)}
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children, in seconds."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -51,3 +51,11 @@ with its cause and fix.
        level walks each edge across the spread of the bits' edges, about
        20 codes, and Vref is the inner loop of the weight scan.
      - None yet. training_time is a stretch row and is printed.
+   * - In the first whole CI run the block characterisation stopped at
+       ff_cold with 'timestep too small' at the slave delay's bias node,
+       3.24 ns into the settled strobe run.
+     - The settled strobe run used a 5 ps maximum step. The same deck also
+       stopped with the sparse solver in place of KLU, with Gear
+       integration, and with 1 pF on the bias node.
+     - The strobe runs use a 2 ps maximum step, with which the same deck
+       ran to its end at ff_cold; 2 ps had been within 0.3 ps of 1 ps at tt.
