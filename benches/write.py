@@ -153,9 +153,13 @@ def dram_lines():
 
 
 def finish(lines, control):
-    """Wire loads on the bench's own nets, then the control block."""
+    """Wire loads on the bench's own nets, then the control block.
+
+    A 1 Gohm shunt on every node lets the operating point converge at the
+    cold corners, where gmin and source stepping both failed without it.
+    """
     circuit = netlist.add_wire_loads("\n".join(lines) + "\n", top=True)
-    return circuit + "\n".join(control + [".endc", ".end"]) + "\n"
+    return circuit + "\n".join([".option rshunt=1e9"] + control + [".endc", ".end"]) + "\n"
 
 
 def tx_path_call(wck="wck", rst="rst", word="d", dq="dq"):

@@ -183,32 +183,18 @@ random data and correct previous decisions.
 6. Results
 ==========
 
-The lane figures below come from the schematic, from the ``signoff run`` of
-``.ci/run`` on a clean clone at commit 185770d, one burst a corner (128 read
-bits and 32 write bits compared). They prove no low error rate.
-
-==============================================  ======  ======  =======  =======  =====================
-Figure                                          tt      ss_hot  ss_cold  ff_cold  Limit
-==============================================  ======  ======  =======  =======  =====================
-read errors / bits                              0/128   0/128   0/128    0/128    0 errors, 127 bits
-write errors / bits                             0/32    0/32    0/32     0/32     0 errors, 32 bits
-eye width after the DFE (UI)                    0.420   0.406   0.429    0.457    0.20 at ss
-latency to the 8-bit word (ns)                  1.46    1.39    1.68     1.65     2.5 at ss
-read energy (pJ/bit)                            0.248   0.215   0.216    0.279    0.6 at tt
-summer gain at the tap code                     1.87    1.21    2.41     2.28
-Vref / tap / strobe code                        43/12/  46/11/  44/15/   40/14/
-                                                106     156     70       164
-==============================================  ======  ======  =======  =======  =====================
-
-The read energy counts the summers and tap DACs, the slicers, the
-deserialisers, the bit's clock buffers and one eighth of the strobe path,
-integrated over the 128 UI of the burst at the pad.
+The results of the lane, model, logic and block benches at every corner are
+tabulated in the README (section Results), from the last whole signoff run,
+which the README names. The lane's codes are those that the training logic
+found on the model at the same corner, and every lane run compares one burst
+of 128 read bits and 32 write bits, which proves no low error rate.
 
 7. Block figures
 ================
 
 The block figures below come from the schematic. The resolve and strobe
-figures are from the same signoff run as section 4. The write and
+figures are from the signoff run of ``.ci/run`` at commit 185770d, before the
+training work; the README gives those of the last whole run. The write and
 deserialiser figures are from ``python3 benches/write.py`` and
 ``python3 benches/des.py`` at the corners named, and the channel figures
 from ``make channels`` (channel model and its ngspice fit).
@@ -242,9 +228,12 @@ package-on-package channel's echo is 18.9% of its main cursor at 2.5 UI.
 =============
 
 Every row of the specification that is not met, and every part that is not
-built yet, stands on ``signoff/pending`` with its reason. The link model,
-the training logic and its flow, the offset bench, the wire-load report,
-the package-on-package lane and the planted faults are not built yet. Until
-the logic exists, the lane's codes come from the stated calculation in
-``samphire/lane.py`` on a probe run of the same IP and bench at the same
-corner.
+built yet, stands on ``signoff/pending`` with its reason. The offset bench,
+the wire-load report, the logic's OpenROAD flow, the package-on-package lane
+and the planted faults are not built yet. The trained DFE weight misses the
+brute-force optimum by more than one step on both channels, because the
+weight figure is flat to within one strobe code over several tap codes.
+The logic bench's case of a window across the strobe code wrap misses, the
+strobe reversals and the sampling clock's duty-cycle error are open, and
+the lane, model and logic benches and a whole CI run exceed their CPU
+budgets.

@@ -122,7 +122,7 @@ class Plan:
     pd_code: int = 16
     flight: float = 0.0             # board channel, DRAM pad to AP pad
     summer_delay: float = None      # DRAM bit start to summer-output peak
-    thresholds: dict = None         # previous bit -> summer output at Vref -+ 25 mV
+    thresholds: dict = None         # previous bit -> summer outputs 25 mV about its trip point
     gain: float = 1.0               # summer slope about the trip points, both states' mean
     launch_offset: float = WORD + 100e-12   # first wck edge after release to the launch edge
     tx_latency: float = 2.2e-9      # launch edge to the first write bit at the AP pad
@@ -152,7 +152,8 @@ class Plan:
 
     @property
     def release(self):
-        """rx_rst falls one strobe period before the first toggling edge."""
+        """rx_rst falls one strobe period before the edge at T_TOGGLE
+        reaches the AP, after EARLY_CYCLES of toggling."""
         return self.t_toggle + self.flight - TCK
 
     @property

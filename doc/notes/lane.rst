@@ -18,7 +18,19 @@ deserialiser clock buffers, with the pins that they drive lumped into
 capacitors of the same charge per edge (0.8 fF a slicer clock pin and
 0.37 fF a dff clock pin at tt).
 
-2. Failures met
+2. Time step and operating point
+================================
+
+The lane runs with a 5 ps maximum step. It was checked once against 1 ps on
+a 4 ns slice of the same deck at tt: clock edges moved by at most 1.86 ps
+(clk_a), 1.42 ps (clk_b) and 2.06 ps (rd_clk), and the summer outputs at the
+sampling edges by at most 0.82 mV, for 2.6 times less CPU. The operating
+point starts from the reset state of every flip-flop, latch, slicer and
+strobe receiver, held by initial conditions, and takes source stepping as
+its one method. A run fails when its operating point or its transient fails,
+not when ngspice warns that a fallback was needed.
+
+3. Failures met
 ===============
 
 The table below lists what failed during integration, with its cause and
