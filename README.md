@@ -92,12 +92,16 @@ The block benches' figures are listed below, from the same run.
 | strobe reversals | n/a | n/a | n/a | n/a | 0 (not met, pending) |
 | clock duty-cycle error (ps) | n/a | n/a | n/a | n/a | |
 | edges with a parked strobe / false edges at release | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | 0 (own rows) |
-| CPU time of the strobe bench | n/a s | n/a s | n/a s | n/a s | 20 min |
+| CPU time of the strobe bench | n/a | n/a | n/a | n/a | budget 20 min |
+
+The strobe bench had not finished in that run when these tables were
+written, so its column entries are empty (n/a). Its figures from the run
+before the training work, without the dqs_rx repair, are in the datasheet.
 
 The benches print their own CPU time. In the run at 17ac9d9 the lane bench
 took 1,362 to 1,421 CPU seconds a corner, the model bench 407 to 485, the
 resolve bench about 105 and the logic bench 203, and the strobe bench, which
-sweeps all 256 codes at a 1 ps step, about 40 CPU minutes a corner in the
+sweeps all 256 codes at a 1 ps step, took about 45 CPU minutes a corner in the
 earlier landed runs. A whole CI run is therefore about 300 CPU minutes,
 against the 200 that a 2-core CI machine allows. This and the lane's miss of
 its 15-minute budget are listed (ci_cpu, lane_cpu).
