@@ -79,22 +79,11 @@ def ideal_elements(text, top):
 def driven_ports(text, top):
     """Top-level sources wired straight to a signal port of the IP."""
     blocks = netlist.parse(text)
-    ports = blocks[top.lower()][0]
-    signal_nets = set()
-    for line in blocks[""][1]:
-        if netlist.subcircuit_call(line) == top.lower():
-            nodes = netlist.element_nodes(line)
-            if len(nodes) != len(ports):
-                raise ValueError("call of %s with %d nodes for %d ports: %s"
-                                 % (top, len(nodes), len(ports), line))
-            signal_nets |= {node.lower() for node, port in zip(nodes, ports)
-                            if not SUPPLY.match(port)}
-    if not signal_nets:
-        raise ValueError("the deck never calls %s" % top)
+    nets = signal_nets(blocks, top)
     found = []
     for line in blocks[""][1]:
         if line[0].lower() in SOURCES:
-            if signal_nets & {n.lower() for n in netlist.element_nodes(line)}:
+            if nets & {n.lower() for n in netlist.element_nodes(line)}:
                 found.append(line)
     return found
 
