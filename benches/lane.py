@@ -92,7 +92,8 @@ def model_bench(ctx, notes):
         weights[channel], optimum, passing = [], [], 0
         for index, specs in enumerate(trained_bytes):
             run = result[channel][index]
-            model = byte.ByteModel(params[channel], specs, neighbour_seed=index)
+            # the brute force must see the same neighbours' bursts as the logic
+            model = byte.ByteModel(params[channel], specs, neighbour_seed=run["neighbour_seed"])
             models[channel, index] = model
             brute, _, widths = train.brute_force_byte(model, run["centre1"],
                                                       run["vref1"], pattern)
@@ -154,7 +155,7 @@ def lane_bench(ctx, notes):
                     run["clk_total"]))
     figures, plan, wave = lane.run_codes(ctx, codes, drive=termination)
 
-    model = byte.ByteModel(params["board"], specs, neighbour_seed=0)
+    model = byte.ByteModel(params["board"], specs, neighbour_seed=run["neighbour_seed"])
     taps = [codes["tap_code"]] * 8
     modelled = eye.byte_eye(model, codes["strobe_code"], codes["vref_code"], taps,
                             around="clock")[0]

@@ -606,9 +606,12 @@ def check_rule(case, results, refs):
         if len(passed) < 4:
             misses.append("%s: only %d bits have their best after the dip at %d"
                           % (name, len(passed), at))
-    if warp is not None and warp["kind"] == "shift" and "window" in ref:
+    if warp is not None and warp["kind"] in ("shift", "unequal") and "window" in ref:
         first, last = ref["window"]
-        if first <= last:
+        if (warp["centre"] - first) % STROBE_CODES > (last - first) % STROBE_CODES:
+            misses.append("%s: window %d..%d does not hold the placed window's centre %d"
+                          % (name, first, last, warp["centre"]))
+        if (warp["kind"] == "shift" or warp.get("across_wrap")) and first <= last:
             misses.append("%s: window %d..%d does not cross the wrap" % (name, first, last))
     if warp is not None and warp["kind"] == "rotate" and not all(ref["flags"]):
         if min(r for r, f in zip(ref["rotation"], ref["flags"]) if not f) < 16:

@@ -18,7 +18,6 @@ between clk_a edges m and m+1, oldest in rx_word bit 0.
 """
 
 import re
-import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -540,12 +539,6 @@ def eye_thresholds(ctx, vref_code, tap_code):
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def termination_codes(ctx):
     """ODT and driver codes nearest 40 ohm at the context's corner, with
     their impedances at VDDQ/2 from the write bench's table."""
@@ -568,7 +561,7 @@ def run_codes(ctx, codes, name="lane", drive=None):
     otherwise found again here. Returns (figures, plan, wave) and prints
     the plan's notes as they are made.
     """
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     chosen = check_codes(codes)
     write = write_bench()
 
@@ -611,9 +604,9 @@ def run_codes(ctx, codes, name="lane", drive=None):
     note("write launch %.1f ps after the first wck edge, %.1f ps to the AP pad"
          % (plan.launch_offset * 1e12, plan.tx_latency * 1e12))
 
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     wave, paths = simulate(ctx, plan, name, plan.t_end)
-    tran_cpu = cpu_seconds() - before
+    tran_cpu = spice.cpu_seconds() - before
     note("operating point by %s" % "; ".join(spice.describe(p) for p in paths))
     if plan.summer_delay is None:
         plan.summer_delay = summer_peak(plan, wave)
@@ -623,7 +616,7 @@ def run_codes(ctx, codes, name="lane", drive=None):
     figures = measure(ctx, plan, wave)
     figures.update(impedance)
     figures.update({"op_stated_path": int(all(p[0] == OP_PATH and not p[1] for p in paths)),
-                    "tran_cpu_s": tran_cpu, "cpu_s": cpu_seconds() - start})
+                    "tran_cpu_s": tran_cpu, "cpu_s": spice.cpu_seconds() - start})
     return figures, plan, wave
 
 

@@ -305,9 +305,11 @@ async def train_job(dut):
         trained = []
         for index, bits in enumerate(entry["bytes"]):
             specs = [module.BitSpec(**bit) for bit in bits]
-            model = module.ByteModel(params, specs, entry["neighbour_seeds"][index])
+            seed = entry["neighbour_seeds"][index]
+            model = module.ByteModel(params, specs, seed)
             outcome, dram = await train_byte(dut, model, vref_start(params))
             dram.stop()
+            outcome["neighbour_seed"] = seed
             trained.append(outcome)
         results[channel] = trained
     Path(job["result"]).write_text(json.dumps(results, indent=1) + "\n")
@@ -358,12 +360,18 @@ def plain(value):
     raise TrainingError("bit spec must be a dataclass or a dict, got %r" % (value,))
 
 
+def neighbour_seed(index):
+    """Seed of the neighbours' bursts of byte index in a training run."""
+    return index + 1
+
+
 def train(params_by_channel, bytes_by_channel, workdir, model=MODEL, python_path=()):
     """Train every byte given and return the trained codes per channel.
 
     Returns {channel: [byte results]} where each byte carries strobe_code,
     vref_code, tap_codes[8], flags[8], clk_cycles per step, clk_total and
-    checks, with the bench's own counts (reads, words, violations).
+    checks, with the bench's own counts (reads, words, violations) and the
+    neighbour seed that the byte's model was built with.
     """
     if set(params_by_channel) != set(bytes_by_channel):
         raise TrainingError("channels differ: %s against %s"
@@ -380,7 +388,7 @@ def train(params_by_channel, bytes_by_channel, workdir, model=MODEL, python_path
         channels[name] = {
             "params": asdict(params),
             "bytes": [[plain(bit) for bit in bits] for bits in byte_list],
-            "neighbour_seeds": [index + 1 for index in range(len(byte_list))],
+            "neighbour_seeds": [neighbour_seed(index) for index in range(len(byte_list))],
         }
     job = workdir / "job.json"
     result = workdir / "result.json"
@@ -407,6 +415,8 @@ def read_result(path, params_by_channel):
         for byte in results[name]:
             if byte["hung"]:
                 raise TrainingError("channel %s: training did not finish" % name)
+            if "neighbour_seed" not in byte:
+                raise TrainingError("channel %s: a byte's result lacks its neighbour seed" % name)
     return results
 
 

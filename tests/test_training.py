@@ -141,6 +141,11 @@ def test_read_result_missing_garbled_and_hung(tmp_path):
     path.write_text(json.dumps({"pop": []}))
     with pytest.raises(training.TrainingError):
         training.read_result(path, params)
+    path.write_text(json.dumps({"board": [{"hung": False}]}))
+    with pytest.raises(training.TrainingError):
+        training.read_result(path, params)
+    path.write_text(json.dumps({"board": [{"hung": False, "neighbour_seed": 2}]}))
+    assert training.read_result(path, params)["board"][0]["neighbour_seed"] == 2
 
 
 def test_train_rejects_unequal_channels_and_short_bytes(tmp_path):
@@ -164,6 +169,7 @@ def test_train_flags_a_byte_that_never_passes(tmp_path):
     assert byte["checks"] == 4 * 32
     assert byte["clk_cycles"]["strobe"] == byte["clk_total"] > 0
     assert byte["violations"] == 0
+    assert byte["neighbour_seed"] == training.neighbour_seed(0) == 1
 
 
 # ----------------------------------------------------------------------------
@@ -287,6 +293,32 @@ def test_unequal_warp_rejects_slopes_that_miss_256():
     with pytest.raises(logic.CaseError):
         logic.warped(linear_params(), {"kind": "unequal", "slopes": [1.0, 1.5],
                                        "centre": 0}, (90, 13))
+
+
+def wrap_case(warp):
+    return {"name": "wrap", "tap_rule": None, "strobe_warp": warp}
+
+
+def test_check_rule_window_across_the_wrap():
+    warp = {"kind": "unequal", "slopes": [0.75, 1.5], "centre": 2, "across_wrap": True}
+    results = {"bytes": [{}]}
+    assert logic.check_rule(wrap_case(warp), results, [{"window": [224, 35]}]) == []
+    other = logic.check_rule(wrap_case(warp), results, [{"window": [109, 154]}])
+    assert len(other) == 2 and "centre 2" in other[0] and "wrap" in other[1]
+    inside = logic.check_rule(wrap_case(warp), results, [{"window": [0, 40]}])
+    assert len(inside) == 1 and "cross the wrap" in inside[0]
+    beside = logic.check_rule(wrap_case(warp), results, [{"window": [240, 1]}])
+    assert len(beside) == 1 and "centre 2" in beside[0]
+
+
+def test_check_rule_placed_window_without_wrap():
+    warp = {"kind": "unequal", "slopes": [0.75, 1.5], "centre": 200}
+    results = {"bytes": [{}]}
+    assert logic.check_rule(wrap_case(warp), results, [{"window": [161, 239]}]) == []
+    assert logic.check_rule(wrap_case(warp), results, [{"window": [56, 89]}])
+    shift = {"kind": "shift", "centre": 2}
+    assert logic.check_rule(wrap_case(shift), results, [{"window": [233, 28]}]) == []
+    assert len(logic.check_rule(wrap_case(shift), results, [{"window": [109, 154]}])) == 2
 
 
 def test_rotate_warp_shifts_by_whole_ui():

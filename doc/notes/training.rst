@@ -31,10 +31,9 @@ with its cause and fix.
      - The model's burst check accepted the pattern anywhere in a bit's
        decisions, while the logic's checker syncs on its first 1 within
        32 bits and seeds itself from there.
-     - The model's check now follows the logic's rule. The weights did not
-       move: the figure is flat to within one strobe code over tap codes 14
-       to 22 on the board channel and 1 to 13 on the package-on-package
-       channel, so its best code is set by one-code quantisation (listed).
+     - Attempt 1: the model's check now follows the logic's rule. The
+       weights did not move. Attempt 2 (section 3) found the cause on the
+       model bench's side.
    * - The logic's step-1 window included passing codes 1 UI away from the
        eye.
      - Walking out from the centre did not stop at the first failing code
@@ -59,3 +58,101 @@ with its cause and fix.
        integration, and with 1 pF on the bias node.
      - The strobe runs use a 2 ps maximum step, with which the same deck
        ran to its end at ff_cold; 2 ps had been within 0.3 ps of 1 ps at tt.
+
+3. Weight against the brute-force optimum
+=========================================
+
+The rows weight_optimum_board and weight_optimum_pop compare each bit's
+trained weight with the model's brute force at the logic's step-1 strobe
+centre and step-2 Vref.
+
+3.1 Attempt 2
+-------------
+
+The logic's three widths were recorded at every weight, Vref level and bit
+from inside the simulation, on the tt parameter files of the logic bench and
+the model bench's two bytes per channel. At every code that the logic
+scanned, all 32 bits' widths equalled the model's ``weight_widths`` at the
+same strobe and Vref codes, so the edge tracking, the Vref levels, the width
+count and the scan rule match architecture section 5 as the model computes
+it. The departure was in the model bench. The logic's runs build each byte's
+model with neighbour seed index + 1, and the bench built its brute-force
+model with seed index, so the brute force judged the trained weights against
+other crosstalk patterns on the neighbours.
+
+The training runner now returns the neighbour seed of each byte, and the
+model bench builds the brute-force model from it. The weights that the logic
+trains did not change. The figures at tt before and after the change, from
+the same training run, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Before
+     - After
+   * - weight_error_board_steps
+     - 4
+     - 0
+   * - weight_error_pop_steps
+     - 9
+     - 8
+
+After the change, the logic's weight equals the brute force on 30 of the 32
+bits, and on every bit it equals the weight that the model's own scan rule
+gives. The two bits left (package-on-package byte 1, bits 0 and 3) stop at
+the rule's three weights in a row below the best, on a figure whose
+smallest width moves by at most two strobe codes (about 0.8 ps each) from
+tap code 3 to 21. Their
+figures (smallest width, sum of the three, in strobe codes) are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 24 20 20
+
+   * - Bit
+     - Scan stops at
+     - Trained weight and figure
+     - Brute force and figure
+     - Figures 3 to 21
+   * - 0
+     - 8
+     - 5, (102, 319)
+     - 13, (103, 321)
+     - 101 to 103, 316 to 321
+   * - 3
+     - 7
+     - 4, (104, 323)
+     - 10, (104, 324)
+     - 103 to 104, 320 to 324
+
+The brute force sees all 32 codes, so a single code one strobe code wider
+anywhere on the plateau sets its optimum. With the architecture's figure,
+tie-break and stop rule, a one-step match on such a plateau is out of reach,
+and weight_optimum_pop fails at tt for that reason.
+
+4. Window across the strobe code wrap
+=====================================
+
+4.1 Attempt 2
+-------------
+
+The logic bench's wrap case shifted the strobe table so that the byte's
+window sat across code 0. On the tt parameter files the two composite
+windows 1 UI apart are 52 codes (233 to 28, across the wrap) and 46 codes
+(109 to 154) long, but both hold six points of the 8-code coarse sweep. The
+logic keeps the longest coarse run with the lowest start on a tie, as the
+bench's reference does, so both took the window at 109 to 154, and the case
+missed on its own check that the window crosses the wrap. The logic follows
+its rule. The case no longer made the window across the wrap the longest at
+the resolution of the coarse sweep.
+
+The case generator now stretches the strobe table around code 2 by 4/3 and
+compresses the other window by 2/3, so the window across the wrap (224 to
+37, 70 codes) is longer than the other (about 31 codes) by more than a
+coarse step at any phase of the sweep. Its checks are kept, and the bench
+now also checks that the reference's window holds the code where the case
+placed its window, for this case and for the unequal case. The logic bench
+passes all 13 cases.

@@ -130,6 +130,10 @@ def cases():
                                                          "opens": 8}),
         case("wrap", "composite window across the strobe code wrap", "board", 17,
              warp={"kind": "shift", "centre": 2}, tap_rule=steep),
+        case("wrap_longest", "composite window across the strobe code wrap, stretched to be "
+             "the longer of the two windows 1 UI apart by more than a coarse step", "board", 24,
+             warp={"kind": "unequal", "slopes": [0.75, 1.5], "centre": 2, "across_wrap": True},
+             tap_rule=steep),
         case("unequal", "two windows 1 UI apart of unequal width", "board", 18,
              warp={"kind": "unequal", "slopes": [0.75, 1.5], "centre": 200}, tap_rule=steep),
         case("flat_top", "weight figure flat over codes 9 to 15", "board", 19,
