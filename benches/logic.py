@@ -154,42 +154,20 @@ def logic_pass(decisions, pattern=None):
 # ----------------------------------------------------------------------------
 # Brute force on the model
 # ----------------------------------------------------------------------------
-def coarse_run(coarse):
-    """(first, length) of the longest circular run of a 32-point sweep as
-    the logic keeps it on the fly: the lowest start wins a tie, and the run
-    through the last point continues at the first. None when nothing passes."""
-    size = len(coarse)
-    if all(coarse):
-        return 0, size
-    head = 0
-    while coarse[head]:
-        head += 1
-    best, run, start = None, 0, 0
-    for index, value in enumerate(coarse):
-        if value:
-            if run == 0:
-                start = index
-            run += 1
-            if best is None or run > best[1]:
-                best = (start, run)
-        else:
-            run = 0
-    if run and head and (best is None or run + head > best[1]):
-        best = (start, run + head)
-    return best
+def longest_window(composite):
+    """(first, last, centre) of the longest circular run of passing strobe
+    codes, the lowest first on a tie, with last and the centre taken modulo
+    the code range. None when no code passes."""
+    flags = numpy.asarray(composite)
+    if flags.shape != (STROBE_CODES,) or not numpy.isin(flags, (0, 1)).all():
+        raise CaseError("a composite needs %d pass flags of 0 or 1, got shape %s"
+                        % (STROBE_CODES, flags.shape))
+    run = model_train.longest_run(flags.astype(bool), circular=True)
+    if run is None:
+        return None
+    first, last = run
+    return first, last % STROBE_CODES, model_train.centre_of(run) % STROBE_CODES
 
-
-def window_of(composite, run, step=8):
-    """Exact passing window of the composite around a coarse run, and its
-    centre as the logic takes it."""
-    size = len(composite)
-    low = (run[0] * step) % size
-    high = ((run[0] + run[1] - 1) * step) % size
-    while composite[(low - 1) % size] and (high - low) % size < size - 1:
-        low = (low - 1) % size
-    while composite[(high + 1) % size] and (high - low) % size < size - 1:
-        high = (high + 1) % size
-    return low, high, (low + ((high - low) % size) // 2) % size
 
 class Reference:
     """The logic's five steps searched exhaustively on one byte model."""
@@ -248,13 +226,11 @@ class Reference:
             return out
         composite = (self.passes(everywhere, self.vref_start, tap_start)
                      | flags[:, None]).all(axis=0)
-        run = coarse_run(composite[::8])
-        if run is None:
+        window = longest_window(composite)
+        if window is None:
             out["flags"] = numpy.ones(8, bool)
-        elif run[1] == 32:
-            out.update(centre1=127, window=[0, STROBE_CODES - 1])
         else:
-            low, high, centre = window_of(composite, run)
+            low, high, centre = window
             out.update(centre1=centre, window=[low, high])
         return out
 

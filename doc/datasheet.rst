@@ -89,10 +89,11 @@ above the pad's high level therefore fails.
 The sequence is listed below.
 
 1. Strobe centring at tap code 0 and Vref at VDDQ/4: a coarse sweep in steps
-   of 8 codes, the longest circular run of the byte's composite passes kept
-   on the fly, its edges found by binary search and its centre taken modulo
-   256. A bit with no passing code is swept again at tap codes 8, 16 and 24
-   before it is flagged.
+   of 8 codes, then a binary search for the edges of every circular run of
+   the byte's composite passes within one coarse point of the longest. The
+   longest of these windows (the lower start code on a tie) is centred
+   modulo 256. A bit with no passing code is swept again at tap codes 8, 16
+   and 24 before it is flagged.
 2. Vref: both edges of the passing range in 2.5 mV steps, centred, with a
    programmable wait after each step.
 3. DFE weight of every bit in parallel. A weight's figure is the smallest of
@@ -149,10 +150,10 @@ Address  Name             Contents (reset value)
 35       TAP_START        2 bits a bit: tap code of its step-1 pass, in eights
 =======  ===============  =====================================================
 
-Yosys (read_slang) synthesises the logic with no latch to 15,886 generic
+Yosys (read_slang) synthesises the logic with no latch to 16,416 generic
 cells, and Verilator lints it clean (``make logic-lint logic-synth``, run by
-``make check``). Mapped to the kit's typical libraries it is 17,349 cells
-with 3,006 flip-flops (``make logic-cells``), of which the 8 x 128-bit read
+``make check``). Mapped to the kit's typical libraries it is 17,682 cells
+with 3,047 flip-flops (``make logic-cells``), of which the 8 x 128-bit read
 FIFO takes about 4,000.
 
 5. Link model
@@ -199,25 +200,25 @@ deserialiser figures are from ``python3 benches/write.py`` and
 ``python3 benches/des.py`` at the corners named, and the channel figures
 from ``make channels`` (channel model and its ngspice fit).
 
-=================================================  ======  ======  =======  =======
-Figure                                             tt      ss_hot  ss_cold  ff_cold
-=================================================  ======  ======  =======  =======
-resolve time, 20 mV, tap within 10% (ps)           48.0    70.1    56.6     43.2
-tap span referred to the pad (mV)                  88.4    105.8   74.6     70.6
-DFE loop slack with clk_b 3 ps early (ps)          44.9    23.0    35.5     58.5
-summer output common mode at code 0 (V)            0.193   0.209   0.213    0.163
-strobe range (UI)                                  1.98    1.97    1.97     1.99
-largest strobe step (ps)                           3.05    3.91    3.76     1.83
-strobe reversals                                   2       5       4        0
-clock duty-cycle error (ps)                        3.8     8.2     4.5      3.2
-strobe insertion delay at code 0 (ps)              163     224     196      122
-interpolator input edge, 10 to 90% (ps)            47.5    49.1    41.9     43.1
-write errors / bits, board channel                 0/32    not run not run  not run
-driver pull-up / pull-down at its code (ohm)       40.1    39.2    40.8     40.3
-                                                   /39.5   /40.5   /40.7    /41.0
-dff clock-to-q, rising / falling (ps)              13.1    17.6    not run  not run
+=================================================  ======  =======  =======  =======
+Figure                                             tt      ss_hot   ss_cold  ff_cold
+=================================================  ======  =======  =======  =======
+resolve time, 20 mV, tap within 10% (ps)           48.0    70.1     56.6     43.2
+tap span referred to the pad (mV)                  88.4    105.8    74.6     70.6
+DFE loop slack with clk_b 3 ps early (ps)          44.9    23.0     35.5     58.5
+summer output common mode at code 0 (V)            0.193   0.209    0.213    0.163
+strobe range (UI)                                  1.98    1.97     1.97     1.99
+largest strobe step (ps)                           3.05    3.91     3.76     1.83
+strobe reversals                                   2       5        4        0
+clock duty-cycle error (ps)                        3.8     8.2      4.5      3.2
+strobe insertion delay at code 0 (ps)              163     224      196      122
+interpolator input edge, 10 to 90% (ps)            47.5    49.1     41.9     43.1
+write errors / bits, board channel                 0/32    not run  not run  not run
+driver pull-up / pull-down at its code (ohm)       40.1    39.2     40.8     40.3
+                                                   /39.5   /40.5    /40.7    /41.0
+dff clock-to-q, rising / falling (ps)              13.1    17.6     not run  not run
                                                    /15.6   /21.4
-=================================================  ======  ======  =======  =======
+=================================================  ======  =======  =======  =======
 
 The board channel loses 8.00 dB and the package-on-package channel 3.00 dB
 at 4.8 GHz. With 40 ohm at both ends, the board channel's main cursor is

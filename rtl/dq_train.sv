@@ -103,6 +103,7 @@ module dq_train (
   localparam logic [5:0] S5_VERIFY    = 6'd47;
   localparam logic [5:0] FAIL         = 6'd48;
   localparam logic [5:0] FINISH       = 6'd49;
+  localparam logic [5:0] S1_SCAN      = 6'd50;
 
   localparam logic [7:0] COARSE_STEP = 8'd8;
   localparam logic [7:0] RECENTRE    = 8'd64;
@@ -113,14 +114,16 @@ module dq_train (
   logic [5:0] state, ret, sub_ret;
   logic       training;
 
-  // step 1: coarse sweeps with the longest circular run kept on the fly
-  logic [1:0] retry;
-  logic [4:0] index;
-  logic [7:0] need;
-  logic       final_sweep, coarse_pass, head_open;
-  logic [5:0] head_len, run_len, long_len;
-  logic [4:0] run_start, long_start;
-  logic [7:0] left, right;
+  // step 1: coarse sweeps, then every run near the longest refined
+  logic [1:0]  retry;
+  logic [4:0]  index, fail_index;
+  logic [7:0]  need;
+  logic        final_sweep, coarse_pass, head_open, picked;
+  logic [5:0]  head_len, run_len, long_len;
+  logic [4:0]  run_start;
+  logic [31:0] coarse_map;
+  logic [7:0]  left, right, run_left, run_span, kept_span;
+  logic        run_kept;
 
   // bisection and Vref scan
   logic [7:0] bisect_pass, bisect_fail, bisect_mid, bisect_gap;
@@ -172,6 +175,13 @@ module dq_train (
   assign coarse_pass    = final_sweep ? composite_pass : &check_pass;
   assign active         = ~flags & ~stopped;
   assign busy           = training;
+
+  // a refined run replaces the kept one when longer, or as long and
+  // starting at a lower code
+  assign run_span  = bisect_pass - run_left;
+  assign kept_span = right - left;
+  assign run_kept  = !picked || run_span > kept_span
+                  || (run_span == kept_span && run_left < left);
 
   assign bisect_gap = bisect_fail - bisect_pass;
   assign bisect_mid = bisect_pass + {bisect_gap[7], bisect_gap[7:1]};
@@ -307,9 +317,12 @@ module dq_train (
       run_len      <= '0;
       run_start    <= '0;
       long_len     <= '0;
-      long_start   <= '0;
+      fail_index   <= '0;
+      coarse_map   <= '0;
+      picked       <= 1'b0;
       left         <= '0;
       right        <= '0;
+      run_left     <= '0;
       bisect_pass  <= '0;
       bisect_fail  <= '0;
       vref_base    <= '0;
@@ -425,19 +438,19 @@ module dq_train (
         S1_GOT: begin
           if (!final_sweep)
             need <= need & ~check_pass;
+          coarse_map[index] <= coarse_pass;
           if (coarse_pass) begin
             run_len <= run_len + 6'd1;
             if (run_len == 6'd0)
               run_start <= index;
-            if (run_len + 6'd1 > long_len) begin
-              long_len   <= run_len + 6'd1;
-              long_start <= (run_len == 6'd0) ? index : run_start;
-            end
+            if (run_len + 6'd1 > long_len)
+              long_len <= run_len + 6'd1;
             if (head_open)
               head_len <= head_len + 6'd1;
           end else begin
-            run_len   <= '0;
-            head_open <= 1'b0;
+            run_len    <= '0;
+            head_open  <= 1'b0;
+            fail_index <= index;
           end
           index <= index + 5'd1;
           state <= (index == 5'd31) ? S1_END : S1_SET;
@@ -466,32 +479,56 @@ module dq_train (
           end else if (long_len == 6'd0) begin
             state <= FAIL;
           end else begin
-            if (run_len != 6'd0 && head_len != 6'd0 && run_len + head_len > long_len) begin
-              long_len   <= run_len + head_len;
-              long_start <= run_start;
-              bisect_pass <= {run_start, 3'b000};
-              bisect_fail <= {run_start, 3'b000} - COARSE_STEP;
-            end else begin
-              bisect_pass <= {long_start, 3'b000};
-              bisect_fail <= {long_start, 3'b000} - COARSE_STEP;
-            end
-            sub_ret <= S1_LEFT;
-            state   <= BISECT;
+            if (run_len != 6'd0 && head_len != 6'd0 && run_len + head_len > long_len)
+              long_len <= run_len + head_len;
+            index   <= fail_index + 5'd1;
+            run_len <= '0;
+            picked  <= 1'b0;
+            state   <= S1_SCAN;
+          end
+        end
+
+        // A coarse run one point short of the longest can still hold the
+        // longer window. Every run within one point is refined and the
+        // longest refined run kept. The scan starts after a failing point
+        // to end a run across the wrap inside it.
+        S1_SCAN: begin
+          if (coarse_map[index]) begin
+            if (run_len == 6'd0)
+              run_start <= index;
+            run_len <= run_len + 6'd1;
+            index   <= index + 5'd1;
+          end else if (run_len != 6'd0 && run_len + 6'd1 >= long_len) begin
+            bisect_pass <= {run_start, 3'b000};
+            bisect_fail <= {run_start, 3'b000} - COARSE_STEP;
+            sub_ret     <= S1_LEFT;
+            state       <= BISECT;
+          end else begin
+            run_len <= '0;
+            if (index == fail_index)
+              state <= S2_INIT;
+            else
+              index <= index + 5'd1;
           end
         end
 
         S1_LEFT: begin
-          left        <= bisect_pass;
-          bisect_pass <= {long_start + long_len[4:0] - 5'd1, 3'b000};
-          bisect_fail <= {long_start + long_len[4:0] - 5'd1, 3'b000} + COARSE_STEP;
+          run_left    <= bisect_pass;
+          bisect_pass <= {index - 5'd1, 3'b000};
+          bisect_fail <= {index, 3'b000};
           sub_ret     <= S1_RIGHT;
           state       <= BISECT;
         end
 
         S1_RIGHT: begin
-          right   <= bisect_pass;
-          centre1 <= left + ((bisect_pass - left) >> 1);
-          state   <= S2_INIT;
+          if (run_kept) begin
+            left    <= run_left;
+            right   <= bisect_pass;
+            centre1 <= run_left + (run_span >> 1);
+          end
+          picked  <= 1'b1;
+          run_len <= '0;
+          state   <= S1_SCAN;
         end
 
         // ----------------------------------------------------------------

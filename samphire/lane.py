@@ -68,6 +68,7 @@ SWEEP_STEP   = 0.5e-3
 # transient
 OUTPUT_STEP  = 1e-12
 MAX_STEP     = 5e-12
+FAST_STEP    = 2e-12        # fast process, see max_step
 
 # bursts
 STROBE_START    = 50e-12    # first dqs_t edge at the DRAM
@@ -103,6 +104,12 @@ RESET_STATE = {
 # less CPU.
 OPERATING_POINT = ".option rshunt=1e9 noopiter gminsteps=0 klu"
 OP_PATH = "source"
+
+# On a 6 ns slice at tt a relative tolerance of 2e-3 took 10% less CPU than
+# 1e-3 and stayed as close to a 1 ps run: clock edges within 0.65 ps and
+# summer outputs at the sampling edges within 0.96 mV, against 1.22 ps and
+# 1.36 mV at 1e-3, both at a 5 ps maximum step.
+TOLERANCE = ".option reltol=2e-3"
 
 
 # ----------------------------------------------------------------------------
@@ -349,6 +356,17 @@ def reset_state(text, vdd):
     return {net: level * vdd for net, level in values.items()}
 
 
+def max_step(ctx):
+    """The transient's largest step at the context's corner.
+
+    At ff_cold the step collapsed at dq in mid-burst with a 5 ps limit
+    (sparse and KLU solvers, Gear too, and with 40 Newton iterations a
+    point), as the strobe characterisation's run did, and a 2 ps limit ran
+    through, so the fast process gets 2 ps.
+    """
+    return FAST_STEP if ctx.process == "ff" else MAX_STEP
+
+
 def deck_text(ctx, plan, tstop, nodes):
     vdd, vddq = ctx.params["vdd"], ctx.params["vddq"]
     write = write_bench()
@@ -394,7 +412,7 @@ def deck_text(ctx, plan, tstop, nodes):
 
     # A 1 Gohm shunt on every node lets the operating point converge at the
     # cold corners, where gmin and source stepping both failed without it.
-    lines += ["* operating point", OPERATING_POINT]
+    lines += ["* operating point and tolerance", OPERATING_POINT, TOLERANCE]
     if plan.write and plan.t_wck <= 0:
         raise ValueError("wck would start at %g s, before the run" % plan.t_wck)
     body = netlist.add_wire_loads("\n".join(lines + [".end"]) + "\n", top=True)
@@ -407,7 +425,7 @@ def deck_text(ctx, plan, tstop, nodes):
     held = [".ic v(%s)=%.4g" % item for item in sorted(state.items())]
     run = [".control",
            "save " + " ".join(saved(name) for name in nodes),
-           "tran %g %.6e 0 %g" % (OUTPUT_STEP, tstop, MAX_STEP),
+           "tran %g %.6e 0 %g" % (OUTPUT_STEP, tstop, max_step(ctx)),
            "let t_end = time[length(time)-1]", "print t_end",
            "linearize", "set wr_singlescale", "set wr_vecnames",
            "wrdata %s %s" % ("lane.data", " ".join(nodes)), ".endc", ".end"]

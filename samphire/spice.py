@@ -69,6 +69,13 @@ class Context:
             self.netlist.write_text(leaf_netlist(cells))
         self.params = self.read_params()
 
+    @property
+    def process(self):
+        """The corner's process (tt, ss or ff)."""
+        if self.under_signoff:
+            return os.environ["SIGNOFF_PROCESS"]
+        return corners()[self.corner]["process"]
+
     def read_params(self):
         """The .param values of the header, with temp and vdd."""
         params = {}

@@ -172,6 +172,56 @@ def test_train_flags_a_byte_that_never_passes(tmp_path):
     assert byte["neighbour_seed"] == training.neighbour_seed(0) == 1
 
 
+WINDOW_MODEL = """
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+WINDOWS = json.loads((Path(__file__).parent / "windows.json").read_text())
+
+
+@dataclass
+class BitSpec:
+    skew: float = 0.0
+    crosstalk: float = 0.0
+    offset: float = 0.0
+    closed: bool = False
+    stuck: int = None
+    tap_steps: list = None
+
+
+class ByteModel:
+    def __init__(self, params, bits, neighbour_seed):
+        self.windows = WINDOWS[neighbour_seed - 1]
+
+    def stream(self, strobe_code, vref_code, tap_codes, pattern, preamble_ui=16,
+               postamble_ui=16):
+        out = numpy.zeros((8, preamble_ui + 128 + postamble_ui), numpy.int8)
+        inside = any((strobe_code - first) % 256 <= (last - first) % 256
+                     for first, last in self.windows)
+        if inside and vref_code == 50 and not any(tap_codes):
+            out[:, preamble_ui:preamble_ui + 128] = pattern
+        return out
+"""
+
+
+def test_train_step1_takes_the_longest_window(tmp_path):
+    """End to end in Icarus: every lane passes inside the given strobe
+    windows only, at the start Vref and tap code 0. The first two pairs
+    hold as many coarse points each, the third pair is a tie."""
+    windows = [[[109, 154], [233, 28]], [[104, 144], [225, 15]],
+               [[237, 26], [109, 154]], [[20, 70], [150, 190]], [[20, 60], [150, 200]]]
+    (tmp_path / "windows.json").write_text(json.dumps(windows))
+    (tmp_path / "window_model.py").write_text(WINDOW_MODEL)
+    params = standin.standin_params("board")
+    result = training.train({"board": params}, {"board": [[standin.BitSpec()] * 8] * 5},
+                            tmp_path / "run", model="window_model", python_path=[tmp_path])
+    assert [byte["centre1"] for byte in result["board"]] == [2, 248, 131, 45, 175]
+    assert not any(any(byte["flags"]) or byte["hung"] for byte in result["board"])
+
+
 # ----------------------------------------------------------------------------
 # The logic's check rule
 # ----------------------------------------------------------------------------
@@ -219,44 +269,47 @@ def test_continued_matches_prbs7():
 # ----------------------------------------------------------------------------
 # Windows and warps
 # ----------------------------------------------------------------------------
-def test_coarse_run_longest_and_tie():
-    coarse = [0] * 32
-    coarse[3:6] = [1] * 3
-    coarse[10:14] = [1] * 4
-    coarse[20:24] = [1] * 4
-    assert logic.coarse_run(coarse) == (10, 4)
+def composite_of(*windows):
+    """256 pass flags, True inside each (first, last) window, which may wrap."""
+    flags = numpy.zeros(256, bool)
+    for first, last in windows:
+        flags[numpy.arange(first, first + (last - first) % 256 + 1) % 256] = True
+    return flags
 
 
-def test_coarse_run_unequal_in_both_orders():
-    coarse = [0] * 32
-    coarse[4:7] = [1] * 3
-    coarse[15:20] = [1] * 5
-    assert logic.coarse_run(coarse) == (15, 5)
-    coarse = [0] * 32
-    coarse[4:9] = [1] * 5
-    coarse[15:18] = [1] * 3
-    assert logic.coarse_run(coarse) == (4, 5)
+def test_longest_window_known_answer():
+    composite = composite_of((40, 85), (168, 219))
+    assert logic.longest_window(composite) == (168, 219, 193)
 
 
-def test_coarse_run_across_the_wrap():
-    coarse = [0] * 32
-    coarse[29:32] = [1] * 3
-    coarse[0:2] = [1] * 2
-    coarse[10:14] = [1] * 4
-    assert logic.coarse_run(coarse) == (29, 5)
+def test_longest_window_unequal_in_both_orders():
+    assert logic.longest_window(composite_of((20, 70), (150, 190))) == (20, 70, 45)
+    assert logic.longest_window(composite_of((20, 60), (150, 200))) == (150, 200, 175)
 
 
-def test_coarse_run_all_and_none():
-    assert logic.coarse_run([1] * 32) == (0, 32)
-    assert logic.coarse_run([0] * 32) is None
+def test_longest_window_across_the_wrap_beats_equal_coarse_points():
+    # both windows hold six points of the 8-code sweep
+    composite = composite_of((233, 28), (109, 154))
+    assert logic.longest_window(composite) == (233, 28, 2)
+    composite = composite_of((104, 144), (225, 15))
+    assert logic.longest_window(composite) == (225, 15, 248)
 
 
-def test_window_of_across_the_wrap():
-    composite = numpy.zeros(256, bool)
-    composite[250:] = True
-    composite[:11] = True
-    low, high, centre = logic.window_of(composite, (0, 2))
-    assert (low, high) == (250, 10) and centre == 2
+def test_longest_window_tie_takes_the_lowest_start():
+    assert logic.longest_window(composite_of((109, 154), (237, 26))) == (109, 154, 131)
+    assert logic.longest_window(composite_of((237, 26), (109, 154))) == (109, 154, 131)
+
+
+def test_longest_window_all_and_none():
+    assert logic.longest_window(numpy.ones(256, bool)) == (0, 255, 127)
+    assert logic.longest_window(numpy.zeros(256, bool)) is None
+
+
+@pytest.mark.parametrize("garbled", [numpy.ones(255, bool), numpy.full(256, 2),
+                                     numpy.ones((2, 256), bool), None])
+def test_longest_window_garbled_composite_raises(garbled):
+    with pytest.raises(logic.CaseError):
+        logic.longest_window(garbled)
 
 
 def linear_params(centre=96):

@@ -30,6 +30,17 @@ strobe receiver, held by initial conditions, and takes source stepping as
 its one method. A run fails when its operating point or its transient fails,
 not when ngspice warns that a fallback was needed.
 
+At ff_cold the transient stopped in mid-burst at a 5 ps maximum step, with
+the step cut to nothing at dq (at 11.0 ns with KLU, 9.4 ns with the sparse
+solver, 3.5 ns with Gear, and at 11.0 ns again with 40 Newton iterations a
+point, so the Newton limit was not the cause, nor were the channel's via
+stubs, whose removal stopped it at 4.6 ns). A 2 ps maximum step ran through
+the same span, as it had in the strobe characterisation at that corner, so
+the fast process runs at 2 ps. The relative tolerance is 2e-3. On a 6 ns
+slice at tt it took 10% less CPU than 1e-3 and stayed as close to a 1 ps
+run (clock edges within 0.65 ps and summer outputs at the sampling edges
+within 0.96 mV, against 1.22 ps and 1.36 mV at 1e-3).
+
 3. Failures met
 ===============
 

@@ -139,20 +139,105 @@ and weight_optimum_pop fails at tt for that reason.
 4.1 Attempt 2
 -------------
 
-The logic bench's wrap case shifted the strobe table so that the byte's
-window sat across code 0. On the tt parameter files the two composite
-windows 1 UI apart are 52 codes (233 to 28, across the wrap) and 46 codes
-(109 to 154) long, but both hold six points of the 8-code coarse sweep. The
-logic keeps the longest coarse run with the lowest start on a tie, as the
-bench's reference does, so both took the window at 109 to 154, and the case
-missed on its own check that the window crosses the wrap. The logic follows
-its rule. The case no longer made the window across the wrap the longest at
-the resolution of the coarse sweep.
+The logic bench's wrap case shifts the strobe table so that the byte's
+window sits across code 0, with its centre placed at code 2. On the tt
+parameter files the two composite windows 1 UI apart are 52 codes (233 to
+28, across the wrap) and 46 codes (109 to 154) long, but both hold six
+points of the 8-code coarse sweep. The logic kept the longest coarse run
+with the lowest start on a tie, as the bench's reference did, so both took
+the window at 109 to 154, and the case missed on its own check that the
+window crosses the wrap. The logic followed that rule, and the rule did not
+pick the longest window when coarse runs tie.
 
-The case generator now stretches the strobe table around code 2 by 4/3 and
-compresses the other window by 2/3, so the window across the wrap (224 to
-37, 70 codes) is longer than the other (about 31 codes) by more than a
-coarse step at any phase of the sweep. Its checks are kept, and the bench
-now also checks that the reference's window holds the code where the case
-placed its window, for this case and for the unequal case. The logic bench
-passes all 13 cases.
+The wrap case was kept as it was, and a second case, wrap_longest, was
+added beside it. Its strobe table is stretched around code 2 by 4/3 and
+compressed by 2/3 over the other window, so the window across the wrap (217
+to 44, 84 codes) is longer than the other (112 to 149, 38 codes) by more
+than a coarse step at any phase of the sweep. The bench also checks that the
+reference's window holds the code where the case placed its window, for both
+wrap cases and the unequal case. With the coarse tie-break, the logic passed
+wrap_longest and missed wrap.
+
+4.2 Attempt 3
+-------------
+
+A window that holds n points of the coarse sweep is 8n - 7 to 8n + 7 codes
+long, so only a run within one point of the longest coarse run can hold the
+longest window. Step 1 now keeps the final coarse sweep as a 32-bit map and
+scans it once, starting after a failing point so that a run across the wrap
+ends inside the scan. Each run within one point of the longest has its edges
+found by the binary search that step 1 already used, and the longest of
+these windows is kept, with the lower start code on an exact tie. Its centre
+is taken modulo 256 as before. Two candidate windows take step 1 from 949 to
+1,131 clk on the first pair of the Icarus test below, inside its default
+time-out of 32 x 1024 clk. A window narrower than the coarse step can hold
+no coarse point and is still not seen.
+
+The bench's reference of step 1 now takes the longest circular run of the
+composite passes over all 256 codes, with the lowest start on a tie, in
+place of a model of the coarse tie-break.
+
+The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Run
+     - Result
+   * - Icarus test with windows given directly: a pair with six coarse
+       points in each window, a pair whose shorter window holds one point
+       more, an exact tie, and unequal windows in both orders
+     - Step-1 centre on the longest window (the lower start on the tie) in
+       all five. The logic before the change took the shorter window in
+       the first two.
+   * - Logic bench, 14 cases
+     - Every case passes. The wrap case's step-1 centre is code 2, the
+       centre of the window 233 to 28. failures = 0, cal_fail_flagged = 1,
+       reset_unknowns = 0, cpu_s = 129.2.
+   * - Model bench at tt
+     - Board codes unchanged. Package-on-package step 1 takes the other
+       window, as described below.
+   * - Verilator lint and Yosys (read_slang)
+     - Lint clean, no latch, 16,416 generic cells against 15,886 before.
+
+The model bench was run at tt with the logic before and after the change, on
+the same block figures. The board bytes trained to the same codes. Step 1
+took 182 clk more in the two board bytes of the typical spread, where a
+second run was refined, and 33 clk more in the closed-bit byte, where only
+one run was. On the package-on-package channel each byte's two windows hold
+12 coarse points, and the window across the wrap is 2 codes longer: 172 to
+15 (100 codes) against 46 to 143 (98 codes) in byte 0, and 171 to 11 (97
+codes) against 44 to 138 (95 codes) in byte 1. Step 1 now takes the window
+across the wrap, 1 UI from the one it took before, so the slicers swap bits
+and the trained weights of that channel change. The figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Before
+     - After
+   * - weight_error_board_steps
+     - 0
+     - 0
+   * - weight_error_pop_steps
+     - 8
+     - 9
+   * - weight_gap_steps
+     - 4
+     - 2
+   * - bits_trained
+     - 16
+     - 16
+   * - closed_bit_flagged
+     - 1
+     - 1
+   * - margin_1e12_ui
+     - 0.605
+     - 0.605
+   * - train_time_us
+     - 115.76
+     - 116.06
