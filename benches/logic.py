@@ -28,7 +28,7 @@ import numpy                                                    # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from samphire import training                                   # noqa: E402
+from samphire import spice, training                            # noqa: E402
 from samphire.measure.prbs import read_burst                    # noqa: E402
 from samphire.model import train as model_train                 # noqa: E402
 from samphire.model.params import TCK, UI, BlockParams          # noqa: E402
@@ -639,7 +639,7 @@ def main(argv):
     parser.add_argument("--workdir", default=str(WORKDIR))
     parser.add_argument("--case", action="append", help="run only the named cases")
     args = parser.parse_args(argv)
-    start_cpu = training.cpu_seconds()
+    start_cpu = spice.cpu_seconds()
     workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
@@ -712,7 +712,7 @@ def main(argv):
     print("cal_fail_flagged = %d" % cal_fail_flagged)
     print("reset_unknowns = %d" % unknowns)
     print("cases = %d" % len(cases))
-    print("cpu_s = %.1f" % (training.cpu_seconds() - start_cpu))
+    print("cpu_s = %.1f" % (spice.cpu_seconds() - start_cpu))
     return 0
 
 

@@ -12,7 +12,6 @@ missing strobe gives no rd_clk edge at all.
 import importlib
 import json
 import os
-import resource
 import sys
 from dataclasses import asdict, is_dataclass
 from pathlib import Path
@@ -418,10 +417,3 @@ def read_result(path, params_by_channel):
             if "neighbour_seed" not in byte:
                 raise TrainingError("channel %s: a byte's result lacks its neighbour seed" % name)
     return results
-
-
-def cpu_seconds():
-    """User and system time of this process and its children."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
