@@ -258,8 +258,9 @@ def clock_and_reset(wck="wck", rst="rst", start=FIRST_WCK, cycles=None):
             "R%s %s_src %s %g" % (rst, rst, rst, SOURCE_RES)]
 
 
-def write_deck(ctx, codes, line, count=BURST_WORDS, idle_after=IDLE_AFTER,
-               idle_before=IDLE_BEFORE, step=STEP):
+def write_circuit(ctx, codes, line, count=BURST_WORDS, idle_after=IDLE_AFTER,
+                  idle_before=IDLE_BEFORE):
+    """The write burst's circuit lines, the burst and the stop time."""
     release, first_edge, stop = schedule(count, idle_after, idle_before)
     burst, words = burst_words(count, idle_after, idle_before)
     lines = ["* write burst", ctx.includes(levels=LEVELS)]
@@ -285,6 +286,12 @@ def write_deck(ctx, codes, line, count=BURST_WORDS, idle_after=IDLE_AFTER,
     # write path, pad, line and DRAM
     lines += [tx_path_call(), "Cpad dq 0 {%g*cscale}" % PAD_CAP]
     lines += line_lines(line) + dram_lines()
+    return lines, burst, stop
+
+
+def write_deck(ctx, codes, line, count=BURST_WORDS, idle_after=IDLE_AFTER,
+               idle_before=IDLE_BEFORE, step=STEP):
+    lines, burst, stop = write_circuit(ctx, codes, line, count, idle_after, idle_before)
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                "tran %g %g 0 %g" % (STEP / 2, stop, step),
                "let t_end = time[length(time)-1]", "print t_end",
@@ -323,12 +330,34 @@ def launch_timing(ctx, codes, idle_before=IDLE_BEFORE, line="board", step=5e-12)
     edge that takes it) after the first wck edge that follows the reset
     release, and the time from that edge to the word's first bit crossing
     VDDQ/4 at the AP pad, both in seconds.
+
+    The run stops at that crossing. The pad idles high until the idle
+    words reach it, so the transient first waits for the pad to fall below
+    VDDQ/4 after the launch window opens and then for it to rise again. If
+    either never happens, the run goes on to the burst's end and
+    first_launch judges the whole burst as before.
     """
-    deck, burst, stop = write_deck(ctx, codes, line, count=1, idle_after=3,
-                                   idle_before=idle_before, step=step)
-    spice.run(deck, ctx.workdir, "launch", tstop=stop)
-    data = spice.read_wrdata(ctx.workdir / "write.txt")
+    lines, burst, stop = write_circuit(ctx, codes, line, count=1, idle_after=3,
+                                       idle_before=idle_before)
+    _, first_edge, _ = schedule()
+    launch_after = first_edge + (idle_before - 0.5) * WORD_PERIOD
+    control = launch_control(ctx.params["vddq"] / 4, launch_after, stop, step)
+    spice.run(finish(lines, control), ctx.workdir, "launch")
+    data = spice.read_wrdata(ctx.workdir / "launch.txt")
     return first_launch(data, burst, ctx.params["vdd"], ctx.params["vddq"], idle_before)
+
+
+def launch_control(level, after, stop, step):
+    """Control lines of the launch run: wait for the AP pad below level
+    after the time after, then stop as it rises through level again."""
+    if not 0 < after < stop:
+        raise ValueError("launch window opens at %g s, outside the run (%g s)" % (after, stop))
+    return [".control", "set wr_singlescale", "set wr_vecnames", "save v(dq) v(wr_clk)",
+            "stop when v(dq) < %g when time > %.6e" % (level, after),
+            "tran %g %g 0 %g" % (STEP / 2, stop, step),
+            "delete all", "stop when v(dq) > %g" % level, "resume",
+            "let t_end = time[length(time)-1]", "print t_end",
+            "wrdata launch.txt v(dq) v(wr_clk)"]
 
 
 def first_launch(data, burst, vdd, vddq, idle_before=IDLE_BEFORE):

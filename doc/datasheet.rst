@@ -232,9 +232,9 @@ Every row of the specification that is not met, and every part that is not
 built yet, stands on ``signoff/pending`` with its reason. The offset bench,
 the wire-load report, the logic's OpenROAD flow, the package-on-package lane
 and the planted faults are not built yet. The trained DFE weight misses the
-brute-force optimum by more than one step on both channels, because the
-weight figure is flat to within one strobe code over several tap codes.
-The logic bench's case of a window across the strobe code wrap misses, the
-strobe reversals and the sampling clock's duty-cycle error are open, and
-the lane, model and logic benches and a whole CI run exceed their CPU
-budgets.
+brute-force optimum by more than one step on both channels at some corners,
+because the weight figure is flat to within one or two strobe codes over
+many tap codes and the scan stops on that plateau. Two logic bench cases
+miss on the regenerated tt parameters (board and flat_top), the strobe
+reversals and the sampling clock's duty-cycle error are open, and the lane,
+model and logic benches and a whole CI run exceed their CPU budgets.

@@ -62,9 +62,13 @@ signoff/pending.
      - The passing strobe codes form two windows 1 UI apart, one of which
        may wrap. Centring on the first and last pass lands between them.
      - blocks the lane
-     - Centre the longest circular run modulo 256.
-     - logic bench cases with a window across the wrap and two unequal
-       windows.
+     - Centre the longest circular run modulo 256. Every coarse run within
+       one coarse point of the longest has its edges refined, and the
+       longest refined window is kept, because two windows that hold the
+       same number of coarse points can differ by up to 14 codes.
+     - logic bench cases with a window across the wrap (as drawn, and
+       stretched to win by far) and two unequal windows, and the Icarus test
+       of step 1 on fixed window pairs.
    * - R6
      - One DAC step moves each eye edge by less than a strobe code, so a
        raise-while-it-improves search stops near code 0.
@@ -267,7 +271,8 @@ with the receiver, strobe and offset work, and their tests are built there.
        cannot finish in 120 minutes.
      - CI cannot land on a 2-core machine
      - A 5 ps maximum step checked once against 1 ps, bursts without idle
-       spans.
+       spans, a relative tolerance of 2e-3 checked against a 1 ps run, and
+       2 ps on the fast process, where 5 ps stopped at ff_cold.
      - the benches' printed cpu_s and README's record of the whole run.
    * - L15
      - On a second machine the lane's operating point converged only by

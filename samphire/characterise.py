@@ -51,6 +51,7 @@ CLOCK_TIME     = 100e-12
 DECIDE_TIME    = 120e-12        # clock edge to the end of an instant run
 BRACKET        = (-60e-12, 60e-12)
 BISECTIONS     = 8
+NARROW         = (0.0, 30e-12)  # BRACKET after its first two halvings
 
 # strobe path
 PROBE_CODES    = tuple(range(0, STROBE_CODES, 32))
@@ -98,9 +99,10 @@ def finish(lines, control):
 
 
 def transient(step, tstop, data, probes, stop_when=None):
-    """The control lines of one transient; stop_when ends it early."""
+    """The control lines of one transient, keeping only the probes;
+    stop_when ends it early."""
     stop = ["stop when %s" % stop_when] if stop_when else []
-    return ["set wr_singlescale", "set wr_vecnames"] + stop + [
+    return ["set wr_singlescale", "set wr_vecnames", "save %s" % " ".join(probes)] + stop + [
             "tran %g %.6e 0 %g" % (step, tstop, step),
             "let t_end = time[length(time)-1]", "print t_end",
             "wrdata %s %s" % (data, " ".join(probes))]
@@ -397,31 +399,44 @@ def run_instant(ctx, table, step):
     low, high = trip_levels(table)
     tstop = CLOCK_TIME + DECIDE_TIME
     workdir = Path(ctx.workdir) / "slice"
-    edges, runs = [], [0]
+    edges = []
 
-    def decide(offset):
-        runs[0] += 1
-        name = "instant_%d" % runs[0]
-        deck = slice_deck(ctx, "slicer instant, step %+.2f ps" % (offset * 1e12),
-                          low, high, CLOCK_TIME + offset, CLOCK_TIME, tstop,
-                          ["v(clk_a)", "v(qa)", "v(qa_b)"], name + ".txt")
-        wave = simulate(deck, workdir, name, tstop)
-        edges.append(first_crossing(wave["time"], wave["v(clk_a)"], vdd / 2, True))
-        q, qb = wave["v(qa)"][-1], wave["v(qa_b)"][-1]
-        if runs[0] <= 2 and abs(q - qb) < vdd / 2:
-            raise spice.SimulationError("slicer A undecided %.0f ps after its edge at %+.0f ps"
-                                        % (DECIDE_TIME * 1e12, offset * 1e12))
-        return q > qb
+    def search(bracket, halvings):
+        runs = [0]
+
+        def decide(offset):
+            runs[0] += 1
+            name = "instant_%d" % (len(edges) + 1)
+            deck = slice_deck(ctx, "slicer instant, step %+.2f ps" % (offset * 1e12),
+                              low, high, CLOCK_TIME + offset, CLOCK_TIME, tstop,
+                              ["v(clk_a)", "v(qa)", "v(qa_b)"], name + ".txt")
+            wave = simulate(deck, workdir, name, tstop)
+            edges.append(first_crossing(wave["time"], wave["v(clk_a)"], vdd / 2, True))
+            q, qb = wave["v(qa)"][-1], wave["v(qa_b)"][-1]
+            if runs[0] <= 2 and abs(q - qb) < vdd / 2:
+                raise ValueError("slicer A undecided %.0f ps after its edge at %+.0f ps"
+                                 % (DECIDE_TIME * 1e12, offset * 1e12))
+            return q > qb
+
+        return bisect(decide, bracket[0], bracket[1], halvings)
 
     # near the boundary the decision may still be small at the end of the
-    # run; its sign is taken, because the error stays within the resolution
-    flip = bisect(decide, BRACKET[0], BRACKET[1], BISECTIONS)
+    # run; its sign is taken, because the error stays within the resolution.
+    # NARROW gives the same points as BRACKET, and BRACKET is searched
+    # whole when the flip lies outside NARROW.
+    try:
+        flip = search(NARROW, BISECTIONS - 2)
+    except ValueError:
+        try:
+            flip = search(BRACKET, BISECTIONS)
+        except ValueError as error:
+            raise spice.SimulationError("slicer instant: %s" % error) from None
     clock = float(numpy.mean(edges))
     if numpy.ptp(edges) > 0.05e-12:
         raise spice.SimulationError("clk_a edge moved by %.3f ps between runs"
                                     % (numpy.ptp(edges) * 1e12))
     instant = CLOCK_TIME + flip + step["crossing"] - clock
-    return {"instant": instant, "runs": runs[0],
+    return {"instant": instant, "runs": len(edges),
             "resolution": (BRACKET[1] - BRACKET[0]) / 2 ** (BISECTIONS + 1)}
 
 
@@ -762,12 +777,6 @@ def strobe_arrival(t, pulse):
 # ----------------------------------------------------------------------------
 # All blocks
 # ----------------------------------------------------------------------------
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def strobe_side(ctx, odt_code, arrival):
     vbias, slave = strobe.slave_bias(ctx)
     result = run_strobe(ctx, vbias, odt_code, arrival)
@@ -775,9 +784,9 @@ def strobe_side(ctx, odt_code, arrival):
     return result
 
 
-def slice_side(ctx, odt_code, pulses):
+def slice_side(ctx, odt_code, pulses, channels):
     _, table = resolve.run_dc(ctx, range(TAP_CODES), pins=False)
-    for name in CHANNELS:
+    for name in channels:
         if name not in pulses:
             pulses[name] = run_pulse(ctx, name, odt_code)
     step = run_summer_step(ctx, table)
@@ -792,33 +801,49 @@ def measure(ctx, odt_code):
     return characterise(ctx, odt_code)[0]
 
 
-def characterise(ctx, odt_code):
+def check_channels(channels):
+    """The channels asked for, in CHANNELS order; 'board' must be one."""
+    if isinstance(channels, str):
+        raise ValueError("channels must be a sequence of names, not %r" % (channels,))
+    channels = list(channels)
+    unknown = [name for name in channels if name not in CHANNELS]
+    if unknown or len(set(channels)) != len(channels):
+        raise ValueError("channels %s: each once, from %s" % (channels, ", ".join(CHANNELS)))
+    if "board" not in channels:
+        raise ValueError("the board channel times the strobe run, so it must be characterised")
+    return tuple(name for name in CHANNELS if name in channels)
+
+
+def characterise(ctx, odt_code, channels=CHANNELS):
     """BlockParams by channel, and the figures behind them by name.
 
     The board pulse comes first, because the strobe run times its gate from
     the DQS arrival. Then the strobe side (slave bias search, strobe path)
-    and the slice side (summer sweep, pop pulse, step, sampling instant,
-    loop delay) run as two parallel simulator processes.
+    and the slice side (summer sweep, other pulses, step, sampling instant,
+    loop delay) run as two parallel simulator processes. A bench that uses
+    the board channel alone passes channels=("board",) and skips the pop
+    pulse.
     """
     odt_code = int(odt_code)
     if not 0 < odt_code < 32:
         raise ValueError("ODT code %d is outside 1 to 31" % odt_code)
+    channels = check_channels(channels)
     pulses = {"board": run_pulse(ctx, "board", odt_code)}
     arrival = strobe_arrival(*pulses["board"])
     with ThreadPoolExecutor(max_workers=2) as pool:
         strobe_job = pool.submit(strobe_side, ctx, odt_code, arrival)
-        slice_job = pool.submit(slice_side, ctx, odt_code, pulses)
+        slice_job = pool.submit(slice_side, ctx, odt_code, pulses, channels)
         slices, strobes = slice_job.result(), strobe_job.result()
-    return assemble(ctx, odt_code, slices, strobes)
+    return assemble(ctx, odt_code, slices, strobes, channels)
 
 
-def assemble(ctx, odt_code, slices, strobes):
+def assemble(ctx, odt_code, slices, strobes, channels=CHANNELS):
     table, step = slices["table"], slices["step"]
     loop = slices["loop"]["delays"]
     sweep = numpy.asarray(table[0, 0]["sweep"])
     transfer = [[[round(float(x), 7) for x in table[code, state]["vd"]] for state in (0, 1)]
                 for code in range(TAP_CODES)]
-    arrival = {name: strobe_arrival(*slices["pulses"][name]) for name in CHANNELS}
+    arrival = {name: strobe_arrival(*slices["pulses"][name]) for name in channels}
     ohms = slices["odt_ohms"]
     duty = strobes["duty"]
     common = dict(
@@ -832,7 +857,7 @@ def assemble(ctx, odt_code, slices, strobes):
         strobe_codes=list(PROBE_CODES),
         duty_error=float(numpy.mean(duty)))
     params = {}
-    for name in CHANNELS:
+    for name in channels:
         grid, pulse = slices["pulses"][name]
         shift = arrival[name] - arrival["board"]
         notes = [
@@ -861,15 +886,15 @@ def assemble(ctx, odt_code, slices, strobes):
             pulse_v=[round(float(x), 7) for x in pulse],
             strobe_delays=[d + shift for d in strobes["delays"]],
             notes=notes, **common)
-    return params, report(slices, strobes, arrival)
+    return params, report(slices, strobes, arrival, channels)
 
 
-def report(slices, strobes, arrival):
+def report(slices, strobes, arrival, channels=CHANNELS):
     """Every figure behind the parameters, by name, in ps, mV and ohm."""
     figures = {}
     table = slices["table"]
     figures["odt_ohms"] = slices["odt_ohms"]
-    for name in CHANNELS:
+    for name in channels:
         grid, pulse = slices["pulses"][name]
         peak, values = cursors(grid, pulse, UI, before=1, after=8)
         figures["%s_peak_ps" % name] = peak * 1e12
@@ -918,18 +943,20 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--odt", type=int, default=None,
                         help="ODT code (default: nearest 40 ohm at the corner)")
+    parser.add_argument("--channels", nargs="+", default=list(CHANNELS), choices=CHANNELS,
+                        help="channels to characterise (default: all; board is needed)")
     parser.add_argument("--write", metavar="DIR", default=None,
                         help="save params_<corner>_<channel>.json in DIR")
     args = parser.parse_args(argv)
 
     ctx = spice.Context("characterise", args.corner)
     odt_code = nearest_odt(ctx) if args.odt is None else args.odt
-    params, figures = characterise(ctx, odt_code)
+    params, figures = characterise(ctx, odt_code, args.channels)
     print("corner = %s" % ctx.corner)
     print("odt_code = %d" % odt_code)
     for name in sorted(figures):
         print("%s = %.5g" % (name, figures[name]))
-    for name in CHANNELS:
+    for name in params:
         print("%s_strobe_delays_ps = %s" % (name, " ".join(
             "%.2f" % (d * 1e12) for d in params[name].strobe_delays)))
     if args.write:
@@ -939,7 +966,7 @@ def main(argv=None):
             block.save(folder / ("params_%s_%s.json" % (ctx.corner, name)))
     own = resource.getrusage(resource.RUSAGE_SELF)
     print("cpu_python_s = %.1f" % (own.ru_utime + own.ru_stime))
-    print("cpu_s = %.1f" % cpu_seconds())
+    print("cpu_s = %.1f" % spice.cpu_seconds())
     return params
 
 

@@ -179,6 +179,20 @@ def test_bisect_with_ends_that_agree_or_are_swapped_raises():
         ch.bisect(lambda x: x < 3.7, 10.0, 0.0, 4)
 
 
+@pytest.mark.parametrize("flip", [0.4 * PS, 13.7 * PS, 20.4 * PS, 29.8 * PS])
+def test_narrow_bracket_gives_the_whole_bracket_flip(flip):
+    whole = ch.bisect(lambda x: x < flip, ch.BRACKET[0], ch.BRACKET[1], ch.BISECTIONS)
+    narrow = ch.bisect(lambda x: x < flip, ch.NARROW[0], ch.NARROW[1], ch.BISECTIONS - 2)
+    assert narrow == whole
+    assert narrow == pytest.approx(flip, abs=0.24 * PS)
+
+
+@pytest.mark.parametrize("flip", [-5 * PS, 31 * PS])
+def test_narrow_bracket_refuses_a_flip_outside(flip):
+    with pytest.raises(ValueError):
+        ch.bisect(lambda x: x < flip, ch.NARROW[0], ch.NARROW[1], ch.BISECTIONS - 2)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_switching_middle_in_both_directions(sign):
     t = numpy.arange(0, 300 * PS, 0.5 * PS)
@@ -311,6 +325,32 @@ def test_strobe_schedule_reads_code_zero_last():
         ch.strobe_schedule(980 * PS, codes=[32, 64])
     with pytest.raises(ValueError):
         ch.strobe_schedule(-1 * PS)
+
+
+def test_check_channels_keeps_the_table_order():
+    assert ch.check_channels(["board"]) == ("board",)
+    assert ch.check_channels(("pop", "board")) == ("board", "pop")
+    assert ch.check_channels(ch.CHANNELS) == ch.CHANNELS
+
+
+@pytest.mark.parametrize("channels", [("pop",), ("board", "board"), ("board", "package"),
+                                      "board", (), None])
+def test_check_channels_refuses_garbled_lists(channels):
+    with pytest.raises((ValueError, TypeError)):
+        ch.check_channels(channels)
+
+
+def test_characterise_refuses_channels_without_the_board():
+    with pytest.raises(ValueError):
+        ch.characterise(None, 16, channels=("pop",))
+
+
+def test_transient_keeps_only_its_probes():
+    lines = ch.transient(2e-12, 1e-9, "run.txt", ["v(clk_a)", "v(clk_b)"], "v(clk_a) > 0.5")
+    assert lines.index("save v(clk_a) v(clk_b)") < lines.index("stop when v(clk_a) > 0.5")
+    assert lines.index("stop when v(clk_a) > 0.5") < [k for k, line in enumerate(lines)
+                                                      if line.startswith("tran ")][0]
+    assert lines[-1] == "wrdata run.txt v(clk_a) v(clk_b)"
 
 
 def test_measure_refuses_an_odt_code_out_of_range():

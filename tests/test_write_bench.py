@@ -170,6 +170,29 @@ def test_first_launch_without_a_bit_at_the_pad_fails():
         write.first_launch(launch_data(0.1e-9, 2.2e-9)[0], 1 - burst, VDD, VDDQ)
 
 
+def test_first_launch_of_a_run_stopped_at_the_pad():
+    data, offset = launch_data(0.4e-9, 2.2e-9)
+    last = numpy.argmax((data["time"] > 1e-9) & (data["v(dq)"] > VDDQ / 4))
+    stopped = {key: value[:last + 1] for key, value in data.items()}
+    burst, _ = write.burst_words(1, 3)
+    timing = write.first_launch(stopped, burst, VDD, VDDQ)
+    assert timing == pytest.approx(write.first_launch(data, burst, VDD, VDDQ), abs=1e-18)
+    assert timing["tx_latency"] == pytest.approx(2.2e-9, abs=1.5e-12)
+    with pytest.raises(Exception):
+        write.first_launch({key: value[:last] for key, value in data.items()}, burst, VDD, VDDQ)
+
+
+def test_launch_control_waits_for_the_pad_low_then_high():
+    lines = write.launch_control(0.125, 1.5e-9, 5.7e-9, 5e-12)
+    low = lines.index("stop when v(dq) < 0.125 when time > 1.500000e-09")
+    tran = [k for k, line in enumerate(lines) if line.startswith("tran ")][0]
+    assert low < tran < lines.index("delete all") < lines.index("stop when v(dq) > 0.125")
+    assert lines.index("stop when v(dq) > 0.125") < lines.index("resume")
+    for after in (0.0, 6e-9):
+        with pytest.raises(ValueError):
+            write.launch_control(0.125, after, 5.7e-9, 5e-12)
+
+
 def test_clock_and_reset_release_between_wck_edges():
     lines = write.clock_and_reset("wck", "tx_rst", start=1e-9)
     assert lines[0].startswith("Vwck wck_src 0 PULSE(0 {vdd} 1e-09 ")

@@ -35,7 +35,9 @@ the step cut to nothing at dq (at 11.0 ns with KLU, 9.4 ns with the sparse
 solver, 3.5 ns with Gear, and at 11.0 ns again with 40 Newton iterations a
 point, so the Newton limit was not the cause, nor were the channel's via
 stubs, whose removal stopped it at 4.6 ns). A 2 ps maximum step ran through
-the same span, as it had in the strobe characterisation at that corner, so
+the same span, as it had in the strobe characterisation at that corner, and
+the whole ff_cold lane then ran with 0 read errors in 128 bits and 0 write
+errors in 32 (transient 1,393 CPU seconds, development run at b10dd7d), so
 the fast process runs at 2 ps. The relative tolerance is 2e-3. On a 6 ns
 slice at tt it took 10% less CPU than 1e-3 and stayed as close to a 1 ps
 run (clock edges within 0.65 ps and summer outputs at the sampling edges

@@ -241,3 +241,14 @@ below.
    * - train_time_us
      - 115.76
      - 116.06
+
+5. Cases on regenerated parameters
+==================================
+
+The tt block parameters of the logic bench (``tests/cases/params_tt_*.json``)
+were regenerated from the characterisation after its slave-bias search
+changed, which moved the strobe delays by up to 0.3 ps. On them two of the
+14 cases miss. In the board case, bit 3 of byte 0 trains to weight 20
+against the reference's 23, the plateau of section 3. In the flat_top case,
+bit 5's figure is no longer flat over codes 9 to 15, so the case no longer
+draws what it names. Both misses stay in the bench and on the pending list.
