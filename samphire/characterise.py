@@ -21,7 +21,7 @@ from scipy import optimize, signal
 from samphire import channel, netlist, spice, strobe
 from samphire.lane import (BIAS, CODE_OHMS, CONTROL_EDGE, DRAM_EDGE,
                            DRAM_OHMS, DRAM_PAD, OP_PATH, OPERATING_POINT, SOURCE_OHMS,
-                           STROBE_START, T_TOGGLE, TCK, UI, pwl)
+                           STROBE_START, T_TOGGLE, TCK, UI, held_state, pwl)
 from samphire.measure.bits import check_number, check_waveform
 from samphire.measure.latency import crossings
 from samphire.model.params import STROBE_CODES, TAP_CODES, BlockParams
@@ -605,13 +605,8 @@ def strobe_deck(ctx, vbias, odt_code, schedule, data="strobe.txt", stop_when=Non
               "xslc_b in_p in_n clk_b qb qb_b vdd 0 slicer"]
     lines += ["xload%d clk rd_clk vdd 0 bit_clock_load" % k for k in range(1, 8)]
 
-    # storage nodes at reset: dqs_rx parked low, the release latch open on a
-    # low strobe, both slicers holding a 0
-    lines += ["", ".ic v(xstrobe.xrx.x)=0 v(xstrobe.xrx.y)=%g" % vdd,
-              ".ic v(xstrobe.xct.xlat.x)=0 v(xstrobe.xct.xlat.y)=%g" % vdd]
-    for side in ("a", "b"):
-        lines.append(".ic v(q%s)=0 v(q%s_b)=%g v(xslc_%s.op)=0 v(xslc_%s.on)=0"
-                     % (side, side, vdd, side, side))
+    # every storage node at its reset state, as in the lane
+    lines += [""] + held_state(ctx, "\n".join(lines + [".end"]) + "\n", vdd)
     lines += [OPERATING_POINT]
     return finish(lines, transient(STROBE_STEP, tstop, data, ["v(clk_a)", "v(clk_b)"],
                                    stop_when))

@@ -84,13 +84,16 @@ SUPPLIES = ["vdd_rx", "vdd_des", "vdd_clk", "vdd_strobe", "vdd_tx", "vdd_load"]
 ENERGY_WEIGHTS = {"vdd_rx": 1.0, "vdd_des": 1.0, "vdd_clk": 1.0,
                   "vdd_strobe": 1.0 / 8}
 
-# Storage nodes of every flip-flop without reset, latch, slicer and strobe
-# receiver at reset, as a fraction of VDD. Each holds a 0, because every
-# data input is 0 at reset, and dqs_rx holds the static preamble (dqs_t
-# low). The slicers start in their reset phase. dffr is left out, because
-# rx_rst and tx_rst are high at t = 0 and set it alone.
+# Storage nodes of every flip-flop, latch, slicer and strobe receiver at
+# reset, as a fraction of VDD. Each holds a 0, because every data input is
+# 0 at reset, and dqs_rx holds the static preamble (dqs_t low). The slicers
+# start in their reset phase. rx_rst and tx_rst are high at t = 0, so dffr
+# holds its reset with its master input left free. Source stepping failed
+# at ss_cold on the lane and the strobe characterisation without dffr's
+# state, with the slave bias 1 mV away from a value where it converged.
 RESET_STATE = {
     "dff":    {"mx": 0, "my": 1, "sx": 1, "sy": 0},
+    "dffr":   {"my": 1, "sx": 1, "sy": 0},
     "dlatch": {"x": 0, "y": 1},
     "slicer": {"q": 0, "qb": 1, "op": 0, "on": 0},
     "dqs_rx": {"x": 0, "y": 1},
@@ -313,6 +316,13 @@ def write_bench():
     return write
 
 
+def held_state(ctx, text, vdd):
+    """.ic lines for every storage node of a deck that includes ctx's cells."""
+    expanded = ideal.expand_includes(
+        text, lambda path: "" if Path(path) == Path(ctx.header) else Path(path).read_text())
+    return [".ic v(%s)=%.4g" % item for item in sorted(reset_state(expanded, vdd).items())]
+
+
 def reset_state(text, vdd):
     """Initial voltage of every storage node below the deck's top level.
 
@@ -416,13 +426,10 @@ def deck_text(ctx, plan, tstop, nodes):
     if plan.write and plan.t_wck <= 0:
         raise ValueError("wck would start at %g s, before the run" % plan.t_wck)
     body = netlist.add_wire_loads("\n".join(lines + [".end"]) + "\n", top=True)
-    expanded = ideal.expand_includes(
-        body, lambda path: "" if Path(path) == Path(ctx.header) else Path(path).read_text())
-    state = reset_state(expanded, vdd)
+    held = held_state(ctx, body, vdd)
     body = body.rstrip()
     if not body.endswith(".end"):
         raise ValueError("deck without .end")
-    held = [".ic v(%s)=%.4g" % item for item in sorted(state.items())]
     run = [".control",
            "save " + " ".join(saved(name) for name in nodes),
            "tran %g %.6e 0 %g" % (OUTPUT_STEP, tstop, max_step(ctx)),

@@ -121,7 +121,12 @@ def test_every_storage_node_starts_from_reset(text, deck):
     assert state["xip.xstrobe.xrx.y"] == pytest.approx(VDD)
     assert state["xip.xdesb.xsample.my"] == pytest.approx(VDD)
     assert state["xrtl_valid.sy"] == 0
-    assert not [net for net in state if ".xd1." in net or ".xdiv2." in net]
+    dividers = [net for net in state if ".xd1." in net or ".xdiv2." in net]
+    assert len(dividers) == 6
+    assert state["xip.xtx.xclkdiv.xdiv2.my"] == pytest.approx(VDD)
+    assert state["xip.xtx.xclkdiv.xdiv2.sx"] == pytest.approx(VDD)
+    assert state["xip.xtx.xclkdiv.xdiv2.sy"] == 0
+    assert not [net for net in dividers if net.endswith(".mx")]
 
 
 def test_the_operating_point_has_one_method(text):

@@ -38,7 +38,19 @@ stubs, whose removal stopped it at 4.6 ns). A 2 ps maximum step ran through
 the same span, as it had in the strobe characterisation at that corner, and
 the whole ff_cold lane then ran with 0 read errors in 128 bits and 0 write
 errors in 32 (transient 1,393 CPU seconds, development run at b10dd7d), so
-the fast process runs at 2 ps. The relative tolerance is 2e-3. On a 6 ns
+the fast process runs at 2 ps.
+
+After the slave-bias search was made exact, the slave bias at ss_cold moved
+from 0.3505 V to 0.3514 V, and source stepping then failed on both the lane
+deck and the strobe characterisation's deck (with KLU; the sparse solver
+and dynamic gmin stepping converged). The dividers (dffr) had been left out
+of the stated reset state, because rx_rst and tx_rst hold them. With their
+reset state stated too, source stepping converged on both decks at all four
+corners at the characterised biases. It still failed on the lane deck at
+ss_cold with the bias set 3 mV lower (0.348 V), with singular-matrix
+warnings at internal drain nodes of a divider, a serialiser flip-flop and
+dqs_rx, so the operating point is not yet robust to the bias. This is listed
+(operating_point). The relative tolerance is 2e-3. On a 6 ns
 slice at tt it took 10% less CPU than 1e-3 and stayed as close to a 1 ps
 run (clock edges within 0.65 ps and summer outputs at the sampling edges
 within 0.96 mV, against 1.22 ps and 1.36 mV at 1e-3).
