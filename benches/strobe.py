@@ -142,9 +142,7 @@ def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
               "* source stepping finds the operating point, so it goes first.",
               ".option rshunt=%g gminsteps=0" % RSHUNT,
               ".end"]
-    control = [".control",
-               "set wr_singlescale",
-               "set wr_vecnames",
+    control = [".control"] + spice.WRDATA_SETTINGS + [
                "tran %g %.5e" % (STEP, tstop),
                "let t_end = time[length(time)-1]",
                "print t_end",

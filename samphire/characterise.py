@@ -102,7 +102,7 @@ def transient(step, tstop, data, probes, stop_when=None):
     """The control lines of one transient, keeping only the probes;
     stop_when ends it early."""
     stop = ["stop when %s" % stop_when] if stop_when else []
-    return ["set wr_singlescale", "set wr_vecnames", "save %s" % " ".join(probes)] + stop + [
+    return spice.WRDATA_SETTINGS + ["save %s" % " ".join(probes)] + stop + [
             "tran %g %.6e 0 %g" % (step, tstop, step),
             "let t_end = time[length(time)-1]", "print t_end",
             "wrdata %s %s" % (data, " ".join(probes))]

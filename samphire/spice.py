@@ -228,6 +228,11 @@ def parse_figures(text):
     return figures
 
 
+# wrdata prints 8 digits by default, which resolve 1 fs at 46 ns, so two
+# points of a cut time step could print as one time
+WRDATA_SETTINGS = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
+
+
 def read_wrdata(path):
     """Reads a wrdata file written with wr_singlescale and wr_vecnames."""
     import numpy

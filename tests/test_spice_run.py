@@ -152,3 +152,11 @@ def test_ngspice_run_by_gmin_stepping_passes(tmp_path):
     assert figures["t_end"] == pytest.approx(10e-9)
     text = (tmp_path / "gmin.log").read_text()
     assert spice.operating_points(text) == [("dynamic gmin", [])]
+
+
+def test_wrdata_keeps_enough_digits_for_cut_steps():
+    digits = [int(s.split("=")[1]) for s in spice.WRDATA_SETTINGS if s.startswith("set numdgt=")]
+    # 1e-21 s steps at 100 ns need 14 significant digits to stay apart
+    assert digits and digits[0] >= 14
+    from samphire import characterise
+    assert "set numdgt=%d" % digits[0] in characterise.transient(1e-12, 1e-9, "x.txt", ["v(a)"])

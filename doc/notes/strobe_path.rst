@@ -317,3 +317,14 @@ swing. Doubling those inverters (6 and 4 fins) against the same cross pair
 made dqs_rx switch 0.28 ns after the first toggling edge in the same start at
 ss_hot (one transient of the strobe path with its clock load and the board
 channel).
+
+7.9 Output precision of the sweep
+---------------------------------
+
+After the slave bias was made exact, the strobe bench stopped at ss_cold and
+ff_cold in the clean-clone run at 4e0c39c, because its sweep file held 23
+pairs of equal times near 45.9 ns. wrdata prints 8 significant digits by
+default, which resolve 1 fs there, and the time steps that ngspice cut near
+a breakpoint were shorter. The benches and the characterisation now write
+15 digits (``spice.WRDATA_SETTINGS``), and the reader still fails on any
+time that does not increase.

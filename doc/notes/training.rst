@@ -133,6 +133,15 @@ anywhere on the plateau sets its optimum. With the architecture's figure,
 tie-break and stop rule, a one-step match on such a plateau is out of reach,
 and weight_optimum_pop fails at tt for that reason.
 
+After step 1 was changed to keep the longest refined window (section 4.2)
+and the characterisation's slave bias was made exact, the model bench at
+4e0c39c gave board errors of 0 at tt and 7 at ss_cold (byte 0 bits 0, 1
+and 7 stop at 14, 12 and 10 against 19, 19 and 14), package-on-package
+errors of 8 at tt and 0 at ss_cold, and a smallest board-less-pop gap of 0
+at tt (bit 4 of byte 1 trains to 17 on both channels), so
+weight_pop_below_board joins the two weight rows on the pending list. All
+three come from the same plateau and stop rule.
+
 4. Window across the strobe code wrap
 =====================================
 
