@@ -28,12 +28,8 @@ each corner, closes its loops.
 
 The figures below come from the schematic (transistor netlists with the
 0.15 fF wire loads, no layout) and from the link model, from the
-`signoff run` that `.ci/run` made on a clean clone at commit 17ac9d9 with an
-empty HOME. That run did not pass: at ss_cold and ff_cold the lane bench
-stopped before its lane, because the write path's launch-timing run found no
-operating point, so those columns are empty (n/a). The fix (1 Gohm shunts in
-the write bench's decks) is in the next commit, and the whole run was not
-repeated after it. Each lane run simulates one burst, so 128 read bits and 32 write
+`signoff run` that `.ci/run` made on a clean clone at commit f88eb44 with an
+empty HOME. That run passed: `make check` ended with SIGNOFF OPEN, because everything that failed stands on `signoff/pending`. Each lane run simulates one burst, so 128 read bits and 32 write
 bits were compared at each corner, which proves no low error rate. The
 lane's codes are those that the training logic found on the model at the
 same corner for the lane's own bit.
@@ -42,19 +38,19 @@ The lane bench's figures are listed below for each corner.
 
 | Figure (lane bench, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| read errors / read bits | 0 / 128 | 0 / 128 | n/a / n/a | n/a / n/a | 0 errors, 127 bits or more |
-| write errors / write bits | 0 / 32 | 0 / 32 | n/a / n/a | n/a / n/a | 0 errors, 32 bits or more |
-| write eye at the DRAM pad, width (UI) / margin over VDDQ/4 (mV) | 0.561 / 26.0 | 0.579 / 26.2 | n/a / n/a | n/a / n/a | |
-| eye width after the DFE at +-25 mV about the trip points (UI) | 0.487 | 0.474 | n/a | n/a | 0.20 or more at ss |
-| the model's eye at the same codes (UI) | 0.556 | 0.530 | n/a | n/a | |
-| model against transistors, eye width (%) | 14.1 | 11.9 | n/a | n/a | 20 or less |
-| trained sampling instant to the eye's centre (ps) | 9.6 | 3.2 | n/a | n/a | design target 5 |
-| latency, first bit at the pad to the 8-bit word (ns) | 1.86 | 1.88 | n/a | n/a | 2.5 or less at ss |
-| read energy (pJ/bit) | 0.248 | 0.216 | n/a | n/a | 0.6 or less at tt |
-| word framing against an alignment search (bits) | 0 | 0 | n/a | n/a | 0 (own row) |
-| trained codes: Vref / tap / strobe | 44 / 22 / 94 | 42 / 13 / 14 | n/a / n/a / n/a | n/a / n/a / n/a | from the logic |
-| ODT code (ohm) | 16 (39.5) | 20 (40.5) | n/a (n/a) | n/a (n/a) | nearest 40 ohm |
-| CPU time of the bench | 1421 s | 1362 s | n/a | n/a | 15 min (not met, pending) |
+| read errors / read bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, 127 bits or more |
+| write errors / write bits | 0 / 32 | 0 / 32 | 0 / 32 | 0 / 32 | 0 errors, 32 bits or more |
+| write eye at the DRAM pad, width (UI) / margin over VDDQ/4 (mV) | 0.561 / 26.0 | 0.579 / 26.2 | 0.554 / 23.9 | 0.573 / 27.5 | |
+| eye width after the DFE at +-25 mV about the trip points (UI) | 0.529 | 0.476 | 0.523 | 0.547 | 0.20 or more at ss |
+| the model's eye at the same codes (UI) | 0.590 | 0.530 | 0.555 | 0.579 | |
+| model against transistors, eye width (%) | 11.6 | 11.3 | 6.1 | 5.8 | 20 or less |
+| trained sampling instant to the eye's centre (ps) | 9.2 | 3.1 | 1.0 | 5.7 | design target 5 |
+| latency, first bit at the pad to the 8-bit word (ns) | 1.86 | 1.88 | 1.87 | 1.84 | 2.5 or less at ss |
+| read energy (pJ/bit) | 0.248 | 0.216 | 0.215 | 0.276 | 0.6 or less at tt |
+| word framing against an alignment search (bits) | 0 | 0 | 0 | 0 | 0 (own row) |
+| trained codes: Vref / tap / strobe | 45 / 22 / 94 | 42 / 13 / 14 | 43 / 14 / 63 | 47 / 26 / 150 | from the logic |
+| ODT code (ohm) | 16 (39.5) | 20 (40.5) | 18 (40.7) | 12 (41.0) | nearest 40 ohm |
+| CPU time of the bench | 1200 s | 1105 s | 1266 s | 1981 s | 15 min (not met, pending) |
 
 The model bench's figures are listed below. The model trains two bytes of
 16 bits on each channel with the logic in Icarus, and a third byte with the
@@ -62,22 +58,22 @@ closed bit on the board channel.
 
 | Figure (model bench, model) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| trained weight from the brute-force optimum, board (steps) | 4 | 3 | 6 | 5 | 1 or less (not met, pending) |
-| the same, package-on-package (steps) | 9 | 4 | 4 | 8 | 1 or less (not met, pending) |
-| board weight less package-on-package weight, smallest over 16 bits (steps) | 4 | 7 | 8 | 15 | 1 or more |
+| trained weight from the brute-force optimum, board (steps) | 0 | 0 | 7 | 0 | 1 or less (not met at ss_cold, pending) |
+| the same, package-on-package (steps) | 8 | 0 | 0 | 9 | 1 or less (not met at tt and ff_cold, pending) |
+| board weight less package-on-package weight, smallest over 16 bits (steps) | 0 | 8 | 6 | 17 | 1 or more (not met at tt, pending) |
 | bits trained to an error-free burst | 16 | 16 | 16 | 16 | 16 |
 | closed bit flagged, and no other | 1 | 1 | 1 | 1 | 1 |
-| timing margin at an estimated 1e-12 (UI) | 0.605 | 0.588 | 0.579 | 0.608 | 0.15 or more (stretch) |
-| training time of a byte (us) | 116 | 104 | 106 | 141 | 20 or less (stretch, not met) |
-| CPU time of the bench | 444 s | 407 s | 462 s | 485 s | 3 min (not met, pending) |
+| timing margin at an estimated 1e-12 (UI) | 0.634 | 0.588 | 0.609 | 0.608 | 0.15 or more (stretch) |
+| training time of a byte (us) | 119 | 102 | 107 | 147 | 20 or less (stretch, not met) |
+| CPU time of the bench | 422 s | 384 s | 418 s | 454 s | 3 min (not met, pending) |
 
 The margin at 1e-12 is an estimate that assumes 2 mV rms input noise, 1 ps
 rms random jitter, random data and correct previous decisions.
 
-The logic bench gave 1 failed case of 13
-(the window across the strobe code wrap, listed), cal_fail_flagged =
+The logic bench gave 2 failed cases of 14
+(board and flat_top on the regenerated tt parameters, listed), cal_fail_flagged =
 1 and 0 unknown outputs
-after reset in Icarus, in 203 CPU seconds.
+after reset in Icarus, in 190 CPU seconds.
 
 The block benches' figures are listed below, from the same run.
 
@@ -87,24 +83,14 @@ The block benches' figures are listed below, from the same run.
 | tap span referred to the pad (mV) | 88.4 | 105.8 | 74.6 | 70.6 | 70 or more |
 | DFE loop slack, clk_b 3 ps early (ps) | 44.9 | 23.0 | 35.5 | 58.5 | 0 or more (own row) |
 | summer gain at tap code 0 / 31 | 1.91 / 1.66 | 1.28 / 0.89 | 2.46 / 2.25 | 2.29 / 2.17 | |
-| strobe range (UI) | n/a | n/a | n/a | n/a | 1 or more at ss |
-| largest strobe step (ps) | n/a | n/a | n/a | n/a | 5 or less at ss |
-| strobe reversals | n/a | n/a | n/a | n/a | 0 (not met, pending) |
-| clock duty-cycle error (ps) | n/a | n/a | n/a | n/a | |
-| edges with a parked strobe / false edges at release | n/a / n/a | n/a / n/a | n/a / n/a | n/a / n/a | 0 (own rows) |
-| CPU time of the strobe bench | n/a | n/a | n/a | n/a | budget 20 min |
+| strobe range (UI) | 1.98 | 1.97 | 1.97 | 1.99 | 1 or more at ss |
+| largest strobe step (ps) | 3.01 | 3.61 | 3.72 | 1.82 | 5 or less at ss |
+| strobe reversals | 2 | 5 | 4 | 0 | 0 (not met, pending) |
+| clock duty-cycle error (ps) | 3.3 | 6.8 | 3.5 | 2.9 | |
+| edges with a parked strobe / false edges at release | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
+| CPU time of the strobe bench | 3551 s | 3455 s | 3599 s | 3734 s | 20 min (not met, corners work) |
 
-The strobe bench had not finished in that run when these tables were
-written, so its column entries are empty (n/a). Its figures from the run
-before the training work, without the dqs_rx repair, are in the datasheet.
-
-The benches print their own CPU time. In the run at 17ac9d9 the lane bench
-took 1,362 to 1,421 CPU seconds a corner, the model bench 407 to 485, the
-resolve bench about 105 and the logic bench 203, and the strobe bench, which
-sweeps all 256 codes at a 1 ps step, took about 45 CPU minutes a corner in the
-earlier landed runs. A whole CI run is therefore about 300 CPU minutes,
-against the 200 that a 2-core CI machine allows. This and the lane's miss of
-its 15-minute budget are listed (ci_cpu, lane_cpu).
+The benches print their own CPU time. In the run at f88eb44 the lane bench took 1,105 to 1,981 CPU seconds a corner (the transient alone 728 to 1,550; ff_cold runs at a 2 ps maximum step), the model bench 384 to 454, the resolve bench 87 to 93, the logic bench 190 to 190 and the strobe bench, which sweeps all 256 codes at a 1 ps step, 3,455 to 3,734. The whole `.ci/run` took 371 CPU minutes (user and system time from `/usr/bin/time`) and 1:06:12 (h:mm:ss) on this 8-core machine, against the 200 CPU minutes that a 2-core CI machine allows. This and the lane's miss of its 15-minute budget are listed (ci_cpu, lane_cpu).
 
 The offset bench, the wire-load report, the logic's OpenROAD flow, the
 package-on-package lane and the planted faults are not built yet, and their
@@ -113,7 +99,7 @@ losses (8.00 dB and 3.00 dB at 4.8 GHz) are in `doc/plots/channel_loss.png`,
 from the channel model. `doc/plots/training_trace.png` (the three eye widths
 against the tap code on both channels, with the trained and the
 brute-force codes) and `doc/plots/bathtub.png` come from the model bench at
-ss_hot (`make plots`, a development run at commit e89a355). `doc/plots/eye_tt.png`
+ss_hot (`make plots`, a development run on the tree of commit 269ae78). `doc/plots/eye_tt.png`
 is from the first lane, before this training work, with its stated codes.
 
 ## Set-up and use
