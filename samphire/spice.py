@@ -6,7 +6,9 @@
 Under `signoff run` a bench takes the header and the leaf-cell netlist that
 signoff wrote ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and works in $SIGNOFF_DIR.
 Run by make, it writes the same header from the locked corner table and
-joins the netlisted leaf cells from build/cells.
+joins the netlisted leaf cells from build/cells. Outside sign-off a bench
+also takes a crossed corner from samphire/extra_corners.toml, and either
+kind with WIRE_SUFFIX for doubled wire loads (ss_hot+w2).
 """
 
 import os
@@ -18,6 +20,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "samphire_dq.limits.toml"
+EXTRA_CORNERS = ROOT / "samphire" / "extra_corners.toml"
+WIRE_SUFFIX = "+w2"
 CELLS = ROOT / "build" / "cells"
 LEVELS = ROOT / "build" / "spice"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -37,12 +41,63 @@ def corners():
     return {c["name"]: c for c in table["corner"]}
 
 
+def extra_corners(path=None):
+    """The crossed corners, by name, each inside the locked corners' spread.
+
+    A crossed corner takes every supply, temperature and passive scale from
+    the range that the locked corners span, so it never leaves the
+    specification's ranges.
+    """
+    with open(path or EXTRA_CORNERS, "rb") as handle:
+        table = tomllib.load(handle)
+    locked = corners()
+    extra = {}
+    for entry in table["corner"]:
+        name = entry["name"]
+        if name in locked or name in extra or WIRE_SUFFIX in name:
+            raise ValueError("crossed corner %r clashes with another corner name" % name)
+        if entry["process"] not in MODELS:
+            raise ValueError("crossed corner %s: unknown process %r" % (name, entry["process"]))
+        if not entry.get("reason"):
+            raise ValueError("crossed corner %s gives no reason" % name)
+        values = dict(entry["params"], vdd=entry["vdd"], temp=entry["temp"])
+        for key in ("vdd", "temp", "vddq", "rscale", "cscale", "wscale"):
+            if key not in values:
+                raise ValueError("crossed corner %s sets no %s" % (name, key))
+            span = [c[key] if key in ("vdd", "temp") else c["params"][key]
+                    for c in locked.values()]
+            if not min(span) <= values[key] <= max(span):
+                raise ValueError("crossed corner %s: %s = %g lies outside the locked "
+                                 "corners' %g to %g" % (name, key, values[key],
+                                                        min(span), max(span)))
+        extra[name] = entry
+    return extra
+
+
+def corner_entry(name):
+    """The table entry of a locked or crossed corner, wire suffix applied."""
+    base, doubled = name, name.endswith(WIRE_SUFFIX)
+    if doubled:
+        base = name[:-len(WIRE_SUFFIX)]
+    table = corners()
+    if base not in table:
+        table.update(extra_corners())
+    if base not in table:
+        raise ValueError("unknown corner %r: one of %s, optionally with %s" % (
+            name, ", ".join(table), WIRE_SUFFIX))
+    entry = dict(table[base], name=name, params=dict(table[base]["params"]))
+    if doubled:
+        entry["params"]["wscale"] *= 2
+    return entry
+
+
 def header_text(corner):
     """The corner's header, as signoff writes it."""
-    c = corners()[corner]
+    c = corner_entry(corner)
     lines = ["* " + corner,
              ".include %s" % (PDK_ROOT / "asap7/models/ngspice" /
                               MODELS[c["process"]]),
+             ".option seed=1",
              ".temp %g" % c["temp"],
              ".param vdd=%g" % c["vdd"]]
     lines += [".param %s=%g" % item for item in c["params"].items()]
@@ -61,10 +116,11 @@ class Context:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         else:
             self.corner = corner or "tt"
+            header = header_text(self.corner)
             self.workdir = ROOT / "build" / "run" / bench / self.corner
             self.workdir.mkdir(parents=True, exist_ok=True)
             self.header = self.workdir / "header.spice"
-            self.header.write_text(header_text(self.corner))
+            self.header.write_text(header)
             self.netlist = self.workdir / "cells.spice"
             self.netlist.write_text(leaf_netlist(cells))
         self.params = self.read_params()
@@ -74,7 +130,7 @@ class Context:
         """The corner's process (tt, ss or ff)."""
         if self.under_signoff:
             return os.environ["SIGNOFF_PROCESS"]
-        return corners()[self.corner]["process"]
+        return corner_entry(self.corner)["process"]
 
     def read_params(self):
         """The .param values of the header, with temp and vdd."""
