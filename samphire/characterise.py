@@ -152,10 +152,10 @@ def pulse_deck(ctx, name, odt_code, tstop):
     for side in ("a", "b"):
         lines += resolve.bias_sink("ibias_" + side, BIAS["ibias_" + side])
         lines += resolve.bias_sink("iref_" + side, BIAS["iref_" + side])
-        lines += ["xsum_%s dq vref tap_p tap_n itap_%s idummy_%s out_p_%s out_n_%s ibias_%s vdd 0 rx_summer"
-                  % ((side,) * 6),
-                  "xdac_%s tc0 tc1 tc2 tc3 tc4 iref_%s itap_%s idummy_%s vdd 0 tap_dac"
-                  % ((side,) * 4)]
+        lines += ["xsum_%s dq vref tap_p tap_n itap_%s idum_p_%s idum_n_%s out_p_%s out_n_%s ibias_%s"
+                  " vdd 0 rx_summer" % ((side,) * 7),
+                  "xdac_%s tc0 tc1 tc2 tc3 tc4 iref_%s itap_%s idum_p_%s idum_n_%s vdd 0 tap_dac"
+                  % ((side,) * 5)]
     lines += [OPERATING_POINT]
     return finish(lines, transient(PULSE_STEP[name], tstop, "pulse.txt", ["v(dq)"]))
 

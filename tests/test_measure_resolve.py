@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure_resolve.py: edges, settling, trip point and loop slack
+# test_measure_resolve.py: edges, settling, gains, energy and loop slack
 # ----------------------------------------------------------------------------
 
 import math
@@ -7,8 +7,8 @@ import math
 import numpy
 import pytest
 
-from samphire.measure.resolve import (edge_time, loop_slack, settle_time, trip_point,
-                                      worst)
+from samphire.measure.resolve import (average, edge_time, energy_per_bit, gain_ratio,
+                                      loop_slack, settle_time, trip_point, worst)
 
 PS = 1e-12
 
@@ -78,6 +78,24 @@ def test_late_excursion_sets_the_settling_time():
     assert settle_time(t, v, 100 * PS, 400 * PS) >= 252 * PS - 0.2 * PS
 
 
+def test_settling_within_a_given_band():
+    t, v = exponential(0.1, 10 * PS)
+    # a 5 mV band on a 100 mV step is the 5 percent point
+    settled = settle_time(t, v, 100 * PS, 400 * PS, final=0.3, band=0.005)
+    assert settled == pytest.approx(100 * PS + 10 * PS * math.log(20), abs=0.05 * PS)
+    wide = settle_time(t, v, 100 * PS, 400 * PS, final=0.3, band=0.02)
+    assert wide == pytest.approx(100 * PS + 10 * PS * math.log(5), abs=0.05 * PS)
+
+
+def test_overshoot_counts_against_a_small_net_step():
+    # a 20 mV net step through a 100 mV excursion settles on the way back
+    t = numpy.linspace(0, 300 * PS, 3001)
+    v = numpy.where(t < 100 * PS, 0.0,
+                    0.02 - 0.1 * numpy.exp(-numpy.clip(t - 100 * PS, 0, None) / (10 * PS)))
+    settled = settle_time(t, v, 100 * PS, 300 * PS, final=0.02, band=0.01)
+    assert settled == pytest.approx(100 * PS + 10 * PS * math.log(10), abs=0.05 * PS)
+
+
 def test_unsettled_waveform_returns_the_window_end():
     t, v = exponential(0.1, 100 * PS)
     assert settle_time(t, v, 100 * PS, 150 * PS, final=0.3) == 150 * PS
@@ -88,6 +106,9 @@ def test_unsettled_waveform_returns_the_window_end():
     dict(start=100 * PS, stop=500 * PS),
     dict(start=100 * PS, stop=400 * PS, fraction=1.5),
     dict(start=100 * PS, stop=400 * PS, minimum_step=0.2),
+    dict(start=100 * PS, stop=400 * PS, band=0.0),
+    dict(start=100 * PS, stop=400 * PS, band=-0.01),
+    dict(start=100 * PS, stop=400 * PS, band="wide"),
 ])
 def test_bad_settling_window_raises(arguments):
     t, v = exponential(0.1, 10 * PS)
@@ -113,6 +134,56 @@ def test_trip_point_needs_exactly_one_crossing():
         trip_point(x, x + 0.1)
     with pytest.raises(ValueError):
         trip_point(x, numpy.sin(60 * x))
+
+
+# ----------------------------------------------------------------------------
+# gain_ratio
+# ----------------------------------------------------------------------------
+def test_gain_ratio_in_both_orders():
+    assert gain_ratio(1.2, 1.5) == pytest.approx(1.25, rel=1e-12)
+    assert gain_ratio(1.5, 1.2) == pytest.approx(1.25, rel=1e-12)
+    assert gain_ratio(-2.0, -1.0) == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("gains", [(0.0, 1.0), (1.0, -1.0), (None, 1.0), (1.0, float("nan"))])
+def test_bad_gains_raise(gains):
+    with pytest.raises(ValueError):
+        gain_ratio(*gains)
+
+
+# ----------------------------------------------------------------------------
+# average and energy_per_bit
+# ----------------------------------------------------------------------------
+def test_average_is_weighted_by_time():
+    # 1 mA for 10 ps, then 3 mA for 30 ps, sampled unevenly
+    t = numpy.array([0, 10, 10.001, 12, 20, 40]) * PS
+    v = numpy.array([1, 1, 3, 3, 3, 3]) * 1e-3
+    assert average(t, v, 0, 40 * PS) == pytest.approx(2.5e-3, rel=1e-3)
+    assert average(t, v, 20 * PS, 40 * PS) == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_average_of_a_ramp_over_part_of_it():
+    t = numpy.linspace(0, 100 * PS, 11)
+    v = t / PS
+    assert average(t, v, 25 * PS, 75 * PS) == pytest.approx(50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("window", [(30 * PS, 20 * PS), (0, 200 * PS), (-1 * PS, 10 * PS)])
+def test_average_outside_the_waveform_raises(window):
+    t = numpy.linspace(0, 100 * PS, 11)
+    with pytest.raises(ValueError):
+        average(t, t, *window)
+
+
+def test_energy_per_bit():
+    # 1.5 mW at 9.6 Gb/s
+    assert energy_per_bit(1.5e-3, 9.6e9) == pytest.approx(156.25e-15, rel=1e-12)
+    with pytest.raises(ValueError):
+        energy_per_bit(1e-3, 0)
+    with pytest.raises(ValueError):
+        energy_per_bit(-1e-3, 9.6e9)
+    with pytest.raises(ValueError):
+        energy_per_bit(None, 9.6e9)
 
 
 # ----------------------------------------------------------------------------
@@ -154,6 +225,8 @@ def test_garbled_waveforms_raise(t, v):
         edge_time(t, v, 0.5, True, 0.0)
     with pytest.raises(ValueError):
         trip_point(t, v)
+    with pytest.raises(ValueError):
+        average(t, v, 0.0, 0.5)
 
 
 def test_garbled_figures_raise():

@@ -65,13 +65,14 @@ def edge_time(t, v, level, rising, after):
 # ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------
-def settle_time(t, v, start, stop, fraction=0.1, minimum_step=0.0, final=None):
+def settle_time(t, v, start, stop, fraction=0.1, minimum_step=0.0, final=None, band=None):
     """Time after `start` from which v stays within fraction of its step.
 
     The step runs from v at `start` to `final`, which is v at `stop` unless
-    given, and the band is taken around it. A waveform still outside the
-    band at `stop` returns `stop`. A step no larger than minimum_step
-    raises, because the band would then be noise.
+    given, and the band is taken around it. A band given in the units of v
+    replaces fraction of the step. A waveform still outside the band at
+    `stop` returns `stop`. A step no larger than minimum_step raises,
+    because the band would then be noise.
     """
     t, v = _waveform(t, v)
     start = _number(start, "start")
@@ -89,7 +90,10 @@ def settle_time(t, v, start, stop, fraction=0.1, minimum_step=0.0, final=None):
     if abs(step) <= _number(minimum_step, "minimum_step"):
         raise ValueError("step of %g is too small to settle on" % step)
 
-    band = fraction * abs(step)
+    if band is None:
+        band = fraction * abs(step)
+    elif not _number(band, "band") > 0:
+        raise ValueError("band %g is not positive" % band)
     inside = (t > start) & (t < stop)
     times = numpy.concatenate(([start], t[inside], [stop]))
     values = numpy.concatenate(([initial], v[inside], [_value_at(t, v, stop)]))
@@ -119,6 +123,42 @@ def trip_point(x, y):
     k = int(change[0])
     slope = (y[k + 1] - y[k]) / (x[k + 1] - x[k])
     return float(x[k] - y[k] / slope), float(slope)
+
+
+def gain_ratio(gain_lo, gain_hi):
+    """Larger over smaller gain of the two previous-bit states."""
+    gain_lo = _number(gain_lo, "gain_lo")
+    gain_hi = _number(gain_hi, "gain_hi")
+    if gain_lo == 0 or gain_hi == 0 or (gain_lo > 0) != (gain_hi > 0):
+        raise ValueError("gains %g and %g are zero or of opposite sign" % (gain_lo, gain_hi))
+    return max(abs(gain_lo), abs(gain_hi)) / min(abs(gain_lo), abs(gain_hi))
+
+
+# ----------------------------------------------------------------------------
+# Supply and energy
+# ----------------------------------------------------------------------------
+def average(t, v, start, stop):
+    """Time average of v from start to stop, by the trapezoid rule."""
+    t, v = _waveform(t, v)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if not start < stop:
+        raise ValueError("window start %g s is not before stop %g s" % (start, stop))
+    inside = (t > start) & (t < stop)
+    times = numpy.concatenate(([start], t[inside], [stop]))
+    values = numpy.concatenate(([_value_at(t, v, start)], v[inside], [_value_at(t, v, stop)]))
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(times)) / 2 / (stop - start))
+
+
+def energy_per_bit(power, bit_rate):
+    """Energy per bit in J of a power in W at a bit rate in bit/s."""
+    power = _number(power, "power")
+    bit_rate = _number(bit_rate, "bit_rate")
+    if bit_rate <= 0:
+        raise ValueError("bit rate %g is not positive" % bit_rate)
+    if power < 0:
+        raise ValueError("negative power %g W" % power)
+    return power / bit_rate
 
 
 # ----------------------------------------------------------------------------
