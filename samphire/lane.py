@@ -499,10 +499,10 @@ def threshold_deck(ctx, vref_code, tap_code):
         lines += static("tap_n%d" % state, 0.0 if state else vdd)
         lines += bias_sinks({"ibias_a%d" % state: BIAS["ibias_a"],
                              "iref_a%d" % state: BIAS["iref_a"]})
-        lines += ["xsum%d pad vref tap_p%d tap_n%d itap%d idummy%d out_p%d out_n%d ibias_a%d vdd 0 rx_summer"
-                  % ((state,) * 8),
-                  "xdac%d tc0 tc1 tc2 tc3 tc4 iref_a%d itap%d idummy%d vdd 0 tap_dac"
-                  % ((state,) * 4)]
+        lines += ["xsum%d pad vref tap_p%d tap_n%d itap%d idum_p%d idum_n%d out_p%d out_n%d ibias_a%d vdd 0 rx_summer"
+                  % ((state,) * 9),
+                  "xdac%d tc0 tc1 tc2 tc3 tc4 iref_a%d itap%d idum_p%d idum_n%d vdd 0 tap_dac"
+                  % ((state,) * 5)]
     lines += [".option rshunt=1e9",
               ".control",
               "dc vpad %.6g %.6g %g" % (vref - SWEEP, vref + SWEEP, SWEEP_STEP),
