@@ -274,15 +274,14 @@ def fit_delay_pole(t, u, y, grid=0.1e-12):
     def error(x):
         return pole_response(fine, u, x[0] * 1e-12, x[1] * 1e-12) - y
 
+    # a causal pole: the fit stops at zero delay where the output starts with
+    # the input, as the wide summer pair's gate-drain coupling makes it do
     result = optimize.least_squares(error, [delay * 1e12, tau * 1e12],
-                                    bounds=([-span / 4e-12, grid / 1e-12],
+                                    bounds=([0.0, grid / 1e-12],
                                             [span / 2e-12, span / 1e-12]))
     if not result.success:
         raise ValueError("delay and pole fit failed: %s" % result.message)
     delay, tau = (float(x) * 1e-12 for x in result.x)
-    if delay < 0:
-        raise ValueError("fitted delay %.2f ps is negative: swapped waveforms?"
-                         % (delay * 1e12))
     rms = float(numpy.sqrt(numpy.mean(result.fun ** 2)))
     return delay, tau, rms
 

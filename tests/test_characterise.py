@@ -31,7 +31,7 @@ def delayed_pole(delay, tau, ramp=20 * PS, start=100 * PS, stop=400 * PS, dt=0.0
     return t, u, y
 
 
-@pytest.mark.parametrize("delay, tau", [(8 * PS, 12 * PS), (1 * PS, 4.5 * PS),
+@pytest.mark.parametrize("delay, tau", [(8 * PS, 12 * PS), (1 * PS, 4.5 * PS), (0.0, 6 * PS),
                                         (20 * PS, 30 * PS), (3 * PS, 2 * PS)])
 def test_fit_returns_delay_and_pole(delay, tau):
     t, u, y = delayed_pole(delay, tau)
