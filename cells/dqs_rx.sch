@@ -12,48 +12,48 @@ C {devices/opin.sym} -520 -250 0 0 {name=p4 lab=out}
 C {devices/opin.sym} -520 -220 0 0 {name=p5 lab=outb}
 C {devices/iopin.sym} -520 -190 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -520 -160 0 0 {name=p7 lab=vss}
-C {devices/pfet.sym} -200 -10 0 0 {name=N1 model=pmos_slvt nfin=8}
+C {devices/pfet.sym} -200 -10 0 0 {name=N1 model=pmos_slvt nfin=16}
 C {devices/lab_pin.sym} -180 -40 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -220 -10 0 0 {name=l2 lab=gateb}
 C {devices/lab_pin.sym} -180 20 0 0 {name=l3 lab=tail1}
 C {devices/lab_pin.sym} -180 -10 0 0 {name=l4 lab=vdd}
-T {8 fins: about 0.15 mA, pair stays saturated at 0.0625 V input} -260 40 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 220 -10 0 0 {name=N2 model=pmos_slvt nfin=240}
+T {16 fins: 0.57 mA at tt, the current density of the 240-fin design} -260 40 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 220 -10 0 0 {name=N2 model=pmos_slvt nfin=480}
 C {devices/lab_pin.sym} 240 -40 0 0 {name=l5 lab=tail1}
 C {devices/lab_pin.sym} 200 -10 0 0 {name=l6 lab=dqs_t}
 C {devices/lab_pin.sym} 240 20 0 0 {name=l7 lab=s1b}
 C {devices/lab_pin.sym} 240 -10 0 0 {name=l8 lab=vdd}
-T {240 fins slvt: at least 224 a side for duty-cycle error} 160 40 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 640 -10 0 0 {name=N3 model=pmos_slvt nfin=240}
+T {480 fins slvt: 0.91 mV threshold sigma, 2.0 ps DCD share at 3 sigma} 160 40 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 640 -10 0 0 {name=N3 model=pmos_slvt nfin=480}
 C {devices/lab_pin.sym} 660 -40 0 0 {name=l9 lab=tail1}
 C {devices/lab_pin.sym} 620 -10 0 0 {name=l10 lab=dqs_c}
 C {devices/lab_pin.sym} 660 20 0 0 {name=l11 lab=s1}
 C {devices/lab_pin.sym} 660 -10 0 0 {name=l12 lab=vdd}
-T {240 fins slvt: matches N2} 580 40 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1060 -10 0 0 {name=N4 model=nmos_slvt nfin=20}
+T {480 fins slvt: matches N2} 580 40 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1060 -10 0 0 {name=N4 model=nmos_slvt nfin=40}
 C {devices/lab_pin.sym} 1080 -40 0 0 {name=l13 lab=s1}
 C {devices/lab_pin.sym} 1040 -10 0 0 {name=l14 lab=s1}
 C {devices/lab_pin.sym} 1080 20 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1080 -10 0 0 {name=l16 lab=vss}
-T {20 fins slvt diode: output CM near 0.22 V} 1000 40 0 0 0.2 0.2 {}
-C {devices/nfet.sym} -200 230 0 0 {name=N5 model=nmos_slvt nfin=20}
+T {40 fins slvt diode: scaled with the pair, CM 0.27 V at tt, 0.25 V at ss_hot} 1000 40 0 0 0.2 0.2 {}
+C {devices/nfet.sym} -200 230 0 0 {name=N5 model=nmos_slvt nfin=40}
 C {devices/lab_pin.sym} -180 200 0 0 {name=l17 lab=s1b}
 C {devices/lab_pin.sym} -220 230 0 0 {name=l18 lab=s1b}
 C {devices/lab_pin.sym} -180 260 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} -180 230 0 0 {name=l20 lab=vss}
-T {20 fins slvt diode: matches N4} -260 280 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 220 230 0 0 {name=N6 model=nmos_slvt nfin=10}
+T {40 fins slvt diode: matches N4} -260 280 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 220 230 0 0 {name=N6 model=nmos_slvt nfin=20}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l21 lab=s1}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l22 lab=s1b}
 C {devices/lab_pin.sym} 240 260 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l24 lab=vss}
-T {10 fins, half the diode: doubles gain, no hysteresis} 160 280 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 640 230 0 0 {name=N7 model=nmos_slvt nfin=10}
+T {20 fins, half the diode: doubles gain, no hysteresis} 160 280 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 640 230 0 0 {name=N7 model=nmos_slvt nfin=20}
 C {devices/lab_pin.sym} 660 200 0 0 {name=l25 lab=s1b}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l26 lab=s1}
 C {devices/lab_pin.sym} 660 260 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 660 230 0 0 {name=l28 lab=vss}
-T {10 fins: matches N6} 580 280 0 0 0.2 0.2 {}
+T {20 fins: matches N6} 580 280 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1060 230 0 0 {name=N8 model=nmos_slvt nfin=16}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l29 lab=tail2}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l30 lab=rd_gate}

@@ -5,10 +5,10 @@
 * capacitors of the same charge per rising edge at tt, to keep seven bits'
 * slicers and flops out of the lane's transient: 0.8 fF a slicer clock pin,
 * and 0.37 fF a dff clock pin (nine on dclk_a, one on dclk_b, eight on clk4).
-.subckt bit_clock_load clk clk4 vdd vss
+.subckt bit_clock_load clk clkb clk4 vdd vss
 
 * sampling clocks
-xbuf   clk clk_a clk_b vdd vss clk_buf
+xbuf   clk clkb clk_a clk_b vdd vss clk_buf
 cla    clk_a vss {0.8f*cscale}
 clb    clk_b vss {0.8f*cscale}
 

@@ -1,20 +1,45 @@
 * ----------------------------------------------------------------------------
 * clk_tree.sp: clock gate, word-clock divider and word valid
 * ----------------------------------------------------------------------------
-.subckt clk_tree in rst clk clk4 word_valid vdd vss
+.subckt clk_tree in inb rst clk clkb clk4 word_valid vdd vss
 
-* release latch, transparent only while in is low
+* release latches
+* The true gate opens only while in is low. The complement gate copies it
+* only while inb is low, so clkb starts half a period after the first clk edge.
 xrb    rst   rstb  vdd vss                   inv
-xib    in    inb   vdd vss                   inv
-xlat   rstb  inb   enable enableb vdd vss    dlatch
+xin    in    in_n  vdd vss                   inv
+xinb   inb   inb_n vdd vss                   inv
+xlat   rstb  in_n  enable enable_n vdd vss   dlatch
+xlatb  enable inb_n enableb enableb_n vdd vss dlatch
 
-* gate and sampling clock drive
+* gate and sampling clock drive, true phase
 xgate  in    enable gclkb vdd vss            nand2
 xg1    gclkb gclk  vdd vss                   inv
-xg2    gclk  clkb  vdd vss                   inv4
-xg3a   clkb  clk   vdd vss                   inv4
-xg3b   clkb  clk   vdd vss                   inv4
-xg3c   clkb  clk   vdd vss                   inv4
+xg2    gclk  clkd  vdd vss                   inv4
+xg3a   clkd  clk   vdd vss                   inv4
+xg3b   clkd  clk   vdd vss                   inv4
+xg3c   clkd  clk   vdd vss                   inv4
+
+* gate and sampling clock drive, complement phase
+xgateb inb   enableb bclkb vdd vss           nand2
+xgb1   bclkb bclk  vdd vss                   inv
+xgb2   bclk  clkbd vdd vss                   inv4
+xgb3a  clkbd clkb  vdd vss                   inv4
+xgb3b  clkbd clkb  vdd vss                   inv4
+xgb3c  clkbd clkb  vdd vss                   inv4
+
+* load balance
+* Every bit of the byte hangs one deserialiser inv4 on clk, so clkb carries
+* eight dummies, and bclk one inv for the divider's on gclk.
+xbdclk bclk  bdclk vdd vss                   inv
+xdum1  clkb  dum1  vdd vss                   inv4
+xdum2  clkb  dum2  vdd vss                   inv4
+xdum3  clkb  dum3  vdd vss                   inv4
+xdum4  clkb  dum4  vdd vss                   inv4
+xdum5  clkb  dum5  vdd vss                   inv4
+xdum6  clkb  dum6  vdd vss                   inv4
+xdum7  clkb  dum7  vdd vss                   inv4
+xdum8  clkb  dum8  vdd vss                   inv4
 
 * divide by 4 on the falling edge
 xdclk  gclk  dclk  vdd vss                   inv

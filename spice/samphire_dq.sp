@@ -33,7 +33,7 @@ xpair   dq vref clk_a clk_b tc0 tc1 tc2 tc3 tc4 ibias_a ibias_b iref_a iref_b
 
 * The slicers' clocks come from clk_buf alone. The deserialisers take their
 * own buffers from clk, so their flops don't unbalance clk_a against clk_b.
-xclkbuf clk clk_a clk_b vdd_clk vss clk_buf
+xclkbuf clk clkb clk_a clk_b vdd_clk vss clk_buf
 xdcb    clk dclk_b vdd_clk vss inv4
 xdca    dclk_b dclk_a vdd_clk vss inv4
 
@@ -45,13 +45,13 @@ xdesb   qb dclk_b dclk_a rd_clk rx1 rx3 rx5 rx7 vdd_des vss des_1to4
 * Strobe path and the byte's other seven bits
 * ----------------------------------------------------------------------------
 xstrobe dqs_t dqs_c rd_gate vbias sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 rx_rst
-+       clk rd_clk word_valid vdd_strobe vss strobe_path
-xload1  clk rd_clk vdd_load vss bit_clock_load
-xload2  clk rd_clk vdd_load vss bit_clock_load
-xload3  clk rd_clk vdd_load vss bit_clock_load
-xload4  clk rd_clk vdd_load vss bit_clock_load
-xload5  clk rd_clk vdd_load vss bit_clock_load
-xload6  clk rd_clk vdd_load vss bit_clock_load
-xload7  clk rd_clk vdd_load vss bit_clock_load
++       clk clkb rd_clk word_valid vdd_strobe vss strobe_path
+xload1  clk clkb rd_clk vdd_load vss bit_clock_load
+xload2  clk clkb rd_clk vdd_load vss bit_clock_load
+xload3  clk clkb rd_clk vdd_load vss bit_clock_load
+xload4  clk clkb rd_clk vdd_load vss bit_clock_load
+xload5  clk clkb rd_clk vdd_load vss bit_clock_load
+xload6  clk clkb rd_clk vdd_load vss bit_clock_load
+xload7  clk clkb rd_clk vdd_load vss bit_clock_load
 
 .ends samphire_dq

@@ -5,18 +5,22 @@ Strobe path design notes
 1. Design
 =========
 
-The strobe path turns the byte's read strobe into the half-rate sampling clock
-and the word clock. The differential receiver ``dqs_rx`` gives the 0 and 180
-degree phases, the ``slave_delay`` delays both by a quarter strobe period
-(52.1 ps) to give the 90 and 270 degree phases, ``quad_interp`` places the
-clock edge anywhere in one strobe period in 256 codes, and ``clk_tree`` gates
-the result, drives the eight bits and divides it down to the word clock.
+The strobe path turns the byte's read strobe into the half-rate sampling
+clocks and the word clock. The differential receiver ``dqs_rx`` gives the 0
+and 180 degree phases, the ``slave_delay`` delays both by a quarter strobe
+period (52.1 ps) to give the 90 and 270 degree phases, ``quad_interp`` places
+the clock edge anywhere in one strobe period in 256 codes, and ``clk_tree``
+gates the result, drives the eight bits and divides it down to the word
+clock. Both clock phases are carried from the interpolator to each bit's
+``clk_buf``, so the sampling edges of slicer A and slicer B come through two
+identical chains.
 
 The levels are ``spice/strobe_path.sp`` (top), ``spice/slave_delay.sp``,
 ``spice/quad_interp.sp`` and ``spice/clk_tree.sp``. The leaf cells are
-``dqs_rx``, ``delay_bias``, ``delay_cell``, ``interp_xor``, ``interp_mux`` and
-``interp_mix``, with the shared ``inv``, ``inv4``, ``nand2``, ``dlatch`` and
-``dffr``.
+``dqs_rx``, ``delay_bias``, ``delay_cell``, ``interp_xor``, ``interp_therm``,
+``interp_mux``, ``interp_buf``, ``interp_mix`` and ``interp_restore``, with
+the shared ``inv``, ``inv4``, ``nand2``, ``nor2``, ``dlatch`` and ``dffr``.
+``spice/bit_clock_load.sp`` is the clock load of one other bit of the byte.
 
 2. Ports
 ========
@@ -28,14 +32,28 @@ Port            Direction  Function
 ==============  =========  ==================================================
 dqs_t, dqs_c    in         strobe pads, 0 to 0.25 V each
 rd_gate         in         high passes the strobe, low parks every phase low
-vbias           in         slave delay bias from the bench (section 4)
+vbias           in         slave delay and slew buffer bias from the bench
 code0..code7    in         strobe code, static CMOS levels
-rst             in         high holds the clock gate, dividers and word_valid
+rst             in         high holds the clock gates, dividers and word_valid
 clk             out        4.8 GHz sampling clock to the eight bits
+clkb            out        its complement, for the slicer B clocks
 clk4            out        1.2 GHz word clock
 word_valid      out        high from the first whole word until rst
 vdd, vss        supply     core supply and ground
 ==============  =========  ==================================================
+
+The second phase changed the ports of the levels and cells below. Every
+call in ``spice/*.sp`` follows them.
+
+==================  =========================================================
+Block               Ports
+==================  =========================================================
+strobe_path         ... rst clk clkb clk4 word_valid vdd vss
+quad_interp         p0 p90 p180 p270 code0..code7 vbias out outb vdd vss
+clk_tree            in inb rst clk clkb clk4 word_valid vdd vss
+clk_buf             clk_in clkb_in clk_a clk_b vdd vss
+bit_clock_load      clk clkb clk4 vdd vss
+==================  =========================================================
 
 3. Blocks
 =========
@@ -44,13 +62,14 @@ vdd, vss        supply     core supply and ground
 ------------
 
 ``dqs_rx`` has two differential gain stages and a CMOS output stage. The
-first stage is a PMOS slvt pair of 240 fins a side with slvt diode loads, so
-its output common mode sits near 0.22 V and the pair stays saturated with the
-pads around 0.125 V. The second stage is an NMOS slvt pair with PMOS diode
-loads. Both stages carry cross-coupled devices of half the diode size for
-gain. Cross-coupled inverters hold the two CMOS phases complementary, and a
-NAND with ``rd_gate`` parks both outputs low. The first tail is switched off
-and the second tail is gated by ``rd_gate`` while the gate is closed.
+first stage is a PMOS slvt pair of 480 fins a side with 40-fin slvt diode
+loads and a 20-fin cross-coupled pair, fed by a 16-fin tail (0.57 mA at tt),
+so every device carries the current density of the earlier 240-fin design
+and the output common mode stays near 0.27 V at tt and 0.25 V at ss_hot.
+The second stage is an NMOS slvt pair with PMOS diode loads. Cross-coupled
+inverters hold the two CMOS phases complementary, and a NAND with
+``rd_gate`` parks both outputs low. The first tail is switched off and the
+second tail is gated by ``rd_gate`` while the gate is closed.
 
 3.2 Slave delay
 ---------------
@@ -65,28 +84,61 @@ see the same current.
 
 The quadrant bits select, through ``interp_mux``, which of p0 and p180 feeds
 side A and which of p90 and p270 feeds side B. The weight bits are XORed with
-code6, so the weight always runs from the earlier phase of the quadrant to the
-later one. The mixer ``interp_mix`` holds binary slices of 1 to 32 fins and
-one fixed 1-fin slice on the earlier phase, 64 units in all, so the drive on
-the mixing node is the same at every code. The muxes are weak on purpose and
-slew-limit the mixer inputs. Each mixing node carries 20 fF (times cscale),
-so it integrates the slice currents instead of settling at the ratio of the
-pull-up and pull-down sides.
+code6, because in odd quadrants side B carries the earlier phase. code1 and
+code0 drive binary slices of two units and one unit. code[5:2] is decoded
+into a thermometer code by a predecode of the two bit pairs
+(h(a) = v[5:4] >= a and l(b) = v[3:2] >= b, from ``nor2``, ``nand2`` and
+``inv4``) and fifteen identical ``interp_therm`` gates, each
+t(4a+b) = h(a).l(b) + h(a+1) with its complement. Each gate drives one
+4-unit slice in both mixers. A 64th unit follows code6, so it always sits on
+the earlier phase, and code w puts exactly w/64 of the weight on the later
+phase of its quadrant.
 
-A second mixer works on the complement phases, and a cross-coupled inverter
-pair joins the two restored outputs. Each clock edge is thereby set by the
-PMOS half of one mixer and the NMOS half of the other, which cancels most of
-the duty-cycle error of the mixing.
+``interp_mix`` holds the 18 slices (1 fin a unit). In every slice the enable
+device sits beside the mixing node and the phase device at the rail, so a
+disabled slice leaves its inner node at the rail and the mixing node sees no
+phase gate through it. Each mixing node carries 14 fF (times cscale) besides
+the 128 fins of its restoring stage, so it integrates the slice currents.
+
+Each mixer input comes from an ``interp_buf`` into a 6 fF slew capacitor
+(times cscale). The buffer has a current-starved half, biased from
+``vbias`` through its own ``delay_bias`` cell, and a plain 1-fin inverter
+half. The
+bench sets ``vbias`` for a quarter period at each corner, which leaves the
+starved half slowest at ff_cold, while the plain half is slowest at ss_hot,
+so the sum keeps the 10 to 90% edges between 57 and 76 ps at every corner
+and still swings rail to rail within half a period.
+
+A second mixer works on the complement phases. ``interp_restore`` (64-fin
+devices) restores each mixing node, and three cross-coupled inverter pairs
+join the two restored nodes, so each clock edge is set by the PMOS half of
+one mixer and the NMOS half of the other. ``out`` and ``outb`` are taken
+from the two restored nodes through ``inv4`` cells.
 
 3.4 Clock tree
 --------------
 
 A ``dlatch`` that is transparent only while ``in`` is low holds the clock
-gate enable, and a ``nand2`` gates ``in``. The gated clock drives ``clk``
-through an ``inv``, an ``inv4`` and three ``inv4`` in parallel. Two ``dffr``
-form a Johnson counter on the falling edge of the gated clock, and its output
-is buffered to ``clk4``. Two more ``dffr`` count the rising edges of
-``clk4`` and assert ``word_valid``. Every flip-flop is reset by ``rst``.
+gate enable, and a ``nand2`` gates ``in``. A second ``dlatch`` copies that
+enable only while ``inb`` is low, and a second ``nand2`` gates ``inb``, so
+the complement chain opens and closes half a period after the true one and
+never cuts a pulse. Each gated phase drives its output through an ``inv``,
+an ``inv4`` and three ``inv4`` in parallel. ``in`` and ``inb`` see the same
+loads, ``bclk`` carries a dummy ``inv`` for the divider's on ``gclk``, and
+``clkb`` carries eight dummy ``inv4``, because each bit of the byte hangs
+one deserialiser ``inv4`` on ``clk``. Two ``dffr`` form a Johnson counter on
+the falling edge of the gated clock, and its output is buffered to
+``clk4``. Two more ``dffr`` count the rising edges of ``clk4`` and assert
+``word_valid``. Every flip-flop is reset by ``rst``.
+
+3.5 Bit clock buffer
+--------------------
+
+``clk_buf`` inverts ``clk_in`` and ``clkb_in`` through matched 4-fin
+inverters into 8-fin drivers, with 1-fin and 2-fin cross-coupled pairs that
+pull the crossings together. ``clk_a`` follows ``clk`` and ``clk_b``
+follows ``clkb``. With the gate closed both inputs are low, so both outputs
+sit low (44 mV at ss_hot) against the cross-coupled pairs.
 
 4. Slave delay bias
 ===================
@@ -97,131 +149,320 @@ transients of the slave delay alone, driven by ``inv4`` cells and loaded by
 two ``interp_mux`` inputs per phase, and raises if the best point is more
 than 15% from 52.1 ps. A bias too low to pass an edge counts as an infinite
 delay. Benches must call it at their own corner, because nothing is cached.
+The slew buffers take the same bias, and the search does not model them,
+because they load only ``vbias`` and their own ``delay_bias`` cells.
 
 5. Timing after reset
 =====================
 
 Let t0 be the first rising edge of ``clk`` after ``rst`` falls. The latch
 opens only while ``in`` is low, so that edge is whole whatever state ``in``
-was in when ``rst`` fell. The dividers count falling edges of the gated
-clock, so ``clk4`` rises first at t0 + 1.5 strobe periods and then every four
-periods, and its edges fall half a period after a rising edge of ``clk``.
-``word_valid`` rises just after the second rising edge of ``clk4``, at
-t0 + 5.5 periods, and stays high until ``rst`` is asserted.
+was in when ``rst`` fell. ``clkb`` first rises half a period after t0. The
+dividers count falling edges of the gated clock, so ``clk4`` rises first at
+t0 + 1.5 strobe periods and then every four periods, and its edges fall half
+a period after a rising edge of ``clk``. ``word_valid`` rises just after the
+second rising edge of ``clk4``, at t0 + 5.5 periods, and stays high until
+``rst`` is asserted.
 
-The measured delays after t0 are given in section 6. Note that ``rst`` is
-asynchronous, so a release within a few ps of a rising edge of ``in`` can
-still shorten the first pulse. The benches release it in the static
-preamble, where ``in`` does not move.
+Note that ``rst`` is asynchronous, so a release within a few ps of a rising
+edge of ``in`` can still shorten the first pulse. The benches release it in
+the static preamble, where ``in`` does not move.
 
-6. Results
+6. Design review findings
+=========================
+
+The figures in this section come from the schematic, in short decks of the
+strobe path run outside the project tree. They drive the path as the strobe
+testbench does: each pad from a 0 to VDDQ source with 27 ps edges through
+40 ohm, with 250 fF times cscale and 40 ohm times rscale to VSS, codes,
+``rd_gate`` and ``rst`` from 25 ps sources through 100 ohm, and the slave
+bias from ``samphire.strobe.slave_bias``. ``clk``, ``clkb`` and ``clk4``
+are loaded by eight ``bit_clock_load``, and ``clk4`` also by the 32 flop
+pins of the strobe testbench. The transient step is 1 ps. The strobe
+testbench itself has not been run on this schematic. Its earlier figures
+belonged to the binary mixer and are not repeated here.
+
+The code decks hold each code for two strobe periods, change it 20 ps after
+the expected clock edge on which the previous code was read, and read every
+code on the rising edge of ``clk`` in both periods. A weight net counts as
+settled once it stays within 5% of VDD of its final level.
+
+6.1 Weight settling (L6)
+------------------------
+
+The slowest weight net settles 112 ps after a code step at ss_hot, against
+one strobe period (208 ps). The table below gives the slowest net over each
+kind of step in the code decks. The boundary deck steps one code at a time
+around the four quadrant boundaries and jumps between those groups within a
+quadrant (ss_hot also across quadrants), and the quadrant deck steps four
+codes at a time through quadrant 0.
+
+=============================  ======  ======  =======  =======
+Slowest weight net (ps)        tt      ss_hot  ss_cold  ff_cold
+=============================  ======  ======  =======  =======
+steps of one code (s0, s1)     52.6    70.5    58.8     42.8
+steps of four codes (t1b..)    86.4    112.3   96.6     67.5
+jumps between groups           87.8    110.7   99.2     70.9
+=============================  ======  ======  =======  =======
+
+The two reads of each code agreed within 0.12 ps on the rising edge at
+every corner, except for the first code after a jump and the first code
+after each quadrant boundary. After a boundary the first read missed by up
+to 0.11 ps at ss_hot but by 0.90 ps at tt, 0.32 ps at ss_cold and 0.96 ps at
+ff_cold, although only s6 and one quadrant select change there. The edge of
+the side that keeps the weight came about 0.9 ps early for one period (tt,
+63 to 64, ``bn`` 209.2 ps after its previous rising edge), because the four
+slew buffers shared one PMOS bias node and the swapped side no longer
+switched at its usual time. A 200 fF capacitor on that node cut the miss at
+ff_cold to 0.13 ps (64) and 0.02 ps (128), and the buffers now have one bias
+cell each. With those, boundary decks of 8 codes at ff_cold and 12 codes
+at tt gave a first-read miss of at most 0.09 ps (ff_cold, code 64) and
+0.08 ps (tt, code 64), with boundary steps of 0.33 and 0.34 ps at ff_cold
+(63 to 64, 127 to 128) and 0.36, 0.39 and 0.36 ps at tt (63 to 64, 127 to
+128, 191 to 192). The other figures of this section and of section 7 were
+made with the shared node, and ss_hot and ss_cold were not run again.
+
+After the jumps of many codes the first read can miss by several ps (8.7 ps
+from 3 to 126 at ss_hot), because the quadrant select then swaps a side
+that still carries most of the weight and puts an extra edge on its
+slew-limited input just before the next edge mixes. In a sweep of one code
+a step the swap falls on the quadrant boundary, where that side carries one
+unit or none, and in the lane the code changes only while ``rd_gate`` is
+closed. At tt and ff_cold the jump from 67 to 252, which swaps both muxes at
+once while the strobe runs, lost one clock pulse (a period of 362 ps at
+ff_cold), so the boundary decks at those corners were run again with jumps
+only within a quadrant.
+
+The mixer inputs start their edge about 69 ps before the mixing node
+crosses, and the mixing node leads ``clk`` by 54 ps at ss_hot (39 ps at tt),
+so a code changed 20 ps after a ``clk`` edge has only about 65 ps before the
+next edge begins to mix, not a whole period. The single-code steps settle
+within that, but a sweep that changes the code just after the mixing node
+crosses, rather than after ``clk``, would give the weights the whole period.
+
+6.2 Quadrant boundaries (P5)
+----------------------------
+
+Code w puts w/64 on the later phase, and the 64th unit keeps the earlier
+phase of the quadrant at one unit at code 63, so each quadrant boundary
+gives a step of one code. The rising-edge steps below were read in the
+boundary-code deck (second reads, 1 ps step).
+
+==========  ========  ========  ========  ========
+Step        tt (ps)   ss_hot    ss_cold   ff_cold
+==========  ========  ========  ========  ========
+62 to 63    0.39      0.40      0.42      0.34
+63 to 64    0.31      0.36      0.39      0.32
+64 to 65    0.58      0.64      0.57      0.45
+65 to 66    0.67      0.85      0.72      0.54
+127 to 128  0.35      0.40      0.41      0.33
+191 to 192  0.33      0.20      0.40      0.34
+254 to 255  0.38      0.37      0.42      0.34
+255 to 0    0.40      0.40      0.44      0.37
+0 to 1      0.53      0.62      0.55      0.42
+==========  ========  ========  ========  ========
+
+Every step at the boundaries is positive. Over quadrant 0, read every
+fourth code, the delay grows by 52.3 ps (tt), 53.7 ps (ss_hot), 53.2 ps
+(ss_cold) and 51.1 ps (ff_cold) in 64 codes, about 0.82 ps a code. The
+rising-edge steps of four codes give a largest step of 1.26, 1.26, 1.19
+and 1.38 ps a code (near codes 16 to 28) and a smallest of 0.37, 0.38,
+0.41 and 0.34 ps a code (near code 60). The curve bends because the edges
+at the mixer are only slightly longer than the 52 ps between the phases.
+At ss_hot the delays at codes 0, 64, 128 and 192 step by 53.7, 50.5, 53.6
+and 50.5 ps, so the four quadrants cover one strobe period (2 UI). A sweep
+of all 256 codes has not been run.
+
+6.3 Mixer inputs (L7)
+---------------------
+
+Every slice now has its enable device beside the mixing node and its phase
+device at the rail, and each mixer input comes from ``interp_buf`` into a
+6 fF slew capacitor. The mixer inputs swing to within 25 mV of each rail at
+every corner, and their 10 to 90% edges are given below (release deck,
+code 32, settled periods).
+
+=======  ==========================  ====================  =========
+Corner   10 to 90% edges (ps)        Swing (V)             VDD (V)
+=======  ==========================  ====================  =========
+tt       68.3 to 73.4                0.005 to 0.677        0.700
+ss_hot   57.4 to 68.0                0.004 to 0.640        0.665
+ss_cold  59.0 to 67.7                0.000 to 0.655        0.665
+ff_cold  71.7 to 75.1                0.001 to 0.722        0.735
+=======  ==========================  ====================  =========
+
+The two phases at the mixer are 52 ps apart, set by the slave delay's bias,
+so the edges overlap them at every corner, and each edge completes within
+half a period.
+
+6.4 Settled duty-cycle error (L8)
+---------------------------------
+
+The slicers sample on the rising edges of ``clk_a`` and ``clk_b``, so the
+figure that moves slicer B off the centre is the departure of each rising
+edge of ``clk_b`` from midway between the rising edges of ``clk_a`` around
+it. With both phases carried to ``clk_buf`` the two edges come through
+identical chains from the two mixers. The table below gives its largest
+value over the last four settled periods of the release deck (the first
+clock edge after the preamble is not used), at ``clk_a`` and ``clk_b`` of
+one ``bit_clock_load``, with no mismatch.
+
+=======  ===============  ================  ==================
+Corner   code 32 (ps)     code 160 (ps)     ``clk`` alone (ps)
+=======  ===============  ================  ==================
+tt       0.29             0.29              5.5
+ss_hot   0.41             0.41              7.1
+ss_cold  0.34             0.34              4.4
+ff_cold  0.21             0.21              3.8
+=======  ===============  ================  ==================
+
+The high and low times of ``clk`` alone still differ (last column, as
+half the difference), because each single-ended chain
+passes its rising and falling edges through different devices. The
+slicers do not see that error, because they take only rising edges.
+
+6.5 Duty-cycle budget (P2)
+--------------------------
+
+The duty-cycle error is held within 3 ps at 3 sigma, shared by
+root-sum-square. Each figure below is a hand calculation for the sizes of
+this schematic, from the device threshold sigma of 20 mV over the square
+root of the fin count. The receiver's share is referred to its input and
+converted at 0.52 ps/mV, the slope of the 127 mV strobe after the channel
+(architecture, section 4.4). Its gm values are from an operating point of
+``dqs_rx`` at tt with both pads at 0.125 V (pair 5.83 mS, diode load
+2.73 mS, cross device 1.36 mS, first-stage gain 4.3, second pair 0.86 mS,
+its load 0.29 mS, its cross device 0.14 mS).
+
+=========================  =====================  ===========  ==========
+Part                       Sizes                  3 sigma      Budget
+=========================  =====================  ===========  ==========
+dqs_rx input pair          480 fins a side        2.0 ps       2.0 ps
+dqs_rx diode loads         40 fins                3.3 ps
+dqs_rx cross pair          20 fins                2.3 ps
+dqs_rx second stage        16, 4 and 2 fins       3.3 ps
+dqs_rx in all                                     5.6 ps       2.0 ps
+restoring stage            64-fin devices         0.8 ps       1.8 ps
+rest of the tree           two chains, 2 to 24    3.5 ps       1.3 ps
+                           fins a stage
+root-sum-square                                   6.7 ps       3.0 ps
+slave delay, mid weight    4-fin starving         13 ps        none
+                           devices
+root-sum-square with it                           15 ps        3.0 ps
+=========================  =====================  ===========  ==========
+
+The input pair alone gives 1.29 mV sigma, 2.0 ps at 3 sigma, as the budget
+assumed. Its loads and cross pair, scaled with it, are referred to the
+input by their gm over the pair's (0.47 and 0.23), which leaves 2.09 and
+1.48 mV. The second stage is referred through the first stage's gain and
+adds 1.65 mV (pair), 1.11 mV (loads) and 0.79 mV (cross devices). In all
+the receiver gives 3.58 mV sigma, 5.6 ps at 3 sigma, so scaling the loads
+with the pair does not meet its 2.0 ps. Resistor loads in the first stage
+(about 950 ohm times rscale, with the same common mode and gain) would
+leave 2.08 mV (3.3 ps), and a second stage four times wider 1.53 mV
+(2.4 ps).
+
+The restoring inverter's trip point has 1.77 mV sigma. The mixing node
+slews at about 7 mV/ps at ss_hot, so one restoring stage shifts its own
+chain's edges by 0.26 ps sigma, 0.8 ps at 3 sigma. At the 0.34 ps/mV of the
+architecture's estimate it would be 1.8 ps.
+
+The rest of the tree is two chains of eight stages from the mixing nodes to
+``clk_a`` and ``clk_b`` (cross-coupled pair, ``inv4``, ``nand2``, ``inv``,
+``inv4``, three ``inv4``, and the two stages of ``clk_buf``). At ss_hot a
+stage takes about 9 ps, and its delay moves by about 0.032 ps/mV of the
+switching device's threshold (delay times 1.3 over VDD less a threshold of
+0.3 V). With 2 to 24 fins a stage that gives 0.83 ps sigma a chain and
+1.18 ps sigma between the two, 3.5 ps at 3 sigma. The 2-fin ``inv`` and
+``nand2`` of the clock gate carry half of it. Stages of 32 fins or more
+would bring the tree near 1.3 ps.
+
+The budget does not list the slave delay. Its edges are set by 4-fin
+starving devices biased near threshold (a gm/Id of about 20 /V, hand
+estimate), so each device's 10 mV threshold sigma moves its edge of about
+20 ps by about 4 ps. p90 and p270 each pass two starved edges, which gives
+about 9 ps sigma between them, and at mid weight each mixer passes half of
+its own phase's error to its clock, about 4.4 ps sigma between ``clk_a``
+and ``clk_b`` (13 ps at 3 sigma). At codes near a quadrant's start the
+share falls towards zero.
+
+Two mismatch seeds of the release deck at tt and code 32 (a flat netlist of
+the same deck, every device with delvtrand drawn at 20 mV over the square
+root of its fin count, seeds 1 and 2) gave -4.2 and +7.8 ps at ``clk_a``
+and ``clk_b`` of one bit, and -4.0 and +7.4 ps at another. The pads of
+that deck switch in 27 ps, so the receiver's offset carries little weight
+there, and the two samples are far above the tree's hand figure and of the
+slave delay's size. Two seeds measure no sigma.
+
+The hand figures add up to 6.7 ps at 3 sigma without the slave delay and
+about 15 ps with it, against the 3 ps budget. The error that they describe
+is static on a given die, so the trained duty-cycle corrector of the
+architecture (section 4.4) would remove it whole. Neither the corrector nor
+a wider receiver, tree or slave delay has been built.
+
+7. Results
 ==========
 
-6.1 Testbench
--------------
+The figures below come from the schematic, in the decks of section 6, at
+each corner. The release deck opens the gate in a static preamble, releases
+``rst`` and runs nine strobe periods at codes 32 and 160. The parked deck
+holds both pads at 0 V and steps the code through every quadrant at weights
+0, 32 and 63. Power is the mean from VDD of the strobe path alone over the
+last four periods of the release deck at code 32, as the strobe testbench
+counts it. The release and parked figures were made before each slew
+buffer got its own bias cell, which changes no operating point.
 
-``benches/strobe.py`` drives each pad from a source of 0 to VDDQ with 27 ps
-edges through 40 ohm, with 250 fF times cscale and 40 ohm times rscale to
-VSS on the pad. Codes, ``rd_gate`` and ``rst`` come from 25 ps PWL sources
-through 100 ohm. ``clk`` is loaded by eight ``clk_buf`` cells and ``clk4`` by
-the gate capacitance of 32 ``inv`` cells. The bench runs the following
-cases.
+=================================  ========  ========  ========  ========
+Figure                             tt        ss_hot    ss_cold   ff_cold
+=================================  ========  ========  ========  ========
+vbias (V)                          0.3038    0.3370    0.3514    0.2968
+slave delay (ps)                   52.08     52.08     52.08     52.08
+settled DCD, clk_a and clk_b (ps)  0.29      0.41      0.34      0.21
+mixer input edges, 10 to 90% (ps)  68 to 73  57 to 68  59 to 68  72 to 75
+slowest weight net (ps)            87.8      112.3     99.2      70.9
+delay over quadrant 0 (ps)         52.3      53.7      53.2      51.1
+largest step a code (ps)           1.26      1.26      1.19      1.38
+false edges on release             0         0         0         0
+parked edges                       0         0         0         0
+power, code 32 (mW)                1.330     1.047     1.029     1.817
+dqs_rx (mW)                        0.474     0.308     0.351     0.734
+slave delay (mW)                   0.021     0.023     0.021     0.023
+interpolator (mW)                  0.673     0.572     0.521     0.870
+clock tree (mW)                    0.163     0.145     0.136     0.191
+power, parked (mW)                 0.417     0.290     0.311     0.647
+=================================  ========  ========  ========  ========
 
-==============  ==============================================================
-Case            Content
-==============  ==============================================================
-release         static preamble, gate opened, rst released, then 11 strobe
-                cycles, at codes 32, 96, 160 and 224
-parked          both pads at 0 V, rd_gate low, codes 0 to 224 in steps of 32
-parked_open     as parked, with rd_gate high
-sweep           code 0 for five cycles, then codes 1 to 255 in order
-==============  ==============================================================
+The parked edges count every crossing of ``clk``, ``clkb``, ``clk4``,
+``clk_a`` and ``clk_b``. ``clkb`` never rose before the first ``clk`` edge
+in the release decks. The previous schematic drew about 0.96 mW at tt in the
+strobe testbench's count. The receiver's doubled tail and the interpolator
+(mixers crowbarring between the phases on slow edges, the 64-fin restoring
+stages, the slew buffers) take most of the rise.
 
-In the sweep each code is applied 20 ps after the expected clock edge on
-which the previous code was read, is held for ``CODE_CYCLES`` strobe cycles
-and is read on the last of them. The figures of section 6.2 were made with
-one cycle a code. The bench now holds each code for two cycles, which has
-not been run. The delay is taken from the
-rising zero crossing of dqs_t minus dqs_c to the rising crossing of ``clk``
-at VDD/2. The first edge after the preamble anchors the absolute delay, and
-the other codes are unwrapped from it. The table is written to
-``delay_table.csv`` in the run folder.
+The device counts of the levels are given below.
 
-6.2 Figures
------------
+==================  ==========  ================================================
+Level               Devices     Of which
+==================  ==========  ================================================
+strobe_path         910         dqs_rx 36, slave_delay 26, quad_interp 646,
+                                clk_tree 202
+quad_interp         646         two interp_mix of 144, decoder and selects 306,
+                                slew buffers and bias 32, restore and outputs 20
+bit_clock_load      20          clk_buf 16
+==================  ==========  ================================================
 
-The figures below come from the schematic, one run of
-``python3 benches/strobe.py`` at each corner named. The ff_cold and ss_cold
-corners were not run. The limits are the specification's, held at the slow
-corners, and reversals must be 0 at every corner.
+The previous schematic held 506 devices in ``strobe_path`` (quad_interp
+290, clk_tree 154). The decks took 210 to 280 CPU seconds for the two
+release cases with the bias search, 210 to 230 s for the parked cases,
+460 to 640 s for the boundary deck and 340 to 510 s for the quadrant deck at
+each corner (1 ps step, one thread).
 
-=========================  ==========  ==========  ======================
-Figure                     tt          ss_hot      Limit
-=========================  ==========  ==========  ======================
-vbias_v                    0.3045      0.3375
-slave_delay_ps             51.76       51.98       52.1 within 15%
-range_ui                   1.976       1.966       at least 1
-max_step_ps                21.52       28.43       at most 5
-reversals                  9           16          0
-insertion_ps (code 0)      162.8       223.7
-dcd_ps                     3.822       8.17
-interp_edge_ps             47.49       49.05       at least 60 at ff_cold
-parked_edges               0           0           0
-parked_open_edges          1           0
-false_edges                0           0           0
-clk4_after_clk_ps          343.6       363.4
-word_valid_after_clk_ps    1192        1217
-power_mw                   0.9602      0.6912
-=========================  ==========  ==========  ======================
-
-``parked_edges`` counts edges of ``clk`` and ``clk4`` with both pads at 0 V
-and ``rd_gate`` low while the code visits every quadrant at weights 0 and
-32. ``parked_open_edges`` is the same case with ``rd_gate`` high. The
-receiver then holds its outputs complementary, so a code that moves the
-interpolator to the other pair of phases also moves ``clk``, and the figure
-can be non-zero. Codes change only while the gate is closed, so only
-``parked_edges`` is held at 0. ``false_edges`` adds, over the four release
-cases, every edge of ``clk``, ``clk4`` and ``word_valid`` before the first
-rising edge of ``clk``, every runt, every period of ``clk`` that is more than
-a quarter period off, and every period without exactly one falling edge.
-``power_mw`` is the mean power from VDD of the whole strobe path over the
-last four periods of the release case at code 32, without the clock loads.
-``dcd_ps`` is the largest of the run-in at code 0 and the four release cases.
-
-6.3 Open faults
----------------
-
-The delay range is met at both corners, but the step limit and the
-monotonic row are not met by the sweeps. The large steps sit at codes 32,
-96, 160 and 224, where both mixer sides carry 32 units, and smaller
-reversals of up to 5 ps sit at other multiples of 16.
-
-The sweep that made these figures held each code for one strobe cycle. At tt
-the static release cases read 184.8, 185.7 and 186.5 ps at codes 31, 32 and
-33, where the sweep read 195.0, 183.5 and 196.2 ps, so at tt the large steps
-come from the sweep and not from the design. At ss_hot the static release
-cases read 233.4, 283.6, 337.5 and 387.7 ps at codes 32, 96, 160 and 224,
-where the sweep read 227.9, 289.6, 332.0 and 393.7 ps. Codes 31 and 33 were
-not run statically at ss_hot, so the step there is not known. The bench now
-holds each code for two cycles, and that sweep must be run at every corner
-before the step and monotonic rows can be judged.
-
-At ss_hot the first strobe edge after the preamble was lost in the release
-cases at codes 32 and 160, whose first clock edge came 449 and 541 ps after
-the first strobe edge. No runt or false edge was seen. The word framing
-then starts one strobe period later than at tt.
-
-The bench took 23 CPU minutes at tt and 18 at ss_hot with one cycle a code,
-well above the 2 minutes planned, because the sweep is one 55 ns transient
-of about 650 BSIM-CMG devices at a 1 ps step. Two cycles a code will about
-double the sweep.
-
-7. Design changes
+8. Design changes
 =================
 
 The changes below were made during design, each after the run described.
 
-7.1 Receiver common mode
+8.1 Receiver common mode
 ------------------------
 
 With lvt diode loads the first stage settled near 0.33 V, which left the
@@ -232,7 +473,7 @@ tt. The loads were changed to slvt, which puts the common mode near 0.22 V.
 An 8-fin second stage pulled its low side only to 0.31 V, above the inverter
 trip point, so its pair and tail went to 16 fins and its loads to 4 fins.
 
-7.2 Slave delay operating point
+8.2 Slave delay operating point
 -------------------------------
 
 The bias search stopped on a singular-matrix warning from a starved stack
@@ -240,15 +481,16 @@ that floats at the operating point. A 1 GOhm shunt per node
 (``.option rshunt``) removed it. At ff_cold a bias of 0.25 V passes no edge
 at all, so the search counts such a point as an infinite delay.
 
-7.3 Mixer input swing
+8.3 Mixer input swing
 ---------------------
 
 With 2-fin phase muxes the side-A mixer input swung only 0.07 to 0.44 V at tt,
 because 64 fins of mixer gate couple to the mixing node, and the duty-cycle
-error of ``clk`` was 46 ps. Muxes of 5 PMOS and 4 NMOS fins restored the
-swing and brought the error to 0.9 ps at code 0.
+error of ``clk`` was 46 ps. Muxes of 4 PMOS and 3 NMOS fins restored most of
+the swing. The slew buffers of section 3.3 now drive the mixer gates, and
+the muxes drive only the buffers.
 
-7.4 Duty cycle at mid weight
+8.4 Duty cycle at mid weight
 ----------------------------
 
 At code 32 the single mixer gave a duty-cycle error of 10.3 ps at tt, because
@@ -257,74 +499,81 @@ different input edges. The complement mixer and the cross-coupled restore
 pair of section 3.3 brought it to 3.1 ps with two inverter pairs and 1.4 ps
 with three.
 
-7.5 Mixer input edge rate
--------------------------
-
-The mixer inputs are meant to have 10 to 90% edges of at least 60 ps at
-ff_cold. Three sizings were run at code 32 with a static strobe.
-
-=====================  =====================  ===========================
-Phase mux              Shortest edge          Result
-=====================  =====================  ===========================
-4P/3N fins             45 ps ff_cold          swing 0.03 to 0.63 V at tt
-3P/2N fins             43 ps tt               mixer swung only to 0.56 V
-                                              at tt, first edges lost
-4P/3N fins and 3 fF    51 ps ff_cold          swing 0.12 to 0.51 V and
-                                              slow settling at ss_hot
-=====================  =====================  ===========================
-
-The 4P/3N mux without a capacitor was kept, so the 60 ps edge rule is not
-met. The bench prints the shortest edge at each corner.
-
-7.6 Mixer at equal weights
+8.5 Mixer at equal weights
 --------------------------
 
-The first sweep at tt, without the mixing-node capacitors, gave a range of
-1.99 UI but 8 reversals and a largest step of 24.4 ps. Codes 31 and 33 were
-about 8 ps late against a straight line from code 0 to code 64, while code 32
-was on it, and the same pattern came back at codes 96, 160 and 224. With
-nearly equal weights and mixer input edges shorter than the 52 ps between
-phases, the mixing node sits between the rails while one side pulls up and
-the other pulls down, and its crossing jumps to one end of that interval. A
-20 fF capacitor on each mixing node made it integrate the currents. Static
-runs at tt then gave 180.3, 181.2 and 182.0 ps at codes 31, 32 and 33.
+The first sweep at tt, without the mixing-node capacitors, gave 8 reversals
+and a largest step of 24.4 ps, because with nearly equal weights and mixer
+input edges shorter than the 52 ps between phases the mixing node sits
+between the rails while one side pulls up and the other pulls down. A 20 fF
+capacitor on each mixing node made it integrate the currents. The
+restoring stage now adds 128 fins of gate, so the capacitor is 14 fF.
 
-The sweeps with the capacitors still show the pattern (section 6.3), but
-static release cases in the bench at tt read 184.8, 185.7 and 186.5 ps at
-codes 31, 32 and 33, so at tt the pattern comes from the sweep.
-
-7.7 Testbench operating point
+8.6 Testbench operating point
 -----------------------------
 
 With both pads at 0 V, gmin stepping failed and warned before source
-stepping found the operating point. The strobe bench therefore sets
+stepping found the operating point. The strobe testbench therefore sets
 ``gminsteps=0``.
 
-7.8 Receiver latch after a static preamble
+8.7 Receiver latch after a static preamble
 ------------------------------------------
 
-With the read termination at the code nearest 40 ohm (code 20 at ss_hot,
-where code 16 had given about 51 ohm) and the receiver's x/y latch held at
-its reset state from the operating point, the receiver ignored the first 12
-strobe periods after the static preamble at ss_hot. The pads toggled from
-1.06 ns, but dqs_rx first switched at 3.45 ns, so the first clock edge
-reached the slicers about 15 strobe periods after the toggling began and the
-lane would have lost the start of every burst. The static preamble leaves the
-pad difference shifted for several periods through the channel's slow tail
-(-151 to +103 mV over the first 2 ns), and the 3-fin and 2-fin inverters
-into x and y could not overcome their 2-fin cross-coupled pair on the smaller
-swing. Doubling those inverters (6 and 4 fins) against the same cross pair
-made dqs_rx switch 0.28 ns after the first toggling edge in the same start at
-ss_hot (one transient of the strobe path with its clock load and the board
-channel).
+With the read termination at the code nearest 40 ohm and the receiver's x/y
+latch held at its reset state from the operating point, the receiver
+ignored the first 12 strobe periods after the static preamble at ss_hot.
+The static preamble leaves the pad difference shifted for several periods
+through the channel's slow tail, and the 3-fin and 2-fin inverters into x
+and y could not overcome their 2-fin cross-coupled pair on the smaller
+swing. Doubling those inverters (6 and 4 fins) made dqs_rx switch 0.28 ns
+after the first toggling edge at ss_hot (one transient of the strobe path
+with its clock load and the board channel).
 
-7.9 Output precision of the sweep
+8.8 Output precision of the sweep
 ---------------------------------
 
-After the slave bias was made exact, the strobe bench stopped at ss_cold and
-ff_cold in the clean-clone run at 4e0c39c, because its sweep file held 23
-pairs of equal times near 45.9 ns. wrdata prints 8 significant digits by
-default, which resolve 1 fs there, and the time steps that ngspice cut near
-a breakpoint were shorter. The benches and the characterisation now write
-15 digits (``spice.WRDATA_SETTINGS``), and the reader still fails on any
-time that does not increase.
+The strobe testbench once stopped at ss_cold and ff_cold because its sweep
+file held pairs of equal times. wrdata prints 8 significant digits by
+default, and the time steps that ngspice cut near a breakpoint were
+shorter. The benches now write 15 digits (``spice.WRDATA_SETTINGS``).
+
+8.9 Plain slew buffer
+---------------------
+
+A 2-fin inverter into 8 fF at tt swung the mixer input only 0.09 to 0.50 V,
+with 72 to 78 ps edges, and into 2 fF at ss_hot only 0.06 to 0.51 V, while
+at ff_cold it gave 54 to 68 ps on a full swing (release deck, code 32). A
+plain inverter's current falls from ff_cold to ss_hot while the capacitor
+grows with cscale, so no one size gave 60 ps at ff_cold and a full swing at
+ss_hot.
+
+8.10 Starved slew buffer
+------------------------
+
+A buffer starved from ``vbias`` alone (32-fin starving devices, 4 fF)
+swung fully at ss_hot with 56 to 67 ps edges, but gave 83 to 89 ps at
+ff_cold on a swing of 0.04 to 0.68 V, because the bench's bias lowers the
+slave delay's current at ff_cold, where its plain inverters are faster. A
+mix of 16 starved fins, 2 plain fins and 8 fF was still short of a full
+swing at ss_hot (0.04 to 0.56 V). The buffer of section 3.3 (32 starved
+fins, 1 plain fin, 6 fF) gave the edges of section 6.3.
+
+8.11 Weight settling
+--------------------
+
+With the 1-fin input inverters and 2-fin stacks of ``interp_xor``, the
+slowest weight net settled 89 ps after a one-code step and 124 ps after a
+jump of many codes at ss_hot, and the two reads of a code differed by up to
+0.15 ps. The cell's devices were doubled (2-fin inputs, 4-fin stacks and
+output inverter), which brought these to 71 ps and 111 ps.
+
+8.12 Shared slew-buffer bias
+----------------------------
+
+With the four slew buffers on one PMOS bias node (two ``delay_bias``
+cells), the first read after each quadrant boundary missed the second by
+up to 0.90 ps at tt and 0.96 ps at ff_cold, as section 6.1 gives. The swap
+of one side's mux changed when that side's buffers switched, and their
+kick on the shared node moved the other side's edge for one period. A
+200 fF capacitor on the node cut the miss to 0.13 ps at ff_cold, and a bias
+cell for each buffer removes the shared node.
