@@ -369,9 +369,13 @@ def clk_buf_timing(corner, cycles=12):
 
     lines = ["des clk_buf timing", ctx.includes(), supplies(vdd)]
     lines.append(pwl_source("in", "in_src", clock_points(FIRST_EDGE, cycles + 1, vdd)))
+    lines.append(pwl_source("inb", "inb_src",
+                            clock_points(FIRST_EDGE, cycles + 1, vdd, invert=True)))
     lines.append("xin0 in_src in_b vdd 0 inv")
     lines.append("xin1 in_b clk_in vdd 0 inv4")
-    lines.append("xbuf clk_in clk_a clk_b vdd 0 clk_buf")
+    lines.append("xinb0 inb_src inb_b vdd 0 inv")
+    lines.append("xinb1 inb_b clkb_in vdd 0 inv4")
+    lines.append("xbuf clk_in clkb_in clk_a clk_b vdd 0 clk_buf")
 
     # slicer pin and the deserialiser's sampling flop on each phase
     for phase in ("a", "b"):

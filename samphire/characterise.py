@@ -594,15 +594,15 @@ def strobe_deck(ctx, vbias, odt_code, schedule, data="strobe.txt", stop_when=Non
 
     lines += ["", "* strobe path, this bit's clocks and slicers, seven other bits",
               "xstrobe dqs_t dqs_c rd_gate vbias sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 rx_rst"
-              " clk rd_clk word_valid vdd 0 strobe_path",
-              "xclkbuf clk clk_a clk_b vdd 0 clk_buf",
+              " clk clkb rd_clk word_valid vdd 0 strobe_path",
+              "xclkbuf clk clkb clk_a clk_b vdd 0 clk_buf",
               "xdcb clk dclk_b vdd 0 inv4",
               "xdca dclk_b dclk_a vdd 0 inv4"]
     lines += ["c%s %s 0 {%s*cscale}" % (node, node, value) for node, value in DFF_PINS.items()]
     lines += static("in_p", SLICER_INPUT[0], SLICER_OHMS) + static("in_n", SLICER_INPUT[1], SLICER_OHMS)
     lines += ["xslc_a in_p in_n clk_a qa qa_b vdd 0 slicer",
               "xslc_b in_p in_n clk_b qb qb_b vdd 0 slicer"]
-    lines += ["xload%d clk rd_clk vdd 0 bit_clock_load" % k for k in range(1, 8)]
+    lines += ["xload%d clk clkb rd_clk vdd 0 bit_clock_load" % k for k in range(1, 8)]
 
     # every storage node at its reset state, as in the lane
     lines += [""] + held_state(ctx, "\n".join(lines + [".end"]) + "\n", vdd)

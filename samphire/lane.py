@@ -36,7 +36,8 @@ WORD = 4 * TCK
 LEAF_CELLS = ["inv", "inv4", "nand2", "nor2", "dlatch", "dff", "dffr", "mux2",
               "rx_summer", "tap_dac", "slicer", "clk_buf",
               "dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
-              "interp_xor", "drv_leg", "predriver", "tx_mux2"]
+              "interp_xor", "interp_therm", "interp_buf", "interp_restore",
+              "drv_leg", "predriver", "tx_mux2"]
 LEVELS = ["dfe_pair", "des_1to4", "slave_delay", "quad_interp", "clk_tree",
           "strobe_path", "dq_drv", "dqs_odt", "tx_clkdiv", "ser_8to2",
           "tx_path", "bit_clock_load", "samphire_dq"]
