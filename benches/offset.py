@@ -21,7 +21,8 @@ from samphire.measure.latency import crossings                # noqa: E402
 
 RECEIVER = ["rx_summer", "tap_dac", "slicer"]
 CLOCK    = ["dqs_rx", "delay_bias", "delay_cell", "interp_xor", "interp_mux",
-            "interp_mix", "inv", "inv4", "nand2", "dlatch", "dffr", "clk_buf"]
+            "interp_mix", "interp_therm", "interp_buf", "interp_restore", "inv",
+            "inv4", "nand2", "nor2", "dlatch", "dffr", "clk_buf"]
 CELLS    = RECEIVER + CLOCK
 LEVELS   = ["slave_delay", "quad_interp", "clk_tree", "strobe_path", "bit_clock_load"]
 
