@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# strobe.py: strobe path delay table, parking and release
+# strobe.py: strobe path delay table, settling, parking and drift
 # ----------------------------------------------------------------------------
 
 import argparse
+import copy
 import csv
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -13,26 +16,58 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from samphire import netlist, spice, strobe                # noqa: E402
-from samphire.measure import strobe as measure             # noqa: E402
+from samphire import characterise, lane, netlist, spice, strobe   # noqa: E402
+from samphire.measure import strobe as measure                     # noqa: E402
 
 CELLS = ["dqs_rx", "delay_bias", "delay_cell", "interp_xor", "interp_mux",
          "interp_mix", "inv", "inv4", "nand2", "dlatch", "dffr", "clk_buf"]
-LEVELS = ["slave_delay", "quad_interp", "clk_tree", "strobe_path"]
+DQ_CELLS = ["rx_summer", "tap_dac", "slicer"]
 
 UI             = 1 / 9.6e9
 PERIOD         = 2 * UI
 CODES          = 256
-MID_CODES      = (32, 96, 160, 224)
-PARK_CODES     = (0, 32, 64, 96, 128, 160, 192, 224)
+
+# ----------------------------------------------------------------------------
+# Strobe path wiring
+# ----------------------------------------------------------------------------
+# Every port of strobe_path and bit_clock_load is wired to the net of its own
+# name, read from the built levels, so a port added to either (such as a
+# clkb beside clk) is carried without an edit here. The byte's clock load is
+# eight bit_clock_load cells, the lane's model of a bit's slicer and
+# deserialiser clock pins; bit 0's slicer pins are probed.
+LEVELS         = ["slave_delay", "quad_interp", "clk_tree", "strobe_path",
+                  "bit_clock_load"]
+PATH           = "strobe_path"
+LOAD           = "bit_clock_load"
+LOAD_BITS      = 8
+NETS           = {"vss": "0"}
+LOAD_NETS      = {"vss": "0", "vdd": "vddl"}  # own supply, out of power_mw
+PAD_T, PAD_C   = "dqs_t", "dqs_c"
+CLOCK          = "clk"
+WORD_CLOCK     = "clk4"
+WORD_VALID     = "word_valid"
+SLICER_A       = "xload0.clk_a"
+SLICER_B       = "xload0.clk_b"
+MIX            = "xsp.xqi.mix"
+MIXER_INPUTS   = ("xsp.xqi.an", "xsp.xqi.bn")
+RTL_PIN        = "6.3f"              # word clock into the RTL, as the characterisation
+SWEEP_OUTPUTS  = ("clk", "clkb")     # clock tree outputs the sweep keeps
+
+# ----------------------------------------------------------------------------
+# Stimulus and time steps
+# ----------------------------------------------------------------------------
 PAD_RES        = 40.0
 PAD_CAP        = "250f*cscale"
 TERMINATION    = "40*rscale"
 STROBE_EDGE    = 27e-12
 CONTROL_RES    = 100.0
 CONTROL_EDGE   = 25e-12
-STEP           = 1e-12
-RSHUNT         = 1e9
+
+# Against a run at 0.25 ps the clock edges move by about 0.07 ps times the
+# square of the maximum step in ps, built up over every stage from dqs_rx
+# on, so fine steps near the read edges alone do not help (strobe bench
+# notes, section 3). The sweep and the drift runs take 2 ps everywhere.
+SWEEP_STEP     = 2e-12
 
 # release case: preamble driven, gate opened, rst released, strobe started
 PREAMBLE       = 0.2e-9
@@ -40,39 +75,119 @@ GATE_OPEN      = 0.4e-9
 RELEASE        = 0.7e-9
 TOGGLE         = 1.0e-9
 RELEASE_CYCLES = 9
-
-# sweep: code 0 for the first cycles, then each code for a few strobe cycles
-SWEEP_PREAMBLE = 0.05e-9
-CODE_CYCLES    = 2
-SWEEP_START    = 0.5e-9
-FIRST_CYCLES   = 5
-CODE_SETTLE    = 20e-12
+MID_CODES      = (32, 96, 160, 224)
+PARK_CODES     = (0, 32, 64, 96, 128, 160, 192, 224)
 PARK_HOLD      = 0.3e-9
+CASE_STEP      = 5e-12
+
+# sweep: two parts of 128 codes, each a run-in at its first code, then one
+# code every two strobe periods
+PARTS          = 2
+# The sweep and drift runs hold the static preamble from t = 0, the state
+# that the reset state of dqs_rx holds. From both pads at 0 V source
+# stepping met a singular dqs_rx node at ss_cold.
+SWEEP_PREAMBLE = None
+SWEEP_GATE     = 0.1e-9
+SWEEP_RELEASE  = 0.3e-9
+SWEEP_START    = 0.5e-9
+RUN_IN         = 9
+MIX_GUARD      = 20e-12              # mixing-node crossing to the code edge's start
+SETTLE_LIMIT   = 0.2e-12
+WORKERS        = 2
+
+# drift: a mid code, settled edges at the corner, 10 C hotter, 10 mV higher VDD
+DRIFT_CODE     = 128
+DRIFT_CYCLES   = 8
+DRIFT_TEMP     = 10.0
+DRIFT_VDD      = 10e-3
+RETRAIN_LIMIT  = 0.05 * UI
+
+
+def ports(name):
+    """Ports of a built SPICE level, lower case, in order."""
+    path = spice.LEVELS / (name + ".sp")
+    if not path.exists():
+        raise spice.SimulationError("no built SPICE level %s (run make)" % path)
+    blocks = netlist.parse(path.read_text())
+    if name not in blocks:
+        raise spice.SimulationError("%s defines no subcircuit %s" % (path, name))
+    return [port.lower() for port in blocks[name][0]]
+
+
+def call(instance, name, nets=NETS):
+    return "%s %s %s" % (instance, " ".join(nets.get(port, port) for port in ports(name)), name)
+
+
+def outputs(cell):
+    """Output pins of a leaf cell, from its schematic's output pins."""
+    path = ROOT / "cells" / (cell + ".sch")
+    if not path.exists():
+        raise spice.SimulationError("no schematic %s" % path)
+    pins = re.findall(r"\{devices/opin\.sym\}[^\n]*?lab=(\w+)", path.read_text())
+    if not pins:
+        raise spice.SimulationError("%s has no output pin" % path)
+    return [pin.lower() for pin in pins]
+
+
+def sweep_tree(ctx):
+    """The clock tree cut to what drives clk and loads its nets, for the
+    sweep, written to the run folder; returns its path.
+
+    The kept outputs' fan-in is walked back through the leaf cells, and
+    every cell with an input on one of those inner nets stays as their
+    load, so the divider's clock inverter is kept and the dividers, the
+    word clock drive and word_valid go. The ports stay as they are.
+    """
+    cells = netlist.parse(Path(ctx.netlist).read_text())
+    tree_ports, lines = netlist.parse((spice.LEVELS / "clk_tree.sp").read_text())["clk_tree"]
+    tree_ports = [port.lower() for port in tree_ports]
+    calls = []
+    for line in lines:
+        cell = netlist.subcircuit_call(line)
+        if cell is None:
+            continue
+        if cell not in cells:
+            raise spice.SimulationError("clk_tree calls %s, which is not a leaf cell" % cell)
+        pins = dict(zip((port.lower() for port in cells[cell][0]),
+                        (net.lower() for net in netlist.element_nodes(line))))
+        driven = {pins[pin] for pin in outputs(cell)}
+        calls.append((line, driven, set(pins.values()) - driven))
+    kept = {port for port in tree_ports if port in SWEEP_OUTPUTS}
+    if not kept:
+        raise spice.SimulationError("clk_tree has none of the ports %s" % (SWEEP_OUTPUTS,))
+    chosen, grown = set(), True
+    while grown:
+        grown = False
+        for number, (line, driven, inputs) in enumerate(calls):
+            if number not in chosen and driven & kept:
+                chosen.add(number)
+                kept |= inputs - set(tree_ports) - netlist.GROUND
+                grown = True
+    for number, (line, driven, inputs) in enumerate(calls):
+        if inputs & (kept - set(tree_ports)):
+            chosen.add(number)
+    body = [calls[number][0] for number in sorted(chosen)]
+    nets = set().union(*(set(netlist.element_nodes(line)) for line in body))
+    body += [line for line in lines if netlist.subcircuit_call(line) is None
+             and set(netlist.element_nodes(line)) <= nets | netlist.GROUND]
+    path = Path(ctx.workdir) / "clk_tree_sweep.sp"
+    path.write_text("\n".join([".subckt clk_tree " + " ".join(tree_ports)] + body
+                              + [".ends clk_tree"]) + "\n")
+    return path
+
+
+def clock_load():
+    """The byte's eight bits on clk and clk4, and the RTL on clk4."""
+    return [call("xload%d" % bit, LOAD, LOAD_NETS) for bit in range(LOAD_BITS)] + [
+            "crtl %s 0 {%s*cscale}" % (WORD_CLOCK, RTL_PIN)]
 
 
 # ----------------------------------------------------------------------------
 # Deck pieces
 # ----------------------------------------------------------------------------
-def fet(name, d, g, s, b, model, nfin):
-    """One bench transistor with the junction areas of the design notes."""
-    return ("%s %s %s %s %s %s l=20n nfin=%d asej=%.4g adej=%.4g psej=%.4g pdej=%.4g"
-            % (name, d, g, s, b, model, nfin, nfin * 1.188e-15, nfin * 1.188e-15,
-               (nfin * 54 + 88) * 1e-9, (nfin * 54 + 88) * 1e-9))
-
-
-def loads():
-    """Eight bit clock buffers on clk, 32 flip-flop clock pins on clk4."""
-    return ["xbuf%d clk clk_a%d clk_b%d vddl 0 clk_buf" % (bit, bit, bit)
-            for bit in range(8)] + [
-            fet("Nclk4_p", "clk4_load", "clk4", "vddl", "vddl", "pmos_lvt", 64),
-            fet("Nclk4_n", "clk4_load", "clk4", "0", "0", "nmos_lvt", 64),
-            fet("Nvalid_p", "valid_load", "word_valid", "vddl", "vddl", "pmos_lvt", 2),
-            fet("Nvalid_n", "valid_load", "word_valid", "0", "0", "nmos_lvt", 2)]
-
-
 def pwl(points):
     """PWL text from (time, value) pairs, values as numbers or {expressions}."""
-    return "pwl(" + " ".join("%.5e %s" % (t, v if isinstance(v, str) else "%.4g" % v)
+    return "pwl(" + " ".join("%.6e %s" % (t, v if isinstance(v, str) else "%.4g" % v)
                              for t, v in points) + ")"
 
 
@@ -88,13 +203,15 @@ def steps(changes, first, edge):
 
 
 def strobe_points(preamble, start, cycles, complement):
-    """Source voltage of one strobe pad: parked, static preamble, toggling."""
+    """Source voltage of one strobe pad: parked until preamble (or in the
+    static preamble from t = 0 when it is None), then toggling."""
     high, low = ("{vddq}", 0.0) if not complement else (0.0, "{vddq}")
-    changes = [(preamble, "{vddq}")] if complement else []
+    first = "{vddq}" if complement and preamble is None else 0.0
+    changes = [(preamble, "{vddq}")] if complement and preamble is not None else []
     for cycle in range(cycles):
         rise = start + cycle * PERIOD
         changes += [(rise, high), (rise + PERIOD / 2, low)]
-    return steps(changes, 0.0, STROBE_EDGE)
+    return steps(changes, first, STROBE_EDGE)
 
 
 def code_points(schedule, bit):
@@ -106,22 +223,30 @@ def code_points(schedule, bit):
 
 
 def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
-         probes):
-    """The strobe path with its pads, controls, loads and one transient."""
-    lines = [ctx.includes(LEVELS),
+         probes, step, tree=None):
+    """The strobe path with its pads, controls, clock load and one
+    transient at a maximum step of step; tree replaces the clock tree."""
+    vdd = ctx.params["vdd"]
+    if tree is None:
+        includes = ctx.includes(LEVELS)
+    else:
+        includes = ctx.includes([name for name in LEVELS if name != "clk_tree"]) + \
+            ".include %s\n" % tree
+    lines = [includes,
              "vsup   vdd  0 {vdd}",
              "vload  vddl 0 {vdd}",
-             "vbias  vbias 0 %.5f" % vbias,
+             "vbias  vbias_src 0 %.6f" % vbias,
+             "rbias  vbias_src vbias %g" % CONTROL_RES,
              "",
              "* strobe pads",
              "vdqs_t src_t 0 " + pwl(strobe_t),
              "vdqs_c src_c 0 " + pwl(strobe_c),
-             "rsrc_t src_t dqs_t %g" % PAD_RES,
-             "rsrc_c src_c dqs_c %g" % PAD_RES,
-             "rodt_t dqs_t 0 {%s}" % TERMINATION,
-             "rodt_c dqs_c 0 {%s}" % TERMINATION,
-             "cpad_t dqs_t 0 {%s}" % PAD_CAP,
-             "cpad_c dqs_c 0 {%s}" % PAD_CAP,
+             "rsrc_t src_t %s %g" % (PAD_T, PAD_RES),
+             "rsrc_c src_c %s %g" % (PAD_C, PAD_RES),
+             "rodt_t %s 0 {%s}" % (PAD_T, TERMINATION),
+             "rodt_c %s 0 {%s}" % (PAD_C, TERMINATION),
+             "cpad_t %s 0 {%s}" % (PAD_T, PAD_CAP),
+             "cpad_c %s 0 {%s}" % (PAD_C, PAD_CAP),
              "",
              "* gate, reset and code",
              "vgate  src_gate 0 " + pwl(gate),
@@ -131,71 +256,71 @@ def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
     for bit in range(8):
         lines += ["vcode%d src_code%d 0 %s" % (bit, bit, pwl(code_points(schedule, bit))),
                   "rcode%d src_code%d code%d %g" % (bit, bit, bit, CONTROL_RES)]
-    lines += ["",
-              "xsp dqs_t dqs_c rd_gate vbias code0 code1 code2 code3 code4 code5 "
-              "code6 code7 rst clk clk4 word_valid vdd 0 strobe_path",
-              "",
-              "* next stages"] + loads() + [
-              "",
-              "",
-              "* Gmin stepping fails on the parked receiver and warns, while",
-              "* source stepping finds the operating point, so it goes first.",
-              ".option rshunt=%g gminsteps=0" % RSHUNT,
-              ".end"]
+    lines += ["", call("xsp", PATH), "", "* clock load"] + clock_load()
+
+    text = netlist.add_wire_loads("strobe bench: %s\n" % title + "\n".join(lines)
+                                  + "\n.end\n", top=True).rstrip()
+    body = text[:-len(".end")].rstrip().splitlines()
+    body += lane.held_state(ctx, "\n".join(body) + "\n.end\n", vdd)
+    body += [lane.OPERATING_POINT]
     control = [".control"] + spice.WRDATA_SETTINGS + [
-               "tran %g %.5e" % (STEP, tstop),
+               "save %s" % " ".join(probes),
+               "tran %g %.6e 0 %g" % (min(step, 1e-12), tstop, step),
                "let t_end = time[length(time)-1]",
                "print t_end",
                "wrdata %s.txt %s" % (title, " ".join(probes)),
-               ".endc"]
-
-    # wire loads go on the circuit alone, ahead of the control block
-    text = netlist.add_wire_loads("strobe bench: %s\n" % title + "\n".join(lines),
-                                  top=True).rstrip().splitlines()
-    return "\n".join(text[:-1] + control + [text[-1]]) + "\n"
-    return text
+               ".endc", ".end"]
+    return "\n".join(body + control) + "\n"
 
 
-PROBES = ["v(dqs_t)", "v(dqs_c)", "v(clk)", "v(clk4)", "v(word_valid)",
-          "v(xsp.xqi.an)", "v(xsp.xqi.bn)", "i(vsup)"]
-
-
-def simulate(ctx, vbias, title, tstop, **kwargs):
+def simulate(ctx, vbias, title, tstop, probes, **kwargs):
     """Runs one case and returns its waveforms by probe name."""
-    text = deck(ctx, vbias, title, tstop=tstop, probes=PROBES, **kwargs)
+    text = deck(ctx, vbias, title, tstop=tstop, probes=probes, **kwargs)
     spice.run(text, ctx.workdir, title, tstop=tstop)
     return spice.read_wrdata(ctx.workdir / (title + ".txt"))
 
 
+def node(name):
+    return "v(%s)" % name
+
+
+def pad_edges(waves, rising):
+    return measure.crossings(waves["time"], waves[node(PAD_T)] - waves[node(PAD_C)],
+                             0.0, rising)
+
+
 # ----------------------------------------------------------------------------
-# Cases
+# Release, parking and the shortest mixer edge
 # ----------------------------------------------------------------------------
+RELEASE_PROBES = [node(n) for n in (PAD_T, PAD_C, CLOCK, WORD_CLOCK, WORD_VALID, MIX)
+                  + MIXER_INPUTS] + ["i(vsup)"]
+
+
 def release_case(ctx, vbias, code):
     """Static preamble, gate opened, rst released, then the strobe starts."""
     vdd = ctx.params["vdd"]
     tstop = TOGGLE + RELEASE_CYCLES * PERIOD + 0.3e-9
     waves = simulate(
-        ctx, vbias, "release_%d" % code, tstop,
+        ctx, vbias, "release_%d" % code, tstop, RELEASE_PROBES,
         strobe_t=strobe_points(PREAMBLE, TOGGLE, RELEASE_CYCLES + 2, False),
         strobe_c=strobe_points(PREAMBLE, TOGGLE, RELEASE_CYCLES + 2, True),
         gate=steps([(GATE_OPEN, "{vdd}")], 0.0, CONTROL_EDGE),
         reset=steps([(RELEASE, 0.0)], "{vdd}", CONTROL_EDGE),
-        schedule=[(0.0, code)])
+        schedule=[(0.0, code)], step=CASE_STEP)
     t = waves["time"]
-    pads = waves["v(dqs_t)"] - waves["v(dqs_c)"]
-    reference = measure.crossings(t, pads, 0.0, True)
+    reference = pad_edges(waves, True)
     reference = reference[reference > TOGGLE - PERIOD / 4]
-    rises = measure.crossings(t, waves["v(clk)"], vdd / 2, True)
-    falls = measure.crossings(t, waves["v(clk)"], vdd / 2, False)
-    if rises.size < 4:
+    rises = measure.crossings(t, waves[node(CLOCK)], vdd / 2, True)
+    falls = measure.crossings(t, waves[node(CLOCK)], vdd / 2, False)
+    if rises.size < 4 or reference.size == 0:
         raise spice.SimulationError("release case %d: %d clk edges" % (code, rises.size))
 
     # false edges: anything before the first clock edge, runts, missing periods
     first = rises[0]
     false = 0
-    for name in ("v(clk)", "v(clk4)", "v(word_valid)"):
-        false += measure.count_edges(t, waves[name], vdd / 2, 0.0, first - 1e-12)
-        false += measure.count_runts(t, waves[name], vdd, 0.0, t[-1])
+    for name in (CLOCK, WORD_CLOCK, WORD_VALID):
+        false += measure.count_edges(t, waves[node(name)], vdd / 2, 0.0, first - 1e-12)
+        false += measure.count_runts(t, waves[node(name)], vdd, 0.0, t[-1])
     if first < reference[0]:
         false += 1
     intervals = numpy.diff(rises)
@@ -203,25 +328,32 @@ def release_case(ctx, vbias, code):
     for start, stop in zip(rises[:-1], rises[1:]):
         false += abs(numpy.count_nonzero((falls > start) & (falls < stop)) - 1)
 
-    clk4 = measure.crossings(t, waves["v(clk4)"], vdd / 2, True)
-    valid = measure.crossings(t, waves["v(word_valid)"], vdd / 2, True)
+    clk4 = measure.crossings(t, waves[node(WORD_CLOCK)], vdd / 2, True)
+    valid = measure.crossings(t, waves[node(WORD_VALID)], vdd / 2, True)
     if clk4.size < 2 or valid.size != 1:
         raise spice.SimulationError("release case %d: %d clk4 and %d word_valid edges"
                                     % (code, clk4.size, valid.size))
     steady = rises[-5:]
-    period_start, period_stop = steady[0], steady[-1]
-    window = (t >= period_start) & (t <= period_stop)
+    window = (t >= steady[0]) & (t <= steady[-1])
     power = (-vdd * numpy.trapezoid(waves["i(vsup)"][window], t[window])
-             / (period_stop - period_start))
-    phases = measure.code_phases(reference, steady[-1:],
-                                 [(steady[-1] - 1e-12, steady[-1] + 1e-12)], PERIOD)
+             / (steady[-1] - steady[0]))
+
+    # mixing node to clk, which places the sweep's code changes
+    mix = measure.crossings(t, waves[node(MIX)], vdd / 2, True)
+    before = mix[mix < steady[-1]]
+    if before.size == 0 or steady[-1] - before[-1] > PERIOD:
+        raise spice.SimulationError("release case %d: no mixing-node edge within a"
+                                    " period of clk" % code)
+    phase = measure.code_phases(reference, steady[-1:],
+                                [(steady[-1] - 1e-12, steady[-1] + 1e-12)], PERIOD)[0]
     return {"false": false,
-            "first_delay": first - reference[0],
-            "phase": float(phases[0]),
+            "pad_lag": float(reference[0] - TOGGLE),
+            "first": first - reference[0],
+            "phase": float(phase),
+            "mix_lead": float(steady[-1] - before[-1]),
             "clk4": clk4 - first,
             "valid": valid - first,
-            "dcd": measure.duty_error(steady, falls),
-            "edge": interp_edge(waves, period_start, period_stop),
+            "edge": interp_edge(waves, steady[0], steady[-1]),
             "power": power}
 
 
@@ -230,8 +362,8 @@ def interp_edge(waves, start, stop):
     t = waves["time"]
     window = (t >= start) & (t <= stop)
     shortest = []
-    for name in ("v(xsp.xqi.an)", "v(xsp.xqi.bn)"):
-        v = waves[name]
+    for name in MIXER_INPUTS:
+        v = waves[node(name)]
         bottom, top = numpy.min(v[window]), numpy.max(v[window])
         for rising in (True, False):
             times = measure.transition_times(t[window], v[window], bottom, top, rising)
@@ -248,99 +380,292 @@ def parked_case(ctx, vbias, gate_open):
     tstop = len(PARK_CODES) * PARK_HOLD + 0.2e-9
     title = "parked_open" if gate_open else "parked"
     waves = simulate(
-        ctx, vbias, title, tstop,
+        ctx, vbias, title, tstop, [node(CLOCK), node(WORD_CLOCK)],
         strobe_t=[(0.0, 0.0)], strobe_c=[(0.0, 0.0)],
         gate=[(0.0, "{vdd}" if gate_open else 0.0)],
         reset=steps([(0.1e-9, 0.0)], "{vdd}", CONTROL_EDGE),
-        schedule=schedule)
+        schedule=schedule, step=CASE_STEP)
     t = waves["time"]
-    return sum(measure.count_edges(t, waves[name], vdd / 2, 0.0, t[-1])
-               for name in ("v(clk)", "v(clk4)"))
+    return sum(measure.count_edges(t, waves[node(name)], vdd / 2, 0.0, t[-1])
+               for name in (CLOCK, WORD_CLOCK))
 
 
-def sweep_case(ctx, vbias, first_delay):
-    """Every code in order after a run-in at code 0, each read on its last
-    strobe cycle."""
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+class Estimate:
+    """Expected clk delays by code, from the release cases, used to place
+    code changes and read slots (never as a result)."""
+
+    def __init__(self, releases):
+        codes = sorted(releases)
+        phases = numpy.array([releases[c]["phase"] for c in codes])
+        # continuous through the codes, one period more at the wrap
+        steps = numpy.diff(phases)
+        steps = (steps + PERIOD / 2) % PERIOD - PERIOD / 2
+        delays = phases[0] + numpy.concatenate([[0.0], numpy.cumsum(steps)])
+        self.knots = numpy.array([codes[-1] - CODES] + codes + [codes[0] + CODES], float)
+        self.values = numpy.concatenate([[delays[-1] - PERIOD], delays,
+                                         [delays[0] + PERIOD]])
+        self.mix_lead = float(numpy.mean([releases[c]["mix_lead"] for c in codes]))
+        self.pad_lag = float(numpy.mean([releases[c]["pad_lag"] for c in codes]))
+
+    def rise(self, code):
+        """Delay of the rising clk edge from its strobe edge at the pads,
+        continuous over the codes, to within whole periods."""
+        return float(numpy.interp(code, self.knots, self.values))
+
+    def edges(self, code, start, stop):
+        """Expected rising clk edges at one code between start and stop."""
+        first = SWEEP_START + self.pad_lag + self.rise(code) % PERIOD
+        count = numpy.arange(numpy.ceil((start - first) / PERIOD),
+                             numpy.floor((stop - first) / PERIOD) + 1)
+        return first + count * PERIOD
+
+
+def sweep_plan(codes, estimate):
+    """Code changes and read slots of one sweep part.
+
+    The first code runs in for RUN_IN periods. Each later code changes
+    MIX_GUARD after the mixing node formed the rising edge of the previous
+    code's second read, so it is read on the next two rising edges (one and
+    two periods after the change) and the two falling edges between them.
+    The slot of a code starts a quarter period after the clk edge of the
+    previous code's second read.
+    """
+    lead = estimate.mix_lead
+    changes, slots = [(0.0, codes[0])], []
+    second = estimate.edges(codes[0], SWEEP_START + (RUN_IN - 1) * PERIOD,
+                            SWEEP_START + RUN_IN * PERIOD)[0]
+    for number, code in enumerate(codes):
+        if number:
+            change = second - lead + MIX_GUARD
+            changes.append((change, code))
+            second = second + 2 * PERIOD + estimate.rise(code) - estimate.rise(codes[number - 1])
+        slots.append((second - 2 * PERIOD + PERIOD / 4, second + PERIOD / 4))
+    tstop = slots[-1][1] + PERIOD / 2
+    cycles = int(numpy.ceil((tstop - SWEEP_START) / PERIOD)) + 1
+    return {"changes": changes, "slots": slots, "tstop": tstop, "cycles": cycles}
+
+
+SWEEP_PROBES = [node(n) for n in (PAD_T, PAD_C, CLOCK, SLICER_A, SLICER_B)]
+
+
+def sweep_part(ctx, vbias, codes, estimate, name, tree, step=SWEEP_STEP):
+    """One sweep part: both reads of every code on both clk edges, the
+    slicer pins' edges on the second read, and the first clk edge's delay."""
     vdd = ctx.params["vdd"]
-    cycles = FIRST_CYCLES + CODE_CYCLES * (CODES - 1)
-    estimate = [first_delay + code * PERIOD / CODES for code in range(CODES)]
-
-    # strobe edge whose clock edge is read for each code
-    last = [FIRST_CYCLES - 1 + CODE_CYCLES * code for code in range(CODES)]
-    schedule = [(0.0, 0)]
-    for code in range(1, CODES):
-        schedule.append((SWEEP_START + last[code - 1] * PERIOD + estimate[code - 1]
-                         + CODE_SETTLE, code))
-    # the last codes mix in the next cycle's p0, so the strobe runs two
-    # cycles past the last code read, and the run one period past its window
-    tstop = SWEEP_START + last[-1] * PERIOD + estimate[-1] + 1.5 * PERIOD
+    plan = sweep_plan(codes, estimate)
     waves = simulate(
-        ctx, vbias, "sweep", tstop,
-        strobe_t=strobe_points(SWEEP_PREAMBLE, SWEEP_START, cycles + 2, False),
-        strobe_c=strobe_points(SWEEP_PREAMBLE, SWEEP_START, cycles + 2, True),
-        gate=steps([(0.1e-9, "{vdd}")], 0.0, CONTROL_EDGE),
-        reset=steps([(0.3e-9, 0.0)], "{vdd}", CONTROL_EDGE),
-        schedule=schedule)
+        ctx, vbias, name, plan["tstop"], SWEEP_PROBES,
+        strobe_t=strobe_points(SWEEP_PREAMBLE, SWEEP_START, plan["cycles"], False),
+        strobe_c=strobe_points(SWEEP_PREAMBLE, SWEEP_START, plan["cycles"], True),
+        gate=steps([(SWEEP_GATE, "{vdd}")], 0.0, CONTROL_EDGE),
+        reset=steps([(SWEEP_RELEASE, 0.0)], "{vdd}", CONTROL_EDGE),
+        schedule=plan["changes"], step=step, tree=tree)
+    return read_sweep(waves, plan, vdd)
+
+
+def read_sweep(waves, plan, vdd):
     t = waves["time"]
-    reference = measure.crossings(t, waves["v(dqs_t)"] - waves["v(dqs_c)"], 0.0, True)
-    rises = measure.crossings(t, waves["v(clk)"], vdd / 2, True)
-    falls = measure.crossings(t, waves["v(clk)"], vdd / 2, False)
+    clock = waves[node(CLOCK)]
+    result = {}
+    for edge, rising in (("rise", True), ("fall", False)):
+        reference = pad_edges(waves, rising)
+        reads = measure.read_pairs(measure.crossings(t, clock, vdd / 2, rising), plan["slots"])
+        windows = [(second - 1e-12, second + 1e-12) for second in reads[:, 1]]
+        result[edge] = {"reads": reads,
+                        "settle": measure.settle_errors(reads, PERIOD),
+                        "phase": measure.code_phases(reference, reads[:, 1], windows, PERIOD)}
 
-    # code 0 is read on the last run-in cycle
-    windows = []
-    for code in range(CODES):
-        centre = SWEEP_START + last[code] * PERIOD + estimate[code]
-        windows.append((centre - PERIOD / 2, centre + PERIOD / 2))
-    phases = measure.code_phases(reference, rises, windows, PERIOD)
-
-    # the first strobe edge after the preamble anchors the absolute delay
+    # first clk edge against the first strobe edge after the preamble
+    reference = pad_edges(waves, True)
     reference = reference[reference > SWEEP_START - PERIOD / 4]
-    start = rises[rises > SWEEP_START][0] - reference[0]
-    if not 0 < start < 1.5 * PERIOD:
-        raise spice.SimulationError("first clk edge %.1f ps after the first strobe edge"
-                                    % (start * 1e12))
-    delays = measure.unwrap_delays(phases, PERIOD, start)
-    run_in = rises[(rises > SWEEP_START) & (rises < windows[0][1])]
-    return delays, measure.duty_error(run_in[-3:], falls)
+    rises = measure.crossings(t, clock, vdd / 2, True)
+    rises = rises[rises > SWEEP_RELEASE]
+    if rises.size == 0 or reference.size == 0:
+        raise spice.SimulationError("sweep: no clk or strobe edge after the release")
+    result["first"] = float(rises[0] - reference[0])
+
+    # slicer pins on each code's second rising read and the clk_b edge
+    # before it, which came from the code's second falling read
+    pins_a = measure.crossings(t, waves[node(SLICER_A)], vdd / 2, True)
+    pins_b = measure.crossings(t, waves[node(SLICER_B)], vdd / 2, True)
+    reads = result["rise"]["reads"][:, 1]
+    pins = [pins_a[(pins_a > edge) & (pins_a < edge + PERIOD / 4)] for edge in reads]
+    if any(p.size != 1 for p in pins):
+        raise spice.SimulationError("sweep: clk_a edges do not follow clk one for one")
+    result["duty"] = measure.spacing_errors(numpy.concatenate(pins), pins_b, PERIOD)
+    return result
+
+
+def sweep(ctx, vbias, estimate):
+    """All 256 codes in PARTS runs, two at a time."""
+    size = CODES // PARTS
+    parts = [list(range(k * size, (k + 1) * size)) for k in range(PARTS)]
+    tree = sweep_tree(ctx)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda k: sweep_part(ctx, vbias, parts[k], estimate,
+                                                     "sweep_%d" % k, tree), range(PARTS)))
+    joined = {"first": results[0]["first"],
+              "firsts": [r["first"] for r in results],
+              "duty": numpy.concatenate([r["duty"] for r in results])}
+    for edge in ("rise", "fall"):
+        joined[edge] = {key: numpy.concatenate([r[edge][key] for r in results])
+                        for key in ("reads", "settle", "phase")}
+    return joined
+
+
+def delay_tables(swept):
+    """Absolute rising and falling delays, whole periods from the first
+    edge of the first part; the falling table lies nearest the rising."""
+    rise = measure.unwrap_delays(swept["rise"]["phase"], PERIOD, swept["first"])
+    fall = measure.unwrap_delays(swept["fall"]["phase"], PERIOD, rise[0])
+    return rise, fall
+
+
+# ----------------------------------------------------------------------------
+# Drift
+# ----------------------------------------------------------------------------
+def moved(ctx, name, temp=0.0, vdd=0.0):
+    """A copy of the context in its own folder with the header's
+    temperature and VDD moved."""
+    text = Path(ctx.header).read_text()
+    if not re.search(r"^\.temp\s", text, re.M | re.I) or not re.search(
+            r"^\.param\s+vdd\s*=", text, re.M | re.I):
+        raise spice.SimulationError("header %s sets no .temp or vdd" % ctx.header)
+    text = re.sub(r"^(\.temp\s+)(\S+)", lambda m: "%s%g" % (m.group(1), float(m.group(2)) + temp),
+                  text, flags=re.M | re.I)
+    text = re.sub(r"^(\.param\s+vdd\s*=\s*)(\S+)",
+                  lambda m: "%s%g" % (m.group(1), float(m.group(2)) + vdd), text,
+                  flags=re.M | re.I)
+    other = copy.copy(ctx)
+    other.workdir = Path(ctx.workdir) / name
+    other.workdir.mkdir(parents=True, exist_ok=True)
+    other.header = other.workdir / "header.spice"
+    other.header.write_text(text)
+    other.params = other.read_params()
+    return other
+
+
+def strobe_drift_run(ctx, vbias):
+    """Settled delay at DRIFT_CODE from the strobe edge at the pads to
+    slicer A's clock pin."""
+    vdd = ctx.params["vdd"]
+    tstop = SWEEP_START + DRIFT_CYCLES * PERIOD
+    waves = simulate(
+        ctx, vbias, "drift", tstop, [node(n) for n in (PAD_T, PAD_C, SLICER_A)],
+        strobe_t=strobe_points(SWEEP_PREAMBLE, SWEEP_START, DRIFT_CYCLES, False),
+        strobe_c=strobe_points(SWEEP_PREAMBLE, SWEEP_START, DRIFT_CYCLES, True),
+        gate=steps([(SWEEP_GATE, "{vdd}")], 0.0, CONTROL_EDGE),
+        reset=steps([(SWEEP_RELEASE, 0.0)], "{vdd}", CONTROL_EDGE),
+        schedule=[(0.0, DRIFT_CODE)], step=SWEEP_STEP)
+    pins = measure.crossings(waves["time"], waves[node(SLICER_A)], vdd / 2, True)
+    return measure.settled_delay(pad_edges(waves, True), pins, PERIOD, 3, SETTLE_LIMIT)
+
+
+def data_drift_run(ctx, table):
+    """Pad step to the summer output's crossing, as the characterisation
+    takes it, with the trip levels of the corner itself."""
+    return characterise.run_summer_step(ctx, table)["crossing"]
+
+
+def drift(ctx, vbias):
+    """Sampling-point drift for +10 C and +10 mV of VDD, and the
+    temperature step that moves it by 0.05 UI."""
+    dq = ctx if ctx.under_signoff else spice.Context("strobe_dq", ctx.corner, cells=DQ_CELLS)
+    dq = copy.copy(dq)
+    dq.workdir = Path(ctx.workdir) / "dq"
+    dq.workdir.mkdir(parents=True, exist_ok=True)
+    _, table = characterise.resolve.run_dc(dq, [characterise.SLICE_CODE], pins=False)
+    conditions = {"base": {}, "hot": {"temp": DRIFT_TEMP}, "vdd": {"vdd": DRIFT_VDD}}
+    strobe_delay, data_delay = {}, {}
+
+    def one(name):
+        strobe_delay[name] = strobe_drift_run(moved(ctx, "drift_" + name, **conditions[name]),
+                                              vbias)
+        data_delay[name] = data_drift_run(moved(dq, "dq_" + name, **conditions[name]), table)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(one, conditions))
+    per_10c = measure.drift(strobe_delay["base"], strobe_delay["hot"],
+                            data_delay["base"], data_delay["hot"])
+    per_10mv = measure.drift(strobe_delay["base"], strobe_delay["vdd"],
+                             data_delay["base"], data_delay["vdd"])
+    return {"drift_ps_per_10c": per_10c * 1e12,
+            "drift_ps_per_10mv": per_10mv * 1e12,
+            "strobe_ps_per_10c": (strobe_delay["hot"] - strobe_delay["base"]) * 1e12,
+            "data_ps_per_10c": (data_delay["hot"] - data_delay["base"]) * 1e12,
+            "retrain_step_c": measure.retrain_step(per_10c, DRIFT_TEMP, RETRAIN_LIMIT)}
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+def timed(cpu, name, function, *args, **kwargs):
+    start = spice.cpu_seconds()
+    result = function(*args, **kwargs)
+    cpu[name] = spice.cpu_seconds() - start
+    return result
+
+
 def run(corner):
     ctx = spice.Context("strobe", corner, cells=CELLS)
-    vbias, slave = strobe.slave_bias(ctx)
+    cpu = {}
+    vbias, slave = timed(cpu, "bias", strobe.slave_bias, ctx)
 
-    releases = {code: release_case(ctx, vbias, code) for code in MID_CODES}
-    parked = parked_case(ctx, vbias, gate_open=False)
-    parked_open = parked_case(ctx, vbias, gate_open=True)
-    first = releases[MID_CODES[0]]["phase"] - MID_CODES[0] * PERIOD / CODES
-    delays, dcd_sweep = sweep_case(ctx, vbias, first)
-    figures = measure.step_figures(delays, PERIOD)
+    def cases():
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            releases = dict(zip(MID_CODES, pool.map(
+                lambda code: release_case(ctx, vbias, code), MID_CODES)))
+            parked = list(pool.map(lambda gate: parked_case(ctx, vbias, gate), (False, True)))
+        return releases, parked[0], parked[1]
 
+    releases, parked, parked_open = timed(cpu, "cases", cases)
+    estimate = Estimate(releases)
+    swept = timed(cpu, "sweep", sweep, ctx, vbias, estimate)
+    drifts = timed(cpu, "drift", drift, ctx, vbias)
+
+    rise, fall = delay_tables(swept)
+    figures = measure.step_figures([rise, fall], PERIOD)
+    settle = numpy.concatenate([swept["rise"]["settle"], swept["fall"]["settle"]])
     with open(ctx.workdir / "delay_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "delay_ps"])
-        for code, delay in enumerate(delays):
-            writer.writerow([code, "%.3f" % (delay * 1e12)])
+        writer.writerow(["code", "rise_ps", "fall_ps", "settle_rise_ps", "settle_fall_ps",
+                         "duty_ps"])
+        for code in range(CODES):
+            writer.writerow([code] + ["%.4f" % (value * 1e12) for value in (
+                rise[code], fall[code], swept["rise"]["settle"][code],
+                swept["fall"]["settle"][code], swept["duty"][code])])
 
     quadrant0 = releases[MID_CODES[0]]
-    return {
+    result = {
         "vbias_v": vbias,
         "slave_delay_ps": slave * 1e12,
         "range_ui": figures["range"] / UI,
         "max_step_ps": figures["max_step"] * 1e12,
         "reversals": figures["reversals"],
-        "dcd_ps": max([dcd_sweep] + [r["dcd"] for r in releases.values()]) * 1e12,
+        "settle_failures": int(numpy.count_nonzero(numpy.abs(settle) > SETTLE_LIMIT)),
+        "settle_ps": abs(measure.worst(settle)) * 1e12,
+        "settle_rise_ps": abs(measure.worst(swept["rise"]["settle"])) * 1e12,
+        "settle_fall_ps": abs(measure.worst(swept["fall"]["settle"])) * 1e12,
+        "dcd_ps": abs(measure.worst(swept["duty"])) * 1e12,
+        "insertion_ps": rise[0] * 1e12,
+        "first_late_ps": max(first - delay for first, delay in zip(
+            swept["firsts"], rise[::CODES // PARTS])) * 1e12,
+        "probe_departure_ps": measure.departure(
+            numpy.arange(CODES), characterise.PROBE_CODES, rise, PERIOD) * 1e12,
         "parked_edges": parked,
         "parked_open_edges": parked_open,
         "false_edges": sum(r["false"] for r in releases.values()),
         "interp_edge_ps": min(r["edge"] for r in releases.values()) * 1e12,
-        "insertion_ps": delays[0] * 1e12,
         "clk4_after_clk_ps": quadrant0["clk4"][0] * 1e12,
         "word_valid_after_clk_ps": quadrant0["valid"][0] * 1e12,
         "power_mw": quadrant0["power"] * 1e3,
     }
+    result.update(drifts)
+    result.update({"cpu_%s_s" % name: value for name, value in cpu.items()})
+    return result
 
 
 def main():

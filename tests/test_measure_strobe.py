@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure_strobe.py: strobe delay, step and edge measurements
+# test_measure_strobe.py: strobe delay, settling, step and drift measurements
 # ----------------------------------------------------------------------------
 
 import numpy
@@ -57,6 +57,51 @@ def test_transition_times_rise_and_fall_differ():
 
 
 # ----------------------------------------------------------------------------
+# Two reads a code
+# ----------------------------------------------------------------------------
+def test_read_pairs_take_the_two_edges_of_each_slot():
+    edges = [10e-12, 20e-12, 110e-12, 120e-12]
+    pairs = strobe.read_pairs(edges[::-1], [(0.0, 100e-12), (100e-12, 200e-12)])
+    assert pairs == pytest.approx(numpy.array([[10e-12, 20e-12], [110e-12, 120e-12]]))
+
+
+@pytest.mark.parametrize("slots", [[(0.0, 15e-12)], [(0.0, 115e-12)], [(50e-12, 50e-12)], []])
+def test_read_pairs_reject_a_slot_without_two_edges(slots):
+    with pytest.raises(ValueError):
+        strobe.read_pairs([10e-12, 20e-12, 110e-12, 120e-12], slots)
+
+
+def test_read_pairs_reject_garbled_edges():
+    with pytest.raises(ValueError):
+        strobe.read_pairs([10e-12, numpy.nan], [(0.0, 100e-12)])
+
+
+def test_settle_error_is_the_second_read_less_the_first_less_a_period():
+    first = 150e-12 + numpy.arange(3) * 2 * PERIOD
+    late = numpy.column_stack([first, first + PERIOD + numpy.array([0.3e-12, 0, -0.6e-12])])
+    assert strobe.settle_errors(late, PERIOD) == pytest.approx([0.3e-12, 0.0, -0.6e-12],
+                                                               abs=1e-18)
+
+
+def test_settle_errors_reject_garbled_reads():
+    for reads in ([1e-12, 2e-12], [[1e-12, numpy.nan]], numpy.zeros((0, 2))):
+        with pytest.raises(ValueError):
+            strobe.settle_errors(reads, PERIOD)
+
+
+@pytest.mark.parametrize("values, expected", [([-3.0, 2.0], -3.0), ([2.0, -3.0], -3.0),
+                                              ([3.0, -2.0], 3.0), ([-2.0, 3.0], 3.0)])
+def test_worst_keeps_the_sign_in_either_order(values, expected):
+    assert strobe.worst(values) == expected
+
+
+def test_worst_rejects_empty_and_garbled():
+    for values in ([], [1.0, numpy.nan], [[1.0]]):
+        with pytest.raises(ValueError):
+            strobe.worst(values)
+
+
+# ----------------------------------------------------------------------------
 # Delay per code
 # ----------------------------------------------------------------------------
 def test_code_phases_take_clock_after_reference():
@@ -82,71 +127,153 @@ def test_code_phases_reject_a_window_without_one_edge():
         strobe.code_phases(reference, clock, [(2.5 * PERIOD, 3 * PERIOD)], PERIOD)
 
 
+def test_absolute_counts_whole_periods_from_the_first_edge():
+    # a first edge 23 ps late still picks the settled delay two periods on
+    assert strobe.absolute(20e-12, 2 * PERIOD + 43e-12, PERIOD) == pytest.approx(
+        2 * PERIOD + 20e-12)
+    assert strobe.absolute(20e-12, 2 * PERIOD - 3e-12, PERIOD) == pytest.approx(
+        2 * PERIOD + 20e-12)
+    with pytest.raises(ValueError):
+        strobe.absolute(20e-12, 20e-12 + PERIOD / 2, PERIOD)
+
+
 def test_unwrap_continues_past_a_period():
     true = 150e-12 + numpy.arange(256) * PERIOD / 256
     delays = strobe.unwrap_delays(true % PERIOD, PERIOD, 152e-12)
-    assert delays == pytest.approx(true - true[0] + 152e-12)
+    assert delays == pytest.approx(true)
     assert delays[-1] - delays[0] == pytest.approx(PERIOD * 255 / 256)
 
+    # the settled phase sets the delay, the first edge only its whole periods
+    delays = strobe.unwrap_delays(true % PERIOD, PERIOD, 150e-12 + PERIOD + 23e-12)
+    assert delays == pytest.approx(true + PERIOD)
 
-def test_unwrap_rejects_a_wrong_anchor():
+
+def test_unwrap_rejects_a_wrong_anchor_and_garbled_phases():
     with pytest.raises(ValueError):
         strobe.unwrap_delays([150e-12, 151e-12], PERIOD, 50e-12)
+    with pytest.raises(ValueError):
+        strobe.unwrap_delays([150e-12, numpy.nan], PERIOD, 150e-12)
+
+
+def linear(step=PERIOD / 256, codes=256):
+    return 150e-12 + numpy.arange(codes) * step
 
 
 def test_step_figures_of_a_linear_table():
-    delays = 150e-12 + numpy.arange(256) * PERIOD / 256
-    figures = strobe.step_figures(delays, PERIOD)
+    figures = strobe.step_figures([linear(), linear() + 3e-12], PERIOD)
     assert figures["range"] == pytest.approx(PERIOD * 255 / 256)
     assert figures["max_step"] == pytest.approx(PERIOD / 256)
     assert figures["reversals"] == 0
 
 
-def test_step_figures_find_the_worst_step_in_either_order():
-    delays = 150e-12 + numpy.arange(256) * PERIOD / 256
-    early = delays.copy()
+def test_step_figures_find_the_worst_step_in_either_table_and_order():
+    early, late = linear(), linear()
     early[10:] += 3e-12
-    late = delays.copy()
     late[200:] += 3e-12
-    for table in (early, late):
-        figures = strobe.step_figures(table, PERIOD)
-        assert figures["max_step"] == pytest.approx(PERIOD / 256 + 3e-12)
+    for tables in ([early, linear()], [linear(), late], [late, early]):
+        assert strobe.step_figures(tables, PERIOD)["max_step"] == pytest.approx(
+            PERIOD / 256 + 3e-12)
 
     # the wrap back to code 0 counts as a step
-    squeezed = 150e-12 + numpy.arange(256) * 0.5e-12
-    assert strobe.step_figures(squeezed, PERIOD)["max_step"] == pytest.approx(
+    squeezed = linear(0.5e-12)
+    assert strobe.step_figures([squeezed], PERIOD)["max_step"] == pytest.approx(
         PERIOD - 255 * 0.5e-12)
 
 
-def test_reversals_counted_once_each():
-    delays = 150e-12 + numpy.arange(16) * 1e-12
-    delays[5] = delays[4]
-    delays[9] = delays[8] - 0.5e-12
-    assert strobe.step_figures(delays, PERIOD)["reversals"] == 2
+def test_reversals_counted_once_a_code_over_both_edges():
+    rise, fall = linear(1e-12, 16), linear(1e-12, 16)
+    rise[5] = rise[4]
+    fall[5] = fall[4] - 0.1e-12
+    fall[9] = fall[8] - 0.5e-12
+    assert strobe.step_figures([rise, fall], PERIOD)["reversals"] == 2
+    assert strobe.step_figures([fall, rise], PERIOD)["reversals"] == 2
+    assert strobe.step_figures([rise, rise], PERIOD)["reversals"] == 1
+
+
+def test_reversal_at_the_wrap_is_counted():
+    # the last code lies past code 0 one period on, so the wrap steps back
+    table = linear(PERIOD / 250)
+    figures = strobe.step_figures([table], PERIOD)
+    assert figures["reversals"] == 1
+    assert figures["steps"][0, -1] == pytest.approx(PERIOD - 255 * PERIOD / 250)
+
+
+def test_step_figures_reject_tables_of_unequal_length():
+    with pytest.raises(ValueError):
+        strobe.step_figures([linear(), linear()[:-1]], PERIOD)
+    with pytest.raises(ValueError):
+        strobe.step_figures([], PERIOD)
+
+
+def test_departure_from_the_probe_line():
+    codes = numpy.arange(256)
+    assert strobe.departure(codes, range(0, 256, 32), linear(), PERIOD) == pytest.approx(
+        0.0, abs=1e-18)
+    bumped = linear()
+    bumped[40] += 2e-12
+    bumped[250] -= 3e-12
+    assert strobe.departure(codes, range(0, 256, 32), bumped, PERIOD) == pytest.approx(3e-12)
+    with pytest.raises(ValueError):
+        strobe.departure(codes, [32, 64], linear(), PERIOD)
+    with pytest.raises(ValueError):
+        strobe.departure(codes[:10], [0, 64], linear()[:10], PERIOD)
+
+
+def test_spacing_error_signs_a_late_and_an_early_second_clock():
+    a = numpy.arange(1, 5) * PERIOD + 10e-12
+    b = a - PERIOD / 2 + numpy.array([3e-12, -2e-12, 0.0, 1e-12])
+    assert strobe.spacing_errors(a, b, PERIOD) == pytest.approx([3e-12, -2e-12, 0.0, 1e-12],
+                                                               abs=1e-18)
+    assert strobe.worst(strobe.spacing_errors(a, b, PERIOD)) == pytest.approx(3e-12)
+
+    # the clk_b edge after the last read belongs to the next code
+    later = numpy.append(b, a[-1] + PERIOD / 2 + 9e-12)
+    assert strobe.spacing_errors(a, later, PERIOD)[-1] == pytest.approx(1e-12)
+
+
+def test_spacing_errors_reject_a_missing_edge():
+    a = numpy.arange(1, 4) * PERIOD
+    with pytest.raises(ValueError):
+        strobe.spacing_errors(a, a[1:] - PERIOD / 2, PERIOD)
+    with pytest.raises(ValueError):
+        strobe.spacing_errors([], a, PERIOD)
 
 
 # ----------------------------------------------------------------------------
-# Duty cycle
+# Drift
 # ----------------------------------------------------------------------------
-def test_duty_error_of_a_long_high_time():
-    rises = numpy.arange(4) * PERIOD
-    falls = rises + PERIOD / 2 + 6e-12
-    assert strobe.duty_error(rises, falls[:-1]) == pytest.approx(6e-12)
+def test_settled_delay_of_the_last_edges():
+    reference = numpy.arange(10) * PERIOD
+    clock = reference[2:] + 2 * PERIOD + 50e-12 - PERIOD * 2
+    assert strobe.settled_delay(reference, clock, PERIOD, 3) == pytest.approx(50e-12)
 
 
-def test_duty_error_takes_the_worst_period_in_either_order():
-    rises = numpy.arange(3) * PERIOD
-    for extra in ((2e-12, 8e-12), (8e-12, 2e-12)):
-        falls = rises[:2] + PERIOD / 2 + numpy.array(extra)
-        assert strobe.duty_error(rises, falls) == pytest.approx(8e-12)
-
-
-def test_duty_error_rejects_swapped_or_missing_edges():
-    rises = numpy.arange(3) * PERIOD
+def test_settled_delay_rejects_unsettled_or_few_edges():
+    reference = numpy.arange(10) * PERIOD
+    clock = reference + 50e-12
+    clock[-1] += 0.5e-12
     with pytest.raises(ValueError):
-        strobe.duty_error(rises, [])
+        strobe.settled_delay(reference, clock, PERIOD, 3)
     with pytest.raises(ValueError):
-        strobe.duty_error(rises[:1], rises[:1] + PERIOD / 2)
+        strobe.settled_delay(reference, clock[:1], PERIOD, 2)
+
+
+def test_drift_is_the_strobe_change_less_the_data_change():
+    assert strobe.drift(300e-12, 305e-12, 40e-12, 42e-12) == pytest.approx(3e-12)
+    assert strobe.drift(305e-12, 300e-12, 42e-12, 40e-12) == pytest.approx(-3e-12)
+    assert strobe.drift(300e-12, 301e-12, 40e-12, 44e-12) == pytest.approx(-3e-12)
+    with pytest.raises(ValueError):
+        strobe.drift(300e-12, None, 40e-12, 42e-12)
+
+
+def test_retrain_step_from_the_drift():
+    limit = 0.05 / 9.6e9
+    assert strobe.retrain_step(2e-12, 10.0, limit) == pytest.approx(limit / 2e-12 * 10)
+    assert strobe.retrain_step(-4e-12, 10.0, limit) == pytest.approx(limit / 4e-12 * 10)
+    assert strobe.retrain_step(0.0, 10.0, limit) == float("inf")
+    for args in ((numpy.nan, 10.0, limit), (2e-12, -10.0, limit), (2e-12, 10.0, "limit")):
+        with pytest.raises(ValueError):
+            strobe.retrain_step(*args)
 
 
 # ----------------------------------------------------------------------------
@@ -171,6 +298,6 @@ def test_garbled_numbers_raise():
     with pytest.raises(ValueError):
         strobe.count_runts(t, t * 0, "vdd")
     with pytest.raises(ValueError):
-        strobe.step_figures([1e-12], PERIOD)
+        strobe.step_figures([numpy.array([1e-12])], PERIOD)
     with pytest.raises(ValueError):
-        strobe.step_figures([1e-12, numpy.nan], PERIOD)
+        strobe.step_figures([numpy.array([1e-12, numpy.nan])], PERIOD)

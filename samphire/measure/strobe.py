@@ -75,12 +75,53 @@ def transition_times(t, v, bottom, top, rising=True):
 # ----------------------------------------------------------------------------
 # Delay per code
 # ----------------------------------------------------------------------------
+def read_pairs(edges, slots):
+    """The two edges that fall in each (start, stop) slot, as an (n, 2)
+    array; a slot holding any other number of edges raises."""
+    edges = numpy.sort(numpy.asarray(edges, dtype=float))
+    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)):
+        raise ValueError("edges must be a 1-D array of finite times")
+    pairs = []
+    for number, (start, stop) in enumerate(slots):
+        start, stop = check_number(start, "slot start"), check_number(stop, "slot stop")
+        if stop <= start:
+            raise ValueError("slot %d is empty (%g s to %g s)" % (number, start, stop))
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size != 2:
+            raise ValueError("slot %d (%g s to %g s) holds %d edges, not 2"
+                             % (number, start, stop, inside.size))
+        pairs.append(inside)
+    if not pairs:
+        raise ValueError("no slots")
+    return numpy.asarray(pairs)
+
+
+def settle_errors(pairs, period):
+    """Second read less the first less one period, for each pair of reads
+    on successive cycles."""
+    period = check_number(period, "period")
+    pairs = numpy.asarray(pairs, dtype=float)
+    if pairs.ndim != 2 or pairs.shape[1] != 2 or pairs.shape[0] == 0:
+        raise ValueError("reads must be an (n, 2) array")
+    if not numpy.all(numpy.isfinite(pairs)):
+        raise ValueError("reads hold NaN or infinite values")
+    return pairs[:, 1] - pairs[:, 0] - period
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise ValueError("need a non-empty 1-D array of finite values")
+    return float(values[numpy.argmax(numpy.abs(values))])
+
+
 def code_phases(reference, clock, windows, period):
     """Delay of the clock edge in each window after the latest reference
     edge, modulo the period.
 
-    reference and clock are rising-edge times; windows is a list of
-    (start, stop) pairs, each holding exactly one clock edge.
+    reference and clock are edge times of one direction each; windows is a
+    list of (start, stop) pairs, each holding exactly one clock edge.
     """
     period = check_number(period, "period")
     reference = numpy.sort(numpy.asarray(reference, dtype=float))
@@ -100,37 +141,88 @@ def code_phases(reference, clock, windows, period):
     return numpy.asarray(phases)
 
 
-def unwrap_delays(phases, period, first):
-    """Absolute delays from phases, continued from the code-0 delay first.
+def absolute(phase, near, period):
+    """The delay congruent to phase modulo the period that lies nearest to
+    near; raises when near is a quarter period or more from every such
+    delay."""
+    phase, near = check_number(phase, "phase"), check_number(near, "near")
+    period = check_number(period, "period")
+    delay = phase + period * round((near - phase) / period)
+    if abs(near - delay) >= period / 4:
+        raise ValueError("%g s lies %g s from the nearest settled delay"
+                         % (near, near - delay))
+    return delay
 
-    Each step between adjacent codes is taken within half a period, so a
+
+def unwrap_delays(phases, period, first):
+    """Absolute delays from settled phases, whole periods counted from
+    first, the delay of the first edge at code 0.
+
+    Code 0 takes the delay congruent to its phase nearest to first, and
+    each later code lies within half a period of the code before it, so a
     delay that grows past a period keeps growing.
     """
     period = check_number(period, "period")
-    first = check_number(first, "first")
     phases = numpy.asarray(phases, dtype=float)
     if phases.ndim != 1 or phases.size == 0:
         raise ValueError("phases must be a non-empty 1-D array")
-    if abs(((phases[0] - first + period / 2) % period) - period / 2) > period / 8:
-        raise ValueError("code-0 phase %g s does not match delay %g s"
-                         % (phases[0], first))
+    if not numpy.all(numpy.isfinite(phases)):
+        raise ValueError("phases hold NaN or infinite values")
+    start = absolute(phases[0], first, period)
     steps = numpy.diff(phases)
     steps = (steps + period / 2) % period - period / 2
-    return first + numpy.concatenate([[0.0], numpy.cumsum(steps)])
+    return start + numpy.concatenate([[0.0], numpy.cumsum(steps)])
 
 
-def step_figures(delays, period):
-    """Range, largest step (with the wrap back to code 0) and reversals."""
+def code_steps(delays, period):
+    """Step from each code to the next, the last one the wrap from the last
+    code back to code 0 one period later."""
     period = check_number(period, "period")
     delays = numpy.asarray(delays, dtype=float)
     if delays.ndim != 1 or delays.size < 2:
         raise ValueError("need the delays of two codes or more")
     if not numpy.all(numpy.isfinite(delays)):
         raise ValueError("delays hold NaN or infinite values")
-    steps = numpy.append(numpy.diff(delays), delays[0] + period - delays[-1])
-    return {"range": float(delays[-1] - delays[0]),
+    return numpy.append(numpy.diff(delays), delays[0] + period - delays[-1])
+
+
+def step_figures(tables, period):
+    """Range, largest step and reversals over one or more delay tables
+    (rising and falling edge), each step judged with the wrap.
+
+    A code counts as a reversal once when its step is not positive in any
+    table; the wrap is code 0's step.
+    """
+    if isinstance(tables, numpy.ndarray) and tables.ndim == 1:
+        tables = [tables]
+    tables = [numpy.asarray(table, dtype=float) for table in tables]
+    if not tables or any(table.shape != tables[0].shape for table in tables):
+        raise ValueError("need delay tables of one length")
+    steps = numpy.array([code_steps(table, period) for table in tables])
+    reversed_ = numpy.any(steps <= 0, axis=0)
+    return {"range": float(min(table[-1] - table[0] for table in tables)),
             "max_step": float(numpy.max(numpy.abs(steps))),
-            "reversals": int(numpy.count_nonzero(steps[:-1] <= 0))}
+            "reversals": int(numpy.count_nonzero(reversed_)),
+            "steps": steps}
+
+
+def departure(codes, probe_codes, delays, period):
+    """Largest distance of the delay table from straight lines between the
+    probe codes, continued through the wrap."""
+    codes = numpy.asarray(codes, dtype=float)
+    delays = numpy.asarray(delays, dtype=float)
+    probes = [int(code) for code in probe_codes]
+    if codes.shape != delays.shape or codes.ndim != 1 or codes.size < 2:
+        raise ValueError("codes and delays must be 1-D arrays of one length")
+    if not probes or sorted(probes) != probes or probes[0] != 0:
+        raise ValueError("probe codes must rise from 0: %s" % probes)
+    lookup = {int(code): delay for code, delay in zip(codes, delays)}
+    missing = [code for code in probes if code not in lookup]
+    if missing:
+        raise ValueError("no delay at probe codes %s" % missing)
+    knots = numpy.array(probes + [codes.size], dtype=float)
+    values = numpy.array([lookup[code] for code in probes] + [lookup[0] + period])
+    return float(numpy.max(numpy.abs(delays - numpy.interp(codes, knots, values))))
 
 
 # ----------------------------------------------------------------------------
@@ -151,3 +243,63 @@ def duty_error(rises, falls):
     if not errors:
         raise ValueError("no whole period")
     return float(max(errors))
+
+
+def spacing_errors(first, second, period):
+    """Duty-cycle error between two complementary clocks (clk_a, clk_b):
+    for each edge of first, the edge of second in the period before it,
+    plus half a period, less the edge of first. Positive when second is
+    late."""
+    period = check_number(period, "period")
+    first = numpy.asarray(first, dtype=float)
+    second = numpy.sort(numpy.asarray(second, dtype=float))
+    if first.ndim != 1 or first.size == 0 or not numpy.all(numpy.isfinite(first)):
+        raise ValueError("first must be a non-empty 1-D array of finite times")
+    errors = []
+    for edge in first:
+        before = second[(second < edge) & (second > edge - period)]
+        if before.size != 1:
+            raise ValueError("%d edges of the second clock in the period before %g s"
+                             % (before.size, edge))
+        errors.append(before[0] + period / 2 - edge)
+    return numpy.asarray(errors)
+
+
+# ----------------------------------------------------------------------------
+# Drift
+# ----------------------------------------------------------------------------
+def settled_delay(reference, clock, period, count=2, tolerance=0.2e-12):
+    """Delay modulo the period of the last clock edge after its latest
+    reference edge; the last count edges must agree within tolerance."""
+    period = check_number(period, "period")
+    clock = numpy.sort(numpy.asarray(clock, dtype=float))
+    if clock.ndim != 1 or clock.size < count or count < 2:
+        raise ValueError("need %d clock edges or more" % max(count, 2))
+    last = clock[-count:]
+    spread = numpy.diff(last) - period
+    if numpy.max(numpy.abs(spread)) > tolerance:
+        raise ValueError("last %d clock periods differ from the strobe's by up to %g s"
+                         % (count - 1, worst(spread)))
+    windows = [(last[-1], last[-1] + period / 4)]
+    return float(code_phases(reference, last[-1:], windows, period)[0])
+
+
+def drift(strobe_base, strobe_moved, data_base, data_moved):
+    """Movement of the sampling point: change of the strobe delay less the
+    change of the data delay."""
+    values = [check_number(value, name) for value, name in (
+        (strobe_base, "strobe_base"), (strobe_moved, "strobe_moved"),
+        (data_base, "data_base"), (data_moved, "data_moved"))]
+    return (values[1] - values[0]) - (values[3] - values[2])
+
+
+def retrain_step(drift_per_step, step, limit):
+    """The change of a condition (in the units of step) that moves the
+    sampling point by limit, at drift_per_step for each step."""
+    drift_per_step = check_number(drift_per_step, "drift_per_step")
+    step, limit = check_number(step, "step"), check_number(limit, "limit")
+    if step <= 0 or limit <= 0:
+        raise ValueError("step and limit must be positive")
+    if drift_per_step == 0:
+        return float("inf")
+    return limit / abs(drift_per_step) * step

@@ -1,0 +1,281 @@
+=======================
+Strobe bench notes
+=======================
+
+1. Testbench
+============
+
+``benches/strobe.py`` drives the strobe path (``strobe_path``, dqs_rx to
+the clock tree) at one corner. Each pad is driven from a source of 0 to
+VDDQ with 27 ps edges through 40 ohm, with 250 fF times cscale and 40 ohm
+times rscale to VSS. The codes, ``rd_gate``, ``rst`` and ``vbias`` come
+from sources through 100 ohm, the codes and controls with 25 ps edges.
+``clk`` and ``clk4`` carry eight ``bit_clock_load`` cells, the lane's model
+of one bit's slicer and deserialiser clock pins, and ``clk4`` also carries
+6.3 fF for the RTL. Every port of ``strobe_path`` and ``bit_clock_load`` is
+wired to the net of its own name, read from the built levels, and the probed
+inner nodes are named once at the top of the bench. Every deck starts from
+the reset state of the lane (initial conditions on every latch, flip-flop
+and receiver, source stepping as the one method).
+
+The bench runs the cases below. The slave bias comes first, from
+``samphire.strobe.slave_bias`` at the bench's corner.
+
+==============  ==============================================================
+Case            Content
+==============  ==============================================================
+release         static preamble, gate opened, rst released, 11 strobe cycles,
+                at codes 32, 96, 160 and 224 (5 ps maximum step)
+parked          both pads at 0 V, rd_gate low, codes 0 to 224 in steps of 32
+parked_open     as parked, with rd_gate high
+sweep           all 256 codes in two runs of 128, two reads a code (2 ps)
+drift           code 128 at the corner, 10 C hotter and 10 mV more VDD (2 ps),
+                with the DQ path's summer step at the same three conditions
+==============  ==============================================================
+
+2. Sweep
+========
+
+2.1 Reads
+---------
+
+Each sweep run holds the static preamble from t = 0 at its first code,
+opens the gate at 0.1 ns, releases ``rst`` at 0.3 ns and toggles the strobe
+from 0.5 ns. The first code runs in for nine periods. Every later code is
+applied 20 ps after the mixing node (``xqi.mix``) formed the rising edge of
+the previous code's second read, so the weight nets have about one period before
+the next rising edge. The code is then read on two rising edges of ``clk``
+one period apart and on the two falling edges between them, and the next
+code follows two periods after it. The change times come from the release
+cases (delay by code, interpolated between the four codes, and the mixing
+node's lead on ``clk``, 77 to 78 ps at ss_hot), and the two reads of a code
+are taken in a slot that starts a quarter period after the clock edge of
+the previous code's second read. Each code's delay is taken from its second
+read, from the strobe's zero crossing at the pads to ``clk`` at VDD/2, on
+both edges.
+
+The first falling read of a code comes only half a period after the change,
+because a code lasts two periods and one edge kind must come first. The
+falling half of the settle check is therefore twice as strict as the one
+period that the architecture gives the weight nets.
+
+2.2 Figures of the sweep
+------------------------
+
+A code whose two reads differ from one strobe period by more than 0.2 ps
+counts in ``settle_failures``, and ``settle_ps`` is the largest difference
+over both edges. The steps are taken over all 256 codes and the step from
+code 255 back to code 0 one period later, on both tables. ``max_step_ps`` is
+the largest step of either, ``reversals`` counts the codes whose step is not
+positive in either table (the wrap counts as code 0's step), and
+``range_ui`` is the smaller of the two ranges from code 0 to code 255.
+
+The rising table is absolute. Code 0 takes the delay congruent to its
+settled phase that lies nearest to the delay of the first clock edge after
+the preamble, and every later code lies within half a period of the code
+before it. ``first_late_ps`` is the first edge less that settled delay, and
+``insertion_ps`` is the rising delay at code 0. The falling table lies
+nearest the rising one. ``dcd_ps`` is the largest settled duty-cycle error
+at bit 0's slicer pins, the clk_b edge before each second rising read plus
+half a period less the clk_a edge, over all codes. ``probe_departure_ps``
+is the largest distance of the rising table from straight lines between the
+characterisation's probe codes (every 32nd), which bounds the model's
+centring error. The table is written to ``delay_table.csv`` in the run
+folder.
+
+2.3 Clock tree in the sweep
+---------------------------
+
+The sweep replaces the clock tree with a copy cut to what drives ``clk``
+(and ``clkb``, once the tree has such a port), with the cells whose inputs
+load those nets. The divider's clock inverter stays, and the dividers, the
+word clock drive and ``word_valid`` go. The copy is made from the built
+level in every run. On the same 3 ns slice at ss_hot it took 19% less load
+time and moved the clock edges by about 0.2 ps, because the divider's clock
+inverter no longer drives the flip-flops' clock pins.
+
+3. Time step
+============
+
+ngspice takes one maximum step for a whole transient. Every PWL corner is a
+breakpoint, at which it cuts the next step to a tenth of the gap to the
+following breakpoint and restarts at first order, so a grid of breakpoints
+0.625 ps apart holds the step at 0.25 ps or less inside a window. The
+table below compares the reads of one slice (a run-in at code 30, then
+codes 31 to 33, 3.4 ns at ss_hot, the whole clock tree) with the same slice
+at 0.25 ps everywhere, which took 297 CPU seconds. The figures are the
+largest differences over both edges.
+
+==================================  =======  ========  ========  ========
+Time step                           CPU (s)  Edge      Step      Settle
+==================================  =======  ========  ========  ========
+1 ps                                91       0.073 ps  0.007 ps  0.010 ps
+2 ps                                41       0.297 ps  0.028 ps  0.073 ps
+2 ps, trtol=1                       51       0.297 ps  0.028 ps  0.073 ps
+3 ps, trtol=1                       41       0.650 ps  0.088 ps  0.105 ps
+5 ps                                25       1.762 ps  0.322 ps  0.221 ps
+5 ps, trtol=1                       25       1.756 ps  0.166 ps  0.506 ps
+5 ps, reltol=1e-4                   34       1.408 ps  0.263 ps  0.275 ps
+5 ps, method=gear                   31       2.534 ps  0.575 ps  0.614 ps
+5 ps, 0.25 ps within 30 ps of       149      1.511 ps  0.129 ps  0.813 ps
+each read edge of clk
+5 ps, 0.25 ps from 3 ps before      82       2.227 ps  0.352 ps  0.734 ps
+to 20 ps after each read edge
+2 ps, sweep clock tree              40       0.484 ps  0.037 ps  0.064 ps
+==================================  =======  ========  ========  ========
+
+Fine steps near the read edges do not help, because the error builds up in
+every stage. In the 5 ps run the rising edges were late by 0.72 ps at the
+receiver's outputs, 1.15 ps at p90, 0.96 ps at the mixing node and 1.63 ps
+at ``clk``, and every stage of the path switches somewhere in each half
+period, so a window that covered each read edge's whole path would cover
+the whole run. The edge error grows as about 0.07 ps times the square of
+the maximum step in ps. Only a 1 ps step (or less) meets the 0.1 ps
+agreement with the 0.25 ps run, at about 2,900 CPU seconds for the sweep.
+The bench takes 2 ps everywhere. Its edges lie within 0.3 ps of the 0.25 ps
+run (0.5 ps with the sweep's clock tree), and its steps and settle
+differences within 0.04 ps and 0.07 ps, well inside the 0.2 ps of the settle
+check and the 0.81 ps of a code step.
+
+4. Drift
+========
+
+The strobe path is not matched to the DQ path, so the sampling point moves
+after training. The drift runs hold code 128 for eight periods and take the
+settled delay from the strobe's zero crossing at the pads to bit 0's clk_a
+pin, whose last three edges must agree within 0.2 ps. The DQ path is the
+characterisation's summer step (``dfe_pair`` at tap code 16 with its bench
+clock drivers and deserialiser inputs, clocks parked, a pad step of
+±20 mV around the trip point at the corner), read at the summer output's
+crossing. Each condition has its own copy of the corner's header with
+``.temp`` or ``vdd`` moved, and vbias stays at the corner's value, as it
+would after training. ``drift_ps_per_10c`` and ``drift_ps_per_10mv`` are
+the strobe delay's change less the DQ delay's, and ``retrain_step_c`` is
+the temperature step that moves the sampling point by 0.05 UI (5.2 ps) at
+``drift_ps_per_10c``.
+
+5. Results
+==========
+
+The figures below come from the schematic, one run of
+``python3 benches/strobe.py --corner C`` at each corner named, on the tree
+of this note (the project at 1d47831 with the bench of this note, the strobe
+path circuits as they were there). The settle check and the monotonic row
+fail on these circuits, as section 6.2 explains. The ss_hot and tt runs
+started the sweep and drift runs with both pads at 0 V for 50 ps before the
+static preamble (section 6.6). ss_cold stopped at an operating point
+(section 6.6), and ff_cold was not run.
+
+=========================  ==========  ==========  ==========  ==========
+Figure                     ss_hot      tt          ss_cold     ff_cold
+=========================  ==========  ==========  ==========  ==========
+vbias_v                    0.337       0.3038
+slave_delay_ps             52.08       52.08
+range_ui                   1.972       1.978
+max_step_ps                3.703       3.016
+reversals                  8           0
+settle_failures            105         61
+settle_ps                  13.55       17.61
+settle_rise_ps             13.55       1.83
+settle_fall_ps             11.61       17.61
+dcd_ps                     8.77        5.414
+insertion_ps               196.1       150.4
+first_late_ps              24.0        10.45
+probe_departure_ps         2.926       2.359
+parked_edges               0           0
+parked_open_edges          1           1
+false_edges                0           0
+interp_edge_ps             49.23       49.02
+clk4_after_clk_ps          388.9       355.3
+word_valid_after_clk_ps    1247        1206
+power_mw                   0.7211 (a)  0.9911 (a)
+drift_ps_per_10c           0.853       1.230
+drift_ps_per_10mv          -3.273      -2.489
+strobe_ps_per_10c          0.840       1.228
+data_ps_per_10c            -0.013      -0.002
+retrain_step_c             61.07       42.35
+cpu_s                      1261        1706
+=========================  ==========  ==========  ==========  ==========
+
+(a) The whole runs at ss_hot and tt still powered the clock load from the
+strobe path's supply. The figure is taken from the release case at code 32
+alone, run again with the clock load on its own supply (section 6.5).
+
+The CPU time at ss_hot was 26 s for the slave bias, 96 s for the release
+and parked cases, 1,061 s for the sweep and 74 s for the drift runs, on a
+machine shared with other runs. The bench prints each part as
+``cpu_bias_s``, ``cpu_cases_s``, ``cpu_sweep_s`` and ``cpu_drift_s``.
+
+At ss_hot the rising table reverses at codes 96 and 224 (-1.59 ps each) and
+the falling table at codes 16, 33, 97, 144, 161 and 225 (-0.36 to -1.85
+ps). The largest steps are 3.65 ps (rising, code 64) and 3.70 ps (falling,
+code 224), and the wrap steps are 2.78 and 2.91 ps. The settle check fails
+at 28 codes on the rising edge and 77 on the falling edge, the largest at
+code 224 (13.55 ps, rising) and code 160 (11.61 ps, falling).
+
+6. Failures met
+===============
+
+6.1 Duty-cycle pairing
+----------------------
+
+The first whole run at ss_hot paired each second rising read with the
+clk_b edge after it, which comes from the next code's first falling read,
+half a period after the code change. It read 16.1 ps at code 31, whose
+next code (32) changes every weight bit. The bench now takes the clk_b edge
+before the read, from the same code's second falling read, and read 8.77 ps.
+
+6.2 Weight nets
+---------------
+
+The weight nets settle too slowly for the sweep, as the first lane's review
+found. At ss_hot the reads of a code disagree by up to 13.55 ps, at codes
+where many weight bits change together (multiples of 4, 8 and 16, and the
+quadrant boundaries), and the reversals and the largest steps sit at the
+same codes. This is the settle check doing its work on the present
+circuits. The thermometer-coded weights that settle within one period are
+the repair.
+
+6.3 Run end
+-----------
+
+The first slice stopped with no clk_b edge after the last read, because the
+run ended a quarter period after the last slot. The run now ends half a
+period after it.
+
+6.4 Shared tree file
+--------------------
+
+The two sweep runs each wrote the cut clock tree into the run folder, and
+one read the file while the other wrote it, so its reset state found no
+``clk_tree``. The tree is now written once before the two runs start.
+
+6.5 Supply of the clock load
+----------------------------
+
+The clock load first shared the strobe path's supply, so ``power_mw`` took
+the eight bits' clock buffers with it (1.014 mW at ss_hot). The load now has
+a supply of its own, as in the bench before it.
+
+6.6 Operating point at ss_cold
+------------------------------
+
+The first sweep run at ss_cold (code 0) found no operating point. Source
+stepping met a singular matrix at an internal dqs_rx node
+(``xsp.xrx.n19#di``) with both pads at 0 V, where the receiver sits at its
+trip point while the reset state holds its latch as in the static preamble.
+The run at code 128 converged. The sweep and drift runs were changed to hold
+the static preamble from t = 0, and in the second run at ss_cold the run at
+code 0 converged while source stepping failed on the one at code 128. The
+operating point of this deck at ss_cold is therefore not robust, which
+matches the open operating-point fault of the lane deck, and it is not
+repaired. The release and parked cases converged at every corner run.
+
+6.7 Budget
+----------
+
+The bench took 21 CPU minutes at ss_hot and 28 at tt against 20. The sweep alone
+is 512 strobe periods and 18 of run-in (110 ns) of 546 BSIM-CMG
+devices, where the device load takes about 90% of the time at about 3 Newton
+iterations a point. A 1 ps step, which the 0.1 ps agreement needs, would
+take about 2,900 CPU seconds for the sweep.
