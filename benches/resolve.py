@@ -40,9 +40,10 @@ ENERGY_CODE      = 16
 RSHUNT           = 1e9
 BIAS_SHUNT       = 1e6
 
-# clk_b lead over its ideal complement: the strobe bench's largest settled
-# duty-cycle error (6.8 ps, ss_hot) and a 3 ps mismatch share, rounded up
-DUTY_CYCLE_ERROR = 10e-12
+# clk_b lead over its ideal complement: the settled duty-cycle error and its
+# 3-sigma mismatch share from the offset bench (0.4 and 15.6 ps at ss_hot,
+# the largest of the corners run), rounded up
+DUTY_CYCLE_ERROR = 16e-12
 
 
 # ----------------------------------------------------------------------------

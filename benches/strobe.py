@@ -339,12 +339,15 @@ def release_case(ctx, vbias, code):
     power = (-vdd * numpy.trapezoid(waves["i(vsup)"][window], t[window])
              / (steady[-1] - steady[0]))
 
-    # mixing node to clk, which places the sweep's code changes
-    mix = measure.crossings(t, waves[node(MIX)], vdd / 2, True)
+    # Mixing node to clk, which places the sweep's code changes. The edge
+    # that forms a rising clk is the mixing node's last crossing before it,
+    # in either direction, because the restoring chain may invert.
+    mix = numpy.sort(numpy.concatenate(
+        [measure.crossings(t, waves[node(MIX)], vdd / 2, rising) for rising in (True, False)]))
     before = mix[mix < steady[-1]]
-    if before.size == 0 or steady[-1] - before[-1] > PERIOD:
-        raise spice.SimulationError("release case %d: no mixing-node edge within a"
-                                    " period of clk" % code)
+    if before.size == 0 or steady[-1] - before[-1] > PERIOD / 2:
+        raise spice.SimulationError("release case %d: no mixing-node edge within half"
+                                    " a period of clk" % code)
     phase = measure.code_phases(reference, steady[-1:],
                                 [(steady[-1] - 1e-12, steady[-1] + 1e-12)], PERIOD)[0]
     return {"false": false,

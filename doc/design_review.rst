@@ -9,9 +9,7 @@ The findings below were raised against the plan before design work, each
 with a failing case worked from the specification and the plan. A second
 reading of the plan and the specification added the cases S1 to S5. Each
 finding is listed with its severity, the fix taken into the design and the
-test or run that covers it. A test marked *corners work* belongs to the
-receiver, strobe and offset work, which is not built yet, and stands on
-signoff/pending.
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -84,15 +82,16 @@ signoff/pending.
      - breaks prbs_read_corners
      - Design target of 80 ps, two-slice loop simulation with clk_b
        advanced by 3 ps, dqs_rx pair of 224 fins a side or more.
-     - resolve bench loop_slack_ps at every corner, strobe bench dcd_ps.
-       The offset bench's dcd_3sigma_ps is *corners work*.
+     - resolve bench loop_slack_ps at every corner, with clk_b advanced by
+       the measured duty-cycle error and its mismatch share (L5), strobe
+       bench dcd_ps and offset bench dcd_3sigma_ps.
    * - R8
      - A 4.4 mV sigma with a 30-seed estimate misses the offset row by
        chance in one seed set of four or five.
      - breaks offset_3sigma by chance
      - Design target of 4.0 mV sigma, 48 seeds, the mean's magnitude plus 3
        sigma.
-     - offset bench (*corners work*).
+     - offset bench: offset_3sigma_mv and samples at every corner.
    * - R9
      - The model left out the summer's delay and the slicer's sampling
        instant, so codes trained on the model sample near an eye edge on
@@ -162,8 +161,9 @@ signoff/pending.
 
 The first lane on transistors was read once more as a design review, and the
 plan's revised sections were read again. The findings L1 to L15 and P1 to P5
-are listed below with their fixes. Findings marked *corners work* are repaired
-with the receiver, strobe and offset work, and their tests are built there.
+are listed below with their fixes. The receiver, the strobe path and the offset bench were
+rebuilt for L1 to L9, P1, P2, P4 and P5, and the tests named below run in
+`signoff run` at every corner unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -179,63 +179,72 @@ with the receiver, strobe and offset work, and their tests are built there.
        sigma at its input, about 19 mV at 3 sigma at the pad through a
        summer gain of 1.28 at ss_hot.
      - breaks offset_3sigma
-     - Slicer share under 3.5 mV sigma at the lowest gain and a higher
-       summer gain.
-     - offset bench (*corners work*).
+     - Slicer input pair of 96 fins and cross pairs of 48 and 16 fins, 4.0
+       mV sigma at its input by a hand sum, 3.0 mV at the pad at the lowest
+       gain (1.34).
+     - offset bench offset_3sigma_mv at tap codes 0 and 31, both
+       previous-bit states (14.6 mV at ss_hot, 48 seeds, schematic).
    * - L2
      - The summer pair leaves saturation below Vref at ss_hot, so the gain
        at the two previous-bit states is 1.36 and 0.90 at code 31.
      - breaks offset_3sigma, eye margin
-     - Pair saturated over Vref +-60 mV at both slow corners.
-     - resolve bench gain at both states (*corners work*).
+     - rvt input pair of 256 fins on a 240-fin tail, saturated for trip
+       points 75 mV either side of Vref at ss_hot.
+     - resolve bench gain and trip point at both states and gain_ratio
+       (at most 1.11 over all 32 codes, ss_cold).
    * - L3
      - The tap DAC's mirror sources are in triode at code 31 at ss_hot, so
        full scale is 0.18 mA against 0.40 mA.
      - breaks tap_span at a crossed corner
-     - Replica switch in the diode leg, or wider switches.
-     - resolve tap_span_mv at every corner and crossed corner (*corners
-       work*).
+     - Switches as wide as their sources, each bit in two half sources,
+       so the sources sit within 25 mV of the diode at code 31 at ss.
+     - resolve tap_span_mv at every corner and at the crossed corners
+       (make crossed).
    * - L4
      - The dummy pair's common node floats at code 31 and joins out_p to
        out_n.
      - degrades gain and offset
-     - Two separate dummy halves.
-     - resolve gain at code 31 (*corners work*).
+     - Two separate dummy halves, one to each output.
+     - resolve gain at code 31 at both states.
    * - L5
      - The loop-slack case advances clk_b by 3 ps against a measured 4.2
        to 8.2 ps, holds the pad still and takes its reference after clk_b.
      - optimistic dfe_loop_slack
-     - Measured duty-cycle error plus its mismatch share, a toggling pad,
-       a reference before clk_b.
-     - resolve loop_slack_ps (*corners work*).
+     - clk_b advanced by 16 ps (the settled 0.4 ps and the offset bench's
+       15.6 ps at 3 sigma, ss_hot), a toggling pad, DC references.
+     - resolve loop_slack_ps at every corner.
    * - L6
      - The strobe sweep read codes before the weight nets settled, and
        never judged the wrap step or the falling edge.
      - mis-measures strobe_monotonic
-     - Thermometer MSBs, weight nets that settle within a period, a two-
-       read settle check.
-     - strobe bench with the settle check (*corners work*).
+     - Thermometer MSBs (15 cells of 4 units) with binary LSBs, weight
+       nets settled within 112 ps at ss_hot, a two-read settle check.
+     - strobe bench settle_failures (own row strobe_settled), reversals and
+       max_step_ps on both edges over all 256 codes with the wrap.
    * - L7
      - The mixing node drags its later input, so the mixer sees 71 to 74
        ps of spacing and edges on a reduced swing.
      - breaks the 60 ps edge rule
-     - Enable device at the mixing node, full-swing buffers into slew
-       capacitors.
-     - strobe bench edge time (*corners work*).
+     - Enable device at the mixing node, full-swing buffers into 6 fF slew
+       capacitors (72 to 75 ps edges at ff_cold in a short deck).
+     - strobe bench interp_edge_ps and steps.
    * - L8
      - The single-ended clock tree makes 4.2 to 5.0 ps of settled duty-
        cycle error, and dqs_rx's small loads add about 8 ps at 3 sigma.
      - breaks the loop's 3 ps budget
-     - Both phases to the clock buffers, or a trained corrector; dqs_rx
-       loads scaled with its pair.
-     - strobe dcd_ps, offset bench dcd_3sigma_ps (*corners work*).
+     - Both phases carried to the clock buffers; dqs_rx at 480 fins a
+       side with its loads scaled. Settled error 0.2 to 0.4 ps without
+       mismatch (short deck).
+     - strobe dcd_ps, offset bench dcd_3sigma_ps. The mismatch part is not
+       met (15.6 ps at 3 sigma at ss_hot, pending strobe_dcd).
    * - L9
      - The first clock edge after the preamble arrives 23 ps late, and the
        strobe bench anchored its delays on it.
      - breaks model centring
      - Whole periods from the first edge, phase from a settled edge.
      - the model's strobe delays are taken from settled edges in the block
-       simulation; the strobe bench's anchor is *corners work*.
+       simulation, and the strobe bench anchors its delay table on settled
+       edges and prints first_late_ps.
    * - L10
      - The lane's ODT and drive codes were 16 at every corner, about 51
        ohm at ss_hot and 30 ohm at ff_cold.
@@ -289,13 +298,18 @@ with the receiver, strobe and offset work, and their tests are built there.
      - CI cannot land on a 2-core machine
      - Code changed just after the read edge, two reads a code, fine steps
        only near the read edges.
-     - the strobe bench's cpu_s; the rebuilt sweep is *corners work*.
+     - the strobe bench's cpu_s. Only a 1 ps step met the 0.1 ps agreement
+       with a 0.25 ps run, and breakpoints near the read edges did not help,
+       so the sweep runs at 2 ps (steps within 0.03 ps of the fine run).
+       Its CPU time stays over budget (pending strobe_cpu).
    * - P2
      - A 224-fin dqs_rx pair alone spends 2.95 ps of the 3 ps duty-cycle
        budget, and a 16-fin restoring stage adds 3.6 ps.
      - breaks loop slack
      - Root-sum-square budget: 480-fin dqs_rx, 64-fin restoring stage.
-     - offset bench dcd_3sigma_ps (*corners work*).
+     - offset bench dcd_3sigma_ps: 15.6 ps at ss_hot, not met. The slave
+       delay's starving devices, which the budget leaves out, are the
+       largest share by hand (about 13 ps); pending strobe_dcd.
    * - P3
      - A model eye taken as a window of t_n with the tap fully applied
        reads about 31% wider than the lane's eye at ss.
@@ -308,13 +322,13 @@ with the receiver, strobe and offset work, and their tests are built there.
      - A 0.35 mA tap at 10 mS gives exactly 70 mV at tt, and the cold
        corners read about 61 to 64 mV.
      - breaks tap_span
-     - Full scale about 0.42 mA or a tap reference that tracks gm, with 5%
-       margin.
-     - resolve tap_span_mv at every corner and crossed corner (*corners
-       work*).
+     - Full scale 0.40 mA nominal (0.40 to 0.44 mA at code 31), span 84.5
+       to 147.5 mV over the corners.
+     - resolve tap_span_mv at every corner and at the crossed corners
+       (make crossed).
    * - P5
      - Fifteen 4-unit cells and the binary LSBs make 63 units, so each
        quadrant boundary gives a 0 ps step.
      - a correct circuit fails strobe_monotonic
-     - A 64th unit tied to the earlier phase.
-     - strobe bench reversals over all 256 codes (*corners work*).
+     - A 64th unit that follows code[6], so it stays on the earlier phase.
+     - strobe bench reversals and max_step_ps over all 256 codes.
