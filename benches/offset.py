@@ -51,6 +51,7 @@ STATES        = ("lo", "hi")
 CLOCK_RISE    = 30e-12
 READ_AFTER    = 95e-12
 SEARCH_STEP   = 4e-12
+FAST_STEP     = 2e-12       # ff: 4 ps collapsed at the pad at ff_cold
 PRINT_STEP    = 1e-12
 NOMINAL_SPAN  = (-0.12, 0.12)
 NOMINAL_STEPS = 11
@@ -334,7 +335,7 @@ def read_time(step):
     return CLOCK_RISE + step * PERIOD + READ_AFTER
 
 
-def search_control(copies, spans, steps):
+def search_control(copies, spans, steps, max_step=SEARCH_STEP):
     """Bisection of every copy's pad level along one transient.
 
     The transient stops just before each clock falls, q is read against qb,
@@ -354,7 +355,7 @@ def search_control(copies, spans, steps):
         if step < steps - 1:
             lines.append("stop when time > %.6g" % read_time(step))
         if step == 0:
-            lines.append("tran %g %.6g 0 %g" % (PRINT_STEP, tstop, SEARCH_STEP))
+            lines.append("tran %g %.6g 0 %g" % (PRINT_STEP, tstop, max_step))
         else:
             lines.append("resume")
         lines += ["let t_read = time[length(time)-1]",
@@ -383,7 +384,8 @@ def run_search(ctx, lib, name, copies, spans, steps, draws):
     """Trip point and bracket of every copy, or None for a copy whose
     decisions never flipped within its span."""
     vdd = ctx.params["vdd"]
-    control, tstop = search_control(copies, spans, steps)
+    control, tstop = search_control(copies, spans, steps,
+                                    FAST_STEP if ctx.process == "ff" else SEARCH_STEP)
     deck, _ = flat_deck(ctx, "offset bench: %s" % name, lib, search_top(vdd, copies),
                         draws, control, vdd)
     figures = spice.run(deck, ctx.workdir / name, name, tstop=tstop)
