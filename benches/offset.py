@@ -577,7 +577,7 @@ def run_in(ctx, lib, vbias):
     blocks = netlist.parse(lib)
     pin_a, pin_b = clock_pins(blocks)
     snapshot = TOGGLE + RUN_IN_CYCLES * PERIOD - 1.5 * DCD_STEP
-    tstop = snapshot + (SAMPLE_CYCLES + 1) * PERIOD
+    tstop = snapshot + (SAMPLE_CYCLES + 1.5) * PERIOD
     top = dcd_top(blocks, vdd, vbias)
     lines, _ = expand(blocks, netlist.logical_lines(top))
     nodes = sorted({node for line in lines if not line.startswith(".")
@@ -634,7 +634,9 @@ def run_sample(ctx, lib, vbias, start, state, seed, share=None):
     blocks = netlist.parse(lib)
     pin_a, pin_b = clock_pins(blocks)
     name = "dcd_%s%d" % (share + "_" if share else "", seed)
-    tstop = (SAMPLE_CYCLES + 1) * PERIOD
+    # half a period more, so the last period's clk_b edge falls inside the
+    # run at every corner (it fell just outside at tt and ss_cold)
+    tstop = (SAMPLE_CYCLES + 1.5) * PERIOD
     top = dcd_top(blocks, vdd, vbias, start)
     count = len(expand(blocks, netlist.logical_lines(top))[1])
     values = normal_draws(seed, 1, count)
