@@ -193,32 +193,40 @@ of 128 read bits and 32 write bits, which proves no low error rate.
 7. Block figures
 ================
 
-The block figures below come from the schematic. The resolve and strobe
-figures are from the signoff run of ``.ci/run`` at commit 185770d, before the
-training work; the README gives those of the last whole run. The write and
-deserialiser figures are from ``python3 benches/write.py`` and
-``python3 benches/des.py`` at the corners named, and the channel figures
-from ``make channels`` (channel model and its ngspice fit).
+The receiver and strobe path were repaired for the findings of the review
+of the first lane (design review, section 2). Their figures at every corner
+are in the README, from the last whole signoff run. The figures below come
+from the schematic, from single runs of the benches named, at commit
+43398e5 unless stated.
 
-=================================================  ======  =======  =======  =======
-Figure                                             tt      ss_hot   ss_cold  ff_cold
-=================================================  ======  =======  =======  =======
-resolve time, 20 mV, tap within 10% (ps)           48.0    70.1     56.6     43.2
-tap span referred to the pad (mV)                  88.4    105.8    74.6     70.6
-DFE loop slack with clk_b 3 ps early (ps)          44.9    23.0     35.5     58.5
-summer output common mode at code 0 (V)            0.193   0.209    0.213    0.163
-strobe range (UI)                                  1.98    1.97     1.97     1.99
-largest strobe step (ps)                           3.05    3.91     3.76     1.83
-strobe reversals                                   2       5        4        0
-clock duty-cycle error (ps)                        3.8     8.2      4.5      3.2
-strobe insertion delay at code 0 (ps)              163     224      196      122
-interpolator input edge, 10 to 90% (ps)            47.5    49.1     41.9     43.1
-write errors / bits, board channel                 0/32    not run  not run  not run
-driver pull-up / pull-down at its code (ohm)       40.1    39.2     40.8     40.3
-                                                   /39.5   /40.5    /40.7    /41.0
-dff clock-to-q, rising / falling (ps)              13.1    17.6     not run  not run
-                                                   /15.6   /21.4
-=================================================  ======  =======  =======  =======
+The receiver slice is sized as follows.
+
+=====================  ====================================================
+Part                   Sizes
+=====================  ====================================================
+summer                 rvt input pair 256 fins, 240-fin tail from a 24-fin
+                       diode, 280 ohm loads, 64-fin tap pair, two 32-fin
+                       dummy halves
+tap DAC                each bit two half sources of 6 fins a unit, with
+                       switches as wide as their sources, 0.40 mA full
+                       scale
+slicer                 input pair 96 fins, PMOS cross pair 48, NMOS cross
+                       pair 16, tail 72, set devices 12, hold devices 4
+dqs_rx                 480 fins a side, loads and cross pair scaled
+interpolator           15 thermometer cells of 4 units, binary units of 1
+                       and 2, a 64th unit on the earlier phase, slew
+                       buffers into 6 fF, 64-fin restoring stage
+=====================  ====================================================
+
+The read energy of the receiver slice at tt (resolve bench, both slices,
+at tap code 16) is 153 fJ/bit in the summers, 71 fJ/bit in the tap DACs and
+21 fJ/bit in the slicers. The strobe path draws 1.08 mW at ss_hot (strobe
+bench). The strobe path is not matched to the DQ path, so the sampling
+point drifts after training. At ss_hot it moves by 0.49 ps per 10 C and by
+-3.45 ps per 10 mV of VDD against the DQ path, so a temperature step of
+about 107 C moves it by 0.05 UI, and a supply step of about 15 mV does the
+same. The retraining interval is therefore set by supply drift more than by
+temperature. The README gives the temperature step at every corner.
 
 The board channel loses 8.00 dB and the package-on-package channel 3.00 dB
 at 4.8 GHz. With 40 ohm at both ends, the board channel's main cursor is
@@ -229,12 +237,16 @@ package-on-package channel's echo is 18.9% of its main cursor at 2.5 UI.
 =============
 
 Every row of the specification that is not met, and every part that is not
-built yet, stands on ``signoff/pending`` with its reason. The offset bench,
-the wire-load report, the logic's OpenROAD flow, the package-on-package lane
-and the planted faults are not built yet. The trained DFE weight misses the
-brute-force optimum by more than one step on both channels at some corners,
-because the weight figure is flat to within one or two strobe codes over
-many tap codes and the scan stops on that plateau. Two logic bench cases
-miss on the regenerated tt parameters (board and flat_top), the strobe
-reversals and the sampling clock's duty-cycle error are open, and the lane,
-model and logic benches and a whole CI run exceed their CPU budgets.
+built yet, stands on ``signoff/pending`` with its reason. The logic's
+OpenROAD flow, the package-on-package lane and the planted faults are not
+built yet. The wire-load report has its runner (``make wireloads``) but was
+not run on this design, and of the crossed corners only the resolve,
+deserialiser and write benches were run (``doc/crossed_corners.rst``). The
+trained DFE weight misses the brute-force optimum by more than one step on
+some corners, because the weight figure is flat to within one or two
+strobe codes over many tap codes and the scan stops on that plateau. Two
+logic bench cases miss on the tt parameters of the cases (board and
+flat_top). The strobe sweep's falling-edge reads are not settled (own row
+strobe_settled), the sampling clock's duty-cycle error with mismatch is
+about five times its 3 ps budget (strobe_dcd), and the lane, model, strobe,
+offset and logic benches and a whole CI run exceed their CPU budgets.

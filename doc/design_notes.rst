@@ -54,3 +54,11 @@ The corner table is the locked one (``signoff/samphire_dq.limits.toml``).
 The header of a corner loads the ASAP7 model card of its process and sets
 ``temp``, ``vdd``, ``vddq``, ``rscale``, ``cscale`` and ``wscale``. Make runs
 build the same header as signoff does (``samphire/spice.py``).
+
+Benches run by hand also take the crossed corners of
+``samphire/extra_corners.toml`` (slow and cold at high supplies, fast and
+hot at low supplies, and the slow and fast corners with their passives
+spread the other way), and any corner with the suffix ``+w2`` for doubled
+wire loads. ``make crossed`` runs each block's bench at the crossed
+corners and ``make wireloads`` every corner bench with wscale 2, and each
+writes its table into ``doc`` (``samphire/corner_report.py``).

@@ -133,79 +133,52 @@ device's draw, for a breakdown.
 5. Results
 ==========
 
-All figures below are from the schematic, with the receiver and strobe
-cells as they stood at commit 1d47831 and this bench's files added. The
-ss_hot column is the run ``signoff sim signoff/samphire_dq.toml offset
---corner ss_hot``. The other offset figures come from ``python3
-benches/offset.py --corner C``, and the tt and ss_cold duty-cycle figures
-from a later ``--part dcd`` run at each, after the averaging over four
-periods was added. The table below gives the offset referred to the pad
-(mV).
+The figures below are from the schematic, one run of ``python3
+benches/offset.py --corner ss_hot`` at commit d0d7255, with the repaired
+receiver (96-fin slicer pair, rvt summer pair, split tap DAC) and the
+repaired strobe path. The other corners are in the README, from the last
+whole signoff run. The table gives the trip points and offsets referred to
+the pad (mV), at a bench Vref of 125 mV.
 
-===============================  ========  =========  =========  =========
-Figure                           tt        ss_hot     ss_cold    ff_cold
-===============================  ========  =========  =========  =========
-trip point, code 0 lo            125.6     125.6      125.4      125.4
-trip point, code 0 hi            125.1     124.8      125.1      125.4
-trip point, code 31 lo           80.5      69.0       87.9       90.3
-trip point, code 31 hi           169.1     175.8      162.4      160.7
-sigma, code 0 lo                 5.26      7.82       3.94       5.18
-sigma, code 0 hi                 5.27      7.84       3.95       5.18
-sigma, code 31 lo                6.35      11.35      4.39       6.15
-sigma, code 31 hi                5.70      7.34       4.20       5.99
-offset_3sigma_mv                 19.28     35.15      13.33      18.90
-samples                          48        48         48         48
-===============================  ========  =========  =========  =========
+===============================  =========
+Figure                           ss_hot
+===============================  =========
+trip point, code 0 lo / hi       126.9 / 123.8
+trip point, code 31 lo / hi      53.5 / 198.4
+sigma, code 0 lo / hi            3.01 / 3.03
+sigma, code 31 lo / hi           4.42 / 4.55
+3 sigma, code 0 lo / hi          9.47 / 9.53
+3 sigma, code 31 lo / hi         13.35 / 14.59
+offset_3sigma_mv                 14.59
+samples                          48
+===============================  =========
 
-The means of the offsets lie between -1.1 and -0.2 mV at every case and
-corner run, and the worst case is the lower trip point of code 31 at every
-corner. The slice misses the specification's 15 mV at tt, ss_hot and
-ff_cold with these cells, and meets it at ss_cold. The lower trip point of
-code 31 is where the summer gain is lowest (design review L2), and even
-code 0 gives a sigma of 7.8 mV at ss_hot against the 4.0 mV design target
-(design review L1).
+The means lie within 1 mV of zero in every case. The worst case is code 31
+with a previous 1, whose trip point sits 73 mV above Vref, and it meets
+the specification's 15 mV with 0.4 mV to spare. Code 31 stands as the
+bound of any trained code, because the trip points sit farthest from Vref
+there. The same cells gave 35.2 mV at this corner before the repair.
 
-The duty-cycle error at bit 0's slicer clock pins is given below in ps,
-at code 32.
+The duty-cycle error at bit 0's slicer clock pins, at strobe code 32, is
+given below in ps.
 
-===============================  ========  =========  =========  =========
-Figure                           tt        ss_hot     ss_cold    ff_cold
-===============================  ========  =========  =========  =========
-dcd_nominal_ps                   -4.35     -7.09      -5.45      -2.42
-dcd_mean_ps                      -6.36     -9.08      -6.86      -5.17
-dcd_sigma_ps                     6.31      11.04      7.51       7.87
-dcd_3sigma_ps                    25.29     42.19      29.38      28.76
-dcd_settle_ps                    0.12      1.48       0.25       0.12
-===============================  ========  =========  =========  =========
+===============================  =========
+Figure                           ss_hot
+===============================  =========
+dcd_nominal_ps                   0.39
+dcd_mean_ps                      0.18
+dcd_sigma_ps                     5.12
+dcd_3sigma_ps                    15.55
+dcd_settle_ps                    0.02
+===============================  =========
 
-The clock path misses the 3 ps budget by an order of magnitude with these
-cells. Without mismatch the error is already 2.4 to 7.1 ps (design review
-L8), and the 3-sigma spread is more than eight times the 3 ps that the
-architecture gives the whole path (section 4.4). Mismatch also moves the
-mean by 1.4 to 2.8 ps beyond the error without it, which a path that
-responds linearly to its thresholds would not do. The floating stack nodes
-of the mixers (section 6) are one such non-linear part. No breakdown by
-cell was run, and the ``--share`` option is there for one. One ff_cold
-sample needed the retry at a 2 ps step.
-
-The CPU time (user and system of the bench and its children) of each run
-is listed below, in s. The machine ran other helpers' simulations at the
-same time.
-
-===============================  ========  =========  =========  =========
-Run                              tt        ss_hot     ss_cold    ff_cold
-===============================  ========  =========  =========  =========
-whole bench                      836       1288       805        1434
-``--part dcd``                   905       \-         928        \-
-===============================  ========  =========  =========  =========
-
-The tt and ss_cold whole-bench runs used five periods a sample in the
-duty-cycle part, against eight in every other run. The offset part alone
-took 436 s in an ss_hot run by hand (``--part offset``), and the duty-cycle
-part alone 905 and 928 s, so each part is over the six CPU minutes meant
-for it. Each copy and bisection step (1536 of them) took 0.17 to 0.28 CPU s
-and each duty-cycle sample about 17 s. A mixer with no floating
-node may allow fewer periods a sample, which was not tried.
+The systematic error is now small, because both clock phases reach the
+slicers' clock buffers, but the mismatch spread is five times the 3 ps
+budget at 3 sigma. The run cost 1,870 CPU seconds on a loaded machine, far
+over the 4 minutes that the architecture gives the offset bench. Short
+checks of the duty-cycle part with three samples at tt and ff_cold (after
+the last change of section 6) gave 14.2 and 17.8 ps at 3 sigma from those
+three samples alone.
 
 6. Failures met
 ===============
@@ -267,3 +240,13 @@ and fix.
        of 0.7 ps.
      - Eight periods a sample instead of five, averaged over every run of
        four before the extrapolation.
+   * - On the repaired strobe path the duty-cycle runs at tt and ss_cold
+       gave five periods a sample instead of six, and the settling step
+       stopped with two means of four.
+     - Each run ended just before the last period's clk_b edge.
+     - Every duty-cycle run ends half a period later.
+   * - The nominal trip search stopped at ff_cold with a time step too
+       small at the pad.
+     - A 4 ps maximum step, which the fast process does not bear here, as
+       in the lane.
+     - The fast process runs the search at 2 ps.

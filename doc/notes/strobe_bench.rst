@@ -157,61 +157,53 @@ the temperature step that moves the sampling point by 0.05 UI (5.2 ps) at
 5. Results
 ==========
 
-The figures below come from the schematic, one run of
-``python3 benches/strobe.py --corner C`` at each corner named, on the tree
-of this note (the project at 1d47831 with the bench of this note, the strobe
-path circuits as they were there). The settle check and the monotonic row
-fail on these circuits, as section 6.2 explains. The ss_hot and tt runs
-started the sweep and drift runs with both pads at 0 V for 50 ps before the
-static preamble (section 6.6). ss_cold stopped at an operating point
-(section 6.6), and ff_cold was not run.
+The figures below come from the schematic, from one run of
+``python3 benches/strobe.py --corner ss_hot`` at commit 43398e5 (the
+repaired strobe path of the strobe path notes, with the sweep's code
+changes placed on the mixing-node edge that forms the rising clock, section
+6.8). The other corners are in the README, from the last whole signoff run.
 
-=========================  ==========  ==========  ==========  ==========
-Figure                     ss_hot      tt          ss_cold     ff_cold
-=========================  ==========  ==========  ==========  ==========
-vbias_v                    0.337       0.3038
-slave_delay_ps             52.08       52.08
-range_ui                   1.972       1.978
-max_step_ps                3.703       3.016
-reversals                  8           0
-settle_failures            105         61
-settle_ps                  13.55       17.61
-settle_rise_ps             13.55       1.83
-settle_fall_ps             11.61       17.61
-dcd_ps                     8.77        5.414
-insertion_ps               196.1       150.4
-first_late_ps              24.0        10.45
-probe_departure_ps         2.926       2.359
-parked_edges               0           0
-parked_open_edges          1           1
-false_edges                0           0
-interp_edge_ps             49.23       49.02
-clk4_after_clk_ps          388.9       355.3
-word_valid_after_clk_ps    1247        1206
-power_mw                   0.7211 (a)  0.9911 (a)
-drift_ps_per_10c           0.853       1.230
-drift_ps_per_10mv          -3.273      -2.489
-strobe_ps_per_10c          0.840       1.228
-data_ps_per_10c            -0.013      -0.002
-retrain_step_c             61.07       42.35
-cpu_s                      1261        1706
-=========================  ==========  ==========  ==========  ==========
+=========================  ==========
+Figure                     ss_hot
+=========================  ==========
+vbias_v                    0.337
+slave_delay_ps             52.08
+range_ui                   1.996
+max_step_ps                1.402
+reversals                  0
+settle_failures            93
+settle_rise_ps             0.214
+settle_fall_ps             4.77
+dcd_ps                     3.00
+insertion_ps               194.9
+first_late_ps              9.37
+probe_departure_ps         2.43
+parked_edges               0
+parked_open_edges          2
+false_edges                0
+interp_edge_ps             57.2
+power_mw                   1.082
+drift_ps_per_10c           0.488
+drift_ps_per_10mv          -3.45
+strobe_ps_per_10c          0.519
+data_ps_per_10c            0.030
+retrain_step_c             106.7
+cpu_s                      2937
+=========================  ==========
 
-(a) The whole runs at ss_hot and tt still powered the clock load from the
-strobe path's supply. The figure is taken from the release case at code 32
-alone, run again with the clock load on its own supply (section 6.5).
+The run took 34 s for the slave bias, 190 s for the release and parked
+cases, 2,584 s for the sweep and 126 s for the drift runs, on a loaded
+machine. The repaired path has 910 devices against 506 before, which
+accounts for most of the rise over the earlier runs.
 
-The CPU time at ss_hot was 26 s for the slave bias, 96 s for the release
-and parked cases, 1,061 s for the sweep and 74 s for the drift runs, on a
-machine shared with other runs. The bench prints each part as
-``cpu_bias_s``, ``cpu_cases_s``, ``cpu_sweep_s`` and ``cpu_drift_s``.
-
-At ss_hot the rising table reverses at codes 96 and 224 (-1.59 ps each) and
-the falling table at codes 16, 33, 97, 144, 161 and 225 (-0.36 to -1.85
-ps). The largest steps are 3.65 ps (rising, code 64) and 3.70 ps (falling,
-code 224), and the wrap steps are 2.78 and 2.91 ps. The settle check fails
-at 28 codes on the rising edge and 77 on the falling edge, the largest at
-code 224 (13.55 ps, rising) and code 160 (11.61 ps, falling).
+Every step on both edges is positive, and the largest is 1.40 ps. The
+rising reads of a code agree within 0.21 ps, just over the 0.2 ps of the
+check. The falling reads fail at 93 codes by up to 4.77 ps, because the
+first falling edge after a code change is mixed only about 84 ps after the
+change, before the weight nets settle (112 ps at ss_hot). Reading the
+falling edge 1.5 and 2.5 periods after the change needs a third period a
+code, which was not built, so the own row strobe_settled stands on
+``signoff/pending``.
 
 6. Failures met
 ===============
@@ -279,3 +271,16 @@ is 512 strobe periods and 18 of run-in (110 ns) of 546 BSIM-CMG
 devices, where the device load takes about 90% of the time at about 3 Newton
 iterations a point. A 1 ps step, which the 0.1 ps agreement needs, would
 take about 2,900 CPU seconds for the sweep.
+
+6.8 Mixing-node anchor
+----------------------
+
+The first run on the repaired strobe path found 60 reversals and 270
+settle failures at ss_hot, at every code whose next code changes the
+binary LSBs and a thermometer unit together. The sweep placed each code
+change 20 ps after a rising edge of the mixing node, but the repaired
+restoring chain inverts, so the rising clock is formed by the falling edge
+of that node. The code then changed only about 84 ps before the next rising
+edge was mixed. The sweep now takes the mixing node's last crossing before
+the rising clock in either direction, and the reversals went to 0.
+

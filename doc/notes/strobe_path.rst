@@ -179,8 +179,8 @@ testbench does: each pad from a 0 to VDDQ source with 27 ps edges through
 bias from ``samphire.strobe.slave_bias``. ``clk``, ``clkb`` and ``clk4``
 are loaded by eight ``bit_clock_load``, and ``clk4`` also by the 32 flop
 pins of the strobe testbench. The transient step is 1 ps. The strobe
-testbench itself has not been run on this schematic. Its earlier figures
-belonged to the binary mixer and are not repeated here.
+testbench's own figures on this schematic are in the strobe bench notes
+(ss_hot) and in the README (every corner, from the last whole signoff run).
 
 The code decks hold each code for two strobe periods, change it 20 ps after
 the expected clock edge on which the previous code was read, and read every

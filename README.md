@@ -115,8 +115,11 @@ installs what it needs (Debian and Python packages) before it runs.
 `.ci/run` calls `make check`. The other benches run alone with
 `make model` (the model bench: both channels, 16 bits and the closed bit),
 `make logic` (the logic bench and the Icarus reset test), `make resolve`,
-`make strobe`, `python3 benches/write.py` and `python3 benches/des.py`.
-`make plots` remakes the committed plots.
+`make strobe`, `python3 benches/offset.py`, `python3 benches/write.py` and
+`python3 benches/des.py`. `make crossed` runs each block's bench at the
+crossed corners and `make wireloads` every corner bench with doubled wire
+loads, and each writes its table into `doc`. `make plots` remakes the
+committed plots.
 
 The project needs these tools on the machine, as the kit's image provides
 them: ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator, Yosys with
@@ -132,7 +135,7 @@ that failed stands on `signoff/pending`.
 | `cells/` | leaf cells as xschem schematics, with the reason for each size beside the device |
 | `spice/` | hand-written SPICE levels above the leaf cells, up to the IP top `samphire_dq` |
 | `rtl/` | the training logic `dq_byte_ctrl` and its bench top for Icarus (`rtl/bench/`) |
-| `benches/` | the lane and model bench, the logic bench, and the resolve, strobe, write and deserialiser benches |
+| `benches/` | the lane and model bench, the logic bench, and the resolve, offset, strobe, write and deserialiser benches |
 | `samphire/` | channels, netlist build, corner headers, block characterisation, the link model (`samphire/model/`), the training runner and the measurements |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and the notes on design failures |
