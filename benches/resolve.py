@@ -41,8 +41,9 @@ RSHUNT           = 1e9
 BIAS_SHUNT       = 1e6
 
 # clk_b lead over its ideal complement: the settled duty-cycle error and its
-# 3-sigma mismatch share from the offset bench (0.4 and 15.6 ps at ss_hot,
-# the largest of the corners run), rounded up
+# 3-sigma mismatch share from the offset bench at ss_hot (0.4 and 15.6 ps),
+# rounded up. tt's and ff_cold's mismatch shares are larger (21.7 and 33.0
+# ps), which this does not cover.
 DUTY_CYCLE_ERROR = 16e-12
 
 

@@ -240,13 +240,15 @@ Every row of the specification that is not met, and every part that is not
 built yet, stands on ``signoff/pending`` with its reason. The logic's
 OpenROAD flow, the package-on-package lane and the planted faults are not
 built yet. The wire-load report has its runner (``make wireloads``) but was
-not run on this design, and of the crossed corners only the resolve,
-deserialiser and write benches were run (``doc/crossed_corners.rst``). The
+not run on this design. Of the crossed corners only the resolve bench (at
+all four) and the deserialiser bench (at two) were run, and their misses
+(loop slack at ss_cold_high and ff_rc_high, the deserialiser's operating
+point at ss_cold_high) stand on ``signoff/pending`` (crossed_corners). The
 trained DFE weight misses the brute-force optimum by more than one step on
 some corners, because the weight figure is flat to within one or two
 strobe codes over many tap codes and the scan stops on that plateau. Two
 logic bench cases miss on the tt parameters of the cases (board and
 flat_top). The strobe sweep's falling-edge reads are not settled (own row
 strobe_settled), the sampling clock's duty-cycle error with mismatch is
-about five times its 3 ps budget (strobe_dcd), and the lane, model, strobe,
+five to eleven times its 3 ps budget (strobe_dcd), and the lane, model, strobe,
 offset and logic benches and a whole CI run exceed their CPU budgets.

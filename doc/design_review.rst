@@ -212,7 +212,10 @@ rebuilt for L1 to L9, P1, P2, P4 and P5, and the tests named below run in
      - optimistic dfe_loop_slack
      - clk_b advanced by 16 ps (the settled 0.4 ps and the offset bench's
        15.6 ps at 3 sigma, ss_hot), a toggling pad, DC references.
-     - resolve loop_slack_ps at every corner.
+     - resolve loop_slack_ps at every corner (0.8 to 4.3 ps). The offset
+       bench's 21.7 and 33.0 ps at tt and ff_cold are not covered, and the
+       crossed corners give -0.8 and -3.0 ps (pending strobe_dcd and
+       crossed_corners).
    * - L6
      - The strobe sweep read codes before the weight nets settled, and
        never judged the wrap step or the falling edge.
@@ -236,7 +239,7 @@ rebuilt for L1 to L9, P1, P2, P4 and P5, and the tests named below run in
        side with its loads scaled. Settled error 0.2 to 0.4 ps without
        mismatch (short deck).
      - strobe dcd_ps, offset bench dcd_3sigma_ps. The mismatch part is not
-       met (15.6 ps at 3 sigma at ss_hot, pending strobe_dcd).
+       met (up to 33.0 ps at 3 sigma, ff_cold, pending strobe_dcd).
    * - L9
      - The first clock edge after the preamble arrives 23 ps late, and the
        strobe bench anchored its delays on it.
@@ -307,7 +310,8 @@ rebuilt for L1 to L9, P1, P2, P4 and P5, and the tests named below run in
        budget, and a 16-fin restoring stage adds 3.6 ps.
      - breaks loop slack
      - Root-sum-square budget: 480-fin dqs_rx, 64-fin restoring stage.
-     - offset bench dcd_3sigma_ps: 15.6 ps at ss_hot, not met. The slave
+     - offset bench dcd_3sigma_ps: 15.6 to 33.0 ps over the corners, not
+       met. The slave
        delay's starving devices, which the budget leaves out, are the
        largest share by hand (about 13 ps); pending strobe_dcd.
    * - P3

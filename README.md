@@ -28,7 +28,7 @@ each corner, closes its loops.
 
 The figures below come from the schematic (transistor netlists with the
 0.15 fF wire loads, no layout) and from the link model, from the
-`signoff run` that `.ci/run` made on a clean clone at commit f88eb44 with an
+`signoff run` that `.ci/run` made on a clean clone at commit 0958c65 with an
 empty HOME. That run passed: `make check` ended with SIGNOFF OPEN, because everything that failed stands on `signoff/pending`. Each lane run simulates one burst, so 128 read bits and 32 write
 bits were compared at each corner, which proves no low error rate. The
 lane's codes are those that the training logic found on the model at the
@@ -40,17 +40,17 @@ The lane bench's figures are listed below for each corner.
 |---|---|---|---|---|---|
 | read errors / read bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, 127 bits or more |
 | write errors / write bits | 0 / 32 | 0 / 32 | 0 / 32 | 0 / 32 | 0 errors, 32 bits or more |
-| write eye at the DRAM pad, width (UI) / margin over VDDQ/4 (mV) | 0.561 / 26.0 | 0.579 / 26.2 | 0.554 / 23.9 | 0.573 / 27.5 | |
-| eye width after the DFE at +-25 mV about the trip points (UI) | 0.529 | 0.476 | 0.523 | 0.547 | 0.20 or more at ss |
-| the model's eye at the same codes (UI) | 0.590 | 0.530 | 0.555 | 0.579 | |
-| model against transistors, eye width (%) | 11.6 | 11.3 | 6.1 | 5.8 | 20 or less |
-| trained sampling instant to the eye's centre (ps) | 9.2 | 3.1 | 1.0 | 5.7 | design target 5 |
-| latency, first bit at the pad to the 8-bit word (ns) | 1.86 | 1.88 | 1.87 | 1.84 | 2.5 or less at ss |
-| read energy (pJ/bit) | 0.248 | 0.216 | 0.215 | 0.276 | 0.6 or less at tt |
+| write eye at the DRAM pad, width (UI) / margin over VDDQ/4 (mV) | 0.562 / 26.0 | 0.579 / 26.2 | 0.554 / 23.9 | 0.573 / 27.5 | |
+| eye width after the DFE at +-25 mV about the trip points (UI) | 0.508 | 0.511 | 0.445 | 0.545 | 0.20 or more at ss |
+| the model's eye at the same codes (UI) | 0.555 | 0.558 | 0.484 | 0.577 | |
+| model against transistors, eye width (%) | 9.3 | 9.2 | 8.8 | 5.9 | 20 or less |
+| trained sampling instant to the eye's centre (ps) | 8.3 | 10.4 | 5.0 | 3.2 | design target 5 |
+| latency, first bit at the pad to the 8-bit word (ns) | 1.97 | 2.00 | 2.00 | 1.94 | 2.5 or less at ss |
+| read energy (pJ/bit) | 0.277 | 0.252 | 0.239 | 0.304 | 0.6 or less at tt |
 | word framing against an alignment search (bits) | 0 | 0 | 0 | 0 | 0 (own row) |
-| trained codes: Vref / tap / strobe | 45 / 22 / 94 | 42 / 13 / 14 | 43 / 14 / 63 | 47 / 26 / 150 | from the logic |
+| trained codes: Vref / tap / strobe | 44 / 17 / 220 | 43 / 12 / 150 | 41 / 15 / 190 | 47 / 23 / 16 | from the logic |
 | ODT code (ohm) | 16 (39.5) | 20 (40.5) | 18 (40.7) | 12 (41.0) | nearest 40 ohm |
-| CPU time of the bench | 1200 s | 1105 s | 1266 s | 1981 s | 15 min (not met, pending) |
+| CPU time of the bench (s) | 1386 | 1242 | 1403 | 2170 | 15 min (not met, pending) |
 
 The model bench's figures are listed below. The model trains two bytes of
 16 bits on each channel with the logic in Icarus, and a third byte with the
@@ -58,49 +58,64 @@ closed bit on the board channel.
 
 | Figure (model bench, model) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| trained weight from the brute-force optimum, board (steps) | 0 | 0 | 7 | 0 | 1 or less (not met at ss_cold, pending) |
-| the same, package-on-package (steps) | 8 | 0 | 0 | 9 | 1 or less (not met at tt and ff_cold, pending) |
-| board weight less package-on-package weight, smallest over 16 bits (steps) | 0 | 8 | 6 | 17 | 1 or more (not met at tt, pending) |
+| trained weight from the brute-force optimum, board (steps) | 0 | 4 | 6 | 4 | 1 or less (pending) |
+| the same, package-on-package (steps) | 0 | 0 | 13 | 7 | 1 or less (pending) |
+| board weight less package-on-package weight, smallest over 16 bits (steps) | 3 | 0 | -1 | 12 | 1 or more (pending) |
 | bits trained to an error-free burst | 16 | 16 | 16 | 16 | 16 |
 | closed bit flagged, and no other | 1 | 1 | 1 | 1 | 1 |
-| timing margin at an estimated 1e-12 (UI) | 0.634 | 0.588 | 0.609 | 0.608 | 0.15 or more (stretch) |
-| training time of a byte (us) | 119 | 102 | 107 | 147 | 20 or less (stretch, not met) |
-| CPU time of the bench | 422 s | 384 s | 418 s | 454 s | 3 min (not met, pending) |
+| timing margin at an estimated 1e-12 (UI) | 0.603 | 0.616 | 0.549 | 0.607 | 0.15 or more (stretch) |
+| training time of a byte (us) | 112 | 86 | 95 | 130 | 20 or less (stretch, not met) |
+| CPU time of the bench (s) | 456 | 426 | 476 | 535 | 3 min (not met, pending) |
 
 The margin at 1e-12 is an estimate that assumes 2 mV rms input noise, 1 ps
 rms random jitter, random data and correct previous decisions.
 
-The logic bench gave 2 failed cases of 14
-(board and flat_top on the regenerated tt parameters, listed), cal_fail_flagged =
-1 and 0 unknown outputs
-after reset in Icarus, in 190 CPU seconds.
+The logic bench gave 2 failed cases of 14 (listed on
+`signoff/pending`), cal_fail_flagged = 1 and
+0 unknown outputs after reset in Icarus, in
+166 CPU seconds. Its cases still carry the tt block
+parameters of the circuits before the receiver and strobe repairs.
 
-The block benches' figures are listed below, from the same run.
+The block benches' figures are listed below, from the same run. The offset
+bench draws 48 fixed seeds of threshold mismatch (20 mV over the square root
+of the fin count) on every device of the summer, tap DAC and slicer, and of
+the strobe path for the duty-cycle figure.
 
 | Figure (block benches, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| resolve time, 20 mV, tap settled within 10% (ps) | 48.0 | 70.1 | 56.6 | 43.2 | 90 or less at ss |
-| tap span referred to the pad (mV) | 88.4 | 105.8 | 74.6 | 70.6 | 70 or more |
-| DFE loop slack, clk_b 3 ps early (ps) | 44.9 | 23.0 | 35.5 | 58.5 | 0 or more (own row) |
-| summer gain at tap code 0 / 31 | 1.91 / 1.66 | 1.28 / 0.89 | 2.46 / 2.25 | 2.29 / 2.17 | |
-| strobe range (UI) | 1.98 | 1.97 | 1.97 | 1.99 | 1 or more at ss |
-| largest strobe step (ps) | 3.01 | 3.61 | 3.72 | 1.82 | 5 or less at ss |
-| strobe reversals | 2 | 5 | 4 | 0 | 0 (not met, pending) |
-| clock duty-cycle error (ps) | 3.3 | 6.8 | 3.5 | 2.9 | |
+| resolve time, 20 mV, tap settled within 10% (ps) | 49.6 | 57.3 | 57.2 | 38.1 | 90 or less at ss |
+| tap span referred to the pad (mV) | 108.6 | 147.5 | 99.7 | 84.5 | 70 or more |
+| DFE loop slack, clk_b 16 ps early, toggling pad (ps) | 0.8 | 4.3 | 2.3 | 0.8 | 0 or more (own row) |
+| summer gain at code 31, previous 0 / 1 | 1.89 / 1.82 | 1.47 / 1.50 | 2.38 / 2.14 | 2.04 / 1.96 | within 20% |
+| offset at 3 sigma, worst of codes 0 and 31 and both states (mV) | 14.5 | 14.6 | 14.0 | 14.6 | 15 or less |
+| offset samples | 48 | 48 | 48 | 48 | 30 or more |
+| duty-cycle error at the slicers' clock pins, 3 sigma (ps) | 21.7 | 15.6 | 17.0 | 33.0 | 3 (budget, pending) |
+| strobe range (UI) | 2.00 | 2.00 | 2.00 | 2.00 | 1 or more at ss |
+| largest strobe step, either edge (ps) | 1.44 | 1.40 | 1.33 | 1.75 | 5 or less at ss |
+| strobe reversals, either edge, wrap included | 0 | 0 | 0 | 0 | 0 |
+| codes whose two reads differ by more than 0.2 ps | 60 | 93 | 65 | 34 | 0 (own row) |
+| settled clock duty-cycle error (ps) | 2.12 | 3.00 | 2.52 | 1.56 | |
+| interpolator input edge, 10 to 90% (ps) | 68.0 | 57.2 | 58.8 | 71.3 | 60 or more at ff_cold (design rule) |
+| sampling-point drift against the DQ path per 10 C (ps) | 0.22 | 0.49 | 1.58 | 0.30 | |
+| temperature step that moves it by 0.05 UI (C) | 232 | 107 | 33 | 176 | |
 | edges with a parked strobe / false edges at release | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
-| CPU time of the strobe bench | 3551 s | 3455 s | 3599 s | 3734 s | 20 min (not met, corners work) |
+| CPU time of the strobe / offset / resolve bench (s) | 2873 / 1915 / 96 | 2712 / 1820 / 82 | 2831 / 1946 / 89 | 2991 / 2405 / 107 | 20 / 4 / 2 min |
 
-The benches print their own CPU time. In the run at f88eb44 the lane bench took 1,105 to 1,981 CPU seconds a corner (the transient alone 728 to 1,550; ff_cold runs at a 2 ps maximum step), the model bench 384 to 454, the resolve bench 87 to 93, the logic bench 190 to 190 and the strobe bench, which sweeps all 256 codes at a 1 ps step, 3,455 to 3,734. The whole `.ci/run` took 371 CPU minutes (user and system time from `/usr/bin/time`) and 1:06:12 (h:mm:ss) on this 8-core machine, against the 200 CPU minutes that a 2-core CI machine allows. This and the lane's miss of its 15-minute budget are listed (ci_cpu, lane_cpu).
+The benches print their own CPU time. In the run at 0958c65 the lane bench took 1,242 to 2,170 CPU seconds a corner (the transient alone 830 to 1,681; ff_cold runs at a 2 ps maximum step), the model bench 426 to 535, the strobe bench 2,712 to 2,991, the offset bench 1,820 to 2,405, the resolve bench 82 to 107 and the logic bench 166 to 166. The whole `.ci/run` took 471 CPU minutes (user and system time from `/usr/bin/time`) and 1:05:50 (h:mm:ss) on this 8-core machine, against the 200 CPU minutes that a 2-core CI machine allows. This and the benches' misses of their budgets are listed (ci_cpu, lane_cpu, model_cpu, strobe_cpu, offset_cpu, logic_cpu).
 
-The offset bench, the wire-load report, the logic's OpenROAD flow, the
-package-on-package lane and the planted faults are not built yet, and their
-rows stand on `signoff/pending` with every other open item. The channel
-losses (8.00 dB and 3.00 dB at 4.8 GHz) are in `doc/plots/channel_loss.png`,
-from the channel model. `doc/plots/training_trace.png` (the three eye widths
-against the tap code on both channels, with the trained and the
-brute-force codes) and `doc/plots/bathtub.png` come from the model bench at
-ss_hot (`make plots`, a development run on the tree of commit 269ae78). `doc/plots/eye_tt.png`
-is from the first lane, before this training work, with its stated codes.
+The wire-load report (`make wireloads`) was not run on this commit, and of
+the crossed corners (`make crossed`) only the resolve bench (at all four)
+and the deserialiser bench (at two) were run, with their misses listed
+(crossed_corners), and the logic's OpenROAD flow, the package-on-package lane and the
+planted faults are not built yet. Their rows stand on `signoff/pending` with
+every other open item. The channel losses (8.00 dB and 3.00 dB at 4.8 GHz)
+are in `doc/plots/channel_loss.png`, from the channel model.
+`doc/plots/training_trace.png` (the three eye widths against the tap code on
+both channels, with the trained and the brute-force codes) and
+`doc/plots/bathtub.png` come from the model bench at ss_hot (`make plots`, a
+development run on the tree of commit 269ae78, before the receiver and
+strobe repairs). `doc/plots/eye_tt.png` is from the first lane, before the
+training work, with its stated codes.
 
 ## Set-up and use
 
