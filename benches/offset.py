@@ -19,6 +19,12 @@ from samphire import lane, netlist, spice, strobe             # noqa: E402
 from samphire.measure import offset as measure                # noqa: E402
 from samphire.measure.latency import crossings                # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import strobe as strobe_bench                                 # noqa: E402
+from resolve import bench_cells                               # noqa: E402
+
+pwl, steps = strobe_bench.pwl, strobe_bench.steps
+
 RECEIVER = ["rx_summer", "tap_dac", "slicer"]
 CLOCK    = ["dqs_rx", "delay_bias", "delay_cell", "interp_xor", "interp_mux",
             "interp_mix", "interp_therm", "interp_buf", "interp_restore", "inv",
@@ -80,30 +86,6 @@ DCD_STEP      = 4e-12
 # ----------------------------------------------------------------------------
 # Netlist expansion
 # ----------------------------------------------------------------------------
-def fet(name, d, g, s, b, model, nfin):
-    """One bench transistor with the junction areas of the design notes."""
-    return ("%s %s %s %s %s %s l=20n nfin=%d asej=%.4g adej=%.4g psej=%.4g pdej=%.4g"
-            % (name, d, g, s, b, model, nfin, nfin * 1.188e-15, nfin * 1.188e-15,
-               (nfin * 54 + 88) * 1e-9, (nfin * 54 + 88) * 1e-9))
-
-
-def bench_cells():
-    """Clock driver and deserialiser input, drawn as transistors."""
-    return "\n".join([
-        ".subckt bench_clock_driver a y vdd vss",
-        fet("N1", "mid", "a", "vdd", "vdd", "pmos_lvt", 2),
-        fet("N2", "mid", "a", "vss", "vss", "nmos_lvt", 2),
-        fet("N3", "y", "mid", "vdd", "vdd", "pmos_lvt", 4),
-        fet("N4", "y", "mid", "vss", "vss", "nmos_lvt", 4),
-        ".ends bench_clock_driver",
-        ".subckt bench_deserialiser_input d vdd vss",
-        fet("N1", "x", "vdd", "d", "vss", "nmos_lvt", 2),
-        fet("N2", "x", "vss", "d", "vdd", "pmos_lvt", 2),
-        fet("N3", "y", "x", "vdd", "vdd", "pmos_lvt", 4),
-        fet("N4", "y", "x", "vss", "vss", "nmos_lvt", 4),
-        ".ends bench_deserialiser_input", ""])
-
-
 def library(ctx, levels=()):
     """The cells, the SPICE levels and the bench cells as one text."""
     texts = [Path(ctx.netlist).read_text()]
@@ -473,21 +455,6 @@ def slice_devices(ctx, lib):
 # ----------------------------------------------------------------------------
 # Duty cycle at the slicers' clock pins
 # ----------------------------------------------------------------------------
-def pwl(points):
-    return "pwl(" + " ".join("%.6e %s" % (t, v if isinstance(v, str) else "%.4g" % v)
-                             for t, v in points) + ")"
-
-
-def steps(changes, first, edge):
-    points, level = [(0.0, first)], first
-    for time, value in changes:
-        if value == level:
-            continue
-        points += [(time, level), (time + edge, value)]
-        level = value
-    return points
-
-
 def strobe_source(complement, start=0.0, cycles=RUN_IN_CYCLES + SAMPLE_CYCLES + 2):
     """One strobe pad's source from the time start of the run-in onwards."""
     high, low = ("{vddq}", 0.0) if not complement else (0.0, "{vddq}")
