@@ -12,7 +12,7 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from samphire import spice                                        # noqa: E402
+from samphire import lane, spice                                  # noqa: E402
 from samphire.measure.bits import (check_bits, check_number,      # noqa: E402
                                    check_vdd, check_waveform, compare,
                                    sample_logic)
@@ -246,6 +246,13 @@ wrdata %s %s
 """ % (STEP * 1e12, tstop * 1e12, extra, data_file, " ".join(vectors))
 
 
+def operating_point(ctx, lines):
+    """The lane's start for a deck: every latch and flip-flop held at its
+    reset state, with the lane's operating-point options. From a free start
+    the window deck's operating point failed at ss_cold_high (node ck)."""
+    return lane.held_state(ctx, "\n".join(lines), ctx.params["vdd"]) + [lane.OPERATING_POINT]
+
+
 # ----------------------------------------------------------------------------
 # Flip-flop window
 # ----------------------------------------------------------------------------
@@ -278,6 +285,7 @@ def flop_window(corner, cell="dff"):
                 lines.append("xl%s_%d q%s l%s_%d vdd 0 inv" % (tag, j, tag, tag, j))
             vectors += ["v(clk%s)" % tag, "v(d%s)" % tag, "v(q%s)" % tag]
     data_file = "window.txt"
+    lines += operating_point(ctx, lines)
     lines.append(control(tstop, vectors, data_file))
     spice.run("\n".join(lines), ctx.workdir, "window", tstop=tstop)
     wave = spice.read_wrdata(ctx.workdir / data_file)
@@ -336,6 +344,7 @@ def divider_toggle(corner, period, cycles=16):
     for cell in ("dff", "dffr"):
         for k in range(4):
             lines.append("xl_%s%d q_%s l_%s%d vdd 0 inv" % (cell, k, cell, cell, k))
+    lines += operating_point(ctx, lines)
     lines.append(control(tstop, ["v(clk)", "v(q_dff)", "v(q_dffr)"], "toggle.txt"))
     spice.run("\n".join(lines), ctx.workdir, "toggle", tstop=tstop)
     wave = spice.read_wrdata(ctx.workdir / "toggle.txt")
@@ -381,6 +390,7 @@ def clk_buf_timing(corner, cycles=12):
     for phase in ("a", "b"):
         lines.append("Cslicer_%s clk_%s 0 {%g*cscale}" % (phase, phase, SLICER_PIN))
         lines.append("xload_%s 0 clk_%s q_%s qb_%s vdd 0 dff" % (phase, phase, phase, phase))
+    lines += operating_point(ctx, lines)
     lines.append(control(tstop, ["v(clk_in)", "v(clk_a)", "v(clk_b)"], "clk_buf.txt"))
     spice.run("\n".join(lines), ctx.workdir, "clk_buf", tstop=tstop)
     wave = spice.read_wrdata(ctx.workdir / "clk_buf.txt")
@@ -420,6 +430,7 @@ def pin_caps(corner):
         lines.append("Vsense_%s %s_src %s 0" % (pin, pin, pin))
     lines.append("xdes d clks clkr clk4 q0 q1 q2 q3 vdd 0 des_1to4")
     vectors = ["i(vsense_%s)" % pin for pin in pins]
+    lines += operating_point(ctx, lines)
     lines.append(control(tstop, vectors, "pins.txt"))
     spice.run("\n".join(lines), ctx.workdir, "pins", tstop=tstop)
     wave = spice.read_wrdata(ctx.workdir / "pins.txt")
@@ -493,6 +504,7 @@ def deserialiser(corner, window):
         vectors += ["v(q%s%d)" % (phase, k) for k in range(4)]
         vectors += ["v(xdes_%s.%s)" % (phase, node) for node in
                     ("held", "r0", "r1", "r2", "r3")]
+    lines += operating_point(ctx, lines)
     lines.append(control(tstop, vectors, "des.txt", measures))
     figures = spice.run("\n".join(lines), ctx.workdir, "des", tstop=tstop)
     wave = spice.read_wrdata(ctx.workdir / "des.txt")

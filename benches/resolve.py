@@ -40,11 +40,26 @@ ENERGY_CODE      = 16
 RSHUNT           = 1e9
 BIAS_SHUNT       = 1e6
 
-# clk_b lead over its ideal complement: the settled duty-cycle error and its
-# 3-sigma mismatch share from the offset bench at ss_hot (0.4 and 15.6 ps),
-# rounded up. tt's and ff_cold's mismatch shares are larger (21.7 and 33.0
-# ps), which this does not cover.
-DUTY_CYCLE_ERROR = 16e-12
+# clk_b lead over its ideal complement at each locked corner: the offset
+# bench's dcd_3sigma_ps (mean magnitude plus 3 sigma over 48 seeds, which
+# holds the settled error) from the clean-clone run at 0958c65, rounded up
+# to whole ps. A crossed corner takes the locked corner of its process
+# nearest in temperature, because the offset bench was not run there.
+DUTY_CYCLE_ERROR = {"tt": 22e-12, "ss_hot": 16e-12, "ss_cold": 18e-12, "ff_cold": 34e-12}
+
+
+def duty_cycle_error(corner):
+    """clk_b's lead at a locked, crossed or wire-scaled corner."""
+    entry = spice.corner_entry(corner)
+    base = entry["name"][:-len(spice.WIRE_SUFFIX)] if entry["name"].endswith(
+        spice.WIRE_SUFFIX) else entry["name"]
+    if base in DUTY_CYCLE_ERROR:
+        return DUTY_CYCLE_ERROR[base]
+    locked = spice.corners()
+    same = [name for name in DUTY_CYCLE_ERROR if locked[name]["process"] == entry["process"]]
+    if not same:
+        raise ValueError("no duty-cycle error for process %r" % entry["process"])
+    return DUTY_CYCLE_ERROR[min(same, key=lambda name: abs(locked[name]["temp"] - entry["temp"]))]
 
 
 # ----------------------------------------------------------------------------
@@ -222,9 +237,9 @@ def pad_source(name, node, pad):
             "C%s %s 0 {%g*cscale}" % (name, node, PAD_CAP)]
 
 
-def clock_sources(suffix, vdd):
+def clock_sources(suffix, vdd, lead):
     """clk_a and clk_b through 100 ohm and transistor drivers; clk_b leads
-    its ideal complement by DUTY_CYCLE_ERROR."""
+    its ideal complement by lead."""
     delay = FIRST_EDGE - 25e-12 - CLOCK_EDGE / 2
     high = UI - CLOCK_EDGE
     names = {side: "clk_%s%s" % (side, suffix) for side in ("a", "b")}
@@ -232,7 +247,7 @@ def clock_sources(suffix, vdd):
         "Vclk_a%s %s_src 0 pulse(0 %g %.6g %g %g %.6g %.6g)"
         % (suffix, names["a"], vdd, delay, CLOCK_EDGE, CLOCK_EDGE, high, PERIOD),
         "Vclk_b%s %s_src 0 pulse(%g 0 %.6g %g %g %.6g %.6g)"
-        % (suffix, names["b"], vdd, delay - DUTY_CYCLE_ERROR, CLOCK_EDGE, CLOCK_EDGE, high,
+        % (suffix, names["b"], vdd, delay - lead, CLOCK_EDGE, CLOCK_EDGE, high,
            PERIOD),
         "Rclk_a%s %s_src %s_in %g" % (suffix, names["a"], names["a"], CLOCK_RES),
         "Rclk_b%s %s_src %s_in %g" % (suffix, names["b"], names["b"], CLOCK_RES),
@@ -240,7 +255,7 @@ def clock_sources(suffix, vdd):
         "Xclk_b%s %s_in %s vdd 0 bench_clock_driver" % (suffix, names["b"], names["b"])]
 
 
-def energy_pair(pad, vdd):
+def energy_pair(pad, vdd, lead):
     """A second pair built from the cells, with one supply for each kind of
     block, on its own pad, Vref, clocks and bias sinks."""
     lines = ["", "* energy pair: dfe_pair's netlist with a supply per block",
@@ -249,7 +264,7 @@ def energy_pair(pad, vdd):
              "Vdd_slc vdd_slc 0 %g" % vdd,
              "Vvref_e vref_e_src 0 %g" % VREF,
              "Rvref_e vref_e_src vref_e %g" % VREF_RES]
-    lines += pad_source("pad_e", "in_e", pad) + clock_sources("_e", vdd)
+    lines += pad_source("pad_e", "in_e", pad) + clock_sources("_e", vdd, lead)
     for side, other in (("a", "b"), ("b", "a")):
         lines += bias_sink("ibias_e%s" % side, IBIAS) + bias_sink("iref_e%s" % side, IREF)
         lines += [
@@ -276,7 +291,7 @@ def tran_deck(ctx, code, pad, energy=False):
             "Rvref vref_src vref %g" % VREF_RES]
     body += pad_source("pad", "in", pad)
     body += code_sources(code, vdd)
-    body += [""] + clock_sources("", vdd) + [
+    body += [""] + clock_sources("", vdd, duty_cycle_error(ctx.corner)) + [
         "",
         "Xpair in vref clk_a clk_b code0 code1 code2 code3 code4 ibias_a ibias_b"
         " iref_a iref_b qa qa_b qb qb_b vdd 0 dfe_pair",
@@ -286,7 +301,7 @@ def tran_deck(ctx, code, pad, energy=False):
         "Xdes_qb_b qb_b vdd 0 bench_deserialiser_input"]
     saved = ["clk_a", "clk_b", "qa", "qa_b", "qb", "qb_b", "vd_b", "tap_b", "supply"]
     if energy:
-        body += energy_pair(pad, vdd)
+        body += energy_pair(pad, vdd, duty_cycle_error(ctx.corner))
         saved += ["supply_sum", "supply_dac", "supply_slc"]
     body += [".option rshunt=%g klu" % RSHUNT, ".end"]
     deck = netlist.add_wire_loads("resolve bench: code %d\n" % code + "\n".join(body),
@@ -414,7 +429,7 @@ def run(corner=None):
     figures["resolve_ps"] = measure.worst(resolve)[1] * 1e12
     figures["loop_slack_ps"] = measure.worst(slack, largest=False)[1] * 1e12
     figures["supply_ma"] = max(supply.values()) * 1e3
-    figures["duty_cycle_error_ps"] = DUTY_CYCLE_ERROR * 1e12
+    figures["duty_cycle_error_ps"] = duty_cycle_error(ctx.corner) * 1e12
     return figures, resolve, slack
 
 

@@ -82,8 +82,10 @@ PARK_HOLD      = 0.3e-9
 CASE_STEP      = 5e-12
 
 # sweep: two parts of 128 codes, each a run-in at its first code, then one
-# code every two strobe periods
+# code every three strobe periods (two reads of each edge kind, the first
+# 1.5 periods or more after the change)
 PARTS          = 2
+CODE_PERIODS   = 3
 # The sweep and drift runs hold the static preamble from t = 0, the state
 # that the reset state of dqs_rx holds. From both pads at 0 V source
 # stepping met a singular dqs_rx node at ss_cold.
@@ -430,23 +432,27 @@ class Estimate:
 def sweep_plan(codes, estimate):
     """Code changes and read slots of one sweep part.
 
-    The first code runs in for RUN_IN periods. Each later code changes
-    MIX_GUARD after the mixing node formed the rising edge of the previous
-    code's second read, so it is read on the next two rising edges (one and
-    two periods after the change) and the two falling edges between them.
-    The slot of a code starts a quarter period after the clk edge of the
-    previous code's second read.
+    The first code runs in for RUN_IN periods and is read on the last two
+    rising edges and the two falling edges before them. Every later code
+    lasts CODE_PERIODS (three) periods: it changes MIX_GUARD after the
+    mixing node formed the previous code's second rising read, and is read
+    on the rising edges two and three periods after the change and on the
+    falling edges 1.5 and 2.5 periods after it. The edges half a period and
+    one period after the change are not read, so the weight nets have at
+    least 1.5 periods before any read. A slot runs from 1.25 periods after
+    the previous code's last read to a quarter period after its own.
     """
     lead = estimate.mix_lead
     changes, slots = [(0.0, codes[0])], []
-    second = estimate.edges(codes[0], SWEEP_START + (RUN_IN - 1) * PERIOD,
-                            SWEEP_START + RUN_IN * PERIOD)[0]
-    for number, code in enumerate(codes):
-        if number:
-            change = second - lead + MIX_GUARD
-            changes.append((change, code))
-            second = second + 2 * PERIOD + estimate.rise(code) - estimate.rise(codes[number - 1])
-        slots.append((second - 2 * PERIOD + PERIOD / 4, second + PERIOD / 4))
+    last = estimate.edges(codes[0], SWEEP_START + (RUN_IN - 1) * PERIOD,
+                          SWEEP_START + RUN_IN * PERIOD)[0]
+    slots.append((last - 2 * PERIOD + PERIOD / 4, last + PERIOD / 4))
+    for number, code in enumerate(codes[1:], start=1):
+        changes.append((last - lead + MIX_GUARD, code))
+        moved = estimate.rise(code) - estimate.rise(codes[number - 1])
+        slots.append((last + (CODE_PERIODS - 1.75) * PERIOD + moved,
+                      last + CODE_PERIODS * PERIOD + moved + PERIOD / 4))
+        last = last + CODE_PERIODS * PERIOD + moved
     tstop = slots[-1][1] + PERIOD / 2
     cycles = int(numpy.ceil((tstop - SWEEP_START) / PERIOD)) + 1
     return {"changes": changes, "slots": slots, "tstop": tstop, "cycles": cycles}
@@ -492,7 +498,7 @@ def read_sweep(waves, plan, vdd):
     result["first"] = float(rises[0] - reference[0])
 
     # slicer pins on each code's second rising read and the clk_b edge
-    # before it, which came from the code's second falling read
+    # before it, which came from one of the code's two falling reads
     pins_a = measure.crossings(t, waves[node(SLICER_A)], vdd / 2, True)
     pins_b = measure.crossings(t, waves[node(SLICER_B)], vdd / 2, True)
     reads = result["rise"]["reads"][:, 1]

@@ -359,11 +359,23 @@ code 31 is 1.47 to 2.38 over the four corners (``gain_lo_code31``).
 7.5 L5, loop slack
 ------------------
 
-``clk_b`` leads by ``DUTY_CYCLE_ERROR`` (10 ps), the pad changes at every
-UI boundary in the loop case, and the settled references are DC values
-taken before any clock. ``loop_slack_ps`` is 6.8 to 10.4 ps over the four
-corners. The value of ``DUTY_CYCLE_ERROR`` follows the strobe testbench and
-may be restated.
+``clk_b`` leads by the corner's duty-cycle error at 3 sigma, the pad
+changes at every UI boundary in the loop case, and the settled references
+are DC values taken before any clock. The lead is the offset bench's
+``dcd_3sigma_ps`` from the clean-clone run at 0958c65, rounded up to whole
+ps: 22, 16, 18 and 34 ps at tt, ss_hot, ss_cold and ff_cold. A crossed
+corner takes the value of the locked corner of its process nearest in
+temperature, and a corner with doubled wire loads that of its locked
+corner, because the offset bench was not run there to set them.
+
+With a single 16 ps lead (ss_hot's) at every corner, ``loop_slack_ps`` was
+0.8, 4.3, 2.3 and 0.8 ps. With each corner's own lead, run by hand on this
+tree, it is 0.31 ps at ss_cold, and at tt and ff_cold summer B's output has
+not entered its band by the ``clk_b`` edge, which the bench prints as its
+floor of -3 ps. The row dfe_loop_slack stays pending: the duty-cycle error
+with mismatch is five to eleven times the 3 ps of the architecture's
+budget (section 4.4), and the repair belongs in the strobe path (pending
+strobe_dcd), not in the loop.
 
 7.6 P4, tap span margin
 -----------------------

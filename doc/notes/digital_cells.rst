@@ -144,7 +144,9 @@ slicer A and one as slicer B. Each gets a PRBS7 stream of 40 bits (seeds
 complementary PWL sources through an inverter and an inv4 each. clk4 comes
 from a pair of dffr in a Johnson count on the inverted clk_a, buffered by
 an inverter and an inv4, and released from reset once. Each output carries
-1 fF.
+1 fF. Every deck of the bench starts from the lane's reset state (initial
+conditions on every latch and flip-flop, the lane's operating-point
+options, source stepping as the one method).
 
 The words are read in the middle of each word period and aligned once with
 the sent bits at an offset of at most 16 bits. The run fails unless every
@@ -208,3 +210,13 @@ The first clk_buf used a 4-fin pass gate. At tt its rising crossings were
 The first deserialiser testbench sent 64 bits at a 0.5 ps step and took
 8 minutes at tt. It now sends 40 bits at a 1 ps step, and a whole run at
 one corner takes about 5 minutes.
+
+The flip-flop window deck (62 dff or dffr and their clock fan-out) started
+from a free operating point. At the crossed corner ss_cold_high (ss, -40 C,
+VDD 0.735 V) that operating point failed with a timestep too small at node
+``ck`` (``make crossed`` on commit 0958c65), because nothing set the
+bistable flip-flops. Every deck of the bench now holds each latch and
+flip-flop at the lane's reset state with the lane's operating-point
+options. The bench then ran whole at ss_cold_high by hand (0 errors in 40
+bits on both deserialisers, dff setup 18.1 ps and hold -5.8 ps, 378 CPU
+seconds).

@@ -41,23 +41,53 @@ drift           code 128 at the corner, 10 C hotter and 10 mV more VDD (2 ps),
 
 Each sweep run holds the static preamble from t = 0 at its first code,
 opens the gate at 0.1 ns, releases ``rst`` at 0.3 ns and toggles the strobe
-from 0.5 ns. The first code runs in for nine periods. Every later code is
-applied 20 ps after the mixing node (``xqi.mix``) formed the rising edge of
-the previous code's second read, so the weight nets have about one period before
-the next rising edge. The code is then read on two rising edges of ``clk``
-one period apart and on the two falling edges between them, and the next
-code follows two periods after it. The change times come from the release
-cases (delay by code, interpolated between the four codes, and the mixing
-node's lead on ``clk``, 77 to 78 ps at ss_hot), and the two reads of a code
-are taken in a slot that starts a quarter period after the clock edge of
-the previous code's second read. Each code's delay is taken from its second
-read, from the strobe's zero crossing at the pads to ``clk`` at VDD/2, on
-both edges.
+from 0.5 ns. The first code runs in for nine periods and is read on its
+last two rising edges and the two falling edges before them. Every later
+code lasts three periods. It is applied 20 ps after the mixing node
+(``xqi.mix``) formed the previous code's second rising read, and it is read
+on the falling edges 1.5 and 2.5 periods after the change and on the rising
+edges two and three periods after it. The falling edge half a period and
+the rising edge one period after the change are not read. The change times
+come from the release cases (delay by code, interpolated between the four
+codes, and the mixing node's lead on ``clk``, 77 to 78 ps at ss_hot), and
+the reads of a code are taken in a slot from 1.25 periods after the
+previous code's last read to a quarter period after its own. Each code's
+delay is taken from its second read, from the strobe's zero crossing at
+the pads to ``clk`` at VDD/2, on both edges.
 
-The first falling read of a code comes only half a period after the change,
-because a code lasts two periods and one edge kind must come first. The
-falling half of the settle check is therefore twice as strict as the one
-period that the architecture gives the weight nets.
+The first reads come this late because of the thermometer weight nets.
+Their decoder (``interp_xor``, a NOR or NAND, ``inv4`` and
+``interp_therm``) moves them only 77 to 89 ps after the code edge starts,
+against 11 to 25 ps for the binary nets ``s0`` and ``s1``, and they are
+within 5% of VDD 107 to 111 ps after it (ss_hot, one step from code 15 to
+16). The mixer inputs start their edge about 69 ps before the mixing node
+crosses, so a read one period after the change leaves the weights only a
+few ps past that 5%. The sweep went through three schedules at ss_hot:
+
+==========================  =========  ==========  ===========  ==========
+Schedule                    Failures   Fall (ps)   Rise (ps)    Sweep CPU
+==========================  =========  ==========  ===========  ==========
+2 periods, reads at 0.5/1   93         4.77        0.21         2353 s
+2.5 periods, alternating    22         0.43        0.11         2609 s
+3 periods, reads at 1.5/2   see README
+==========================  =========  ==========  ===========  ==========
+
+Failures counts the codes whose two reads differ by more than 0.2 ps, and
+the columns Fall and Rise give the largest difference on each edge. The
+first row is the clean-clone run at 0958c65, the second a run of the bench
+by hand on this tree. With two periods a code one edge kind had to come
+first, and its first read came half a period after the change, about
+84 ps. With two and a half periods the code changed after the previous
+code's last read of either kind, so each kind was first read one period
+after the change, and the 22 codes that still failed were all thermometer
+steps (multiples of four) read on the falling edge one period after the
+change. A run of codes 13 to 17 by hand (ss_hot) gave the same kind of
+miss on the rising edge (0.145 ps at code 16) with the change 20 ps after
+the mixing node and 0.048 ps with it 10 ps before, with the previous
+code's reads unchanged within 0.03 ps, so a residue of the thermometer
+nets' settling was read. The bench takes three periods (about 20% more
+sweep time than two and a half). A decoder whose thermometer nets move as
+early as ``s0`` would let the sweep return to two and a half periods.
 
 2.2 Figures of the sweep
 ------------------------
