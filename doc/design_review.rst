@@ -210,18 +210,21 @@ rebuilt for L1 to L9, P1, P2, P4 and P5, and the tests named below run in
      - The loop-slack case advances clk_b by 3 ps against a measured 4.2
        to 8.2 ps, holds the pad still and takes its reference after clk_b.
      - optimistic dfe_loop_slack
-     - clk_b advanced by 16 ps (the settled 0.4 ps and the offset bench's
-       15.6 ps at 3 sigma, ss_hot), a toggling pad, DC references.
-     - resolve loop_slack_ps at every corner (0.8 to 4.3 ps). The offset
-       bench's 21.7 and 33.0 ps at tt and ff_cold are not covered, and the
-       crossed corners give -0.8 and -3.0 ps (pending strobe_dcd and
-       crossed_corners).
+     - clk_b advanced by each corner's duty-cycle error at 3 sigma from
+       the offset bench (22, 16, 18 and 34 ps at tt, ss_hot, ss_cold and
+       ff_cold), a toggling pad, DC references.
+     - resolve loop_slack_ps at every corner. With these leads the loop
+       is not settled at tt and ff_cold (pending dfe_loop_slack), because
+       the duty-cycle error with mismatch is far over its 3 ps budget
+       (pending strobe_dcd).
    * - L6
      - The strobe sweep read codes before the weight nets settled, and
        never judged the wrap step or the falling edge.
      - mis-measures strobe_monotonic
      - Thermometer MSBs (15 cells of 4 units) with binary LSBs, weight
-       nets settled within 112 ps at ss_hot, a two-read settle check.
+       nets settled within 112 ps at ss_hot, a two-read settle check with
+       each code held three periods and first read 1.5 periods after its
+       change.
      - strobe bench settle_failures (own row strobe_settled), reversals and
        max_step_ps on both edges over all 256 codes with the wrap.
    * - L7

@@ -69,13 +69,17 @@ Schedule                    Failures   Fall (ps)   Rise (ps)    Sweep CPU
 ==========================  =========  ==========  ===========  ==========
 2 periods, reads at 0.5/1   93         4.77        0.21         2353 s
 2.5 periods, alternating    22         0.43        0.11         2609 s
-3 periods, reads at 1.5/2   see README
+3 periods, reads at 1.5/2   0          0.08        0.11         3231 s
 ==========================  =========  ==========  ===========  ==========
 
 Failures counts the codes whose two reads differ by more than 0.2 ps, and
 the columns Fall and Rise give the largest difference on each edge. The
 first row is the clean-clone run at 0958c65, the second a run of the bench
-by hand on this tree. With two periods a code one edge kind had to come
+by hand on the work tree just before commit 4d501dd, with the sweep at two
+and a half periods, and the third the clean-clone run at 4d501dd (all ss_hot). In that
+run no code failed at any corner, and the largest difference was 0.17 ps
+(tt 0.165 ps, ss_cold 0.119 ps, ff_cold 0.174 ps, all rising), so ff_cold
+keeps only 0.026 ps of the 0.2 ps. With two periods a code one edge kind had to come
 first, and its first read came half a period after the change, about
 84 ps. With two and a half periods the code changed after the previous
 code's last read of either kind, so each kind was first read one period

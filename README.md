@@ -28,7 +28,7 @@ each corner, closes its loops.
 
 The figures below come from the schematic (transistor netlists with the
 0.15 fF wire loads, no layout) and from the link model, from the
-`signoff run` that `.ci/run` made on a clean clone at commit 0958c65 with an
+`signoff run` that `.ci/run` made on a clean clone at commit 4d501dd with an
 empty HOME. That run passed: `make check` ended with SIGNOFF OPEN, because everything that failed stands on `signoff/pending`. Each lane run simulates one burst, so 128 read bits and 32 write
 bits were compared at each corner, which proves no low error rate. The
 lane's codes are those that the training logic found on the model at the
@@ -50,7 +50,7 @@ The lane bench's figures are listed below for each corner.
 | word framing against an alignment search (bits) | 0 | 0 | 0 | 0 | 0 (own row) |
 | trained codes: Vref / tap / strobe | 44 / 17 / 220 | 43 / 12 / 150 | 41 / 15 / 190 | 47 / 23 / 16 | from the logic |
 | ODT code (ohm) | 16 (39.5) | 20 (40.5) | 18 (40.7) | 12 (41.0) | nearest 40 ohm |
-| CPU time of the bench (s) | 1386 | 1242 | 1403 | 2170 | 15 min (not met, pending) |
+| CPU time of the bench (s) | 1380 | 1271 | 1403 | 2086 | 15 min (not met, pending) |
 
 The model bench's figures are listed below. The model trains two bytes of
 16 bits on each channel with the logic in Icarus, and a third byte with the
@@ -65,7 +65,7 @@ closed bit on the board channel.
 | closed bit flagged, and no other | 1 | 1 | 1 | 1 | 1 |
 | timing margin at an estimated 1e-12 (UI) | 0.603 | 0.616 | 0.549 | 0.607 | 0.15 or more (stretch) |
 | training time of a byte (us) | 112 | 86 | 95 | 130 | 20 or less (stretch, not met) |
-| CPU time of the bench (s) | 456 | 426 | 476 | 535 | 3 min (not met, pending) |
+| CPU time of the bench (s) | 404 | 377 | 404 | 485 | 3 min (not met, pending) |
 
 The margin at 1e-12 is an estimate that assumes 2 mV rms input noise, 1 ps
 rms random jitter, random data and correct previous decisions.
@@ -73,7 +73,7 @@ rms random jitter, random data and correct previous decisions.
 The logic bench gave 2 failed cases of 14 (listed on
 `signoff/pending`), cal_fail_flagged = 1 and
 0 unknown outputs after reset in Icarus, in
-166 CPU seconds. Its cases still carry the tt block
+152 CPU seconds. Its cases still carry the tt block
 parameters of the circuits before the receiver and strobe repairs.
 
 The block benches' figures are listed below, from the same run. The offset
@@ -83,25 +83,26 @@ the strobe path for the duty-cycle figure.
 
 | Figure (block benches, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| resolve time, 20 mV, tap settled within 10% (ps) | 49.6 | 57.3 | 57.2 | 38.1 | 90 or less at ss |
+| resolve time, 20 mV, tap settled within 10% (ps) | 50.1 | 57.3 | 57.2 | 39.1 | 90 or less at ss |
 | tap span referred to the pad (mV) | 108.6 | 147.5 | 99.7 | 84.5 | 70 or more |
-| DFE loop slack, clk_b 16 ps early, toggling pad (ps) | 0.8 | 4.3 | 2.3 | 0.8 | 0 or more (own row) |
+| DFE loop slack, clk_b early by the corner's duty-cycle error at 3 sigma, toggling pad (ps; -3 is the floor for a loop not settled) | -3.0 | 4.3 | 0.3 | -3.0 | 0 or more (own row) |
+| clk_b lead in the loop case (ps) | 22 | 16 | 18 | 34 | |
 | summer gain at code 31, previous 0 / 1 | 1.89 / 1.82 | 1.47 / 1.50 | 2.38 / 2.14 | 2.04 / 1.96 | within 20% |
 | offset at 3 sigma, worst of codes 0 and 31 and both states (mV) | 14.5 | 14.6 | 14.0 | 14.6 | 15 or less |
 | offset samples | 48 | 48 | 48 | 48 | 30 or more |
 | duty-cycle error at the slicers' clock pins, 3 sigma (ps) | 21.7 | 15.6 | 17.0 | 33.0 | 3 (budget, pending) |
 | strobe range (UI) | 2.00 | 2.00 | 2.00 | 2.00 | 1 or more at ss |
-| largest strobe step, either edge (ps) | 1.44 | 1.40 | 1.33 | 1.75 | 5 or less at ss |
+| largest strobe step, either edge (ps) | 1.44 | 1.42 | 1.34 | 1.74 | 5 or less at ss |
 | strobe reversals, either edge, wrap included | 0 | 0 | 0 | 0 | 0 |
-| codes whose two reads differ by more than 0.2 ps | 60 | 93 | 65 | 34 | 0 (own row) |
-| settled clock duty-cycle error (ps) | 2.12 | 3.00 | 2.52 | 1.56 | |
+| codes whose two reads differ by more than 0.2 ps | 0 | 0 | 0 | 0 | 0 (own row) |
+| settled clock duty-cycle error (ps) | 2.12 | 3.00 | 2.52 | 1.55 | |
 | interpolator input edge, 10 to 90% (ps) | 68.0 | 57.2 | 58.8 | 71.3 | 60 or more at ff_cold (design rule) |
 | sampling-point drift against the DQ path per 10 C (ps) | 0.22 | 0.49 | 1.58 | 0.30 | |
 | temperature step that moves it by 0.05 UI (C) | 232 | 107 | 33 | 176 | |
 | edges with a parked strobe / false edges at release | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
-| CPU time of the strobe / offset / resolve bench (s) | 2873 / 1915 / 96 | 2712 / 1820 / 82 | 2831 / 1946 / 89 | 2991 / 2405 / 107 | 20 / 4 / 2 min |
+| CPU time of the strobe / offset / resolve bench (s) | 3817 / 1906 / 96 | 3564 / 1834 / 88 | 3750 / 1935 / 94 | 4042 / 2353 / 111 | 20 / 4 / 2 min |
 
-The benches print their own CPU time. In the run at 0958c65 the lane bench took 1,242 to 2,170 CPU seconds a corner (the transient alone 830 to 1,681; ff_cold runs at a 2 ps maximum step), the model bench 426 to 535, the strobe bench 2,712 to 2,991, the offset bench 1,820 to 2,405, the resolve bench 82 to 107 and the logic bench 166 to 166. The whole `.ci/run` took 471 CPU minutes (user and system time from `/usr/bin/time`) and 1:05:50 (h:mm:ss) on this 8-core machine, against the 200 CPU minutes that a 2-core CI machine allows. This and the benches' misses of their budgets are listed (ci_cpu, lane_cpu, model_cpu, strobe_cpu, offset_cpu, logic_cpu).
+The benches print their own CPU time. In the run at 4d501dd the lane bench took 1,271 to 2,086 CPU seconds a corner (the transient alone 832 to 1,594; ff_cold runs at a 2 ps maximum step), the model bench 377 to 485, the strobe bench 3,564 to 4,042, the offset bench 1,834 to 2,353, the resolve bench 88 to 111 and the logic bench 152 to 152. The whole `.ci/run` took 528 CPU minutes (user and system time from `/usr/bin/time`) and 1:18:15 (h:mm:ss) on this 8-core machine, against the 200 CPU minutes that a 2-core CI machine allows. This and the benches' misses of their budgets are listed (ci_cpu, lane_cpu, model_cpu, strobe_cpu, offset_cpu, logic_cpu).
 
 The wire-load report (`make wireloads`) was not run on this commit, and of
 the crossed corners (`make crossed`) only the resolve bench (at all four)
