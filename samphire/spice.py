@@ -15,6 +15,7 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -171,6 +172,18 @@ def leaf_netlist(cells=None):
     return "".join(path.read_text() for path in files)
 
 
+def write_spiceinit(workdir):
+    """The run folder's .spiceinit (OSDI models, one thread), replaced in one
+    step. Two runs share a folder (the strobe sweep's two parts), and with a
+    plain rewrite one ngspice read the file while the other run had emptied
+    it, so it loaded no models."""
+    text = "osdi %s\nset num_threads=1\n" % OSDI
+    handle, temporary = tempfile.mkstemp(prefix=".spiceinit.", dir=workdir)
+    with os.fdopen(handle, "w") as out:
+        out.write(text)
+    os.replace(temporary, Path(workdir) / ".spiceinit")
+
+
 def run(deck_text, workdir, name="deck", tstop=None):
     """Runs one deck in batch mode and returns its printed figures.
 
@@ -179,8 +192,7 @@ def run(deck_text, workdir, name="deck", tstop=None):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(
-        "osdi %s\nset num_threads=1\n" % OSDI)
+    write_spiceinit(workdir)
     deck = workdir / (name + ".sp")
     deck.write_text(deck_text)
     log = workdir / (name + ".log")

@@ -160,3 +160,32 @@ def test_wrdata_keeps_enough_digits_for_cut_steps():
     assert digits and digits[0] >= 14
     from samphire import characterise
     assert "set numdgt=%d" % digits[0] in characterise.transient(1e-12, 1e-9, "x.txt", ["v(a)"])
+
+
+def test_spiceinit_is_whole_after_each_write_and_leaves_no_temporary(tmp_path):
+    for _ in range(3):
+        spice.write_spiceinit(tmp_path)
+        text = (tmp_path / ".spiceinit").read_text()
+        assert text == "osdi %s\nset num_threads=1\n" % spice.OSDI
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_spiceinit_never_reads_empty_while_another_run_writes_it(tmp_path):
+    """A reader sees the old or the new file whole, never a truncated one."""
+    import threading
+    spice.write_spiceinit(tmp_path)
+    stop, seen = threading.Event(), set()
+
+    def writer():
+        while not stop.is_set():
+            spice.write_spiceinit(tmp_path)
+
+    thread = threading.Thread(target=writer)
+    thread.start()
+    try:
+        for _ in range(2000):
+            seen.add((tmp_path / ".spiceinit").read_text())
+    finally:
+        stop.set()
+        thread.join()
+    assert seen == {"osdi %s\nset num_threads=1\n" % spice.OSDI}
