@@ -188,11 +188,29 @@ def run(deck_text, workdir, name="deck", tstop=None):
     """Runs one deck in batch mode and returns its printed figures.
 
     The deck's .control block must print `t_end = <last time point>` after
-    the transient when tstop is given. check_log judges the log.
+    the transient when tstop is given. check_log judges the log. A deck that
+    allows source stepping alone (gminsteps=0) and whose source stepping
+    failed runs once more with gmin stepping allowed, and that run is judged.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
+    text, code, deck = batch(deck_text, workdir, name)
+    if SOURCE_ONLY.search(deck_text) and SOURCE_FAILED.search(text):
+        # Source stepping alone failed (ff_rc_high, a strobe release deck,
+        # singular matrix in a divider and in dqs_rx): once more with gmin
+        # stepping ahead of it, in a deck and log of their own.
+        text, code, deck = batch(SOURCE_ONLY.sub("", deck_text), workdir, name + "_gmin")
+    return check_log(text, code, tstop, deck)
+
+
+# Decks that take source stepping as the one operating-point method
+SOURCE_ONLY = re.compile(r"(?<=\s)gminsteps=0\b", re.I)
+SOURCE_FAILED = re.compile(r"source stepping failed", re.I)
+
+
+def batch(deck_text, workdir, name):
+    """Writes and runs one deck; returns its log text, exit code and path."""
     deck = workdir / (name + ".sp")
     deck.write_text(deck_text)
     log = workdir / (name + ".log")
@@ -200,7 +218,7 @@ def run(deck_text, workdir, name="deck", tstop=None):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                                 stdout=handle, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL)
-    return check_log(log.read_text(errors="replace"), result.returncode, tstop, deck)
+    return log.read_text(errors="replace"), result.returncode, deck
 
 
 # ----------------------------------------------------------------------------

@@ -189,3 +189,62 @@ def test_spiceinit_never_reads_empty_while_another_run_writes_it(tmp_path):
         stop.set()
         thread.join()
     assert seen == {"osdi %s\nset num_threads=1\n" % spice.OSDI}
+
+
+# ----------------------------------------------------------------------------
+# Gmin stepping after a failed source-stepping-only operating point
+# ----------------------------------------------------------------------------
+SOURCE_ONLY_FAILED = """Note: Starting source stepping
+Warning: source stepping failed
+Error: Transient op failed, timestep too small
+"""
+
+GMIN_COMPLETED = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+SOURCE_DECK = "title\n.option rshunt=1e9 noopiter gminsteps=0 klu\n.end\n"
+
+
+def fake_ngspice(monkeypatch, logs):
+    """ngspice stand-in: writes the next log and records each deck it ran."""
+    decks = []
+
+    def run(command, cwd, stdout, **kwargs):
+        deck = (cwd / command[-1]).read_text()
+        decks.append(deck)
+        stdout.write(logs[len(decks) - 1])
+
+        class Done:
+            returncode = 0
+        return Done()
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    return decks
+
+
+def test_failed_source_stepping_runs_again_with_gmin_stepping(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED),
+                                       log(GMIN_COMPLETED, SOLUTION, END)])
+    spice.run(SOURCE_DECK, tmp_path, "release", tstop=TSTOP)
+    assert len(decks) == 2
+    assert "gminsteps=0" in decks[0] and "gminsteps" not in decks[1]
+    assert (tmp_path / "release.log").exists() and (tmp_path / "release_gmin.log").exists()
+
+
+def test_second_failure_still_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED), log(OP_FAILED)])
+    with pytest.raises(spice.SimulationError):
+        spice.run(SOURCE_DECK, tmp_path, "release", tstop=TSTOP)
+
+
+def test_deck_with_gmin_stepping_allowed_is_not_run_again(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [log(OP_FAILED), log(GMIN_COMPLETED, SOLUTION, END)])
+    with pytest.raises(spice.SimulationError):
+        spice.run("title\n.option rshunt=1e9 klu\n.end\n", tmp_path, "lane", tstop=TSTOP)
+    assert len(decks) == 1
+
+
+def test_completed_source_stepping_is_not_run_again(tmp_path, monkeypatch):
+    decks = fake_ngspice(monkeypatch, [log(SOURCE_AFTER_GMIN, SOLUTION, END)])
+    spice.run(SOURCE_DECK, tmp_path, "lane", tstop=TSTOP)
+    assert len(decks) == 1
