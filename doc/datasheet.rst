@@ -239,16 +239,15 @@ package-on-package channel's echo is 18.9% of its main cursor at 2.5 UI.
 Every row of the specification that is not met, and every part that is not
 built yet, stands on ``signoff/pending`` with its reason. The logic's
 OpenROAD flow, the package-on-package lane and the planted faults are not
-built yet. The wire-load report has its runner (``make wireloads``) but was
-not run on this design. Of the crossed corners only the resolve bench (at
-all four) and the deserialiser bench (at two) were run, and their misses
-(loop slack at ss_cold_high and ff_rc_high, the deserialiser's operating
-point at ss_cold_high) stand on ``signoff/pending`` (crossed_corners). The
-trained DFE weight misses the brute-force optimum by more than one step on
-some corners, because the weight figure is flat to within one or two
-strobe codes over many tap codes and the scan stops on that plateau. Two
-logic bench cases miss on the tt parameters of the cases (board and
-flat_top). The strobe sweep's falling-edge reads are not settled (own row
-strobe_settled), the sampling clock's duty-cycle error with mismatch is
-five to eleven times its 3 ps budget (strobe_dcd), and the lane, model, strobe,
-offset and logic benches and a whole CI run exceed their CPU budgets.
+built yet. The trained DFE weight misses the brute-force optimum by more
+than one step on some corners, because the weight figure is flat to within
+one or two strobe codes over many tap codes and the scan stops on that
+plateau. Two logic bench cases miss on the tt parameters of the cases
+(board and flat_top). The sampling clock's duty-cycle error with mismatch is
+five to eleven times its 3 ps budget (strobe_dcd), so the DFE loop does not
+settle at tt and ff_cold when clk_b leads by that error (dfe_loop_slack).
+The lane, model, strobe, offset and logic benches and a whole CI run exceed
+their CPU budgets. The crossed corners (section 4.1 of the design notes and
+``doc/crossed_corners.rst``) miss offset_3sigma at ff_hot_low and ss_rc_low
+and the loop slack wherever the lead is large, and the wire-load run
+(``doc/wire_loads.rst``) lacks the offset bench (stopped for time) and the strobe bench at ss_cold+w2 (operating point), while every row it judged and that was met before held with doubled wire loads, apart from weight_optimum_pop at tt (0 to 5 steps).

@@ -62,3 +62,88 @@ spread the other way), and any corner with the suffix ``+w2`` for doubled
 wire loads. ``make crossed`` runs each block's bench at the crossed
 corners and ``make wireloads`` every corner bench with wscale 2, and each
 writes its table into ``doc`` (``samphire/corner_report.py``).
+
+4.1 Crossed corners
+-------------------
+
+``make crossed`` ran on a clone of commit 4d501dd (``doc/crossed_corners.rst``
+is its generated table). These figures came out of it:
+
+- The strobe bench ran whole at ff_hot_low and ss_rc_low. It failed at the
+  other two corners, for two reasons:
+
+  - At ss_cold_high the sweep's two parts shared a run folder. One ngspice
+    read ``.spiceinit`` while the other run had just emptied it, so it
+    loaded no models. ``samphire.spice.run`` now replaces the file in one
+    step (commit 39bfc86).
+  - At ff_rc_high source stepping alone failed the operating point of a
+    release deck, with a singular matrix in a divider and in dqs_rx (the
+    pending item operating_point). Where source stepping alone fails,
+    ``samphire.spice.run`` now runs the deck once more with gmin stepping
+    allowed (commit 207241b). Decks whose operating point passed are not
+    run again, so no figure of the clean-clone run changes.
+
+  With both fixes the bench was run again by hand at the two corners, on a
+  clone of commit 207241b:
+
+  - ff_rc_high: no code failed the settle check, no reversals, largest step
+    1.55 ps, range 2.0 UI, interpolator input edge 74 ps, release deck at
+    code 160 on gmin stepping, 4040 CPU s.
+  - ss_cold_high: no code failed the settle check, no reversals, largest
+    step 1.41 ps, range 2.0 UI, interpolator input edge 69 ps, the drift
+    deck at 10 mV more VDD on gmin stepping, 3396 CPU s.
+
+- The deserialiser's flip-flop window deck failed its operating point at
+  ss_cold_high in the earlier run at 0958c65. It now starts from the lane's
+  reset state, and the deserialiser bench gave 0 errors at all four crossed
+  corners.
+- The model bench trained 16 bits with the closed bit flagged at all four
+  crossed corners. Its weight rows miss as they do at the locked corners:
+  up to 4 steps on the board and 7 on package-on-package.
+- The offset bench missed offset_3sigma at ff_hot_low (16.4 mV) and
+  ss_rc_low (17.7 mV) against 15 mV. At ss_rc_low the offset at code 0,
+  with no tap current, rose from ss_hot's 9.5 mV to 12.4 mV. Both corners
+  have the summer's load resistance 20% low, which lowers the summer's
+  gain, so the slicer's offset counts for more at the pad. The offset bench
+  does not print that gain, so this cause was not checked. Nothing was
+  mended: the miss stays pending under crossed_corners. The duty-cycle error with mismatch is 17.5 to
+  35.7 ps at 3 sigma (pending strobe_dcd).
+- The resolve bench's loop case takes clk_b's lead from the locked corner of
+  the same process nearest in temperature: 18 ps at ss_cold_high, 34 ps at
+  ff_hot_low and ff_rc_high, 16 ps at ss_rc_low. Loop slack was -2.8 ps at
+  ss_cold_high, the floor of -3 ps (not settled) at ff_hot_low and 9.6 ps
+  at ss_rc_low. At ff_rc_high slice B decided wrongly at code 31 in the loop
+  case, so the bench failed. Tap span (98 to 145 mV), gain ratio (1.09 at
+  most) and resolve time (47 to 56 ps) held wherever the bench ran. These
+  misses follow the duty-cycle error with mismatch (pending strobe_dcd and
+  dfe_loop_slack) and were not mended.
+- The write bench gave 0 errors at all four crossed corners.
+
+The runner took ``samphire/spice.py`` from the clone as each job started, and
+the two fixes above were copied into the clone while the run went on (20:53
+and 21:00 UTC). The jobs that started after that used them. Neither fix
+changes a deck whose operating point passes with source stepping alone.
+
+4.2 Doubled wire loads
+----------------------
+
+``make wireloads`` ran the strobe, lane, model, offset and resolve benches at
+the four locked corners with wscale 2, on the same clone of 4d501dd
+(``doc/wire_loads.rst``, generated). Its wscale 1 figures come from the
+clean-clone sign-off run at 4d501dd. Every row that those runs judged and
+that was met with the estimated wire loads was still met with them doubled,
+apart from weight_optimum_pop at tt, which went from 0 to 5 steps. That
+row is pending for the weight plateau at other corners; the cause at tt
+with doubled loads was not looked into.
+The eye after the DFE at ss_hot narrowed most, from 0.511 to 0.445 UI
+against 0.20 UI. The weight rows and dfe_loop_slack missed as they do at
+wscale 1 (pending). Two parts of the run are missing:
+
+- The offset bench was stopped at every corner as it started, to bring the
+  run to an end within the time of this work. Its rows read failed in the
+  table and were not judged with doubled loads.
+- The strobe bench at ss_cold+w2 failed the operating point of its drift
+  deck at 10 mV more VDD. Source stepping alone failed there, and the job
+  had started before ``samphire.spice.run`` got its fallback to gmin
+  stepping. It was not run again.
+

@@ -234,10 +234,10 @@ Every step on both edges is positive, and the largest is 1.40 ps. The
 rising reads of a code agree within 0.21 ps, just over the 0.2 ps of the
 check. The falling reads fail at 93 codes by up to 4.77 ps, because the
 first falling edge after a code change is mixed only about 84 ps after the
-change, before the weight nets settle (112 ps at ss_hot). Reading the
-falling edge 1.5 and 2.5 periods after the change needs a third period a
-code, which was not built, so the own row strobe_settled stands on
-``signoff/pending``.
+change, before the weight nets settle (112 ps at ss_hot). That run was
+made with two periods a code. The sweep now holds each code three periods
+(section 2.1), and in the clean-clone run at 4d501dd no code failed at any
+corner, so the own row strobe_settled is met.
 
 6. Failures met
 ===============

@@ -104,12 +104,17 @@ the strobe path for the duty-cycle figure.
 
 The benches print their own CPU time. In the run at 4d501dd the lane bench took 1,271 to 2,086 CPU seconds a corner (the transient alone 832 to 1,594; ff_cold runs at a 2 ps maximum step), the model bench 377 to 485, the strobe bench 3,564 to 4,042, the offset bench 1,834 to 2,353, the resolve bench 88 to 111 and the logic bench 152 to 152. The whole `.ci/run` took 528 CPU minutes (user and system time from `/usr/bin/time`) and 1:18:15 (h:mm:ss) on this 8-core machine, against the 200 CPU minutes that a 2-core CI machine allows. This and the benches' misses of their budgets are listed (ci_cpu, lane_cpu, model_cpu, strobe_cpu, offset_cpu, logic_cpu).
 
-The wire-load report (`make wireloads`) was not run on this commit, and of
-the crossed corners (`make crossed`) only the resolve bench (at all four)
-and the deserialiser bench (at two) were run, with their misses listed
-(crossed_corners), and the logic's OpenROAD flow, the package-on-package lane and the
-planted faults are not built yet. Their rows stand on `signoff/pending` with
-every other open item. The channel losses (8.00 dB and 3.00 dB at 4.8 GHz)
+`make crossed` ran every block's shortest bench at the four crossed corners
+on a clone of 4d501dd (`doc/crossed_corners.rst`, generated, with the
+schematic's figures). The offset misses 15 mV at ff_hot_low (16.35 mV) and
+ss_rc_low (17.69 mV), and the DFE loop does not settle where clk_b leads by
+the duty-cycle error with mismatch. The strobe bench failed at ss_cold_high
+and ff_rc_high in that run on two faults of the simulation runner, which
+were fixed, and then ran by hand at both corners. The design notes (section
+4.1) give these runs, and `signoff/pending` lists what was not mended
+(crossed_corners). `make wireloads` ran the strobe, lane, model, offset and resolve benches at every locked corner with doubled wire loads on the same clone (`doc/wire_loads.rst`, generated). Every row that those runs judged and that was met before was still met, apart from weight_optimum_pop at tt (0 to 5 steps, a row already pending for the weight plateau at other corners). The eye after the DFE at ss_hot narrowed from 0.511 to 0.445 UI. The offset bench was stopped for time and the strobe bench failed at ss_cold+w2, so those rows were not judged with doubled loads (wire_loads). The logic's OpenROAD flow, the
+package-on-package lane and the planted faults are not built yet. Their
+rows stand on `signoff/pending` with every other open item. The channel losses (8.00 dB and 3.00 dB at 4.8 GHz)
 are in `doc/plots/channel_loss.png`, from the channel model.
 `doc/plots/training_trace.png` (the three eye widths against the tap code on
 both channels, with the trained and the brute-force codes) and
