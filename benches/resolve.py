@@ -51,8 +51,7 @@ DUTY_CYCLE_ERROR = {"tt": 22e-12, "ss_hot": 16e-12, "ss_cold": 18e-12, "ff_cold"
 def duty_cycle_error(corner):
     """clk_b's lead at a locked, crossed or wire-scaled corner."""
     entry = spice.corner_entry(corner)
-    base = entry["name"][:-len(spice.WIRE_SUFFIX)] if entry["name"].endswith(
-        spice.WIRE_SUFFIX) else entry["name"]
+    base = spice.base_corner(corner)
     if base in DUTY_CYCLE_ERROR:
         return DUTY_CYCLE_ERROR[base]
     locked = spice.corners()

@@ -92,8 +92,7 @@ def figure(runs, bench, corner, name):
     return run["figures"].get(name)
 
 
-def base_corner(corner):
-    return corner[:-len(spice.WIRE_SUFFIX)] if corner.endswith(spice.WIRE_SUFFIX) else corner
+base_corner = spice.base_corner
 
 
 def applies(row, corner):

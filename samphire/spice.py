@@ -75,11 +75,14 @@ def extra_corners(path=None):
     return extra
 
 
+def base_corner(name):
+    """A corner's name without its wire-load suffix."""
+    return name[:-len(WIRE_SUFFIX)] if name.endswith(WIRE_SUFFIX) else name
+
+
 def corner_entry(name):
     """The table entry of a locked or crossed corner, wire suffix applied."""
-    base, doubled = name, name.endswith(WIRE_SUFFIX)
-    if doubled:
-        base = name[:-len(WIRE_SUFFIX)]
+    base, doubled = base_corner(name), name.endswith(WIRE_SUFFIX)
     table = corners()
     if base not in table:
         table.update(extra_corners())
