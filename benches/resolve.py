@@ -280,6 +280,7 @@ def energy_pair(pad, vdd, lead):
 
 def tran_deck(ctx, code, pad, energy=False):
     vdd = ctx.params["vdd"]
+    lead = duty_cycle_error(ctx.corner)
     edges = [FIRST_EDGE + k * PERIOD for k in range(len(pad))]
     stop = edges[-1] + PERIOD
     body = [ctx.includes(levels=["dfe_pair"]), bench_cells(),
@@ -290,7 +291,7 @@ def tran_deck(ctx, code, pad, energy=False):
             "Rvref vref_src vref %g" % VREF_RES]
     body += pad_source("pad", "in", pad)
     body += code_sources(code, vdd)
-    body += [""] + clock_sources("", vdd, duty_cycle_error(ctx.corner)) + [
+    body += [""] + clock_sources("", vdd, lead) + [
         "",
         "Xpair in vref clk_a clk_b code0 code1 code2 code3 code4 ibias_a ibias_b"
         " iref_a iref_b qa qa_b qb qb_b vdd 0 dfe_pair",
@@ -300,7 +301,7 @@ def tran_deck(ctx, code, pad, energy=False):
         "Xdes_qb_b qb_b vdd 0 bench_deserialiser_input"]
     saved = ["clk_a", "clk_b", "qa", "qa_b", "qb", "qb_b", "vd_b", "tap_b", "supply"]
     if energy:
-        body += energy_pair(pad, vdd, duty_cycle_error(ctx.corner))
+        body += energy_pair(pad, vdd, lead)
         saved += ["supply_sum", "supply_dac", "supply_slc"]
     body += [".option rshunt=%g klu" % RSHUNT, ".end"]
     deck = netlist.add_wire_loads("resolve bench: code %d\n" % code + "\n".join(body),
