@@ -39,15 +39,18 @@ def logical_lines(text):
 
 
 def _tokens(line):
-    """Splits a SPICE line, keeping {expressions} and name=value whole."""
+    """Splits a SPICE line, keeping {expressions}, 'expressions' and
+    name=value whole."""
     line = re.sub(r"\s*=\s*", "=", line)
-    out, depth, word = [], 0, ""
+    out, depth, quoted, word = [], 0, False, ""
     for char in line:
         if char == "{":
             depth += 1
         elif char == "}":
             depth -= 1
-        if char.isspace() and depth == 0:
+        elif char == "'":
+            quoted = not quoted
+        if char.isspace() and depth == 0 and not quoted:
             if word:
                 out.append(word)
             word = ""
@@ -93,7 +96,7 @@ def parse(text):
         lower = line.lower()
         if lower.startswith(".subckt"):
             tokens = _tokens(line)
-            ports = [t for t in tokens[2:] if "=" not in t]
+            ports = [t for t in tokens[2:] if "=" not in t and t.lower() != "params:"]
             current = tokens[1].lower()
             blocks[current] = (ports, [])
             continue

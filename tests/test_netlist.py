@@ -104,3 +104,12 @@ def test_source_behind_a_resistor_and_supply_are_allowed():
 def test_deck_without_the_ip_fails():
     with pytest.raises(ValueError):
         ideal.driven_ports(IP + "Vdd vdd 0 0.7\n", "ip")
+
+
+def test_quoted_expression_is_one_token():
+    assert netlist._tokens("C1 a 0 c = 'i(vx) * 1p' m=2") == ["C1", "a", "0", "c='i(vx) * 1p'", "m=2"]
+
+
+def test_params_keyword_is_no_port():
+    blocks = netlist.parse(".subckt src in out params: rout=40\nR1 in out {rout}\n.ends\n")
+    assert blocks["src"][0] == ["in", "out"]
