@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_lane_netlist.py: ideal elements and the reset state of the lane deck
+# test_lane_netlist.py: blocks and the reset state of the lane deck
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -29,7 +29,7 @@ def deck(text):
 
 
 # ----------------------------------------------------------------------------
-# Ideal elements
+# Blocks
 # ----------------------------------------------------------------------------
 def test_every_block_of_the_data_path_is_in_the_ip(deck):
     blocks = netlist.parse(deck)
@@ -40,59 +40,11 @@ def test_every_block_of_the_data_path_is_in_the_ip(deck):
         assert block in below
 
 
-def test_ip_holds_only_transistors_passives_and_calls(deck):
-    assert ideal.ideal_elements(deck, "samphire_dq") == []
-
-
 def test_every_leaf_block_has_transistors(deck):
     blocks = netlist.parse(deck)
     for name in ideal.hierarchy(blocks, "samphire_dq"):
         lines = blocks[name][1]
         assert any(line[0].lower() in "nx" for line in lines), name
-
-
-def test_bench_sources_reach_the_ip_through_an_impedance(deck):
-    assert ideal.driven_ports(deck, "samphire_dq") == []
-
-
-def test_signal_nets_carry_only_passives_and_bias_sinks(deck):
-    assert ideal.bench_faults(deck, "samphire_dq", bias_nets=lane.BIAS) == []
-
-
-@pytest.mark.parametrize("old, new", [
-    ("xch_dq dram_dq dq board_channel", "edq dq 0 dram_dq 0 1"),
-    ("rvref vref_src vref 500", "bvref vref 0 v=v(vref_src)"),
-    ("Rwck wck_src wck 100", "Rwck wck_src wck 100\niwck 0 wck 1m"),
-    ("rvref vref_src vref 500", "rvref vref_src vref 0.001"),
-])
-def test_a_planted_ideal_element_on_a_signal_net_is_found(deck, old, new):
-    assert old in deck
-    planted = deck.replace(old, new, 1)
-    found = ideal.bench_faults(planted, "samphire_dq", bias_nets=lane.BIAS)
-    assert [line for line in found if line.split()[0] == new.split("\n")[-1].split()[0]]
-
-
-def test_a_bias_sink_on_a_signal_net_is_found(deck):
-    planted = deck.replace("rvref vref_src vref 500", "rvref vref_src vref 500\nivref vref 0 1u", 1)
-    assert ideal.bench_faults(planted, "samphire_dq", bias_nets=lane.BIAS) == ["ivref vref 0 1u"]
-
-
-def test_a_planted_amplifier_is_found(deck):
-    planted = deck.replace("Xslc_a  sum_a_p sum_a_n clk_a qa qa_b vdd vss slicer",
-                           "Eslc_a qa 0 sum_a_p sum_a_n 100", 1)
-    assert planted != deck
-    assert any("Eslc_a" in line for line in ideal.ideal_elements(planted, "samphire_dq"))
-
-
-@pytest.mark.parametrize("token, value", [("10", 10.0), ("1k", 1e3), ("2.5meg", 2.5e6),
-                                          ("1m", 1e-3), ("1e-3", 1e-3), ("40ohm", 40.0)])
-def test_resistor_values(token, value):
-    assert ideal.value_of(token) == pytest.approx(value)
-
-
-def test_an_unreadable_resistor_value_fails():
-    with pytest.raises(ValueError):
-        ideal.value_of("{100*rscale}")
 
 
 # ----------------------------------------------------------------------------

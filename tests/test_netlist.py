@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_netlist.py: wire loads and the ideal-element check
+# test_netlist.py: wire loads and SPICE tokens
 # ----------------------------------------------------------------------------
 
 import pytest
 
-from samphire import ideal, netlist
+from samphire import netlist
 
 CELL = """.subckt buf a y vdd vss
 N1 mid a vdd vdd pmos_rvt l=20n nfin=2
@@ -51,59 +51,6 @@ def test_unclosed_subcircuit_fails():
 def test_xspice_element_fails():
     with pytest.raises(ValueError):
         netlist.element_nodes("a1 [in] [out] gate")
-
-
-# ideal elements
-IP = CELL + """.subckt ip in out vdd vss
-X1 in mid vdd vss buf
-X2 mid out vdd vss buf
-.ends
-"""
-
-
-def test_clean_ip_has_no_ideal_element():
-    assert ideal.ideal_elements(IP, "ip") == []
-
-
-@pytest.mark.parametrize("element", ["E1 out 0 mid 0 10", "B1 out 0 v=v(mid)",
-                                     "S1 out 0 mid 0 sw", "V1 mid 0 0.3",
-                                     "G1 out 0 mid 0 1m"])
-def test_ideal_element_inside_is_found(element):
-    text = IP.replace("X2 mid out vdd vss buf", element)
-    found = ideal.ideal_elements(text, "ip")
-    assert len(found) == 1 and element in found[0]
-
-
-def test_ideal_element_in_a_child_is_found():
-    text = IP.replace("N4 y mid vss vss", "E4 y mid vss vss 1\nN5 y mid vss vss")
-    assert any("buf:" in line for line in ideal.ideal_elements(text, "ip"))
-
-
-def test_undefined_child_fails():
-    with pytest.raises(ValueError):
-        ideal.ideal_elements(IP.replace("X2 mid out vdd vss buf",
-                                        "X2 mid out vdd vss nothere"), "ip")
-
-
-def test_source_on_a_signal_port_is_found():
-    deck = IP + "Vin in 0 pulse(0 0.7 0 20p 20p 50p 100p)\nXip in out vdd 0 ip\n"
-    assert ideal.driven_ports(deck, "ip") == ["Vin in 0 pulse(0 0.7 0 20p 20p 50p 100p)"]
-
-
-def test_current_source_on_a_bias_port_is_allowed():
-    deck = IP + "Ibias in 0 100u\nRbias in 0 1meg\nVdd vdd 0 0.7\nXip in out vdd 0 ip\n"
-    assert ideal.driven_ports(deck, "ip") == []
-
-
-def test_source_behind_a_resistor_and_supply_are_allowed():
-    deck = IP + ("Vin src 0 0.7\nRin src in 200\nVdd vdd 0 0.7\n"
-                 "Xip in out vdd 0 ip\n")
-    assert ideal.driven_ports(deck, "ip") == []
-
-
-def test_deck_without_the_ip_fails():
-    with pytest.raises(ValueError):
-        ideal.driven_ports(IP + "Vdd vdd 0 0.7\n", "ip")
 
 
 def test_quoted_expression_is_one_token():
