@@ -16,12 +16,12 @@ across all fins, one fin pitch (27 nm) per fin wide and 44 nm long.
 
 The rule is given below for a device of n fins.
 
-=================  ==============================
-Instance value     Rule
-=================  ==============================
-``asej``, ``adej`` n x 27 nm x 44 nm
-``psej``, ``pdej`` 2 x (n x 27 nm + 44 nm)
-=================  ==============================
+==================  ==============================
+Instance value      Rule
+==================  ==============================
+``asej``, ``adej``  n x 27 nm x 44 nm
+``psej``, ``pdej``  2 x (n x 27 nm + 44 nm)
+==================  ==============================
 
 2. Passives and wire loads
 ==========================
@@ -147,3 +147,64 @@ wscale 1 (pending). Two parts of the run are missing:
   had started before ``samphire.spice.run`` got its fallback to gmin
   stepping. It was not run again.
 
+
+5. Bench sources
+================
+
+No ideal source, switch, delay or amplifier stands in or between the IP's
+blocks, and the benches feed clocks, data, codes and biases through a real
+source impedance. ``samphire/ideal.py`` checks this on every deck that a
+bench builds. The tests build each deck at tt without running ngspice,
+together with every hand-written deck in ``benches``. The offset bench
+flattens its circuit before the run, so its source is checked and its flat
+deck may add nothing but that source's transistors, resistors and
+capacitors.
+
+The IP is every subcircuit of ``build/cells`` and ``build/spice`` that a
+deck calls. Subcircuits that a bench defines itself are expanded into its
+top level first, with their ports mapped. The board and package-on-package
+channels count as passive two-ports when the deck holds the text that the
+build wrote. A 0 V source between two nets is an ammeter and counts as a
+wire. The elements allowed in each place are listed below.
+
+=====================  ===================================================
+Place                  Allowed elements
+=====================  ===================================================
+Inside the IP          Transistors, resistors, capacitors, calls
+IP signal net          Transistors, capacitors, calls, resistors of 10 ohm
+                       or more, current sinks from ground into ibias and
+                       iref ports
+IP supply net          Static voltage sources, transistors, resistors,
+                       capacitors, calls
+Voltage source node    Resistors of 10 ohm or more
+Whole deck             No resistor, capacitor or inductor whose value reads
+                       v(), i(), time, temper or hertz, because ngspice
+                       turns it into a B source
+=====================  ===================================================
+
+Four measurement decks force an IP port with a named static source, which
+is how an impedance or a pin capacitance is defined. They are listed below.
+
+===========================  ====================  ==============================
+Deck                         Source                Measures
+===========================  ====================  ==============================
+Resolve bench, DC and pins   Vslc_in               Slicer clock pin charge
+Write bench, table           Vpad_up, Vpad_down    Driver impedance at VDDQ/2
+Write bench, read            Vpad                  Termination, pad capacitance
+Characterisation, ODT        vpad                  ODT impedance at VDDQ/2
+===========================  ====================  ==============================
+
+5.1 Decks that fail the check
+-----------------------------
+
+Three decks drive the vbias port of the slave delay or the strobe path
+straight from a voltage source. They are the slave-bias search
+(``samphire/strobe.py``, run by the lane, model, strobe and offset benches)
+and the offset bench's duty-cycle run-in and sample decks. The lane feeds
+vbias through 1 kohm and the strobe bench through 100 ohm. The benches were
+not changed with the check, and their three tests fail until vbias is fed
+through a resistor.
+
+The write bench's ``--line tline`` option, meant for a build without the
+channels, puts an ideal lossless line on dq. The bench takes the board
+channel whenever it is built, and the test keeps that finding in view.
