@@ -17,7 +17,9 @@ CELLS = ["delay_bias", "delay_cell", "inv", "inv4", "interp_mux"]
 DECK = """slave delay at vbias {vbias:.5f}
 {includes}
 vsup   vdd 0 {{vdd}}
-vbias  vbias 0 {vbias:.5f}
+* bias through the lane's source resistance
+vbias  vbias_src 0 {vbias:.5f}
+rbias  vbias_src vbias 1k
 
 * strobe phases through a receiver-sized driver
 vsrc   src 0 pulse(0 {{vdd}} 40p 25p 25p 79.2p {period:.5e})
