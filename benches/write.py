@@ -35,7 +35,6 @@ PAD_CAP     = 250e-15
 DRAM_CAP    = 200e-15
 DRAM_ODT    = 40.0
 LINE_Z0     = 40.0
-LINE_DELAY  = 100e-12
 STEP        = 1e-12
 TARGET_OHM  = 40.0
 ODT_LIMIT   = 0.10
@@ -144,7 +143,7 @@ def line_lines(kind):
         return ["Xline dram dq board_channel"]
     if kind == "resistor":
         return ["Rline dq dram %g" % LINE_Z0]
-    return ["Tline dq 0 dram 0 z0=%g td=%g" % (LINE_Z0, LINE_DELAY)]
+    raise ValueError("no line of kind %r" % kind)
 
 
 def dram_lines():
@@ -426,14 +425,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--code", type=int, choices=range(1, 32), default=None,
                         help="force one code for pull-up, pull-down and ODT")
-    parser.add_argument("--line", choices=("auto", "board", "tline", "resistor"), default="auto")
+    parser.add_argument("--line", choices=("board", "resistor"), default="board")
     parser.add_argument("--table", action="store_true", help="print impedance against code")
     args = parser.parse_args(argv)
 
     ctx = spice.Context("write", args.corner, cells=CELLS)
     line = args.line
-    if line == "auto":
-        line = "board" if BOARD.exists() else "tline"
+    if line == "board" and not BOARD.exists():
+        raise SystemExit("write: %s is not built (make channels)" % BOARD.relative_to(ROOT))
 
     table = impedance_table(ctx)
     if args.table:

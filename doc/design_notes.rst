@@ -194,17 +194,16 @@ Write bench, read            Vpad                  Termination, pad capacitance
 Characterisation, ODT        vpad                  ODT impedance at VDDQ/2
 ===========================  ====================  ==============================
 
-5.1 Decks that fail the check
------------------------------
+5.1 Decks that failed the check
+-------------------------------
 
-Three decks drive the vbias port of the slave delay or the strobe path
-straight from a voltage source. They are the slave-bias search
-(``samphire/strobe.py``, run by the lane, model, strobe and offset benches)
-and the offset bench's duty-cycle run-in and sample decks. The lane feeds
-vbias through 1 kohm and the strobe bench through 100 ohm. The benches were
-not changed with the check, and their three tests fail until vbias is fed
-through a resistor.
+Three decks drove the vbias port of the slave delay or the strobe path
+straight from a voltage source: the slave-bias search (run by the lane,
+model, strobe and offset benches) and the offset bench's duty-cycle run-in
+and sample decks. The lane feeds vbias through 1 kohm. The slave-bias search
+now does the same, which moved the bias at tt from 0.30384 to 0.30337 V and
+its quarter-period delay from 52.085 to 52.082 ps.
 
-The write bench's ``--line tline`` option, meant for a build without the
-channels, puts an ideal lossless line on dq. The bench takes the board
-channel whenever it is built, and the test keeps that finding in view.
+The write bench had a ``--line tline`` option that put an ideal lossless
+line on dq when the channels were not built. It was removed, and the bench
+now stops when the board channel is missing.

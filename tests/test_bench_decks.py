@@ -210,12 +210,11 @@ def test_bench_deck_holds_no_ideal_element(monkeypatch, name):
     assert faults(build(monkeypatch), instruments) == []
 
 
-def test_write_bench_ideal_line_is_found():
-    """The write bench's --line tline option, for a build without the
-    channels, puts an ideal line on dq."""
-    deck = write.write_deck(write_context(), DRIVE, "tline")[0]
-    found = faults(deck)
-    assert len(found) == 1 and found[0].startswith("Tline dq 0 dram 0")
+def test_write_bench_has_no_ideal_line():
+    """The write bench offers the board channel or a resistor, never an
+    ideal line in place of a channel that is not built."""
+    with pytest.raises(ValueError):
+        write.write_deck(write_context(), DRIVE, "tline")
 
 
 # ----------------------------------------------------------------------------
