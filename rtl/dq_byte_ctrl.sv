@@ -19,6 +19,7 @@ module dq_byte_ctrl (
 
   // codes
   output logic [7:0]       strobe_code,
+  output logic [39:0]      strobe_lines,
   output logic [6:0]       vref_code,
   output logic [7:0][4:0]  tap_code,
   output logic [4:0]       pu_code,
@@ -259,6 +260,15 @@ module dq_byte_ctrl (
   );
 
   assign busy = training || check_busy;
+
+  // the interpolator's lines follow strobe_code one clk later, while the
+  // read sequencer still holds the gate closed
+  dq_strobe_lines strobe_decode (
+    .clk   (clk),
+    .rst_n (rst_clk_n),
+    .code  (strobe_code),
+    .lines (strobe_lines)
+  );
 
   always_ff @(posedge clk or negedge rst_clk_n) begin
     if (!rst_clk_n)

@@ -14,6 +14,7 @@ module dq_bench_phy #(
   input  logic [WORDS*64-1:0]   burst,
   input  logic [5:0]            burst_words,
   input  logic [7:0]            strobe_code,
+  input  logic [39:0]           strobe_lines,
   input  logic [6:0]            vref_code,
   input  logic [7:0][4:0]       tap_code,
   output logic                  rd_clk,
@@ -23,7 +24,7 @@ module dq_bench_phy #(
   output logic [31:0]           words_sent
 );
 
-  logic [54:0] codes;
+  logic [94:0] codes;
   int          word;
 
   initial begin
@@ -34,7 +35,7 @@ module dq_bench_phy #(
     words_sent = '0;
   end
 
-  assign codes = {strobe_code, vref_code, tap_code};
+  assign codes = {strobe_code, strobe_lines, vref_code, tap_code};
 
   // the testbench loads burst within LATENCY of the gate opening; the
   // strobe, and so rd_clk, stops when the gate closes

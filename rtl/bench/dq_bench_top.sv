@@ -35,6 +35,7 @@ module dq_bench_top #(
   logic            clk, wr_clk, rd_clk, word_valid;
   logic [7:0][7:0] rx_word;
   logic [4:0]      pu_code, pd_code, odt_code;
+  logic [39:0]     strobe_lines;
 
   // clocks made here rather than from the testbench, so no edge needs a
   // call into Python
@@ -62,45 +63,47 @@ module dq_bench_top #(
   end
 
   dq_bench_phy phy (
-    .rd_gate     (rd_gate),
-    .rx_rst      (rx_rst),
-    .burst       (burst),
-    .burst_words (burst_words),
-    .strobe_code (strobe_code),
-    .vref_code   (vref_code),
-    .tap_code    (tap_code),
-    .rd_clk      (rd_clk),
-    .rx_word     (rx_word),
-    .word_valid  (word_valid),
-    .violations  (violations),
-    .words_sent  (words_sent)
+    .rd_gate      (rd_gate),
+    .rx_rst       (rx_rst),
+    .burst        (burst),
+    .burst_words  (burst_words),
+    .strobe_code  (strobe_code),
+    .strobe_lines (strobe_lines),
+    .vref_code    (vref_code),
+    .tap_code     (tap_code),
+    .rd_clk       (rd_clk),
+    .rx_word      (rx_word),
+    .word_valid   (word_valid),
+    .violations   (violations),
+    .words_sent   (words_sent)
   );
 
   dq_byte_ctrl ctrl (
-    .clk         (clk),
-    .rst_n       (rst_n),
-    .rd_clk      (rd_clk),
-    .rx_word     (rx_word),
-    .word_valid  (word_valid),
-    .rd_gate     (rd_gate),
-    .rx_rst      (rx_rst),
-    .wr_clk      (wr_clk),
-    .tx_word     (tx_word),
-    .strobe_code (strobe_code),
-    .vref_code   (vref_code),
-    .tap_code    (tap_code),
-    .pu_code     (pu_code),
-    .pd_code     (pd_code),
-    .odt_code    (odt_code),
-    .reg_addr    (reg_addr),
-    .reg_wdata   (reg_wdata),
-    .reg_wr      (reg_wr),
-    .reg_rdata   (reg_rdata),
-    .rd_pattern  (rd_pattern),
-    .busy        (busy),
-    .done        (done),
-    .rd_data     (rd_data),
-    .rd_valid    (rd_valid)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .rd_clk       (rd_clk),
+    .rx_word      (rx_word),
+    .word_valid   (word_valid),
+    .rd_gate      (rd_gate),
+    .rx_rst       (rx_rst),
+    .wr_clk       (wr_clk),
+    .tx_word      (tx_word),
+    .strobe_code  (strobe_code),
+    .strobe_lines (strobe_lines),
+    .vref_code    (vref_code),
+    .tap_code     (tap_code),
+    .pu_code      (pu_code),
+    .pd_code      (pd_code),
+    .odt_code     (odt_code),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_wr       (reg_wr),
+    .reg_rdata    (reg_rdata),
+    .rd_pattern   (rd_pattern),
+    .busy         (busy),
+    .done         (done),
+    .rd_data      (rd_data),
+    .rd_valid     (rd_valid)
   );
 
 endmodule
