@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from samphire import lane, netlist, spice, strobe             # noqa: E402
+from samphire import strobe_lines                             # noqa: E402
 from samphire.measure import offset as measure                # noqa: E402
 from samphire.measure.latency import crossings                # noqa: E402
 
@@ -26,9 +27,9 @@ from resolve import bench_cells                               # noqa: E402
 pwl, steps = strobe_bench.pwl, strobe_bench.steps
 
 RECEIVER = ["rx_summer", "tap_dac", "slicer"]
-CLOCK    = ["dqs_rx", "delay_bias", "delay_cell", "interp_xor", "interp_mux",
-            "interp_mix", "interp_therm", "interp_buf", "interp_restore", "inv",
-            "inv4", "nand2", "nor2", "dlatch", "dffr", "clk_buf"]
+CLOCK    = ["dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
+            "interp_buf", "interp_restore", "inv", "inv4", "nand2", "nor2", "dlatch",
+            "dffr", "clk_buf"]
 CELLS    = RECEIVER + CLOCK
 LEVELS   = ["slave_delay", "quad_interp", "clk_tree", "strobe_path", "bit_clock_load"]
 
@@ -522,9 +523,8 @@ def dcd_top(blocks, vdd, vbias, start=0.0):
              "cpad_c dqs_c 0 {%s}" % PAD_CAP,
              "rgate src_gate gate %g" % CONTROL_RES,
              "rrst src_rst rst %g" % CONTROL_RES]
-    for bit in range(8):
-        lines.append("rcode%d %s code%d %g" % (
-            bit, "high" if (STROBE_CODE >> bit) & 1 else "0", bit, CONTROL_RES))
+    for port, level in strobe_lines.levels(STROBE_CODE).items():
+        lines.append("r%s %s %s %g" % (port, "high" if level else "0", port, CONTROL_RES))
     shared = {"vdd": "vdd", "vss": "0", "vbias": "vbias"}
     lines.append(wired_call(blocks, "xs", "strobe_path", shared))
     for bit in range(BYTE_BITS):

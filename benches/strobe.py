@@ -17,11 +17,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from samphire import characterise, lane, netlist, spice, strobe   # noqa: E402
+from samphire import strobe_lines                                  # noqa: E402
 from samphire.measure import strobe as measure                     # noqa: E402
 
-CELLS = ["dqs_rx", "delay_bias", "delay_cell", "interp_xor", "interp_mux",
-         "interp_mix", "interp_therm", "interp_buf", "interp_restore", "inv",
-         "inv4", "nand2", "nor2", "dlatch", "dffr", "clk_buf"]
+CELLS = ["dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
+         "interp_buf", "interp_restore", "inv", "inv4", "nand2", "nor2", "dlatch",
+         "dffr", "clk_buf"]
 DQ_CELLS = ["rx_summer", "tap_dac", "slicer"]
 
 UI             = 1 / 9.6e9
@@ -217,12 +218,12 @@ def strobe_points(preamble, start, cycles, complement):
     return steps(changes, first, STROBE_EDGE)
 
 
-def code_points(schedule, bit):
-    """PWL points of one code bit from (time, code) pairs."""
-    first = "{vdd}" if (schedule[0][1] >> bit) & 1 else 0.0
-    changes = [(time, "{vdd}" if (code >> bit) & 1 else 0.0)
-               for time, code in schedule[1:]]
-    return steps(changes, first, CONTROL_EDGE)
+def line_points(schedule, port):
+    """PWL points of one interpolator line from (time, code) pairs."""
+    def level(code):
+        return "{vdd}" if strobe_lines.levels(code)[port] else 0.0
+    changes = [(time, level(code)) for time, code in schedule[1:]]
+    return steps(changes, level(schedule[0][1]), CONTROL_EDGE)
 
 
 def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
@@ -251,14 +252,14 @@ def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
              "cpad_t %s 0 {%s}" % (PAD_T, PAD_CAP),
              "cpad_c %s 0 {%s}" % (PAD_C, PAD_CAP),
              "",
-             "* gate, reset and code",
+             "* gate, reset and strobe lines",
              "vgate  src_gate 0 " + pwl(gate),
              "rgate  src_gate rd_gate %g" % CONTROL_RES,
              "vrst   src_rst 0 " + pwl(reset),
              "rrst   src_rst rst %g" % CONTROL_RES]
-    for bit in range(8):
-        lines += ["vcode%d src_code%d 0 %s" % (bit, bit, pwl(code_points(schedule, bit))),
-                  "rcode%d src_code%d code%d %g" % (bit, bit, bit, CONTROL_RES)]
+    for port in strobe_lines.PORTS:
+        lines += ["v%s src_%s 0 %s" % (port, port, pwl(line_points(schedule, port))),
+                  "r%s src_%s %s %g" % (port, port, port, CONTROL_RES)]
     lines += ["", call("xsp", PATH), "", "* clock load"] + clock_load()
 
     text = netlist.add_wire_loads("strobe bench: %s\n" % title + "\n".join(lines)

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy
 from scipy import optimize, signal
 
-from samphire import channel, netlist, spice, strobe
+from samphire import channel, netlist, spice, strobe, strobe_lines
 from samphire.lane import (BIAS, CODE_OHMS, CONTROL_EDGE, DRAM_EDGE,
                            DRAM_OHMS, DRAM_PAD, OP_PATH, OPERATING_POINT, SOURCE_OHMS,
                            STROBE_START, T_TOGGLE, TCK, UI, held_state, pwl)
@@ -580,21 +580,22 @@ def strobe_deck(ctx, vbias, odt_code, schedule, data="strobe.txt", stop_when=Non
                   "xodt_%s odt0 odt1 odt2 odt3 odt4 odt_en %s vddq vdd 0 dqs_odt" % (pin, pin)]
     lines += odt_sources(odt_code, vdd)
 
-    lines += ["", "* gate, release and code"]
+    lines += ["", "* gate, release and strobe lines"]
     for node, start, events in (("rd_gate", 0.0, [(schedule["gate"], vdd)]),
                                 ("rx_rst", vdd, [(schedule["release"], 0.0)])):
         lines += ["v%s %s_src 0 %s" % (node, node, pwl(events, start, CONTROL_EDGE)),
                   "r%s %s_src %s %g" % (node, node, node, SOURCE_OHMS)]
-    for bit in range(8):
-        events = [(time, vdd * ((code >> bit) & 1)) for time, code in
-                  zip(schedule["changes"][1:], codes[1:])]
-        start = vdd * ((codes[0] >> bit) & 1)
-        lines += ["vsc%d sc%d_src 0 %s" % (bit, bit, pwl(events, start, CONTROL_EDGE)),
-                  "rsc%d sc%d_src sc%d %g" % (bit, bit, bit, CODE_OHMS)]
+    levels = [strobe_lines.levels(code) for code in codes]
+    for port in strobe_lines.PORTS:
+        events = [(time, vdd * level[port]) for time, level in
+                  zip(schedule["changes"][1:], levels[1:])]
+        lines += ["v%s %s_src 0 %s" % (port, port, pwl(events, vdd * levels[0][port],
+                                                       CONTROL_EDGE)),
+                  "r%s %s_src %s %g" % (port, port, port, CODE_OHMS)]
 
     lines += ["", "* strobe path, this bit's clocks and slicers, seven other bits",
-              "xstrobe dqs_t dqs_c rd_gate vbias sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 rx_rst"
-              " clk clkb rd_clk word_valid vdd 0 strobe_path",
+              "xstrobe dqs_t dqs_c rd_gate vbias %s rx_rst clk clkb rd_clk word_valid"
+              " vdd 0 strobe_path" % " ".join(strobe_lines.PORTS),
               "xclkbuf clk clkb clk_a clk_b vdd 0 clk_buf",
               "xdcb clk dclk_b vdd 0 inv4",
               "xdca dclk_b dclk_a vdd 0 inv4"]

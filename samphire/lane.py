@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy
 
-from samphire import channel, ideal, netlist, spice, strobe
+from samphire import channel, ideal, netlist, spice, strobe, strobe_lines
 from samphire.measure import bits, energy, eye, latency, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,8 +36,7 @@ WORD = 4 * TCK
 LEAF_CELLS = ["inv", "inv4", "nand2", "nor2", "dlatch", "dff", "dffr", "mux2",
               "rx_summer", "tap_dac", "slicer", "clk_buf",
               "dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
-              "interp_xor", "interp_therm", "interp_buf", "interp_restore",
-              "drv_leg", "predriver", "tx_mux2"]
+              "interp_buf", "interp_restore", "drv_leg", "predriver", "tx_mux2"]
 LEVELS = ["dfe_pair", "des_1to4", "slave_delay", "quad_interp", "clk_tree",
           "strobe_path", "dq_drv", "dqs_odt", "tx_clkdiv", "ser_8to2",
           "tx_path", "bit_clock_load", "samphire_dq"]
@@ -283,6 +282,14 @@ def code(prefix, value, width, vdd):
     return lines
 
 
+def strobe_sources(strobe_code, vdd):
+    """The interpolator lines at one strobe code, as dq_byte_ctrl drives them."""
+    lines = []
+    for port, level in strobe_lines.levels(strobe_code).items():
+        lines += static(port, vdd * level)
+    return lines
+
+
 def bias_sinks(currents):
     lines = []
     for node, current in currents.items():
@@ -294,7 +301,7 @@ def bias_sinks(currents):
 def ip_call():
     ports = ["dq", "dqs_t", "dqs_c", "vref", "rd_gate", "rx_rst", "vbias",
              "ibias_a", "ibias_b", "iref_a", "iref_b"]
-    ports += ["sc%d" % k for k in range(8)] + ["tc%d" % k for k in range(5)]
+    ports += strobe_lines.PORTS + ["tc%d" % k for k in range(5)]
     ports += ["pu%d" % k for k in range(5)] + ["pd%d" % k for k in range(5)]
     ports += ["odt%d" % k for k in range(5)] + ["odt_en", "wck", "tx_rst"]
     ports += ["tx%d" % k for k in range(8)] + ["wr_clk"]
@@ -392,7 +399,7 @@ def deck_text(ctx, plan, tstop, nodes):
               "rvref vref_src vref %g" % VREF_OHMS,
               "cvref vref 0 %g" % VREF_DECAP]
     lines += static("vbias", plan.vbias) + bias_sinks(BIAS)
-    lines += code("sc", plan.strobe_code, 8, vdd) + code("tc", plan.tap_code, 5, vdd)
+    lines += strobe_sources(plan.strobe_code, vdd) + code("tc", plan.tap_code, 5, vdd)
     lines += code("odt", plan.odt_code, 5, vdd) + code("pu", plan.pu_code, 5, vdd)
     lines += code("pd", plan.pd_code, 5, vdd) + [""]
 

@@ -6,7 +6,16 @@
 * buffers), vdd_strobe (receiver to clock tree, one eighth counted), vdd_tx
 * (write path and strobe termination) and vdd_load (the other seven bits'
 * clock loads).
-.subckt samphire_dq dq dqs_t dqs_c vref rd_gate rx_rst vbias ibias_a ibias_b iref_a iref_b sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 tc0 tc1 tc2 tc3 tc4 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 odt0 odt1 odt2 odt3 odt4 odt_en wck tx_rst tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 wr_clk rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rd_clk word_valid vddq vdd_rx vdd_des vdd_clk vdd_strobe vdd_tx vdd_load vss
+.subckt samphire_dq dq dqs_t dqs_c vref rd_gate rx_rst vbias ibias_a ibias_b iref_a iref_b
++ weight0 weight0_n weight1 weight1_n thermometer1 thermometer1_n thermometer2 thermometer2_n
++ thermometer3 thermometer3_n thermometer4 thermometer4_n thermometer5 thermometer5_n
++ thermometer6 thermometer6_n thermometer7 thermometer7_n thermometer8 thermometer8_n
++ thermometer9 thermometer9_n thermometer10 thermometer10_n thermometer11 thermometer11_n
++ thermometer12 thermometer12_n thermometer13 thermometer13_n thermometer14 thermometer14_n
++ thermometer15 thermometer15_n weight6 weight6_n select_a select_a_n select_b select_b_n
++ tc0 tc1 tc2 tc3 tc4 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 odt0 odt1 odt2 odt3 odt4 odt_en
++ wck tx_rst tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 wr_clk rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rd_clk
++ word_valid vddq vdd_rx vdd_des vdd_clk vdd_strobe vdd_tx vdd_load vss
 
 * ----------------------------------------------------------------------------
 * Pads
@@ -44,8 +53,14 @@ xdesb   qb dclk_b dclk_a rd_clk rx1 rx3 rx5 rx7 vdd_des vss des_1to4
 * ----------------------------------------------------------------------------
 * Strobe path and the byte's other seven bits
 * ----------------------------------------------------------------------------
-xstrobe dqs_t dqs_c rd_gate vbias sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 rx_rst
-+       clk clkb rd_clk word_valid vdd_strobe vss strobe_path
+xstrobe dqs_t dqs_c rd_gate vbias
++       weight0 weight0_n weight1 weight1_n thermometer1 thermometer1_n thermometer2 thermometer2_n
++       thermometer3 thermometer3_n thermometer4 thermometer4_n thermometer5 thermometer5_n
++       thermometer6 thermometer6_n thermometer7 thermometer7_n thermometer8 thermometer8_n
++       thermometer9 thermometer9_n thermometer10 thermometer10_n thermometer11 thermometer11_n
++       thermometer12 thermometer12_n thermometer13 thermometer13_n thermometer14 thermometer14_n
++       thermometer15 thermometer15_n weight6 weight6_n select_a select_a_n select_b select_b_n
++       rx_rst clk clkb rd_clk word_valid vdd_strobe vss strobe_path
 xload1  clk clkb rd_clk vdd_load vss bit_clock_load
 xload2  clk clkb rd_clk vdd_load vss bit_clock_load
 xload3  clk clkb rd_clk vdd_load vss bit_clock_load
