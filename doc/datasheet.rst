@@ -16,8 +16,9 @@ give the 8-bit word rx_word at 1.2 GHz.
 
 The strobe path is a differential receiver parked low by rd_gate, a
 bias-controlled slave delay of a quarter strobe period, an interpolator of
-two quadrant bits and six weight bits, and a clock tree with a clock gate
-after the interpolator. rx_rst holds the gate and the dividers, and the
+256 codes over one strobe period, and a clock tree with a clock gate after
+the interpolator. The training logic decodes the strobe code and drives the
+interpolator's weight and quadrant-select lines from flops. rx_rst holds the gate and the dividers, and the
 clock tree drives the eight bits of the byte.
 
 The write path divides wck by 2 and 4, serialises tx_word through a tree of
@@ -41,7 +42,7 @@ rx_rst                            in         high holds the clock gate and divid
 vbias                             in         slave delay bias
 ibias_a, ibias_b                  in         summer tail references, 100 uA sunk each
 iref_a, iref_b                    in         tap DAC references, 52 uA sunk each
-sc0..sc7                          in         strobe code (sc7, sc6 quadrant)
+weight0 .. select_b_n (40)        in         interpolator lines, strobe_lines (section 4)
 tc0..tc4                          in         DFE tap code
 pu0..pu4, pd0..pd4, odt0..odt4    in         drive and termination codes
 odt_en                            in         termination on, drivers off
@@ -117,11 +118,22 @@ The ports added to those of the architecture are listed below.
 ==================  =========  ============================================
 Port                Direction  Function
 ==================  =========  ============================================
+strobe_lines[39:0]  out        interpolator lines of strobe_code, one clk
+                               later
 rd_pattern          out        1: the DRAM sends the rotation pattern, 0: PRBS7
 busy, done          out        training under way, training finished
 rd_data[8][15:0]    out        16-bit word of each bit at its trained rotation
 rd_valid[8]         out        rd_data of that bit is valid
 ==================  =========  ============================================
+
+strobe_lines holds the interpolator's lines in its port order, bit 2k a
+line and bit 2k+1 its complement, each from its own flop: weight0, weight1,
+thermometer1 to thermometer15, weight6, select_a and select_b. With v equal
+to strobe_code[5:0], inverted when strobe_code[6] is set, the weight lines
+are v[0], v[1] and v[5:2] >= k for thermometer k, weight6 is
+strobe_code[6], select_a is strobe_code[7] XOR strobe_code[6] and select_b
+is strobe_code[7]. The lines reset to those of code 0, and they change only
+while the gate is closed.
 
 The registers are listed below. The code registers can be written only while
 the sequencer is idle.
@@ -150,10 +162,10 @@ Address  Name             Contents (reset value)
 35       TAP_START        2 bits a bit: tap code of its step-1 pass, in eights
 =======  ===============  =====================================================
 
-Yosys (read_slang) synthesises the logic with no latch to 16,416 generic
+Yosys (read_slang) synthesises the logic with no latch to 16,400 generic
 cells, and Verilator lints it clean (``make logic-lint logic-synth``, run by
-``make check``). Mapped to the kit's typical libraries it is 17,682 cells
-with 3,047 flip-flops (``make logic-cells``), of which the 8 x 128-bit read
+``make check``). Mapped to the kit's typical libraries it is 17,917 cells
+with 3,087 flip-flops (``make logic-cells``), of which the 8 x 128-bit read
 FIFO takes about 4,000.
 
 5. Link model
@@ -213,7 +225,7 @@ tap DAC                each bit two half sources of 6 fins a unit, with
 slicer                 input pair 96 fins, PMOS cross pair 48, NMOS cross
                        pair 16, tail 72, set devices 12, hold devices 4
 dqs_rx                 480 fins a side, loads and cross pair scaled
-interpolator           15 thermometer cells of 4 units, binary units of 1
+interpolator           15 thermometer slices of 4 units, binary units of 1
                        and 2, a 64th unit on the earlier phase, slew
                        buffers into 6 fF, 64-fin restoring stage
 =====================  ====================================================

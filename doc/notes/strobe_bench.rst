@@ -8,8 +8,9 @@ Strobe bench notes
 ``benches/strobe.py`` drives the strobe path (``strobe_path``, dqs_rx to
 the clock tree) at one corner. Each pad is driven from a source of 0 to
 VDDQ with 27 ps edges through 40 ohm, with 250 fF times cscale and 40 ohm
-times rscale to VSS. The codes, ``rd_gate``, ``rst`` and ``vbias`` come
-from sources through 100 ohm, the codes and controls with 25 ps edges.
+times rscale to VSS. The interpolator lines of each code
+(``samphire.strobe_lines``), ``rd_gate``, ``rst`` and ``vbias`` come from
+sources through 100 ohm, the lines and controls with 25 ps edges.
 ``clk`` and ``clk4`` carry eight ``bit_clock_load`` cells, the lane's model
 of one bit's slicer and deserialiser clock pins, and ``clk4`` also carries
 6.3 fF for the RTL. Every port of ``strobe_path`` and ``bit_clock_load`` is
@@ -55,12 +56,13 @@ previous code's last read to a quarter period after its own. Each code's
 delay is taken from its second read, from the strobe's zero crossing at
 the pads to ``clk`` at VDD/2, on both edges.
 
-The first reads come this late because of the thermometer weight nets.
-Their decoder (``interp_xor``, a NOR or NAND, ``inv4`` and
-``interp_therm``) moves them only 77 to 89 ps after the code edge starts,
-against 11 to 25 ps for the binary nets ``s0`` and ``s1``, and they are
-within 5% of VDD 107 to 111 ps after it (ss_hot, one step from code 15 to
-16). The mixer inputs start their edge about 69 ps before the mixing node
+The first reads came this late because of the thermometer weight nets.
+Their decoder in ``quad_interp`` (``interp_xor``, a NOR or NAND, ``inv4``
+and ``interp_therm``), which has since moved into the training logic
+(strobe path notes, section 8.13), moved them only 77 to 89 ps after the
+code edge started, against 11 to 25 ps for the binary nets ``s0`` and
+``s1``, and they were within 5% of VDD 107 to 111 ps after it (ss_hot, one
+step from code 15 to 16). The mixer inputs start their edge about 69 ps before the mixing node
 crosses, so a read one period after the change leaves the weights only a
 few ps past that 5%. The sweep went through three schedules at ss_hot:
 

@@ -17,43 +17,60 @@ identical chains.
 
 The levels are ``spice/strobe_path.sp`` (top), ``spice/slave_delay.sp``,
 ``spice/quad_interp.sp`` and ``spice/clk_tree.sp``. The leaf cells are
-``dqs_rx``, ``delay_bias``, ``delay_cell``, ``interp_xor``, ``interp_therm``,
-``interp_mux``, ``interp_buf``, ``interp_mix`` and ``interp_restore``, with
-the shared ``inv``, ``inv4``, ``nand2``, ``nor2``, ``dlatch`` and ``dffr``.
-``spice/bit_clock_load.sp`` is the clock load of one other bit of the byte.
+``dqs_rx``, ``delay_bias``, ``delay_cell``, ``interp_mux``, ``interp_buf``,
+``interp_mix`` and ``interp_restore``, with the shared ``inv``, ``inv4``,
+``nand2``, ``dlatch`` and ``dffr``. ``spice/bit_clock_load.sp`` is the clock
+load of one other bit of the byte. The strobe code is decoded in the
+training logic, which drives the interpolator's weight and quadrant-select
+lines from flops (section 3.6).
 
 2. Ports
 ========
 
 The ports of ``strobe_path`` are listed below. The supplies come last.
 
-==============  =========  ==================================================
-Port            Direction  Function
-==============  =========  ==================================================
-dqs_t, dqs_c    in         strobe pads, 0 to 0.25 V each
-rd_gate         in         high passes the strobe, low parks every phase low
-vbias           in         slave delay and slew buffer bias from the bench
-code0..code7    in         strobe code, static CMOS levels
-rst             in         high holds the clock gates, dividers and word_valid
-clk             out        4.8 GHz sampling clock to the eight bits
-clkb            out        its complement, for the slicer B clocks
-clk4            out        1.2 GHz word clock
-word_valid      out        high from the first whole word until rst
-vdd, vss        supply     core supply and ground
-==============  =========  ==================================================
+========================  =========  ==============================================
+Port                      Direction  Function
+========================  =========  ==============================================
+dqs_t, dqs_c              in         strobe pads, 0 to 0.25 V each
+rd_gate                   in         high passes the strobe, low parks every phase
+                                     low
+vbias                     in         slave delay and slew buffer bias from the
+                                     bench
+weight0, weight0_n        in         weight line of one unit
+weight1, weight1_n        in         weight line of two units
+thermometer1..15 (_n)     in         weight lines of four units each
+weight6, weight6_n        in         weight line of the 64th unit
+select_a, select_a_n      in         side A phase, p0 when low, p180 when high
+select_b, select_b_n      in         side B phase, p90 when low, p270 when high
+rst                       in         high holds the clock gates, dividers and
+                                     word_valid
+clk                       out        4.8 GHz sampling clock to the eight bits
+clkb                      out        its complement, for the slicer B clocks
+clk4                      out        1.2 GHz word clock
+word_valid                out        high from the first whole word until rst
+vdd, vss                  supply     core supply and ground
+========================  =========  ==============================================
+
+Each weight and select line comes with its complement (``_n``), both from
+flops in ``dq_byte_ctrl``, and a weight line that is high puts its units on
+side B. The lines are static CMOS levels between code changes. They follow
+``vbias`` in the order weight0, weight0_n, weight1, weight1_n, thermometer1
+to thermometer15, weight6, select_a and select_b, each line beside its
+complement, as ``samphire.strobe_lines.PORTS`` lists them.
 
 The second phase changed the ports of the levels and cells below. Every
 call in ``spice/*.sp`` follows them.
 
-==================  =========================================================
+==================  ===============================================================
 Block               Ports
-==================  =========================================================
+==================  ===============================================================
 strobe_path         ... rst clk clkb clk4 word_valid vdd vss
-quad_interp         p0 p90 p180 p270 code0..code7 vbias out outb vdd vss
+quad_interp         p0 p90 p180 p270 weight0 .. select_b_n vbias out outb vdd vss
 clk_tree            in inb rst clk clkb clk4 word_valid vdd vss
 clk_buf             clk_in clkb_in clk_a clk_b vdd vss
 bit_clock_load      clk clkb clk4 vdd vss
-==================  =========================================================
+==================  ===============================================================
 
 3. Blocks
 =========
@@ -82,17 +99,13 @@ see the same current.
 3.3 Interpolator
 ----------------
 
-The quadrant bits select, through ``interp_mux``, which of p0 and p180 feeds
-side A and which of p90 and p270 feeds side B. The weight bits are XORed with
-code6, because in odd quadrants side B carries the earlier phase. code1 and
-code0 drive binary slices of two units and one unit. code[5:2] is decoded
-into a thermometer code by a predecode of the two bit pairs
-(h(a) = v[5:4] >= a and l(b) = v[3:2] >= b, from ``nor2``, ``nand2`` and
-``inv4``) and fifteen identical ``interp_therm`` gates, each
-t(4a+b) = h(a).l(b) + h(a+1) with its complement. Each gate drives one
-4-unit slice in both mixers. A 64th unit follows code6, so it always sits on
-the earlier phase, and code w puts exactly w/64 of the weight on the later
-phase of its quadrant.
+The quadrant selects choose, through ``interp_mux``, which of p0 and p180
+feeds side A and which of p90 and p270 feeds side B. ``weight1`` and
+``weight0`` drive binary slices of two units and one unit, each thermometer
+line drives one 4-unit slice, and ``weight6`` drives a 64th unit, every
+line in both mixers. The lines come decoded from the training logic
+(section 3.6), so every line and its complement move on the same clk edge
+and no gate delay lies between a code change and the mixers.
 
 ``interp_mix`` holds the 18 slices (1 fin a unit). In every slice the enable
 device sits beside the mixing node and the phase device at the rail, so a
@@ -139,6 +152,35 @@ inverters into 8-fin drivers, with 1-fin and 2-fin cross-coupled pairs that
 pull the crossings together. ``clk_a`` follows ``clk`` and ``clk_b``
 follows ``clkb``. With the gate closed both inputs are low, so both outputs
 sit low (44 mV at ss_hot) against the cross-coupled pairs.
+
+3.6 Line decode
+---------------
+
+``dq_strobe_lines`` in ``dq_byte_ctrl`` decodes ``strobe_code`` into the
+lines and registers them, so the lines follow a code one clk (1.67 ns)
+after ``strobe_code`` takes it, while the read sequencer still holds the
+gate closed. The flops reset to the lines of code 0, the reset value of
+``strobe_code``. With v equal to code[5:0], inverted bit by bit when code6
+is set, the lines are as follows.
+
+=====================  =====================================================
+Line                   High when
+=====================  =====================================================
+weight0, weight1       v[0], v[1]
+thermometer k          v[5:2] >= k, for k from 1 to 15
+weight6                code6
+select_a               code7 XOR code6
+select_b               code7
+=====================  =====================================================
+
+Odd quadrants run the weight backwards, because side B then carries the
+earlier phase, so code w puts exactly w/64 of the weight on the later phase
+of its quadrant, and ``weight6`` keeps the 64th unit on the earlier phase.
+This is the decode that ``interp_xor``, a ``nor2`` and ``nand2`` predecode
+and fifteen ``interp_therm`` gates did inside ``quad_interp`` before
+(section 8.13). ``samphire.strobe_lines.levels`` gives the same map to the
+benches, which drive each line from its own source through the impedance
+and edge that their code lines had.
 
 4. Slave delay bias
 ===================
@@ -190,6 +232,8 @@ settled once it stays within 5% of VDD of its final level.
 6.1 Weight settling (L6)
 ------------------------
 
+The figures of this section were made with the decoder inside
+``quad_interp``, before it moved into the training logic (section 8.13).
 The slowest weight net settles 112 ps after a code step at ss_hot, against
 one strobe period (208 ps). The table below gives the slowest net over each
 kind of step in the code decks. The boundary deck steps one code at a time
@@ -410,7 +454,8 @@ holds both pads at 0 V and steps the code through every quadrant at weights
 0, 32 and 63. Power is the mean from VDD of the strobe path alone over the
 last four periods of the release deck at code 32, as the strobe testbench
 counts it. The release and parked figures were made before each slew
-buffer got its own bias cell, which changes no operating point.
+buffer got its own bias cell, which changes no operating point, and every
+figure of the table was made with the decoder inside ``quad_interp``.
 
 =================================  ========  ========  ========  ========
 Figure                             tt        ss_hot    ss_cold   ff_cold
@@ -444,15 +489,16 @@ The device counts of the levels are given below.
 ==================  ==========  ================================================
 Level               Devices     Of which
 ==================  ==========  ================================================
-strobe_path         910         dqs_rx 36, slave_delay 26, quad_interp 646,
+strobe_path         636         dqs_rx 36, slave_delay 26, quad_interp 372,
                                 clk_tree 202
-quad_interp         646         two interp_mix of 144, decoder and selects 306,
+quad_interp         372         two interp_mix of 144, quadrant selects 32,
                                 slew buffers and bias 32, restore and outputs 20
 bit_clock_load      20          clk_buf 16
 ==================  ==========  ================================================
 
-The previous schematic held 506 devices in ``strobe_path`` (quad_interp
-290, clk_tree 154). The decks took 210 to 280 CPU seconds for the two
+With the decoder inside it, ``quad_interp`` held 646 devices and
+``strobe_path`` 910. The schematic before that held 506 devices in
+``strobe_path`` (quad_interp 290, clk_tree 154). The decks took 210 to 280 CPU seconds for the two
 release cases with the bias search, 210 to 230 s for the parked cases,
 460 to 640 s for the boundary deck and 340 to 510 s for the quadrant deck at
 each corner (1 ps step, one thread).
@@ -577,3 +623,86 @@ of one side's mux changed when that side's buffers switched, and their
 kick on the shared node moved the other side's edge for one period. A
 200 fF capacitor on the node cut the miss to 0.13 ps at ff_cold, and a bias
 cell for each buffer removes the shared node.
+
+8.13 Decoder in the training logic
+----------------------------------
+
+The thermometer lines of the decoder inside ``quad_interp`` (``interp_xor``
+on every weight bit and on both selects, a ``nor2`` and ``nand2``
+predecode with ``inv4``, and fifteen ``interp_therm`` gates, 274 devices)
+moved 77 to 89 ps after a code edge, which held the strobe sweep at three
+periods a code. The decode was moved into ``dq_byte_ctrl`` (section 3.6).
+A transient of the old decoder alone at tt, through all 256 codes, gave
+the levels of ``samphire.strobe_lines.levels`` on all 40 lines at every
+code. ``strobe_path`` went from 910 to 636 devices, the strobe sweep's deck
+(cut clock tree and eight ``bit_clock_load``) from 934 to 660, and
+``samphire_dq`` from 2,486 to 2,212.
+
+The figures below come from the schematic at tt, before the move (f4a4e8a)
+and after it (c0890f8), in two decks built with the strobe bench's own deck
+and the sweep's cut clock tree, with the lines or code bits driven as the
+strobe bench drives them (25 ps edges through 100 ohm). The boundary deck
+runs in for nine periods at code 62 and then holds codes 63, 64, 65, 127
+and 128 for four periods each. The settled delays are those of the last
+rising and falling edge of ``clk`` at each code, from the strobe's rising
+zero crossing at the pads and modulo one period, at a 0.5 ps maximum step.
+The change columns give the delay after the move less the delay before,
+with the lines driven through 100 ohm, 1 kohm and 3 kohm.
+
+====  ==========  ======  ======  ======  ==========  ======  ======  ======
+Code  Rise (ps)   100     1k      3k      Fall (ps)   100     1k      3k
+====  ==========  ======  ======  ======  ==========  ======  ======  ======
+62    207.512     +0.094  +0.047  -0.066  99.249      +0.017  +0.007  -0.016
+63    207.898     +0.097  +0.048  -0.070  99.712      +0.018  +0.007  -0.017
+64    208.269     +0.100  +0.050  -0.071  100.161     +0.018  +0.007  -0.018
+65    0.465       +0.102  +0.051  -0.074  100.550     +0.019  +0.008  -0.018
+127   51.560      +0.078  +0.028  -0.100  149.257     +0.004  +0.002  -0.001
+128   51.934      +0.082  +0.030  -0.099  149.690     +0.004  +0.002  -0.002
+====  ==========  ======  ======  ======  ==========  ======  ======  ======
+
+The delays before and after the move do not agree within 0.05 ps on the
+rising edge. Every rising edge moved by almost the same amount, so the
+one-code steps (62 to 65 and 127 to 128) moved by 0.004 ps at most on
+either edge. The shift follows the lines' source impedance and changes
+sign between 1 kohm and 3 kohm. The mixers kick their enable gates through
+the gate-drain capacitance on every edge, and the impedance behind a line
+sets how far and for how long its gate moves. The decoder drove each line
+from a 4-fin CMOS stage, and the delays before the move lie between those
+at 1 kohm and at 3 kohm. The strobe bench drives the lines through
+100 ohm and the lane and the characterisation through 1 kohm, so their
+settled rising delays at one code now differ by about 0.05 ps, where the
+decoder used to hide the difference.
+
+The settle deck steps between codes 15 and 16 (a thermometer step), 63 and
+64, and 127 and 128 (quadrant boundaries), ten times each. Each code holds
+for three periods and 11 ps, so the change slides across the strobe phase.
+Each edge of the mixing node (``xqi.mix``, both directions) after a change
+is compared with the same code's settled edge, and the lead is the time
+from the start of the line edge to that edge. The table gives the largest
+error at a lead of at least the value in the heading (2 ps maximum step,
+the sweep's).
+
+=====================  ======  ======  ======  ======  ======  ======
+Largest error (ps)     60 ps   80 ps   100 ps  120 ps  160 ps  200 ps
+=====================  ======  ======  ======  ======  ======  ======
+before, 15 and 16      2.89    0.69    0.62    0.14    0.11    0.03
+after, 15 and 16       0.30    0.09    0.03    0.03    0.02    0.01
+before, boundaries     0.86    0.86    0.25    0.20    0.20    0.20
+after, boundaries      0.57    0.19    0.19    0.18    0.16    0.06
+=====================  ======  ======  ======  ======  ======  ======
+
+After the move every edge of the mixing node that came 80 ps or more after
+the line edge started lay within 0.2 ps of its settled time (0.19 ps at
+most, at the boundaries). Before it that took 114 ps at the thermometer
+step and 206 ps at the boundaries. The boundary steps keep up to 0.19 ps
+for most of a period, because the select swaps a mux whose slew buffer then
+switches at a new time. That part never came from the decoder. A sweep can
+therefore read two periods a code if its first read of each code comes
+80 ps or more after the lines start to move.
+
+The same two decks were run again side by side at a 2 ps maximum step
+with ngspice's own CPU count, with the same time points (3,807 and 13,349)
+before and after and 0.6 to 0.9% more Newton iterations after. The
+boundary deck took 71.4 CPU seconds before and 47.4 s after (device
+evaluation 63.8 and 42.6 s), and the settle deck 238.6 s and 163.5 s
+(218.0 and 145.5 s), a third less.
