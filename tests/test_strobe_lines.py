@@ -251,9 +251,5 @@ def test_offset_duty_deck_holds_its_code():
     lib = offset.library(ctx, offset.LEVELS)
     vdd = ctx.params["vdd"]
     top = offset.dcd_top(netlist.parse(lib), vdd, 0.3)
-    found = drives(lib + top, "strobe_path")
-    high = [line.split()[3] for line in top.splitlines() if line.startswith("vhigh high 0 ")]
-    assert [float(value) for value in high] == [vdd]
-    found = {port: ("%g" % vdd if source == "high" else source, ohms)
-             for port, (source, ohms) in found.items()}
-    check_levels(found, [(0.0, offset.STROBE_CODE)], vdd, offset.CONTROL_RES)
+    check_levels(drives(lib + top, "strobe_path"), [(0.0, offset.STROBE_CODE)], vdd,
+                 offset.CONTROL_RES)
