@@ -21,9 +21,10 @@ from scipy import optimize, signal
 from samphire import channel, netlist, spice, strobe
 from samphire.lane import (BIAS, CODE_OHMS, CONTROL_EDGE, DRAM_EDGE,
                            DRAM_OHMS, DRAM_PAD, OP_PATH, OPERATING_POINT, SOURCE_OHMS,
-                           STROBE_START, T_TOGGLE, TCK, UI, held_state, pwl)
+                           STROBE_START, T_TOGGLE, TCK, UI, bias_sinks, held_state, pwl)
 from samphire.measure.bits import check_number, check_waveform
 from samphire.measure.latency import crossings
+from samphire.measure.resolve import trip_point
 from samphire.model.params import STROBE_CODES, TAP_CODES, BlockParams
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,11 +41,20 @@ PULSE_GRID     = 1e-12
 PULSE_SPAN     = {"board": 60 * UI, "pop": 20 * UI}
 PULSE_STEP     = {"board": 2e-12, "pop": 1e-12}
 
-# one slice: summer step, slicer instant and loop delay
+# one slice: summer step, slicer instant and loop delay, driven as the
+# testbench circuits of spice/dfe_bench.sp drive it
 SLICE_CODE     = 16
+VREF           = 0.125
+VREF_OHMS      = 100.0
+PAD_OHMS       = 20.0
+TAP_CODE_OHMS  = 200.0
+CLOCK_EDGE     = 20e-12
+CLOCK_OHMS     = 100.0
+SWEEP          = (0.03, 0.23, 2e-3)
+LOOP_EDGE      = 100e-12        # loop_stimulus's edge0
 STEP_SWING     = 20e-3          # either side of the trip point, at the pad
 STEP_TIME      = 100e-12
-PAD_RAMP       = 20e-12         # as the resolve bench
+PAD_RAMP       = 20e-12
 STEP_STOP      = 450e-12
 SLICE_STEP     = 0.5e-12
 CLOCK_TIME     = 100e-12
@@ -147,11 +157,10 @@ def pulse_deck(ctx, name, odt_code, tstop):
              "cpad dq 0 {%s}" % PAD_CAP,
              "xodt odt0 odt1 odt2 odt3 odt4 odt_en dq vddq vdd 0 dqs_odt"]
     lines += odt_sources(odt_code, vdd)
-    lines += static("vref", resolve.VREF, 500.0) + code_lines("tc", 0, 5, vdd)
+    lines += static("vref", VREF, 500.0) + code_lines("tc", 0, 5, vdd)
     lines += static("tap_p", 0.0) + static("tap_n", vdd)
     for side in ("a", "b"):
-        lines += resolve.bias_sink("ibias_" + side, BIAS["ibias_" + side])
-        lines += resolve.bias_sink("iref_" + side, BIAS["iref_" + side])
+        lines += bias_sinks({node + side: BIAS[node + side] for node in ("ibias_", "iref_")})
         lines += ["xsum_%s dq vref tap_p tap_n itap_%s idum_p_%s idum_n_%s out_p_%s out_n_%s ibias_%s"
                   " vdd 0 rx_summer" % ((side,) * 7),
                   "xdac_%s tc0 tc1 tc2 tc3 tc4 iref_%s itap_%s idum_p_%s idum_n_%s vdd 0 tap_dac"
@@ -292,19 +301,50 @@ def fit_delay_pole(t, u, y, grid=0.1e-12):
 SLICER_STATE = {"op": 0, "on": 0}
 
 
-def slice_state(vdd):
+def run_dc(ctx):
+    """The summer and DAC swept at every tap code and both previous-bit
+    states (trip_bank), by (code, state), state 1 being a previous 1."""
+    names = ["%s%d" % (side, code) for code in range(TAP_CODES) for side in ("lo", "hi")]
+    lines = ["characterise: summer trip points", ctx.includes(levels=["dfe_bench"]).rstrip(),
+             "vdd vdd 0 {vdd}", "vpad pad 0 %g" % VREF, "rpad pad in %g" % PAD_OHMS,
+             "xtrip in vdd 0 trip_bank",
+             ".option rshunt=1e9 klu"]
+    control = spice.WRDATA_SETTINGS + [
+        "save pad " + " ".join("xtrip.p_%s xtrip.n_%s" % (name, name) for name in names),
+        "dc vpad %g %g %g" % SWEEP]
+    control += ["let vd_%s = v(xtrip.p_%s) - v(xtrip.n_%s)" % ((name,) * 3) for name in names]
+    control += ["wrdata dc.txt " + " ".join("vd_" + name for name in names)]
+    deck = "\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n"
+    workdir = Path(ctx.workdir) / "slice"
+    spice.run(deck, workdir, "dc")
+    data = spice.read_wrdata(workdir / "dc.txt")
+    if "v-sweep" not in data:
+        raise spice.SimulationError("dc.txt holds no sweep")
+    table = {}
+    for code in range(TAP_CODES):
+        for state, side in enumerate(("lo", "hi")):
+            vd = data["vd_%s%d" % (side, code)]
+            trip, gain = trip_point(data["v-sweep"], vd)
+            table[code, state] = dict(trip=trip, gain=gain, sweep=data["v-sweep"], vd=vd)
+    return table
+
+
+def slice_state(vdd, instance=""):
     """Held decisions 0 on both slicers, both in their reset phase."""
-    lines = [".ic v(qa)=0 v(qa_b)=%g v(qb)=0 v(qb_b)=%g" % (vdd, vdd)]
+    lines = [".ic " + " ".join("v(%s%s)=%g" % (instance, node, level)
+                               for node, level in (("qa", 0), ("qa_b", vdd),
+                                                   ("qb", 0), ("qb_b", vdd)))]
     for side in ("a", "b"):
-        lines.append(".ic " + " ".join("v(xpair.xslc_%s.%s)=%g" % (side, node, level * vdd)
+        lines.append(".ic " + " ".join("v(%sxpair.xslc_%s.%s)=%g"
+                                       % (instance, side, node, level * vdd)
                                        for node, level in SLICER_STATE.items()))
     return lines
 
 
 def clock_lines(side, events, vdd):
     """A bench clock through 100 ohm and a transistor driver to clk_<side>."""
-    return ["vclk_%s clk_%s_src 0 %s" % (side, side, pwl(events, 0.0, resolve.CLOCK_EDGE)),
-            "rclk_%s clk_%s_src clk_%s_in %g" % (side, side, side, resolve.CLOCK_RES),
+    return ["vclk_%s clk_%s_src 0 %s" % (side, side, pwl(events, 0.0, CLOCK_EDGE)),
+            "rclk_%s clk_%s_src clk_%s_in %g" % (side, side, side, CLOCK_OHMS),
             "xclk_%s clk_%s_in clk_%s vdd 0 bench_clock_driver" % (side, side, side)]
 
 
@@ -314,17 +354,17 @@ def slice_deck(ctx, title, pad_low, pad_high, step_time, clock_time, tstop, prob
     vdd = ctx.params["vdd"]
     pad = [(0.0, pad_low), (step_time - PAD_RAMP / 2, pad_low),
            (step_time + PAD_RAMP / 2, pad_high)]
-    lines = ["characterise: %s" % title, ctx.includes(levels=["dfe_pair"]).rstrip(),
-             resolve.bench_cells(),
+    lines = ["characterise: %s" % title,
+             ctx.includes(levels=["dfe_pair", "dfe_bench"]).rstrip(),
              "vdd vdd 0 %g" % vdd,
-             "vvref vref_src 0 %g" % resolve.VREF,
-             "rvref vref_src vref %g" % resolve.VREF_RES,
+             "vvref vref_src 0 %g" % VREF,
+             "rvref vref_src vref %g" % VREF_OHMS,
              "vpad pad_src 0 pwl(%s)" % " ".join("%.6e %.6g" % p for p in pad),
-             "rpad pad_src in %g" % resolve.PAD_RES,
-             "cpad in 0 {%g*cscale}" % resolve.PAD_CAP]
-    for node in ("ibias_a", "ibias_b", "iref_a", "iref_b"):
-        lines += resolve.bias_sink(node, BIAS[node])
-    lines += resolve.code_sources(SLICE_CODE, vdd)
+             "rpad pad_src in %g" % PAD_OHMS,
+             "cpad in 0 {%s}" % PAD_CAP]
+    lines += bias_sinks({node: BIAS[node] for node in ("ibias_a", "ibias_b", "iref_a", "iref_b")})
+    for bit in range(5):
+        lines += static("code%d" % bit, vdd if (SLICE_CODE >> bit) & 1 else 0.0, TAP_CODE_OHMS)
     lines += clock_lines("a", [] if clock_time is None else [(clock_time, vdd)], vdd)
     lines += clock_lines("b", [], vdd)
     lines += ["xpair in vref clk_a clk_b code0 code1 code2 code3 code4 ibias_a ibias_b"
@@ -457,21 +497,31 @@ def switching_middle(t, v, start, stop):
 
 def run_loop(ctx, table):
     """Slice A's clock-pin edge to the middle of slice B's tap switching,
-    for a rising and a falling decision, with the resolve bench's deck."""
+    for a rising and a falling decision, in the resolve bench's loop case."""
     vdd = ctx.params["vdd"]
-    pad, _, _ = resolve.levels(table, SLICE_CODE)
-    deck, edges, stop = resolve.tran_deck(ctx, SLICE_CODE, pad)
-    held = "\n".join(slice_state(vdd))
-    deck = deck.replace("\n.control\n", "\n%s\n%s\n.control\n" % (held, OPERATING_POINT), 1)
-    workdir = Path(ctx.workdir) / "slice"
+    low, high = (table[SLICE_CODE, state]["trip"] for state in (0, 1))
+    if not low < high:
+        raise spice.SimulationError("code %d: trip with a previous 1 (%.1f mV) is not above"
+                                    " the one with a previous 0 (%.1f mV)"
+                                    % (SLICE_CODE, high * 1e3, low * 1e3))
+    edges = [LOOP_EDGE + 2 * k * UI for k in range(4)]
+    tstop = edges[-1] + 2 * UI
+    taps = ["@n.xcase.xpair.xsum_b.%s[ids]" % device for device in ("n5", "n6")]
+    lines = ["characterise: loop delay",
+             ctx.includes(levels=["dfe_pair", "dfe_bench"]).rstrip(),
+             "vdd vdd 0 {vdd}",
+             "xcase vdd loop_case code=%d lo=%.6g hi=%.6g lead=%g"
+             % (SLICE_CODE, low, high, resolve.duty_cycle_error(ctx.corner))]
+    lines += slice_state(vdd, "xcase.") + [OPERATING_POINT]
     name = "tran_%d" % SLICE_CODE
-    run_deck(deck, workdir, name, stop)
-    wave = spice.read_wrdata(workdir / (name + ".txt"))
-    t = wave["time"]
+    wave = simulate(finish(lines, transient(SLICE_STEP, tstop, name + ".txt",
+                                            ["v(xcase.clk_a)"] + taps)),
+                    Path(ctx.workdir) / "slice", name, tstop)
+    t, tap = wave["time"], wave[taps[0].lower()] - wave[taps[1].lower()]
     delays = {}
     for k, case in ((1, "rise"), (2, "fall")):
-        clock = first_crossing(t, wave["clk_a"], vdd / 2, True, after=edges[k] - UI / 2)
-        delays[case] = switching_middle(t, wave["tap_b"], clock, clock + 1.4 * UI) - clock
+        clock = first_crossing(t, wave["v(xcase.clk_a)"], vdd / 2, True, after=edges[k] - UI / 2)
+        delays[case] = switching_middle(t, tap, clock, clock + 1.4 * UI) - clock
     return {"delays": delays}
 
 
@@ -779,7 +829,7 @@ def strobe_side(ctx, odt_code, arrival):
 
 
 def slice_side(ctx, odt_code, pulses, channels):
-    _, table = resolve.run_dc(ctx, range(TAP_CODES), pins=False)
+    table = run_dc(ctx)
     for name in channels:
         if name not in pulses:
             pulses[name] = run_pulse(ctx, name, odt_code)
@@ -843,7 +893,7 @@ def assemble(ctx, odt_code, slices, strobes, channels=CHANNELS):
     common = dict(
         corner=ctx.corner, vdd=ctx.params["vdd"], vddq=ctx.params["vddq"],
         odt_code=odt_code, odt_ohms=ohms,
-        sweep_vref=resolve.VREF, sweep_v=[round(float(x), 6) for x in sweep],
+        sweep_vref=VREF, sweep_v=[round(float(x), 6) for x in sweep],
         transfer=transfer,
         summer_delay=step["delay"], summer_tau=step["tau"],
         slicer_instant=slices["instant"]["instant"],
