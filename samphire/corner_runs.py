@@ -31,11 +31,14 @@ NETLIST = "schematic"
 SCHEMATIC_PATH = "** sch_path:"
 SINGLE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
 
-# benches that the sign-off configuration does not list; its own entries win
+# benches that the sign-off configuration does not list as commands; its own
+# entries win. The resolve bench is a deck there, which its runner writes
+# out at any corner.
 OWN_COMMANDS = {
-    "offset": "python3 benches/offset.py",
-    "des":    "python3 benches/des.py",
-    "write":  "python3 benches/write.py",
+    "offset":  "python3 benches/offset.py",
+    "des":     "python3 benches/des.py",
+    "write":   "python3 benches/write.py",
+    "resolve": "python3 benches/resolve.py",
 }
 
 # Jobs start in this order, the longest benches first, so that the slowest

@@ -8,7 +8,8 @@ import numpy
 import pytest
 
 from samphire.measure.resolve import (average, edge_time, energy_per_bit, gain_ratio,
-                                      loop_slack, settle_time, trip_point, worst)
+                                      loop_slack, sample_settle_time, settle_time,
+                                      trip_point, worst)
 
 PS = 1e-12
 
@@ -96,9 +97,64 @@ def test_overshoot_counts_against_a_small_net_step():
     assert settled == pytest.approx(100 * PS + 10 * PS * math.log(10), abs=0.05 * PS)
 
 
-def test_unsettled_waveform_returns_the_window_end():
+def test_unsettled_waveform_raises():
     t, v = exponential(0.1, 100 * PS)
-    assert settle_time(t, v, 100 * PS, 150 * PS, final=0.3) == 150 * PS
+    with pytest.raises(ValueError):
+        settle_time(t, v, 100 * PS, 150 * PS, final=0.3)
+
+
+# ----------------------------------------------------------------------------
+# sample_settle_time
+# ----------------------------------------------------------------------------
+def ramp_in(entry, kick=None):
+    """0.2 V falling to 0 V along a line that enters a 10 mV band at
+    `entry`, with a 20 mV excursion for 5 ps from `kick`."""
+    t = numpy.arange(0, 300 * PS, 0.1 * PS)
+    v = numpy.clip(0.01 * (entry + 10 * PS - t) / (10 * PS), 0, 0.2)
+    if kick is not None:
+        v[(t >= kick) & (t < kick + 5 * PS)] = 0.02
+    return t, v
+
+
+@pytest.mark.parametrize("entry", [80 * PS, 96 * PS])
+def test_settled_before_the_edge_counts_from_its_entry(entry):
+    t, v = ramp_in(entry, kick=112 * PS)
+    settled = sample_settle_time(t, v, 50 * PS, 100 * PS, 200 * PS, 0.0, 0.01)
+    assert settled == pytest.approx(entry, abs=0.02 * PS)
+
+
+@pytest.mark.parametrize("entry", [104.5 * PS, 130 * PS])
+def test_late_output_counts_from_its_first_entry_after_the_edge(entry):
+    t, v = ramp_in(entry, kick=entry + 8 * PS)
+    settled = sample_settle_time(t, v, 50 * PS, 100 * PS, 200 * PS, 0.0, 0.01)
+    assert settled == pytest.approx(entry, abs=0.02 * PS)
+    assert loop_slack(0.0, 100 * PS, settled, 3 * PS) < -3 * PS
+
+
+def test_a_pass_through_before_the_edge_does_not_count():
+    t, v = ramp_in(90 * PS)
+    v[(t >= 60 * PS) & (t < 70 * PS)] = 0.0
+    settled = sample_settle_time(t, v, 50 * PS, 100 * PS, 200 * PS, 0.0, 0.01)
+    assert settled == pytest.approx(90 * PS, abs=0.02 * PS)
+
+
+def test_inside_from_the_start_counts_from_the_start():
+    t, v = ramp_in(20 * PS)
+    assert sample_settle_time(t, v, 50 * PS, 100 * PS, 200 * PS, 0.0, 0.01) == 50 * PS
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(start=50 * PS, edge=100 * PS, stop=200 * PS, final=0.5, band=0.01),
+    dict(start=50 * PS, edge=250 * PS, stop=200 * PS, final=0.0, band=0.01),
+    dict(start=120 * PS, edge=100 * PS, stop=200 * PS, final=0.0, band=0.01),
+    dict(start=50 * PS, edge=100 * PS, stop=400 * PS, final=0.0, band=0.01),
+    dict(start=50 * PS, edge=100 * PS, stop=200 * PS, final=0.0, band=0.0),
+    dict(start=50 * PS, edge=100 * PS, stop=200 * PS, final=None, band=0.01),
+])
+def test_never_settled_or_bad_window_raises(arguments):
+    t, v = ramp_in(130 * PS)
+    with pytest.raises(ValueError):
+        sample_settle_time(t, v, **arguments)
 
 
 @pytest.mark.parametrize("arguments", [

@@ -71,8 +71,8 @@ def settle_time(t, v, start, stop, fraction=0.1, minimum_step=0.0, final=None, b
     The step runs from v at `start` to `final`, which is v at `stop` unless
     given, and the band is taken around it. A band given in the units of v
     replaces fraction of the step. A waveform still outside the band at
-    `stop` returns `stop`. A step no larger than minimum_step raises,
-    because the band would then be noise.
+    `stop` raises, and so does a step no larger than minimum_step, because
+    the band would then be noise.
     """
     t, v = _waveform(t, v)
     start = _number(start, "start")
@@ -100,9 +100,54 @@ def settle_time(t, v, start, stop, fraction=0.1, minimum_step=0.0, final=None, b
     outside = numpy.nonzero(numpy.abs(values - final) > band)[0]
     last = outside[-1]
     if last == len(values) - 1:
-        return stop
+        raise ValueError("not within %g of %g by %g s" % (band, final, stop))
+    return _entry(times, values, last, final, band)
 
-    # interpolate where the waveform enters the band for good
+
+def sample_settle_time(t, v, start, edge, stop, final, band):
+    """Time after `start` from which v lies within band of final for a
+    sample taken at `edge`.
+
+    Inside the band at `edge`, it is where the stretch inside the band that
+    reaches `edge` begins. Outside it, it is the first entry into the band
+    after `edge` and before `stop`. A waveform that enters neither way
+    raises.
+    """
+    t, v = _waveform(t, v)
+    start = _number(start, "start")
+    edge = _number(edge, "edge")
+    stop = _number(stop, "stop")
+    final = _number(final, "final")
+    band = _number(band, "band")
+    if not start < edge < stop:
+        raise ValueError("edge %g s is not inside the window %g s to %g s" % (edge, start, stop))
+    if not band > 0:
+        raise ValueError("band %g is not positive" % band)
+    inside = (t > start) & (t < stop) & (t != edge)
+    times = numpy.sort(numpy.concatenate(([start, edge, stop], t[inside])))
+    for when in (start, stop):
+        _value_at(t, v, when)
+    values = numpy.interp(times, t, v)
+    outside = numpy.abs(values - final) > band
+    at_edge = int(numpy.searchsorted(times, edge))
+
+    if not outside[at_edge]:
+        before = numpy.nonzero(outside[:at_edge])[0]
+        if before.size == 0:
+            return start
+        return _entry(times, values, int(before[-1]), final, band)
+
+    # Slicer B's kickback moves summer B's output once more a few ps after
+    # the clk_b edge, so a late output counts from its first entry.
+    after = numpy.nonzero(~outside[at_edge:])[0]
+    if after.size == 0:
+        raise ValueError("not within %g of %g by %g s" % (band, final, stop))
+    return _entry(times, values, at_edge + int(after[0]) - 1, final, band)
+
+
+def _entry(times, values, last, final, band):
+    """Where v crosses into the band between point `last` (outside) and the
+    next (inside), by linear interpolation."""
     a, b = values[last] - final, values[last + 1] - final
     edge = band if a > 0 else -band
     return float(times[last] + (edge - a) * (times[last + 1] - times[last]) / (b - a))
