@@ -187,27 +187,37 @@ built yet, so these figures are a hand sum only.
 5. Testbench
 ============
 
-The resolve testbench (``benches/resolve.py``) first sweeps the pad from 30
-to 230 mV, with Vref at 125 mV, on one summer and DAC for every code and
-both tap states, with the tap gates held at VDD or VSS. The trip point of
-each sweep gives the tap weight, and the slope and common mode there give
-the gain and the slicer-input common mode. The same run measures the pad
-capacitance of one summer (1 GHz, pad at Vref) and the clock pin charge of
-one slicer alone.
+The resolve testbench is the ngspice deck ``benches/resolve.sp``, with
+``python3 benches/resolve.py --post`` as its post script for the settling
+measures that a .meas cannot make. Its testbench circuits are in
+``spice/dfe_bench.sp``, which the block characterisation shares. The deck
+runs three stages in one ngspice process, and each stage holds only its own
+devices, because ``.if`` on the parameter ``stage`` picks the circuit and
+the control block moves on with ``alterparam`` and ``reset``.
 
-It then runs two slices in ``dfe_pair`` at codes 0, 16 and 31. Each slicer
-output carries the other summer's tap pair and a deserialiser input stage
-drawn as transistors (a pass gate into a 4-fin inverter), and both outputs
-of each slicer are loaded alike. The clocks come from 20 ps pulse edges
-through 100 ohm and two inverters. ``clk_b`` leads its ideal complement by
-``DUTY_CYCLE_ERROR``, 10 ps for now (the strobe testbench's largest settled
-duty-cycle error, 6.8 ps at ss_hot, and a 3 ps mismatch share). The pad is
-driven through 20 ohm with its 250 fF and changes at every UI boundary with
-20 ps ramps. Slicer A decides 1 after ``clk_a`` edge 1 and 0 after edge 2,
-and slicer B answers each with the opposite bit, so summer B settles its
-own pad step together with the tap step. Every pad level sits 20 mV from
-the DC trip point of the tap state that the summer sees, and every decision
-of both slicers is checked against the expected one.
+Stage 0 sweeps the pad from 30 to 230 mV in 2 mV steps, with Vref at
+125 mV, on one summer and DAC for every code and both tap states
+(``trip_bank``), with the tap gates held at VDD or VSS. The trip point of
+each sweep is its one zero crossing, linear between sweep points, and it
+gives the tap weight. The slope and common mode of that segment give the
+gain and the slicer-input common mode. The same stage measures the pad
+capacitance of the summers at 1 GHz with the pad at Vref, and it writes
+the tap weight and both gains of every code to ``tap_table.txt``. Stage 1
+measures the clock pin charge of one slicer alone.
+
+Stage 2 runs two slices in ``dfe_pair`` (``loop_case``) at codes 0, 16 and
+31, one transient each. Each slicer output carries the other summer's tap
+pair and a deserialiser input stage drawn as transistors (a pass gate into
+a 4-fin inverter), and both outputs of each slicer are loaded alike. The
+clocks come from 20 ps pulse edges through 100 ohm and two inverters, and
+``clk_b`` leads its ideal complement by the corner's duty-cycle error
+(section 7.5). The pad is driven through 20 ohm with its 250 fF and changes
+at every UI boundary with 20 ps ramps. Slicer A decides 1 after ``clk_a``
+edge 1 and 0 after edge 2, and slicer B answers each with the opposite bit,
+so summer B settles its own pad step together with the tap step. Every pad
+level sits 20 mV from the DC trip point of the tap state that the summer
+sees, and every decision of both slicers is checked against the expected
+one.
 
 The settled references are DC values of the same summer and DAC at the new
 tap state and summer B's own pad level, so nothing after the ``clk_b`` edge
@@ -218,6 +228,15 @@ At code 16 the run holds a second pair built from the same cells, on its
 own pad, clocks and bias sinks, with one supply for the summers, one for the
 DACs and one for the slicers. Its mean supply currents over four UI give
 the energy per bit of each kind of block at 9.6 Gb/s, both slices together.
+Its clock drivers and deserialiser inputs draw from the code-16 supply.
+
+The lead of ``clk_b`` comes from a table in the deck's control block, which
+picks the locked corner whose supply is within 1 mV and whose temperature
+is within 5 C of the run's. The deck therefore takes each locked corner's
+lead under signoff, which sets no corner parameter for it. A run that
+matches no locked corner stops with an error unless the parameter ``lead``
+gives the lead in seconds, and ``benches/resolve.py`` gives it at a crossed
+corner.
 
 The figures are defined as follows.
 
@@ -228,11 +247,12 @@ Figure                    Definition
                           the tap current of summer B within 10% of its step
                           to the DC value, worst of both decisions at the
                           three codes
-``loop_slack_ps``         ``clk_b`` edge less the time summer B output stays
-                          within the band, less a 3 ps aperture, worst at
-                          codes 16 and 31
+``loop_slack_ps``         ``clk_b`` edge less the time from which summer B
+                          output lies within the band, less a 3 ps aperture,
+                          worst at codes 16 and 31
 ``tap_span_mv``           trip point with a previous 1 less that with a
                           previous 0, at code 31
+``tap_lsb_mv``            ``tap_span_mv`` over 31
 ``gain_lo_codeN``         gain at the trip point with a previous 0 (lower
                           trip point)
 ``gain_hi_codeN``         gain at the trip point with a previous 1
@@ -247,12 +267,43 @@ Figure                    Definition
 ``cin_in_ff``             pad capacitance of one summer (fF)
 ``cin_clk_ff``            clock pin charge of one slicer over VDD (fF)
 ``supply_ma``             mean supply of the pair over four UI, worst code
+``duty_cycle_error_ps``   lead of ``clk_b`` in the loop case
+``cpu_s``                 ngspice's analysis time of the five runs and the
+                          post script's own CPU time
 ========================  ====================================================
 
 Code 0 steers no current, so its resolve time is the decision alone and it
-has no loop slack. A summer B output that has not entered its band by the
-``clk_b`` edge counts as settled at that edge, so an unsettled loop shows
-as a slack of -3 ps. The testbench costs 71 to 102 CPU seconds a corner.
+has no loop slack. The loop slack is 1 UI less the lead, the settling time
+from the ``clk_a`` edge and the aperture. A summer B output that is outside
+its band at the ``clk_b`` edge counts from its first entry into the band
+after the edge, because slicer B's own kickback moves it once more about
+13 ps after the edge. A slack below -3 ps therefore tells how long after
+the ``clk_b`` edge summer B settled. A run whose output or tap current has
+not settled within 1.4 UI of the ``clk_a`` edge fails and prints no figure.
+
+The testbench runs by hand in one of the three ways listed below.
+
+=================================================  =====================================
+Command                                            Run
+=================================================  =====================================
+``signoff sim signoff/samphire_dq.toml resolve``   a locked corner (``--corner C``), as
+                                                   sign-off runs it, in
+                                                   ``build/signoff/``
+``python3 benches/resolve.py --corner C``          any corner, crossed corners and
+                                                   ``+w2`` included (``make resolve``),
+                                                   in ``build/run/resolve/C``
+``ngspice -b ROOT/benches/resolve.sp > run.log``   the deck's own tt models, parameters
+                                                   and cells at ngspice's 27 C, from a
+                                                   folder whose ``.spiceinit`` loads the
+                                                   OSDI models
+=================================================  =====================================
+
+After a run of the third kind, ``SIGNOFF_DIR=FOLDER python3
+benches/resolve.py --post`` prints the settling figures. At tt the deck
+took 25.9 CPU seconds and at ss_hot 24.2 (``signoff sim`` on commit
+304723c), against 40.5 and 36.7 for the Python testbench that it replaced
+(commit f4a4e8a), both on this machine. The DC sweep of 64 summers and DACs
+takes 6 to 10 seconds of it and the three transients 16 to 18.
 
 6. Results
 ==========
@@ -369,13 +420,17 @@ temperature, and a corner with doubled wire loads that of its locked
 corner, because the offset bench was not run there to set them.
 
 With a single 16 ps lead (ss_hot's) at every corner, ``loop_slack_ps`` was
-0.8, 4.3, 2.3 and 0.8 ps. With each corner's own lead, run by hand on this
-tree, it is 0.31 ps at ss_cold, and at tt and ff_cold summer B's output has
-not entered its band by the ``clk_b`` edge, which the bench prints as its
-floor of -3 ps. The row dfe_loop_slack stays pending: the duty-cycle error
-with mismatch is five to eleven times the 3 ps of the architecture's
-budget (section 4.4), and the repair belongs in the strobe path (pending
-strobe_dcd), not in the loop.
+0.8, 4.3, 2.3 and 0.8 ps. With each corner's own lead, the Python testbench
+gave 0.31 ps at ss_cold, and at tt and ff_cold it printed a floor of -3 ps
+for a summer B output that had not entered its band by the ``clk_b`` edge.
+The deck measures past the edge instead (section 5). On the schematic it
+gives -5.26 ps at tt, where summer B at code 31 settles 2.3 ps after the
+``clk_b`` edge following a rising decision (-3.3 ps at code 16 after a
+falling one), and 4.34 ps at ss_hot (``signoff sim`` on commit 304723c).
+ss_cold and ff_cold were not run with the deck. The row dfe_loop_slack
+stays pending: the duty-cycle error with mismatch is five to eleven times
+the 3 ps of the architecture's budget (section 4.4), and the repair belongs
+in the strobe path (pending strobe_dcd), not in the loop.
 
 7.6 P4, tap span margin
 -----------------------
@@ -476,3 +531,23 @@ corrected deck.
 
 The subcircuit line of ``dfe_pair`` is kept on one line, because the
 wire-load build reads the ports from the ``.subckt`` line alone.
+
+The first loop measure that looked past the ``clk_b`` edge required summer
+B's output to stay within its band up to 1.4 UI after the ``clk_a`` edge.
+At tt, code 16, after a falling decision, the output entered its band
+0.3 ps after the ``clk_b`` edge, and slicer B's kickback took it 13.6 mV
+from its final value (band 11.5 mV) about 13 ps after the edge, so the
+slack read -17.6 ps. Past the edge the first entry into the band now counts,
+which gives -3.3 ps.
+
+ngspice's ``meas avg`` integrates up to the first time point after its
+window rather than to the window's end, which moved the slicer energy by
+0.3% at tt against the Python testbench. The deck takes each mean as a
+``meas integ`` over the window, divided by its length.
+
+The loop case's first ``clk_a`` edge at the pad moved from 300 ps to 100 ps,
+since nothing moves before it. At tt the three transients took 15.9 instead
+of 18.5 CPU seconds, the loop slack went from -5.255 to -5.256 ps and every
+other figure stayed the same to four digits. The block characterisation's
+loop delays at code 16 stayed at 34.652 and 34.329 ps.
+
