@@ -22,7 +22,6 @@ from samphire.measure.latency import crossings                # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import strobe as strobe_bench                                 # noqa: E402
-from resolve import bench_cells                               # noqa: E402
 
 pwl, steps = strobe_bench.pwl, strobe_bench.steps
 
@@ -31,6 +30,7 @@ CLOCK    = ["dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
             "interp_buf", "interp_restore", "inv", "inv4", "nand2", "nor2", "dlatch",
             "dffr", "clk_buf"]
 CELLS    = RECEIVER + CLOCK
+BENCH_CELLS = ("bench_clock_driver", "bench_deserialiser_input")
 LEVELS   = ["slave_delay", "quad_interp", "clk_tree", "strobe_path", "bit_clock_load"]
 
 # one generator seed a sample; part 0 draws the slice, part 1 the clock path
@@ -87,6 +87,21 @@ DCD_STEP      = 4e-12
 # ----------------------------------------------------------------------------
 # Netlist expansion
 # ----------------------------------------------------------------------------
+def bench_cells():
+    """The clock driver and deserialiser input of the DFE testbench."""
+    path = spice.LEVELS / "dfe_bench.sp"
+    if not path.exists():
+        raise spice.SimulationError("no built SPICE level %s (run make)" % path)
+    text = path.read_text()
+    blocks = []
+    for name in BENCH_CELLS:
+        match = re.search(r"^\.subckt %s .*?^\.ends\b.*?$" % name, text, re.M | re.S | re.I)
+        if match is None:
+            raise spice.SimulationError("no subcircuit %s in %s" % (name, path.name))
+        blocks.append(match.group(0))
+    return "\n".join(blocks) + "\n"
+
+
 def library(ctx, levels=()):
     """The cells, the SPICE levels and the bench cells as one text."""
     texts = [Path(ctx.netlist).read_text()]
@@ -509,7 +524,8 @@ def dcd_top(blocks, vdd, vbias, start=0.0):
     the pads. With start > 0 the sources begin at that time of the run-in."""
     control = lambda changes, first: pwl(shifted(steps(changes, first, 25e-12), start))
     lines = ["vsup vdd 0 %g" % vdd,
-             "vbias vbias 0 %.5f" % vbias,
+             "vbias vbias_src 0 %.5f" % vbias,
+             "rbias vbias_src vbias %g" % lane.CODE_OHMS,
              "vdqs_t src_t 0 " + pwl(strobe_source(False, start)),
              "vdqs_c src_c 0 " + pwl(strobe_source(True, start)),
              "vgate src_gate 0 " + control([(GATE_OPEN, "{vdd}")], 0.0),

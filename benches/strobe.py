@@ -588,7 +588,7 @@ def drift(ctx, vbias):
     dq = copy.copy(dq)
     dq.workdir = Path(ctx.workdir) / "dq"
     dq.workdir.mkdir(parents=True, exist_ok=True)
-    _, table = characterise.resolve.run_dc(dq, [characterise.SLICE_CODE], pins=False)
+    table = characterise.run_dc(dq)
     conditions = {"base": {}, "hot": {"temp": DRIFT_TEMP}, "vdd": {"vdd": DRIFT_VDD}}
     strobe_delay, data_delay = {}, {}
 

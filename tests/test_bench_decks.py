@@ -4,6 +4,7 @@
 
 import functools
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
@@ -37,13 +38,17 @@ def defined(paths):
     return names
 
 
-DESIGN = defined(sorted(spice.CELLS.glob("*.spice")) + sorted(spice.LEVELS.glob("*.sp")))
+# dfe_bench.sp holds testbench circuits, which the check expands as the bench's own
+BENCH_LEVELS = {"dfe_bench.sp"}
+DESIGN = defined(sorted(spice.CELLS.glob("*.spice"))
+                 + sorted(path for path in spice.LEVELS.glob("*.sp") if path.name not in BENCH_LEVELS))
 MODELS = [path.read_text() for path in sorted((ROOT / "build" / "channel").glob("*.sp"))]
 
 
 def read(path, folders=(ROOT,)):
-    """An included file: absolute, or found in one of folders."""
-    path = Path(path)
+    """An included file: absolute, or found in one of folders, with
+    environment variables such as $PDK_ROOT expanded."""
+    path = Path(os.path.expandvars(str(path)))
     for folder in folders:
         if (folder / path).exists():
             return (folder / path).read_text()
@@ -119,12 +124,6 @@ def lane_deck(mp):
     return lane.deck_text(lane_context(), plan, plan.t_end, lane.nodes())
 
 
-def resolve_deck(code, energy=False):
-    ctx = context("resolve", tuple(resolve.CELLS))
-    pad, _, _ = resolve.levels(trip_table(), code)
-    return resolve.tran_deck(ctx, code, pad, energy)[0]
-
-
 def slave_bias(mp):
     return first_deck(mp, strobe.slave_delay, strobe_context(), VBIAS)
 
@@ -142,8 +141,7 @@ DECKS = {
                                             "pop", ODT_CODE), ()),
     "odt impedance": (lambda mp: first_deck(mp, characterise.run_odt, lane_context(),
                                             ODT_CODE), ("vpad",)),
-    "summer sweep": (lambda mp: first_deck(mp, characterise.resolve.run_dc, lane_context(),
-                                           range(32), pins=False), ()),
+    "summer sweep": (lambda mp: first_deck(mp, characterise.run_dc, lane_context()), ()),
     "summer step": (lambda mp: first_deck(mp, characterise.run_summer_step, lane_context(),
                                           trip_table()), ()),
     "slicer instant": (lambda mp: first_deck(mp, characterise.run_instant, lane_context(),
@@ -171,18 +169,9 @@ DECKS = {
         mp, strobe_bench.strobe_drift_run,
         strobe_bench.moved(strobe_context(), "drift_hot", temp=strobe_bench.DRIFT_TEMP),
         VBIAS), ()),
-    "strobe drift summer sweep": (lambda mp: first_deck(
-        mp, characterise.resolve.run_dc, dq_context(), [characterise.SLICE_CODE],
-        pins=False), ()),
+    "strobe drift summer sweep": (lambda mp: first_deck(mp, characterise.run_dc, dq_context()), ()),
     "strobe drift summer step": (lambda mp: first_deck(mp, strobe_bench.data_drift_run,
                                                        dq_context(), trip_table()), ()),
-
-    # resolve bench
-    "resolve sweep and pins": (lambda mp: resolve.dc_deck(context("resolve", tuple(resolve.CELLS)),
-                                                          range(32)), ("vslc_in",)),
-    "resolve code 0": (lambda mp: resolve_deck(0), ()),
-    "resolve code 16 with energy": (lambda mp: resolve_deck(16, energy=True), ()),
-    "resolve code 31": (lambda mp: resolve_deck(31), ()),
 
     # write bench
     "write impedance table": (lambda mp: write.table_deck(write_context(), list(range(1, 32))),
@@ -318,8 +307,13 @@ def test_offset_threshold_check_calls_no_block(monkeypatch):
 # ----------------------------------------------------------------------------
 # Hand-written decks
 # ----------------------------------------------------------------------------
+# the resolve deck's pin stage forces the slicer's inputs to measure the clock pin
+DECK_INSTRUMENTS = {"resolve.sp": ("vslc_in",)}
+
+
 def test_every_deck_file_holds_no_ideal_element():
     found = {}
     for path in sorted((ROOT / "benches").glob("*.sp")):
-        found[path.name] = faults(path.read_text(), folders=(path.parent, ROOT))
+        found[path.name] = faults(path.read_text(), DECK_INSTRUMENTS.get(path.name, ()),
+                                  folders=(path.parent, ROOT))
     assert {name: lines for name, lines in found.items() if lines} == {}
