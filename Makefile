@@ -12,7 +12,7 @@ CELL_NETS  := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 LEVEL_NETS := $(patsubst spice/%.sp,build/spice/%.sp,$(LEVELS))
 CHANNELS   := build/channel/board.sp build/channel/pop.sp
 
-.PHONY: all deps cells levels channels lane model logic resolve strobe crossed wireloads plots test check clean
+.PHONY: all deps cells levels channels lane model logic resolve strobe crossed wireloads dcd plots test check clean
 
 all: cells levels channels
 
@@ -66,18 +66,20 @@ strobe: all
 	$(PYTHON) benches/strobe.py --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
-# Runs outside sign-off: crossed corners and doubled wire loads
+# Runs outside sign-off: crossed corners, doubled wire loads and the
+# duty-cycle samples at every locked corner
 # ----------------------------------------------------------------------------
 # BENCHES and CORNERS narrow a set, JOBS caps the workers (one a core). The
 # runner exits 1 when a run failed, and the tables are still written from
 # its record; any other exit leaves no record. wireloads takes its wscale 1
-# figures from the last `signoff run` (make check), or from BASELINE.
+# figures from the last `signoff run` (make check), or from BASELINE. Each
+# dcd job runs two simulators, and sign-off runs the samples at ff_cold alone.
 CORNER_RUNS   = $(PYTHON) -m samphire.corner_runs $@ \
 	$(if $(BENCHES),--benches "$(BENCHES)") $(if $(CORNERS),--corners "$(CORNERS)") \
 	$(if $(JOBS),--jobs $(JOBS))
 CORNER_REPORT = $(PYTHON) -m samphire.corner_report $@ $(if $(BASELINE),--signoff-run $(BASELINE))
 
-crossed wireloads: all
+crossed wireloads dcd: all
 	$(CORNER_RUNS); status=$$?; \
 	case $$status in 0|1) $(CORNER_REPORT) && exit $$status ;; *) exit $$status ;; esac
 

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import collections
 import math
 import re
 import sys
@@ -62,8 +63,19 @@ PRINT_STEP    = 1e-12
 NOMINAL_SPAN  = (-0.12, 0.12)
 NOMINAL_STEPS = 11
 SAMPLE_SPAN   = 0.032
-SAMPLE_STEPS  = 8
+SAMPLE_STEPS  = 4
+WIDE_STEPS    = 6
 GROUP         = 12
+
+# secant search on the StrongARM's output pair, op rising for a 1
+SENSE_NODES   = ("op", "on")
+PROBES        = (1e-3, 6e-3)
+READ_LEVEL    = 1 / 8
+SINH_LIMIT    = 6.0
+SCALE_CAP     = 10.0
+PAD_STEP      = 1e-12
+TOLERANCE     = 0.1e-3
+BAND          = 0.25e-3
 
 # duty cycle at one interpolator code, mid-weight in quadrant 0
 STROBE_CODE   = 32
@@ -81,6 +93,17 @@ SETTLE_CYCLES = 1
 WORD_PERIODS  = 4
 SETTLE_TOL    = 0.25e-12
 DCD_STEP      = 4e-12
+
+# The duty-cycle samples run in CI only at the corner where the untrimmed
+# spread is widest: dcd_3sigma_ps was 21.7, 15.6, 17.0 and 33.0 ps at tt,
+# ss_hot, ss_cold and ff_cold in the clean-clone run at 0958c65.
+DCD_CORNER    = "ff_cold"
+
+# reduced clock deck: nets the bench holds still once the gate is open and
+# the reset released
+STATIC_NETS   = ["gate", "rst", "vbias", "high"] + ["code%d" % bit for bit in range(8)]
+RAIL_MARGIN   = 0.01
+HOLD_CURRENT  = 1e-6
 
 
 # ----------------------------------------------------------------------------
@@ -114,14 +137,16 @@ def fin_count(tokens, line):
     raise spice.SimulationError("transistor without nfin: " + line)
 
 
-def expand(blocks, top_lines):
+def expand(blocks, top_lines, owners=None):
     """Flattens the top level's subcircuit calls, naming nets as ngspice does.
 
     Returns the flat element lines and one record per transistor: its line
     index, the chain of instance names above it and the subcircuits they
-    call, and its fin count.
+    call, and its fin count. owners, when given, receives the chain of
+    instance names above each line.
     """
     lines, devices, names = [], [], set()
+    owners = [] if owners is None else owners
 
     def walk(body, path, cells, outer):
         for line in body:
@@ -130,6 +155,7 @@ def expand(blocks, top_lines):
                 if path:
                     raise spice.SimulationError("card inside a subcircuit: " + line)
                 lines.append(line)
+                owners.append(())
                 continue
             kind = tokens[0][0].lower()
             nodes = netlist.element_nodes(line)
@@ -161,6 +187,7 @@ def expand(blocks, top_lines):
                 devices.append({"index": len(lines), "order": len(devices), "path": path,
                                 "cells": cells, "nfin": fin_count(rest, line)})
             lines.append(" ".join([name] + [outer(node) for node in nodes] + rest))
+            owners.append(tuple(path))
 
     walk(top_lines, [], [], lambda node: "0" if node.lower() in netlist.GROUND else node.lower())
     return lines, devices
@@ -179,17 +206,27 @@ def normal_draws(seed, part, count):
     return numpy.random.default_rng((seed, part)).standard_normal(count)
 
 
-def flat_deck(ctx, title, lib, top, draws, control, vdd, initial=None):
+def flat_deck(ctx, title, lib, top, draws, control, vdd, initial=None, reduction=None):
     """Title, header, flat circuit with mismatch, initial state and control.
 
     The initial state is the reset state of the storage nodes, or every
-    node's voltage when initial is given.
+    node's voltage when initial is given. A reduction drops its lines after
+    the draws, so every kept device keeps its own, and adds its hold lines.
     """
     blocks = netlist.parse(lib)
     top_lines = netlist.logical_lines(top)
     lines, devices = expand(blocks, top_lines)
     add_mismatch(lines, devices, draws)
     state = initial or lane.reset_state(lib + "\n" + top, vdd)
+    if reduction is not None:
+        if len(lines) != reduction.size:
+            raise spice.SimulationError("the deck has %d lines, its reduction %d"
+                                        % (len(lines), reduction.size))
+        lines = [line for k, line in enumerate(lines) if k not in reduction.removed]
+        lines += reduction.holds
+        kept = {node for line in lines if not line.startswith(".")
+                for node in netlist.element_nodes(line)}
+        state = {node: value for node, value in state.items() if node in kept}
     flat_nodes = {node for line in lines if not line.startswith(".")
                   for node in netlist.element_nodes(line)}
     missing = sorted(set(state) - flat_nodes)
@@ -281,7 +318,8 @@ def cases():
 
 def search_top(vdd, copies):
     """Slice copies, each with its own pad, Vref, code, tap state and clock
-    driver. copies holds (code, state, first pad level)."""
+    driver. copies holds (code, state, pad), the pad a level or a step
+    (level before, level after, time)."""
     delay = CLOCK_RISE - CLOCK_EDGE / 2
     lines = ["vdd vdd 0 %g" % vdd,
              "vhigh high 0 %g" % vdd,
@@ -289,7 +327,13 @@ def search_top(vdd, copies):
              % (vdd, delay, CLOCK_EDGE, CLOCK_EDGE, UI - CLOCK_EDGE, PERIOD)]
     for k, (code, state, level) in enumerate(copies):
         taps = ("high", "0") if state == "hi" else ("0", "high")
-        lines += ["vpad%d pad%d_src 0 dc %.6g" % (k, k, level),
+        if isinstance(level, tuple):
+            before, after, when = level
+            source = "pwl(0 %.6g %.9g %.6g %.9g %.6g)" % (before, when, before, when + PAD_STEP,
+                                                          after)
+        else:
+            source = "dc %.6g" % level
+        lines += ["vpad%d pad%d_src 0 %s" % (k, k, source),
                   "rpad%d pad%d_src in%d %g" % (k, k, k, PAD_RES),
                   "cpad%d in%d 0 {%s}" % (k, k, PAD_CAP),
                   "vvref%d vref%d_src 0 %g" % (k, k, VREF),
@@ -366,8 +410,7 @@ def run_search(ctx, lib, name, copies, spans, steps, draws):
     """Trip point and bracket of every copy, or None for a copy whose
     decisions never flipped within its span."""
     vdd = ctx.params["vdd"]
-    control, tstop = search_control(copies, spans, steps,
-                                    FAST_STEP if ctx.process == "ff" else SEARCH_STEP)
+    control, tstop = search_control(copies, spans, steps, search_step(ctx))
     deck, _ = flat_deck(ctx, "offset bench: %s" % name, lib, search_top(vdd, copies),
                         draws, control, vdd)
     figures = spice.run(deck, ctx.workdir / name, name, tstop=tstop)
@@ -384,11 +427,18 @@ def run_search(ctx, lib, name, copies, spans, steps, draws):
     return trips
 
 
-def sample_search(ctx, lib, name, entries, centre, span, steps, slice_size):
-    """Trip points of (seed, case) entries, each copy with its seed's draws."""
-    copies = [case + (centre[case],) for _, case in entries]
-    spans = [(centre[case] - span, centre[case] + span) for _, case in entries]
-    values = {seed: normal_draws(seed, 0, slice_size) for seed, _ in entries}
+def sense(k):
+    return ["xc%d.xslc.%s" % (k, node) for node in SENSE_NODES]
+
+
+def sense_time(step, after):
+    return CLOCK_RISE + step * PERIOD + after
+
+
+def copy_draws(entries, slice_size):
+    """Each slice copy's draws from its entry's seed, none for a seed of None."""
+    values = {seed: normal_draws(seed, 0, slice_size) for seed, _ in entries
+              if seed is not None}
     counts = {}
 
     def draws(device):
@@ -400,17 +450,273 @@ def sample_search(ctx, lib, name, entries, centre, span, steps, slice_size):
         seed = entries[int(copy[2:])][0]
         if position >= slice_size:
             raise spice.SimulationError("slice copy %s has more devices than drawn" % copy)
+        if seed is None:
+            return None
         return values[seed][position] * SIGMA_FIN / math.sqrt(device["nfin"])
+    return draws
 
-    return run_search(ctx, lib, name, copies, spans, steps, draws)
+
+def calibrate(ctx, lib, centre):
+    """Read time of the slicer's differential, and each case's slope,
+    saturation level and memory there, from probes either side of each
+    case's trip point without mismatch.
+
+    The differential's zero settles on the latched decision only once the
+    cross-coupled pair has regenerated for a few time constants, because its
+    mismatch acts only then, and later the differential saturates. It is
+    therefore read where the slowest case's response to the smaller probe has
+    grown to READ_LEVEL of VDD. The slicer also reads a little higher after a
+    0 than after a 1, so the smaller probe is read both after a decision on
+    its own side and after one on the other, which gives the slope without
+    that memory and the memory itself. The larger probe gives the scale B
+    of a response B asinh(slope x / B), which grows with the logarithm of a
+    large input because regeneration starts earlier. Everything is read
+    on the third clock edge, because the first follows the operating point
+    and the second sets the previous decision.
+    """
+    vdd = ctx.params["vdd"]
+    small, large = PROBES
+    switch = read_time(1)
+    offsets = [-large, -small, small, large, (large, -small, switch), (-large, small, switch)]
+    copies = []
+    for case in cases():
+        for offset in offsets:
+            if isinstance(offset, tuple):
+                before, after, when = offset
+                copies.append(case + ((centre[case] + before, centre[case] + after, when),))
+            else:
+                copies.append(case + (centre[case] + offset,))
+    edge = CLOCK_RISE + 2 * PERIOD
+    tstop = edge + READ_AFTER
+    nodes = " ".join("v(%s)" % node for k in range(len(copies)) for node in sense(k))
+    control = [".control"] + spice.WRDATA_SETTINGS + [
+        "save " + nodes,
+        "tran %g %.6g 0 %g" % (PRINT_STEP, tstop, search_step(ctx)),
+        "let t_end = time[length(time)-1]", "print t_end",
+        "wrdata probes.txt " + nodes, ".endc"]
+    deck, _ = flat_deck(ctx, "offset bench: probes", lib, search_top(vdd, copies),
+                        lambda device: None, control, vdd)
+    spice.run(deck, ctx.workdir / "probes", "probes", tstop=tstop)
+    wave = spice.read_wrdata(ctx.workdir / "probes" / "probes.txt")
+    window = (wave["time"] > edge) & (wave["time"] < tstop)
+    t = wave["time"][window] - edge
+
+    def differential(k):
+        high, low = sense(k)
+        return wave["v(%s)" % high][window] - wave["v(%s)" % low][window]
+
+    reads = {case: [differential(len(offsets) * n + m) for m in range(len(offsets))]
+             for n, case in enumerate(cases())}
+    found = []
+    for (code, state), read in reads.items():
+        try:
+            found.append(measure.level_time(t, (read[2] - read[1]) / 2, READ_LEVEL * vdd))
+        except ValueError as error:
+            raise spice.SimulationError("the %s differential at code %d %s does not grow "
+                                        "with the input: %s"
+                                        % ("-".join(SENSE_NODES), code, state, error))
+    after = max(found)
+
+    # each read at the chosen time; low and high probes after a 0 or a 1
+    shapes = {}
+    for case, read in reads.items():
+        wide_low, low_0, high_1, wide_high, low_1, high_0 = (
+            measure.growing_value(t, values, after) for values in read)
+        slope = ((high_0 + high_1) - (low_0 + low_1)) / (4 * small)
+        memory = ((high_0 - high_1) + (low_0 - low_1)) / 4
+        if slope <= 0:
+            raise spice.SimulationError("the differential at code %d %s falls with the input"
+                                        % case)
+        scale = measure.log_scale(slope, large, (wide_high - wide_low) / 2 + memory)
+        shapes[case] = (slope, scale, memory)
+    return after, shapes
+
+
+def search_step(ctx):
+    return FAST_STEP if ctx.process == "ff" else SEARCH_STEP
+
+
+def secant_control(copies, spans, shapes, steps, after, max_step):
+    """A secant search of every copy's pad level along one transient.
+
+    The first clock edge only conditions the slicer, because it follows the
+    operating point and reads up to about 0.7 mV away from the later ones.
+    Each step then reads the differential of the sense nodes at after the
+    clock edge and the decision just before the clock falls, and alters the
+    pad source, which settles through the clock's low half. Every read is
+    taken without the slicer's memory of its previous decision. A step is a
+    secant through the last two points, or a step at the nominal slope where
+    there is no earlier point or the secant is over eight times steeper. A
+    secant under an eighth of the nominal slope (both points saturated), or
+    a step that would leave the bracket of the signs seen so far, bisects
+    the bracket instead. A copy stops once its step falls within half the
+    tolerance. Every level, read and decision is echoed, and the trip points
+    are judged in Python.
+    """
+    count = len(copies)
+    probes = " ".join("v(%s)" % node for k in range(count) for node in sense(k))
+    lines = [".control",
+             "save " + " ".join("q%d qb%d" % (k, k) for k in range(count)) + " " + probes]
+    for k, ((_, _, start), (low, high)) in enumerate(zip(copies, spans)):
+        lines += ["let s_x%d = %.6g" % (k, start), "let s_lo%d = %.6g" % (k, low),
+                  "let s_hi%d = %.6g" % (k, high)]
+        lines += ["let s_%s%d = 0" % (name, k) for name in ("xp", "yp", "hp", "dn")]
+
+    def decisions():
+        return ["let s_d%d = v(q%d)[length(time)-1] - v(qb%d)[length(time)-1]" % (k, k, k)
+                for k in range(count)]
+
+    # the conditioning edge's decisions
+    tstop = read_time(steps)
+    lines += ["stop when time > %.6g" % read_time(0),
+              "tran %g %.6g 0 %g" % (PRINT_STEP, tstop, max_step)] + decisions()
+    for step in range(steps):
+        when = sense_time(step + 1, after)
+        lines += ["delete all", "stop when time > %.9g" % when, "resume",
+                  "let s_w = (%.9g - time[length(time)-2]) / "
+                  "(time[length(time)-1] - time[length(time)-2])" % when,
+                  "if s_w < 0",
+                  "echo \"error: read of step %d stopped late\"" % step,
+                  "end"]
+        for k in range(count):
+            lines += interpolated_read(k)
+        for k in range(count):
+            lines += ["echo \"fv_%d_%d = $&s_f%d\"" % (k, step, k),
+                      "if s_d%d > 0" % k, "echo \"pd_%d_%d = 1\"" % (k, step),
+                      "let s_f%d = s_f%d + %.6g" % (k, k, shapes[copies[k][:2]][2]),
+                      "else", "echo \"pd_%d_%d = 0\"" % (k, step),
+                      "let s_f%d = s_f%d - %.6g" % (k, k, shapes[copies[k][:2]][2]),
+                      "end"]
+        lines.append("delete all")
+        if step < steps - 1:
+            lines.append("stop when time > %.6g" % read_time(step + 1))
+        lines += ["resume",
+                  "let t_read = time[length(time)-1]",
+                  "if t_read < %.6g" % (read_time(step + 1) - spice.END_TOLERANCE),
+                  "echo \"error: transient stopped short of step %d\"" % step,
+                  "end"] + decisions()
+        for k, (code, state, _) in enumerate(copies):
+            lines += secant_step(k, step, shapes[code, state])
+    lines += ["let t_end = time[length(time)-1]", "print t_end", ".endc"]
+    return lines, tstop
+
+
+def interpolated_read(k):
+    """The differential of copy k at the read time, from the time points
+    either side of it, on its logarithm where both have one sign, because it
+    grows exponentially there."""
+    high, low = sense(k)
+    before, after = ("v(%s)[length(time)-%d] - v(%s)[length(time)-%d]" % (high, n, low, n)
+                     for n in (2, 1))
+    return ["let s_ra = " + before, "let s_rb = " + after,
+            "let s_f%d = s_ra + s_w * (s_rb - s_ra)" % k,
+            "if s_ra * s_rb > 0",
+            "let s_f%d = s_ra * exp(s_w * ln(s_rb / s_ra))" % k,
+            "end"]
+
+
+def secant_step(k, step, shape):
+    """The control lines of one copy's step.
+
+    The secant runs on B sinh(f / B), which straightens the differential f
+    of a large input, so that a sample several mV from its start still steps
+    most of the way. f / B is held within SINH_LIMIT, beyond which the
+    straightened read would only send the step to the bracket.
+    """
+    slope, scale, _ = shape
+    scale = min(scale, SCALE_CAP)
+    return [
+        "set s_level = \"$&s_x%d\"" % k,
+        "echo \"lv_%d_%d = $s_level\"" % (k, step),
+        "if s_d%d > 0" % k, "echo \"dc_%d_%d = 1\"" % (k, step),
+        "else", "echo \"dc_%d_%d = 0\"" % (k, step), "end",
+        "if s_dn%d < 0.5" % k,
+        "if s_f%d > 0" % k, "let s_hi%d = s_x%d" % (k, k),
+        "else", "let s_lo%d = s_x%d" % (k, k), "end",
+
+        # straightened differential
+        "let s_u = s_f%d / %.6g" % (k, scale),
+        "if s_u > %g" % SINH_LIMIT, "let s_u = %g" % SINH_LIMIT, "end",
+        "if s_u < %g" % -SINH_LIMIT, "let s_u = %g" % -SINH_LIMIT, "end",
+        "let s_y%d = %.6g * (exp(s_u) - exp(-s_u))" % (k, scale / 2),
+
+        # secant, the nominal slope, or a bisection where the secant is flat
+        "let s_g = %.6g" % slope,
+        "if s_hp%d > 0.5" % k,
+        "let s_s = (s_y%d - s_yp%d) / (s_x%d - s_xp%d)" % (k, k, k, k),
+        "if s_s < %.6g" % (slope * 8),
+        "let s_g = s_s",
+        "end", "end",
+        "if s_g > %.6g" % (slope / 8),
+        "let s_n = s_x%d - s_y%d / s_g" % (k, k),
+        "else",
+        "let s_n = (s_lo%d + s_hi%d) / 2" % (k, k),
+        "end",
+
+        # bisection where the step leaves the bracket
+        "if s_n < s_lo%d + 1e-9" % k, "let s_n = (s_lo%d + s_hi%d) / 2" % (k, k), "end",
+        "if s_n > s_hi%d - 1e-9" % k, "let s_n = (s_lo%d + s_hi%d) / 2" % (k, k), "end",
+        "if abs(s_n - s_x%d) < %.6g" % (k, TOLERANCE / 2),
+        "let s_dn%d = 1" % k,
+        "else",
+        "let s_xp%d = s_x%d" % (k, k), "let s_yp%d = s_y%d" % (k, k), "let s_hp%d = 1" % k,
+        "let s_x%d = s_n" % k,
+        "set s_level = \"$&s_x%d\"" % k,
+        "alter vpad%d dc = $s_level" % k,
+        "end",
+        "end"]
+
+
+def run_secant(ctx, lib, name, entries, starts, span, steps, calibration, slice_size):
+    """Trip point, last correction and steps used of every (seed, case)
+    entry, or None where the differential kept one sign and came no nearer
+    zero than the tolerance."""
+    vdd = ctx.params["vdd"]
+    after, shapes = calibration
+    copies = [case + (starts[case],) for _, case in entries]
+    spans = [(starts[case] - span, starts[case] + span) for _, case in entries]
+    control, tstop = secant_control(copies, spans, shapes, steps, after, search_step(ctx))
+    deck, _ = flat_deck(ctx, "offset bench: %s" % name, lib, search_top(vdd, copies),
+                        copy_draws(entries, slice_size), control, vdd)
+    figures = spice.run(deck, ctx.workdir / name, name, tstop=tstop)
+    return judged_trips(figures, name, entries, steps, shapes)
+
+
+def judged_trips(figures, name, entries, steps, shapes):
+    """Each copy's trip point from what its search echoed."""
+    trips = []
+    for k, (seed, case) in enumerate(entries):
+        levels = [figures.get("lv_%d_%d" % (k, step)) for step in range(steps)]
+        values = [figures.get("fv_%d_%d" % (k, step)) for step in range(steps)]
+        previous = [figures.get("pd_%d_%d" % (k, step)) for step in range(steps)]
+        decisions = [figures.get("dc_%d_%d" % (k, step)) for step in range(steps)]
+        if None in levels + values + previous + decisions:
+            raise spice.SimulationError("%s: copy %d printed no whole search" % (name, k))
+        values = measure.memory_free(values, previous, shapes[case][2])
+        try:
+            trip, correction = measure.secant_trip(levels, values, decisions, shapes[case][0],
+                                                   TOLERANCE, BAND)
+        except measure.OutsideSpan:
+            trips.append(None)
+            continue
+        except ValueError as error:
+            raise spice.SimulationError("%s: seed %s at code %d %s: %s"
+                                        % (name, seed, case[0], case[1], error))
+        used = next(step for step, level in enumerate(levels)
+                    if abs(level - trip) <= TOLERANCE) + 1
+        trips.append((trip, correction, used))
+    return trips
 
 
 def offsets(ctx, lib):
     """Trip points without mismatch, then each sample's offsets.
 
-    A sample whose trip point lies outside the first span is searched again
-    over a span three times as wide, and fails the bench if it still gives
-    none.
+    The bisection without mismatch places the probes and the first level of
+    every search. Each sample is then found by the secant search, beside the
+    same search without mismatch, whose trip points the offsets are taken
+    from. A sample whose trip point lies outside the first span is searched
+    again over a span three times as wide, and fails the bench if it still
+    gives none.
     """
     nominal_copies = [(code, state, VREF) for code, state in cases()]
     spans = [(VREF + NOMINAL_SPAN[0], VREF + NOMINAL_SPAN[1])] * len(nominal_copies)
@@ -419,31 +725,43 @@ def offsets(ctx, lib):
     if None in nominal:
         raise spice.SimulationError("no trip point without mismatch within %g to %g V"
                                     % spans[0])
-    centre = {case: trip for case, (trip, _) in zip(cases(), nominal)}
+    bisected = {case: trip for case, (trip, _) in zip(cases(), nominal)}
+    calibration = calibrate(ctx, lib, bisected)
     slice_size = len(slice_devices(ctx, lib))
 
-    # every case of a sample in the same deck
-    entries = [(seed, case) for seed in SEEDS for case in cases()]
+    # every case of a sample in the same deck, the searches without mismatch in the first
+    entries = [(None, case) for case in cases()]
+    entries += [(seed, case) for seed in SEEDS for case in cases()]
     size = GROUP * len(cases())
-    groups = [entries[k:k + size] for k in range(0, len(entries), size)]
+    groups = [entries[:size + len(cases())]]
+    groups += [entries[k:k + size] for k in range(size + len(cases()), len(entries), size)]
     with ThreadPoolExecutor(PROCESSES) as pool:
         results = list(pool.map(
-            lambda n: sample_search(ctx, lib, "group%d" % n, groups[n], centre, SAMPLE_SPAN,
-                                    SAMPLE_STEPS, slice_size), range(len(groups))))
+            lambda n: run_secant(ctx, lib, "group%d" % n, groups[n], bisected, SAMPLE_SPAN,
+                                 SAMPLE_STEPS, calibration, slice_size), range(len(groups))))
     found = dict(zip(entries, [trip for group in results for trip in group]))
 
     missed = [entry for entry, trip in found.items() if trip is None]
     if missed:
-        again = sample_search(ctx, lib, "wide", missed, centre, 3 * SAMPLE_SPAN,
-                              SAMPLE_STEPS + 2, slice_size)
+        again = run_secant(ctx, lib, "wide", missed, bisected, 3 * SAMPLE_SPAN, WIDE_STEPS,
+                           calibration, slice_size)
         found.update(zip(missed, again))
 
+    centre = {}
+    for case in cases():
+        trip = found[None, case]
+        if trip is None or abs(trip[0] - bisected[case]) > BAND:
+            raise spice.SimulationError("the search without mismatch at code %d %s gave %s "
+                                        "against %.6g V by bisection"
+                                        % (case + (trip and "%.6g V" % trip[0], bisected[case])))
+        centre[case] = trip[0]
     table = {}
     for (seed, (code, state)), trip in found.items():
-        if trip is not None:
-            table[seed, code, state] = (trip[0] - centre[code, state], trip[1])
-    failed = sorted({seed for (seed, _), trip in found.items() if trip is None})
-    return centre, table, slice_size, failed, len(missed)
+        if seed is not None and trip is not None:
+            table[seed, code, state] = (trip[0] - centre[code, state],) + trip[1:]
+    failed = sorted({seed for (seed, _), trip in found.items()
+                     if seed is not None and trip is None})
+    return centre, table, slice_size, failed, len(missed), calibration
 
 
 def slice_devices(ctx, lib):
@@ -533,6 +851,139 @@ def dcd_top(blocks, vdd, vbias, start=0.0):
     return "\n".join(lines) + "\n"
 
 
+# ----------------------------------------------------------------------------
+# Reduced clock deck
+# ----------------------------------------------------------------------------
+# lines dropped from a flat deck of size lines, the hold lines that stand
+# for their drive, and the transistors left
+Reduction = collections.namedtuple("Reduction", "size removed holds devices")
+
+
+def static_logic(lines, owners, held, state, vdd):
+    """Leaf instances that only hold static nets at a rail.
+
+    From the held nets outwards, an instance is static when the gates that
+    it takes from outside are all static nets, it alone drives each net that
+    it drives outside, and each of those sits within RAIL_MARGIN of VDD of a
+    rail in state. Its outputs then count as static. A bias cell never
+    qualifies, because its output sits between the rails, where its own
+    mismatch sets it. Returns the outputs of each static instance by owner.
+    """
+    fets, drivers = {}, {}
+    for line, owner in zip(lines, owners):
+        if owner and line[0].lower() in "nm":
+            drain, gate, source, _ = netlist.element_nodes(line)
+            fets.setdefault(owner, []).append((drain, gate, source))
+            for net in (drain, source):
+                drivers.setdefault(net, set()).add(owner)
+
+    def outside(owner, net):
+        return not net.startswith("".join(name + "." for name in owner))
+
+    def at_rail(net):
+        return net in state and min(abs(state[net]), abs(state[net] - vdd)) <= RAIL_MARGIN * vdd
+
+    rails = {"0", "vdd"}
+    static, found = set(held) | rails, {}
+    changed = True
+    while changed:
+        changed = False
+        for owner, devices in fets.items():
+            if owner in found:
+                continue
+            outputs = {net for drain, _, source in devices for net in (drain, source)
+                       if outside(owner, net)} - rails
+            inputs = {gate for _, gate, _ in devices if outside(owner, gate)} - outputs
+            if inputs <= static and all(drivers[net] == {owner} and at_rail(net)
+                                        for net in outputs):
+                found[owner] = outputs
+                static |= outputs
+                changed = True
+    return found
+
+
+def prune(lines, removed):
+    """Adds to removed every two-terminal element (a wire load, a bench
+    resistor or source) left with a net that nothing else reaches, until
+    none is left."""
+    while True:
+        uses = {}
+        for k, line in enumerate(lines):
+            if k not in removed and not line.startswith("."):
+                for node in netlist.element_nodes(line):
+                    uses[node] = uses.get(node, 0) + 1
+        hanging = {k for k, line in enumerate(lines)
+                   if k not in removed and line[0].lower() in "rcvil"
+                   and any(node != "0" and uses[node] == 1
+                           for node in netlist.element_nodes(line))}
+        if not hanging:
+            return removed
+        removed |= hanging
+
+
+def held_nets(lines, owners, found):
+    """The lines of the static instances with what they alone reach, and
+    the nets by which they drive the rest of the deck."""
+    removed = prune(lines, {k for k, owner in enumerate(owners) if owner in found})
+    used = {node for k, line in enumerate(lines) if k not in removed and not line.startswith(".")
+            for node in netlist.element_nodes(line)}
+    return removed, sorted({net for outputs in found.values() for net in outputs
+                            if net in used})
+
+
+def reduce_clock(ctx, lib, vbias, start, state):
+    """The sample deck's reduction: static logic out, its nets held.
+
+    Each held net gets a resistor of its driver's output resistance from a
+    source at the driver's own level. Both come from a DC operating point of
+    the static instances alone, driven as in the sample deck, with the net
+    unloaded and then with HOLD_CURRENT drawn towards mid-rail. The level
+    must agree with the run-in's within RAIL_MARGIN of VDD.
+    """
+    vdd = ctx.params["vdd"]
+    blocks = netlist.parse(lib)
+    owners = []
+    lines, devices = expand(blocks, netlist.logical_lines(dcd_top(blocks, vdd, vbias, start)),
+                            owners)
+    found = static_logic(lines, owners, STATIC_NETS, state, vdd)
+    removed, held = held_nets(lines, owners, found)
+
+    # the static instances alone, one current source on each held net
+    alone = prune(lines, {k for k, owner in enumerate(owners) if owner and owner not in found})
+    deck = ["offset bench: held levels", ".include %s" % ctx.header]
+    deck += [line for k, line in enumerate(lines) if k not in alone]
+    deck += ["ihold%d %s 0 dc 0" % (k, net) for k, net in enumerate(held)]
+    currents = [HOLD_CURRENT if state[net] > vdd / 2 else -HOLD_CURRENT for net in held]
+    deck += [".control", "op"]
+    deck += ["let x = v(%s)\necho \"open_%d = $&x\"" % (net, k) for k, net in enumerate(held)]
+    deck += ["alter ihold%d dc = %g" % item for item in enumerate(currents)]
+    deck += ["op"]
+    deck += ["let x = v(%s)\necho \"load_%d = $&x\"" % (net, k) for k, net in enumerate(held)]
+    deck += [".endc", ".end"]
+    figures = spice.run("\n".join(deck) + "\n", ctx.workdir / "held", "held")
+    kept = sum(1 for device in devices if device["index"] not in removed)
+    return Reduction(len(lines), removed, hold_lines(held, figures, currents, state, vdd), kept)
+
+
+def hold_lines(held, figures, currents, state, vdd):
+    """A source at each held net's level behind its driver's output
+    resistance, from the levels printed unloaded (open_k) and with currents
+    drawn (load_k). Raises on a missing level, or one that is not the
+    run-in's within RAIL_MARGIN of VDD."""
+    lines = []
+    for k, (net, current) in enumerate(zip(held, currents)):
+        if "open_%d" % k not in figures or "load_%d" % k not in figures:
+            raise spice.SimulationError("held-level deck printed no level of %s" % net)
+        level = figures["open_%d" % k]
+        if net not in state or abs(level - state[net]) > RAIL_MARGIN * vdd:
+            raise spice.SimulationError("%s holds %.4g V alone but %s in the run-in" % (
+                net, level, "%.4g V" % state[net] if net in state else "no level"))
+        resistance = measure.output_resistance(level, figures["load_%d" % k], current)
+        lines += ["rhold%d %s hold%d %.6g" % (k, net, k, resistance),
+                  "vhold%d hold%d 0 %.6g" % (k, k, level)]
+    return lines
+
+
 def run_in(ctx, lib, vbias):
     """The run without mismatch from reset: its duty-cycle error on the
     periods after the snapshot, and every node's voltage at the snapshot.
@@ -586,7 +1037,7 @@ def pin_errors(wave, vdd, pin_a, pin_b, settled):
     return measure.duty_errors(rises_a, rises_b, UI, settled)
 
 
-def run_sample(ctx, lib, vbias, start, state, seed, share=None):
+def run_sample(ctx, lib, vbias, start, state, seed, share=None, reduction=None):
     """Duty-cycle error of each period of one sample after the first, from
     the run-in's state.
 
@@ -595,12 +1046,12 @@ def run_sample(ctx, lib, vbias, start, state, seed, share=None):
     in four by up to a ps, so the later periods are averaged over every run
     of four, and with the current mixers those means still move by a ratio
     of about 0.3 to 0.5 a period, so the settled value is extrapolated from
-    the last three.
+    the last three. Without a reduction the sample runs on the whole deck.
     """
     vdd = ctx.params["vdd"]
     blocks = netlist.parse(lib)
     pin_a, pin_b = clock_pins(blocks)
-    name = "dcd_%s%d" % (share + "_" if share else "", seed)
+    name = "dcd_%s%s%d" % (share + "_" if share else "", "" if reduction else "full_", seed)
     # half a period more, so the last period's clk_b edge falls inside the
     # run at every corner (it fell just outside at tt and ss_cold)
     tstop = (SAMPLE_CYCLES + 1.5) * PERIOD
@@ -624,7 +1075,7 @@ def run_sample(ctx, lib, vbias, start, state, seed, share=None):
             "wrdata %s.txt v(xb0.%s) v(xb0.%s)" % (name, pin_a, pin_b),
             ".endc"]
         deck, _ = flat_deck(ctx, "offset bench: %s" % name, lib, top, draws, control, vdd,
-                            initial=state)
+                            initial=state, reduction=reduction)
         try:
             spice.run(deck, ctx.workdir / name, name, tstop=tstop)
             break
@@ -632,24 +1083,40 @@ def run_sample(ctx, lib, vbias, start, state, seed, share=None):
             if retry or "timestep too small" not in str(error).lower():
                 raise
     wave = spice.read_wrdata(ctx.workdir / name / (name + ".txt"))
-    return pin_errors(wave, vdd, pin_a, pin_b, SETTLE_CYCLES * PERIOD), count, retry
+    return pin_errors(wave, vdd, pin_a, pin_b, SETTLE_CYCLES * PERIOD), retry
 
 
-def duty_cycle(ctx, lib, seeds=SEEDS, share=None):
+def duty_cycle(ctx, lib, seeds=SEEDS, share=None, whole=False):
+    """The run-in, then every sample on the reduced deck, or on the whole
+    deck with whole. Returns the slave bias, the run-in's periods, each
+    sample's periods, the devices in a sample's deck and the retries."""
     vbias, _ = strobe.slave_bias(ctx)
     start, state, nominal = run_in(ctx, lib, vbias)
+    if whole:
+        reduction = None
+        blocks = netlist.parse(lib)
+        size = len(expand(blocks, netlist.logical_lines(
+            dcd_top(blocks, ctx.params["vdd"], vbias, start)))[1])
+    else:
+        reduction = reduce_clock(ctx, lib, vbias, start, state)
+        size = reduction.devices
     with ThreadPoolExecutor(PROCESSES) as pool:
         results = list(pool.map(
-            lambda seed: run_sample(ctx, lib, vbias, start, state, seed, share), seeds))
-    retries = sum(retried for _, _, retried in results)
-    return vbias, nominal, [errors for errors, _, _ in results], results[0][1], retries
+            lambda seed: run_sample(ctx, lib, vbias, start, state, seed, share, reduction),
+            seeds))
+    retries = sum(retried for _, retried in results)
+    return vbias, nominal, [errors for errors, _ in results], size, retries
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def run(corner=None, parts=("offset", "dcd"), samples=len(SEEDS), share=None):
+def run(corner=None, parts=None, samples=len(SEEDS), share=None, whole=False, per_seed=False):
+    """The bench's figures. Without parts the offset is run, and the duty
+    cycle at DCD_CORNER alone."""
     ctx = spice.Context("offset", corner, cells=CELLS)
+    if parts is None:
+        parts = ("offset", "dcd") if spice.base_corner(ctx.corner) == DCD_CORNER else ("offset",)
     figures = {}
     shifts = delvtrand_check(ctx)
     for kind, shift in shifts.items():
@@ -659,12 +1126,16 @@ def run(corner=None, parts=("offset", "dcd"), samples=len(SEEDS), share=None):
                                         % (SIGMA_FIN, kind, shift * 1e3))
 
     if "offset" in parts:
+        used = spice.cpu_seconds()
         lib = library(ctx)
         lib += slice_cell(lib)
-        centre, table, size, failed, retried = offsets(ctx, lib)
+        centre, table, size, failed, retried, calibration = offsets(ctx, lib)
         figures["slice_devices"] = size
         figures["samples"] = len(SEEDS) - len(failed)
         figures["wide_searches"] = retried
+        figures["read_after_ps"] = calibration[0] * 1e12
+        figures["slicer_memory_mv"] = max(abs(memory / slope) for slope, _, memory
+                                          in calibration[1].values()) * 1e3
         if failed:
             print_figures(figures)
             raise spice.SimulationError("no trip point at some code or state for seeds %s"
@@ -682,13 +1153,18 @@ def run(corner=None, parts=("offset", "dcd"), samples=len(SEEDS), share=None):
         case, value = measure.worst({key: s["three_sigma"] for key, s in per_case.items()})
         figures["offset_3sigma_mv"] = value * 1e3
         figures["sigma_mv"] = per_case[case]["sigma"] * 1e3
-        figures["resolution_mv"] = max(width for _, width in table.values()) * 1e3
+        figures["resolution_mv"] = max(entry[1] for entry in table.values()) * 1e3
+        figures["search_steps"] = SAMPLE_STEPS
+        figures["search_steps_used"] = max(entry[2] for entry in table.values())
+        figures["offset_cpu_s"] = spice.cpu_seconds() - used
 
     if "dcd" in parts:
+        used = spice.cpu_seconds()
         lib = library(ctx, LEVELS)
         if share is not None and share not in CLOCK + LEVELS:
             raise spice.SimulationError("%s is no cell of the clock path" % share)
-        vbias, nominal, periods, size, retries = duty_cycle(ctx, lib, SEEDS[:samples], share)
+        seeds = SEEDS[:samples]
+        vbias, nominal, periods, size, retries = duty_cycle(ctx, lib, seeds, share, whole)
         figures["clock_devices"] = size
         figures["dcd_retries"] = retries
         windows = [measure.window_means(values, WORD_PERIODS) for values in periods]
@@ -703,6 +1179,12 @@ def run(corner=None, parts=("offset", "dcd"), samples=len(SEEDS), share=None):
         figures["dcd_sigma_ps"] = stats["sigma"] * 1e12
         figures["dcd_3sigma_ps"] = stats["three_sigma"] * 1e12
         figures["dcd_samples"] = len(errors)
+        figures["dcd_cpu_s"] = spice.cpu_seconds() - used
+        if per_seed:
+            figures.update(("dcd_ps_%d" % seed, error * 1e12) for seed, error in zip(seeds, errors))
+    else:
+        print("duty-cycle samples: not run at %s; the bench runs them at %s alone, where the "
+              "untrimmed spread is widest, and make dcd at every corner" % (ctx.corner, DCD_CORNER))
     return figures
 
 
@@ -718,10 +1200,15 @@ def main():
     parser.add_argument("--samples", type=int, default=len(SEEDS),
                         help="first seeds of the duty-cycle part, for a breakdown")
     parser.add_argument("--share", help="draw clock-path mismatch only under this cell")
+    parser.add_argument("--whole-deck", action="store_true",
+                        help="duty-cycle samples on the whole clock deck, not the reduced one")
+    parser.add_argument("--per-seed", action="store_true",
+                        help="print each duty-cycle sample's settled error")
     args = parser.parse_args()
     if not 2 <= args.samples <= len(SEEDS):
         parser.error("--samples must lie between 2 and %d" % len(SEEDS))
-    figures = run(args.corner, tuple(args.part or ("offset", "dcd")), args.samples, args.share)
+    figures = run(args.corner, tuple(args.part) if args.part else None, args.samples,
+                  args.share, args.whole_deck, args.per_seed)
     figures["cpu_s"] = spice.cpu_seconds()
     print_figures(figures)
 

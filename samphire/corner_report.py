@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # corner_report.py: crossed-corner and wire-load tables from corner runs
 # ----------------------------------------------------------------------------
-"""Writes doc/crossed_corners.rst and doc/wire_loads.rst.
+"""Writes doc/crossed_corners.rst, doc/wire_loads.rst and doc/duty_cycle.rst.
 
 The tables hold figures, limits and margins only, with the limits read from
 the sign-off configuration. They judge nothing, because these runs are not
@@ -24,9 +24,21 @@ from samphire.corner_runs import OUTPUT, ROOT, cell_hashes, cell_text_hashes
 SPEC_FILES = (spice.LIMITS, ROOT / "signoff" / "samphire_dq.toml")
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "samphire_dq"
 DOCS = {"crossed": ROOT / "doc" / "crossed_corners.rst",
-        "wireloads": ROOT / "doc" / "wire_loads.rst"}
-MAKE = {"crossed": "make crossed", "wireloads": "make wireloads"}
+        "wireloads": ROOT / "doc" / "wire_loads.rst",
+        "dcd": ROOT / "doc" / "duty_cycle.rst"}
+MAKE = {"crossed": "make crossed", "wireloads": "make wireloads", "dcd": "make dcd"}
 FAILED = "failed"
+NOT_RUN = "not run"
+
+# the duty-cycle table's figures, in order: name, label, unit
+DCD_FIGURES = (("dcd_3sigma_ps", "untrimmed duty-cycle error, mean's magnitude plus 3 sigma", "ps"),
+               ("dcd_mean_ps", "mean", "ps"),
+               ("dcd_sigma_ps", "sigma", "ps"),
+               ("dcd_nominal_ps", "without mismatch", "ps"),
+               ("dcd_settle_ps", "largest extrapolated settling", "ps"),
+               ("dcd_samples", "samples", ""),
+               ("clock_devices", "transistors in a sample's deck", ""),
+               ("dcd_cpu_s", "CPU time of the duty-cycle part", "s"))
 
 
 # ----------------------------------------------------------------------------
@@ -401,6 +413,48 @@ def wire_doc(record, runs, json_path, rows, values, baseline):
 
 
 # ----------------------------------------------------------------------------
+# Duty-cycle samples
+# ----------------------------------------------------------------------------
+def dcd_cells(runs, corners):
+    """One table line per figure: label, unit and each corner's value."""
+    lines = []
+    for name, label, unit in DCD_FIGURES:
+        line = [label, unit]
+        for corner in corners:
+            run = runs.get(("offset_dcd", corner))
+            if run is None:
+                line.append(NOT_RUN)
+                continue
+            value = figure(runs, "offset_dcd", corner, name)
+            line.append(FAILED if value is None else number(value))
+        lines.append(line)
+    return lines
+
+
+def dcd_doc(record, runs, json_path):
+    corners = list(spice.corners())
+    parts = [header_line("dcd", record, json_path), "\n", doc_title("Duty-cycle samples"), "\n"]
+    parts.append(paragraph(
+        "The offset bench draws 48 fixed seeds of threshold mismatch on every transistor of "
+        "the strobe path and the byte's clock loads, and measures the duty-cycle error at "
+        "bit 0's slicer clock pins at strobe code 32, on the reduced clock deck of the "
+        "offset design notes. Sign-off runs these samples only at ff_cold, where the "
+        "untrimmed spread is widest, and ``%s`` runs them at every locked corner. This run "
+        "was made on the tree %s between %s and %s, and its figures are from the schematic "
+        "(leaf cells netlisted from xschem with the estimated wire loads, no layout)."
+        % (MAKE["dcd"], record["tree"], record["started"], record["finished"])))
+    parts += [title("1. Figures", "="), "\n",
+              paragraph("Each figure is listed below at each locked corner. A corner that "
+                        "this run left out reads %s, and a run that failed or printed no "
+                        "such figure reads %s." % (NOT_RUN, FAILED)),
+              simple_table(["Figure", "Unit"] + corners, dcd_cells(runs, corners)), "\n"]
+    parts += [title("2. Runs", "="), "\n",
+              paragraph("Each run is listed below with its exit code and the CPU time of "
+                        "the bench and its simulators."), run_table(record)]
+    return "".join(parts)
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 def write(kind, json_path=None, out=None, signoff_run=SIGNOFF_RUN, rows=None):
@@ -411,6 +465,8 @@ def write(kind, json_path=None, out=None, signoff_run=SIGNOFF_RUN, rows=None):
     rows = spec_rows() if rows is None else rows
     if kind == "crossed":
         text = crossed_doc(record, runs, json_path, rows)
+    elif kind == "dcd":
+        text = dcd_doc(record, runs, json_path)
     else:
         values, baseline = signoff_values(signoff_run, record)
         text = wire_doc(record, runs, json_path, rows, values, baseline)
@@ -420,11 +476,12 @@ def write(kind, json_path=None, out=None, signoff_run=SIGNOFF_RUN, rows=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="tables of the crossed-corner or wire-load runs")
+    parser = argparse.ArgumentParser(description="tables of the crossed-corner, wire-load or "
+                                     "duty-cycle runs")
     parser.add_argument("set", choices=sorted(DOCS))
     parser.add_argument("--json", help="run record (default: build/corner_runs/SET.json)")
-    parser.add_argument("--out", help="document (default: doc/crossed_corners.rst or "
-                        "doc/wire_loads.rst)")
+    parser.add_argument("--out", help="document (default: doc/crossed_corners.rst, "
+                        "doc/wire_loads.rst or doc/duty_cycle.rst)")
     parser.add_argument("--signoff-run", default=str(SIGNOFF_RUN),
                         help="sign-off run folder whose spec/values.csv gives wscale 1 "
                         "(default: build/signoff/samphire_dq)")

@@ -34,6 +34,7 @@ SINGLE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_T
 # benches that the sign-off configuration does not list; its own entries win
 OWN_COMMANDS = {
     "offset": "python3 benches/offset.py",
+    "offset_dcd": "python3 benches/offset.py --part dcd",
     "des":    "python3 benches/des.py",
     "write":  "python3 benches/write.py",
 }
@@ -46,6 +47,9 @@ CROSSED_BENCHES = ("strobe", "model", "offset", "des", "write", "resolve")
 
 # every bench that sign-off runs at corners
 WIRE_BENCHES = ("strobe", "lane", "model", "offset", "resolve")
+
+# the duty-cycle samples, which sign-off runs at one corner alone
+DCD_BENCHES = ("offset_dcd",)
 
 
 # ----------------------------------------------------------------------------
@@ -70,16 +74,27 @@ def crossed_jobs(benches=CROSSED_BENCHES, corners=None):
     return [(bench, name) for bench in benches for name in names]
 
 
-def wire_jobs(benches=WIRE_BENCHES, corners=None):
-    """Each bench at each locked corner with the wire loads doubled."""
+def locked_corners(corners=None):
+    """The locked corners asked for, all by default."""
     names = list(spice.corners()) if corners is None else list(corners)
     for name in names:
         if name not in spice.corners():
             raise ValueError("%s is not a locked corner" % name)
-    return [(bench, name + spice.WIRE_SUFFIX) for bench in benches for name in names]
+    return names
 
 
-SETS = {"crossed": crossed_jobs, "wireloads": wire_jobs}
+def wire_jobs(benches=WIRE_BENCHES, corners=None):
+    """Each bench at each locked corner with the wire loads doubled."""
+    return [(bench, name + spice.WIRE_SUFFIX) for bench in benches
+            for name in locked_corners(corners)]
+
+
+def dcd_jobs(benches=DCD_BENCHES, corners=None):
+    """The duty-cycle samples at each locked corner."""
+    return [(bench, name) for bench in benches for name in locked_corners(corners)]
+
+
+SETS = {"crossed": crossed_jobs, "wireloads": wire_jobs, "dcd": dcd_jobs}
 
 
 def check_jobs(jobs, known):
@@ -224,12 +239,13 @@ def split_names(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="bench runs at crossed corners or doubled wire loads")
+    parser = argparse.ArgumentParser(description="bench runs at crossed corners, with doubled "
+                                     "wire loads or of the duty-cycle samples")
     parser.add_argument("set", choices=sorted(SETS))
     parser.add_argument("--benches", help="benches to run, comma or space separated "
                         "(default: the set's own)")
     parser.add_argument("--corners", help="crossed corners, or locked corners for wireloads "
-                        "(default: all)")
+                        "and dcd (default: all)")
     parser.add_argument("--jobs", type=int, help="at most this many jobs at once "
                         "(default: one a core)")
     parser.add_argument("--out", help="JSON file (default: build/corner_runs/SET.json)")

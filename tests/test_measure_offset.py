@@ -7,8 +7,11 @@ import math
 import numpy
 import pytest
 
-from samphire.measure.offset import (duty_error, duty_errors, settled_value, spread, threshold,
-                                     trip_point, window_means, worst)
+from samphire.measure.offset import (OutsideSpan, duty_error, duty_errors, growing_value,
+                                     level_time,
+                                     log_scale, memory_free, output_resistance, secant_trip,
+                                     settled_value, spread, threshold, trip_point, window_means,
+                                     worst)
 
 PS = 1e-12
 UI = 104.1667 * PS
@@ -69,6 +72,199 @@ def test_trip_point_sign_is_not_swapped():
 def test_trip_point_rejects_bad_input(levels, decisions):
     with pytest.raises(ValueError):
         trip_point(levels, decisions)
+
+
+# ----------------------------------------------------------------------------
+# secant_trip
+# ----------------------------------------------------------------------------
+SLOPE = 100.0
+TOLERANCE = 0.1e-3
+BAND = 0.25e-3
+
+
+def differential(trip):
+    """A saturating differential that crosses zero at trip."""
+    return lambda level: 0.12 * math.asinh(SLOPE * (level - trip) / 0.12)
+
+
+def search(trip, levels):
+    read = differential(trip)
+    values = [read(level) for level in levels]
+    return values, [int(level > trip) for level in levels]
+
+
+@pytest.mark.parametrize("trip", [0.0731, 0.1250, 0.1794])
+def test_secant_trip_finds_a_known_zero(trip):
+    levels = [trip + 0.0042, trip - 0.0007, trip + 0.00004]
+    values, decisions = search(trip, levels)
+    found, correction = secant_trip(levels, values, decisions, SLOPE, TOLERANCE, BAND)
+    assert found == pytest.approx(trip, abs=2e-7)
+    assert correction == pytest.approx(0.00004, rel=0.01)
+
+
+@pytest.mark.parametrize("offset", [-0.025, 0.025])
+def test_secant_trip_in_unequal_brackets_and_either_order(offset):
+    # the zero lies 7 mV from one end of a 64 mV span and 57 mV from the other
+    trip = 0.125 + offset
+    levels = [0.125, trip - 0.6 * offset, trip + 0.00003]
+    values, decisions = search(trip, levels)
+    ahead = secant_trip(levels, values, decisions, SLOPE, TOLERANCE, BAND)
+    behind = secant_trip(levels[::-1], values[::-1], decisions[::-1], SLOPE, TOLERANCE, BAND)
+    assert ahead == behind
+    assert ahead[0] == pytest.approx(trip, abs=2e-7)
+
+
+def test_secant_trip_corrects_towards_the_zero_with_the_slope():
+    # a point 0.08 mV above a zero at 0.1: the trip lies below it, by f / slope
+    trip, correction = secant_trip([0.10008, 0.103], [0.008, 0.3], [1, 1], SLOPE, TOLERANCE, BAND)
+    assert trip == pytest.approx(0.1)
+    assert correction == pytest.approx(8e-5)
+    trip, _ = secant_trip([0.10008, 0.103], [0.008, 0.3], [1, 1], 2 * SLOPE, TOLERANCE, BAND)
+    assert trip == pytest.approx(0.10004)
+
+
+def test_secant_trip_allows_the_slicers_memory_within_the_band():
+    # two reads 0.05 mV apart in the wrong order, as the previous decision makes them
+    trip, _ = secant_trip([0.12500, 0.12505, 0.128], [0.002, -0.001, 0.25], [1, 0, 1],
+                          SLOPE, TOLERANCE, BAND)
+    assert trip == pytest.approx(0.12506)
+
+
+def test_secant_trip_fails_when_not_converged():
+    with pytest.raises(ValueError, match="not converged"):
+        secant_trip([0.120, 0.1305], [-0.4, 0.04], [0, 1], SLOPE, TOLERANCE, BAND)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_secant_trip_of_one_sign_lies_outside_the_span(sign):
+    levels = [0.125, 0.125 + sign * 0.004]
+    values = [sign * 0.05, sign * 0.2]
+    if sign < 0:
+        levels, values = levels[::-1], values[::-1]
+    with pytest.raises(OutsideSpan):
+        secant_trip(levels, values, [int(sign > 0)] * 2, SLOPE, TOLERANCE, BAND)
+
+
+@pytest.mark.parametrize("levels, values, decisions", [
+    # falls beyond the band: not monotonic
+    ([0.120, 0.125, 0.130], [0.3, 0.005, -0.3], [1, 1, 0]),
+    ([0.120, 0.1251, 0.124], [-0.3, 0.005, 0.2], [0, 1, 1]),
+    # a decision against the sign of a value beyond the band
+    ([0.120, 0.12504], [-0.3, 0.004], [1, 1]),
+    ([0.120, 0.12504, 0.127], [-0.3, 0.004, 0.2], [0, 1, 0]),
+    # garbled, missing or unequal
+    ([0.120, 0.12504], [-0.3, float("nan")], [0, 1]),
+    ([0.120, "x"], [-0.3, 0.004], [0, 1]),
+    ([0.120, 0.12504], [-0.3, 0.004], [0, 2]),
+    ([0.120, 0.12504], [-0.3], [0, 1]),
+    (None, [-0.3, 0.004], [0, 1]),
+    ([], [], []),
+])
+def test_secant_trip_rejects_a_non_monotonic_or_garbled_search(levels, values, decisions):
+    with pytest.raises(ValueError):
+        secant_trip(levels, values, decisions, SLOPE, TOLERANCE, BAND)
+
+
+def test_memory_free_takes_the_previous_decision_out():
+    assert memory_free([0.01, 0.01, -0.002], [0, 1, 1], 0.004) == pytest.approx(
+        [0.006, 0.014, 0.002])
+    assert memory_free([0.01], [1], -0.004) == pytest.approx([0.006])
+
+
+@pytest.mark.parametrize("values, previous", [([0.01], [2]), ([0.01, 0.02], [0]),
+                                              (None, [0]), ([0.01], None), (["x"], [0])])
+def test_memory_free_rejects_bad_input(values, previous):
+    with pytest.raises(ValueError):
+        memory_free(values, previous, 0.004)
+
+
+# ----------------------------------------------------------------------------
+# Regenerating waveforms
+# ----------------------------------------------------------------------------
+TAU = 2.5 * PS
+
+
+def regeneration(sign=1.0):
+    times = numpy.arange(0, 60 * PS, 4 * PS)
+    return times, sign * 1e-3 * numpy.exp(times / TAU)
+
+
+def test_level_time_of_an_exponential_is_exact():
+    times, values = regeneration()
+    assert level_time(times, values, 0.0875) == pytest.approx(TAU * math.log(87.5), rel=1e-9)
+    # the linear reading of the same samples lands half a ps early
+    k = numpy.flatnonzero(values >= 0.0875)[0]
+    linear = times[k - 1] + (0.0875 - values[k - 1]) / (values[k] - values[k - 1]) * 4 * PS
+    assert level_time(times, values, 0.0875) - linear > 0.5 * PS
+
+
+@pytest.mark.parametrize("times, values, level", [
+    (numpy.arange(5) * PS, numpy.full(5, 1e-3), 0.1),
+    (numpy.arange(5) * PS, numpy.linspace(0.2, 0.6, 5), 0.1),
+    (numpy.arange(5) * PS, numpy.linspace(0, 0.4, 5), 0.0),
+    (numpy.arange(5)[::-1] * PS, numpy.linspace(0, 0.4, 5), 0.1),
+    (numpy.arange(5) * PS, [0, 0.1, float("nan"), 0.3, 0.4], 0.2),
+    (None, [0, 0.1], 0.05),
+])
+def test_level_time_rejects_bad_input(times, values, level):
+    with pytest.raises(ValueError):
+        level_time(times, values, level)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_growing_value_of_an_exponential_is_exact(sign):
+    times, values = regeneration(sign)
+    time = 37.87 * PS
+    assert growing_value(times, values, time) == pytest.approx(
+        sign * 1e-3 * math.exp(time / TAU), rel=1e-9)
+
+
+def test_growing_value_is_linear_across_a_change_of_sign():
+    assert growing_value([0.0, 4 * PS], [-0.01, 0.03], 1 * PS) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("times, values, time", [
+    ([0.0, 4 * PS], [0.01, 0.03], 5 * PS), ([0.0, 4 * PS], [0.01], 1 * PS),
+    ([4 * PS, 0.0], [0.01, 0.03], 1 * PS), (None, [0.01, 0.03], 1 * PS),
+    ([0.0, 4 * PS], [0.01, float("inf")], 1 * PS)])
+def test_growing_value_rejects_bad_input(times, values, time):
+    with pytest.raises(ValueError):
+        growing_value(times, values, time)
+
+
+@pytest.mark.parametrize("scale", [0.05, 0.123, 0.4])
+def test_log_scale_of_a_known_response(scale):
+    response = scale * math.asinh(100.0 * 6e-3 / scale)
+    assert log_scale(100.0, 6e-3, response) == pytest.approx(scale, rel=1e-6)
+
+
+def test_log_scale_of_a_linear_response_is_infinite():
+    assert log_scale(100.0, 6e-3, 0.6) == math.inf
+
+
+@pytest.mark.parametrize("slope, offset, response", [(100.0, 6e-3, 0.0), (-100.0, 6e-3, 0.3),
+                                                     (100.0, 6e-3, None), (100.0, 0.0, 0.3)])
+def test_log_scale_rejects_bad_input(slope, offset, response):
+    with pytest.raises(ValueError):
+        log_scale(slope, offset, response)
+
+
+# ----------------------------------------------------------------------------
+# output_resistance
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("open_level, loaded_level, current, resistance", [
+    (0.7, 0.69822, 1e-6, 1780.0), (1e-6, 2.626e-3, -1e-6, 2625.0)])
+def test_output_resistance_of_a_high_and_a_low_driver(open_level, loaded_level, current,
+                                                      resistance):
+    assert output_resistance(open_level, loaded_level, current) == pytest.approx(resistance)
+
+
+@pytest.mark.parametrize("open_level, loaded_level, current", [
+    (0.7, 0.701, 1e-6), (0.7, 0.699, 0.0), (0.7, None, 1e-6), (0.7, "x", 1e-6)])
+def test_output_resistance_rejects_a_wrong_sign_or_garbled_level(open_level, loaded_level,
+                                                                 current):
+    with pytest.raises(ValueError):
+        output_resistance(open_level, loaded_level, current)
 
 
 # ----------------------------------------------------------------------------

@@ -45,6 +45,197 @@ def trip_point(levels, decisions):
     return (below + above) / 2, above - below
 
 
+class OutsideSpan(ValueError):
+    """A search whose reads all had one sign and came no nearer zero than
+    its tolerance."""
+
+
+def secant_trip(levels, values, decisions, slope, tolerance, band):
+    """Input level at which a comparator's analog differential crosses zero,
+    from the points of a search.
+
+    levels, values and decisions are the tested inputs, the differential
+    read at each (rising with the input) and the decision latched after it
+    (1 when the input read as high, else 0), in any order. The trip is the
+    point whose value lies nearest zero, moved by value / slope, and that
+    last correction must lie within tolerance. Within band of each other two
+    points may disagree, because the slicer keeps a trace of its previous
+    decision. Beyond band the values must rise with the level, and a point
+    whose value lies beyond slope * band from zero must have decided by its
+    sign. Returns (trip, correction). Raises on a missing, garbled or
+    unequal input, on a fall or a wrong decision beyond band, OutsideSpan
+    when the values have one sign and the correction exceeds tolerance, and
+    otherwise when it does.
+    """
+    if levels is None or values is None or decisions is None:
+        raise ValueError("missing levels, values or decisions")
+    levels = [check_number(level, "level") for level in levels]
+    values = [check_number(value, "value") for value in values]
+    decided = []
+    for decision in decisions:
+        value = check_number(decision, "decision")
+        if value not in (0.0, 1.0):
+            raise ValueError("decision must be 0 or 1, got %r" % (decision,))
+        decided.append(int(value))
+    if not len(levels) == len(values) == len(decided):
+        raise ValueError("%d levels, %d values and %d decisions"
+                         % (len(levels), len(values), len(decided)))
+    slope = check_number(slope, "slope")
+    tolerance = check_number(tolerance, "tolerance")
+    band = check_number(band, "band")
+    if slope <= 0 or tolerance <= 0 or band < 0:
+        raise ValueError("slope and tolerance must be positive and band not negative")
+    if not levels:
+        raise ValueError("no points")
+
+    # monotonic beyond the band, and decided by the sign there
+    points = sorted(zip(levels, values, decided))
+    for k, (low, low_value, _) in enumerate(points):
+        for high, high_value, _ in points[k + 1:]:
+            if high - low > band and high_value < low_value:
+                raise ValueError("the value falls from %g at %g to %g at %g"
+                                 % (low_value, low, high_value, high))
+    for level, value, decision in points:
+        if abs(value) > slope * band and decision != int(value > 0):
+            raise ValueError("the decision at %g contradicts a value of %g" % (level, value))
+
+    level, value, _ = min(points, key=lambda point: abs(point[1]))
+    correction = value / slope
+    if abs(correction) > tolerance:
+        if min(values) > 0 or max(values) < 0:
+            raise OutsideSpan("every value has one sign: no zero within %g to %g"
+                              % (points[0][0], points[-1][0]))
+        raise ValueError("not converged: the point nearest zero is %g from the trip"
+                         % abs(correction))
+    return level - correction, abs(correction)
+
+
+def memory_free(values, previous, shift):
+    """Differentials with the trace of the previous decision taken out.
+
+    A slicer that reads shift higher after a 0 than after a 1 at the same
+    input gives value - shift after a 0 and value + shift after a 1.
+    previous holds each read's previous decision (0 or 1). Raises on a
+    missing, garbled or unequal input.
+    """
+    if values is None or previous is None:
+        raise ValueError("missing values or previous decisions")
+    values = [check_number(value, "value") for value in values]
+    shift = check_number(shift, "shift")
+    signs = []
+    for decision in previous:
+        value = check_number(decision, "previous decision")
+        if value not in (0.0, 1.0):
+            raise ValueError("previous decision must be 0 or 1, got %r" % (decision,))
+        signs.append(1 - 2 * int(value))
+    if len(values) != len(signs):
+        raise ValueError("%d values for %d previous decisions" % (len(values), len(signs)))
+    return [value - sign * shift for value, sign in zip(values, signs)]
+
+
+def level_time(times, values, level):
+    """First time at which a rising waveform reaches level.
+
+    The crossing is interpolated on the logarithm where both samples around
+    it are positive, which is exact for a regenerating latch's exponential
+    growth, and linearly otherwise. Raises on a missing, garbled or unequal
+    input, a level that is not positive, or a waveform that never reaches it.
+    """
+    if times is None or values is None:
+        raise ValueError("missing waveform")
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    level = check_number(level, "level")
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise ValueError("times and values differ or are too short")
+    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
+        raise ValueError("waveform holds a non-finite value")
+    if numpy.any(numpy.diff(times) <= 0):
+        raise ValueError("times are not increasing")
+    if level <= 0:
+        raise ValueError("level must be positive, got %g" % level)
+    above = numpy.flatnonzero(values >= level)
+    if above.size == 0 or above[0] == 0:
+        raise ValueError("the waveform does not rise through %g" % level)
+    k = above[0]
+    before, after = values[k - 1], values[k]
+    if before > 0:
+        share = math.log(level / before) / math.log(after / before)
+    else:
+        share = (level - before) / (after - before)
+    return float(times[k - 1] + share * (times[k] - times[k - 1]))
+
+
+def log_scale(slope, offset, response):
+    """Scale B of a response B asinh(slope x / B), which grows linearly with
+    a small input x and logarithmically with a large one, from its value at
+    one offset x. A response that has not compressed returns infinity.
+    Raises on a missing or garbled value, or a response that is not
+    positive."""
+    slope = check_number(slope, "slope")
+    offset = check_number(offset, "offset")
+    response = check_number(response, "response")
+    if slope <= 0 or offset <= 0 or response <= 0:
+        raise ValueError("slope, offset and response must be positive")
+    linear = slope * offset
+    if response >= linear:
+        return math.inf
+    low, high = response / 64, response
+    while low * math.asinh(linear / low) > response:
+        low /= 2
+    while high * math.asinh(linear / high) < response:
+        high *= 2
+    for _ in range(60):
+        middle = (low + high) / 2
+        if middle * math.asinh(linear / middle) < response:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def growing_value(times, values, time):
+    """A sampled waveform's value at time, interpolated on the logarithm of
+    its magnitude where both samples around it have one sign, which is exact
+    for a regenerating latch's exponential growth, and linearly otherwise.
+    Raises on a missing, garbled or unequal input, or a time outside the
+    samples."""
+    if times is None or values is None:
+        raise ValueError("missing waveform")
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    time = check_number(time, "time")
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise ValueError("times and values differ or are too short")
+    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
+        raise ValueError("waveform holds a non-finite value")
+    if numpy.any(numpy.diff(times) <= 0):
+        raise ValueError("times are not increasing")
+    if not times[0] <= time <= times[-1]:
+        raise ValueError("time %g lies outside %g to %g" % (time, times[0], times[-1]))
+    k = min(max(int(numpy.searchsorted(times, time)), 1), times.size - 1)
+    share = (time - times[k - 1]) / (times[k] - times[k - 1])
+    before, after = values[k - 1], values[k]
+    if before * after > 0:
+        return float(math.copysign(abs(before) * (after / before) ** share, before))
+    return float(before + share * (after - before))
+
+
+def output_resistance(open_level, loaded_level, current):
+    """A driver's output resistance from its level unloaded and with current
+    drawn out of its output. Raises unless the level falls with the current."""
+    open_level = check_number(open_level, "open level")
+    loaded_level = check_number(loaded_level, "loaded level")
+    current = check_number(current, "current")
+    if current == 0:
+        raise ValueError("no current drawn")
+    resistance = (open_level - loaded_level) / current
+    if resistance <= 0:
+        raise ValueError("the output moved by %g V against %g A drawn"
+                         % (loaded_level - open_level, current))
+    return resistance
+
+
 # ----------------------------------------------------------------------------
 # Statistics
 # ----------------------------------------------------------------------------
