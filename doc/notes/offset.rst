@@ -54,31 +54,89 @@ through a 100 ohm source and a two-stage inverter driver at 4.8 GHz, and
 each slicer output drives a deserialiser input stage. The bias currents are
 the bench's 100 uA and 52 uA sinks of the resolve bench.
 
-One deck holds the four cases (tap code 0 and 31, states ``lo`` and ``hi``)
-of 12 samples side by side, each copy with its own pad, Vref, controls and
-clock driver. A bisection on every copy's pad level runs along one
-transient. The transient stops 95 ps after each clock edge, ``q`` is
-compared with ``qb``, every pad source is altered to its next level, and
-the transient resumes, so the new level settles through the clock's low
-half. A 1 is a decision with ``q`` above ``qb``. ngspice echoes every level
-and decision, and the trip point is the middle of the highest level that
-gave 0 and the lowest that gave 1 (``samphire.measure.offset.trip_point``).
+The trip points without mismatch are found first by a bisection on the
+decision over Vref +-120 mV in 11 steps, one copy a case (tap code 0 and
+31, states ``lo`` and ``hi``). The transient stops 95 ps after each clock
+edge, ``q`` is compared with ``qb``, every pad source is altered to its next
+level, and the transient resumes, so the new level settles through the
+clock's low half. A 1 is a decision with ``q`` above ``qb``, and the trip
+point is the middle of the highest level that gave 0 and the lowest that
+gave 1 (``samphire.measure.offset.trip_point``).
 
-The trip points without mismatch are found first over Vref +-120 mV in 11
-steps. Each sample is then searched over +-32 mV about them in 8 steps, so
-its bracket is 0.25 mV wide. A sample whose decisions never flip within
-that span is searched again over +-96 mV in 10 steps, and a sample without
-a trip point at every code and state after that fails the bench. The
-offset of a sample at a code and state is its trip point less the trip
-point without mismatch there. The bench prints, for each code and state,
-the mean, the sigma and ``|mean| + 3 sigma``, and takes the largest of the
-latter as ``offset_3sigma_mv``. ``sigma_mv`` is the sigma of that case, and
-``samples`` counts the samples with a trip point at every code and state.
+Each sample is then found by a secant search on the StrongARM's output
+differential (``op`` less ``on``), read shortly after the clock edge, where
+it rises with the input through zero. One deck holds the four cases of 12
+samples side by side, each copy with its own pad, Vref, controls and clock
+driver, and the first deck also holds the four cases without mismatch,
+whose trip points the offsets are taken from. Each search runs along one
+transient. The first clock edge only conditions the slicer, and every
+later edge is one step: the differential is read at the read time, the
+decision 95 ps after the edge, and the pad source is altered. A step is a
+secant through the last two reads, a step at the nominal slope where there
+is no earlier read, or a bisection of the bracket of the signs seen so far
+where the secant is flat or would leave that bracket. A search stops
+moving once its step falls under half the tolerance.
 
-The solver settings were checked on the trip points without mismatch at
-ss_hot. A 1, 2 or 4 ps maximum step gave the same brackets (0.117 mV wide)
-at all four cases, and 6 or 8 ps moved two of them by one bracket. The
-bench runs at 4 ps with KLU.
+The read is set from probes without mismatch, six copies a case at +-1 mV
+and +-6 mV about the bisection's trip point, read on the third clock edge.
+The table below gives what the probes set, with the values at tt (commit
+f3831ef, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Quantity
+     - Rule
+     - tt
+   * - read time after the clock source's mid-rise
+     - the slowest case's response to 1 mV reaches VDD/8
+     - 37.87 ps
+   * - slope at the read
+     - from the 1 mV probes
+     - 100 V/V at code 0
+   * - memory of the previous decision
+     - half the difference between the 1 mV reads after a 0 and after a 1
+     - 3.0 mV (0.03 mV at the pad)
+   * - scale B of the large-input response
+     - B asinh(slope x / B) through the 6 mV probes
+     - 0.135 V at code 0
+
+An earlier read, about 30 ps after the edge at tt, stays linear over the
+whole +-32 mV span, but its zero lies up to 1 mV from the latched decision,
+because the cross-coupled pair's mismatch only acts once the pair
+regenerates. At the chosen read the zero lies within about 0.05 mV of the
+decision's, and the response is linear within a few mV only, so the
+secant runs on B sinh(f / B), which undoes the logarithmic growth with a
+large input. The slicer also reads higher after a 0 than after a 1 at the
+same input, so every read is taken without that memory, using the
+previous decision. The read is interpolated on the logarithm between the
+time points either side of it. A breakpoint forced on the read time gave
+the same trip points within 0.0002 mV and cost 12% more.
+
+The trip point is the read nearest zero, moved by its value over the
+nominal slope, and that last correction must lie within 0.1 mV (the
+tolerance). Beyond 0.25 mV of each other the reads must rise with the
+level, and a read more than 0.25 mV from zero must agree with its decision.
+Within that band the slicer's memory may reorder them
+(``samphire.measure.offset.secant_trip``). Each sample gets 4 steps. A
+search whose reads keep one sign and come no nearer zero than the
+tolerance is searched again over +-96 mV in 6 steps. A search that does not
+converge in its steps, whose reads fall with the level, or whose decisions
+contradict its reads fails the bench. The offset of a sample at a code and
+state is its trip point less the trip point without mismatch there, and
+that must lie within 0.25 mV of the bisection's. The bench prints, for
+each code and state, the mean, the sigma and ``|mean| + 3 sigma``, and
+takes the largest of the latter as ``offset_3sigma_mv``. ``sigma_mv`` is
+the sigma of that case, ``samples`` counts the samples with a trip point at
+every code and state, ``search_steps_used`` is the most steps that any
+search took to come within the tolerance, and ``resolution_mv`` the largest
+last correction.
+
+The solver settings were checked on the bisection's trip points without
+mismatch at ss_hot. A 1, 2 or 4 ps maximum step gave the same brackets
+(0.117 mV wide) at all four cases, and 6 or 8 ps moved two of them by one
+bracket. The bench runs at 4 ps with KLU, and at 2 ps on the fast process.
 
 4. Duty cycle
 =============
@@ -97,9 +155,8 @@ The duty-cycle error of a period is the time from the ``clk_a`` edge of
 bit 0 to the next ``clk_b`` edge, less one UI, at VDD/2. A negative error
 means that slicer B is clocked early.
 
-A run from reset costs about 17 CPU seconds a sample at a 4 ps step,
-because the clock takes about five strobe cycles to settle after the gate
-opens. One run without mismatch is therefore taken from reset through eight
+A run from reset would cost about twice a sample's run, because the clock
+takes about five strobe cycles to settle after the gate opens. One run without mismatch is therefore taken from reset through eight
 cycles, and every node's voltage is saved just before the ninth strobe edge.
 Each sample starts from that state (``uic``) with its sources shifted in
 time and runs eight periods. The first carries the step from the nominal
@@ -126,9 +183,39 @@ them, as the lane does for its dummy bits), and any step finer than 4 ps
 (at ss_hot the error without mismatch, over two periods after the
 snapshot, read -6.90, -7.10 and -6.88 ps at 2, 4 and 7 ps).
 
+The samples run on a reduced deck. The bench holds the code lines, the
+gate, the reset and the slave delay bias still once the gate is open and
+the reset released. From those nets outwards, a leaf instance is static
+when the gates that it takes from outside are all static nets, it alone
+drives each net that it drives, and each of those sits within 1% of VDD of
+a rail in the run-in's snapshot. Its outputs then count as static. The
+static instances leave the deck with the wire loads and bench sources that
+only they reach. Each net by which they drive the rest is held by a
+resistor of its driver's output resistance from a source at the driver's
+own level. Both come from a DC operating point of the static instances
+alone, driven as in the samples, with the net unloaded and then with 1 uA
+drawn towards mid-rail, and the level must agree with the run-in's within
+1% of VDD. A bias cell always stays, because its output sits between the
+rails where its own mismatch sets it, and so does the reset inverter,
+whose output also drives a latch's pass gate. Every kept transistor keeps
+its own draw. The static logic is now the interpolator's weight and
+quadrant decoding (274 of 1,070 transistors), and 40 nets (``t1`` to
+``t15``, ``s0``, ``s1`` and ``s6`` with their complements, and the
+quadrant selects) are held through 1.31 to 3.56 kohm. ``--whole-deck``
+runs the samples on the whole deck instead.
+
+Sign-off runs the duty-cycle samples only at ff_cold (``DCD_CORNER``), where
+the untrimmed spread is widest: 21.7, 15.6, 17.0 and 33.0 ps at tt, ss_hot,
+ss_cold and ff_cold in the clean-clone run at 0958c65. At the other corners
+the bench prints the offset figures and a line saying that the samples were
+not run there. ``--part dcd`` runs them at any corner, and ``make dcd`` runs
+them at every locked corner and writes their figures into
+``doc/duty_cycle.rst`` from the run record.
+
 ``--part dcd --samples N --share CELL`` draws the clock path's mismatch only
 under one cell (for example ``dqs_rx`` or ``quad_interp``), keeping every
-device's draw, for a breakdown.
+device's draw, for a breakdown, and ``--per-seed`` prints each sample's
+settled error.
 
 5. Results
 ==========
@@ -174,11 +261,101 @@ dcd_settle_ps                    0.02
 
 The systematic error is now small, because both clock phases reach the
 slicers' clock buffers, but the mismatch spread is five times the 3 ps
-budget at 3 sigma. The run cost 1,870 CPU seconds on a loaded machine, far
-over the 4 minutes that the architecture gives the offset bench. Short
-checks of the duty-cycle part with three samples at tt and ff_cold (after
-the last change of section 6) gave 14.2 and 17.8 ps at 3 sigma from those
-three samples alone.
+budget at 3 sigma. The ss_hot figures above come from the bisection and the
+whole clock deck, before sections 5.1 and 5.2.
+
+5.1 Secant search against the bisection
+---------------------------------------
+
+The secant search (commit f3831ef) and the bisection (commit f4a4e8a) were
+run on the same 48 seeds at tt, schematic, with ``--part offset``. The
+table below compares their figures.
+
+===============================  =============  ==========================
+Figure                           bisection      secant
+===============================  =============  ==========================
+3 sigma, code 0 lo / hi (mV)     8.73 / 8.84    8.70 / 8.70
+3 sigma, code 31 lo / hi (mV)    12.75 / 14.48  12.67 / 14.40
+offset_3sigma_mv                 14.48          14.40
+steps a sample search            8              4, after a conditioning edge
+CPU time of the offset part (s)  195            146
+===============================  =============  ==========================
+
+Of the 196 searches (192 samples and the four cases without mismatch), 10
+came within the tolerance on the first step, 41 on the second, 105 on the
+third and 40 on the fourth. The trip points of the two methods differ by a
+median of 0.09 mV and by at most 0.27 mV, apart from five. Those five differ
+by 0.27 to 0.71 mV (seeds 5142, 5147, 5111, 5139 and 5110, the largest at
+code 0 with a previous 1), and in each the bisection's first decision,
+taken on the edge after the operating point, disagrees with the secant's
+trip point. The pad of seeds 5142, 5147, 5111 and 5139 was held at levels
+between the two answers for six clock edges, and only the first edge
+decided on the bisection's side. The secant's trip points are therefore
+the right ones there (section 6).
+
+5.2 Reduced clock deck against the whole deck
+---------------------------------------------
+
+The first 8 seeds were run at tt on the reduced and on the whole clock deck
+(``--part dcd --samples 8 --per-seed``, with and without ``--whole-deck``,
+on the tree of commit f3831ef). The table below gives each seed's settled
+duty-cycle error in ps.
+
+======  =======  ========
+Seed    reduced  whole
+======  =======  ========
+5101    -0.5214  -0.5183
+5102    -3.893   -3.889
+5103    5.246    5.253
+5104    -0.7575  -0.7608
+5105    -12.08   -12.07
+5106    -0.3829  -0.391
+5107    -2.664   -2.661
+5108    0.04368  0.03918
+======  =======  ========
+
+They agree within 0.011 ps, against the 0.2 ps allowed. A sample's deck has
+796 transistors instead of 1,070, and one sample's run cost 10.3 CPU s
+instead of 13.9 s (seed 5101, each deck timed alone on a machine shared with
+other runs). Over the 8 seeds the duty-cycle part cost 116 s reduced and
+144 s whole, of which about 38 s is the slave delay bias and the run-in.
+The 48 seeds at tt on the reduced deck (``make dcd CORNERS=tt JOBS=1`` at
+f3831ef, ``doc/duty_cycle.rst``) gave ``dcd_3sigma_ps`` 21.73 ps, against
+21.7 ps from the whole deck in the clean-clone run at 0958c65, and cost
+505 CPU s, about 9.7 s a sample. ff_cold was not run.
+
+5.3 CPU time
+------------
+
+The table below gives the offset bench's CPU time at tt, split into its two
+parts, in seconds, before (the code at f4a4e8a) and after (f3831ef), both
+on this machine while other runs shared it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Part
+     - Before
+     - After
+   * - trip searches
+     - 195, measured
+     - 146, measured
+   * - duty-cycle samples
+     - about 670, from the 8-seed run on the whole deck (38 s fixed and
+       13.2 s a sample)
+     - 505 on the reduced deck, measured, and not run in CI at tt
+
+Before adds up to about 865 s, against the 1,906 s of the whole CI run at
+4d501dd for this bench at tt, which shared its machine with the
+crossed-corner and wire-load runs. That difference was not looked into. In
+CI the bench now costs 148 s at tt (measured), and about as much at ss_hot
+and ss_cold, where it runs the trip searches alone. At ff_cold it adds the duty-cycle samples:
+taking the ratio of the CI run at 4d501dd between ff_cold and tt (2,353 to
+1,906 s) to the 505 s measured at tt gives about 620 s there, within the
+12 minutes of the architecture. The trip searches at ff_cold run at a 2 ps
+step, and the bisection's cost there (0.28 against 0.17 s a copy and step)
+puts them at about 240 s, over their 3 minutes. Neither was run at ff_cold.
 
 6. Failures met
 ===============
@@ -250,3 +427,31 @@ and fix.
      - A 4 ps maximum step, which the fast process does not bear here, as
        in the lane.
      - The fast process runs the search at 2 ps.
+   * - The bisection put five of 192 trip points at tt 0.27 to 0.71 mV
+       off (seed 5142 at code 0 with a previous 1 the most).
+     - Its first decision came on the clock edge right after the
+       operating point, which reads up to about 0.7 mV away from the later
+       edges, and the bisection never tested that side again.
+     - The secant search lets the first edge condition the slicer and
+       reads from the second on.
+   * - A secant on the differential read about 30 ps after the edge at tt
+       found zeros up to 1 mV from the latched decision.
+     - The cross-coupled pair's mismatch acts only once it regenerates.
+     - The read comes where the response to 1 mV has grown to VDD/8
+       (37.9 ps at tt), with the large-input response straightened.
+   * - Near its trip point the secant jumped between two levels and did
+       not converge in four steps.
+     - The slicer reads about 0.03 mV (at the pad) higher after a 0 than
+       after a 1, so each step's read moved with the previous decision.
+     - The probes measure that memory and every read is taken without it.
+   * - Samples 9 to 12 mV from their start needed over four steps.
+     - The straightening assumed a tanh saturation, but the differential
+       grows with the logarithm of a large input (a regeneration that
+       starts earlier).
+     - B sinh(f / B) with B from the 6 mV probes, and a bisection where the
+       secant through two saturated reads is flat.
+   * - The reduced deck first held the decoder's inner nets too.
+     - The quadrant interpolator's own wire loads on those nets counted
+       as users.
+     - A wire load or bench source that only removed instances reach
+       leaves with them.

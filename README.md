@@ -138,8 +138,10 @@ installs what it needs (Debian and Python packages) before it runs.
 `make logic` (the logic bench and the Icarus reset test), `make resolve`,
 `make strobe`, `python3 benches/offset.py`, `python3 benches/write.py` and
 `python3 benches/des.py`. `make crossed` runs each block's bench at the
-crossed corners and `make wireloads` every corner bench with doubled wire
-loads, and each writes its table into `doc`. `make plots` remakes the
+crossed corners, `make wireloads` every corner bench with doubled wire
+loads and `make dcd` the offset bench's duty-cycle samples at every locked
+corner (sign-off runs them at ff_cold alone), and each writes its table
+into `doc`. `make plots` remakes the
 committed plots.
 
 The project needs these tools on the machine, as the kit's image provides
