@@ -99,9 +99,7 @@ DCD_STEP      = 4e-12
 # ss_hot, ss_cold and ff_cold in the clean-clone run at 0958c65.
 DCD_CORNER    = "ff_cold"
 
-# reduced clock deck: nets the bench holds still once the gate is open and
-# the reset released
-STATIC_NETS   = ["gate", "rst", "vbias", "high"] + ["code%d" % bit for bit in range(8)]
+# reduced clock deck
 RAIL_MARGIN   = 0.01
 HOLD_CURRENT  = 1e-6
 
@@ -859,6 +857,41 @@ def dcd_top(blocks, vdd, vbias, start=0.0):
 Reduction = collections.namedtuple("Reduction", "size removed holds devices")
 
 
+def bench_held(lines, owners):
+    """Top-level nets that the bench holds at one level from the start: the
+    net of a source whose level never changes, and a net that no transistor
+    drives and that resistors join to such nets and ground alone (a control
+    line behind its source resistance)."""
+    sources, joined, driven = {}, {}, set()
+    for line, owner in zip(lines, owners):
+        if line.startswith("."):
+            continue
+        kind, nodes = line[0].lower(), netlist.element_nodes(line)
+        if kind in "nm":
+            driven.update((nodes[0], nodes[2]))
+        if owner:
+            continue
+        if kind == "v" and "0" in nodes:
+            shape = re.search(r"\bpwl\((.*)\)", line, re.I)
+            steady = shape is None and not re.search(r"\b(pulse|sin|exp|sffm|am)\s*\(", line, re.I)
+            if shape:
+                steady = len(set(shape.group(1).split()[1::2])) == 1
+            sources[[node for node in nodes if node != "0"][0]] = steady
+        elif kind == "r":
+            for near, far in (nodes, nodes[::-1]):
+                joined.setdefault(near, []).append(far)
+    held = {net for net, steady in sources.items() if steady}
+    changed = True
+    while changed:
+        changed = False
+        for net, ends in joined.items():
+            if net not in held and net not in sources and net not in driven \
+                    and all(end in held or end == "0" for end in ends):
+                held.add(net)
+                changed = True
+    return held
+
+
 def static_logic(lines, owners, held, state, vdd):
     """Leaf instances that only hold static nets at a rail.
 
@@ -945,7 +978,7 @@ def reduce_clock(ctx, lib, vbias, start, state):
     owners = []
     lines, devices = expand(blocks, netlist.logical_lines(dcd_top(blocks, vdd, vbias, start)),
                             owners)
-    found = static_logic(lines, owners, STATIC_NETS, state, vdd)
+    found = static_logic(lines, owners, bench_held(lines, owners), state, vdd)
     removed, held = held_nets(lines, owners, found)
 
     # the static instances alone, one current source on each held net

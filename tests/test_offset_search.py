@@ -127,6 +127,20 @@ def reduced(state=STATE):
     return lines, owners, found, removed, held
 
 
+def test_bench_held_nets_are_steady_sources_and_lines_behind_resistors():
+    owners = []
+    top = TOP + "\n".join([
+        "vgate src_gate 0 pwl(0 0.7 1e-9 0.7)",
+        "rgate src_gate gate 200",
+        "vrst src_rst 0 pwl(0 0.7 1e-10 0)",
+        "rrst src_rst rst 200",
+        "rlow low 0 200",
+        "rout out 0 1k"]) + "\n"
+    lines, _ = offset.expand(netlist.parse(LIBRARY), netlist.logical_lines(top), owners)
+    held = offset.bench_held(lines, owners)
+    assert held == {"vdd", "high", "code", "vb", "src_gate", "gate", "low"}
+
+
 def test_static_logic_leaves_the_clocked_gate_and_the_bias_cell():
     _, _, found, _, held = reduced()
     assert set(found) == {("xp", "xdec")}

@@ -183,9 +183,10 @@ them, as the lane does for its dummy bits), and any step finer than 4 ps
 (at ss_hot the error without mismatch, over two periods after the
 snapshot, read -6.90, -7.10 and -6.88 ps at 2, 4 and 7 ps).
 
-The samples run on a reduced deck. The bench holds the code lines, the
-gate, the reset and the slave delay bias still once the gate is open and
-the reset released. From those nets outwards, a leaf instance is static
+The samples run on a reduced deck. In a sample's deck the bench holds the
+code lines, the gate, the reset and the slave delay bias still, each a
+source that keeps one level from the start or a line that only resistors
+join to such sources. From those nets outwards, a leaf instance is static
 when the gates that it takes from outside are all static nets, it alone
 drives each net that it drives, and each of those sits within 1% of VDD of
 a rail in the run-in's snapshot. Its outputs then count as static. The
