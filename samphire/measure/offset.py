@@ -12,6 +12,17 @@ from samphire.measure.bits import check_number
 # ----------------------------------------------------------------------------
 # Trip point
 # ----------------------------------------------------------------------------
+def binary(decisions, name):
+    """Decisions as 0 or 1, raising on anything else."""
+    decided = []
+    for decision in decisions:
+        value = check_number(decision, name)
+        if value not in (0.0, 1.0):
+            raise ValueError("%s must be 0 or 1, got %r" % (name, decision))
+        decided.append(int(value))
+    return decided
+
+
 def trip_point(levels, decisions):
     """Input level at which a comparator's decision flips, with its bracket.
 
@@ -25,12 +36,7 @@ def trip_point(levels, decisions):
     if levels is None or decisions is None:
         raise ValueError("missing levels or decisions")
     levels = [check_number(level, "level") for level in levels]
-    decided = []
-    for decision in decisions:
-        value = check_number(decision, "decision")
-        if value not in (0.0, 1.0):
-            raise ValueError("decision must be 0 or 1, got %r" % (decision,))
-        decided.append(int(value))
+    decided = binary(decisions, "decision")
     if len(levels) != len(decided):
         raise ValueError("%d levels for %d decisions" % (len(levels), len(decided)))
     lows = [level for level, decision in zip(levels, decided) if decision == 0]
@@ -71,12 +77,7 @@ def secant_trip(levels, values, decisions, slope, tolerance, band):
         raise ValueError("missing levels, values or decisions")
     levels = [check_number(level, "level") for level in levels]
     values = [check_number(value, "value") for value in values]
-    decided = []
-    for decision in decisions:
-        value = check_number(decision, "decision")
-        if value not in (0.0, 1.0):
-            raise ValueError("decision must be 0 or 1, got %r" % (decision,))
-        decided.append(int(value))
+    decided = binary(decisions, "decision")
     if not len(levels) == len(values) == len(decided):
         raise ValueError("%d levels, %d values and %d decisions"
                          % (len(levels), len(values), len(decided)))
@@ -122,15 +123,26 @@ def memory_free(values, previous, shift):
         raise ValueError("missing values or previous decisions")
     values = [check_number(value, "value") for value in values]
     shift = check_number(shift, "shift")
-    signs = []
-    for decision in previous:
-        value = check_number(decision, "previous decision")
-        if value not in (0.0, 1.0):
-            raise ValueError("previous decision must be 0 or 1, got %r" % (decision,))
-        signs.append(1 - 2 * int(value))
+    signs = [1 - 2 * decision for decision in binary(previous, "previous decision")]
     if len(values) != len(signs):
         raise ValueError("%d values for %d previous decisions" % (len(values), len(signs)))
     return [value - sign * shift for value, sign in zip(values, signs)]
+
+
+def waveform(times, values):
+    """Sample times and values as arrays. Raises on a missing, garbled or
+    unequal input, or times that do not increase."""
+    if times is None or values is None:
+        raise ValueError("missing waveform")
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise ValueError("times and values differ or are too short")
+    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
+        raise ValueError("waveform holds a non-finite value")
+    if numpy.any(numpy.diff(times) <= 0):
+        raise ValueError("times are not increasing")
+    return times, values
 
 
 def level_time(times, values, level):
@@ -141,17 +153,8 @@ def level_time(times, values, level):
     growth, and linearly otherwise. Raises on a missing, garbled or unequal
     input, a level that is not positive, or a waveform that never reaches it.
     """
-    if times is None or values is None:
-        raise ValueError("missing waveform")
-    times = numpy.asarray(times, dtype=float)
-    values = numpy.asarray(values, dtype=float)
+    times, values = waveform(times, values)
     level = check_number(level, "level")
-    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
-        raise ValueError("times and values differ or are too short")
-    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
-        raise ValueError("waveform holds a non-finite value")
-    if numpy.any(numpy.diff(times) <= 0):
-        raise ValueError("times are not increasing")
     if level <= 0:
         raise ValueError("level must be positive, got %g" % level)
     above = numpy.flatnonzero(values >= level)
@@ -200,17 +203,8 @@ def growing_value(times, values, time):
     for a regenerating latch's exponential growth, and linearly otherwise.
     Raises on a missing, garbled or unequal input, or a time outside the
     samples."""
-    if times is None or values is None:
-        raise ValueError("missing waveform")
-    times = numpy.asarray(times, dtype=float)
-    values = numpy.asarray(values, dtype=float)
+    times, values = waveform(times, values)
     time = check_number(time, "time")
-    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
-        raise ValueError("times and values differ or are too short")
-    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
-        raise ValueError("waveform holds a non-finite value")
-    if numpy.any(numpy.diff(times) <= 0):
-        raise ValueError("times are not increasing")
     if not times[0] <= time <= times[-1]:
         raise ValueError("time %g lies outside %g to %g" % (time, times[0], times[-1]))
     k = min(max(int(numpy.searchsorted(times, time)), 1), times.size - 1)
