@@ -281,9 +281,10 @@ def offset_case(name):
             return (offset.run_search, ctx, lib, "nominal", copies, spans,
                     offset.NOMINAL_STEPS, lambda device: None)
         entries = [(seed, case) for seed in offset.SEEDS[:offset.GROUP] for case in cases]
-        return (offset.sample_search, ctx, lib, "group0", entries,
+        calibration = (38e-12, {case: (20.0, 0.05, 0.0) for case in cases})
+        return (offset.run_secant, ctx, lib, "group0", entries,
                 {case: offset.VREF for case in cases}, offset.SAMPLE_SPAN,
-                offset.SAMPLE_STEPS, len(offset.slice_devices(ctx, lib)))
+                offset.SAMPLE_STEPS, calibration, len(offset.slice_devices(ctx, lib)))
     lib = offset.library(ctx, offset.LEVELS)
     if name == "dcd run-in":
         return offset.run_in, ctx, lib, VBIAS
