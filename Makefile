@@ -12,7 +12,7 @@ CELL_NETS  := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 LEVEL_NETS := $(patsubst spice/%.sp,build/spice/%.sp,$(LEVELS))
 CHANNELS   := build/channel/board.sp build/channel/pop.sp
 
-.PHONY: all deps cells levels channels lane model logic resolve strobe crossed wireloads plots test check clean
+.PHONY: all deps cells levels channels lane model logic resolve strobe strobe_full crossed wireloads plots test check clean
 
 all: cells levels channels
 
@@ -64,6 +64,10 @@ resolve: all
 
 strobe: all
 	$(PYTHON) benches/strobe.py --corner $(CORNER)
+
+# all 256 codes, recorded in doc/ (one corner a run, outside sign-off)
+strobe_full: all
+	$(PYTHON) benches/strobe.py --corner $(CORNER) --full --record doc/strobe_full_$(CORNER).rst
 
 # ----------------------------------------------------------------------------
 # Runs outside sign-off: crossed corners and doubled wire loads

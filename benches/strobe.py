@@ -17,6 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from samphire import characterise, lane, netlist, spice, strobe   # noqa: E402
+from samphire.corner_report import doc_title, paragraph, simple_table  # noqa: E402
+from samphire.corner_runs import tree_state                        # noqa: E402
 from samphire.measure import strobe as measure                     # noqa: E402
 
 CELLS = ["dqs_rx", "delay_bias", "delay_cell", "interp_xor", "interp_mux",
@@ -54,6 +56,21 @@ MIXER_INPUTS   = ("xsp.xqi.an", "xsp.xqi.bn")
 RTL_PIN        = "6.3f"              # word clock into the RTL, as the characterisation
 SWEEP_OUTPUTS  = ("clk", "clkb")     # clock tree outputs the sweep keeps
 
+# Lumped bits: in the sweep, bits 1 to 7 keep their deserialiser inv4 pair,
+# which the clkb dummies in clk_tree balance, and each clk_buf becomes a
+# capacitor on each of its inputs. A gate draws only about 40% of its edge's
+# charge by its input's crossing, the rest as its output turns, so the
+# capacitor takes the charge up to the crossing. The charge of a whole edge
+# put the clock edges 0.3 ps late (1 ps with the inv4 pairs lumped too).
+LUMPED_CELL    = "clk_buf"
+METERED        = "bit_clock_metered"
+LUMPED         = "bit_clock_lumped"
+COMPLEMENTS    = ("clkb",)           # load ports driven low while clk is high
+LOAD_EDGE      = 20e-12              # about the edge of clk at tt
+LOAD_START     = 50e-12
+LOAD_PERIODS   = 3
+LOAD_STEP      = 0.5e-12
+
 # ----------------------------------------------------------------------------
 # Stimulus and time steps
 # ----------------------------------------------------------------------------
@@ -81,11 +98,17 @@ PARK_CODES     = (0, 32, 64, 96, 128, 160, 192, 224)
 PARK_HOLD      = 0.3e-9
 CASE_STEP      = 5e-12
 
-# sweep: two parts of 128 codes, each a run-in at its first code, then one
-# code every three strobe periods (two reads of each edge kind, the first
-# 1.5 periods or more after the change)
+# sweep: two parts, each a run-in at its first code, then one code every
+# CODE_PERIODS strobe periods with two reads of each edge kind on its last
+# two periods. The thermometer decoder in quad_interp moves its weight nets
+# too late for a read half a period after the change, hence three periods.
 PARTS          = 2
 CODE_PERIODS   = 3
+
+# CI codes: quadrants 0 and 1, whose weights run both ways, the boundaries
+# 127 to 128, 191 to 192 and 255 to 0, and the probe codes 160 and 224
+CI_CODES       = tuple(range(0, 129)) + (160,) + tuple(range(190, 195)) + (224,) \
+                 + tuple(range(252, 256))
 # The sweep and drift runs hold the static preamble from t = 0, the state
 # that the reset state of dqs_rx holds. From both pads at 0 V source
 # stepping met a singular dqs_rx node at ss_cold.
@@ -117,8 +140,10 @@ def ports(name):
     return [port.lower() for port in blocks[name][0]]
 
 
-def call(instance, name, nets=NETS):
-    return "%s %s %s" % (instance, " ".join(nets.get(port, port) for port in ports(name)), name)
+def call(instance, name, nets=NETS, cell=None):
+    """A call of a built level by port names, or of cell with its ports."""
+    return "%s %s %s" % (instance, " ".join(nets.get(port, port) for port in ports(name)),
+                         cell or name)
 
 
 def outputs(cell):
@@ -133,13 +158,14 @@ def outputs(cell):
 
 
 def sweep_tree(ctx):
-    """The clock tree cut to what drives clk and loads its nets, for the
-    sweep, written to the run folder; returns its path.
+    """The clock tree cut to what drives clk and clkb and loads their nets,
+    for the sweep, written to the run folder; returns its path.
 
     The kept outputs' fan-in is walked back through the leaf cells, and
-    every cell with an input on one of those inner nets stays as their
-    load, so the divider's clock inverter is kept and the dividers, the
-    word clock drive and word_valid go. The ports stay as they are.
+    every cell with an input on a kept output or one of those inner nets
+    stays as their load. The clkb balance dummies and the divider's clock
+    inverter are kept, and the dividers, the word clock drive and
+    word_valid go. The ports stay as they are.
     """
     cells = netlist.parse(Path(ctx.netlist).read_text())
     tree_ports, lines = netlist.parse((spice.LEVELS / "clk_tree.sp").read_text())["clk_tree"]
@@ -167,7 +193,7 @@ def sweep_tree(ctx):
                 kept |= inputs - set(tree_ports) - netlist.GROUND
                 grown = True
     for number, (line, driven, inputs) in enumerate(calls):
-        if inputs & (kept - set(tree_ports)):
+        if inputs & kept:
             chosen.add(number)
     body = [calls[number][0] for number in sorted(chosen)]
     nets = set().union(*(set(netlist.element_nodes(line)) for line in body))
@@ -179,10 +205,132 @@ def sweep_tree(ctx):
     return path
 
 
-def clock_load():
-    """The byte's eight bits on clk and clk4, and the RTL on clk4."""
-    return [call("xload%d" % bit, LOAD, LOAD_NETS) for bit in range(LOAD_BITS)] + [
-            "crtl %s 0 {%s*cscale}" % (WORD_CLOCK, RTL_PIN)]
+def lump_parts():
+    """bit_clock_load split for lumping: its ports and lines, the
+    LUMPED_CELL calls, their input nets and the lines that stay. The loads
+    on the cell's outputs go with it."""
+    ports, lines = netlist.parse((spice.LEVELS / (LOAD + ".sp")).read_text())[LOAD]
+    ports = [port.lower() for port in ports]
+    supplies = set(LOAD_NETS) | netlist.GROUND
+    cell_ports = [port.lower() for port in
+                  netlist.parse((spice.CELLS / (LUMPED_CELL + ".spice")).read_text())
+                  [LUMPED_CELL][0]]
+    calls, inputs, driven = [], [], set()
+    for line in lines:
+        if netlist.subcircuit_call(line) == LUMPED_CELL:
+            pins = dict(zip(cell_ports, (net.lower() for net in netlist.element_nodes(line))))
+            outs = {pins[pin] for pin in outputs(LUMPED_CELL)}
+            driven |= outs
+            inputs += [net for net in pins.values()
+                       if net not in outs | supplies and net not in inputs]
+            calls.append(line)
+    if not calls or not set(inputs) <= set(ports):
+        raise spice.SimulationError("%s holds no %s on its ports" % (LOAD, LUMPED_CELL))
+    kept = []
+    for line in lines:
+        nodes = {node.lower() for node in netlist.element_nodes(line)}
+        if line in calls:
+            continue
+        if nodes & driven:
+            if netlist.subcircuit_call(line) is not None or not nodes <= driven | supplies:
+                raise spice.SimulationError("%s: %s loads a lumped %s output and more"
+                                            % (LOAD, line, LUMPED_CELL))
+            continue
+        kept.append(line)
+    return ports, lines, calls, inputs, kept
+
+
+def renamed(line, names):
+    """A subcircuit call with its nets renamed by names."""
+    tokens = line.split()
+    positional = [t for t in tokens[1:] if "=" not in t]
+    nodes = [names.get(node.lower(), node) for node in positional[:-1]]
+    return " ".join([tokens[0]] + nodes + [positional[-1]]
+                    + [t for t in tokens[1:] if "=" in t])
+
+
+LOAD_DECK = """lumped bit clock load charge
+{includes}
+.include {metered}
+vload  vddl 0 {{vdd}}
+{sources}
+{load}
+
+.control
+tran {step:.4e} {tstop:.4e}
+let t_end = time[length(time)-1]
+print t_end
+{measures}
+.endc
+.end
+"""
+
+
+def lumped_load(ctx):
+    """The lumped bit (LUMPED) at the context's corner, written to the run
+    folder; returns its path and the capacitance on each input net.
+
+    A copy of bit_clock_load with each LUMPED_CELL input behind a 0 V
+    meter is driven at the strobe rate, and each capacitance takes twice
+    the charge through its meter up to the crossing, the mean of the last
+    rising and falling edge.
+    """
+    vdd = ctx.params["vdd"]
+    ports, lines, calls, inputs, kept = lump_parts()
+    folder = Path(ctx.workdir) / "load"
+    folder.mkdir(parents=True, exist_ok=True)
+    meters = {net: "buffer_" + net for net in inputs}
+    metered = folder / (METERED + ".sp")
+    metered.write_text("\n".join(
+        [".subckt %s %s %s" % (METERED, " ".join(ports), " ".join(meters.values()))]
+        + [renamed(line, meters) if line in calls else line for line in lines]
+        + [".ends " + METERED]) + "\n")
+
+    pulse = "pulse(%s %s %.4e %.4e %.4e %.4e %.5e)"
+    sources = []
+    for port in ports:
+        if port in LOAD_NETS:
+            continue
+        levels = (vdd, 0) if port in COMPLEMENTS else (0, vdd)
+        sources.append("v%s %s 0 " % (port, port) + pulse % (
+            levels + (LOAD_START, LOAD_EDGE, LOAD_EDGE, PERIOD / 2 - LOAD_EDGE, PERIOD)))
+    sources += ["vm_%s %s %s 0" % (net, net, meter) for net, meter in meters.items()]
+    nets = dict(LOAD_NETS, **{meter: meter for meter in meters.values()})
+    load = "xload %s %s" % (" ".join(nets.get(port, port) for port in ports + list(meters.values())),
+                            METERED)
+    crossing = LOAD_START + (LOAD_PERIODS - 1) * PERIOD + LOAD_EDGE / 2
+    windows = {"a": crossing, "b": crossing + PERIOD / 2}
+    measures = ["meas tran q_%s_%s integ i(vm_%s) from=%.5e to=%.5e"
+                % (net, name, net, time - PERIOD / 4, time)
+                for net in inputs for name, time in windows.items()]
+    measures.append("print " + " ".join("q_%s_%s" % (net, name) for net in inputs
+                                        for name in windows))
+    tstop = crossing + 0.75 * PERIOD
+    figures = spice.run(LOAD_DECK.format(
+        includes=ctx.includes().rstrip(), metered=metered, sources="\n".join(sources),
+        load=load, step=LOAD_STEP, tstop=tstop, measures="\n".join(measures)),
+        folder, "charge", tstop=tstop)
+    try:
+        capacitance = {net: measure.crossing_capacitance(figures["q_%s_a" % net],
+                                                         figures["q_%s_b" % net], vdd)
+                       for net in inputs}
+    except KeyError as missing:
+        raise spice.SimulationError("load charge run printed no %s" % missing) from None
+
+    path = Path(ctx.workdir) / (LUMPED + ".sp")
+    path.write_text("\n".join(
+        [".subckt %s %s" % (LUMPED, " ".join(ports))] + kept
+        + ["c%s %s vss %.6e" % (meter, net, capacitance[net])
+           for net, meter in meters.items()] + [".ends " + LUMPED]) + "\n")
+    return path, capacitance
+
+
+def clock_load(lumped=False):
+    """The byte's eight bits on clk, clkb and clk4, and the RTL on clk4;
+    bits 1 to 7 lumped (LUMPED) when lumped."""
+    bits = [call("xload%d" % bit, LOAD, LOAD_NETS, LUMPED if lumped and bit else LOAD)
+            for bit in range(LOAD_BITS)]
+    return bits + ["crtl %s 0 {%s*cscale}" % (WORD_CLOCK, RTL_PIN)]
 
 
 # ----------------------------------------------------------------------------
@@ -226,15 +374,18 @@ def code_points(schedule, bit):
 
 
 def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
-         probes, step, tree=None):
+         probes, step, tree=None, load=None):
     """The strobe path with its pads, controls, clock load and one
-    transient at a maximum step of step; tree replaces the clock tree."""
+    transient at a maximum step of step; tree replaces the clock tree, and
+    load, the lumped bit's file, lumps bits 1 to 7."""
     vdd = ctx.params["vdd"]
     if tree is None:
         includes = ctx.includes(LEVELS)
     else:
         includes = ctx.includes([name for name in LEVELS if name != "clk_tree"]) + \
             ".include %s\n" % tree
+    if load is not None:
+        includes += ".include %s\n" % load
     lines = [includes,
              "vsup   vdd  0 {vdd}",
              "vload  vddl 0 {vdd}",
@@ -259,7 +410,7 @@ def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
     for bit in range(8):
         lines += ["vcode%d src_code%d 0 %s" % (bit, bit, pwl(code_points(schedule, bit))),
                   "rcode%d src_code%d code%d %g" % (bit, bit, bit, CONTROL_RES)]
-    lines += ["", call("xsp", PATH), "", "* clock load"] + clock_load()
+    lines += ["", call("xsp", PATH), "", "* clock load"] + clock_load(load is not None)
 
     text = netlist.add_wire_loads("strobe bench: %s\n" % title + "\n".join(lines)
                                   + "\n.end\n", top=True).rstrip()
@@ -434,13 +585,13 @@ def sweep_plan(codes, estimate):
 
     The first code runs in for RUN_IN periods and is read on the last two
     rising edges and the two falling edges before them. Every later code
-    lasts CODE_PERIODS (three) periods: it changes MIX_GUARD after the
-    mixing node formed the previous code's second rising read, and is read
-    on the rising edges two and three periods after the change and on the
-    falling edges 1.5 and 2.5 periods after it. The edges half a period and
-    one period after the change are not read, so the weight nets have at
-    least 1.5 periods before any read. A slot runs from 1.25 periods after
-    the previous code's last read to a quarter period after its own.
+    lasts CODE_PERIODS periods: it changes MIX_GUARD after the mixing node
+    formed the previous code's second rising read, and is read on the last
+    two rising edges of its span and the two falling edges before them.
+    With n periods a code these come n - 1 and n periods after the change,
+    and n - 1.5 and n - 0.5 for the falling edges, so the edges of the
+    first n - 2 periods are not read. A slot runs from a quarter period
+    before the first falling read to a quarter period after the last read.
     """
     lead = estimate.mix_lead
     changes, slots = [(0.0, codes[0])], []
@@ -461,7 +612,7 @@ def sweep_plan(codes, estimate):
 SWEEP_PROBES = [node(n) for n in (PAD_T, PAD_C, CLOCK, SLICER_A, SLICER_B)]
 
 
-def sweep_part(ctx, vbias, codes, estimate, name, tree, step=SWEEP_STEP):
+def sweep_part(ctx, vbias, codes, estimate, name, tree, step=SWEEP_STEP, load=None):
     """One sweep part: both reads of every code on both clk edges, the
     slicer pins' edges on the second read, and the first clk edge's delay."""
     vdd = ctx.params["vdd"]
@@ -472,7 +623,7 @@ def sweep_part(ctx, vbias, codes, estimate, name, tree, step=SWEEP_STEP):
         strobe_c=strobe_points(SWEEP_PREAMBLE, SWEEP_START, plan["cycles"], True),
         gate=steps([(SWEEP_GATE, "{vdd}")], 0.0, CONTROL_EDGE),
         reset=steps([(SWEEP_RELEASE, 0.0)], "{vdd}", CONTROL_EDGE),
-        schedule=plan["changes"], step=step, tree=tree)
+        schedule=plan["changes"], step=step, tree=tree, load=load)
     return read_sweep(waves, plan, vdd)
 
 
@@ -509,16 +660,22 @@ def read_sweep(waves, plan, vdd):
     return result
 
 
-def sweep(ctx, vbias, estimate):
-    """All 256 codes in PARTS runs, two at a time."""
-    size = CODES // PARTS
-    parts = [list(range(k * size, (k + 1) * size)) for k in range(PARTS)]
+def sweep(ctx, vbias, estimate, codes):
+    """Every code of the set in PARTS runs of consecutive codes, two at a
+    time, joined in code order, on the cut clock tree with bits 1 to 7
+    lumped."""
+    parts = [list(part) for part in numpy.array_split(numpy.asarray(codes), PARTS)]
     tree = sweep_tree(ctx)
+    load, capacitance = lumped_load(ctx)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda k: sweep_part(ctx, vbias, parts[k], estimate,
-                                                     "sweep_%d" % k, tree), range(PARTS)))
-    joined = {"first": results[0]["first"],
+                                                     "sweep_%d" % k, tree, load=load),
+                                range(PARTS)))
+    joined = {"codes": numpy.concatenate(parts),
+              "lumped": capacitance,
+              "first": results[0]["first"],
               "firsts": [r["first"] for r in results],
+              "starts": [part[0] for part in parts],
               "duty": numpy.concatenate([r["duty"] for r in results])}
     for edge in ("rise", "fall"):
         joined[edge] = {key: numpy.concatenate([r[edge][key] for r in results])
@@ -526,11 +683,14 @@ def sweep(ctx, vbias, estimate):
     return joined
 
 
-def delay_tables(swept):
-    """Absolute rising and falling delays, whole periods from the first
-    edge of the first part; the falling table lies nearest the rising."""
-    rise = measure.unwrap_delays(swept["rise"]["phase"], PERIOD, swept["first"])
-    fall = measure.unwrap_delays(swept["fall"]["phase"], PERIOD, rise[0])
+def delay_tables(swept, estimate):
+    """Absolute rising and falling delays of the swept codes, whole periods
+    from the first edge of the first part; the falling table lies nearest
+    the rising. Across a gap in the codes the whole periods come from the
+    release cases' estimate, the delay within the period from the sweep."""
+    expected = numpy.diff([estimate.rise(code) for code in swept["codes"]])
+    rise = measure.unwrap_delays(swept["rise"]["phase"], PERIOD, swept["first"], expected)
+    fall = measure.unwrap_delays(swept["fall"]["phase"], PERIOD, rise[0], expected)
     return rise, fall
 
 
@@ -619,8 +779,9 @@ def timed(cpu, name, function, *args, **kwargs):
     return result
 
 
-def run(corner):
+def run(corner, codes=CI_CODES):
     ctx = spice.Context("strobe", corner, cells=CELLS)
+    codes = measure.code_set(codes, CODES)
     cpu = {}
     vbias, slave = timed(cpu, "bias", strobe.slave_bias, ctx)
 
@@ -633,23 +794,26 @@ def run(corner):
 
     releases, parked, parked_open = timed(cpu, "cases", cases)
     estimate = Estimate(releases)
-    swept = timed(cpu, "sweep", sweep, ctx, vbias, estimate)
+    swept = timed(cpu, "sweep", sweep, ctx, vbias, estimate, codes)
     drifts = timed(cpu, "drift", drift, ctx, vbias)
 
-    rise, fall = delay_tables(swept)
-    figures = measure.step_figures([rise, fall], PERIOD)
+    rise, fall = delay_tables(swept, estimate)
+    figures = measure.step_figures([rise, fall], PERIOD, codes, CODES)
     settle = numpy.concatenate([swept["rise"]["settle"], swept["fall"]["settle"]])
     with open(ctx.workdir / "delay_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "rise_ps", "fall_ps", "settle_rise_ps", "settle_fall_ps",
                          "duty_ps"])
-        for code in range(CODES):
+        for number, code in enumerate(codes):
             writer.writerow([code] + ["%.4f" % (value * 1e12) for value in (
-                rise[code], fall[code], swept["rise"]["settle"][code],
-                swept["fall"]["settle"][code], swept["duty"][code])])
+                rise[number], fall[number], swept["rise"]["settle"][number],
+                swept["fall"]["settle"][number], swept["duty"][number])])
 
+    starts = [int(numpy.flatnonzero(codes == start)[0]) for start in swept["starts"]]
     quadrant0 = releases[MID_CODES[0]]
     result = {
+        "codes": codes.size,
+        "steps": figures["step_codes"].size,
         "vbias_v": vbias,
         "slave_delay_ps": slave * 1e12,
         "range_ui": figures["range"] / UI,
@@ -661,10 +825,10 @@ def run(corner):
         "settle_fall_ps": abs(measure.worst(swept["fall"]["settle"])) * 1e12,
         "dcd_ps": abs(measure.worst(swept["duty"])) * 1e12,
         "insertion_ps": rise[0] * 1e12,
-        "first_late_ps": max(first - delay for first, delay in zip(
-            swept["firsts"], rise[::CODES // PARTS])) * 1e12,
+        "first_late_ps": max(first - rise[number] for first, number in zip(
+            swept["firsts"], starts)) * 1e12,
         "probe_departure_ps": measure.departure(
-            numpy.arange(CODES), characterise.PROBE_CODES, rise, PERIOD) * 1e12,
+            codes, characterise.PROBE_CODES, rise, PERIOD, CODES) * 1e12,
         "parked_edges": parked,
         "parked_open_edges": parked_open,
         "false_edges": sum(r["false"] for r in releases.values()),
@@ -673,19 +837,90 @@ def run(corner):
         "word_valid_after_clk_ps": quadrant0["valid"][0] * 1e12,
         "power_mw": quadrant0["power"] * 1e3,
     }
+    result.update({"lumped_%s_ff" % net: value * 1e15 for net, value in swept["lumped"].items()})
+    if codes.size == CODES:
+        result["quadrant_step_ps"] = measure.quadrant_step_difference([rise, fall],
+                                                                      PERIOD) * 1e12
     result.update(drifts)
     result.update({"cpu_%s_s" % name: value for name, value in cpu.items()})
     return result
 
 
+# ----------------------------------------------------------------------------
+# Record of a full sweep
+# ----------------------------------------------------------------------------
+QUADRANT_LIMIT = 0.05          # ps, quadrants 2 and 3 against 0 and 1
+
+RECORD_FIGURES = [
+    ("range_ui",           "UI",    "delay range, code 0 to code 255"),
+    ("max_step_ps",        "ps",    "largest step, both edges, with the wrap"),
+    ("reversals",          "codes", "steps not positive on either edge"),
+    ("quadrant_step_ps",   "ps",    "quadrants 2 and 3 less 0 and 1, worst step"),
+    ("settle_failures",    "codes", "reads a period apart differing by over 0.2 ps"),
+    ("settle_rise_ps",     "ps",    "largest read difference, rising"),
+    ("settle_fall_ps",     "ps",    "largest read difference, falling"),
+    ("dcd_ps",             "ps",    "settled duty-cycle error at bit 0's slicer pins"),
+    ("insertion_ps",       "ps",    "rising delay at code 0"),
+    ("probe_departure_ps", "ps",    "departure from lines between every 32nd code"),
+    ("cpu_sweep_s",        "s",     "CPU time of the sweep"),
+    ("cpu_s",              "s",     "CPU time of the bench"),
+]
+
+
+def code_ranges(codes):
+    """A set of codes in words, runs as ranges: 0 to 3, 7 and 9 to 10."""
+    runs = []
+    for code in codes:
+        if runs and code == runs[-1][1] + 1:
+            runs[-1][1] = code
+        else:
+            runs.append([code, code])
+    words = ["%d" % first if first == last else "%d to %d" % (first, last)
+             for first, last in runs]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def record(path, corner, figures):
+    """The generated record of a full sweep, from its figures."""
+    tree = tree_state()
+    command = "python3 benches/strobe.py --corner %s --full --record %s" % (
+        corner, Path(path).resolve().relative_to(ROOT))
+    quadrant = figures["quadrant_step_ps"]
+    verdict = "within" if abs(quadrant) <= QUADRANT_LIMIT else "outside"
+    lines = [".. Generated by `make strobe_full CORNER=%s` (%s): tree %s, corner %s, "
+             "figures from the schematic. Do not edit." % (corner, command, tree, corner), "",
+             doc_title("Strobe sweep over all codes at %s" % corner),
+             paragraph(
+                 "The strobe bench swept all %d codes at %s on the tree %s, with %d periods a "
+                 "code and a %g ps maximum step. The CI sweep takes codes %s, because "
+                 "quadrants 2 and 3 differ from 0 and 1 "
+                 "only in their phase pair. This run checks that: the largest difference "
+                 "between a step of quadrants 2 and 3 and the matching step of quadrants 0 "
+                 "and 1, over both clock edges, is %.3f ps, %s the %.2f ps allowed."
+                 % (figures["codes"], corner, tree, CODE_PERIODS, SWEEP_STEP * 1e12,
+                    code_ranges(CI_CODES), quadrant, verdict, QUADRANT_LIMIT)).rstrip(), "",
+             "1. Figures", "==========", "",
+             "The figures of the run are listed below.", "",
+             simple_table(["Figure", "Value", "Unit", "Content"],
+                          [[name, "%.4g" % figures[name], unit, about]
+                           for name, unit, about in RECORD_FIGURES]).rstrip()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description="strobe path bench")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--full", action="store_true", help="all 256 codes")
+    parser.add_argument("--record", help="record of a full sweep to write")
     args = parser.parse_args()
-    figures = run(args.corner)
+    if args.record and not args.full:
+        parser.error("--record needs --full")
+    figures = run(args.corner, range(CODES) if args.full else CI_CODES)
     figures["cpu_s"] = spice.cpu_seconds()
     for name in sorted(figures):
         print("%s = %.4g" % (name, figures[name]))
+    if args.record:
+        record(args.record, args.corner, figures)
 
 
 if __name__ == "__main__":

@@ -148,11 +148,29 @@ def test_unwrap_continues_past_a_period():
     assert delays == pytest.approx(true + PERIOD)
 
 
+def test_unwrap_takes_the_whole_periods_of_a_gap_from_the_expected_step():
+    # 150 codes of 0.8 ps are 120 ps, more than half a period
+    codes = numpy.array([0, 1, 151, 152])
+    true = 150e-12 + codes * 0.8e-12
+    phases = true % PERIOD
+    assert strobe.unwrap_delays(phases, PERIOD, 150e-12)[2] == pytest.approx(
+        true[2] - PERIOD)
+    delays = strobe.unwrap_delays(phases, PERIOD, 150e-12, numpy.diff(codes) * 0.75e-12)
+    assert delays == pytest.approx(true)
+
+    # a gap expected one period longer takes one period more
+    delays = strobe.unwrap_delays(phases, PERIOD, 150e-12, [0.8e-12, 120e-12 + PERIOD, 0.8e-12])
+    assert delays == pytest.approx(true + numpy.array([0, 0, PERIOD, PERIOD]))
+
+
 def test_unwrap_rejects_a_wrong_anchor_and_garbled_phases():
     with pytest.raises(ValueError):
         strobe.unwrap_delays([150e-12, 151e-12], PERIOD, 50e-12)
     with pytest.raises(ValueError):
         strobe.unwrap_delays([150e-12, numpy.nan], PERIOD, 150e-12)
+    for expected in ([1e-12, 1e-12], [numpy.nan], []):
+        with pytest.raises(ValueError):
+            strobe.unwrap_delays([150e-12, 151e-12], PERIOD, 150e-12, expected)
 
 
 def linear(step=PERIOD / 256, codes=256):
@@ -198,6 +216,91 @@ def test_reversal_at_the_wrap_is_counted():
     assert figures["steps"][0, -1] == pytest.approx(PERIOD - 255 * PERIOD / 250)
 
 
+def ci_set():
+    return numpy.array(list(range(129)) + [160] + list(range(190, 195)) + [224]
+                       + list(range(252, 256)))
+
+
+def test_set_steps_take_only_the_adjacent_codes_and_the_wrap():
+    codes = numpy.array([0, 1, 2, 5, 6, 9, 15])
+    delays = 150e-12 + codes * 1e-12
+    delays[4] += 0.25e-12
+    starts, steps = strobe.set_steps(codes, delays, 16e-12, 16)
+    assert starts.tolist() == [0, 1, 5, 15]
+    assert steps == pytest.approx([1e-12, 1e-12, 1.25e-12, 1e-12])
+
+
+@pytest.mark.parametrize("codes", [[0, 2, 1], [0, 1, 1], [0, 1.5], [-1, 0], [0, 16], [0],
+                                   [0, numpy.nan]])
+def test_set_steps_reject_a_garbled_code_set(codes):
+    with pytest.raises(ValueError):
+        strobe.set_steps(codes, numpy.zeros(len(codes)), 16e-12, 16)
+
+
+def test_set_steps_reject_garbled_delays():
+    with pytest.raises(ValueError):
+        strobe.set_steps([0, 1, 2], [1e-12, 2e-12], 16e-12, 16)
+    with pytest.raises(ValueError):
+        strobe.set_steps([0, 1, 2], [1e-12, numpy.nan, 3e-12], 16e-12, 16)
+    with pytest.raises(ValueError):
+        strobe.set_steps([0, 2, 4], [1e-12, 2e-12, 3e-12], 16e-12, 16)
+
+
+def test_step_figures_over_a_code_set_judge_only_its_steps():
+    codes = ci_set()
+    full = linear()
+    figures = strobe.step_figures([full[codes], full[codes] + 1e-12], PERIOD, codes, 256)
+    assert figures["range"] == pytest.approx(PERIOD * 255 / 256)
+    assert figures["max_step"] == pytest.approx(PERIOD / 256)
+    assert figures["reversals"] == 0
+    assert figures["steps"].shape == (2, 136)
+
+    # a reversal at a step the set holds counts, one at a step it lacks cannot
+    held, lacked = full.copy(), full.copy()
+    held[192] = held[191] - 0.1e-12
+    lacked[140] = lacked[139] - 0.1e-12
+    assert strobe.step_figures([held[codes], full[codes]], PERIOD, codes, 256)["reversals"] == 1
+    assert strobe.step_figures([full[codes], held[codes]], PERIOD, codes, 256)["reversals"] == 1
+    assert strobe.step_figures([lacked[codes]], PERIOD, codes, 256)["reversals"] == 0
+
+
+def test_step_figures_over_a_set_without_its_ends_or_count_raise():
+    codes = ci_set()
+    with pytest.raises(ValueError):
+        strobe.step_figures([linear()[codes[1:]]], PERIOD, codes[1:], 256)
+    with pytest.raises(ValueError):
+        strobe.step_figures([linear()[codes[:-1]]], PERIOD, codes[:-1], 256)
+    with pytest.raises(ValueError):
+        strobe.step_figures([linear()[codes]], PERIOD, codes)
+
+
+def test_quadrant_step_difference_of_matching_halves_is_zero():
+    assert strobe.quadrant_step_difference([linear(), linear() + 2e-12], PERIOD) == \
+        pytest.approx(0.0, abs=1e-18)
+
+
+def test_quadrant_step_difference_signs_the_worst_in_either_half_and_order():
+    upper, lower = linear(), linear()
+    upper[200:] += 0.03e-12            # step 199 to 200 larger than 71 to 72
+    lower[72:] += 0.05e-12             # step 71 to 72 larger than 199 to 200
+    assert strobe.quadrant_step_difference([upper], PERIOD) == pytest.approx(0.03e-12)
+    assert strobe.quadrant_step_difference([lower], PERIOD) == pytest.approx(-0.05e-12)
+    for tables in ([upper, lower], [lower, upper]):
+        assert strobe.quadrant_step_difference(tables, PERIOD) == pytest.approx(-0.05e-12)
+
+
+def test_quadrant_step_difference_pairs_the_wrap_with_the_step_into_the_upper_half():
+    table = linear()
+    table[128:] += 0.04e-12            # step 127 to 128 larger, the wrap smaller
+    assert strobe.quadrant_step_difference([table], PERIOD) == pytest.approx(-0.08e-12)
+
+
+def test_quadrant_step_difference_rejects_garbled_tables():
+    for tables in ([linear(codes=255)], [], [numpy.append(linear(codes=255), numpy.nan)]):
+        with pytest.raises(ValueError):
+            strobe.quadrant_step_difference(tables, PERIOD)
+
+
 def test_step_figures_reject_tables_of_unequal_length():
     with pytest.raises(ValueError):
         strobe.step_figures([linear(), linear()[:-1]], PERIOD)
@@ -207,16 +310,34 @@ def test_step_figures_reject_tables_of_unequal_length():
 
 def test_departure_from_the_probe_line():
     codes = numpy.arange(256)
-    assert strobe.departure(codes, range(0, 256, 32), linear(), PERIOD) == pytest.approx(
+    assert strobe.departure(codes, range(0, 256, 32), linear(), PERIOD, 256) == pytest.approx(
         0.0, abs=1e-18)
     bumped = linear()
     bumped[40] += 2e-12
     bumped[250] -= 3e-12
-    assert strobe.departure(codes, range(0, 256, 32), bumped, PERIOD) == pytest.approx(3e-12)
+    assert strobe.departure(codes, range(0, 256, 32), bumped, PERIOD, 256) == pytest.approx(
+        3e-12)
     with pytest.raises(ValueError):
-        strobe.departure(codes, [32, 64], linear(), PERIOD)
+        strobe.departure(codes, [32, 64], linear(), PERIOD, 256)
     with pytest.raises(ValueError):
-        strobe.departure(codes[:10], [0, 64], linear()[:10], PERIOD)
+        strobe.departure(codes[:10], [0, 64], linear()[:10], PERIOD, 256)
+
+
+def test_departure_over_a_code_set_runs_to_the_wrap():
+    codes = ci_set()
+    bumped = linear()
+    bumped[100] += 1.5e-12
+    bumped[253] -= 2.5e-12
+    assert strobe.departure(codes, range(0, 256, 32), bumped[codes], PERIOD, 256) == \
+        pytest.approx(2.5e-12)
+    # the line from code 224 runs to code 0 one period on, which takes code
+    # 253 with it
+    bumped[0] -= 1e-12
+    assert strobe.departure(codes, range(0, 256, 32), bumped[codes], PERIOD, 256) == \
+        pytest.approx(2.5e-12 - 1e-12 * 29 / 32)
+    with pytest.raises(ValueError):
+        strobe.departure(codes, range(0, 256, 32), numpy.append(bumped[codes][:-1], numpy.nan),
+                         PERIOD, 256)
 
 
 def test_spacing_error_signs_a_late_and_an_early_second_clock():
@@ -237,6 +358,21 @@ def test_spacing_errors_reject_a_missing_edge():
         strobe.spacing_errors(a, a[1:] - PERIOD / 2, PERIOD)
     with pytest.raises(ValueError):
         strobe.spacing_errors([], a, PERIOD)
+
+
+@pytest.mark.parametrize("first, second", [(0.84e-15, -0.84e-15), (-0.84e-15, 0.84e-15)])
+def test_crossing_capacitance_of_an_edge_and_its_return(first, second):
+    # a linear 2.4 fF draws half its charge, 0.84 fC at 0.7 V, by the crossing
+    assert strobe.crossing_capacitance(first, second, 0.7) == pytest.approx(2.4e-15)
+    assert strobe.crossing_capacitance(first, second * 1.05, 0.7) == pytest.approx(2.46e-15)
+
+
+@pytest.mark.parametrize("first, second, vdd", [
+    (0.84e-15, 0.84e-15, 0.7), (0.84e-15, -0.7e-15, 0.7), (0.0, 0.0, 0.7),
+    (0.84e-15, -0.84e-15, 0.0), (numpy.nan, -0.84e-15, 0.7), (None, -0.84e-15, 0.7)])
+def test_crossing_capacitance_rejects_charges_of_no_edge_pair(first, second, vdd):
+    with pytest.raises(ValueError):
+        strobe.crossing_capacitance(first, second, vdd)
 
 
 # ----------------------------------------------------------------------------

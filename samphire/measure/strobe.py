@@ -154,13 +154,15 @@ def absolute(phase, near, period):
     return delay
 
 
-def unwrap_delays(phases, period, first):
+def unwrap_delays(phases, period, first, expected=None):
     """Absolute delays from settled phases, whole periods counted from
-    first, the delay of the first edge at code 0.
+    first, the delay of the first edge at the first code.
 
-    Code 0 takes the delay congruent to its phase nearest to first, and
-    each later code lies within half a period of the code before it, so a
-    delay that grows past a period keeps growing.
+    The first code takes the delay congruent to its phase nearest to
+    first, and each later code lies within half a period of the code
+    before it plus its expected step (none by default), so a delay that
+    grows past a period keeps growing and a gap in the codes takes its
+    whole periods from the expected step.
     """
     period = check_number(period, "period")
     phases = numpy.asarray(phases, dtype=float)
@@ -168,9 +170,14 @@ def unwrap_delays(phases, period, first):
         raise ValueError("phases must be a non-empty 1-D array")
     if not numpy.all(numpy.isfinite(phases)):
         raise ValueError("phases hold NaN or infinite values")
+    if expected is None:
+        expected = numpy.zeros(phases.size - 1)
+    expected = numpy.asarray(expected, dtype=float)
+    if expected.shape != (phases.size - 1,) or not numpy.all(numpy.isfinite(expected)):
+        raise ValueError("need one finite expected step between each two phases")
     start = absolute(phases[0], first, period)
     steps = numpy.diff(phases)
-    steps = (steps + period / 2) % period - period / 2
+    steps += period * numpy.round((expected - steps) / period)
     return start + numpy.concatenate([[0.0], numpy.cumsum(steps)])
 
 
@@ -186,41 +193,109 @@ def code_steps(delays, period):
     return numpy.append(numpy.diff(delays), delays[0] + period - delays[-1])
 
 
-def step_figures(tables, period):
+def code_set(codes, total):
+    """Codes of a sweep as integers, rising, without repeats, each one of
+    total codes."""
+    values = numpy.asarray(codes, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise ValueError("need a 1-D set of two codes or more")
+    if numpy.any(values != numpy.round(values)) or numpy.any(numpy.diff(values) <= 0):
+        raise ValueError("codes must be whole numbers in rising order")
+    if values[0] < 0 or values[-1] >= total:
+        raise ValueError("codes must lie from 0 to %d" % (total - 1))
+    return values.astype(int)
+
+
+def set_steps(codes, delays, period, total):
+    """Steps from each code of a set whose next code, modulo total, is in
+    the set too, as (codes, steps); the step from the last code is the wrap
+    back to code 0 one period later."""
+    period = check_number(period, "period")
+    codes = code_set(codes, total)
+    delays = numpy.asarray(delays, dtype=float)
+    if delays.shape != codes.shape:
+        raise ValueError("need one delay for each code")
+    if not numpy.all(numpy.isfinite(delays)):
+        raise ValueError("delays hold NaN or infinite values")
+    lookup = dict(zip(codes.tolist(), delays))
+    starts = [code for code in codes.tolist() if (code + 1) % total in lookup]
+    if not starts:
+        raise ValueError("the set holds no two adjacent codes")
+    steps = [lookup[(code + 1) % total] + (period if code == total - 1 else 0.0) - lookup[code]
+             for code in starts]
+    return numpy.asarray(starts), numpy.asarray(steps)
+
+
+def step_figures(tables, period, codes=None, total=None):
     """Range, largest step and reversals over one or more delay tables
-    (rising and falling edge), each step judged with the wrap.
+    (rising and falling edge) of one set of codes, all of them by default,
+    over the steps that the set holds, the wrap among them.
 
     A code counts as a reversal once when its step is not positive in any
-    table; the wrap is code 0's step.
+    table. The range runs from code 0 to code total - 1, both of which the
+    set must hold.
     """
     if isinstance(tables, numpy.ndarray) and tables.ndim == 1:
         tables = [tables]
     tables = [numpy.asarray(table, dtype=float) for table in tables]
     if not tables or any(table.shape != tables[0].shape for table in tables):
         raise ValueError("need delay tables of one length")
-    steps = numpy.array([code_steps(table, period) for table in tables])
+    if tables[0].ndim != 1:
+        raise ValueError("delay tables must be 1-D")
+    if codes is None:
+        codes = numpy.arange(tables[0].size)
+        total = tables[0].size if total is None else total
+    elif total is None:
+        raise ValueError("a set of codes needs the count of all codes")
+    codes = code_set(codes, total)
+    if codes[0] != 0 or codes[-1] != total - 1:
+        raise ValueError("the range needs codes 0 and %d" % (total - 1))
+    starts, _ = set_steps(codes, tables[0], period, total)
+    steps = numpy.array([set_steps(codes, table, period, total)[1] for table in tables])
     reversed_ = numpy.any(steps <= 0, axis=0)
     return {"range": float(min(table[-1] - table[0] for table in tables)),
             "max_step": float(numpy.max(numpy.abs(steps))),
             "reversals": int(numpy.count_nonzero(reversed_)),
+            "step_codes": starts,
             "steps": steps}
 
 
-def departure(codes, probe_codes, delays, period):
-    """Largest distance of the delay table from straight lines between the
-    probe codes, continued through the wrap."""
-    codes = numpy.asarray(codes, dtype=float)
+def quadrant_step_difference(tables, period):
+    """The step of each code in the upper half of full delay tables less
+    the step of the code half the codes below, the worst with its sign
+    over every table; the wrap from the last code pairs with the step into
+    the upper half."""
+    if isinstance(tables, numpy.ndarray) and tables.ndim == 1:
+        tables = [tables]
+    differences = []
+    for table in tables:
+        steps = code_steps(table, period)
+        if steps.size % 2:
+            raise ValueError("a table of %d codes has no two halves" % steps.size)
+        half = steps.size // 2
+        differences.append(steps[half:] - steps[:half])
+    if not differences:
+        raise ValueError("no delay tables")
+    return worst(numpy.concatenate(differences))
+
+
+def departure(codes, probe_codes, delays, period, total):
+    """Largest distance of the delay table of a set of codes from straight
+    lines between the probe codes, continued through the wrap at total."""
+    codes = code_set(codes, total)
     delays = numpy.asarray(delays, dtype=float)
     probes = [int(code) for code in probe_codes]
-    if codes.shape != delays.shape or codes.ndim != 1 or codes.size < 2:
+    if codes.shape != delays.shape:
         raise ValueError("codes and delays must be 1-D arrays of one length")
+    if not numpy.all(numpy.isfinite(delays)):
+        raise ValueError("delays hold NaN or infinite values")
     if not probes or sorted(probes) != probes or probes[0] != 0:
         raise ValueError("probe codes must rise from 0: %s" % probes)
     lookup = {int(code): delay for code, delay in zip(codes, delays)}
     missing = [code for code in probes if code not in lookup]
     if missing:
         raise ValueError("no delay at probe codes %s" % missing)
-    knots = numpy.array(probes + [codes.size], dtype=float)
+    knots = numpy.array(probes + [total], dtype=float)
     values = numpy.array([lookup[code] for code in probes] + [lookup[0] + period])
     return float(numpy.max(numpy.abs(delays - numpy.interp(codes, knots, values))))
 
@@ -228,6 +303,26 @@ def departure(codes, probe_codes, delays, period):
 # ----------------------------------------------------------------------------
 # Duty cycle
 # ----------------------------------------------------------------------------
+def crossing_capacitance(first_charge, second_charge, vdd, tolerance=0.1):
+    """The capacitance that draws a pin's charge up to its mid-swing
+    crossing: twice the mean magnitude of the charges of two successive
+    edges, each up to its crossing, over vdd. The two must be of opposite
+    sign and agree within tolerance."""
+    first = check_number(first_charge, "first_charge")
+    second = check_number(second_charge, "second_charge")
+    vdd = check_number(vdd, "vdd")
+    if vdd <= 0:
+        raise ValueError("vdd must be positive, got %g" % vdd)
+    if first * second >= 0:
+        raise ValueError("charges %g C and %g C are not of two opposite edges"
+                         % (first, second))
+    mean = (abs(first) + abs(second)) / 2
+    if abs(abs(first) - abs(second)) > tolerance * mean:
+        raise ValueError("the charges of two edges, %g C and %g C, differ by more than"
+                         " %g of their mean" % (first, second, tolerance))
+    return 2 * mean / vdd
+
+
 def duty_error(rises, falls):
     """Largest |high time - low time| / 2 over the whole periods given."""
     rises = numpy.sort(numpy.asarray(rises, dtype=float))
