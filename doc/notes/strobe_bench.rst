@@ -10,13 +10,13 @@ the clock tree) at one corner. Each pad is driven from a source of 0 to
 VDDQ with 27 ps edges through 40 ohm, with 250 fF times cscale and 40 ohm
 times rscale to VSS. The codes, ``rd_gate``, ``rst`` and ``vbias`` come
 from sources through 100 ohm, the codes and controls with 25 ps edges.
-``clk`` and ``clk4`` carry eight ``bit_clock_load`` cells, the lane's model
-of one bit's slicer and deserialiser clock pins, and ``clk4`` also carries
-6.3 fF for the RTL. Every port of ``strobe_path`` and ``bit_clock_load`` is
-wired to the net of its own name, read from the built levels, and the probed
-inner nodes are named once at the top of the bench. Every deck starts from
-the reset state of the lane (initial conditions on every latch, flip-flop
-and receiver, source stepping as the one method).
+``clk``, ``clkb`` and ``clk4`` carry eight ``bit_clock_load`` cells, the
+lane's model of one bit's slicer and deserialiser clock pins, and ``clk4``
+also carries 6.3 fF for the RTL. Every port of ``strobe_path`` and
+``bit_clock_load`` is wired to the net of its own name, read from the built
+levels, and the probed inner nodes are named once at the top of the bench.
+Every deck starts from the reset state of the lane (initial conditions on
+every latch, flip-flop and receiver, source stepping as the one method).
 
 The bench runs the cases below. The slave bias comes first, from
 ``samphire.strobe.slave_bias`` at the bench's corner.
@@ -28,105 +28,154 @@ release         static preamble, gate opened, rst released, 11 strobe cycles,
                 at codes 32, 96, 160 and 224 (5 ps maximum step)
 parked          both pads at 0 V, rd_gate low, codes 0 to 224 in steps of 32
 parked_open     as parked, with rd_gate high
-sweep           all 256 codes in two runs of 128, two reads a code (2 ps)
+sweep           the CI codes (140) in two runs of 70, three periods a code
+                (2 ps), on the cut clock tree with bits 1 to 7 lumped
 drift           code 128 at the corner, 10 C hotter and 10 mV more VDD (2 ps),
                 with the DQ path's summer step at the same three conditions
 ==============  ==============================================================
 
+``make strobe_full CORNER=...`` runs the same bench over all 256 codes in
+two runs of 128 and writes its record to ``doc/strobe_full_<corner>.rst``.
+It is run by hand, one corner at a time, outside sign-off.
+
 2. Sweep
 ========
 
-2.1 Reads
+2.1 Codes
+---------
+
+The CI sweep takes codes 0 to 128, 160, 190 to 194, 224 and 252 to 255.
+Quadrants 0 and 1 meet every weight transition in both directions, because
+the odd quadrants run the weights backwards, and quadrants 2 and 3 differ
+from them only in their phase pair. Codes 127 to 128, 191 to 192 and 255 to
+0 are the quadrant boundaries that change the phase pair, and 160 and 224
+complete the probe codes (every 32nd) for ``probe_departure_ps``. The codes
+are swept in rising order, so a gap is crossed in one code change (at most
+32 codes), and the code after a gap is judged by the settle check like any
+other.
+
+The full sweep checks the premise. ``quadrant_step_ps`` is the largest
+difference, with its sign and over both edges, between the step from each
+code of quadrants 2 and 3 and the step from the code 128 below it. The wrap
+from 255 to 0 pairs with the step from 127 to 128. It must lie within
+0.05 ps.
+
+2.2 Reads
 ---------
 
 Each sweep run holds the static preamble from t = 0 at its first code,
 opens the gate at 0.1 ns, releases ``rst`` at 0.3 ns and toggles the strobe
 from 0.5 ns. The first code runs in for nine periods and is read on its
 last two rising edges and the two falling edges before them. Every later
-code lasts three periods. It is applied 20 ps after the mixing node
-(``xqi.mix``) formed the previous code's second rising read, and it is read
-on the falling edges 1.5 and 2.5 periods after the change and on the rising
-edges two and three periods after it. The falling edge half a period and
-the rising edge one period after the change are not read. The change times
+code lasts ``CODE_PERIODS`` periods (n). It is applied 20 ps after the
+mixing node (``xqi.mix``) formed the previous code's second rising read,
+and it is read on the rising edges n - 1 and n periods after the change and
+on the falling edges 1.5 and 0.5 periods before those. The change times
 come from the release cases (delay by code, interpolated between the four
-codes, and the mixing node's lead on ``clk``, 77 to 78 ps at ss_hot), and
-the reads of a code are taken in a slot from 1.25 periods after the
-previous code's last read to a quarter period after its own. Each code's
-delay is taken from its second read, from the strobe's zero crossing at
-the pads to ``clk`` at VDD/2, on both edges.
+codes, and the mixing node's lead on ``clk``), and the reads of a code are
+taken in a slot from a quarter period before its first falling read to a
+quarter period after its last read. Each code's delay is taken from its
+second read, from the strobe's zero crossing at the pads to ``clk`` at
+VDD/2, on both edges.
 
-The first reads come this late because of the thermometer weight nets.
-Their decoder (``interp_xor``, a NOR or NAND, ``inv4`` and
-``interp_therm``) moves them only 77 to 89 ps after the code edge starts,
-against 11 to 25 ps for the binary nets ``s0`` and ``s1``, and they are
-within 5% of VDD 107 to 111 ps after it (ss_hot, one step from code 15 to
-16). The mixer inputs start their edge about 69 ps before the mixing node
-crosses, so a read one period after the change leaves the weights only a
-few ps past that 5%. The sweep went through three schedules at ss_hot:
+The sweep holds each code three periods while the interpolator decodes the
+code itself. The decoder (``interp_xor``, a NOR or NAND, ``inv4`` and
+``interp_therm``) moves the thermometer weight nets only 77 to 89 ps after
+the code edge starts, and they are within 5% of VDD 107 to 111 ps after it
+(ss_hot), while a read half a period after the change is mixed about 84 ps
+after it. Two periods a code failed 93 codes by up to 4.77 ps (ss_hot,
+0958c65), and two and a half failed 22. With three periods no code failed
+at any corner (clean-clone run at 4d501dd, largest difference 0.174 ps at
+ff_cold). Once the weight lines come from registers in the logic and reach
+the mixer directly, a code settles within one period and n = 2 is the
+schedule: the code changes just after the read edge, and both edge kinds are
+read on the next two periods.
 
-==========================  =========  ==========  ===========  ==========
-Schedule                    Failures   Fall (ps)   Rise (ps)    Sweep CPU
-==========================  =========  ==========  ===========  ==========
-2 periods, reads at 0.5/1   93         4.77        0.21         2353 s
-2.5 periods, alternating    22         0.43        0.11         2609 s
-3 periods, reads at 1.5/2   0          0.08        0.11         3231 s
-==========================  =========  ==========  ===========  ==========
-
-Failures counts the codes whose two reads differ by more than 0.2 ps, and
-the columns Fall and Rise give the largest difference on each edge. The
-first row is the clean-clone run at 0958c65, the second a run of the bench
-by hand on the work tree just before commit 4d501dd, with the sweep at two
-and a half periods, and the third the clean-clone run at 4d501dd (all ss_hot). In that
-run no code failed at any corner, and the largest difference was 0.17 ps
-(tt 0.165 ps, ss_cold 0.119 ps, ff_cold 0.174 ps, all rising), so ff_cold
-keeps only 0.026 ps of the 0.2 ps. With two periods a code one edge kind had to come
-first, and its first read came half a period after the change, about
-84 ps. With two and a half periods the code changed after the previous
-code's last read of either kind, so each kind was first read one period
-after the change, and the 22 codes that still failed were all thermometer
-steps (multiples of four) read on the falling edge one period after the
-change. A run of codes 13 to 17 by hand (ss_hot) gave the same kind of
-miss on the rising edge (0.145 ps at code 16) with the change 20 ps after
-the mixing node and 0.048 ps with it 10 ps before, with the previous
-code's reads unchanged within 0.03 ps, so a residue of the thermometer
-nets' settling was read. The bench takes three periods (about 20% more
-sweep time than two and a half). A decoder whose thermometer nets move as
-early as ``s0`` would let the sweep return to two and a half periods.
-
-2.2 Figures of the sweep
+2.3 Figures of the sweep
 ------------------------
 
 A code whose two reads differ from one strobe period by more than 0.2 ps
 counts in ``settle_failures``, and ``settle_ps`` is the largest difference
-over both edges. The steps are taken over all 256 codes and the step from
-code 255 back to code 0 one period later, on both tables. ``max_step_ps`` is
-the largest step of either, ``reversals`` counts the codes whose step is not
-positive in either table (the wrap counts as code 0's step), and
-``range_ui`` is the smaller of the two ranges from code 0 to code 255.
+over both edges and every code swept. The steps are taken from each swept
+code whose next code is swept too, the step from 255 back to code 0 one
+period later among them, on both tables (136 steps a table in CI, 256 in
+the full sweep). ``max_step_ps`` is the largest step of either, and
+``reversals`` counts the codes whose step is not positive in either table.
+``range_ui`` is the smaller of the two ranges from code 0 to code 255, both
+of which are swept, so it is measured in CI as in the full sweep and never
+extrapolated.
 
 The rising table is absolute. Code 0 takes the delay congruent to its
 settled phase that lies nearest to the delay of the first clock edge after
-the preamble, and every later code lies within half a period of the code
-before it. ``first_late_ps`` is the first edge less that settled delay, and
-``insertion_ps`` is the rising delay at code 0. The falling table lies
-nearest the rising one. ``dcd_ps`` is the largest settled duty-cycle error
-at bit 0's slicer pins, the clk_b edge before each second rising read plus
-half a period less the clk_a edge, over all codes. ``probe_departure_ps``
-is the largest distance of the rising table from straight lines between the
-characterisation's probe codes (every 32nd), which bounds the model's
-centring error. The table is written to ``delay_table.csv`` in the run
-folder.
+the preamble. Every later code takes the delay congruent to its phase that
+lies within half a period of the code before it plus the step that the
+release cases give between the two codes, so the whole periods across a
+gap come from the release cases and the delay within the period from the
+sweep. The largest gap (32 codes) is about 26 ps against the half period of
+104 ps. ``first_late_ps`` is the first edge of a run less the settled delay
+of its first code, and ``insertion_ps`` is the rising delay at code 0. The
+falling table lies nearest the rising one. ``dcd_ps`` is the largest
+settled duty-cycle error at bit 0's slicer pins, the clk_b edge before each
+second rising read plus half a period less the clk_a edge, over the codes
+swept. ``probe_departure_ps`` is the largest distance of the swept rising
+table from straight lines between the probe codes (every 32nd, all swept),
+which bounds the model's centring error. The table of the swept codes is
+written to ``delay_table.csv`` in the run folder.
 
-2.3 Clock tree in the sweep
+2.4 Clock tree in the sweep
 ---------------------------
 
-The sweep replaces the clock tree with a copy cut to what drives ``clk``
-(and ``clkb``, once the tree has such a port), with the cells whose inputs
-load those nets. The divider's clock inverter stays, and the dividers, the
-word clock drive and ``word_valid`` go. The copy is made from the built
-level in every run. On the same 3 ns slice at ss_hot it took 19% less load
-time and moved the clock edges by about 0.2 ps, because the divider's clock
-inverter no longer drives the flip-flops' clock pins.
+The sweep replaces the clock tree with a copy cut to what drives ``clk`` and
+``clkb``, with every cell whose input is on those nets or on the nets that
+drive them. The clkb balance dummies and the divider's clock inverter stay,
+and the dividers, the word clock drive and ``word_valid`` go. The copy is
+made from the built level in every run. The first cut also dropped the
+dummies (section 6.9). The table below compares the cut with the whole tree
+on a slice at tt (a run-in at code 60, then codes 61 to 68, 7.4 ns, 2 ps,
+every bit real), as the largest differences over the nine codes.
+
+=======================  ==========  ==========  ==========  ==========
+Tree                     Rise edge   Fall edge   Duty        dcd_ps
+=======================  ==========  ==========  ==========  ==========
+whole                    0           0           0           0.322
+cut, dummies kept        +0.155 ps   +0.118 ps   -0.078 ps   0.250
+cut, dummies dropped     +0.157 ps   +0.118 ps   -2.415 ps   2.121
+=======================  ==========  ==========  ==========  ==========
+
+2.5 Lumped bits
+---------------
+
+Bit 0, whose slicer pins are probed, is the real ``bit_clock_load`` in the
+sweep. Bits 1 to 7 keep their deserialiser ``inv4`` pair, the load that the
+clkb dummies balance, and each of their ``clk_buf`` cells is replaced by one
+capacitor on ``clk`` and one on ``clkb``. The capacitors are taken at the
+corner in every run, from a copy of ``bit_clock_load`` with the clk_buf
+inputs behind 0 V meters, driven at the strobe rate with 20 ps edges (about
+those of ``clk``). A gate draws only about 39% of an edge's charge by its
+input's crossing, and the rest while its output turns, so each capacitor
+takes twice the charge up to the crossing (0.364 fF a pin at tt), not the
+charge of a whole edge (0.465 fF). This takes 112 of the sweep deck's 950
+devices away.
+
+The table below compares the lumps on the same slice (cut tree, 2 ps), as
+the largest differences from every bit real over the nine codes. The steps
+and read differences at 2 ps carry about 0.07 ps of their own error
+(section 3), which sets the scale of those columns.
+
+===================================  ===========  ===========  ==========  ========  ========
+Bits 1 to 7                          Rise edge    Fall edge    Duty        Step      dcd_ps
+===================================  ===========  ===========  ==========  ========  ========
+real                                 0            0            0           0         0.250
+clk_buf at its crossing charge       +0.017 ps    -0.006 ps    -0.017 ps   0.005 ps  0.243
+clk_buf at its whole-edge charge     +0.363 ps    +0.295 ps    -0.016 ps   0.044 ps  0.239
+all at their whole-edge charge       +1.011 ps    +0.859 ps    -0.209 ps   0.061 ps  0.053
+all at their crossing charge         +0.038 ps    -0.014 ps    +0.211 ps   0.022 ps  0.455
+===================================  ===========  ===========  ==========  ========  ========
+
+Lumping the inv4 pairs as well moves the duty cycle by 0.2 ps either way,
+because the clkb dummies stay real and the balance between the two nets is
+lost. The first row's sweep took 63.1 CPU seconds against 73.1 with every
+bit real, both run side by side.
 
 3. Time step
 ============
@@ -135,10 +184,10 @@ ngspice takes one maximum step for a whole transient. Every PWL corner is a
 breakpoint, at which it cuts the next step to a tenth of the gap to the
 following breakpoint and restarts at first order, so a grid of breakpoints
 0.625 ps apart holds the step at 0.25 ps or less inside a window. The
-table below compares the reads of one slice (a run-in at code 30, then
-codes 31 to 33, 3.4 ns at ss_hot, the whole clock tree) with the same slice
-at 0.25 ps everywhere, which took 297 CPU seconds. The figures are the
-largest differences over both edges.
+first table below compares the reads of one slice (a run-in at code 30, then
+codes 31 to 33, 3.4 ns at ss_hot, the whole clock tree, every bit real)
+with the same slice at 0.25 ps everywhere, which took 297 CPU seconds. The
+figures are the largest differences over both edges.
 
 ==================================  =======  ========  ========  ========
 Time step                           CPU (s)  Edge      Step      Settle
@@ -164,12 +213,24 @@ receiver's outputs, 1.15 ps at p90, 0.96 ps at the mixing node and 1.63 ps
 at ``clk``, and every stage of the path switches somewhere in each half
 period, so a window that covered each read edge's whole path would cover
 the whole run. The edge error grows as about 0.07 ps times the square of
-the maximum step in ps. Only a 1 ps step (or less) meets the 0.1 ps
-agreement with the 0.25 ps run, at about 2,900 CPU seconds for the sweep.
-The bench takes 2 ps everywhere. Its edges lie within 0.3 ps of the 0.25 ps
-run (0.5 ps with the sweep's clock tree), and its steps and settle
-differences within 0.04 ps and 0.07 ps, well inside the 0.2 ps of the settle
-check and the 0.81 ps of a code step.
+the maximum step in ps.
+
+A coarser step than 2 ps is taken only where a slice shows it within
+0.05 ps of a 1 ps run. The second table compares the sweep's own deck (cut
+tree, bits 1 to 7 lumped) on the tt slice of section 2.4 with the same
+slice at 1 ps, with the duty-cycle error at bit 0's pins added.
+
+==========  =======  ========  ========  ========  ========
+Time step   CPU (s)  Edge      Step      Settle    Duty
+==========  =======  ========  ========  ========  ========
+1 ps        104.7    0         0         0         0
+2 ps        64.5     0.456 ps  0.062 ps  0.079 ps  0.035 ps
+3 ps        46.8     1.174 ps  0.333 ps  0.264 ps  0.147 ps
+==========  =======  ========  ========  ========  ========
+
+No step coarser than 2 ps holds, and 2 ps itself lies 0.062 ps from the
+1 ps run on the steps and 0.079 ps on the read differences. The bench keeps
+2 ps everywhere. A 1 ps sweep costs about 1.6 times as much.
 
 4. Drift
 ========
@@ -192,52 +253,44 @@ the temperature step that moves the sampling point by 0.05 UI (5.2 ps) at
 ==========
 
 The figures below come from the schematic, from one run of
-``python3 benches/strobe.py --corner ss_hot`` at commit 43398e5 (the
-repaired strobe path of the strobe path notes, with the sweep's code
-changes placed on the mixing-node edge that forms the rising clock, section
-6.8). The other corners are in the README, from the last whole signoff run.
+``python3 benches/strobe.py --corner tt`` at commit 033ffb0 (the CI codes,
+three periods a code). The other corners are in the README, from the last
+whole signoff run, made before the cut tree kept the clkb dummies.
 
 =========================  ==========
-Figure                     ss_hot
+Figure                     tt
 =========================  ==========
-vbias_v                    0.337
+vbias_v                    0.3038
 slave_delay_ps             52.08
 range_ui                   1.996
-max_step_ps                1.402
+max_step_ps                1.436
 reversals                  0
-settle_failures            93
-settle_rise_ps             0.214
-settle_fall_ps             4.77
-dcd_ps                     3.00
-insertion_ps               194.9
-first_late_ps              9.37
-probe_departure_ps         2.43
+settle_failures            0
+settle_rise_ps             0.151
+settle_fall_ps             0.053
+dcd_ps                     0.324
+insertion_ps               156.5
+first_late_ps              7.60
+probe_departure_ps         3.045
 parked_edges               0
 parked_open_edges          2
 false_edges                0
-interp_edge_ps             57.2
-power_mw                   1.082
-drift_ps_per_10c           0.488
-drift_ps_per_10mv          -3.45
-strobe_ps_per_10c          0.519
-data_ps_per_10c            0.030
-retrain_step_c             106.7
-cpu_s                      2937
+interp_edge_ps             67.95
+power_mw                   1.367
+drift_ps_per_10c           0.224
+drift_ps_per_10mv          -2.332
+strobe_ps_per_10c          0.277
+data_ps_per_10c            0.053
+retrain_step_c             232.5
+lumped_clk_ff              0.364
+cpu_sweep_s                823
+cpu_s                      1005
 =========================  ==========
 
-The run took 34 s for the slave bias, 190 s for the release and parked
-cases, 2,584 s for the sweep and 126 s for the drift runs, on a loaded
-machine. The repaired path has 910 devices against 506 before, which
-accounts for most of the rise over the earlier runs.
-
-Every step on both edges is positive, and the largest is 1.40 ps. The
-rising reads of a code agree within 0.21 ps, just over the 0.2 ps of the
-check. The falling reads fail at 93 codes by up to 4.77 ps, because the
-first falling edge after a code change is mixed only about 84 ps after the
-change, before the weight nets settle (112 ps at ss_hot). That run was
-made with two periods a code. The sweep now holds each code three periods
-(section 2.1), and in the clean-clone run at 4d501dd no code failed at any
-corner, so the own row strobe_settled is met.
+The run took 11 s for the slave bias, 93 s for the release and parked
+cases, 823 s for the sweep and 76 s for the drift runs. The duty-cycle
+error is 0.32 ps where the whole signoff run at 4d501dd read 2.12 to
+3.00 ps, because the cut tree no longer drops the clkb dummies.
 
 6. Failures met
 ===============
@@ -300,11 +353,15 @@ repaired. The release and parked cases converged at every corner run.
 6.7 Budget
 ----------
 
-The bench took 21 CPU minutes at ss_hot and 28 at tt against 20. The sweep alone
-is 512 strobe periods and 18 of run-in (110 ns) of 546 BSIM-CMG
-devices, where the device load takes about 90% of the time at about 3 Newton
-iterations a point. A 1 ps step, which the 0.1 ps agreement needs, would
-take about 2,900 CPU seconds for the sweep.
+The bench's allotment is 15 CPU minutes a corner. The clean-clone run at
+4d501dd took 3,817 CPU seconds at tt, the sweep of all 256 codes at three
+periods a code most of it, on a machine shared with other runs, where CPU
+seconds count higher than on a quiet one. Run side by side on the tt slice
+of section 2.4, that sweep's deck (first cut tree, every bit real) took
+72.1 CPU seconds and the present one 64.5, 2.18 and 1.95 s a period. At
+2.18 s a period the 786 periods of the old sweep come to about 1,710 s.
+The CI sweep is 432 periods (two run-ins of nine, 138 codes of three), and
+the run of section 5 took 823 s for it and 1,005 s in all.
 
 6.8 Mixing-node anchor
 ----------------------
@@ -318,3 +375,24 @@ of that node. The code then changed only about 84 ps before the next rising
 edge was mixed. The sweep now takes the mixing node's last crossing before
 the rising clock in either direction, and the reversals went to 0.
 
+6.9 Balance load in the cut tree
+--------------------------------
+
+The sweep's cut tree kept only the cells whose inputs were on nets inside
+the tree, so the eight inv4 dummies on the ``clkb`` port went, and ``clkb``
+ran lighter than ``clk``. On the tt slice of section 2.4 this moved the
+duty-cycle error at bit 0's pins by -2.4 ps (2.12 ps against 0.32 ps with
+the whole tree). The cut now keeps every cell with an input on a kept
+output as well.
+
+6.10 Whole-edge charge
+----------------------
+
+The first lump took the charge of a whole edge for each of the seven bits'
+clock pins, as ``bit_clock_load`` does for its slicer and flip-flop pins.
+It put ``clk`` about 1 ps late (section 2.5), because a gate input draws
+most of its charge after its crossing, while its output turns, and a
+capacitor draws half of it before. Lumping the inv4 pairs too moved the
+duty-cycle error by 0.2 ps, because the clkb dummies that balance them stay
+real. The lump now keeps the inv4 pairs and takes each clk_buf input at
+its charge up to the crossing.
