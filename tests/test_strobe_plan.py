@@ -73,10 +73,10 @@ def test_plan_reads_each_kind_twice_on_the_last_two_periods_of_a_code(monkeypatc
     numpy.testing.assert_allclose(rise[1:, 1] - last, periods * PERIOD, atol=1e-15)
 
 
-def test_slots_leave_out_the_rising_edge_one_period_after_the_change():
+def test_slots_leave_out_the_rising_edge_one_period_after_the_change(monkeypatch):
     """With three periods a code the slots hold no rising edge one period
     after a change: a slot stretched back to it holds three and raises."""
-    assert strobe.CODE_PERIODS == 3
+    monkeypatch.setattr(strobe, "CODE_PERIODS", 3)
     codes = list(range(4))
     grid = Grid()
     plan = strobe.sweep_plan(codes, grid)

@@ -8,11 +8,12 @@ Strobe bench notes
 ``benches/strobe.py`` drives the strobe path (``strobe_path``, dqs_rx to
 the clock tree) at one corner. Each pad is driven from a source of 0 to
 VDDQ with 27 ps edges through 40 ohm, with 250 fF times cscale and 40 ohm
-times rscale to VSS. The codes, ``rd_gate``, ``rst`` and ``vbias`` come
-from sources through 100 ohm, the codes and controls with 25 ps edges.
-``clk``, ``clkb`` and ``clk4`` carry eight ``bit_clock_load`` cells, the
-lane's model of one bit's slicer and deserialiser clock pins, and ``clk4``
-also carries 6.3 fF for the RTL. Every port of ``strobe_path`` and
+times rscale to VSS. The interpolator lines of each code
+(``samphire.strobe_lines``), ``rd_gate``, ``rst`` and ``vbias`` come from
+sources through 100 ohm, the lines and controls with 25 ps edges. ``clk``,
+``clkb`` and ``clk4`` carry eight ``bit_clock_load`` cells, the lane's
+model of one bit's slicer and deserialiser clock pins, and ``clk4`` also
+carries 6.3 fF for the RTL. Every port of ``strobe_path`` and
 ``bit_clock_load`` is wired to the net of its own name, read from the built
 levels, and the probed inner nodes are named once at the top of the bench.
 Every deck starts from the reset state of the lane (initial conditions on
@@ -28,7 +29,7 @@ release         static preamble, gate opened, rst released, 11 strobe cycles,
                 at codes 32, 96, 160 and 224 (5 ps maximum step)
 parked          both pads at 0 V, rd_gate low, codes 0 to 224 in steps of 32
 parked_open     as parked, with rd_gate high
-sweep           the CI codes (140) in two runs of 70, three periods a code
+sweep           the CI codes (140) in two runs of 70, two periods a code
                 (2 ps), on the cut clock tree with bits 1 to 7 lumped
 drift           code 128 at the corner, 10 C hotter and 10 mV more VDD (2 ps),
                 with the DQ path's summer step at the same three conditions
@@ -78,18 +79,19 @@ quarter period after its last read. Each code's delay is taken from its
 second read, from the strobe's zero crossing at the pads to ``clk`` at
 VDD/2, on both edges.
 
-The sweep holds each code three periods while the interpolator decodes the
-code itself. The decoder (``interp_xor``, a NOR or NAND, ``inv4`` and
-``interp_therm``) moves the thermometer weight nets only 77 to 89 ps after
-the code edge starts, and they are within 5% of VDD 107 to 111 ps after it
-(ss_hot), while a read half a period after the change is mixed about 84 ps
-after it. Two periods a code failed 93 codes by up to 4.77 ps (ss_hot,
-0958c65), and two and a half failed 22. With three periods no code failed
-at any corner (clean-clone run at 4d501dd, largest difference 0.174 ps at
-ff_cold). Once the weight lines come from registers in the logic and reach
-the mixer directly, a code settles within one period and n = 2 is the
-schedule: the code changes just after the read edge, and both edge kinds are
-read on the next two periods.
+The sweep held each code three periods while ``quad_interp`` decoded the
+code itself. That decoder (``interp_xor``, a NOR or NAND, ``inv4`` and
+``interp_therm``), which has since moved into the training logic (strobe
+path notes, section 8.13), moved the thermometer weight nets only 77 to
+89 ps after the code edge started, and they were within 5% of VDD 107 to
+111 ps after it (ss_hot), while a read half a period after the change is
+mixed about 84 ps after it. Two periods a code failed 93 codes by up to
+4.77 ps (ss_hot, 0958c65), and two and a half failed 22. With three periods
+no code failed at any corner (clean-clone run at 4d501dd, largest
+difference 0.174 ps at ff_cold). The lines now reach the mixer from the
+bench's sources, as they would from the registers in the logic, so the
+sweep holds each code two periods: the code changes just after the read
+edge, and both edge kinds are read on the next two periods.
 
 2.3 Figures of the sweep
 ------------------------
