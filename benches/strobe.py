@@ -666,7 +666,7 @@ def sweep(ctx, vbias, estimate, codes):
     """Every code of the set in PARTS runs of consecutive codes, two at a
     time, joined in code order, on the cut clock tree with bits 1 to 7
     lumped."""
-    parts = [list(part) for part in numpy.array_split(numpy.asarray(codes), PARTS)]
+    parts = [[int(code) for code in part] for part in numpy.array_split(codes, PARTS)]
     tree = sweep_tree(ctx)
     load, capacitance = lumped_load(ctx)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
