@@ -106,6 +106,10 @@ CASE_STEP      = 5e-12
 # first falling read half a period after the change is settled.
 PARTS          = 2
 CODE_PERIODS   = 2
+# A code reached by a jump over a gap of the CI codes (some 30 codes) moves
+# many lines at once, and its first falling read came up to 0.83 ps short at
+# tt, so it is held one period more.
+JUMP_PERIODS   = 1
 
 # CI codes: quadrants 0 and 1, whose weights run both ways, the boundaries
 # 127 to 128, 191 to 192 and 255 to 0, and the probe codes 160 and 224
@@ -587,13 +591,14 @@ def sweep_plan(codes, estimate):
 
     The first code runs in for RUN_IN periods and is read on the last two
     rising edges and the two falling edges before them. Every later code
-    lasts CODE_PERIODS periods: it changes MIX_GUARD after the mixing node
-    formed the previous code's second rising read, and is read on the last
-    two rising edges of its span and the two falling edges before them.
-    With n periods a code these come n - 1 and n periods after the change,
-    and n - 1.5 and n - 0.5 for the falling edges, so the edges of the
-    first n - 2 periods are not read. A slot runs from a quarter period
-    before the first falling read to a quarter period after the last read.
+    lasts CODE_PERIODS periods, JUMP_PERIODS more when it is not the code
+    after the one before: it changes MIX_GUARD after the mixing node formed
+    the previous code's second rising read, and is read on the last two
+    rising edges of its span and the two falling edges before them. With n
+    periods a code these come n - 1 and n periods after the change, and
+    n - 1.5 and n - 0.5 for the falling edges, so the edges of the first
+    n - 2 periods are not read. A slot runs from a quarter period before
+    the first falling read to a quarter period after the last read.
     """
     lead = estimate.mix_lead
     changes, slots = [(0.0, codes[0])], []
@@ -603,9 +608,10 @@ def sweep_plan(codes, estimate):
     for number, code in enumerate(codes[1:], start=1):
         changes.append((last - lead + MIX_GUARD, code))
         moved = estimate.rise(code) - estimate.rise(codes[number - 1])
-        slots.append((last + (CODE_PERIODS - 1.75) * PERIOD + moved,
-                      last + CODE_PERIODS * PERIOD + moved + PERIOD / 4))
-        last = last + CODE_PERIODS * PERIOD + moved
+        periods = CODE_PERIODS + (JUMP_PERIODS if code != codes[number - 1] + 1 else 0)
+        slots.append((last + (periods - 1.75) * PERIOD + moved,
+                      last + periods * PERIOD + moved + PERIOD / 4))
+        last = last + periods * PERIOD + moved
     tstop = slots[-1][1] + PERIOD / 2
     cycles = int(numpy.ceil((tstop - SWEEP_START) / PERIOD)) + 1
     return {"changes": changes, "slots": slots, "tstop": tstop, "cycles": cycles}

@@ -36,16 +36,17 @@ class Grid:
 
 def clock(plan, codes, grid):
     """Ideal clk edges of the plan: a code sets the edges whose mixing-node
-    crossing (MIX_LEAD before clk) comes after its change."""
-    rises, falls = [], []
+    crossing (MIX_LEAD before clk) comes after its change, and a later code
+    stretches the period of its first edge."""
+    rises, falls = [-PERIOD], [-PERIOD]
     bounds = [c[0] for c in plan["changes"]] + [plan["tstop"]]
     for number, code in enumerate(codes):
         start = bounds[number] + MIX_LEAD
         stop = bounds[number + 1] + MIX_LEAD
-        edges = grid.edges(code, start, stop)
-        rises += list(edges)
-        falls += list(grid.edges(code, start - PERIOD / 2, stop - PERIOD / 2) + PERIOD / 2)
-    return numpy.array(rises), numpy.array(falls)
+        rises += list(grid.edges(code, max(start, rises[-1] + PERIOD / 2), stop))
+        falls += list(grid.edges(code, max(start - PERIOD / 2, falls[-1]), stop - PERIOD / 2)
+                      + PERIOD / 2)
+    return numpy.array(rises[1:]), numpy.array(falls[1:])
 
 
 @pytest.mark.parametrize("periods", [2, 3])
@@ -71,6 +72,24 @@ def test_plan_reads_each_kind_twice_on_the_last_two_periods_of_a_code(monkeypatc
     numpy.testing.assert_allclose(fall[1:, 0] - last, (periods - 1.5) * PERIOD, atol=1e-15)
     numpy.testing.assert_allclose(rise[1:, 0] - last, (periods - 1) * PERIOD, atol=1e-15)
     numpy.testing.assert_allclose(rise[1:, 1] - last, periods * PERIOD, atol=1e-15)
+
+
+def test_a_code_after_a_jump_is_held_one_period_more():
+    codes = [0, 1, 2, 30, 31, 60]
+    jumps = numpy.array([0, 0, 1, 0, 1])
+    grid = Grid()
+    plan = strobe.sweep_plan(codes, grid)
+    rises, falls = clock(plan, codes, grid)
+    rise = strobe.measure.read_pairs(rises, plan["slots"])
+    fall = strobe.measure.read_pairs(falls, plan["slots"])
+    periods = strobe.CODE_PERIODS + strobe.JUMP_PERIODS * jumps
+    moved = numpy.diff(codes) * STEP
+    changes = numpy.array([c[0] for c in plan["changes"][1:]])
+    numpy.testing.assert_allclose(numpy.diff(changes), periods[:-1] * PERIOD + moved[:-1],
+                                  atol=1e-15)
+    last = rise[:-1, 1] + moved
+    numpy.testing.assert_allclose(rise[1:, 0] - last, (periods - 1) * PERIOD, atol=1e-15)
+    numpy.testing.assert_allclose(fall[1:, 0] - last, (periods - 1.5) * PERIOD, atol=1e-15)
 
 
 def test_slots_leave_out_the_rising_edge_one_period_after_the_change(monkeypatch):
