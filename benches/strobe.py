@@ -888,9 +888,9 @@ def code_ranges(codes):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def record(path, corner, figures):
-    """The generated record of a full sweep, from its figures."""
-    tree = tree_state()
+def record(path, corner, figures, tree):
+    """The generated record of a full sweep, from its figures and the tree
+    it ran on."""
     command = "python3 benches/strobe.py --corner %s --full --record %s" % (
         corner, Path(path).resolve().relative_to(ROOT))
     quadrant = figures["quadrant_step_ps"]
@@ -923,12 +923,13 @@ def main():
     args = parser.parse_args()
     if args.record and not args.full:
         parser.error("--record needs --full")
+    tree = tree_state() if args.record else None
     figures = run(args.corner, range(CODES) if args.full else CI_CODES)
     figures["cpu_s"] = spice.cpu_seconds()
     for name in sorted(figures):
         print("%s = %.4g" % (name, figures[name]))
     if args.record:
-        record(args.record, args.corner, figures)
+        record(args.record, args.corner, figures, tree)
 
 
 if __name__ == "__main__":

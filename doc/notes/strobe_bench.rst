@@ -91,7 +91,8 @@ no code failed at any corner (clean-clone run at 4d501dd, largest
 difference 0.174 ps at ff_cold). The lines now reach the mixer from the
 bench's sources, as they would from the registers in the logic, so the
 sweep holds each code two periods: the code changes just after the read
-edge, and both edge kinds are read on the next two periods.
+edge, and both edge kinds are read on the next two periods. A code reached
+by a jump over a gap of the CI codes is held three periods (section 6.11).
 
 2.3 Figures of the sweep
 ------------------------
@@ -254,45 +255,51 @@ the temperature step that moves the sampling point by 0.05 UI (5.2 ps) at
 5. Results
 ==========
 
-The figures below come from the schematic, from one run of
-``python3 benches/strobe.py --corner tt`` at commit 033ffb0 (the CI codes,
-three periods a code). The other corners are in the README, from the last
-whole signoff run, made before the cut tree kept the clkb dummies.
+The figures below come from the schematic, from two runs of
+``python3 benches/strobe.py --corner tt`` over the CI codes: at commit
+033ffb0, with the decoder in ``quad_interp`` and three periods a code, and
+at commit 9b67375, with the lines driven directly and two periods a code.
+The other corners are in the README, from the last whole signoff run, made
+before the cut tree kept the clkb dummies. The full sweep at tt is recorded
+in ``doc/strobe_full_tt.rst``.
 
-=========================  ==========
-Figure                     tt
-=========================  ==========
-vbias_v                    0.3038
-slave_delay_ps             52.08
-range_ui                   1.996
-max_step_ps                1.436
-reversals                  0
-settle_failures            0
-settle_rise_ps             0.151
-settle_fall_ps             0.053
-dcd_ps                     0.324
-insertion_ps               156.5
-first_late_ps              7.60
-probe_departure_ps         3.045
-parked_edges               0
-parked_open_edges          2
-false_edges                0
-interp_edge_ps             67.95
-power_mw                   1.367
-drift_ps_per_10c           0.224
-drift_ps_per_10mv          -2.332
-strobe_ps_per_10c          0.277
-data_ps_per_10c            0.053
-retrain_step_c             232.5
-lumped_clk_ff              0.364
-cpu_sweep_s                823
-cpu_s                      1005
-=========================  ==========
+=========================  ============  ============
+Figure                     033ffb0       9b67375
+=========================  ============  ============
+vbias_v                    0.3038        0.3038
+slave_delay_ps             52.08         52.08
+range_ui                   1.996         1.996
+max_step_ps                1.436         1.437
+reversals                  0             0
+settle_failures            0             0
+settle_rise_ps             0.151         0.144
+settle_fall_ps             0.053         0.096
+dcd_ps                     0.324         0.323
+insertion_ps               156.5         156.6
+first_late_ps              7.60          7.59
+probe_departure_ps         3.045         3.028
+parked_edges               0             0
+parked_open_edges          2             2
+false_edges                0             0
+interp_edge_ps             67.95         67.96
+power_mw                   1.367         1.367
+drift_ps_per_10c           0.224         0.227
+drift_ps_per_10mv          -2.332        -2.330
+strobe_ps_per_10c          0.277         0.280
+data_ps_per_10c            0.053         0.053
+retrain_step_c             232.5         229.4
+lumped_clk_ff              0.364         0.364
+cpu_bias_s                 11            11
+cpu_cases_s                93            57
+cpu_sweep_s                823           340
+cpu_drift_s                76            57
+cpu_s                      1005          467
+=========================  ============  ============
 
-The run took 11 s for the slave bias, 93 s for the release and parked
-cases, 823 s for the sweep and 76 s for the drift runs. The duty-cycle
-error is 0.32 ps where the whole signoff run at 4d501dd read 2.12 to
-3.00 ps, because the cut tree no longer drops the clkb dummies.
+The rising delays of the two runs differ by 0.05 to 0.17 ps and the falling
+ones by -0.03 to 0.04 ps. The duty-cycle error is 0.32 ps where the whole
+signoff run at 4d501dd read 2.12 to 3.00 ps, because the cut tree no longer
+drops the clkb dummies.
 
 6. Failures met
 ===============
@@ -359,11 +366,14 @@ The bench's allotment is 15 CPU minutes a corner. The clean-clone run at
 4d501dd took 3,817 CPU seconds at tt, the sweep of all 256 codes at three
 periods a code most of it, on a machine shared with other runs, where CPU
 seconds count higher than on a quiet one. Run side by side on the tt slice
-of section 2.4, that sweep's deck (first cut tree, every bit real) took
-72.1 CPU seconds and the present one 64.5, 2.18 and 1.95 s a period. At
-2.18 s a period the 786 periods of the old sweep come to about 1,710 s.
-The CI sweep is 432 periods (two run-ins of nine, 138 codes of three), and
-the run of section 5 took 823 s for it and 1,005 s in all.
+of section 2.4, that sweep's deck (first cut tree, every bit real, 934
+devices) took 72.1 CPU seconds and the deck with the bits lumped 64.5, 2.18
+and 1.95 s a period. At 2.18 s a period the 786 periods of the old sweep
+come to about 1,710 s. With the decoder in ``quad_interp`` the CI sweep was
+432 periods and took 823 s (1,005 s in all). With the lines driven directly
+the sweep deck has 564 devices and the CI sweep 298 periods (two run-ins
+of nine, 134 codes of two and 4 of three), and it took 340 s (467 s in
+all).
 
 6.8 Mixing-node anchor
 ----------------------
@@ -398,3 +408,16 @@ capacitor draws half of it before. Lumping the inv4 pairs too moved the
 duty-cycle error by 0.2 ps, because the clkb dummies that balance them stay
 real. The lump now keeps the inv4 pairs and takes each clk_buf input at
 its charge up to the crossing.
+
+6.11 Codes after a jump
+-----------------------
+
+The first CI run at two periods a code (tt, commit c8875be) failed the
+settle check at the four codes reached by a jump over a gap, all on the
+falling read half a period after the change: 160 by -0.83 ps, 224 by
+-0.75 ps, 252 by -0.33 ps and 190 by -0.28 ps. Every code one step from the
+code before read within 0.15 ps. A jump of some 30 codes moves many lines
+at once, and the mixer takes longer to settle from it. Such a code is now
+held one period more, and the run at 9b67375 met the check at every code
+(0.096 ps on the falling edge).
+
