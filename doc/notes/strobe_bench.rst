@@ -297,7 +297,11 @@ cpu_s                      1005          467
 =========================  ============  ============
 
 The rising delays of the two runs differ by 0.05 to 0.17 ps and the falling
-ones by -0.03 to 0.04 ps. The duty-cycle error is 0.32 ps where the whole
+ones by -0.03 to 0.04 ps. The full sweep at d45a239 (tt, 817 CPU seconds)
+read the same range, dcd_ps and probe departure, a largest step of 1.440 ps
+(a falling step in quadrant 2), no reversal and no settle failure, and its
+steps of quadrants 2 and 3 lie within -0.034 ps of those of quadrants 0 and
+1. Over the CI codes its delays lie within 0.052 ps of the CI run's. The duty-cycle error is 0.32 ps where the whole
 signoff run at 4d501dd read 2.12 to 3.00 ps, because the cut tree no longer
 drops the clkb dummies.
 
