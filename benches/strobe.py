@@ -234,9 +234,9 @@ def lump_parts():
         raise spice.SimulationError("%s holds no %s on its ports" % (LOAD, LUMPED_CELL))
     kept = []
     for line in lines:
-        nodes = {node.lower() for node in netlist.element_nodes(line)}
         if line in calls:
             continue
+        nodes = {node.lower() for node in netlist.element_nodes(line)}
         if nodes & driven:
             if netlist.subcircuit_call(line) is not None or not nodes <= driven | supplies:
                 raise spice.SimulationError("%s: %s loads a lumped %s output and more"
