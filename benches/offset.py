@@ -856,7 +856,8 @@ def dcd_top(blocks, vdd, vbias, start=0.0):
              "rgate src_gate gate %g" % CONTROL_RES,
              "rrst src_rst rst %g" % CONTROL_RES]
     for port, level in strobe_lines.levels(STROBE_CODE).items():
-        lines.append("r%s %s %s %g" % (port, "high" if level else "0", port, CONTROL_RES))
+        lines.append("r%s %s %s %g" % (port, "high" if level else "0", port,
+                                       strobe_lines.DRIVE_OHMS))
     shared = {"vdd": "vdd", "vss": "0", "vbias": "vbias"}
     lines.append(wired_call(blocks, "xs", "strobe_path", shared))
     for bit in range(BYTE_BITS):

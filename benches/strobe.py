@@ -415,7 +415,7 @@ def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
              "rrst   src_rst rst %g" % CONTROL_RES]
     for port in strobe_lines.PORTS:
         lines += ["v%s src_%s 0 %s" % (port, port, pwl(line_points(schedule, port))),
-                  "r%s src_%s %s %g" % (port, port, port, CONTROL_RES)]
+                  "r%s src_%s %s %g" % (port, port, port, strobe_lines.DRIVE_OHMS)]
     lines += ["", call("xsp", PATH), "", "* clock load"] + clock_load(load is not None)
 
     text = netlist.add_wire_loads("strobe bench: %s\n" % title + "\n".join(lines)

@@ -641,7 +641,7 @@ def strobe_deck(ctx, vbias, odt_code, schedule, data="strobe.txt", stop_when=Non
                   zip(schedule["changes"][1:], levels[1:])]
         lines += ["v%s %s_src 0 %s" % (port, port, pwl(events, vdd * levels[0][port],
                                                        CONTROL_EDGE)),
-                  "r%s %s_src %s %g" % (port, port, port, CODE_OHMS)]
+                  "r%s %s_src %s %g" % (port, port, port, strobe_lines.DRIVE_OHMS)]
 
     lines += ["", "* strobe path, this bit's clocks and slicers, seven other bits",
               "xstrobe dqs_t dqs_c rd_gate vbias %s rx_rst clk clkb rd_clk word_valid"

@@ -286,7 +286,7 @@ def strobe_sources(strobe_code, vdd):
     """The interpolator lines at one strobe code, as dq_byte_ctrl drives them."""
     lines = []
     for port, level in strobe_lines.levels(strobe_code).items():
-        lines += static(port, vdd * level)
+        lines += static(port, vdd * level, strobe_lines.DRIVE_OHMS)
     return lines
 
 

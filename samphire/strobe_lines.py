@@ -6,6 +6,10 @@ interpolator (rtl/dq_strobe_lines.sv), as logic levels by port name."""
 
 CODES = 256
 
+# output resistance of the logic's line buffers, which every bench puts
+# behind the lines because the mixers kick their enable gates on each edge
+DRIVE_OHMS = 1000.0
+
 # true lines in port order, each followed by its complement (name_n)
 NAMES = (["weight0", "weight1"] + ["thermometer%d" % k for k in range(1, 16)]
          + ["weight6", "select_a", "select_b"])

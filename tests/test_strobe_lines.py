@@ -226,7 +226,7 @@ def test_strobe_bench_steps_the_lines_with_its_control_edges():
                        tstop=5e-9, probes=["v(clk)"], step=2e-12)
     settled = [(time + strobe.CONTROL_EDGE, code) for time, code in schedule]
     found = drives(text, strobe.PATH)
-    check_levels(found, settled, ctx.params["vdd"], strobe.CONTROL_RES)
+    check_levels(found, settled, ctx.params["vdd"], strobe_lines.DRIVE_OHMS)
 
     # the lines that move do so within one control edge, together
     vdd = ctx.params["vdd"]
@@ -252,4 +252,4 @@ def test_offset_duty_deck_holds_its_code():
     vdd = ctx.params["vdd"]
     top = offset.dcd_top(netlist.parse(lib), vdd, 0.3)
     check_levels(drives(lib + top, "strobe_path"), [(0.0, offset.STROBE_CODE)], vdd,
-                 offset.CONTROL_RES)
+                 strobe_lines.DRIVE_OHMS)
