@@ -110,8 +110,7 @@ def transient(step, tstop, data, probes, stop_when=None):
 
 def run_deck(deck, workdir, name, tstop):
     """Runs a deck whose operating point must come by the lane's stated path."""
-    figures = spice.run(deck, workdir, name, tstop=tstop)
-    log = (Path(workdir) / (name + ".log")).read_text(errors="replace")
+    figures, log = spice.run_logged(deck, workdir, name, tstop=tstop)
     for method, failed in spice.operating_points(log):
         if method != OP_PATH or failed:
             raise spice.SimulationError("%s: operating point by %s, not %s stepping alone"

@@ -466,8 +466,7 @@ def simulate(ctx, plan, name, tstop, currents=True):
     path in words."""
     text = deck_text(ctx, plan, tstop, nodes(currents)).replace(
         "wrdata lane.data", "wrdata %s.data" % name)
-    spice.run(text, ctx.workdir, name, tstop=tstop)
-    log = (Path(ctx.workdir) / (name + ".log")).read_text(errors="replace")
+    _, log = spice.run_logged(text, ctx.workdir, name, tstop=tstop)
     paths = spice.operating_points(log)
     return spice.read_wrdata(ctx.workdir / (name + ".data")), paths
 

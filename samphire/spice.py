@@ -195,6 +195,12 @@ def run(deck_text, workdir, name="deck", tstop=None):
     allows source stepping alone (gminsteps=0) and whose source stepping
     failed runs once more with gmin stepping allowed, and that run is judged.
     """
+    return run_logged(deck_text, workdir, name, tstop)[0]
+
+
+def run_logged(deck_text, workdir, name="deck", tstop=None):
+    """As run, and the text of the log that was judged, which is the gmin
+    retry's own log when the deck ran twice."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
@@ -204,7 +210,7 @@ def run(deck_text, workdir, name="deck", tstop=None):
         # singular matrix in a divider and in dqs_rx): once more with gmin
         # stepping ahead of it, in a deck and log of their own.
         text, code, deck = batch(SOURCE_ONLY.sub("", deck_text), workdir, name + "_gmin")
-    return check_log(text, code, tstop, deck)
+    return check_log(text, code, tstop, deck), text
 
 
 # Decks that take source stepping as the one operating-point method

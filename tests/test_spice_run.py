@@ -248,3 +248,38 @@ def test_completed_source_stepping_is_not_run_again(tmp_path, monkeypatch):
     decks = fake_ngspice(monkeypatch, [log(SOURCE_AFTER_GMIN, SOLUTION, END)])
     spice.run(SOURCE_DECK, tmp_path, "lane", tstop=TSTOP)
     assert len(decks) == 1
+
+
+def test_the_retrys_log_is_the_one_judged_and_returned(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED), log(GMIN_COMPLETED, SOLUTION, END)])
+    figures, text = spice.run_logged(SOURCE_DECK, tmp_path, "release", tstop=TSTOP)
+    assert figures["t_end"] == pytest.approx(TSTOP)
+    assert spice.operating_points(text) == [("dynamic gmin", [])]
+    assert text == (tmp_path / "release_gmin.log").read_text()
+
+
+def test_a_deck_run_once_returns_its_own_log(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, [log(SOURCE_AFTER_GMIN, SOLUTION, END)])
+    _, text = spice.run_logged(SOURCE_DECK, tmp_path, "lane", tstop=TSTOP)
+    assert text == (tmp_path / "lane.log").read_text()
+    assert not (tmp_path / "lane_gmin.log").exists()
+
+
+def test_lane_reads_the_operating_point_of_the_retry(tmp_path, monkeypatch):
+    from samphire import lane
+
+    class Corner:
+        workdir = tmp_path
+
+    fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED), log(GMIN_COMPLETED, SOLUTION, END)])
+    monkeypatch.setattr(lane, "deck_text", lambda ctx, plan, tstop, nodes: SOURCE_DECK)
+    monkeypatch.setattr(lane.spice, "read_wrdata", lambda path: {"time": [0.0, TSTOP]})
+    _, paths = lane.simulate(Corner(), lane.Plan(), "lane", TSTOP)
+    assert paths == [("dynamic gmin", [])]
+
+
+def test_characterisation_judges_the_retrys_operating_point(tmp_path, monkeypatch):
+    from samphire import characterise
+    fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED), log(GMIN_COMPLETED, SOLUTION, END)])
+    with pytest.raises(spice.SimulationError, match="dynamic gmin stepping, not source"):
+        characterise.run_deck(SOURCE_DECK, tmp_path, "pulse", TSTOP)
