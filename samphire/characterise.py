@@ -32,6 +32,8 @@ import resolve                                          # noqa: E402
 
 CHANNELS = ("board", "pop")
 CHANNEL_DIR = ROOT / "build" / "channel"
+CELL_DIR = ROOT / "cells"
+TREE_OUTPUTS = ("clk", "clkb")
 PAD_CAP = "250f*cscale"
 
 # pad pulse: span after the channel's flight time, and maximum time step
@@ -555,6 +557,35 @@ def strobe_source(pin, sign, vddq, toggle, cycles, static):
     return lines
 
 
+def sampling_tree(ctx):
+    """clk_tree cut to what drives clk and clkb and their loads, written
+    to the strobe run folder; returns its path.
+
+    The word clock divider and word_valid go, because the strobe runs read
+    clk_a and clk_b alone. The divider's clock inverter on gclk and the
+    eight clkb dummies stay, so clk and clkb keep their balance.
+    """
+    cells = netlist.parse(Path(ctx.netlist).read_text())
+    ports, lines = netlist.parse((spice.LEVELS / "clk_tree.sp").read_text())["clk_tree"]
+
+    def pins(line):
+        cell = netlist.subcircuit_call(line)
+        if cell not in cells:
+            raise spice.SimulationError("clk_tree calls %s, which is not a leaf cell" % cell)
+        wired = dict(zip((port.lower() for port in cells[cell][0]),
+                         (net.lower() for net in netlist.element_nodes(line))))
+        driven = {wired[pin] for pin in netlist.schematic_outputs(CELL_DIR / (cell + ".sch"))}
+        return driven, set(wired.values()) - driven
+
+    body = netlist.driving_cut(ports, lines, pins, TREE_OUTPUTS)
+    folder = Path(ctx.workdir) / "strobe"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "clk_tree_sampling.sp"
+    path.write_text("\n".join([".subckt clk_tree " + " ".join(ports)] + body
+                              + [".ends clk_tree"]) + "\n")
+    return path
+
+
 def strobe_deck(ctx, vbias, odt_code, schedule, data="strobe.txt", stop_when=None):
     """DQS from the bench DRAM through the board channel, the pads with
     their ODT, the strobe path and the byte's clock load, as the lane
@@ -563,8 +594,9 @@ def strobe_deck(ctx, vbias, odt_code, schedule, data="strobe.txt", stop_when=Non
     tstop, codes = schedule["stop"], schedule["codes"]
     cycles = int(math.ceil((tstop - schedule["toggle"]) / TCK)) + 1
     lines = ["characterise: strobe delay at codes %s" % " ".join(map(str, codes)),
-             ctx.includes(["slave_delay", "quad_interp", "clk_tree", "strobe_path",
+             ctx.includes(["slave_delay", "quad_interp", "strobe_path",
                            "dq_drv", "dqs_odt", "bit_clock_load"]).rstrip(),
+             ".include %s" % sampling_tree(ctx),
              ".include %s" % (CHANNEL_DIR / "board.sp"),
              "vvdd vdd 0 {vdd}", "vvddq vddq 0 {vddq}"]
     lines += static("vbias", vbias)

@@ -10,6 +10,7 @@ subcircuit with no ports.
 """
 
 import re
+from pathlib import Path
 
 WIRE_LOAD = "{0.15f*cscale*wscale}"
 GROUND = {"0", "gnd"}
@@ -102,6 +103,50 @@ def parse(text):
             continue
         blocks[current][1].append(line)
     return blocks
+
+
+def schematic_outputs(path):
+    """Output pins of a leaf cell, lower case, from its schematic's opin
+    symbols."""
+    pins = re.findall(r"\{devices/opin\.sym\}[^\n]*?lab=(\w+)", Path(path).read_text())
+    if not pins:
+        raise ValueError("%s has no output pin" % path)
+    return [pin.lower() for pin in pins]
+
+
+def driving_cut(ports, lines, pins, kept):
+    """The lines of a block that drive the ports in kept, with their loads.
+
+    pins(line) gives a call's (driven nets, input nets). A call that drives
+    a kept net stays, and its inputs inside the block are kept in turn.
+    Every other call with an input on a net that the kept calls drive,
+    ports included, stays as a load. Element lines stay when all their
+    nodes lie on the nets of the calls kept. Raises when no kept port is
+    a port of the block.
+    """
+    ports = {port.lower() for port in ports}
+    kept = {net.lower() for net in kept}
+    if not kept or not kept <= ports:
+        raise ValueError("kept nets %s are not all ports of the block" % sorted(kept))
+    calls = [(number, line) + tuple(pins(line)) for number, line in enumerate(lines)
+             if subcircuit_call(line) is not None]
+    chosen, wanted, grown = set(), set(kept), True
+    while grown:
+        grown = False
+        for number, _, driven, inputs in calls:
+            if number not in chosen and driven & wanted:
+                chosen.add(number)
+                wanted |= inputs - ports - GROUND
+                grown = True
+    driven = set().union(*(calls_driven for number, _, calls_driven, _ in calls
+                           if number in chosen))
+    chosen |= {number for number, _, _, inputs in calls if inputs & driven}
+    nets = set().union(*(set(n.lower() for n in element_nodes(line))
+                         for number, line, _, _ in calls if number in chosen))
+    return [line for number, line in enumerate(lines)
+            if number in chosen or (subcircuit_call(line) is None and element_nodes(line)
+                                    and {n.lower() for n in element_nodes(line)}
+                                    <= nets | GROUND)]
 
 
 def owned_nets(ports, lines):

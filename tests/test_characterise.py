@@ -9,6 +9,7 @@ import numpy
 import pytest
 
 from samphire import characterise as ch
+from samphire import lane, netlist, spice
 from samphire.model.params import BlockParams
 
 PS = 1e-12
@@ -381,3 +382,28 @@ def test_generated_parameters_are_whole(channel):
     assert 0 < params.summer_tau < 50 * PS and 0 <= params.summer_delay < 50 * PS
     assert 0 < params.loop_delay < UI
     assert abs(params.duty_error) < 20 * PS
+
+
+# ----------------------------------------------------------------------------
+# Clock tree of the strobe runs
+# ----------------------------------------------------------------------------
+def test_strobe_runs_take_the_sampling_tree_with_its_balance_loads():
+    ctx = spice.Context("characterise_tree", "tt", cells=lane.LEAF_CELLS)
+    tree = ch.sampling_tree(ctx)
+    blocks = netlist.parse(tree.read_text())
+    full = netlist.parse((spice.LEVELS / "clk_tree.sp").read_text())["clk_tree"]
+    ports, lines = blocks["clk_tree"]
+    assert ports == full[0]
+    calls = {line.split()[0]: line.split() for line in lines if line.lower().startswith("x")}
+    on_clkb = [name for name, tokens in calls.items() if tokens[1] == "clkb"]
+    assert len(on_clkb) == 8 and all(calls[name][-1] == "inv4" for name in on_clkb)
+    assert "xdclk" in calls and "xbdclk" in calls
+    assert not [name for name, tokens in calls.items() if tokens[-1] == "dffr"]
+    assert not {"xw1", "xw2", "xw3a", "xw3b", "xv1", "xv2"} & set(calls)
+    kept = {line.split()[0] for line in lines}
+    assert kept <= {line.split()[0] for line in full[1]}
+
+    schedule = ch.first_edge_schedule(0.91e-9, 0.95e-9)
+    deck = ch.strobe_deck(ctx, 0.3, 16, schedule)
+    assert ".include %s" % tree in deck
+    assert str(spice.LEVELS / "clk_tree.sp") not in deck

@@ -104,3 +104,58 @@ def test_source_behind_a_resistor_and_supply_are_allowed():
 def test_deck_without_the_ip_fails():
     with pytest.raises(ValueError):
         ideal.driven_ports(IP + "Vdd vdd 0 0.7\n", "ip")
+
+
+# ----------------------------------------------------------------------------
+# Cut to the drivers of chosen ports
+# ----------------------------------------------------------------------------
+TREE_PORTS = ["in", "rst", "out", "outb", "out4", "vdd", "vss"]
+TREE = ["x1 in a vdd vss buf",
+        "x2 a out vdd vss buf",
+        "x3 in ab vdd vss buf",
+        "x4 ab outb vdd vss buf",
+        "xdum outb dum vdd vss buf",
+        "xnext dum far vdd vss buf",
+        "xdiv a rst q vdd vss dff",
+        "xword q out4 vdd vss buf",
+        "cw_a a 0 1f", "cw_q q 0 1f", "cw_far far 0 1f", "cw_out4 out4 0 1f"]
+TREE_CELLS = {"buf": (["a", "y", "vdd", "vss"], {"y"}),
+              "dff": (["d", "r", "q", "vdd", "vss"], {"q"})}
+
+
+def tree_pins(line):
+    ports, outputs = TREE_CELLS[netlist.subcircuit_call(line)]
+    wired = dict(zip(ports, netlist.element_nodes(line)))
+    driven = {wired[p] for p in outputs}
+    return driven, set(wired.values()) - driven
+
+
+def test_cut_keeps_the_drive_of_the_chosen_ports_and_their_loads():
+    cut = netlist.driving_cut(TREE_PORTS, TREE, tree_pins, ["out", "outb"])
+    names = [line.split()[0] for line in cut]
+    # the dummy on the port outb stays; what it drives in turn does not
+    assert names == ["x1", "x2", "x3", "x4", "xdum", "xdiv", "cw_a", "cw_q"]
+
+
+def test_cut_to_one_port_drops_the_other_side():
+    cut = netlist.driving_cut(TREE_PORTS, TREE, tree_pins, ["out4"])
+    # x2 stays as a load on a
+    assert [line.split()[0] for line in cut] == ["x1", "x2", "xdiv", "xword", "cw_a", "cw_q",
+                                                 "cw_out4"]
+
+
+def test_cut_to_a_net_that_is_no_port_fails():
+    for kept in (["a"], [], ["out", "nokit"]):
+        with pytest.raises(ValueError):
+            netlist.driving_cut(TREE_PORTS, TREE, tree_pins, kept)
+
+
+def test_schematic_outputs_read_the_opin_symbols(tmp_path):
+    path = tmp_path / "cell.sch"
+    path.write_text("C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=A}\n"
+                    "C {devices/opin.sym} 0 0 0 0 {name=p2 lab=Y}\n"
+                    "C {devices/opin.sym} 0 0 0 0 {name=p3 lab=YB}\n")
+    assert netlist.schematic_outputs(path) == ["y", "yb"]
+    path.write_text("C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=A}\n")
+    with pytest.raises(ValueError):
+        netlist.schematic_outputs(path)
