@@ -35,7 +35,8 @@ MODEL_FIGURES = ["weight_error_board_steps", "weight_error_pop_steps",
                  "margin_1e12_ui", "train_time_us"]
 LANE_FIGURES = ["read_errors", "read_bits", "write_errors", "write_bits",
                 "eye_width_ui", "latency_ns", "energy_pj_bit",
-                "model_eye_error_pct", "centre_offset_ps"]
+                "model_eye_error_pct", "centre_offset_ps", "clock_spacing_error_ps",
+                "clock_drift_ps"]
 
 
 # ----------------------------------------------------------------------------
@@ -161,7 +162,14 @@ def lane_bench(ctx, notes):
                             around="clock")[0]
     figures["model_eye_width_ui"] = modelled["width_ui"]
     instant = params["board"].slicer_instant * 1e12
-    figures["centre_offset_ps"] = abs(figures["eye_centre_ps"] - instant)
+    for side in "ab":
+        figures["centre_offset_%s_ps" % side] = figures["eye_centre_%s_ps" % side] - instant
+    try:
+        figures["centre_offset_ps"] = lane.centre_offset(
+            figures["eye_centre_a_ps"], figures["eye_centre_b_ps"], instant)
+    except ValueError:
+        notes.append("a slice's eye is closed at every offset, so centre_offset_ps has no "
+                     "value and its row fails at this corner")
     measured_width = figures["eye_width_ui"]
     if measured_width > 0:
         figures["model_eye_error_pct"] = \

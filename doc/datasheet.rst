@@ -65,14 +65,15 @@ vss                               supply     ground
 
 A read burst is a static preamble, a toggling preamble of eight strobe
 periods, 128 UI of data (127 PRBS7 bits and a fill bit) and a postamble of
-eight strobe periods. The lane bench starts from the static preamble as its
+six strobe periods. The lane bench starts from the static preamble as its
 operating point, with every latch and flip-flop held at its reset state.
 rd_gate opens two strobe periods and rx_rst falls one strobe period before
 the first toggling edge reaches the AP pads. The clock gate after the
 interpolator opens only while its input is low, so the first edge that it
 passes is a whole edge of the toggling preamble, in any quadrant. rd_gate
-closes one strobe period after the postamble, and the write burst follows
-with odt_en low two UI before its first bit reaches the AP pad.
+closes one strobe period after the postamble, rx_rst rises half a word
+later, once the last word has been read, and the write burst follows with
+odt_en low two UI before its first bit reaches the AP pad.
 
 4. Training logic
 =================

@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy
 
 from samphire import channel, ideal, netlist, spice, strobe
-from samphire.measure import bits, energy, eye, latency, prbs
+from samphire.measure import bits, clocks, energy, eye, latency, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -76,7 +76,7 @@ STROBE_START    = 50e-12    # first dqs_t edge at the DRAM
 EARLY_CYCLES    = 8         # toggling ahead of the release, for the strobe path to settle
 T_TOGGLE        = STROBE_START + EARLY_CYCLES * TCK   # first edge after rx_rst falls
 TOGGLE_PREAMBLE = 8         # longer than the strobe path's delay at ss_hot
-POSTAMBLE       = 8
+POSTAMBLE       = 6         # the last word's capture, see Plan.t_read_end
 WRITE_BITS      = 32
 WRITE_GAP       = 2 * UI    # odt_en falling to the first write bit at the AP pad
 IDLE_WORDS      = 1         # tx_word idle words ahead of the write burst
@@ -171,6 +171,19 @@ class Plan:
         return self.t_postamble_end + self.flight + TCK
 
     @property
+    def t_read_end(self):
+        """rx_rst rises half a word after rd_gate closes.
+
+        The clk_a edge that samples the last bit, or the bit before it,
+        comes from the burst's last strobe period or the one after it, and
+        the word that holds it is captured after the falling strobe edge
+        of up to five periods later, so the postamble carries six. That
+        word is read half a word after its capture, by when the gate has
+        closed, so word_valid is held until then.
+        """
+        return self.t_gate_close + WORD / 2
+
+    @property
     def t_strobe_off(self):
         """The DRAM lets dqs_c fall once rd_gate has closed at the AP."""
         return self.t_gate_close - self.flight + TCK
@@ -204,7 +217,7 @@ class Plan:
     @property
     def t_end(self):
         if not self.write:
-            return self.t_gate_close
+            return self.t_read_end
         return self.t_write_pad + self.flight + (WRITE_BITS + 2.5) * UI
 
 
@@ -398,7 +411,7 @@ def deck_text(ctx, plan, tstop, nodes):
 
     lines += ["* read controls"]
     lines += control("rd_gate", 0.0, [(plan.t_gate_open, vdd), (plan.t_gate_close, 0.0)])
-    lines += control("rx_rst", vdd, [(plan.release, 0.0), (plan.t_gate_close, vdd)])
+    lines += control("rx_rst", vdd, [(plan.release, 0.0), (plan.t_read_end, vdd)])
     lines += control("odt_en", vdd, [(plan.t_odt_off, 0.0)]) + [""]
 
     # wck and tx_rst as the write bench drives them, so that its launch
@@ -639,6 +652,12 @@ def run_codes(ctx, codes, name="lane", drive=None):
              % (plan.summer_delay * 1e12))
 
     figures = measure(ctx, plan, wave)
+    if plan.write:
+        one, zero = figures["write_margin_one_mv"], figures["write_margin_zero_mv"]
+        note("write eye at the DRAM pad %.3f UI wide, its 1s %.1f mV above VDDQ/4 and its "
+             "0s %.1f mV below, so the margin of %.1f mV is the %s side's alone"
+             % (figures["write_eye_width_ui"], one, zero, min(one, zero),
+                "1" if one <= zero else "0"))
     figures.update(impedance)
     figures.update({"op_stated_path": int(all(p[0] == OP_PATH and not p[1] for p in paths)),
                     "tran_cpu_s": tran_cpu, "cpu_s": spice.cpu_seconds() - start})
@@ -780,6 +799,54 @@ def eye_figures(plan, wave, vdd):
     return figures
 
 
+def centre_offset(centre_a, centre_b, instant):
+    """The worse slice's distance from its eye centre to the trained
+    sampling instant, all three after the slice's clock edge."""
+    values = [bits.check_number(x, name) for x, name in
+              ((centre_a, "slice A's eye centre"), (centre_b, "slice B's eye centre"),
+               (instant, "sampling instant"))]
+    return max(abs(values[0] - values[2]), abs(values[1] - values[2]))
+
+
+def burst_window(plan):
+    """First and last instants of the sampling edges of bits 0 to the end,
+    as eye_slices numbers the edges."""
+    centre = plan.t_bit0 + plan.summer_delay
+    return centre - UI / 2, centre + (len(plan.read_bits) - 0.5) * UI
+
+
+def clock_figures(plan, wave, vdd):
+    """Spacing of clk_b between the clk_a edges either side of it, and the
+    drift of clk_a against the bit boundaries at the pad, both at the
+    slicers' clock pins from bit 0 to the end of the burst.
+
+    The pad is the data's reference, with one mean offset from the DRAM's
+    bit grid, because the summer outputs carry the tap current that the
+    other slice switches on its own clock edge, so their crossings move
+    with the clocks being measured.
+    """
+    t = wave["time"]
+    clk_a = rising(t, wave["v(xip.clk_a)"], vdd / 2)
+    clk_b = rising(t, wave["v(xip.clk_b)"], vdd / 2)
+    start, stop = burst_window(plan)
+    edges, spacing = clocks.spacing_errors(clk_a, clk_b, start, stop)
+    count = len(plan.read_bits)
+    grid = plan.t_bit0 + plan.flight
+    offset, crossings = clocks.boundary_offset(t, wave["v(dq)"], plan.vref_code * VREF_STEP,
+                                               grid, UI, count)
+    sampling = clk_a[(clk_a >= start) & (clk_a <= stop)]
+    phase = clocks.phases(sampling, grid + offset, UI)
+    return {"clock_spacing_error_ps": abs(clocks.worst(spacing, "spacing")) * 1e12,
+            "clock_spacing_signed_ps": clocks.worst(spacing, "spacing") * 1e12,
+            "clock_spacing_first_ps": spacing[0] * 1e12,
+            "clock_spacing_last_ps": spacing[-1] * 1e12,
+            "clock_drift_ps": float(numpy.ptp(phase)) * 1e12,
+            "clock_phase_first_ps": phase[0] * 1e12,
+            "clock_phase_last_ps": phase[-1] * 1e12,
+            "pad_boundary_spread_ps": float(numpy.ptp(crossings)) * 1e12,
+            "clock_b_edges": int(edges.size), "clock_a_edges": int(sampling.size)}
+
+
 def eye_figure(plan, wave, vdd):
     """Eye width and the slices as (edges, bits, summer output), for plots."""
     figures = eye_figures(plan, wave, vdd)
@@ -829,6 +896,8 @@ def write_figures(plan, wave, vdd, vddq):
             "write_eye_width_ui": float(width),
             "write_eye_height_mv": (lowest_one - highest_zero) * 1e3,
             "write_eye_margin_mv": min(lowest_one - level, level - highest_zero) * 1e3,
+            "write_margin_one_mv": (lowest_one - level) * 1e3,
+            "write_margin_zero_mv": (level - highest_zero) * 1e3,
             "write_turnaround_ps": (first_pad - odt_off) * 1e12,
             "odt_after_gate_ps": (odt_off - gate_closed) * 1e12}
 
@@ -848,6 +917,7 @@ def measure(ctx, plan, wave):
     if plan.write:
         figures.update(write_figures(plan, wave, vdd, vddq))
     figures.update(eye_figures(plan, wave, vdd))
+    figures.update(clock_figures(plan, wave, vdd))
     figures["energy_pj_bit"], parts = energy_figure(plan, wave, vdd, pad_start)
     for supply, value in parts.items():
         figures["energy_%s_pj" % supply] = value * 1e12

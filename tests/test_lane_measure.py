@@ -64,10 +64,25 @@ def test_plan_orders_the_read_and_the_write():
     assert plan.t_gate_close > plan.t_postamble_end + plan.flight
     assert plan.t_strobe_off + plan.flight > plan.t_gate_close
     assert plan.t_odt_off > plan.t_gate_close
+    assert plan.t_read_end - plan.t_gate_close == pytest.approx(WORD / 2)
+    assert plan.t_end > plan.t_read_end
+    assert lane.Plan(flight=0.9e-9, write=False).t_end == pytest.approx(plan.t_read_end)
     assert plan.t_write_pad - plan.t_odt_off == pytest.approx(lane.WRITE_GAP)
     assert plan.write_edges[0] + plan.tx_latency == pytest.approx(plan.t_write_pad)
     assert plan.t_wck + 5 * TCK + plan.launch_offset == pytest.approx(plan.write_edges[0])
     assert numpy.allclose(numpy.diff(plan.write_edges), WORD)
+
+
+def test_postamble_toggles_until_the_last_words_capture_edge():
+    plan = lane.Plan(flight=0.9e-9)
+    tokens = [line for line in lane.dram(plan, VDDQ) if line.startswith("vdram_dqs_t")][0]
+    values = [float(x) for x in tokens.split("pwl(")[1].rstrip(")").split()]
+    last_fall = values[-2] - lane.DRAM_EDGE / 2
+    # the last bit's clk_a edge from the period after the burst at the
+    # latest, five more clk_a edges, then the falling edge that sends rd_clk
+    latest = plan.t_burst_end + 5 * TCK + UI
+    assert last_fall == pytest.approx(latest)
+    assert plan.t_gate_close > last_fall + plan.flight + TCK / 2
 
 
 def test_dram_holds_the_static_preamble_from_the_start():
@@ -387,6 +402,106 @@ def test_eye_without_thresholds_fails():
         lane.eye_figures(plan, eye_wave(plan, 0, 0, 60 * PS, 60 * PS), VDD)
 
 
+def test_centre_offset_is_the_worse_slice_in_either_order():
+    assert lane.centre_offset(3.0, 9.0, 5.0) == pytest.approx(4.0)
+    assert lane.centre_offset(9.0, 3.0, 5.0) == pytest.approx(4.0)
+    assert lane.centre_offset(-3.0, 9.0, 5.0) == pytest.approx(8.0)
+    assert lane.centre_offset(9.0, -3.0, 5.0) == pytest.approx(8.0)
+    # the mean of the two centres would read 1 ps here
+    assert lane.centre_offset(1.0, 11.0, 5.0) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("centres", [(numpy.nan, 4.0), (4.0, numpy.nan), (None, 4.0)])
+def test_centre_offset_of_a_closed_slice_fails(centres):
+    with pytest.raises(ValueError):
+        lane.centre_offset(centres[0], centres[1], 5.0)
+
+
+# ----------------------------------------------------------------------------
+# Clock spacing and drift
+# ----------------------------------------------------------------------------
+def pulses(t, rises, ramp=10 * PS):
+    """A clock from its rising edges, each high for one UI."""
+    times, levels = [], []
+    for rise in rises:
+        times += [rise - ramp / 2, rise + UI - ramp / 2]
+        levels += [VDD, 0.0]
+    return steps(t, times, levels, 0.0, ramp)
+
+
+def clock_wave(plan, late, drift, boundary=20 * PS):
+    """clk_a on the even bits from 8 periods ahead of bit 0, moving late by
+    drift from bit 0 on, clk_b late of the midpoint by late(k) after the
+    k-th clk_a edge of the burst, and the pad's bits from the DRAM grid."""
+    t = numpy.arange(0, 19e-9, 0.5 * PS)
+    centre = plan.t_bit0 + plan.summer_delay
+    k = numpy.arange(-8, 72)
+    clk_a = centre + k * TCK + numpy.where(k > 0, drift * (1 - numpy.exp(-k / 10)), 0.0)
+    clk_b = (clk_a[:-1] + clk_a[1:]) / 2 + late(k[:-1])
+    sent = numpy.asarray(plan.read_bits)
+    times, levels, level = [], [], 0.0
+    for n, bit in enumerate(sent):
+        if 0.25 * bit != level:
+            times.append(plan.t_bit0 + plan.flight + n * UI + boundary - 10 * PS)
+            levels.append(0.25 * bit)
+            level = 0.25 * bit
+    return {"time": t, "v(xip.clk_a)": pulses(t, clk_a), "v(xip.clk_b)": pulses(t, clk_b),
+            "v(dq)": steps(t, times, levels, 0.0, 20 * PS)}
+
+
+def settling(k):
+    return numpy.where(k >= 0, 12 * PS * numpy.exp(-numpy.maximum(k, 0) / 15), 20 * PS)
+
+
+def test_clock_figures_of_a_settling_pair():
+    plan = lane.Plan(summer_delay=1.05e-9, flight=0.9e-9, vref_code=43)
+    figures = lane.clock_figures(plan, clock_wave(plan, settling, 4 * PS), VDD)
+    # bit 0's clk_b edge is the first in the window; 20 ps before it is not
+    assert figures["clock_spacing_error_ps"] == pytest.approx(12.0, abs=0.02)
+    assert figures["clock_spacing_signed_ps"] == pytest.approx(12.0, abs=0.02)
+    assert figures["clock_spacing_last_ps"] == pytest.approx(12 * numpy.exp(-63 / 15), abs=0.02)
+    assert figures["clock_b_edges"] == 64 and figures["clock_a_edges"] == 64
+    assert figures["clock_drift_ps"] == pytest.approx(4 * (1 - numpy.exp(-6.3)), abs=0.02)
+    assert figures["clock_phase_last_ps"] - figures["clock_phase_first_ps"] == \
+        pytest.approx(4 * (1 - numpy.exp(-6.3)), abs=0.02)
+    # Vref sits at 43% of the pad's 20 ps ramps, so rising and falling
+    # crossings lie 2.8 ps apart
+    assert figures["pad_boundary_spread_ps"] == pytest.approx(0.14 * 20, abs=0.02)
+
+
+def test_clock_figures_double_with_the_errors():
+    plan = lane.Plan(summer_delay=1.05e-9, flight=0.9e-9, vref_code=43)
+    one = lane.clock_figures(plan, clock_wave(plan, lambda k: 0 * k + 1.5 * PS, 1 * PS), VDD)
+    two = lane.clock_figures(plan, clock_wave(plan, lambda k: 0 * k + 3 * PS, 2 * PS), VDD)
+    assert one["clock_spacing_error_ps"] == pytest.approx(1.5, abs=0.02)
+    assert two["clock_spacing_error_ps"] == pytest.approx(3.0, abs=0.02)
+    assert two["clock_drift_ps"] == pytest.approx(2 * one["clock_drift_ps"], abs=0.02)
+
+
+def test_an_early_clk_b_reads_negative_and_swapped_clocks_flip_the_sign():
+    plan = lane.Plan(summer_delay=1.05e-9, flight=0.9e-9, vref_code=43)
+    early = lane.clock_figures(plan, clock_wave(plan, lambda k: 0 * k - 3 * PS, 0.0), VDD)
+    assert early["clock_spacing_signed_ps"] == pytest.approx(-3.0, abs=0.02)
+    assert early["clock_spacing_error_ps"] == pytest.approx(3.0, abs=0.02)
+    wave = clock_wave(plan, lambda k: 0 * k + 3 * PS, 0.0)
+    wave["v(xip.clk_a)"], wave["v(xip.clk_b)"] = wave["v(xip.clk_b)"], wave["v(xip.clk_a)"]
+    swapped = lane.clock_figures(plan, wave, VDD)
+    assert swapped["clock_spacing_signed_ps"] == pytest.approx(-3.0, abs=0.02)
+
+
+def test_clock_figures_without_the_pad_or_a_clock_fail():
+    plan = lane.Plan(summer_delay=1.05e-9, flight=0.9e-9, vref_code=43)
+    for name in ("v(dq)", "v(xip.clk_b)"):
+        wave = clock_wave(plan, settling, 0.0)
+        del wave[name]
+        with pytest.raises(KeyError):
+            lane.clock_figures(plan, wave, VDD)
+    wave = clock_wave(plan, settling, 0.0)
+    wave["v(dq)"] = 0 * wave["time"]
+    with pytest.raises(ValueError):
+        lane.clock_figures(plan, wave, VDD)
+
+
 # ----------------------------------------------------------------------------
 # Energy
 # ----------------------------------------------------------------------------
@@ -401,7 +516,8 @@ def energy_wave(currents):
 def test_energy_per_bit_of_constant_currents():
     plan = lane.Plan()
     per_bit, parts = lane.energy_figure(plan, energy_wave(CURRENTS), VDD, 2e-9)
-    weighted = sum(lane.ENERGY_WEIGHTS[s] * i for s, i in CURRENTS.items())
+    # the bit's own supplies whole, the byte's shared strobe path one eighth
+    weighted = 1.0e-3 + 0.5e-3 + 0.2e-3 + 0.8e-3 / 8
     assert per_bit == pytest.approx(VDD * weighted * UI * 1e12, rel=1e-6)
     assert parts["vdd_strobe"] == pytest.approx(VDD * 0.8e-3 * 128 * UI, rel=1e-6)
 
@@ -454,6 +570,8 @@ def test_write_figures_of_a_clean_burst():
     assert figures["write_eye_width_ui"] == pytest.approx((UI - 2 * lost) / UI, abs=2e-3)
     assert figures["write_eye_height_mv"] == pytest.approx(HIGH * 1e3, abs=0.1)
     assert figures["write_eye_margin_mv"] == pytest.approx((HIGH - VDDQ / 4) * 1e3, abs=0.1)
+    assert figures["write_margin_one_mv"] == pytest.approx((HIGH - VDDQ / 4) * 1e3, abs=0.1)
+    assert figures["write_margin_zero_mv"] == pytest.approx(VDDQ / 4 * 1e3, abs=0.1)
     assert figures["write_turnaround_ps"] == pytest.approx((lane.WRITE_GAP + lost) / PS, abs=0.2)
     assert figures["odt_after_gate_ps"] == pytest.approx(UI / PS, abs=0.2)
 
@@ -466,7 +584,21 @@ def test_a_one_just_past_the_reference_shows_in_the_margin():
     figures = lane.write_figures(plan, write_wave(plan, levels), VDD, VDDQ)
     assert figures["write_errors"] == 0
     assert figures["write_eye_margin_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["write_margin_one_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["write_margin_zero_mv"] == pytest.approx(VDDQ / 4 * 1e3, abs=0.1)
     assert figures["write_eye_height_mv"] == pytest.approx(VDDQ / 4 * 1e3 + 1.0, abs=0.1)
+
+
+def test_a_zero_just_below_the_reference_sets_the_margin_on_its_side():
+    plan = lane.Plan(flight=0.9e-9)
+    levels = HIGH * numpy.asarray(plan.write_bits, dtype=float)
+    zero = int(numpy.nonzero(levels == 0)[0][3])
+    levels[zero] = VDDQ / 4 - 2e-3
+    figures = lane.write_figures(plan, write_wave(plan, levels), VDD, VDDQ)
+    assert figures["write_errors"] == 0
+    assert figures["write_margin_zero_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["write_margin_one_mv"] == pytest.approx((HIGH - VDDQ / 4) * 1e3, abs=0.1)
+    assert figures["write_eye_margin_mv"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_write_figures_count_a_wrong_bit():
