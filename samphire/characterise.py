@@ -34,6 +34,7 @@ CHANNELS = ("board", "pop")
 CHANNEL_DIR = ROOT / "build" / "channel"
 CELL_DIR = ROOT / "cells"
 TREE_OUTPUTS = ("clk", "clkb")
+DIVIDER_PINS = ("dclk", "1.01f")    # two dffr clock pins, charge per edge at tt
 PAD_CAP = "250f*cscale"
 
 # pad pulse: span after the channel's flight time, and maximum time step
@@ -563,7 +564,9 @@ def sampling_tree(ctx):
 
     The word clock divider and word_valid go, because the strobe runs read
     clk_a and clk_b alone. The divider's clock inverter on gclk and the
-    eight clkb dummies stay, so clk and clkb keep their balance.
+    eight clkb dummies stay, so clk and clkb keep their balance. The
+    divider's clock pins are lumped on dclk, because without them its
+    inverter loaded gclk less and every clock edge came 0.1 ps later.
     """
     cells = netlist.parse(Path(ctx.netlist).read_text())
     ports, lines = netlist.parse((spice.LEVELS / "clk_tree.sp").read_text())["clk_tree"]
@@ -578,6 +581,10 @@ def sampling_tree(ctx):
         return driven, set(wired.values()) - driven
 
     body = netlist.driving_cut(ports, lines, pins, TREE_OUTPUTS)
+    net, load = DIVIDER_PINS
+    if not any(net in netlist.element_nodes(line) for line in body):
+        raise spice.SimulationError("the cut clk_tree has no net %s for the divider's pins" % net)
+    body.append("cdivider_pins %s vss {%s*cscale}" % (net, load))
     folder = Path(ctx.workdir) / "strobe"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "clk_tree_sampling.sp"

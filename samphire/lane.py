@@ -383,10 +383,11 @@ def reset_state(text, vdd):
 def max_step(ctx):
     """The transient's largest step at the context's corner.
 
-    At ff_cold the step collapsed at dq in mid-burst with a 5 ps limit
-    (sparse and KLU solvers, Gear too, and with 40 Newton iterations a
-    point), as the strobe characterisation's run did, and a 2 ps limit ran
-    through, so the fast process gets 2 ps.
+    The fast process keeps 2 ps. At ff_cold a 5 ps step spans the strobe
+    path's fastest edges, and the step after one of them failed its Newton
+    iteration at every length down to 6e-24 s (lane notes, section 2).
+    Shorter steps on those edges alone (trtol 1) ran through but cost as
+    much as 2 ps everywhere.
     """
     return FAST_STEP if ctx.process == "ff" else MAX_STEP
 

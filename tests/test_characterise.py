@@ -400,8 +400,9 @@ def test_strobe_runs_take_the_sampling_tree_with_its_balance_loads():
     assert "xdclk" in calls and "xbdclk" in calls
     assert not [name for name, tokens in calls.items() if tokens[-1] == "dffr"]
     assert not {"xw1", "xw2", "xw3a", "xw3b", "xv1", "xv2"} & set(calls)
-    kept = {line.split()[0] for line in lines}
+    kept = {line.split()[0] for line in lines} - {"cdivider_pins"}
     assert kept <= {line.split()[0] for line in full[1]}
+    assert "cdivider_pins dclk vss {1.01f*cscale}" in lines
 
     schedule = ch.first_edge_schedule(0.91e-9, 0.95e-9)
     deck = ch.strobe_deck(ctx, 0.3, 16, schedule)
