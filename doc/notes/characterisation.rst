@@ -181,6 +181,59 @@ window opens, then stops as the first burst bit rises through VDDQ/4 (at
 on to its full length and is judged as before. The launch offset and the
 transmit latency were identical to the full run at tt, ss_hot and ff_cold.
 
+2.6 Clock tree of the strobe runs
+---------------------------------
+
+The first clock edge run and the settled strobe run read clk_a and clk_b
+alone, so they take clk_tree cut to what drives clk and clkb and to every
+cell with an input on a net that those cells drive
+(``characterise.sampling_tree`` with ``netlist.driving_cut``). The four
+dffr and the word clock drive go, 120 of the tree's 202 devices. The
+divider's clock inverter on gclk and the eight dummy inv4 on clkb stay, so
+clk and clkb keep their balance. Without the divider's two clock pins that
+inverter loaded gclk less, and every clock edge came 0.11 ps later. The
+pins are therefore lumped on dclk as 1.01 fF (scaled by cscale), their
+charge per edge at tt from an inverter driving the two flops wired as in
+clk_tree at 4.8 GHz, averaged over a divide-by-4 cycle (0.81 to 1.21 fF an
+edge).
+
+The table below compares settled runs at codes 0 and 32 at tt, with the
+last edge of each code window and the duty-cycle errors (development runs
+at d1934c6, one after another).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Clock tree
+     - CPU (s)
+     - clk_a reads (ps)
+     - Duty-cycle errors (ps)
+   * - whole
+     - 45.8
+     - 2251.059, 3116.102, 4125.946
+     - 0.878, 0.666, 0.406
+   * - cut, divider pins left off
+     - 39.6
+     - 2251.166, 3116.202, 4126.052
+     - 0.805, 0.603, 0.334
+   * - cut, divider pins lumped
+     - 42.4
+     - 2251.055, 3116.099, 4125.937
+     - 0.880, 0.667, 0.411
+   * - cut, divider flops kept
+     - 44.6
+     - 2251.059, 3116.102, 4125.946
+     - 0.878, 0.666, 0.406
+
+The CPU times of these runs moved with the machine's load. The decks of
+the lane bench at tt before (f4a4e8a) and after (6959033), run side by
+side, took 109.9 s and 98.6 s for the settled strobe run and 33.3 s and
+29.0 s for the first clock edge. With the lumped pins the strobe delays at
+the probe codes moved by 0.005 ps at most and the duty-cycle error by
+0.0014 ps, and every other parameter and the training result were the
+same.
+
 3. Kept as they were
 ====================
 

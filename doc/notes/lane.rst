@@ -18,6 +18,19 @@ deserialiser clock buffers, with the pins that they drive lumped into
 capacitors of the same charge per edge (0.8 fF a slicer clock pin and
 0.37 fF a dff clock pin at tt).
 
+The read burst ends with a postamble of six strobe periods. The clk_a edge
+that samples the last bit, or the bit before it when slice B takes the
+last, comes from the burst's last strobe period or the one after it. The
+deserialisers capture the word that holds it on the rd_clk edge after the
+falling strobe edge of up to five periods later, at the word rotation
+that makes the last bit the oldest in its word. rd_gate closes one period
+after the postamble, and rx_rst rises half a word later, when the bench
+reads the last word with word_valid still high. The postamble was eight
+periods, with rx_rst rising as rd_gate closed. The run at tt (development
+run at 6959033, strobe code 220, rotation 17) was of the latest kind: bit
+127 was the oldest bit of its word, which was captured 1.16 ns after bit
+127's sampling edge. read_errors and read_bits stayed 0 and 128.
+
 2. Time step and operating point
 ================================
 
@@ -30,15 +43,49 @@ strobe receiver, held by initial conditions, and takes source stepping as
 its one method. A run fails when its operating point or its transient fails,
 not when ngspice warns that a fallback was needed.
 
-At ff_cold the transient stopped in mid-burst at a 5 ps maximum step, with
-the step cut to nothing at dq (at 11.0 ns with KLU, 9.4 ns with the sparse
-solver, 3.5 ns with Gear, and at 11.0 ns again with 40 Newton iterations a
-point, so the Newton limit was not the cause, nor were the channel's via
-stubs, whose removal stopped it at 4.6 ns). A 2 ps maximum step ran through
-the same span, as it had in the strobe characterisation at that corner, and
-the whole ff_cold lane then ran with 0 read errors in 128 bits and 0 write
-errors in 32 (transient 1,393 CPU seconds, development run at b10dd7d), so
-the fast process runs at 2 ps.
+At ff_cold the transient stops at a 5 ps maximum step, so the fast process
+runs at 2 ps. A slice of the lane deck at ff_cold with the codes that the
+logic trained there (strobe 16, Vref 47, tap 23, development run at
+f4a4e8a) stopped at 5.003 ns with 'Timestep too small' and 'trouble with
+node dq'. Its saved time points show 5 ps steps up to the last accepted
+point, where the interpolator output iclkb rose by 0.51 V and the clock
+gate's latch node fell by 0.48 V within one step, and the step after it
+failed its Newton iteration at every length down to 6e-24 s. dq is only the
+first node of the IP in the matrix's order, so the name does not point at
+the fault. The table below lists the settings tried on the same slice, each
+run from t = 0 to 5.4 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Setting (5 ps unless stated)
+     - Result
+   * - as the lane runs (reltol 2e-3)
+     - stopped at 5.003 ns
+   * - reltol 1e-3
+     - stopped at 2.708 ns
+   * - damped trapezoid (xmu 0.4)
+     - stopped at 2.702 ns
+   * - 1 aF and 10 aF on every node (cshunt)
+     - stopped at 4.378 ns and 4.587 ns, trouble with node vbias
+   * - truncation tolerance trtol 3 (7 by default)
+     - stopped at 4.068 ns
+   * - truncation tolerance trtol 1
+     - ran through, 188 CPU s
+   * - 2 ps maximum step
+     - ran through, 178 CPU s
+
+Earlier runs at other codes had stopped at 11.0 ns with KLU, 9.4 ns with
+the sparse solver and 3.5 ns with Gear, and the whole ff_cold lane had run
+at 2 ps with 0 read errors in 128 bits and 0 write errors in 32
+(transient 1,393 CPU s, development run at b10dd7d). Only shorter steps on
+the strobe path's edges ran through, and they cost as much as a 2 ps limit
+everywhere. trtol 1 at every corner took 42% more CPU
+on a 6 ns slice at tt (153 s against 108 s), so it was not taken. The
+strobe path's edges at ff_cold are those of the kit's fast logic, which is
+no fault of the circuit, so the fast process keeps its 2 ps step and the
+other corners 5 ps.
 
 After the slave-bias search was made exact, the slave bias at ss_cold moved
 from 0.3505 V to 0.3514 V, and source stepping then failed on both the lane
@@ -55,7 +102,90 @@ slice at tt it took 10% less CPU than 1e-3 and stayed as close to a 1 ps
 run (clock edges within 0.65 ps and summer outputs at the sampling edges
 within 0.96 mV, against 1.22 ps and 1.36 mV at 1e-3).
 
-3. Failures met
+3. Clock and eye figures
+========================
+
+The lane prints the spacing of its two sampling clocks and the drift of
+clk_a, both at the slicers' clock pins (xip.clk_a and xip.clk_b) over the
+edges that sample bits 0 to 127. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - clock_spacing_error_ps
+     - largest departure of a clk_b edge from the midpoint of the clk_a
+       edges either side of it, as a magnitude (clock_spacing_signed_ps
+       keeps the sign, positive when clk_b is late)
+   * - clock_drift_ps
+     - clk_a's phase against the bit boundaries at the pad, largest less
+       smallest
+   * - centre_offset_ps
+     - the worse slice's distance from the centre of its eye to the trained
+       sampling instant (centre_offset_a_ps and centre_offset_b_ps are
+       signed, positive when the eye is later)
+   * - write_margin_one_mv, write_margin_zero_mv
+     - the write eye's lowest 1 above VDDQ/4 and highest 0 below it at the
+       DRAM pad, of which write_eye_margin_mv is the smaller
+
+The bit boundaries at the pad are the DRAM's bit grid delayed by the mean
+offset of every Vref crossing of the pad over the burst, rising and falling
+alike, because the channel's baseline wander moves the two kinds of
+crossing opposite ways. Single crossings are not used, because the
+channel's ISI spreads them over 32 ps at tt (pad_boundary_spread_ps). The
+summer outputs are not used either, because their tap current switches on
+the other slice's clock edge, so their crossings move with the clocks being
+measured.
+
+The figures at tt from the development run at 6959033 (strobe code 220,
+Vref 44, tap 17, schematic) are listed below, with the run at f4a4e8a
+before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Before
+     - After
+     - Limit
+   * - clock_spacing_error_ps (clk_b early at bit 0)
+     -
+     - 1.38
+     - 3
+   * - clock_drift_ps
+     -
+     - 1.27
+     - 1
+   * - centre_offset_ps
+     - 8.35 (mean of the slices)
+     - 9.58 (slice B), 8.30 as the mean
+     -
+   * - write_margin_one_mv / write_margin_zero_mv
+     - 26.0 (the smaller)
+     - 25.9 / 55.3
+     -
+
+clk_b starts 1.38 ps early of the midpoint at bit 0 and settles to within
+0.1 ps halfway through the burst. clk_a's phase falls smoothly by 0.72 ps
+over the first 50 edges, the settling of the strobe path after the toggling
+preamble (design review, finding C7) seen at tt. The write clock starts at
+15.25 ns, 2.5 ns before the last read bit reaches the slicers, and from
+then on the clock edges scatter by up to 0.55 ps, which sets the rest of
+clock_drift_ps. The scatter comes from where the 5 ps steps fall on the
+clock edges: the runs before and after the postamble change, whose decks
+differ only in events after 15.2 ns, agree on every clock edge to 0.01 ps
+until the write clock starts and differ by up to 0.62 ps after it, while
+their dq agree within 0.1 mV until 17.2 ns. A 5 ps step moved clock edges
+by up to 1.86 ps against 1 ps (section 2), so the 1 ps drift row is finer
+than this deck resolves.
+
+The write eye at the DRAM pad is one-sided: its 1s clear VDDQ/4 by half as
+much as its 0s, so write_eye_margin_mv is the 1 side's.
+
+4. Failures met
 ===============
 
 The table below lists what failed during integration, with its cause and
@@ -117,3 +247,20 @@ fix.
      - KLU took 19% off a 4 ns slice at tt with the same waveforms (clock
        edges within 0.001 ps), and the lane bench trains only its own
        byte. The lane still misses its 15-minute budget (listed).
+   * - With the characterisation's strobe runs on the cut clock tree, every
+       clock edge came 0.11 ps later, the duty-cycle error fell by
+       0.07 ps, and the logic trained the lane at tt to strobe code 221
+       instead of 220.
+     - The divider flops' clock pins had loaded the divider's clock
+       inverter, which hangs on gclk, so without them gclk's edges came
+       earlier.
+     - The two pins are lumped on dclk at their charge per edge at tt
+       (1.01 fF), and the edges then matched the whole tree's within
+       0.01 ps (characterisation notes, section 2.6).
+   * - The lane at ff_cold stopped at a 5 ps maximum step with trouble
+       named at dq.
+     - A step spanned the strobe path's fastest edges, and the step after
+       failed its Newton iteration at every length. dq is the first node
+       of the IP in the matrix's order.
+     - The fast process keeps a 2 ps step, which costs no more than any
+       setting that ran through at 5 ps (section 2).
