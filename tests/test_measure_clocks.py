@@ -152,7 +152,14 @@ def test_boundary_offset_rejects_bad_data(case):
     elif case == "nan":
         v[100] = numpy.nan
     elif case == "spread":
-        v = nrz(T, T0, ALTERNATE, 37 * PS, 37 * PS + 0.5 * UI)
+        # crossings anywhere in their UI, as no bit grid gives
+        shifts = numpy.random.default_rng(3).uniform(0, UI, len(ALTERNATE))
+        points_t, points_v = [T[0]], [0.0]
+        for k, shift in enumerate(shifts):
+            edge = T0 + k * UI + shift
+            points_t += [edge, edge + PS]
+            points_v += [0.3 * (k % 2), 0.3 * (1 - k % 2)]
+        v = numpy.interp(T, points_t + [T[-1]], points_v + [points_v[-1]])
     with pytest.raises(ValueError):
         clocks.boundary_offset(T, v, 0.15, T0, UI, len(ALTERNATE))
 

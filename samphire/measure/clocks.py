@@ -8,6 +8,7 @@ from samphire.measure.bits import check_number, check_waveform
 from samphire.measure.latency import crossings
 
 OFF_GRID = 0.25             # largest departure of a period from whole UI
+SPREAD   = 0.75             # widest spread of bit boundaries, in UI
 
 
 def check_edges(edges, name):
@@ -65,7 +66,8 @@ def boundary_offset(t, v, level, t0, ui, count):
     waveform's baseline, which moves rising and falling crossings opposite
     ways, leaves the mean in place. Returns (mean, offsets), the mean in
     0 to ui and each offset within ui/2 of it. Raises on fewer than two
-    crossings or offsets spread over half a UI.
+    crossings or offsets spread over SPREAD of a UI, as crossings with no
+    grid give.
     """
     t, v = check_waveform(t, v)
     level, t0, ui = (check_number(x, name) for x, name in
@@ -79,8 +81,8 @@ def boundary_offset(t, v, level, t0, ui, count):
     angle = 2 * numpy.pi * (times - t0) / ui
     centre = numpy.angle(numpy.mean(numpy.exp(1j * angle))) * ui / (2 * numpy.pi)
     offsets = centre + (times - t0 - centre + ui / 2) % ui - ui / 2
-    if numpy.ptp(offsets) > ui / 2:
-        raise ValueError("bit boundaries spread over %.1f of a UI" % (numpy.ptp(offsets) / ui))
+    if numpy.ptp(offsets) > SPREAD * ui:
+        raise ValueError("bit boundaries spread over %.2f of a UI" % (numpy.ptp(offsets) / ui))
     offsets -= numpy.floor(numpy.mean(offsets) / ui) * ui
     return float(numpy.mean(offsets)), offsets
 
