@@ -76,6 +76,7 @@ def first_deck(monkeypatch, function, *args, **kwargs):
     def run(deck_text, *rest, **options):
         raise Handed(deck_text)
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "run_logged", run)
     with pytest.raises(Handed) as handed:
         function(*args, **kwargs)
     return handed.value.args[0]
