@@ -85,8 +85,10 @@ CONTROL_EDGE   = 25e-12
 # Against a run at 0.25 ps the clock edges move by about 0.07 ps times the
 # square of the maximum step in ps, built up over every stage from dqs_rx
 # on, so fine steps near the read edges alone do not help (strobe bench
-# notes, section 3). The sweep and the drift runs take 2 ps everywhere.
-SWEEP_STEP     = 2e-12
+# notes, section 3). A 2 ps step missed a 1 ps run by 0.062 ps on the steps
+# and 0.079 ps on the settle check (tt slice), more than the 0.05 ps that a
+# coarser step must hold, so the sweep and the drift runs take 1 ps.
+SWEEP_STEP     = 1e-12
 
 # release case: preamble driven, gate opened, rst released, strobe started
 PREAMBLE       = 0.2e-9
