@@ -28,7 +28,7 @@ pwl, steps = strobe_bench.pwl, strobe_bench.steps
 
 RECEIVER = ["rx_summer", "tap_dac", "slicer"]
 CLOCK    = ["dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
-            "interp_buf", "interp_restore", "inv", "inv4", "nand2", "nor2", "dlatch",
+            "interp_buf", "interp_restore", "inv", "inv4", "nand2", "dlatch",
             "dffr", "clk_buf"]
 CELLS    = RECEIVER + CLOCK
 BENCH_CELLS = ("bench_clock_driver", "bench_deserialiser_input")

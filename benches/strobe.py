@@ -23,7 +23,7 @@ from samphire.corner_runs import tree_state                        # noqa: E402
 from samphire.measure import strobe as measure                     # noqa: E402
 
 CELLS = ["dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
-         "interp_buf", "interp_restore", "inv", "inv4", "nand2", "nor2", "dlatch",
+         "interp_buf", "interp_restore", "inv", "inv4", "nand2", "dlatch",
          "dffr", "clk_buf"]
 DQ_CELLS = ["rx_summer", "tap_dac", "slicer"]
 

@@ -33,7 +33,7 @@ UI = 1 / 9.6e9
 TCK = 2 * UI
 WORD = 4 * TCK
 
-LEAF_CELLS = ["inv", "inv4", "nand2", "nor2", "dlatch", "dff", "dffr", "mux2",
+LEAF_CELLS = ["inv", "inv4", "nand2", "dlatch", "dff", "dffr", "mux2",
               "rx_summer", "tap_dac", "slicer", "clk_buf",
               "dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
               "interp_buf", "interp_restore", "drv_leg", "predriver", "tx_mux2"]

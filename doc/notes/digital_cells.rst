@@ -21,7 +21,6 @@ Cell        Ports                         Function
 inv         a y vdd vss                   inverter, 2 fins
 inv4        a y vdd vss                   inverter, 8 fins
 nand2       a b y vdd vss                 two-input NAND
-nor2        a b y vdd vss                 two-input NOR
 mux2        a b sel y vdd vss             y = b while sel is high, else a
 dlatch      d en q qb vdd vss             transparent while en is high
 dff         d clk q qb vdd vss            rising-edge master-slave flip-flop
