@@ -339,3 +339,80 @@ rebuilt for L1 to L9, P1, P2, P4 and P5, and the tests named below run in
      - a correct circuit fails strobe_monotonic
      - A 64th unit that follows code[6], so it stays on the earlier phase.
      - strobe bench reversals and max_step_ps over all 256 codes.
+
+3. Review of the trained lane and the corners work
+==================================================
+
+The trained lane, the repaired receiver and strobe path, the offset bench
+and the crossed corners were read once more as a design review, and the
+plan's sections that it changed were read again (findings C1 to C11 and D1
+to D4). The findings below are those that the CPU and bench work has
+answered. C1 to C4 and C6 to C8 and D1 to D4 need circuit and training
+changes (an equalised strobe receiver, matched strobe sources, a
+duty-cycle trim and a height-led weight figure) and stay open, with their
+rows on ``signoff/pending`` (strobe_dcd, dfe_loop_slack, clock_spacing,
+clock_drift and the weight rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C5
+     - The loop-slack figure stopped at a floor of -3 ps when summer B had
+       not settled by the clk_b edge, so the tt case read -3 ps where the
+       slack was about -5 ps.
+     - hides how far dfe_loop_slack misses
+     - The resolve bench is a plain ngspice deck (``benches/resolve.sp``)
+       with a post script for the settling alone. Settling is taken past
+       the clk_b edge when it comes late (first entry into the band after
+       the edge), and the slack is 1 UI less the lead, the settling and the
+       3 ps aperture. A run that never settles fails.
+     - resolve loop_slack_ps at every corner: -5.26, 4.34, 0.31 and -18.59
+       ps at tt, ss_hot, ss_cold and ff_cold with each corner's untrimmed
+       duty-cycle lead (schematic, by hand before the sign-off run); post
+       script tests with late settling.
+   * - C9
+     - Pending reasons contradicted the run that they cited.
+     - the open list misleads
+     - Every reason on ``signoff/pending`` is rewritten from the sign-off
+       run that it cites, with the failing corners and figures.
+     - reading ``signoff/pending`` against README's tables of the same run.
+   * - C10
+     - The whole CI took 528 CPU minutes, which a 2-core CI machine cannot
+       finish in 120 minutes.
+     - CI cannot land on a 2-core machine
+     - The interpolator's decode moved into dq_byte_ctrl (274 devices out
+       of every strobe-path deck), the strobe bench sweeps 140 codes at two
+       periods a code with seven bits' clock buffers lumped at their
+       crossing charge, the offset trip search is a four-step secant on the
+       slicer's differential and the duty-cycle samples run at ff_cold
+       alone, the lane's postamble is six periods, and the characterisation
+       runs the strobe path on the cut clock tree. Each cut came with a run
+       at tt that shows its figures unchanged (notes of each bench).
+     - the benches' printed CPU time and README's record of the whole run.
+   * - C11
+     - The ideal-element check missed an ideal amplifier inside a bench
+       subcircuit that drives vref and a resistor whose value reads v(),
+       and it checked the lane deck alone.
+     - an ideal element can pass CI
+     - Bench subcircuits are expanded with their ports mapped, R, C and L
+       values that read v(), i(), time, temper or hertz are rejected, and
+       every deck of every bench and of the characterisation is built at
+       tt and checked, with the hand-written decks in ``benches``. The
+       check found three decks that drove vbias straight from a source and
+       a write-bench option with an ideal line; all four were mended.
+     - pytest ``tests/test_ideal.py`` (planted cases) and
+       ``tests/test_bench_decks.py``.
+
+The minor findings of that review that touch the files changed here were
+fixed: centre_offset_ps reports the worse slice, the write eye prints its
+margin on both sides, the energy test takes hand weights, the lane reads
+the log of a gmin retry, the strobe sweep's cut clock tree keeps the clkb
+balance load, and the lane notes give 2.4 fF a slicer clock pin. The
+slicer's kickback in the model, the bathtub's span, the training trace and
+``eye_tt.png`` belong to the training work and stay open.

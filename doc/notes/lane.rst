@@ -15,7 +15,7 @@ decision and bit 2k+1 slicer B's, so the word is in time order.
 The other seven bits of the byte load the clock tree through
 ``bit_clock_load``. Each is a real ``clk_buf`` and real ``inv4``
 deserialiser clock buffers, with the pins that they drive lumped into
-capacitors of the same charge per edge (0.8 fF a slicer clock pin and
+capacitors of the same charge per edge (2.4 fF a slicer clock pin and
 0.37 fF a dff clock pin at tt).
 
 The read burst ends with a postamble of six strobe periods. The clk_a edge
