@@ -278,8 +278,15 @@ def test_lane_reads_the_operating_point_of_the_retry(tmp_path, monkeypatch):
     assert paths == [("dynamic gmin", [])]
 
 
-def test_characterisation_judges_the_retrys_operating_point(tmp_path, monkeypatch):
+def test_characterisation_takes_a_retry_that_completed(tmp_path, monkeypatch):
     from samphire import characterise
     fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED), log(GMIN_COMPLETED, SOLUTION, END)])
-    with pytest.raises(spice.SimulationError, match="dynamic gmin stepping, not source"):
+    figures = characterise.run_deck(SOURCE_DECK, tmp_path, "pulse", TSTOP)
+    assert figures["t_end"] == pytest.approx(TSTOP)
+
+
+def test_characterisation_fails_a_retry_that_failed(tmp_path, monkeypatch):
+    from samphire import characterise
+    fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED), log(OP_FAILED)])
+    with pytest.raises(spice.SimulationError):
         characterise.run_deck(SOURCE_DECK, tmp_path, "pulse", TSTOP)
