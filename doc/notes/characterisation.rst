@@ -234,6 +234,20 @@ the probe codes moved by 0.005 ps at most and the duty-cycle error by
 0.0014 ps, and every other parameter and the training result were the
 same.
 
+2.7 Operating point by the gmin retry
+-------------------------------------
+
+The lane bench stopped at ss_cold in the first-edge run. Its source
+stepping failed at the characterised slave bias (0.35109 V) and passed at
+0.345, 0.349, 0.353 and 0.357 V, so the failure is a numerical accident of
+one bias, not a second state of the circuit. The runner then ran the deck
+once more with gmin stepping, which completed, but the characterisation
+failed every run whose operating point did not come by source stepping
+alone. At 0.349 V the two paths gave the same operating point within
+3.4 uV on all 2,209 nodes, because every latch and flip-flop of the deck
+starts from its reset state. The characterisation now takes any operating
+point that completed, and still fails a run whose retry failed too.
+
 3. Kept as they were
 ====================
 
