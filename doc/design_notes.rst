@@ -111,8 +111,9 @@ is its generated table). These figures came out of it:
 - The resolve bench's loop case takes clk_b's lead from the locked corner of
   the same process nearest in temperature: 18 ps at ss_cold_high, 34 ps at
   ff_hot_low and ff_rc_high, 16 ps at ss_rc_low. Loop slack was -2.8 ps at
-  ss_cold_high, the floor of -3 ps (not settled) at ff_hot_low and 9.6 ps
-  at ss_rc_low. At ff_rc_high slice B decided wrongly at code 31 in the loop
+  ss_cold_high, the old bench's floor of -3 ps (not settled) at ff_hot_low
+  and 9.6 ps at ss_rc_low. That floor hid the true figure, which the resolve
+  deck now measures but which was not run again at the crossed corners. At ff_rc_high slice B decided wrongly at code 31 in the loop
   case, so the bench failed. Tap span (98 to 145 mV), gain ratio (1.09 at
   most) and resolve time (47 to 56 ps) held wherever the bench ran. These
   misses follow the duty-cycle error with mismatch (pending strobe_dcd and
@@ -200,9 +201,9 @@ Characterisation, ODT        vpad                  ODT impedance at VDDQ/2
 Three decks drove the vbias port of the slave delay or the strobe path
 straight from a voltage source: the slave-bias search (run by the lane,
 model, strobe and offset benches) and the offset bench's duty-cycle run-in
-and sample decks. The lane feeds vbias through 1 kohm. The slave-bias search
-now does the same, which moved the bias at tt from 0.30384 to 0.30337 V and
-its quarter-period delay from 52.085 to 52.082 ps.
+and sample decks. The lane feeds vbias through 1 kohm, and all three decks
+now do the same. In the slave-bias search this moved the bias at tt from
+0.30384 to 0.30337 V and its quarter-period delay from 52.085 to 52.082 ps.
 
 The write bench had a ``--line tline`` option that put an ideal lossless
 line on dq when the channels were not built. It was removed, and the bench

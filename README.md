@@ -135,14 +135,17 @@ installs what it needs (Debian and Python packages) before it runs.
 
 `.ci/run` calls `make check`. The other benches run alone with
 `make model` (the model bench: both channels, 16 bits and the closed bit),
-`make logic` (the logic bench and the Icarus reset test), `make resolve`,
-`make strobe`, `python3 benches/offset.py`, `python3 benches/write.py` and
-`python3 benches/des.py`. `make crossed` runs each block's bench at the
-crossed corners, `make wireloads` every corner bench with doubled wire
-loads and `make dcd` the offset bench's duty-cycle samples at every locked
-corner (sign-off runs them at ff_cold alone), and each writes its table
-into `doc`. `make plots` remakes the
-committed plots.
+`make logic` (the logic bench and the Icarus reset test), `make resolve`
+(the plain deck `benches/resolve.sp` with its post script, which a designer
+can also run by hand, as its notes show), `make strobe` (the CI code set),
+`python3 benches/offset.py`, `python3 benches/write.py` and
+`python3 benches/des.py`. `make strobe_full` sweeps all 256 strobe codes at
+one corner and writes its record into `doc`. `make crossed` runs each
+block's bench at the crossed corners, `make wireloads` every corner bench
+with doubled wire loads and `make dcd` the offset bench's duty-cycle
+samples at every locked corner (sign-off runs them at ff_cold alone), and
+each writes its table into `doc`. `make plots` remakes the committed
+plots.
 
 The project needs these tools on the machine, as the kit's image provides
 them: ngspice 45 with OSDI, xschem, Icarus Verilog, Verilator, Yosys with
