@@ -350,6 +350,8 @@ def wire_cells(rows, runs, corners, values):
     for row in rows:
         bench, name = split_figure(row)
         for corner in corners:
+            if (bench, corner) not in runs:
+                continue
             base = base_corner(corner)
             doubled = figure(runs, bench, corner, name)
             single = values.get((row["name"], base))
@@ -397,7 +399,8 @@ def wire_doc(record, runs, json_path, rows, values, baseline):
                         "row at that corner. The change is the figure at wscale 2 less the "
                         "one at wscale 1, and the margin is that of the figure at wscale 2 "
                         "to the limit, negative where it misses, both in the row's unit. A "
-                        "run that failed or printed no such figure reads %s." % FAILED)]
+                        "run that failed or printed no such figure reads %s, and a bench "
+                        "that this set did not run at a corner has no line there." % FAILED)]
     if shown:
         parts.append(simple_table(["Row", "Corner", "Applies", "Unit", "Limit", "wscale 1",
                                    "wscale 2", "Change", "Margin"],

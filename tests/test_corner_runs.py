@@ -287,6 +287,15 @@ def test_wire_cells_change_and_margin():
     assert by["tap_span", "tt"][5:] == ["88", "failed", "failed", "failed"]
 
 
+def test_wire_cells_leave_out_a_corner_that_was_not_run():
+    records = {("resolve", "ss_cold+w2"): run_record("resolve", "ss_cold+w2",
+                                                     {"tap_span_mv": 96.0}),
+               ("resolve", "tt+w2"): run_record("resolve", "tt+w2", {}, "failed", 1)}
+    values = {("tap_span", "ss_cold"): 99.0, ("tap_span", "tt"): 88.0}
+    lines = report.wire_cells([SPAN], records, ["tt+w2", "ss_hot+w2", "ss_cold+w2"], values)
+    assert [(line[1], line[6]) for line in lines] == [("tt", "failed"), ("ss_cold", "96")]
+
+
 def build_cells(root, texts):
     """A tree with built leaf cells, each with xschem's schematic path."""
     (root / "build" / "cells").mkdir(parents=True)
