@@ -28,11 +28,12 @@ each corner, closes its loops.
 
 The figures below come from the schematic (transistor netlists with the
 0.15 fF wire loads, no layout) and from the link model, from the
-`signoff run` that `.ci/run` made on a clean clone at commit 4d501dd with an
-empty HOME. That run passed: `make check` ended with SIGNOFF OPEN, because everything that failed stands on `signoff/pending`. Each lane run simulates one burst, so 128 read bits and 32 write
-bits were compared at each corner, which proves no low error rate. The
-lane's codes are those that the training logic found on the model at the
-same corner for the lane's own bit.
+`signoff run` that `.ci/run` made on a clean clone at commit cf6dec8 with an
+empty HOME. That run passed: `make check` ended with SIGNOFF OPEN, because
+everything that failed stands on `signoff/pending`. Each lane run simulates
+one burst, so 128 read bits and 32 write bits were compared at each corner,
+which proves no low error rate. The lane's codes are those that the
+training logic found on the model at the same corner for the lane's own bit.
 
 The lane bench's figures are listed below for each corner.
 
@@ -40,82 +41,109 @@ The lane bench's figures are listed below for each corner.
 |---|---|---|---|---|---|
 | read errors / read bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, 127 bits or more |
 | write errors / write bits | 0 / 32 | 0 / 32 | 0 / 32 | 0 / 32 | 0 errors, 32 bits or more |
-| write eye at the DRAM pad, width (UI) / margin over VDDQ/4 (mV) | 0.562 / 26.0 | 0.579 / 26.2 | 0.554 / 23.9 | 0.573 / 27.5 | |
-| eye width after the DFE at +-25 mV about the trip points (UI) | 0.508 | 0.511 | 0.445 | 0.545 | 0.20 or more at ss |
-| the model's eye at the same codes (UI) | 0.555 | 0.558 | 0.484 | 0.577 | |
-| model against transistors, eye width (%) | 9.3 | 9.2 | 8.8 | 5.9 | 20 or less |
-| trained sampling instant to the eye's centre (ps) | 8.3 | 10.4 | 5.0 | 3.2 | design target 5 |
-| latency, first bit at the pad to the 8-bit word (ns) | 1.97 | 2.00 | 2.00 | 1.94 | 2.5 or less at ss |
-| read energy (pJ/bit) | 0.277 | 0.252 | 0.239 | 0.304 | 0.6 or less at tt |
+| write eye at the DRAM pad, width (UI) | 0.561 | 0.579 | 0.554 | 0.573 | |
+| write eye margin over VDDQ/4 on the 1 side / under it on the 0 side (mV) | 25.9 / 55.3 | 26.1 / 51.6 | 23.8 / 52.6 | 27.4 / 58.4 | |
+| eye width after the DFE at +-25 mV about the trip points, worse slice (UI) | 0.512 | 0.517 | 0.483 | 0.552 | 0.20 or more at ss |
+| the model's eye at the same codes (UI) | 0.555 | 0.558 | 0.523 | 0.575 | |
+| model against transistors, eye width (%) | 8.5 | 8.0 | 8.4 | 4.1 | 20 or less |
+| trained sampling instant to the eye's centre, worse slice (ps) | 7.6 | 14.4 | 8.4 | 2.2 | design target 5 |
+| clk_b from the midpoint of the clk_a edges, worst from bit 0 (ps) | 0.55 | 13.06 | 8.71 | 6.60 | 3 or less (own row, pending) |
+| clk_a's phase against the data, bit 0 to the end (ps) | 0.94 | 4.76 | 4.41 | 2.58 | 1 or less (own row, pending) |
+| latency, first bit at the pad to the 8-bit word (ns) | 1.97 | 2.00 | 1.89 | 1.94 | 2.5 or less at ss |
+| read energy (pJ/bit) | 0.277 | 0.252 | 0.239 | 0.305 | 0.6 or less at tt |
 | word framing against an alignment search (bits) | 0 | 0 | 0 | 0 | 0 (own row) |
-| trained codes: Vref / tap / strobe | 44 / 17 / 220 | 43 / 12 / 150 | 41 / 15 / 190 | 47 / 23 / 16 | from the logic |
+| trained codes: Vref / tap / strobe | 44 / 16 / 219 | 43 / 12 / 151 | 42 / 16 / 62 | 47 / 19 / 14 | from the logic |
 | ODT code (ohm) | 16 (39.5) | 20 (40.5) | 18 (40.7) | 12 (41.0) | nearest 40 ohm |
-| CPU time of the bench (s) | 1380 | 1271 | 1403 | 2086 | 15 min (not met, pending) |
+| CPU time of the bench, whole / transient (s) | 858 / 568 | 769 / 520 | 900 / 572 | 1301 / 998 | 15 min |
 
-The model bench's figures are listed below. The model trains two bytes of
-16 bits on each channel with the logic in Icarus, and a third byte with the
-closed bit on the board channel.
+The write margin is set by the 1 side, which sits closer to VDDQ/4 than the
+0 side at every corner. The model bench's figures are listed below. The
+model trains two bytes of 16 bits on each channel with the logic in Icarus,
+and a third byte with the closed bit on the board channel.
 
 | Figure (model bench, model) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| trained weight from the brute-force optimum, board (steps) | 0 | 4 | 6 | 4 | 1 or less (pending) |
-| the same, package-on-package (steps) | 0 | 0 | 13 | 7 | 1 or less (pending) |
-| board weight less package-on-package weight, smallest over 16 bits (steps) | 3 | 0 | -1 | 12 | 1 or more (pending) |
+| trained weight from the brute-force optimum, board (steps) | 0 | 4 | 4 | 5 | 1 or less (pending) |
+| the same, package-on-package (steps) | 6 | 0 | 8 | 0 | 1 or less (pending) |
+| board weight less package-on-package weight, smallest over 16 bits (steps) | 3 | -1 | -3 | 8 | 1 or more (pending) |
 | bits trained to an error-free burst | 16 | 16 | 16 | 16 | 16 |
 | closed bit flagged, and no other | 1 | 1 | 1 | 1 | 1 |
-| timing margin at an estimated 1e-12 (UI) | 0.603 | 0.616 | 0.549 | 0.607 | 0.15 or more (stretch) |
-| training time of a byte (us) | 112 | 86 | 95 | 130 | 20 or less (stretch, not met) |
-| CPU time of the bench (s) | 404 | 377 | 404 | 485 | 3 min (not met, pending) |
+| timing margin at an estimated 1e-12 (UI) | 0.602 | 0.616 | 0.582 | 0.603 | 0.15 or more (stretch) |
+| training time of a byte (us) | 112 | 87 | 99 | 131 | 20 or less (stretch, not met) |
+| CPU time of the bench (s) | 252 | 238 | 274 | 272 | 3 min (not met, pending) |
 
 The margin at 1e-12 is an estimate that assumes 2 mV rms input noise, 1 ps
 rms random jitter, random data and correct previous decisions.
 
-The logic bench gave 2 failed cases of 14 (listed on
-`signoff/pending`), cal_fail_flagged = 1 and
-0 unknown outputs after reset in Icarus, in
-152 CPU seconds. Its cases still carry the tt block
-parameters of the circuits before the receiver and strobe repairs.
+The logic bench gave 2 failed cases of 14 (listed on `signoff/pending`),
+cal_fail_flagged = 1 and 0 unknown outputs after reset in Icarus, in 141
+CPU seconds. Its cases still carry the tt block parameters of the circuits
+before the receiver and strobe repairs.
 
 The block benches' figures are listed below, from the same run. The offset
 bench draws 48 fixed seeds of threshold mismatch (20 mV over the square root
 of the fin count) on every device of the summer, tap DAC and slicer, and of
-the strobe path for the duty-cycle figure.
+the strobe path for the duty-cycle figure, which sign-off takes at ff_cold
+alone, where its spread was widest. The strobe bench sweeps codes 0 to 128,
+160, 190 to 194, 224 and 252 to 255 with the wrap at a 1 ps maximum step.
 
 | Figure (block benches, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | resolve time, 20 mV, tap settled within 10% (ps) | 50.1 | 57.3 | 57.2 | 39.1 | 90 or less at ss |
 | tap span referred to the pad (mV) | 108.6 | 147.5 | 99.7 | 84.5 | 70 or more |
-| DFE loop slack, clk_b early by the corner's duty-cycle error at 3 sigma, toggling pad (ps; -3 is the floor for a loop not settled) | -3.0 | 4.3 | 0.3 | -3.0 | 0 or more (own row) |
+| DFE loop slack, clk_b early by the corner's untrimmed duty-cycle error at 3 sigma, toggling pad (ps) | -5.26 | 4.34 | 0.31 | -18.59 | 0 or more (own row, pending) |
 | clk_b lead in the loop case (ps) | 22 | 16 | 18 | 34 | |
-| summer gain at code 31, previous 0 / 1 | 1.89 / 1.82 | 1.47 / 1.50 | 2.38 / 2.14 | 2.04 / 1.96 | within 20% |
-| offset at 3 sigma, worst of codes 0 and 31 and both states (mV) | 14.5 | 14.6 | 14.0 | 14.6 | 15 or less |
+| summer gain at code 31, previous 0 / 1 | 1.89 / 1.82 | 1.47 / 1.49 | 2.38 / 2.14 | 2.04 / 1.96 | within 20% |
+| offset at 3 sigma, worst of codes 0 and 31 and both states (mV) | 14.52 | 14.56 | 13.89 | 14.66 | 15 or less |
 | offset samples | 48 | 48 | 48 | 48 | 30 or more |
-| duty-cycle error at the slicers' clock pins, 3 sigma (ps) | 21.7 | 15.6 | 17.0 | 33.0 | 3 (budget, pending) |
+| duty-cycle error at the slicers' clock pins, 3 sigma (ps) | not run | not run | not run | 34.33 | 3 (budget, pending) |
 | strobe range (UI) | 2.00 | 2.00 | 2.00 | 2.00 | 1 or more at ss |
-| largest strobe step, either edge (ps) | 1.44 | 1.42 | 1.34 | 1.74 | 5 or less at ss |
+| largest strobe step, either edge (ps) | 1.43 | 1.42 | 1.35 | 1.67 | 5 or less at ss |
 | strobe reversals, either edge, wrap included | 0 | 0 | 0 | 0 | 0 |
 | codes whose two reads differ by more than 0.2 ps | 0 | 0 | 0 | 0 | 0 (own row) |
-| settled clock duty-cycle error (ps) | 2.12 | 3.00 | 2.52 | 1.55 | |
-| interpolator input edge, 10 to 90% (ps) | 68.0 | 57.2 | 58.8 | 71.3 | 60 or more at ff_cold (design rule) |
-| sampling-point drift against the DQ path per 10 C (ps) | 0.22 | 0.49 | 1.58 | 0.30 | |
-| temperature step that moves it by 0.05 UI (C) | 232 | 107 | 33 | 176 | |
+| settled clock duty-cycle error (ps) | 0.24 | 0.35 | 0.28 | 0.19 | |
+| interpolator input edge, 10 to 90% (ps) | 68.3 | 57.3 | 59.0 | 71.7 | 60 or more at ff_cold (design rule) |
+| sampling-point drift against the DQ path per 10 C (ps) | 0.22 | 0.49 | 1.57 | 0.33 | |
+| temperature step that moves it by 0.05 UI (C) | 241 | 107 | 33 | 158 | |
 | edges with a parked strobe / false edges at release | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
-| CPU time of the strobe / offset / resolve bench (s) | 3817 / 1906 / 96 | 3564 / 1834 / 88 | 3750 / 1935 / 94 | 4042 / 2353 / 111 | 20 / 4 / 2 min |
+| CPU time of the strobe / offset / resolve bench (s) | 1243 / 234 / 62 | 1221 / 211 / 59 | 1291 / 273 / 66 | 1178 / 1323 / 74 | 15 / 3 (12 more at one corner) / 1.5 min |
 
-The benches print their own CPU time. In the run at 4d501dd the lane bench took 1,271 to 2,086 CPU seconds a corner (the transient alone 832 to 1,594; ff_cold runs at a 2 ps maximum step), the model bench 377 to 485, the strobe bench 3,564 to 4,042, the offset bench 1,834 to 2,353, the resolve bench 88 to 111 and the logic bench 152 to 152. The whole `.ci/run` took 528 CPU minutes (user and system time from `/usr/bin/time`) and 1:18:15 (h:mm:ss) on this 8-core machine, against the 200 CPU minutes that a 2-core CI machine allows. This and the benches' misses of their budgets are listed (ci_cpu, lane_cpu, model_cpu, strobe_cpu, offset_cpu, logic_cpu).
+The settled duty-cycle error fell from 2.1 to 3.0 ps to 0.2 to 0.4 ps
+because the strobe sweep's cut clock tree now keeps the clkb balance load.
+`make strobe_full` swept all 256 codes at every locked corner on commit
+b736080 (`doc/strobe_full_*.rst`, generated): the steps of quadrants 2 and 3
+lie within 0.044 ps of those of quadrants 0 and 1, with no reversal and no
+settle failure.
 
-`make crossed` ran every block's shortest bench at the four crossed corners
-on a clone of 4d501dd (`doc/crossed_corners.rst`, generated, with the
-schematic's figures). The offset misses 15 mV at ff_hot_low (16.35 mV) and
-ss_rc_low (17.69 mV), and the DFE loop does not settle where clk_b leads by
-the duty-cycle error with mismatch. The strobe bench failed at ss_cold_high
-and ff_rc_high in that run on two faults of the simulation runner, which
-were fixed, and then ran by hand at both corners. The design notes (section
-4.1) give these runs, and `signoff/pending` lists what was not mended
-(crossed_corners). `make wireloads` ran the strobe, lane, model, offset and resolve benches at every locked corner with doubled wire loads on the same clone (`doc/wire_loads.rst`, generated). Every row that those runs judged and that was met before was still met, apart from weight_optimum_pop at tt (0 to 5 steps, a row already pending for the weight plateau at other corners). The eye after the DFE at ss_hot narrowed from 0.511 to 0.445 UI. The offset bench was stopped for time and the strobe bench failed at ss_cold+w2, so those rows were not judged with doubled loads (wire_loads). The logic's OpenROAD flow, the
+The benches print their own CPU time. In the run at cf6dec8 the lane bench
+took 769 to 1,301 CPU seconds a corner, the model bench 238 to 274, the
+strobe bench 1,178 to 1,291, the offset bench 211 to 273 (1,323 at ff_cold
+with the duty-cycle samples), the resolve bench 59 to 74 and the logic
+bench 141, 12,238 CPU seconds for the benches in all. The whole `.ci/run`
+took 204 CPU minutes (12,258 s of user and system time from
+`/usr/bin/time`) and 30:18 (mm:ss) on this 8-core machine, at a load of
+about 11.5. That is over the 170 CPU minutes that the flow and faults need
+to leave free and over the 200 that a 2-core CI machine allows, and it is
+listed (ci_cpu, with the benches' own rows). The run before, at 4d501dd,
+took 528 CPU minutes.
+
+Outside sign-off, the offset bench was run at every locked corner and the
+strobe bench at ss_cold with doubled wire loads on commit e325d71
+(`doc/wire_loads_offset.rst` and `doc/wire_loads_strobe_ss_cold.rst`,
+generated against the run at cf6dec8). The offset held 15 mV at every
+corner (13.95 to 14.69 mV). The strobe bench at ss_cold+w2 met every row
+but the settle check, where two codes (20 and 24) read 0.21 and 0.23 ps
+apart on the falling edge against 0.2 ps (wire_loads). The earlier
+wire-load runs of the other benches, on a clone of 4d501dd, are in
+`doc/wire_loads.rst`, and `make crossed` ran every block's shortest bench
+at the four crossed corners on the same clone (`doc/crossed_corners.rst`).
+Neither was run again on this tree, and both predate the interpolator's
+decode in the logic and the resolve deck (crossed_corners). The design
+notes (section 4.1) give those runs. The logic's OpenROAD flow, the
 package-on-package lane and the planted faults are not built yet. Their
-rows stand on `signoff/pending` with every other open item. The channel losses (8.00 dB and 3.00 dB at 4.8 GHz)
-are in `doc/plots/channel_loss.png`, from the channel model.
+rows stand on `signoff/pending` with every other open item. The channel
+losses (8.00 dB and 3.00 dB at 4.8 GHz) are in
+`doc/plots/channel_loss.png`, from the channel model.
 `doc/plots/training_trace.png` (the three eye widths against the tap code on
 both channels, with the trained and the brute-force codes) and
 `doc/plots/bathtub.png` come from the model bench at ss_hot (`make plots`, a
