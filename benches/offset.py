@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import collections
 import math
 import re
 import sys
@@ -99,10 +98,6 @@ DCD_STEP      = 4e-12
 # spread is widest: dcd_3sigma_ps was 21.7, 15.6, 17.0 and 33.0 ps at tt,
 # ss_hot, ss_cold and ff_cold in the clean-clone run at 0958c65.
 DCD_CORNER    = "ff_cold"
-
-# reduced clock deck
-RAIL_MARGIN   = 0.01
-HOLD_CURRENT  = 1e-6
 
 
 # ----------------------------------------------------------------------------
@@ -220,27 +215,17 @@ def normal_draws(seed, part, count):
     return numpy.random.default_rng((seed, part)).standard_normal(count)
 
 
-def flat_deck(ctx, title, lib, top, draws, control, vdd, initial=None, reduction=None):
+def flat_deck(ctx, title, lib, top, draws, control, vdd, initial=None):
     """Title, header, flat circuit with mismatch, initial state and control.
 
     The initial state is the reset state of the storage nodes, or every
-    node's voltage when initial is given. A reduction drops its lines after
-    the draws, so every kept device keeps its own, and adds its hold lines.
+    node's voltage when initial is given.
     """
     blocks = netlist.parse(lib)
     top_lines = netlist.logical_lines(top)
     lines, devices = expand(blocks, top_lines)
     add_mismatch(lines, devices, draws)
     state = initial or lane.reset_state(lib + "\n" + top, vdd)
-    if reduction is not None:
-        if len(lines) != reduction.size:
-            raise spice.SimulationError("the deck has %d lines, its reduction %d"
-                                        % (len(lines), reduction.size))
-        lines = [line for k, line in enumerate(lines) if k not in reduction.removed]
-        lines += reduction.holds
-        kept = {node for line in lines if not line.startswith(".")
-                for node in netlist.element_nodes(line)}
-        state = {node: value for node, value in state.items() if node in kept}
     flat_nodes = {node for line in lines if not line.startswith(".")
                   for node in netlist.element_nodes(line)}
     missing = sorted(set(state) - flat_nodes)
@@ -866,174 +851,6 @@ def dcd_top(blocks, vdd, vbias, start=0.0):
     return "\n".join(lines) + "\n"
 
 
-# ----------------------------------------------------------------------------
-# Reduced clock deck
-# ----------------------------------------------------------------------------
-# lines dropped from a flat deck of size lines, the hold lines that stand
-# for their drive, and the transistors left
-Reduction = collections.namedtuple("Reduction", "size removed holds devices")
-
-
-def bench_held(lines, owners):
-    """Top-level nets that the bench holds at one level from the start: the
-    net of a source whose level never changes, and a net that no transistor
-    drives and that resistors join to such nets and ground alone (a control
-    line behind its source resistance)."""
-    sources, joined, driven = {}, {}, set()
-    for line, owner in zip(lines, owners):
-        if line.startswith("."):
-            continue
-        kind, nodes = line[0].lower(), netlist.element_nodes(line)
-        if kind in "nm":
-            driven.update((nodes[0], nodes[2]))
-        if owner:
-            continue
-        if kind == "v" and "0" in nodes:
-            shape = re.search(r"\bpwl\((.*)\)", line, re.I)
-            steady = shape is None and not re.search(r"\b(pulse|sin|exp|sffm|am)\s*\(", line, re.I)
-            if shape:
-                steady = len(set(shape.group(1).split()[1::2])) == 1
-            sources[[node for node in nodes if node != "0"][0]] = steady
-        elif kind == "r":
-            for near, far in (nodes, nodes[::-1]):
-                joined.setdefault(near, []).append(far)
-    held = {net for net, steady in sources.items() if steady}
-    changed = True
-    while changed:
-        changed = False
-        for net, ends in joined.items():
-            if net not in held and net not in sources and net not in driven \
-                    and all(end in held or end == "0" for end in ends):
-                held.add(net)
-                changed = True
-    return held
-
-
-def static_logic(lines, owners, held, state, vdd):
-    """Leaf instances that only hold static nets at a rail.
-
-    From the held nets outwards, an instance is static when the gates that
-    it takes from outside are all static nets, it alone drives each net that
-    it drives outside, and each of those sits within RAIL_MARGIN of VDD of a
-    rail in state. Its outputs then count as static. A bias cell never
-    qualifies, because its output sits between the rails, where its own
-    mismatch sets it. Returns the outputs of each static instance by owner.
-    """
-    fets, drivers = {}, {}
-    for line, owner in zip(lines, owners):
-        if owner and line[0].lower() in "nm":
-            drain, gate, source, _ = netlist.element_nodes(line)
-            fets.setdefault(owner, []).append((drain, gate, source))
-            for net in (drain, source):
-                drivers.setdefault(net, set()).add(owner)
-
-    def outside(owner, net):
-        return not net.startswith("".join(name + "." for name in owner))
-
-    def at_rail(net):
-        return net in state and min(abs(state[net]), abs(state[net] - vdd)) <= RAIL_MARGIN * vdd
-
-    rails = {"0", "vdd"}
-    static, found = set(held) | rails, {}
-    changed = True
-    while changed:
-        changed = False
-        for owner, devices in fets.items():
-            if owner in found:
-                continue
-            outputs = {net for drain, _, source in devices for net in (drain, source)
-                       if outside(owner, net)} - rails
-            inputs = {gate for _, gate, _ in devices if outside(owner, gate)} - outputs
-            if inputs <= static and all(drivers[net] == {owner} and at_rail(net)
-                                        for net in outputs):
-                found[owner] = outputs
-                static |= outputs
-                changed = True
-    return found
-
-
-def prune(lines, removed):
-    """Adds to removed every two-terminal element (a wire load, a bench
-    resistor or source) left with a net that nothing else reaches, until
-    none is left."""
-    while True:
-        uses = {}
-        for k, line in enumerate(lines):
-            if k not in removed and not line.startswith("."):
-                for node in netlist.element_nodes(line):
-                    uses[node] = uses.get(node, 0) + 1
-        hanging = {k for k, line in enumerate(lines)
-                   if k not in removed and line[0].lower() in "rcvil"
-                   and any(node != "0" and uses[node] == 1
-                           for node in netlist.element_nodes(line))}
-        if not hanging:
-            return removed
-        removed |= hanging
-
-
-def held_nets(lines, owners, found):
-    """The lines of the static instances with what they alone reach, and
-    the nets by which they drive the rest of the deck."""
-    removed = prune(lines, {k for k, owner in enumerate(owners) if owner in found})
-    used = {node for k, line in enumerate(lines) if k not in removed and not line.startswith(".")
-            for node in netlist.element_nodes(line)}
-    return removed, sorted({net for outputs in found.values() for net in outputs
-                            if net in used})
-
-
-def reduce_clock(ctx, lib, vbias, start, state):
-    """The sample deck's reduction: static logic out, its nets held.
-
-    Each held net gets a resistor of its driver's output resistance from a
-    source at the driver's own level. Both come from a DC operating point of
-    the static instances alone, driven as in the sample deck, with the net
-    unloaded and then with HOLD_CURRENT drawn towards mid-rail. The level
-    must agree with the run-in's within RAIL_MARGIN of VDD.
-    """
-    vdd = ctx.params["vdd"]
-    blocks = netlist.parse(lib)
-    owners = []
-    lines, devices = expand(blocks, netlist.logical_lines(dcd_top(blocks, vdd, vbias, start)),
-                            owners)
-    found = static_logic(lines, owners, bench_held(lines, owners), state, vdd)
-    removed, held = held_nets(lines, owners, found)
-
-    # the static instances alone, one current source on each held net
-    alone = prune(lines, {k for k, owner in enumerate(owners) if owner and owner not in found})
-    deck = ["offset bench: held levels", ".include %s" % ctx.header]
-    deck += [line for k, line in enumerate(lines) if k not in alone]
-    deck += ["ihold%d %s 0 dc 0" % (k, net) for k, net in enumerate(held)]
-    currents = [HOLD_CURRENT if state[net] > vdd / 2 else -HOLD_CURRENT for net in held]
-    deck += [".control", "op"]
-    deck += ["let x = v(%s)\necho \"open_%d = $&x\"" % (net, k) for k, net in enumerate(held)]
-    deck += ["alter ihold%d dc = %g" % item for item in enumerate(currents)]
-    deck += ["op"]
-    deck += ["let x = v(%s)\necho \"load_%d = $&x\"" % (net, k) for k, net in enumerate(held)]
-    deck += [".endc", ".end"]
-    figures = spice.run("\n".join(deck) + "\n", ctx.workdir / "held", "held")
-    kept = sum(1 for device in devices if device["index"] not in removed)
-    return Reduction(len(lines), removed, hold_lines(held, figures, currents, state, vdd), kept)
-
-
-def hold_lines(held, figures, currents, state, vdd):
-    """A source at each held net's level behind its driver's output
-    resistance, from the levels printed unloaded (open_k) and with currents
-    drawn (load_k). Raises on a missing level, or one that is not the
-    run-in's within RAIL_MARGIN of VDD."""
-    lines = []
-    for k, (net, current) in enumerate(zip(held, currents)):
-        if "open_%d" % k not in figures or "load_%d" % k not in figures:
-            raise spice.SimulationError("held-level deck printed no level of %s" % net)
-        level = figures["open_%d" % k]
-        if net not in state or abs(level - state[net]) > RAIL_MARGIN * vdd:
-            raise spice.SimulationError("%s holds %.4g V alone but %s in the run-in" % (
-                net, level, "%.4g V" % state[net] if net in state else "no level"))
-        resistance = measure.output_resistance(level, figures["load_%d" % k], current)
-        lines += ["rhold%d %s hold%d %.6g" % (k, net, k, resistance),
-                  "vhold%d hold%d 0 %.6g" % (k, k, level)]
-    return lines
-
-
 def run_in(ctx, lib, vbias):
     """The run without mismatch from reset: its duty-cycle error on the
     periods after the snapshot, and every node's voltage at the snapshot.
@@ -1087,7 +904,7 @@ def pin_errors(wave, vdd, pin_a, pin_b, settled):
     return measure.duty_errors(rises_a, rises_b, UI, settled)
 
 
-def run_sample(ctx, lib, vbias, start, state, seed, share=None, reduction=None):
+def run_sample(ctx, lib, vbias, start, state, seed, share=None):
     """Duty-cycle error of each period of one sample after the first, from
     the run-in's state.
 
@@ -1096,12 +913,12 @@ def run_sample(ctx, lib, vbias, start, state, seed, share=None, reduction=None):
     in four by up to a ps, so the later periods are averaged over every run
     of four, and with the current mixers those means still move by a ratio
     of about 0.3 to 0.5 a period, so the settled value is extrapolated from
-    the last three. Without a reduction the sample runs on the whole deck.
+    the last three.
     """
     vdd = ctx.params["vdd"]
     blocks = netlist.parse(lib)
     pin_a, pin_b = clock_pins(blocks)
-    name = "dcd_%s%s%d" % (share + "_" if share else "", "" if reduction else "full_", seed)
+    name = "dcd_%s%d" % (share + "_" if share else "", seed)
     # half a period more, so the last period's clk_b edge falls inside the
     # run at every corner (it fell just outside at tt and ss_cold)
     tstop = (SAMPLE_CYCLES + 1.5) * PERIOD
@@ -1125,7 +942,7 @@ def run_sample(ctx, lib, vbias, start, state, seed, share=None, reduction=None):
             "wrdata %s.txt v(xb0.%s) v(xb0.%s)" % (name, pin_a, pin_b),
             ".endc"]
         deck, _ = flat_deck(ctx, "offset bench: %s" % name, lib, top, draws, control, vdd,
-                            initial=state, reduction=reduction)
+                            initial=state)
         try:
             spice.run(deck, ctx.workdir / name, name, tstop=tstop)
             break
@@ -1136,24 +953,18 @@ def run_sample(ctx, lib, vbias, start, state, seed, share=None, reduction=None):
     return pin_errors(wave, vdd, pin_a, pin_b, SETTLE_CYCLES * PERIOD), retry
 
 
-def duty_cycle(ctx, lib, seeds=SEEDS, share=None, whole=False):
-    """The run-in, then every sample on the reduced deck, or on the whole
-    deck with whole. Returns the slave bias, the run-in's periods, each
-    sample's periods, the devices in a sample's deck and the retries."""
+def duty_cycle(ctx, lib, seeds=SEEDS, share=None):
+    """The run-in, then every sample. Returns the slave bias, the run-in's
+    periods, each sample's periods, the devices in a sample's deck and the
+    retries."""
     vbias, _ = strobe.slave_bias(ctx)
     start, state, nominal = run_in(ctx, lib, vbias)
-    if whole:
-        reduction = None
-        blocks = netlist.parse(lib)
-        size = len(expand(blocks, netlist.logical_lines(
-            dcd_top(blocks, ctx.params["vdd"], vbias, start)))[1])
-    else:
-        reduction = reduce_clock(ctx, lib, vbias, start, state)
-        size = reduction.devices
+    blocks = netlist.parse(lib)
+    size = len(expand(blocks, netlist.logical_lines(
+        dcd_top(blocks, ctx.params["vdd"], vbias, start)))[1])
     with ThreadPoolExecutor(PROCESSES) as pool:
         results = list(pool.map(
-            lambda seed: run_sample(ctx, lib, vbias, start, state, seed, share, reduction),
-            seeds))
+            lambda seed: run_sample(ctx, lib, vbias, start, state, seed, share), seeds))
     retries = sum(retried for _, retried in results)
     return vbias, nominal, [errors for errors, _ in results], size, retries
 
@@ -1161,7 +972,7 @@ def duty_cycle(ctx, lib, seeds=SEEDS, share=None, whole=False):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def run(corner=None, parts=None, samples=len(SEEDS), share=None, whole=False, per_seed=False):
+def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False):
     """The bench's figures. Without parts the offset is run, and the duty
     cycle at DCD_CORNER alone."""
     ctx = spice.Context("offset", corner, cells=CELLS)
@@ -1214,7 +1025,7 @@ def run(corner=None, parts=None, samples=len(SEEDS), share=None, whole=False, pe
         if share is not None and share not in CLOCK + LEVELS:
             raise spice.SimulationError("%s is no cell of the clock path" % share)
         seeds = SEEDS[:samples]
-        vbias, nominal, periods, size, retries = duty_cycle(ctx, lib, seeds, share, whole)
+        vbias, nominal, periods, size, retries = duty_cycle(ctx, lib, seeds, share)
         figures["clock_devices"] = size
         figures["dcd_retries"] = retries
         windows = [measure.window_means(values, WORD_PERIODS) for values in periods]
@@ -1250,15 +1061,13 @@ def main():
     parser.add_argument("--samples", type=int, default=len(SEEDS),
                         help="first seeds of the duty-cycle part, for a breakdown")
     parser.add_argument("--share", help="draw clock-path mismatch only under this cell")
-    parser.add_argument("--whole-deck", action="store_true",
-                        help="duty-cycle samples on the whole clock deck, not the reduced one")
     parser.add_argument("--per-seed", action="store_true",
                         help="print each duty-cycle sample's settled error")
     args = parser.parse_args()
     if not 2 <= args.samples <= len(SEEDS):
         parser.error("--samples must lie between 2 and %d" % len(SEEDS))
     figures = run(args.corner, tuple(args.part) if args.part else None, args.samples,
-                  args.share, args.whole_deck, args.per_seed)
+                  args.share, args.per_seed)
     figures["cpu_s"] = spice.cpu_seconds()
     print_figures(figures)
 

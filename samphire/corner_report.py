@@ -440,8 +440,8 @@ def dcd_doc(record, runs, json_path):
     parts.append(paragraph(
         "The offset bench draws 48 fixed seeds of threshold mismatch on every transistor of "
         "the strobe path and the byte's clock loads, and measures the duty-cycle error at "
-        "bit 0's slicer clock pins at strobe code 32, on the reduced clock deck of the "
-        "offset design notes. Sign-off runs these samples only at ff_cold, where the "
+        "bit 0's slicer clock pins at strobe code 32, on the clock deck of the offset "
+        "design notes. Sign-off runs these samples only at ff_cold, where the "
         "untrimmed spread is widest, and ``%s`` runs them at every locked corner. This run "
         "was made on the tree %s between %s and %s, and its figures are from the schematic "
         "(leaf cells netlisted from xschem with the estimated wire loads, no layout)."

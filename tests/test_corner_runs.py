@@ -413,7 +413,9 @@ def test_dcd_document_marks_corners_not_run_and_failed(tmp_path):
     assert "abc1234-dirty" in first
     header = next(line for line in text.splitlines() if line.startswith("Figure"))
     assert header.split()[-4:] == list(spice.corners())
-    row = next(line for line in text.splitlines() if line.startswith("untrimmed"))
+    lines = text.splitlines()
+    table = lines[lines.index(header):]
+    row = next(line for line in table if line.startswith("untrimmed"))
     cells = row.split("  ")
     cells = [cell.strip() for cell in cells if cell.strip()]
     assert cells[-4:] == [dict(tt="16.6", ss_hot="not run", ss_cold="not run",

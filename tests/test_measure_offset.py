@@ -8,8 +8,7 @@ import numpy
 import pytest
 
 from samphire.measure.offset import (OutsideSpan, duty_error, duty_errors, growing_value,
-                                     level_time,
-                                     log_scale, memory_free, output_resistance, secant_trip,
+                                     level_time, log_scale, memory_free, secant_trip,
                                      settled_value, spread, threshold, trip_point, window_means,
                                      worst)
 
@@ -247,24 +246,6 @@ def test_log_scale_of_a_linear_response_is_infinite():
 def test_log_scale_rejects_bad_input(slope, offset, response):
     with pytest.raises(ValueError):
         log_scale(slope, offset, response)
-
-
-# ----------------------------------------------------------------------------
-# output_resistance
-# ----------------------------------------------------------------------------
-@pytest.mark.parametrize("open_level, loaded_level, current, resistance", [
-    (0.7, 0.69822, 1e-6, 1780.0), (1e-6, 2.626e-3, -1e-6, 2625.0)])
-def test_output_resistance_of_a_high_and_a_low_driver(open_level, loaded_level, current,
-                                                      resistance):
-    assert output_resistance(open_level, loaded_level, current) == pytest.approx(resistance)
-
-
-@pytest.mark.parametrize("open_level, loaded_level, current", [
-    (0.7, 0.701, 1e-6), (0.7, 0.699, 0.0), (0.7, None, 1e-6), (0.7, "x", 1e-6)])
-def test_output_resistance_rejects_a_wrong_sign_or_garbled_level(open_level, loaded_level,
-                                                                 current):
-    with pytest.raises(ValueError):
-        output_resistance(open_level, loaded_level, current)
 
 
 # ----------------------------------------------------------------------------

@@ -183,27 +183,13 @@ them, as the lane does for its dummy bits), and any step finer than 4 ps
 (at ss_hot the error without mismatch, over two periods after the
 snapshot, read -6.90, -7.10 and -6.88 ps at 2, 4 and 7 ps).
 
-The samples run on a reduced deck. In a sample's deck the bench holds the
-code lines, the gate, the reset and the slave delay bias still, each a
-source that keeps one level from the start or a line that only resistors
-join to such sources. From those nets outwards, a leaf instance is static
-when the gates that it takes from outside are all static nets, it alone
-drives each net that it drives, and each of those sits within 1% of VDD of
-a rail in the run-in's snapshot. Its outputs then count as static. The
-static instances leave the deck with the wire loads and bench sources that
-only they reach. Each net by which they drive the rest is held by a
-resistor of its driver's output resistance from a source at the driver's
-own level. Both come from a DC operating point of the static instances
-alone, driven as in the samples, with the net unloaded and then with 1 uA
-drawn towards mid-rail, and the level must agree with the run-in's within
-1% of VDD. A bias cell always stays, because its output sits between the
-rails where its own mismatch sets it, and so does the reset inverter,
-whose output also drives a latch's pass gate. Every kept transistor keeps
-its own draw. The static logic is now the interpolator's weight and
-quadrant decoding (274 of 1,070 transistors), and 40 nets (``t1`` to
-``t15``, ``s0``, ``s1`` and ``s6`` with their complements, and the
-quadrant selects) are held through 1.31 to 3.56 kohm. ``--whole-deck``
-runs the samples on the whole deck instead.
+The samples run on the whole clock deck of 796 transistors. A reduced deck,
+with the interpolator's static weight and quadrant decoding taken out and
+its 40 nets held through their drivers' output resistance, was built and
+checked against the whole deck (section 5.2). Once that decoding moved into
+the training logic, the bench drives those lines itself through the
+logic's 1 kohm line drive, the reduction found no static logic left, and
+it was taken out of the bench.
 
 Sign-off runs the duty-cycle samples only at ff_cold (``DCD_CORNER``), where
 the untrimmed spread is widest: 21.7, 15.6, 17.0 and 33.0 ps at tt, ss_hot,
@@ -315,7 +301,9 @@ Seed    reduced  whole
 5108    0.04368  0.03918
 ======  =======  ========
 
-They agree within 0.011 ps, against the 0.2 ps allowed. A sample's deck has
+They agree within 0.011 ps, against the 0.2 ps allowed. The decoding has
+since left the deck altogether, so every sample now runs on the 796
+transistors that the reduced deck kept. A sample's deck has
 796 transistors instead of 1,070, and one sample's run cost 10.3 CPU s
 instead of 13.9 s (seed 5101, each deck timed alone on a machine shared with
 other runs). Over the 8 seeds the duty-cycle part cost 116 s reduced and

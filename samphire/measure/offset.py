@@ -215,21 +215,6 @@ def growing_value(times, values, time):
     return float(before + share * (after - before))
 
 
-def output_resistance(open_level, loaded_level, current):
-    """A driver's output resistance from its level unloaded and with current
-    drawn out of its output. Raises unless the level falls with the current."""
-    open_level = check_number(open_level, "open level")
-    loaded_level = check_number(loaded_level, "loaded level")
-    current = check_number(current, "current")
-    if current == 0:
-        raise ValueError("no current drawn")
-    resistance = (open_level - loaded_level) / current
-    if resistance <= 0:
-        raise ValueError("the output moved by %g V against %g A drawn"
-                         % (loaded_level - open_level, current))
-    return resistance
-
-
 # ----------------------------------------------------------------------------
 # Statistics
 # ----------------------------------------------------------------------------
