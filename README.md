@@ -108,7 +108,10 @@ alone, where its spread was widest. The strobe bench sweeps codes 0 to 128,
 | edges with a parked strobe / false edges at release | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
 | CPU time of the strobe / offset / resolve bench (s) | 1243 / 234 / 62 | 1221 / 211 / 59 | 1291 / 273 / 66 | 1178 / 1323 / 74 | 15 / 3 (12 more at one corner) / 1.5 min |
 
-The settled duty-cycle error fell from 2.1 to 3.0 ps to 0.2 to 0.4 ps
+`make dcd` ran the duty-cycle samples at every locked corner on commit
+4d18d7b (`doc/duty_cycle.rst`, generated): 21.88, 16.78, 17.47 and 34.33 ps
+at 3 sigma at tt, ss_hot, ss_cold and ff_cold, against the 3 ps budget
+(strobe_dcd). The settled duty-cycle error fell from 2.1 to 3.0 ps to 0.2 to 0.4 ps
 because the strobe sweep's cut clock tree now keeps the clkb balance load.
 `make strobe_full` swept all 256 codes at every locked corner on commit
 b736080 (`doc/strobe_full_*.rst`, generated): the steps of quadrants 2 and 3
