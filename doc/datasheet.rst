@@ -250,17 +250,25 @@ package-on-package channel's echo is 18.9% of its main cursor at 2.5 UI.
 =============
 
 Every row of the specification that is not met, and every part that is not
-built yet, stands on ``signoff/pending`` with its reason. The logic's
-OpenROAD flow, the package-on-package lane and the planted faults are not
-built yet. The trained DFE weight misses the brute-force optimum by more
-than one step on some corners, because the weight figure is flat to within
-one or two strobe codes over many tap codes and the scan stops on that
-plateau. Two logic bench cases miss on the tt parameters of the cases
-(board and flat_top). The sampling clock's duty-cycle error with mismatch is
-five to eleven times its 3 ps budget (strobe_dcd), so the DFE loop does not
-settle at tt and ff_cold when clk_b leads by that error (dfe_loop_slack).
-The lane, model, strobe, offset and logic benches and a whole CI run exceed
-their CPU budgets. The crossed corners (section 4.1 of the design notes and
-``doc/crossed_corners.rst``) miss offset_3sigma at ff_hot_low and ss_rc_low
-and the loop slack wherever the lead is large, and the wire-load run
-(``doc/wire_loads.rst``) lacks the offset bench (stopped for time) and the strobe bench at ss_cold+w2 (operating point), while every row it judged and that was met before held with doubled wire loads, apart from weight_optimum_pop at tt (0 to 5 steps).
+built yet, stands on ``signoff/pending`` with its reason and the run that it
+cites. The logic's OpenROAD flow, the package-on-package lane and the
+planted faults are not built yet. The trained DFE weight misses the
+brute-force optimum by more than one step at some corners, because the
+weight figure is flat to within one or two strobe codes over many tap codes
+and the scan stops on that plateau. Two logic bench cases miss on the tt
+parameters of the cases (board and flat_top). The sampling clock's
+duty-cycle error with mismatch is 16.8 to 34.3 ps at 3 sigma over the
+corners against its 3 ps budget (strobe_dcd), so the DFE loop, measured
+with clk_b early by that error, misses its slack at tt (-5.3 ps) and
+ff_cold (-18.6 ps). From bit 0 of the burst, clk_b departs from the
+midpoint of the clk_a edges by up to 13.1 ps and clk_a drifts against the
+data by up to 4.8 ps (ss_hot), against 3 ps and 1 ps, because the board
+channel's slow tail offsets the strobe after its static preamble. The
+whole CI run takes 204 CPU minutes, over its budget, and the lane at
+ff_cold, the model, strobe, offset and logic benches exceed their own
+allotments. The crossed corners (section 4.1 of the design notes and
+``doc/crossed_corners.rst``) and the wire-load runs of the lane, model and
+resolve benches (``doc/wire_loads.rst``) predate the current strobe path
+and resolve deck. With doubled wire loads the offset held 15 mV at every
+corner and the strobe bench missed its settle check at ss_cold by two
+codes (``doc/wire_loads_offset.rst``, ``doc/wire_loads_strobe_ss_cold.rst``).
