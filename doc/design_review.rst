@@ -374,7 +374,7 @@ clock_drift and the weight rows).
        3 ps aperture. A run that never settles fails.
      - resolve loop_slack_ps at every corner: -5.26, 4.34, 0.31 and -18.59
        ps at tt, ss_hot, ss_cold and ff_cold with each corner's untrimmed
-       duty-cycle lead (schematic, by hand before the sign-off run); post
+       duty-cycle lead (schematic, clean-clone sign-off run at cf6dec8); post
        script tests with late settling.
    * - C9
      - Pending reasons contradicted the run that they cited.
