@@ -19,9 +19,10 @@ import numpy
 from scipy import optimize, signal
 
 from samphire import channel, netlist, spice, strobe, strobe_lines
-from samphire.lane import (BIAS, CODE_OHMS, CONTROL_EDGE, DRAM_EDGE,
+from samphire.lane import (BIAS, CONTROL_EDGE, DRAM_EDGE,
                            DRAM_OHMS, DRAM_PAD, OPERATING_POINT, SOURCE_OHMS,
-                           STROBE_START, T_TOGGLE, TCK, UI, bias_sinks, held_state, pwl)
+                           STROBE_START, T_TOGGLE, TCK, UI, bias_sinks, code, held_state, pwl,
+                           static)
 from samphire.measure.bits import check_number, check_waveform
 from samphire.measure.latency import crossings
 from samphire.measure.resolve import trip_point
@@ -85,22 +86,10 @@ COMMAND = "python3 -m samphire.characterise --corner {corner} --write tests/case
 # ----------------------------------------------------------------------------
 # Deck pieces
 # ----------------------------------------------------------------------------
-def static(node, value, ohms=CODE_OHMS):
-    return ["v%s %s_src 0 %.5g" % (node, node, value),
-            "r%s %s_src %s %g" % (node, node, node, ohms)]
-
-
-def code_lines(prefix, value, width, vdd):
-    lines = []
-    for bit in range(width):
-        lines += static("%s%d" % (prefix, bit), vdd if (value >> bit) & 1 else 0.0)
-    return lines
-
-
 def odt_sources(odt_code, vdd):
     if not 0 < odt_code < 32:
         raise ValueError("ODT code %r is outside 1 to 31" % (odt_code,))
-    return code_lines("odt", odt_code, 5, vdd) + static("odt_en", vdd)
+    return code("odt", odt_code, 5, vdd) + static("odt_en", vdd)
 
 
 def finish(lines, control):
@@ -169,7 +158,7 @@ def pulse_deck(ctx, name, odt_code, tstop):
              "cpad dq 0 {%s}" % PAD_CAP,
              "xodt odt0 odt1 odt2 odt3 odt4 odt_en dq vddq vdd 0 dqs_odt"]
     lines += odt_sources(odt_code, vdd)
-    lines += static("vref", VREF, 500.0) + code_lines("tc", 0, 5, vdd)
+    lines += static("vref", VREF, 500.0) + code("tc", 0, 5, vdd)
     lines += static("tap_p", 0.0) + static("tap_n", vdd)
     for side in ("a", "b"):
         lines += bias_sinks({node + side: BIAS[node + side] for node in ("ibias_", "iref_")})
@@ -375,8 +364,7 @@ def slice_deck(ctx, title, pad_low, pad_high, step_time, clock_time, tstop, prob
              "rpad pad_src in %g" % PAD_OHMS,
              "cpad in 0 {%s}" % PAD_CAP]
     lines += bias_sinks({node: BIAS[node] for node in ("ibias_a", "ibias_b", "iref_a", "iref_b")})
-    for bit in range(5):
-        lines += static("code%d" % bit, vdd if (SLICE_CODE >> bit) & 1 else 0.0, TAP_CODE_OHMS)
+    lines += code("code", SLICE_CODE, 5, vdd, TAP_CODE_OHMS)
     lines += clock_lines("a", [] if clock_time is None else [(clock_time, vdd)], vdd)
     lines += clock_lines("b", [], vdd)
     lines += ["xpair in vref clk_a clk_b code0 code1 code2 code3 code4 ibias_a ibias_b"

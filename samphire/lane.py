@@ -288,10 +288,10 @@ def control(node, start, events, ohms=SOURCE_OHMS):
             "r%s %s_src %s %g" % (node, node, node, ohms)]
 
 
-def code(prefix, value, width, vdd):
+def code(prefix, value, width, vdd, ohms=CODE_OHMS):
     lines = []
     for bit in range(width):
-        lines += static("%s%d" % (prefix, bit), vdd if (value >> bit) & 1 else 0.0)
+        lines += static("%s%d" % (prefix, bit), vdd if (value >> bit) & 1 else 0.0, ohms)
     return lines
 
 
