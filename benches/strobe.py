@@ -159,54 +159,21 @@ def outputs(cell):
     path = ROOT / "cells" / (cell + ".sch")
     if not path.exists():
         raise spice.SimulationError("no schematic %s" % path)
-    pins = re.findall(r"\{devices/opin\.sym\}[^\n]*?lab=(\w+)", path.read_text())
-    if not pins:
-        raise spice.SimulationError("%s has no output pin" % path)
-    return [pin.lower() for pin in pins]
+    try:
+        return netlist.schematic_outputs(path)
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from error
 
 
 def sweep_tree(ctx):
     """The clock tree cut to what drives clk and clkb and loads their nets,
     for the sweep, written to the run folder; returns its path.
 
-    The kept outputs' fan-in is walked back through the leaf cells, and
-    every cell with an input on a kept output or one of those inner nets
-    stays as their load. The clkb balance dummies and the divider's clock
-    inverter are kept, and the dividers, the word clock drive and
-    word_valid go. The ports stay as they are.
+    The clkb balance dummies and the divider's clock inverter are kept, and
+    the dividers, the word clock drive and word_valid go. The ports stay as
+    they are.
     """
-    cells = netlist.parse(Path(ctx.netlist).read_text())
-    tree_ports, lines = netlist.parse((spice.LEVELS / "clk_tree.sp").read_text())["clk_tree"]
-    tree_ports = [port.lower() for port in tree_ports]
-    calls = []
-    for line in lines:
-        cell = netlist.subcircuit_call(line)
-        if cell is None:
-            continue
-        if cell not in cells:
-            raise spice.SimulationError("clk_tree calls %s, which is not a leaf cell" % cell)
-        pins = dict(zip((port.lower() for port in cells[cell][0]),
-                        (net.lower() for net in netlist.element_nodes(line))))
-        driven = {pins[pin] for pin in outputs(cell)}
-        calls.append((line, driven, set(pins.values()) - driven))
-    kept = {port for port in tree_ports if port in SWEEP_OUTPUTS}
-    if not kept:
-        raise spice.SimulationError("clk_tree has none of the ports %s" % (SWEEP_OUTPUTS,))
-    chosen, grown = set(), True
-    while grown:
-        grown = False
-        for number, (line, driven, inputs) in enumerate(calls):
-            if number not in chosen and driven & kept:
-                chosen.add(number)
-                kept |= inputs - set(tree_ports) - netlist.GROUND
-                grown = True
-    for number, (line, driven, inputs) in enumerate(calls):
-        if inputs & kept:
-            chosen.add(number)
-    body = [calls[number][0] for number in sorted(chosen)]
-    nets = set().union(*(set(netlist.element_nodes(line)) for line in body))
-    body += [line for line in lines if netlist.subcircuit_call(line) is None
-             and set(netlist.element_nodes(line)) <= nets | netlist.GROUND]
+    tree_ports, body = characterise.clock_tree_cut(ctx, SWEEP_OUTPUTS)
     path = Path(ctx.workdir) / "clk_tree_sweep.sp"
     path.write_text("\n".join([".subckt clk_tree " + " ".join(tree_ports)] + body
                               + [".ends clk_tree"]) + "\n")

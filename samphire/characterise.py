@@ -606,16 +606,9 @@ def strobe_source(pin, sign, vddq, toggle, cycles, static):
     return lines
 
 
-def sampling_tree(ctx):
-    """clk_tree cut to what drives clk and clkb and their loads, written
-    to the strobe run folder; returns its path.
-
-    The word clock divider and word_valid go, because the strobe runs read
-    clk_a and clk_b alone. The divider's clock inverter on gclk and the
-    eight clkb dummies stay, so clk and clkb keep their balance. The
-    divider's clock pins are lumped on dclk, because without them its
-    inverter loaded gclk less and every clock edge came 0.1 ps later.
-    """
+def clock_tree_cut(ctx, kept=TREE_OUTPUTS):
+    """clk_tree's ports and the lines that drive the ports in kept, with
+    their loads (netlist.driving_cut over the leaf cells' output pins)."""
     cells = netlist.parse(Path(ctx.netlist).read_text())
     ports, lines = netlist.parse((spice.LEVELS / "clk_tree.sp").read_text())["clk_tree"]
 
@@ -628,7 +621,20 @@ def sampling_tree(ctx):
         driven = {wired[pin] for pin in netlist.schematic_outputs(CELL_DIR / (cell + ".sch"))}
         return driven, set(wired.values()) - driven
 
-    body = netlist.driving_cut(ports, lines, pins, TREE_OUTPUTS)
+    return ports, netlist.driving_cut(ports, lines, pins, kept)
+
+
+def sampling_tree(ctx):
+    """clk_tree cut to what drives clk and clkb and their loads, written
+    to the strobe run folder; returns its path.
+
+    The word clock divider and word_valid go, because the strobe runs read
+    clk_a and clk_b alone. The divider's clock inverter on gclk and the
+    eight clkb dummies stay, so clk and clkb keep their balance. The
+    divider's clock pins are lumped on dclk, because without them its
+    inverter loaded gclk less and every clock edge came 0.1 ps later.
+    """
+    ports, body = clock_tree_cut(ctx)
     net, load = DIVIDER_PINS
     if not any(net in netlist.element_nodes(line) for line in body):
         raise spice.SimulationError("the cut clk_tree has no net %s for the divider's pins" % net)
