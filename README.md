@@ -27,12 +27,12 @@ each corner, closes its loops.
 ## Results
 
 The figures below come from the schematic (transistor netlists with the
-0.15 fF wire loads, no layout) and from the link model, from the two
-`signoff run`s that `.ci/run` made on clean clones at commits cf6dec8 and
-a6418e0 with an empty HOME. Both passed: `make check` ended with SIGNOFF
-OPEN, because everything that failed stands on `signoff/pending`. The two
-runs gave the same figures in every row, and the CPU times below are those
-of the later run. Each lane run simulates
+0.15 fF wire loads, no layout) and from the link model, from the three
+`signoff run`s that `.ci/run` made on clean clones at commits cf6dec8,
+a6418e0 and de31b97 with an empty HOME. All three passed: `make check`
+ended with SIGNOFF OPEN, because everything that failed stands on
+`signoff/pending`. The three runs gave the same figures in every row, and
+the CPU times below are those of the last run. Each lane run simulates
 one burst, so 128 read bits and 32 write bits were compared at each corner,
 which proves no low error rate. The lane's codes are those that the
 training logic found on the model at the same corner for the lane's own bit.
@@ -56,7 +56,7 @@ The lane bench's figures are listed below for each corner.
 | word framing against an alignment search (bits) | 0 | 0 | 0 | 0 | 0 (own row) |
 | trained codes: Vref / tap / strobe | 44 / 16 / 219 | 43 / 12 / 151 | 42 / 16 / 62 | 47 / 19 / 14 | from the logic |
 | ODT code (ohm) | 16 (39.5) | 20 (40.5) | 18 (40.7) | 12 (41.0) | nearest 40 ohm |
-| CPU time of the bench, whole / transient (s) | 858 / 549 | 775 / 510 | 871 / 541 | 1255 / 946 | 15 min |
+| CPU time of the bench, whole / transient (s) | 704 / 477 | 645 / 445 | 736 / 485 | 1107 / 868 | 15 min |
 
 The write margin is set by the 1 side, which sits closer to VDDQ/4 than the
 0 side at every corner. The model bench's figures are listed below. The
@@ -72,13 +72,13 @@ and a third byte with the closed bit on the board channel.
 | closed bit flagged, and no other | 1 | 1 | 1 | 1 | 1 |
 | timing margin at an estimated 1e-12 (UI) | 0.602 | 0.616 | 0.582 | 0.603 | 0.15 or more (stretch) |
 | training time of a byte (us) | 112 | 87 | 99 | 131 | 20 or less (stretch, not met) |
-| CPU time of the bench (s) | 248 | 226 | 280 | 251 | 3 min (not met, pending) |
+| CPU time of the bench (s) | 222 | 189 | 246 | 229 | 3 min (not met, pending) |
 
 The margin at 1e-12 is an estimate that assumes 2 mV rms input noise, 1 ps
 rms random jitter, random data and correct previous decisions.
 
 The logic bench gave 2 failed cases of 14 (listed on `signoff/pending`),
-cal_fail_flagged = 1 and 0 unknown outputs after reset in Icarus, in 136
+cal_fail_flagged = 1 and 0 unknown outputs after reset in Icarus, in 114
 CPU seconds. Its cases still carry the tt block parameters of the circuits
 before the receiver and strobe repairs.
 
@@ -108,7 +108,7 @@ alone, where its spread was widest. The strobe bench sweeps codes 0 to 128,
 | sampling-point drift against the DQ path per 10 C (ps) | 0.22 | 0.49 | 1.57 | 0.33 | |
 | temperature step that moves it by 0.05 UI (C) | 241 | 107 | 33 | 158 | |
 | edges with a parked strobe / false edges at release | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
-| CPU time of the strobe / offset / resolve bench (s) | 1190 / 250 / 70 | 1137 / 231 / 58 | 1264 / 275 / 69 | 1169 / 1285 / 77 | 15 / 3 (12 more at one corner) / 1.5 min |
+| CPU time of the strobe / offset / resolve bench (s) | 1043 / 184 / 48 | 1011 / 163 / 45 | 1092 / 206 / 51 | 977 / 1112 / 59 | 15 / 3 (12 more at one corner) / 1.5 min |
 
 `make dcd` ran the duty-cycle samples at every locked corner on commit
 4d18d7b (`doc/duty_cycle.rst`, generated): 21.88, 16.78, 17.47 and 34.33 ps
@@ -120,16 +120,17 @@ b736080 (`doc/strobe_full_*.rst`, generated): the steps of quadrants 2 and 3
 lie within 0.044 ps of those of quadrants 0 and 1, with no reversal and no
 settle failure.
 
-The benches print their own CPU time. In the last whole run, at a6418e0,
-the lane bench took 775 to 1,255 CPU seconds a corner, the model bench 226
-to 280, the strobe bench 1,137 to 1,264, the offset bench 231 to 275 (1,285
-at ff_cold with the duty-cycle samples), the resolve bench 58 to 77 and the
-logic bench 136, 11,975 CPU seconds for the benches in all. The whole
-`.ci/run` took 200 CPU minutes (11,992 s of user and system time from
-`/usr/bin/time`) and 30:12 (mm:ss) on this 8-core machine, at a load of
-about 11.5. The run at cf6dec8 took 204 CPU minutes and 30:18. Both are over
-the 170 CPU minutes that leave room for the flow and the faults, and at the
-200 that a 2-core CI machine allows, and they are listed (ci_cpu, with the
+The benches print their own CPU time. In the last whole run, at de31b97,
+the lane bench took 645 to 1,107 CPU seconds a corner, the model bench 189
+to 246, the strobe bench 977 to 1,092, the offset bench 163 to 206 (1,112
+at ff_cold with the duty-cycle samples), the resolve bench 45 to 59 and the
+logic bench 114, 10,183 CPU seconds for the benches in all. The whole
+`.ci/run` took 170 CPU minutes (10,195 s of user and system time from
+`/usr/bin/time`) and 25:02 (mm:ss) on this 8-core machine. The runs at
+cf6dec8 and a6418e0, with the same figures in every row, took 204 and 200
+CPU minutes (30:18 and 30:12), so the same work costs 170 to 204 CPU
+minutes on this machine. That spread reaches past the 170 CPU minutes that
+leave room for the flow and the faults, and it is listed (ci_cpu, with the
 benches' own rows). The run before this work, at 4d501dd, took 528 CPU
 minutes.
 
