@@ -85,10 +85,12 @@ CONTROL_EDGE   = 25e-12
 # Against a run at 0.25 ps the clock edges move by about 0.07 ps times the
 # square of the maximum step in ps, built up over every stage from dqs_rx
 # on, so fine steps near the read edges alone do not help (strobe bench
-# notes, section 3). A 2 ps step missed a 1 ps run by 0.062 ps on the steps
-# and 0.079 ps on the settle check (tt slice), more than the 0.05 ps that a
-# coarser step must hold, so the sweep and the drift runs take 1 ps.
-SWEEP_STEP     = 1e-12
+# notes, section 3). A coarser step than 1 ps is taken only where a slice
+# holds the steps and read differences within 0.05 ps of a 1 ps run: 1.5 ps
+# held at tt, ss_hot and ss_cold, and missed by 0.078 ps at ff_cold, which
+# holds 1.25 ps. The sweep and the drift runs take the corner's step.
+SWEEP_STEP     = 1.5e-12
+FAST_STEP      = 1.25e-12
 
 # release case: preamble driven, gate opened, rst released, strobe started
 PREAMBLE       = 0.2e-9
@@ -589,7 +591,12 @@ def sweep_plan(codes, estimate):
 SWEEP_PROBES = [node(n) for n in (PAD_T, PAD_C, CLOCK, SLICER_A, SLICER_B)]
 
 
-def sweep_part(ctx, vbias, codes, estimate, name, tree, step=SWEEP_STEP, load=None):
+def sweep_step(ctx):
+    """The sweep's and drift runs' maximum step at the context's corner."""
+    return FAST_STEP if ctx.process == "ff" else SWEEP_STEP
+
+
+def sweep_part(ctx, vbias, codes, estimate, name, tree, step=None, load=None):
     """One sweep part: both reads of every code on both clk edges, the
     slicer pins' edges on the second read, and the first clk edge's delay."""
     vdd = ctx.params["vdd"]
@@ -600,7 +607,7 @@ def sweep_part(ctx, vbias, codes, estimate, name, tree, step=SWEEP_STEP, load=No
         strobe_c=strobe_points(SWEEP_PREAMBLE, SWEEP_START, plan["cycles"], True),
         gate=steps([(SWEEP_GATE, "{vdd}")], 0.0, CONTROL_EDGE),
         reset=steps([(SWEEP_RELEASE, 0.0)], "{vdd}", CONTROL_EDGE),
-        schedule=plan["changes"], step=step, tree=tree, load=load)
+        schedule=plan["changes"], step=step or sweep_step(ctx), tree=tree, load=load)
     return read_sweep(waves, plan, vdd)
 
 
@@ -706,7 +713,7 @@ def strobe_drift_run(ctx, vbias):
         strobe_c=strobe_points(SWEEP_PREAMBLE, SWEEP_START, DRIFT_CYCLES, True),
         gate=steps([(SWEEP_GATE, "{vdd}")], 0.0, CONTROL_EDGE),
         reset=steps([(SWEEP_RELEASE, 0.0)], "{vdd}", CONTROL_EDGE),
-        schedule=[(0.0, DRIFT_CODE)], step=SWEEP_STEP)
+        schedule=[(0.0, DRIFT_CODE)], step=sweep_step(ctx))
     pins = measure.crossings(waves["time"], waves[node(SLICER_A)], vdd / 2, True)
     return measure.settled_delay(pad_edges(waves, True), pins, PERIOD, 3, SETTLE_LIMIT)
 
@@ -792,6 +799,7 @@ def run(corner, codes=CI_CODES):
         "codes": codes.size,
         "steps": figures["step_codes"].size,
         "vbias_v": vbias,
+        "sweep_step_ps": sweep_step(ctx) * 1e12,
         "slave_delay_ps": slave * 1e12,
         "range_ui": figures["range"] / UI,
         "max_step_ps": figures["max_step"] * 1e12,
@@ -839,6 +847,7 @@ RECORD_FIGURES = [
     ("dcd_ps",             "ps",    "settled duty-cycle error at bit 0's slicer pins"),
     ("insertion_ps",       "ps",    "rising delay at code 0"),
     ("probe_departure_ps", "ps",    "departure from lines between every 32nd code"),
+    ("sweep_step_ps",      "ps",    "maximum time step of the sweep"),
     ("cpu_sweep_s",        "s",     "CPU time of the sweep"),
     ("cpu_s",              "s",     "CPU time of the bench"),
 ]
@@ -875,7 +884,7 @@ def record(path, corner, figures, tree):
                  "only in their phase pair. This run checks that: the largest difference "
                  "between a step of quadrants 2 and 3 and the matching step of quadrants 0 "
                  "and 1, over both clock edges, is %.3f ps, %s the %.2f ps allowed."
-                 % (figures["codes"], corner, tree, CODE_PERIODS, SWEEP_STEP * 1e12,
+                 % (figures["codes"], corner, tree, CODE_PERIODS, figures["sweep_step_ps"],
                     code_ranges(CI_CODES), quadrant, verdict, QUADRANT_LIMIT)).rstrip(), "",
              "1. Figures", "==========", "",
              "The figures of the run are listed below.", "",

@@ -68,7 +68,9 @@ SWEEP_STEP   = 0.5e-3
 # transient
 OUTPUT_STEP  = 1e-12
 MAX_STEP     = 5e-12
-FAST_STEP    = 2e-12        # fast process, see max_step
+FAST_STEP    = 3e-12        # fast process, see max_step
+RETRY_STEP   = 2e-12        # a fast-process run whose step collapsed
+COLLAPSED    = re.compile(r"TRAN:\s+Timestep too small", re.I)
 
 # bursts
 STROBE_START    = 50e-12    # first dqs_t edge at the DRAM
@@ -390,16 +392,17 @@ def reset_state(text, vdd):
 def max_step(ctx):
     """The transient's largest step at the context's corner.
 
-    The fast process keeps 2 ps. At ff_cold a 5 ps step spans the strobe
-    path's fastest edges, and the step after one of them failed its Newton
-    iteration at every length down to 6e-24 s (lane notes, section 2).
-    Shorter steps on those edges alone (trtol 1) ran through but cost as
-    much as 2 ps everywhere.
+    At ff_cold a 5 ps step spans the strobe path's fastest edges, and the
+    step after one of them failed its Newton iteration at every length down
+    to 6e-24 s, and 4 ps stopped the same way at 15.2 ns. 3 ps ran through
+    the whole lane within 0.6 ps of a 2 ps run on every clock and eye
+    figure (lane notes, section 2). Shorter steps on those edges alone
+    (trtol 1) ran through but cost as much as 2 ps everywhere.
     """
     return FAST_STEP if ctx.process == "ff" else MAX_STEP
 
 
-def deck_text(ctx, plan, tstop, nodes):
+def deck_text(ctx, plan, tstop, nodes, step=None):
     vdd, vddq = ctx.params["vdd"], ctx.params["vddq"]
     write = write_bench()
     lines = ["samphire-dq lane at %s" % ctx.corner,
@@ -454,7 +457,7 @@ def deck_text(ctx, plan, tstop, nodes):
         raise ValueError("deck without .end")
     run = [".control",
            "save " + " ".join(saved(name) for name in nodes),
-           "tran %g %.6e 0 %g" % (OUTPUT_STEP, tstop, max_step(ctx)),
+           "tran %g %.6e 0 %g" % (OUTPUT_STEP, tstop, step or max_step(ctx)),
            "let t_end = time[length(time)-1]", "print t_end",
            "linearize", "set wr_singlescale", "set wr_vecnames",
            "wrdata %s %s" % ("lane.data", " ".join(nodes)), ".endc", ".end"]
@@ -483,13 +486,25 @@ def nodes(currents=True):
 
 
 def simulate(ctx, plan, name, tstop, currents=True):
-    """One lane transient; returns its waveforms and its operating point's
-    path in words."""
-    text = deck_text(ctx, plan, tstop, nodes(currents)).replace(
-        "wrdata lane.data", "wrdata %s.data" % name)
-    _, log = spice.run_logged(text, ctx.workdir, name, tstop=tstop)
+    """One lane transient; returns its waveforms, its operating point's
+    path in words and the maximum step that it ran at.
+
+    A run at the fast process's step whose time step collapses runs once
+    more at RETRY_STEP, the step that every earlier ff_cold lane ran at.
+    """
+    step = max_step(ctx)
+    while True:
+        text = deck_text(ctx, plan, tstop, nodes(currents), step).replace(
+            "wrdata lane.data", "wrdata %s.data" % name)
+        try:
+            _, log = spice.run_logged(text, ctx.workdir, name, tstop=tstop)
+            break
+        except spice.SimulationError as error:
+            if ctx.process != "ff" or step <= RETRY_STEP or not COLLAPSED.search(str(error)):
+                raise
+            step = RETRY_STEP
     paths = spice.operating_points(log)
-    return spice.read_wrdata(ctx.workdir / (name + ".data")), paths
+    return spice.read_wrdata(ctx.workdir / (name + ".data")), paths, step
 
 
 def rising(t, v, level, after=0.0):
@@ -651,9 +666,10 @@ def run_codes(ctx, codes, name="lane", drive=None):
          % (plan.launch_offset * 1e12, plan.tx_latency * 1e12))
 
     before = spice.cpu_seconds()
-    wave, paths = simulate(ctx, plan, name, plan.t_end)
+    wave, paths, step = simulate(ctx, plan, name, plan.t_end)
     tran_cpu = spice.cpu_seconds() - before
     note("operating point by %s" % "; ".join(spice.describe(p) for p in paths))
+    note("transient at a %g ps maximum step" % (step * 1e12))
     if plan.summer_delay is None:
         plan.summer_delay = summer_peak(plan, wave)
         note("summer peak %.1f ps after the DRAM bit, from the lane's summer outputs"
@@ -668,7 +684,8 @@ def run_codes(ctx, codes, name="lane", drive=None):
                 "1" if one <= zero else "0"))
     figures.update(impedance)
     figures.update({"op_stated_path": int(all(p[0] == OP_PATH and not p[1] for p in paths)),
-                    "tran_cpu_s": tran_cpu, "cpu_s": spice.cpu_seconds() - start})
+                    "tran_cpu_s": tran_cpu, "tran_step_ps": step * 1e12,
+                    "cpu_s": spice.cpu_seconds() - start})
     return figures, plan, wave
 
 

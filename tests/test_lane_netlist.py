@@ -126,14 +126,14 @@ def test_step_limit_is_5_ps_except_at_the_fast_process(ctx, text):
     assert " 0 5e-12\n" in text
     fast = spice.Context("lane_netlist", "ff_cold", cells=lane.LEAF_CELLS)
     slow = spice.Context("lane_netlist", "ss_hot", cells=lane.LEAF_CELLS)
-    assert lane.max_step(fast) == 2e-12
+    assert lane.max_step(fast) == 3e-12
     assert lane.max_step(slow) == 5e-12
 
 
 def test_step_limit_follows_signoff_process(monkeypatch, ctx):
     monkeypatch.setattr(ctx, "under_signoff", True)
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
-    assert lane.max_step(ctx) == 2e-12
+    assert lane.max_step(ctx) == 3e-12
     monkeypatch.delenv("SIGNOFF_PROCESS")
     with pytest.raises(KeyError):
         lane.max_step(ctx)

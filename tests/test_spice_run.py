@@ -265,17 +265,49 @@ def test_a_deck_run_once_returns_its_own_log(tmp_path, monkeypatch):
     assert not (tmp_path / "lane_gmin.log").exists()
 
 
-def test_lane_reads_the_operating_point_of_the_retry(tmp_path, monkeypatch):
+class LaneCorner:
+    def __init__(self, workdir, process):
+        self.workdir, self.process = workdir, process
+
+
+PLAIN_DECK = "title\n.option rshunt=1e9 klu\n"
+
+
+def lane_decks(monkeypatch, deck=PLAIN_DECK):
+    """lane.simulate with a deck that names its maximum step only."""
     from samphire import lane
-
-    class Corner:
-        workdir = tmp_path
-
-    fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED), log(GMIN_COMPLETED, SOLUTION, END)])
-    monkeypatch.setattr(lane, "deck_text", lambda ctx, plan, tstop, nodes: SOURCE_DECK)
+    monkeypatch.setattr(lane, "deck_text",
+                        lambda ctx, plan, tstop, nodes, step: deck + "* step %g\n.end\n" % step)
     monkeypatch.setattr(lane.spice, "read_wrdata", lambda path: {"time": [0.0, TSTOP]})
-    _, paths = lane.simulate(Corner(), lane.Plan(), "lane", TSTOP)
+    return lane
+
+
+def test_lane_reads_the_operating_point_of_the_retry(tmp_path, monkeypatch):
+    lane = lane_decks(monkeypatch, SOURCE_DECK.replace(".end\n", ""))
+    fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED), log(GMIN_COMPLETED, SOLUTION, END)])
+    _, paths, step = lane.simulate(LaneCorner(tmp_path, "tt"), lane.Plan(), "lane", TSTOP)
     assert paths == [("dynamic gmin", [])]
+    assert step == 5e-12
+
+
+def test_fast_lane_whose_step_collapsed_runs_again_at_2_ps(tmp_path, monkeypatch):
+    lane = lane_decks(monkeypatch)
+    decks = fake_ngspice(monkeypatch, [log(SOLUTION, ABORTED, END), log(SOLUTION, END)])
+    _, _, step = lane.simulate(LaneCorner(tmp_path, "ff"), lane.Plan(), "lane", TSTOP)
+    assert step == 2e-12
+    assert "* step 3e-12" in decks[0] and "* step 2e-12" in decks[1]
+
+
+@pytest.mark.parametrize("process, first, logs", [
+    ("tt", log(SOLUTION, ABORTED, END), 1),
+    ("ff", log(OP_FAILED), 1),
+    ("ff", log(SOLUTION, ABORTED, END), 2)])
+def test_lane_fails_a_collapse_it_does_not_retry(tmp_path, monkeypatch, process, first, logs):
+    lane = lane_decks(monkeypatch)
+    decks = fake_ngspice(monkeypatch, [first, log(SOLUTION, ABORTED, END)])
+    with pytest.raises(spice.SimulationError):
+        lane.simulate(LaneCorner(tmp_path, process), lane.Plan(), "lane", TSTOP)
+    assert len(decks) == logs
 
 
 def test_characterisation_takes_a_retry_that_completed(tmp_path, monkeypatch):

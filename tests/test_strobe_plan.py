@@ -198,6 +198,18 @@ def test_lumped_bit_refuses_a_buffer_output_that_drives_more(levels, monkeypatch
 
 
 # ----------------------------------------------------------------------------
+# Time step
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("process, step", [("tt", 1.5e-12), ("ss", 1.5e-12), ("ff", 1.25e-12)])
+def test_sweep_step_follows_the_process(process, step):
+    class Corner:
+        pass
+    corner = Corner()
+    corner.process = process
+    assert strobe.sweep_step(corner) == step
+
+
+# ----------------------------------------------------------------------------
 # Record of a full sweep
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("quadrant, verdict", [(-0.034, "within"), (0.051, "outside")])

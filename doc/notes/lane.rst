@@ -44,7 +44,7 @@ its one method. A run fails when its operating point or its transient fails,
 not when ngspice warns that a fallback was needed.
 
 At ff_cold the transient stops at a 5 ps maximum step, so the fast process
-runs at 2 ps. A slice of the lane deck at ff_cold with the codes that the
+runs at 3 ps, and a run whose step collapses runs once more at 2 ps. A slice of the lane deck at ff_cold with the codes that the
 logic trained there (strobe 16, Vref 47, tap 23, development run at
 f4a4e8a) stopped at 5.003 ns with 'Timestep too small' and 'trouble with
 node dq'. Its saved time points show 5 ps steps up to the last accepted
@@ -84,8 +84,35 @@ the strobe path's edges ran through, and they cost as much as a 2 ps limit
 everywhere. trtol 1 at every corner took 42% more CPU
 on a 6 ns slice at tt (153 s against 108 s), so it was not taken. The
 strobe path's edges at ff_cold are those of the kit's fast logic, which is
-no fault of the circuit, so the fast process keeps its 2 ps step and the
+no fault of the circuit, so the fast process kept a 2 ps step and the
 other corners 5 ps.
+
+The whole ff_cold lane was then run at 4 ps and 3 ps on the codes of the
+clean-clone sign-off run at de31b97 (strobe 14, Vref 47, tap 19, slave
+bias 0.2962 V). 4 ps stopped at 15.17 ns with 'Timestep too small'. 3 ps
+ran through in 9,570 time points against 13,524 at 2 ps, and the table
+below compares it with the sign-off run at 2 ps.
+
+==========================  ==========  ==========
+Figure                      2 ps        3 ps
+==========================  ==========  ==========
+read_errors / read_bits     0 / 128     0 / 128
+write_errors / write_bits   0 / 32      0 / 32
+eye_width_ui                0.5519      0.5478
+eye_centre_a_ps             10.19       9.57
+eye_centre_b_ps             9.89        9.29
+clock_spacing_error_ps      6.60        6.13
+clock_drift_ps              2.58        2.78
+latency_ns                  1.938       1.939
+energy_pj_bit               0.3045      0.3046
+write_eye_width_ui          0.5730      0.5743
+==========================  ==========  ==========
+
+Every figure moved by less than the 5 ps step moves the typical corner
+against 1 ps (section 2, first paragraph), so the fast process runs at
+3 ps. A different code can still meet an edge that collapses the step, as
+4 ps did, so such a run is repeated at 2 ps, and the lane prints the step
+that it ran at (``tran_step_ps``).
 
 After the slave-bias search was made exact, the slave bias at ss_cold moved
 from 0.3505 V to 0.3514 V, and source stepping then failed on both the lane
@@ -262,5 +289,6 @@ fix.
      - A step spanned the strobe path's fastest edges, and the step after
        failed its Newton iteration at every length. dq is the first node
        of the IP in the matrix's order.
-     - The fast process keeps a 2 ps step, which costs no more than any
-       setting that ran through at 5 ps (section 2).
+     - The fast process runs at a 3 ps step, which held every lane figure
+       within 0.6 ps of a 2 ps run, and a run whose step collapses is
+       repeated at 2 ps (section 2).

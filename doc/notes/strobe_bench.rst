@@ -232,8 +232,36 @@ Time step   CPU (s)  Edge      Step      Settle    Duty
 ==========  =======  ========  ========  ========  ========
 
 No step coarser than 2 ps holds, and 2 ps itself lies 0.062 ps from the
-1 ps run on the steps and 0.079 ps on the read differences. The bench keeps
-2 ps everywhere. A 1 ps sweep costs about 1.6 times as much.
+1 ps run on the steps and 0.079 ps on the read differences, so the sweep
+ran at 1 ps. Steps between 1 and 2 ps were then tried at every corner on
+the same slice (run-in at code 60, codes 61 to 68, cut tree, bits 1 to 7
+lumped, tree 69d96e4), each against a 1 ps run of its own corner. The
+table below gives the largest differences over both edges and the time
+points of each run.
+
+==========  =========  ========  ========  ========  ========  ===========
+Corner      Time step  Edge      Step      Settle    Duty      Time points
+==========  =========  ========  ========  ========  ========  ===========
+tt          1.25 ps    0.090 ps  0.032 ps  0.014 ps  0.008 ps  4,945
+tt          1.5 ps     0.199 ps  0.023 ps  0.037 ps  0.013 ps  4,146
+ss_hot      1.25 ps    0.066 ps  0.009 ps  0.013 ps  0.006 ps  4,985
+ss_hot      1.5 ps     0.143 ps  0.011 ps  0.021 ps  0.009 ps  4,180
+ss_cold     1.25 ps    0.077 ps  0.024 ps  0.015 ps  0.007 ps  4,970
+ss_cold     1.5 ps     0.169 ps  0.042 ps  0.020 ps  0.017 ps  4,162
+ff_cold     1.25 ps    0.132 ps  0.036 ps  0.030 ps  0.034 ps  5,108
+ff_cold     1.5 ps     0.263 ps  0.078 ps  0.035 ps  0.038 ps  4,280
+==========  =========  ========  ========  ========  ========  ===========
+
+The 1 ps runs took 6,054, 6,098, 6,078 and 6,237 time points at tt,
+ss_hot, ss_cold and ff_cold. 1.5 ps holds within 0.05 ps at tt, ss_hot and
+ss_cold and misses at ff_cold by 0.028 ps on the steps, where the kit's
+fast edges are sharpest, so the sweep and the drift runs take 1.5 ps at the
+typical and slow process and 1.25 ps at the fast one (``sweep_step_ps``).
+The step differences do not grow steadily with the time step (0.032 ps at
+1.25 ps and 0.023 ps at 1.5 ps at tt), so each step was judged by its own
+run and none by extrapolation. A sweep takes 3.3 Newton iterations a time
+point with no rejected step, and the device loads take 90% of its time
+(tt, 1.25 ps, ngspice's rusage).
 
 4. Drift
 ========
