@@ -15,8 +15,8 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from samphire import lane, netlist, spice, strobe             # noqa: E402
-from samphire import strobe_lines                             # noqa: E402
+from samphire import characterise, lane, netlist, spice, strobe  # noqa: E402
+from samphire import bit_load, strobe_lines                   # noqa: E402
 from samphire.measure import offset as measure                # noqa: E402
 from samphire.measure.latency import crossings                # noqa: E402
 
@@ -194,7 +194,8 @@ def expand(blocks, top_lines, owners=None):
             rest = tokens[1 + len(nodes):]
             if kind in "nm":
                 devices.append({"index": len(lines), "order": len(devices), "path": path,
-                                "cells": cells, "nfin": fin_count(rest, line)})
+                                "cells": cells, "nfin": fin_count(rest, line),
+                                "name": name.lower()})
             lines.append(" ".join([name] + [outer(node) for node in nodes] + rest))
             owners.append(tuple(path))
 
@@ -822,7 +823,8 @@ def clock_pins(blocks):
 
 def dcd_top(blocks, vdd, vbias, start=0.0):
     """The strobe path and its byte's eight bit clock loads, driven through
-    the pads. With start > 0 the sources begin at that time of the run-in."""
+    the pads, bits 1 to 7 lumped where the library holds the lumped bit.
+    With start > 0 the sources begin at that time of the run-in."""
     control = lambda changes, first: pwl(shifted(steps(changes, first, 25e-12), start))
     lines = ["vsup vdd 0 %g" % vdd,
              "vbias vbias_src 0 %.5f" % vbias,
@@ -846,9 +848,35 @@ def dcd_top(blocks, vdd, vbias, start=0.0):
     shared = {"vdd": "vdd", "vss": "0", "vbias": "vbias"}
     lines.append(wired_call(blocks, "xs", "strobe_path", shared))
     for bit in range(BYTE_BITS):
-        lines.append(wired_call(blocks, "xb%d" % bit, "bit_clock_load", shared))
+        cell = bit_load.LUMPED if bit and bit_load.LUMPED in blocks else "bit_clock_load"
+        lines.append(wired_call(blocks, "xb%d" % bit, cell, shared))
     lines.append(".option rshunt=%g gminsteps=0 noinit klu" % RSHUNT)
     return "\n".join(lines) + "\n"
+
+
+def dcd_library(ctx, lib):
+    """lib with clk_tree cut to what drives clk and clkb (as the
+    characterisation's strobe runs take it) and the lumped bit.
+
+    The dividers and bits 1 to 7's clock buffers carry no mismatch to bit
+    0's clock pins, only load, which the cut tree's lumped divider pins and
+    the lumped bits keep (offset notes, section 4).
+    """
+    tree = Path(characterise.sampling_tree(ctx)).read_text()
+    lumped, _ = bit_load.lumped_load(ctx)
+    kept = [block for block in re.split(r"(?im)^(?=\.subckt\s)", lib)
+            if not re.match(r"(?i)\.subckt\s+clk_tree\s", block)]
+    if len(kept) == len(re.split(r"(?im)^(?=\.subckt\s)", lib)):
+        raise spice.SimulationError("the library holds no clk_tree to cut")
+    return "".join(kept) + "\n" + tree + Path(lumped).read_text()
+
+
+def device_order(lib, vdd, vbias):
+    """Each device of the whole duty-cycle deck by name, in its draw order,
+    so that a cut deck draws the same value for the same device."""
+    blocks = netlist.parse(lib)
+    devices = expand(blocks, netlist.logical_lines(dcd_top(blocks, vdd, vbias)))[1]
+    return {device["name"]: device["order"] for device in devices}
 
 
 def run_in(ctx, lib, vbias):
@@ -904,7 +932,7 @@ def pin_errors(wave, vdd, pin_a, pin_b, settled):
     return measure.duty_errors(rises_a, rises_b, UI, settled)
 
 
-def run_sample(ctx, lib, vbias, start, state, seed, share=None):
+def run_sample(ctx, lib, vbias, start, state, seed, order, share=None):
     """Duty-cycle error of each period of one sample after the first, from
     the run-in's state.
 
@@ -923,12 +951,14 @@ def run_sample(ctx, lib, vbias, start, state, seed, share=None):
     # run at every corner (it fell just outside at tt and ss_cold)
     tstop = (SAMPLE_CYCLES + 1.5) * PERIOD
     top = dcd_top(blocks, vdd, vbias, start)
-    count = len(expand(blocks, netlist.logical_lines(top))[1])
-    values = normal_draws(seed, 1, count)
+    values = normal_draws(seed, 1, len(order))
 
     # with a share, the other cells keep their place in the draws but no mismatch
     def draws(device):
-        value = values[device["order"]] * SIGMA_FIN / math.sqrt(device["nfin"])
+        if device["name"] not in order:
+            raise spice.SimulationError("%s is no device of the whole duty-cycle deck"
+                                        % device["name"])
+        value = values[order[device["name"]]] * SIGMA_FIN / math.sqrt(device["nfin"])
         return value if share is None or share in device["cells"] else None
 
     # A time step that collapses is retried once at half the maximum step,
@@ -953,18 +983,21 @@ def run_sample(ctx, lib, vbias, start, state, seed, share=None):
     return pin_errors(wave, vdd, pin_a, pin_b, SETTLE_CYCLES * PERIOD), retry
 
 
-def duty_cycle(ctx, lib, seeds=SEEDS, share=None):
-    """The run-in, then every sample. Returns the slave bias, the run-in's
-    periods, each sample's periods, the devices in a sample's deck and the
-    retries."""
+def duty_cycle(ctx, lib, seeds=SEEDS, share=None, whole=False):
+    """The run-in, then every sample, on the cut deck unless whole. Returns
+    the slave bias, the run-in's periods, each sample's periods, the devices
+    in a sample's deck and the retries."""
     vbias, _ = strobe.slave_bias(ctx)
+    order = device_order(lib, ctx.params["vdd"], vbias)
+    if not whole:
+        lib = dcd_library(ctx, lib)
     start, state, nominal = run_in(ctx, lib, vbias)
     blocks = netlist.parse(lib)
     size = len(expand(blocks, netlist.logical_lines(
         dcd_top(blocks, ctx.params["vdd"], vbias, start)))[1])
     with ThreadPoolExecutor(PROCESSES) as pool:
         results = list(pool.map(
-            lambda seed: run_sample(ctx, lib, vbias, start, state, seed, share), seeds))
+            lambda seed: run_sample(ctx, lib, vbias, start, state, seed, order, share), seeds))
     retries = sum(retried for _, retried in results)
     return vbias, nominal, [errors for errors, _ in results], size, retries
 
@@ -972,7 +1005,7 @@ def duty_cycle(ctx, lib, seeds=SEEDS, share=None):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False):
+def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False, whole=False):
     """The bench's figures. Without parts the offset is run, and the duty
     cycle at DCD_CORNER alone."""
     ctx = spice.Context("offset", corner, cells=CELLS)
@@ -1025,7 +1058,7 @@ def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False)
         if share is not None and share not in CLOCK + LEVELS:
             raise spice.SimulationError("%s is no cell of the clock path" % share)
         seeds = SEEDS[:samples]
-        vbias, nominal, periods, size, retries = duty_cycle(ctx, lib, seeds, share)
+        vbias, nominal, periods, size, retries = duty_cycle(ctx, lib, seeds, share, whole)
         figures["clock_devices"] = size
         figures["dcd_retries"] = retries
         windows = [measure.window_means(values, WORD_PERIODS) for values in periods]
@@ -1063,11 +1096,13 @@ def main():
     parser.add_argument("--share", help="draw clock-path mismatch only under this cell")
     parser.add_argument("--per-seed", action="store_true",
                         help="print each duty-cycle sample's settled error")
+    parser.add_argument("--whole", action="store_true",
+                        help="duty-cycle samples on the whole clock tree and every bit real")
     args = parser.parse_args()
     if not 2 <= args.samples <= len(SEEDS):
         parser.error("--samples must lie between 2 and %d" % len(SEEDS))
     figures = run(args.corner, tuple(args.part) if args.part else None, args.samples,
-                  args.share, args.per_seed)
+                  args.share, args.per_seed, args.whole)
     figures["cpu_s"] = spice.cpu_seconds()
     print_figures(figures)
 

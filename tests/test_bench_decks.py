@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from samphire import characterise, ideal, lane, netlist, spice, strobe
+from samphire import bit_load, characterise, ideal, lane, netlist, spice, strobe
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt"
@@ -269,7 +269,18 @@ def added_by_flattening(flat, top):
             and (line[0].lower() not in "nmrc" or ideal.behavioural(line))]
 
 
-def offset_case(name):
+def fixed_lumped_bit(ctx):
+    """The lumped bit with a fixed capacitance on each clk_buf input, in
+    place of its charge run."""
+    ports, _, _, inputs, kept = bit_load.lump_parts()
+    path = Path(ctx.workdir) / (bit_load.LUMPED + ".sp")
+    path.write_text("\n".join([".subckt %s %s" % (bit_load.LUMPED, " ".join(ports))] + kept
+                              + ["c%d %s vss 0.36f" % (k, net) for k, net in enumerate(inputs)]
+                              + [".ends"]) + "\n")
+    return path, {net: 0.36e-15 for net in inputs}
+
+
+def offset_case(name, monkeypatch):
     """The offset bench's run function for one deck, with its arguments."""
     ctx = context("offset", tuple(offset.CELLS))
     if name.startswith("search"):
@@ -286,16 +297,19 @@ def offset_case(name):
         return (offset.run_secant, ctx, lib, "group0", entries,
                 {case: offset.VREF for case in cases}, offset.SAMPLE_SPAN,
                 offset.SAMPLE_STEPS, calibration, len(offset.slice_devices(ctx, lib)))
-    lib = offset.library(ctx, offset.LEVELS)
+    whole = offset.library(ctx, offset.LEVELS)
+    monkeypatch.setattr(offset.bit_load, "lumped_load", fixed_lumped_bit)
+    lib = offset.dcd_library(ctx, whole)
     if name == "dcd run-in":
         return offset.run_in, ctx, lib, VBIAS
     start = offset.TOGGLE + offset.RUN_IN_CYCLES * offset.PERIOD - 1.5 * offset.DCD_STEP
-    return offset.run_sample, ctx, lib, VBIAS, start, {}, offset.SEEDS[0]
+    order = offset.device_order(whole, ctx.params["vdd"], VBIAS)
+    return offset.run_sample, ctx, lib, VBIAS, start, {}, offset.SEEDS[0], order
 
 
 @pytest.mark.parametrize("name", ["search nominal", "search group", "dcd run-in", "dcd sample"])
 def test_offset_deck_holds_no_ideal_element(monkeypatch, name):
-    flat, top, source = offset_decks(monkeypatch, *offset_case(name))
+    flat, top, source = offset_decks(monkeypatch, *offset_case(name, monkeypatch))
     assert (faults(source), added_by_flattening(flat, top)) == ([], [])
 
 
@@ -319,3 +333,30 @@ def test_every_deck_file_holds_no_ideal_element():
         found[path.name] = faults(path.read_text(), DECK_INSTRUMENTS.get(path.name, ()),
                                   folders=(path.parent, ROOT))
     assert {name: lines for name, lines in found.items() if lines} == {}
+
+
+def test_duty_cycle_library_cuts_the_tree_and_lumps_bits_1_to_7(monkeypatch):
+    ctx = context("offset", tuple(offset.CELLS))
+    whole = offset.library(ctx, offset.LEVELS)
+    monkeypatch.setattr(offset.bit_load, "lumped_load", fixed_lumped_bit)
+    cut = offset.dcd_library(ctx, whole)
+    top = offset.dcd_top(netlist.parse(cut), 0.7, VBIAS)
+    called = [netlist.subcircuit_call(line) for line in netlist.logical_lines(top)]
+    assert called.count(bit_load.LUMPED) == 7 and called.count("bit_clock_load") == 1
+
+    order = offset.device_order(whole, 0.7, VBIAS)
+    devices = offset.expand(netlist.parse(cut), netlist.logical_lines(top))[1]
+    names = {device["name"] for device in devices}
+    gone = {"_".join(name.split("_")[1:3]) for name in set(order) - names}
+    assert names < set(order)
+    assert gone == {"xs_xct"} | {"xb%d_xbuf" % bit for bit in range(1, 8)}
+    assert any(name.startswith("n_xb0_xbuf_") for name in names)
+
+
+def test_duty_cycle_library_needs_a_clock_tree(monkeypatch):
+    ctx = context("offset", tuple(offset.CELLS))
+    whole = offset.library(ctx, offset.LEVELS)
+    monkeypatch.setattr(offset.bit_load, "lumped_load", fixed_lumped_bit)
+    without = whole.replace(".subckt clk_tree ", ".subckt other_tree ")
+    with pytest.raises(spice.SimulationError):
+        offset.dcd_library(ctx, without)

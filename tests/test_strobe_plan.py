@@ -13,6 +13,8 @@ SPEC = importlib.util.spec_from_file_location("strobe_bench", ROOT / "benches" /
 strobe = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(strobe)
 
+from samphire import bit_load  # noqa: E402
+
 PERIOD = strobe.PERIOD
 MIX_LEAD = 77e-12
 PAD_LAG = 10e-12
@@ -179,13 +181,13 @@ def test_sweep_tree_keeps_the_clkb_balance_load(levels):
 
 
 def test_lumped_bit_drops_the_clock_buffer_and_its_loads(levels):
-    ports, lines, calls, inputs, kept = strobe.lump_parts()
+    ports, lines, calls, inputs, kept = bit_load.lump_parts()
     assert ports == ["clk", "clkb", "clk4", "vdd", "vss"]
     assert [line.split()[0] for line in calls] == ["xbuf"]
     assert inputs == ["clk", "clkb"]
     names = {line.split()[0] for line in kept}
     assert names == {"xdcb", "xdca", "cdca", "cdcb", "cdc4"}
-    assert strobe.renamed(calls[0], {"clk": "buffer_clk"}).split()[1:3] == ["buffer_clk", "clkb"]
+    assert bit_load.renamed(calls[0], {"clk": "buffer_clk"}).split()[1:3] == ["buffer_clk", "clkb"]
 
 
 def test_lumped_bit_refuses_a_buffer_output_that_drives_more(levels, monkeypatch):
@@ -194,7 +196,7 @@ def test_lumped_bit_refuses_a_buffer_output_that_drives_more(levels, monkeypatch
     (levels / "bit_clock_load.sp").write_text(text)
     monkeypatch.setattr(strobe.spice, "LEVELS", levels)
     with pytest.raises(strobe.spice.SimulationError):
-        strobe.lump_parts()
+        bit_load.lump_parts()
 
 
 # ----------------------------------------------------------------------------

@@ -143,7 +143,7 @@ bracket. The bench runs at 4 ps with KLU, and at 2 ps on the fast process.
 
 The clock path is ``strobe_path`` (``dqs_rx``, ``slave_delay``,
 ``quad_interp`` and ``clk_tree``) with the byte's eight ``bit_clock_load``
-instances on ``clk`` and ``clk4``, every transistor drawn. The strobe pads
+instances on ``clk`` and ``clk4``, cut as described below. The strobe pads
 are driven at VDDQ through 40 ohm into the 40 ohm termination with 250 fF
 pads, in a static preamble from 0.05 ns, with ``rd_gate`` opened at 0.1 ns,
 ``rst`` released at 0.3 ns and the strobe toggling from 0.5 ns. The code is
@@ -183,7 +183,21 @@ them, as the lane does for its dummy bits), and any step finer than 4 ps
 (at ss_hot the error without mismatch, over two periods after the
 snapshot, read -6.90, -7.10 and -6.88 ps at 2, 4 and 7 ps).
 
-The samples run on the whole clock deck of 796 transistors. A reduced deck,
+The samples run on a clock deck cut to 564 transistors. Its clock tree is
+the one that the characterisation's strobe runs take, cut to what drives
+``clk`` and ``clkb`` and loads them, with the clkb balance dummies and the
+divider's clock inverter kept and the divider's pins lumped on its clock
+net. Bits 1 to 7 keep their deserialiser inverter pair, and their clock
+buffers become the capacitors at crossing charge that the strobe sweep
+takes (``samphire.bit_load``). The dividers and those buffers carry no
+mismatch to bit 0's clock pins, only load. Every device keeps the draw
+that it has in the whole deck, looked up by its name, so a seed draws the
+same mismatch on both decks. ``--whole`` runs the whole deck of 796
+transistors, and section 5.4 compares the two. The word clock's disturbance
+of one period in four is gone from the cut deck, and the averaging over
+runs of four is kept.
+
+An earlier reduced deck,
 with the interpolator's static weight and quadrant decoding taken out and
 its 40 nets held through their drivers' output resistance, was built and
 checked against the whole deck (section 5.2). Once that decoding moved into
@@ -345,6 +359,32 @@ taking the ratio of the CI run at 4d501dd between ff_cold and tt (2,353 to
 12 minutes of the architecture. The trip searches at ff_cold run at a 2 ps
 step, and the bisection's cost there (0.28 against 0.17 s a copy and step)
 puts them at about 240 s, over their 3 minutes. Neither was run at ff_cold.
+
+5.4 Cut clock deck against the whole deck
+-----------------------------------------
+
+The first 8 seeds were run at ff_cold on the cut and on the whole clock deck
+(``--part dcd --samples 8 --per-seed``, with and without ``--whole``, on
+the tree of commit a67a70f with the cut deck added). The table below gives
+each seed's settled duty-cycle error in ps.
+
+======  =======  ========
+Seed    cut      whole
+======  =======  ========
+5101    -6.936   -6.93
+5102    1.87     1.811
+5103    5.219    5.258
+5104    6.541    6.577
+5105    -12.06   -12.09
+5106    -8.648   -8.599
+5107    5.149    5.188
+5108    -26.11   -26.14
+======  =======  ========
+
+They agree within 0.059 ps, against the 0.2 ps allowed, and the error
+without mismatch read 0.083 ps cut and 0.092 ps whole. The duty-cycle part
+cost 133 CPU s cut and 181 s whole over the 8 seeds, each run alone on an
+otherwise idle machine.
 
 6. Failures met
 ===============
