@@ -264,9 +264,9 @@ ff_cold (-18.6 ps). From bit 0 of the burst, clk_b departs from the
 midpoint of the clk_a edges by up to 13.1 ps and clk_a drifts against the
 data by up to 4.8 ps (ss_hot), against 3 ps and 1 ps, because the board
 channel's slow tail offsets the strobe after its static preamble. The
-whole CI run takes 170 to 204 CPU minutes over three runs, at or over its budget, and the lane at
-ff_cold, the model, strobe, offset and logic benches exceed their own
-allotments. The crossed corners (section 4.1 of the design notes and
+whole CI run took 136 CPU minutes at 8ee03ba, within its budget, while the
+model bench and the offset bench's trip searches at ss_cold and ff_cold
+still exceed their own allotments. The crossed corners (section 4.1 of the design notes and
 ``doc/crossed_corners.rst``) and the wire-load runs of the lane, model and
 resolve benches (``doc/wire_loads.rst``) predate the current strobe path
 and resolve deck. With doubled wire loads the offset held 15 mV at every

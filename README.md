@@ -27,12 +27,15 @@ each corner, closes its loops.
 ## Results
 
 The figures below come from the schematic (transistor netlists with the
-0.15 fF wire loads, no layout) and from the link model, from the three
-`signoff run`s that `.ci/run` made on clean clones at commits cf6dec8,
-a6418e0 and de31b97 with an empty HOME. All three passed: `make check`
-ended with SIGNOFF OPEN, because everything that failed stands on
-`signoff/pending`. The three runs gave the same figures in every row, and
-the CPU times below are those of the last run. Each lane run simulates
+0.15 fF wire loads, no layout) and from the link model, from the
+`signoff run` that `.ci/run` made on a clean clone at commit 8ee03ba with an
+empty HOME. It passed: `make check` ended with SIGNOFF OPEN, because
+everything that failed stands on `signoff/pending`. Every figure is as in
+the three runs before it (cf6dec8, a6418e0, de31b97) except those that the
+coarser time steps moved: the lane at ff_cold, which now runs at a 3 ps
+maximum step, the strobe bench's settle, duty-cycle and drift figures,
+each by less than 0.03 ps, and the duty-cycle spread at ff_cold on its cut
+clock deck (34.33 to 34.34 ps). Each lane run simulates
 one burst, so 128 read bits and 32 write bits were compared at each corner,
 which proves no low error rate. The lane's codes are those that the
 training logic found on the model at the same corner for the lane's own bit.
@@ -43,20 +46,21 @@ The lane bench's figures are listed below for each corner.
 |---|---|---|---|---|---|
 | read errors / read bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, 127 bits or more |
 | write errors / write bits | 0 / 32 | 0 / 32 | 0 / 32 | 0 / 32 | 0 errors, 32 bits or more |
-| write eye at the DRAM pad, width (UI) | 0.561 | 0.579 | 0.554 | 0.573 | |
-| write eye margin over VDDQ/4 on the 1 side / under it on the 0 side (mV) | 25.9 / 55.3 | 26.1 / 51.6 | 23.8 / 52.6 | 27.4 / 58.4 | |
-| eye width after the DFE at +-25 mV about the trip points, worse slice (UI) | 0.512 | 0.517 | 0.483 | 0.552 | 0.20 or more at ss |
+| write eye at the DRAM pad, width (UI) | 0.561 | 0.579 | 0.554 | 0.574 | |
+| write eye margin over VDDQ/4 on the 1 side / under it on the 0 side (mV) | 25.9 / 55.3 | 26.1 / 51.6 | 23.8 / 52.6 | 27.5 / 58.5 | |
+| eye width after the DFE at +-25 mV about the trip points, worse slice (UI) | 0.512 | 0.517 | 0.483 | 0.548 | 0.20 or more at ss |
 | the model's eye at the same codes (UI) | 0.555 | 0.558 | 0.523 | 0.575 | |
-| model against transistors, eye width (%) | 8.5 | 8.0 | 8.4 | 4.1 | 20 or less |
-| trained sampling instant to the eye's centre, worse slice (ps) | 7.6 | 14.4 | 8.4 | 2.2 | design target 5 |
-| clk_b from the midpoint of the clk_a edges, worst from bit 0 (ps) | 0.55 | 13.06 | 8.71 | 6.60 | 3 or less (own row, pending) |
-| clk_a's phase against the data, bit 0 to the end (ps) | 0.94 | 4.76 | 4.41 | 2.58 | 1 or less (own row, pending) |
+| model against transistors, eye width (%) | 8.5 | 8.0 | 8.4 | 4.9 | 20 or less |
+| trained sampling instant to the eye's centre, worse slice (ps) | 7.6 | 14.4 | 8.4 | 1.5 | design target 5 |
+| clk_b from the midpoint of the clk_a edges, worst from bit 0 (ps) | 0.55 | 13.06 | 8.71 | 6.13 | 3 or less (own row, pending) |
+| clk_a's phase against the data, bit 0 to the end (ps) | 0.94 | 4.76 | 4.41 | 2.78 | 1 or less (own row, pending) |
 | latency, first bit at the pad to the 8-bit word (ns) | 1.97 | 2.00 | 1.89 | 1.94 | 2.5 or less at ss |
 | read energy (pJ/bit) | 0.277 | 0.252 | 0.239 | 0.305 | 0.6 or less at tt |
 | word framing against an alignment search (bits) | 0 | 0 | 0 | 0 | 0 (own row) |
 | trained codes: Vref / tap / strobe | 44 / 16 / 219 | 43 / 12 / 151 | 42 / 16 / 62 | 47 / 19 / 14 | from the logic |
 | ODT code (ohm) | 16 (39.5) | 20 (40.5) | 18 (40.7) | 12 (41.0) | nearest 40 ohm |
-| CPU time of the bench, whole / transient (s) | 704 / 477 | 645 / 445 | 736 / 485 | 1107 / 868 | 15 min |
+| transient's maximum step (ps) | 5 | 5 | 5 | 3 | |
+| CPU time of the bench, whole / transient (s) | 639 / 418 | 573 / 381 | 683 / 434 | 835 / 608 | 15 min |
 
 The write margin is set by the 1 side, which sits closer to VDDQ/4 than the
 0 side at every corner. The model bench's figures are listed below. The
@@ -72,13 +76,13 @@ and a third byte with the closed bit on the board channel.
 | closed bit flagged, and no other | 1 | 1 | 1 | 1 | 1 |
 | timing margin at an estimated 1e-12 (UI) | 0.602 | 0.616 | 0.582 | 0.603 | 0.15 or more (stretch) |
 | training time of a byte (us) | 112 | 87 | 99 | 131 | 20 or less (stretch, not met) |
-| CPU time of the bench (s) | 222 | 189 | 246 | 229 | 3 min (not met, pending) |
+| CPU time of the bench (s) | 205 | 182 | 233 | 222 | 3 min (not met, pending) |
 
 The margin at 1e-12 is an estimate that assumes 2 mV rms input noise, 1 ps
 rms random jitter, random data and correct previous decisions.
 
 The logic bench gave 2 failed cases of 14 (listed on `signoff/pending`),
-cal_fail_flagged = 1 and 0 unknown outputs after reset in Icarus, in 114
+cal_fail_flagged = 1 and 0 unknown outputs after reset in Icarus, in 104
 CPU seconds. Its cases still carry the tt block parameters of the circuits
 before the receiver and strobe repairs.
 
@@ -87,7 +91,9 @@ bench draws 48 fixed seeds of threshold mismatch (20 mV over the square root
 of the fin count) on every device of the summer, tap DAC and slicer, and of
 the strobe path for the duty-cycle figure, which sign-off takes at ff_cold
 alone, where its spread was widest. The strobe bench sweeps codes 0 to 128,
-160, 190 to 194, 224 and 252 to 255 with the wrap at a 1 ps maximum step.
+160, 190 to 194, 224 and 252 to 255 with the wrap at a 1.5 ps maximum step
+(1.25 ps at ff_cold). The duty-cycle samples run on the clock deck cut to
+what drives the clocks, with bits 1 to 7 lumped.
 
 | Figure (block benches, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -98,17 +104,17 @@ alone, where its spread was widest. The strobe bench sweeps codes 0 to 128,
 | summer gain at code 31, previous 0 / 1 | 1.89 / 1.82 | 1.47 / 1.49 | 2.38 / 2.14 | 2.04 / 1.96 | within 20% |
 | offset at 3 sigma, worst of codes 0 and 31 and both states (mV) | 14.52 | 14.56 | 13.89 | 14.66 | 15 or less |
 | offset samples | 48 | 48 | 48 | 48 | 30 or more |
-| duty-cycle error at the slicers' clock pins, 3 sigma (ps) | not run | not run | not run | 34.33 | 3 (budget, pending) |
+| duty-cycle error at the slicers' clock pins, 3 sigma (ps) | not run | not run | not run | 34.34 | 3 (budget, pending) |
 | strobe range (UI) | 2.00 | 2.00 | 2.00 | 2.00 | 1 or more at ss |
-| largest strobe step, either edge (ps) | 1.43 | 1.42 | 1.35 | 1.67 | 5 or less at ss |
+| largest strobe step, either edge (ps) | 1.43 | 1.42 | 1.36 | 1.66 | 5 or less at ss |
 | strobe reversals, either edge, wrap included | 0 | 0 | 0 | 0 | 0 |
 | codes whose two reads differ by more than 0.2 ps | 0 | 0 | 0 | 0 | 0 (own row) |
-| settled clock duty-cycle error (ps) | 0.24 | 0.35 | 0.28 | 0.19 | |
+| settled clock duty-cycle error (ps) | 0.27 | 0.35 | 0.30 | 0.21 | |
 | interpolator input edge, 10 to 90% (ps) | 68.3 | 57.3 | 59.0 | 71.7 | 60 or more at ff_cold (design rule) |
-| sampling-point drift against the DQ path per 10 C (ps) | 0.22 | 0.49 | 1.57 | 0.33 | |
-| temperature step that moves it by 0.05 UI (C) | 241 | 107 | 33 | 158 | |
+| sampling-point drift against the DQ path per 10 C (ps) | 0.21 | 0.48 | 1.56 | 0.35 | |
+| temperature step that moves it by 0.05 UI (C) | 246 | 108 | 33 | 148 | |
 | edges with a parked strobe / false edges at release | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
-| CPU time of the strobe / offset / resolve bench (s) | 1043 / 184 / 48 | 1011 / 163 / 45 | 1092 / 206 / 51 | 977 / 1112 / 59 | 15 / 3 (12 more at one corner) / 1.5 min |
+| CPU time of the strobe / offset / resolve bench (s) | 693 / 175 / 52 | 660 / 162 / 47 | 749 / 198 / 52 | 859 / 736 / 62 | 15 / 3 (12 more at one corner) / 1.5 min |
 
 `make dcd` ran the duty-cycle samples at every locked corner on commit
 4d18d7b (`doc/duty_cycle.rst`, generated): 21.88, 16.78, 17.47 and 34.33 ps
@@ -120,19 +126,21 @@ b736080 (`doc/strobe_full_*.rst`, generated): the steps of quadrants 2 and 3
 lie within 0.044 ps of those of quadrants 0 and 1, with no reversal and no
 settle failure.
 
-The benches print their own CPU time. In the last whole run, at de31b97,
-the lane bench took 645 to 1,107 CPU seconds a corner, the model bench 189
-to 246, the strobe bench 977 to 1,092, the offset bench 163 to 206 (1,112
-at ff_cold with the duty-cycle samples), the resolve bench 45 to 59 and the
-logic bench 114, 10,183 CPU seconds for the benches in all. The whole
-`.ci/run` took 170 CPU minutes (10,195 s of user and system time from
-`/usr/bin/time`) and 25:02 (mm:ss) on this 8-core machine. The runs at
-cf6dec8 and a6418e0, with the same figures in every row, took 204 and 200
-CPU minutes (30:18 and 30:12), so the same work costs 170 to 204 CPU
-minutes on this machine. That spread reaches past the 170 CPU minutes that
-leave room for the flow and the faults, and it is listed (ci_cpu, with the
-benches' own rows). The run before this work, at 4d501dd, took 528 CPU
-minutes.
+The benches print their own CPU time. In the last whole run, at 8ee03ba,
+the lane bench took 573 to 835 CPU seconds a corner, the model bench 182
+to 233, the strobe bench 660 to 859, the offset bench 162 to 198 (736 at
+ff_cold with the duty-cycle samples), the resolve bench 47 to 62 and the
+logic bench 104, 8,120 CPU seconds for the benches in all. The whole
+`.ci/run` took 136 CPU minutes (8,137 s of user and system time from
+`/usr/bin/time`) and 20:13 (mm:ss) on this 8-core machine, with nothing
+else running. Three whole runs of the tree before these cuts took 170 to
+204 CPU minutes on the same machine, a spread of about 20%, and 136 plus
+20% stays within the 170 CPU minutes that leave room for the flow and the
+faults. The cuts were the strobe sweep's and drift runs' time step (1 ps to
+1.5 ps, 1.25 ps at ff_cold; strobe bench notes, section 3), the ff_cold
+lane's (2 ps to 3 ps; lane notes, section 2) and the duty-cycle samples'
+cut clock deck (offset notes, section 5.4). The run before this work, at
+4d501dd, took 528 CPU minutes.
 
 Outside sign-off, the offset bench was run at every locked corner and the
 strobe bench at ss_cold with doubled wire loads on commit e325d71
