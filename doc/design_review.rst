@@ -306,8 +306,9 @@ rebuilt for L1 to L9, P1, P2, P4 and P5, and the tests named below run in
        only near the read edges.
      - the strobe bench's cpu_s. Only a 1 ps step met the 0.1 ps agreement
        with a 0.25 ps run, and breakpoints near the read edges did not help,
-       so the sweep runs at 2 ps (steps within 0.03 ps of the fine run).
-       Its CPU time stays over budget (pending strobe_cpu).
+       so the sweep ran at 2 ps (steps within 0.03 ps of the fine run). It
+       now runs at 1.5 ps (1.25 ps at ff_cold) within the bench's 15
+       minutes (C10).
    * - P2
      - A 224-fin dqs_rx pair alone spends 2.95 ps of the 3 ps duty-cycle
        budget, and a 16-fin restoring stage adds 3.6 ps.
@@ -392,9 +393,13 @@ clock_drift and the weight rows).
        crossing charge, the offset trip search is a four-step secant on the
        slicer's differential and the duty-cycle samples run at ff_cold
        alone, the lane's postamble is six periods, and the characterisation
-       runs the strobe path on the cut clock tree. Each cut came with a run
-       at tt that shows its figures unchanged (notes of each bench).
-     - the benches' printed CPU time and README's record of the whole run.
+       runs the strobe path on the cut clock tree. The sweep and drift runs
+       take 1.5 ps (1.25 ps at ff_cold), the ff_cold lane 3 ps, and the
+       duty-cycle samples a clock deck cut to 564 transistors. Each cut
+       came with a run that shows its figures within the stated tolerance
+       of the finer run (notes of each bench).
+     - the benches' printed CPU time and README's record of the whole run:
+       136 CPU minutes at 8ee03ba.
    * - C11
      - The ideal-element check missed an ideal amplifier inside a bench
        subcircuit that drives vref and a resistor whose value reads v(),
