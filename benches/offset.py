@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from samphire import characterise, lane, netlist, spice, strobe  # noqa: E402
-from samphire import bit_load, strobe_lines                   # noqa: E402
+from samphire import bit_load, channel, strobe_lines          # noqa: E402
 from samphire.measure import offset as measure                # noqa: E402
 from samphire.measure.latency import crossings                # noqa: E402
 
@@ -77,13 +77,14 @@ PAD_STEP      = 1e-12
 TOLERANCE     = 0.1e-3
 BAND          = 0.25e-3
 
-# duty cycle at one interpolator code, mid-weight in quadrant 0
-STROBE_CODE   = 32
+# duty cycle at codes 0 and 64 a seed: R and R + S of R + (w/64)S
+DCD_CODES     = (0, 64)
+LINEAR_CODES  = (32, 96)
 STROBE_RES    = 40.0
-STROBE_EDGE   = 27e-12
+STROBE_CHANNEL = "board"
+HARMONICS     = 4
 STROBE_TERM   = "40*rscale"
 BYTE_BITS     = 8
-PREAMBLE      = 0.05e-9
 GATE_OPEN     = 0.1e-9
 RELEASE       = 0.3e-9
 TOGGLE        = 0.5e-9
@@ -92,7 +93,11 @@ SAMPLE_CYCLES = 7
 SETTLE_CYCLES = 1
 WORD_PERIODS  = 4
 SETTLE_TOL    = 0.25e-12
-DCD_STEP      = 4e-12
+
+# The pads' sine sources set no breakpoints, so a maximum step that does not
+# divide the period walks the time points across the edges: 4 ps gave a
+# ripple of +-0.6 ps over 12 periods (offset notes, section 5.5).
+DCD_STEP      = PERIOD / 52
 
 # The duty-cycle samples run in CI only at the corner where the untrimmed
 # spread is widest: dcd_3sigma_ps was 21.7, 15.6, 17.0 and 33.0 ps at tt,
@@ -773,14 +778,29 @@ def slice_devices(ctx, lib):
 # ----------------------------------------------------------------------------
 # Duty cycle at the slicers' clock pins
 # ----------------------------------------------------------------------------
-def strobe_source(complement, start=0.0, cycles=RUN_IN_CYCLES + SAMPLE_CYCLES + 2):
-    """One strobe pad's source from the time start of the run-in onwards."""
-    high, low = ("{vddq}", 0.0) if not complement else (0.0, "{vddq}")
-    changes = [(PREAMBLE, "{vddq}")] if complement else []
-    for cycle in range(cycles):
-        rise = TOGGLE + cycle * PERIOD
-        changes += [(rise, high), (rise + PERIOD / 2, low)]
-    return shifted(steps(changes, 0.0, STROBE_EDGE), start)
+def strobe_sources(vddq, start=0.0):
+    """Both pads' sources: the board channel's steady toggle at a matched
+    load from TOGGLE, as the open-circuit voltage behind STROBE_RES, with
+    the static preamble (dqs_t low, dqs_c high) before it.
+
+    The sine series keeps the channel's edges, which set how far an offset
+    moves a crossing (about 0.5 ps/mV of duty cycle), and cuts no time step.
+    With start > 0 the run begins at that time of the run-in.
+    """
+    mean, terms = channel.toggle_harmonics(STROBE_CHANNEL, PERIOD, HARMONICS)
+    scale = vddq / channel.SWING
+    delay = max(TOGGLE - start, 0.0)
+    lines = []
+    for pad, sign in (("t", 1.0), ("c", -1.0)):
+        outer = "0"
+        for k, (frequency, amplitude, phase) in enumerate(terms):
+            inner = "src_%s" % pad if k == len(terms) - 1 else "src_%s_h%d" % (pad, k)
+            phase += 360.0 * frequency * max(start - TOGGLE, 0.0)
+            lines.append("vdqs_%s_h%d %s %s sin(%.6g %.6g %.6g %.6e 0 %.6f)"
+                         % (pad, k, inner, outer, scale * mean if k == 0 else 0.0,
+                            sign * scale * amplitude, frequency, delay, phase % 360.0))
+            outer = inner
+    return lines
 
 
 def shifted(points, start):
@@ -821,16 +841,15 @@ def clock_pins(blocks):
     return found[0]
 
 
-def dcd_top(blocks, vdd, vbias, start=0.0):
-    """The strobe path and its byte's eight bit clock loads, driven through
-    the pads, bits 1 to 7 lumped where the library holds the lumped bit.
-    With start > 0 the sources begin at that time of the run-in."""
+def dcd_top(blocks, vdd, vddq, vbias, code, start=0.0):
+    """The strobe path at one strobe code and its byte's eight bit clock
+    loads, driven through the pads, bits 1 to 7 lumped where the library
+    holds the lumped bit. With start > 0 the sources begin at that time of
+    the run-in."""
     control = lambda changes, first: pwl(shifted(steps(changes, first, 25e-12), start))
     lines = ["vsup vdd 0 %g" % vdd,
              "vbias vbias_src 0 %.5f" % vbias,
              "rbias vbias_src vbias %g" % lane.CODE_OHMS,
-             "vdqs_t src_t 0 " + pwl(strobe_source(False, start)),
-             "vdqs_c src_c 0 " + pwl(strobe_source(True, start)),
              "vgate src_gate 0 " + control([(GATE_OPEN, "{vdd}")], 0.0),
              "vrst src_rst 0 " + control([(RELEASE, 0.0)], "{vdd}"),
              "vhigh high 0 %g" % vdd,
@@ -841,8 +860,8 @@ def dcd_top(blocks, vdd, vbias, start=0.0):
              "cpad_t dqs_t 0 {%s}" % PAD_CAP,
              "cpad_c dqs_c 0 {%s}" % PAD_CAP,
              "rgate src_gate gate %g" % CONTROL_RES,
-             "rrst src_rst rst %g" % CONTROL_RES]
-    for port, level in strobe_lines.levels(STROBE_CODE).items():
+             "rrst src_rst rst %g" % CONTROL_RES] + strobe_sources(vddq, start)
+    for port, level in strobe_lines.levels(code).items():
         lines.append("r%s %s %s %g" % (port, "high" if level else "0", port,
                                        strobe_lines.DRIVE_OHMS))
     shared = {"vdd": "vdd", "vss": "0", "vbias": "vbias"}
@@ -875,13 +894,15 @@ def device_order(lib, vdd, vbias):
     """Each device of the whole duty-cycle deck by name, in its draw order,
     so that a cut deck draws the same value for the same device."""
     blocks = netlist.parse(lib)
-    devices = expand(blocks, netlist.logical_lines(dcd_top(blocks, vdd, vbias)))[1]
+    devices = expand(blocks, netlist.logical_lines(
+        dcd_top(blocks, vdd, 0.5, vbias, DCD_CODES[0])))[1]
     return {device["name"]: device["order"] for device in devices}
 
 
-def run_in(ctx, lib, vbias):
-    """The run without mismatch from reset: its duty-cycle error on the
-    periods after the snapshot, and every node's voltage at the snapshot.
+def run_in(ctx, lib, vbias, code):
+    """The run at one strobe code without mismatch from reset: its
+    duty-cycle error on the periods after the snapshot, and every node's
+    voltage at the snapshot.
 
     Each sample starts from this state rather than from reset, which saves
     the preamble, the gate release and the first cycles of each run.
@@ -891,7 +912,8 @@ def run_in(ctx, lib, vbias):
     pin_a, pin_b = clock_pins(blocks)
     snapshot = TOGGLE + RUN_IN_CYCLES * PERIOD - 1.5 * DCD_STEP
     tstop = snapshot + (SAMPLE_CYCLES + 1.5) * PERIOD
-    top = dcd_top(blocks, vdd, vbias)
+    top = dcd_top(blocks, vdd, ctx.params["vddq"], vbias, code)
+    name = "run_in_%d" % code
     lines, _ = expand(blocks, netlist.logical_lines(top))
     nodes = sorted({node for line in lines if not line.startswith(".")
                     for node in netlist.element_nodes(line)} - {"0"})
@@ -905,11 +927,11 @@ def run_in(ctx, lib, vbias):
     control += ["delete all", "resume",
                 "let t_end = time[length(time)-1]",
                 "print t_end",
-                "wrdata run_in.txt v(xb0.%s) v(xb0.%s)" % (pin_a, pin_b),
+                "wrdata %s.txt v(xb0.%s) v(xb0.%s)" % (name, pin_a, pin_b),
                 ".endc"]
-    deck, _ = flat_deck(ctx, "offset bench: clock run-in", lib, top, lambda device: None,
-                        control, vdd)
-    figures = spice.run(deck, ctx.workdir / "run_in", "run_in", tstop=tstop)
+    deck, _ = flat_deck(ctx, "offset bench: clock run-in at code %d" % code, lib, top,
+                        lambda device: None, control, vdd)
+    figures = spice.run(deck, ctx.workdir / name, name, tstop=tstop)
     state = {}
     for k, node in enumerate(nodes):
         if "node_%d" % k not in figures:
@@ -919,7 +941,7 @@ def run_in(ctx, lib, vbias):
     if not 0 <= start - snapshot <= DCD_STEP:
         raise spice.SimulationError("run-in stopped at %g s for a snapshot at %g s"
                                     % (start, snapshot))
-    wave = spice.read_wrdata(ctx.workdir / "run_in" / "run_in.txt")
+    wave = spice.read_wrdata(ctx.workdir / name / (name + ".txt"))
     errors = pin_errors(wave, vdd, pin_a, pin_b, start + SETTLE_CYCLES * PERIOD)
     return start, state, errors
 
@@ -932,7 +954,7 @@ def pin_errors(wave, vdd, pin_a, pin_b, settled):
     return measure.duty_errors(rises_a, rises_b, UI, settled)
 
 
-def run_sample(ctx, lib, vbias, start, state, seed, order, share=None):
+def run_sample(ctx, lib, vbias, code, start, state, seed, order, share=None):
     """Duty-cycle error of each period of one sample after the first, from
     the run-in's state.
 
@@ -946,11 +968,11 @@ def run_sample(ctx, lib, vbias, start, state, seed, order, share=None):
     vdd = ctx.params["vdd"]
     blocks = netlist.parse(lib)
     pin_a, pin_b = clock_pins(blocks)
-    name = "dcd_%s%d" % (share + "_" if share else "", seed)
+    name = "dcd_%s%d_%d" % (share + "_" if share else "", seed, code)
     # half a period more, so the last period's clk_b edge falls inside the
     # run at every corner (it fell just outside at tt and ss_cold)
     tstop = (SAMPLE_CYCLES + 1.5) * PERIOD
-    top = dcd_top(blocks, vdd, vbias, start)
+    top = dcd_top(blocks, vdd, ctx.params["vddq"], vbias, code, start)
     values = normal_draws(seed, 1, len(order))
 
     # with a share, the other cells keep their place in the draws but no mismatch
@@ -983,29 +1005,55 @@ def run_sample(ctx, lib, vbias, start, state, seed, order, share=None):
     return pin_errors(wave, vdd, pin_a, pin_b, SETTLE_CYCLES * PERIOD), retry
 
 
-def duty_cycle(ctx, lib, seeds=SEEDS, share=None, whole=False):
-    """The run-in, then every sample, on the cut deck unless whole. Returns
-    the slave bias, the run-in's periods, each sample's periods, the devices
-    in a sample's deck and the retries."""
+def duty_cycle(ctx, lib, codes=DCD_CODES, seeds=SEEDS, share=None, whole=False):
+    """At each code the run-in, then every sample, on the cut deck unless
+    whole. Returns the slave bias, the run-ins' and the samples' periods by
+    code (samples in seed order), the devices in a sample's deck and the
+    retries."""
     vbias, _ = strobe.slave_bias(ctx)
     order = device_order(lib, ctx.params["vdd"], vbias)
     if not whole:
         lib = dcd_library(ctx, lib)
-    start, state, nominal = run_in(ctx, lib, vbias)
     blocks = netlist.parse(lib)
     size = len(expand(blocks, netlist.logical_lines(
-        dcd_top(blocks, ctx.params["vdd"], vbias, start)))[1])
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        results = list(pool.map(
-            lambda seed: run_sample(ctx, lib, vbias, start, state, seed, order, share), seeds))
-    retries = sum(retried for _, retried in results)
-    return vbias, nominal, [errors for errors, _ in results], size, retries
+        dcd_top(blocks, ctx.params["vdd"], ctx.params["vddq"], vbias, codes[0])))[1])
+    nominal, periods, retries = {}, {}, 0
+    for code in codes:
+        start, state, nominal[code] = run_in(ctx, lib, vbias, code)
+        with ThreadPoolExecutor(PROCESSES) as pool:
+            results = list(pool.map(lambda seed: run_sample(
+                ctx, lib, vbias, code, start, state, seed, order, share), seeds))
+        periods[code] = [errors for errors, _ in results]
+        retries += sum(retried for _, retried in results)
+    return vbias, nominal, periods, size, retries
+
+
+def settled(periods):
+    """Settled duty-cycle error of each sample's periods, and the largest
+    extrapolation that took."""
+    windows = [measure.window_means(values, WORD_PERIODS) for values in periods]
+    errors = [measure.settled_value(means, SETTLE_TOL) for means in windows]
+    return errors, max(abs(error - means[-1]) for error, means in zip(errors, windows))
+
+
+def code_errors(errors):
+    """Each sample's error at codes 0, 32, 64 and 96: those simulated, the
+    rest from the linear form."""
+    if not all(code in errors for code in DCD_CODES):
+        raise spice.SimulationError("the linear form needs codes %s" % (DCD_CODES,))
+    linear = [measure.linear_codes(first, second)
+              for first, second in zip(errors[DCD_CODES[0]], errors[DCD_CODES[1]])]
+    found = dict(errors)
+    for k, code in enumerate(LINEAR_CODES):
+        found.setdefault(code, [pair[k] for pair in linear])
+    return found, linear
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False, whole=False):
+def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False, whole=False,
+        codes=DCD_CODES):
     """The bench's figures. Without parts the offset is run, and the duty
     cycle at DCD_CORNER alone."""
     ctx = spice.Context("offset", corner, cells=CELLS)
@@ -1058,24 +1106,37 @@ def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False,
         if share is not None and share not in CLOCK + LEVELS:
             raise spice.SimulationError("%s is no cell of the clock path" % share)
         seeds = SEEDS[:samples]
-        vbias, nominal, periods, size, retries = duty_cycle(ctx, lib, seeds, share, whole)
+        vbias, nominal, periods, size, retries = duty_cycle(ctx, lib, codes, seeds, share, whole)
         figures["clock_devices"] = size
         figures["dcd_retries"] = retries
-        windows = [measure.window_means(values, WORD_PERIODS) for values in periods]
-        errors = [measure.settled_value(means, SETTLE_TOL) for means in windows]
-        stats = measure.spread(errors)
-        figures["dcd_settle_ps"] = max(abs(error - means[-1]) for error, means
-                                       in zip(errors, windows)) * 1e12
         figures["vbias_v"] = vbias
-        figures["dcd_nominal_ps"] = measure.settled_value(
-            measure.window_means(nominal, WORD_PERIODS), SETTLE_TOL) * 1e12
-        figures["dcd_mean_ps"] = stats["mean"] * 1e12
-        figures["dcd_sigma_ps"] = stats["sigma"] * 1e12
-        figures["dcd_3sigma_ps"] = stats["three_sigma"] * 1e12
-        figures["dcd_samples"] = len(errors)
+        simulated, extrapolated = {}, []
+        for code in codes:
+            simulated[code], settle = settled(periods[code])
+            extrapolated.append(settle)
+            figures["dcd_nominal_ps_c%d" % code] = measure.settled_value(
+                measure.window_means(nominal[code], WORD_PERIODS), SETTLE_TOL) * 1e12
+        figures["dcd_settle_ps"] = max(extrapolated) * 1e12
+        errors, linear = code_errors(simulated)
+        if all(code in simulated for code in LINEAR_CODES):
+            figures["dcd_linear_error_ps"] = max(
+                abs(pair[k] - simulated[code][n]) for n, pair in enumerate(linear)
+                for k, code in enumerate(LINEAR_CODES)) * 1e12
+        spreads = {code: measure.spread(values) for code, values in errors.items()}
+        for code, stats in sorted(spreads.items()):
+            figures["dcd_mean_ps_c%d" % code] = stats["mean"] * 1e12
+            figures["dcd_sigma_ps_c%d" % code] = stats["sigma"] * 1e12
+            figures["dcd_3sigma_ps_c%d" % code] = stats["three_sigma"] * 1e12
+        worst, value = measure.worst({code: stats["three_sigma"]
+                                      for code, stats in spreads.items()})
+        figures["dcd_worst_code"] = worst
+        figures["dcd_3sigma_ps"] = value * 1e12
+        figures["dcd_samples"] = len(seeds)
         figures["dcd_cpu_s"] = spice.cpu_seconds() - used
         if per_seed:
-            figures.update(("dcd_ps_%d" % seed, error * 1e12) for seed, error in zip(seeds, errors))
+            figures.update(("dcd_ps_%d_c%d" % (seed, code), error * 1e12)
+                           for code, values in errors.items()
+                           for seed, error in zip(seeds, values))
     else:
         print("duty-cycle samples: not run at %s; the bench runs them at %s alone, where the "
               "untrimmed spread is widest, and make dcd at every corner" % (ctx.corner, DCD_CORNER))
@@ -1098,11 +1159,20 @@ def main():
                         help="print each duty-cycle sample's settled error")
     parser.add_argument("--whole", action="store_true",
                         help="duty-cycle samples on the whole clock tree and every bit real")
+    parser.add_argument("--codes", default=",".join(map(str, DCD_CODES)),
+                        help="strobe codes of the duty-cycle samples, 0 and 64 among them")
     args = parser.parse_args()
+    try:
+        codes = tuple(int(code) for code in args.codes.split(","))
+    except ValueError:
+        parser.error("--codes takes strobe codes separated by commas")
+    if not set(DCD_CODES) <= set(codes) <= set(DCD_CODES + LINEAR_CODES) \
+            or len(set(codes)) != len(codes):
+        parser.error("--codes must hold %s and may add %s" % (DCD_CODES, LINEAR_CODES))
     if not 2 <= args.samples <= len(SEEDS):
         parser.error("--samples must lie between 2 and %d" % len(SEEDS))
     figures = run(args.corner, tuple(args.part) if args.part else None, args.samples,
-                  args.share, args.per_seed, args.whole)
+                  args.share, args.per_seed, args.whole, codes)
     figures["cpu_s"] = spice.cpu_seconds()
     print_figures(figures)
 

@@ -247,6 +247,34 @@ def cursors(name, count=4, ui=UI, amplitude=SWING, rise=RISE):
     return cursors_of(t, v, ui, count)
 
 
+def toggle_harmonics(name, period, count, amplitude=SWING, rise=RISE, transfer_of=None):
+    """Mean and odd harmonics (frequency, amplitude, phase in degrees) of the
+    AP pad's steady state into a matched load when the DRAM toggles with
+    period, as mean + sum of amplitude sin(2 pi f t + phase).
+
+    t = 0 is the wave's minimum, so a run that starts from the static
+    preamble (the pin low) joins the toggling without a step in its slope.
+    transfer_of replaces S21 (for tests).
+    """
+    if not period > 0 or int(count) != count or count < 1:
+        raise ChannelError("period %r or harmonic count %r is not usable" % (period, count))
+    transfer_of = transfer_of or (lambda f: transfer(name, f))
+    f = np.arange(0, 2 * count, 2) / period + 1 / period
+    spectrum = pulse_spectrum(np.append(0.0, f), period / 2, amplitude, rise) * \
+        np.asarray(transfer_of(np.append(0.0, f)))
+    if not np.all(np.isfinite(spectrum)):
+        raise ChannelError("transfer holds non-finite values")
+    mean = float(np.real(spectrum[0])) / period
+    terms = [(freq, 2 * abs(s) / period, np.angle(s)) for freq, s in zip(f, spectrum[1:])]
+
+    # cos(2 pi f t + angle) = sin(2 pi f t + angle + 90 degrees), rotated to the minimum
+    t = np.linspace(0, period, 4096, endpoint=False)
+    wave = sum(a * np.cos(2 * np.pi * freq * t + angle) for freq, a, angle in terms)
+    low = t[int(np.argmin(wave))]
+    return mean, [(freq, a, float(np.degrees(angle + 2 * np.pi * freq * low) + 90.0) % 360.0)
+                  for freq, a, angle in terms]
+
+
 def pulse_error(t_ref, v_ref, t_sim, v_sim, ui=UI, after=8, search=5e-12,
                 step=0.1e-12):
     """Least-squares shift of the simulated pulse, and its largest deviation.

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import functools
+import math
 import importlib.util
 import os
 from pathlib import Path
@@ -301,10 +302,11 @@ def offset_case(name, monkeypatch):
     monkeypatch.setattr(offset.bit_load, "lumped_load", fixed_lumped_bit)
     lib = offset.dcd_library(ctx, whole)
     if name == "dcd run-in":
-        return offset.run_in, ctx, lib, VBIAS
+        return offset.run_in, ctx, lib, VBIAS, offset.DCD_CODES[1]
     start = offset.TOGGLE + offset.RUN_IN_CYCLES * offset.PERIOD - 1.5 * offset.DCD_STEP
     order = offset.device_order(whole, ctx.params["vdd"], VBIAS)
-    return offset.run_sample, ctx, lib, VBIAS, start, {}, offset.SEEDS[0], order
+    return (offset.run_sample, ctx, lib, VBIAS, offset.DCD_CODES[1], start, {}, offset.SEEDS[0],
+            order)
 
 
 @pytest.mark.parametrize("name", ["search nominal", "search group", "dcd run-in", "dcd sample"])
@@ -340,7 +342,7 @@ def test_duty_cycle_library_cuts_the_tree_and_lumps_bits_1_to_7(monkeypatch):
     whole = offset.library(ctx, offset.LEVELS)
     monkeypatch.setattr(offset.bit_load, "lumped_load", fixed_lumped_bit)
     cut = offset.dcd_library(ctx, whole)
-    top = offset.dcd_top(netlist.parse(cut), 0.7, VBIAS)
+    top = offset.dcd_top(netlist.parse(cut), 0.7, 0.5, VBIAS, 0)
     called = [netlist.subcircuit_call(line) for line in netlist.logical_lines(top)]
     assert called.count(bit_load.LUMPED) == 7 and called.count("bit_clock_load") == 1
 
@@ -360,3 +362,38 @@ def test_duty_cycle_library_needs_a_clock_tree(monkeypatch):
     without = whole.replace(".subckt clk_tree ", ".subckt other_tree ")
     with pytest.raises(spice.SimulationError):
         offset.dcd_library(ctx, without)
+
+
+# ----------------------------------------------------------------------------
+# Duty-cycle pads
+# ----------------------------------------------------------------------------
+def pad_voltage(lines, pad, time):
+    """Open-circuit voltage of one pad's series of sine sources at time."""
+    total = 0.0
+    for line in lines:
+        if not line.startswith("vdqs_%s_" % pad):
+            continue
+        offset_v, amplitude, frequency, delay, _, phase = (
+            float(value) for value in line.split("sin(")[1].rstrip(")").split())
+        angle = 2 * math.pi * frequency * max(time - delay, 0.0) + math.radians(phase)
+        total += offset_v + amplitude * math.sin(angle)
+    return total
+
+
+def test_duty_cycle_pads_hold_the_preamble_then_toggle_in_antiphase():
+    lines = offset.strobe_sources(0.5)
+    assert pad_voltage(lines, "t", 0.0) < 0.2 < pad_voltage(lines, "c", 0.0)
+    for time in (offset.TOGGLE + 17e-12, offset.TOGGLE + 60e-12, offset.TOGGLE + 150e-12):
+        total = pad_voltage(lines, "t", time) + pad_voltage(lines, "c", time)
+        assert total == pytest.approx(pad_voltage(lines, "t", 0.0)
+                                      + pad_voltage(lines, "c", 0.0), abs=1e-6)
+    assert pad_voltage(lines, "t", offset.TOGGLE + offset.PERIOD / 2) > 0.3
+
+
+def test_duty_cycle_sample_pads_continue_the_run_in():
+    start = offset.TOGGLE + offset.RUN_IN_CYCLES * offset.PERIOD - 1.5 * offset.DCD_STEP
+    run_in, sample = offset.strobe_sources(0.5), offset.strobe_sources(0.5, start)
+    for pad in "tc":
+        for time in (0.0, 37e-12, 151e-12):
+            assert pad_voltage(sample, pad, time) == pytest.approx(
+                pad_voltage(run_in, pad, start + time), abs=1e-6)

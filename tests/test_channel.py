@@ -223,3 +223,44 @@ def test_garbled_pulse_data_fails(tmp_path):
     data.write_text("time v(ap)\n0 0\n1e-12\n")
     with pytest.raises((spice.SimulationError, ValueError)):
         spice.read_wrdata(data)
+
+
+# ----------------------------------------------------------------------------
+# steady toggle
+# ----------------------------------------------------------------------------
+PERIOD = 2 * channel.UI
+
+
+def toggle(mean, terms, t):
+    return mean + sum(a * np.sin(2 * np.pi * f * t + np.radians(p)) for f, a, p in terms)
+
+
+def test_toggle_of_an_ideal_channel_is_the_source_square_wave():
+    mean, terms = channel.toggle_harmonics("board", PERIOD, 3, transfer_of=lambda f: np.ones(len(f)))
+    assert mean == pytest.approx(channel.SWING / 2)
+    fundamental = 2 * channel.SWING / np.pi * np.sinc(channel.RISE / PERIOD)
+    assert [a for _, a, _ in terms] == pytest.approx(
+        [fundamental / n * np.sinc(n * channel.RISE / PERIOD) / np.sinc(channel.RISE / PERIOD)
+         for n in (1, 3, 5)])
+    assert [f for f, _, _ in terms] == pytest.approx([1 / PERIOD, 3 / PERIOD, 5 / PERIOD])
+
+
+def test_toggle_starts_at_its_minimum_and_rises():
+    mean, terms = channel.toggle_harmonics("board", PERIOD, 4)
+    t = np.linspace(0, PERIOD, 2001)
+    wave = toggle(mean, terms, t)
+    assert wave[0] == pytest.approx(wave.min(), abs=1e-4)
+    assert wave[500] > mean > wave[0]
+    # the board's loss leaves about half the swing at 4.8 GHz
+    assert 0.3 * channel.SWING < wave.max() - wave.min() < 0.7 * channel.SWING
+
+
+@pytest.mark.parametrize("period, count", [(0.0, 3), (PERIOD, 0), (PERIOD, 1.5)])
+def test_toggle_rejects_bad_input(period, count):
+    with pytest.raises(channel.ChannelError):
+        channel.toggle_harmonics("board", period, count)
+
+
+def test_toggle_rejects_a_garbled_transfer():
+    with pytest.raises(channel.ChannelError):
+        channel.toggle_harmonics("board", PERIOD, 2, transfer_of=lambda f: np.full(len(f), np.nan))

@@ -7,10 +7,10 @@ import math
 import numpy
 import pytest
 
-from samphire.measure.offset import (OutsideSpan, duty_error, duty_errors, growing_value,
-                                     level_time, log_scale, memory_free, secant_trip,
-                                     settled_value, spread, threshold, trip_point, window_means,
-                                     worst)
+from samphire.measure.offset import (OutsideSpan, centre_gap, duty_error, duty_errors,
+                                     growing_value, level_time, linear_codes, log_scale,
+                                     memory_free, secant_trip, settled_value, spread, threshold,
+                                     trim_loop, trip_point, window_centre, window_means, worst)
 
 PS = 1e-12
 UI = 104.1667 * PS
@@ -391,3 +391,75 @@ def test_threshold_of_an_exponential_subthreshold_current():
 def test_threshold_rejects_a_sweep_that_never_crosses(current):
     with pytest.raises(ValueError):
         threshold(numpy.linspace(0, 0.4, 5), current, 1e-6)
+
+
+# ----------------------------------------------------------------------------
+# duty-cycle trim
+# ----------------------------------------------------------------------------
+CODE_STEP = UI / 128
+
+
+def test_linear_codes_of_a_known_form():
+    # R = 8 ps and S = 12 ps give 14 ps at code 32 and 6 ps at code 96
+    assert linear_codes(8e-12, 20e-12) == pytest.approx((14e-12, 6e-12))
+    assert linear_codes(20e-12, 8e-12) == pytest.approx((14e-12, -6e-12))
+
+
+@pytest.mark.parametrize("first, second", [(None, 1.0), (1.0, float("nan")), ("x", 1.0)])
+def test_linear_codes_rejects_bad_input(first, second):
+    with pytest.raises(ValueError):
+        linear_codes(first, second)
+
+
+def test_window_centre_quantises_to_half_codes():
+    assert window_centre(10.0, 10.0) == 10.0
+    assert window_centre(10.3, 10.0) == 10.5
+    assert window_centre(10.3, 9.0) == 10.0
+
+
+@pytest.mark.parametrize("centre, width", [(None, 10.0), (1.0, 1.0), (1.0, float("inf"))])
+def test_window_centre_rejects_bad_input(centre, width):
+    with pytest.raises(ValueError):
+        window_centre(centre, width)
+
+
+def test_centre_gap_follows_the_error_sign():
+    assert centre_gap(10 * CODE_STEP, CODE_STEP, 60.5, 0.25) == 10.0
+    assert centre_gap(-10 * CODE_STEP, CODE_STEP, 60.5, 0.25) == -10.0
+    assert centre_gap(0.0, CODE_STEP, 60.5, 0.25) == 0.0
+
+
+@pytest.mark.parametrize("error, gain", [(20e-12, 0.5e-12), (-13e-12, 0.39e-12),
+                                         (13e-12, 0.61e-12), (-2e-12, 0.45e-12)])
+def test_trim_loop_closes_within_a_code(error, gain):
+    code, residual, measured, flagged = trim_loop(error, lambda k: k * gain, CODE_STEP,
+                                                  0.5e-12, 60.5, 0.3)
+    assert abs(residual) <= 1.5 * CODE_STEP and not flagged
+    assert residual == pytest.approx(error + code * gain)
+    assert (code < 0) == (error > 0) and measured <= 4
+
+
+def test_trim_loop_leaves_a_small_error_untouched():
+    assert trim_loop(0.3e-12, lambda k: k * 0.5e-12, CODE_STEP, 0.5e-12, 60.5, 0.3) \
+        == (0, 0.3e-12, 1, False)
+
+
+def test_trim_loop_uses_the_measured_gain_not_the_nominal():
+    # a trim at half its nominal step needs a second correction
+    code, residual, measured, flagged = trim_loop(12e-12, lambda k: k * 0.25e-12, CODE_STEP,
+                                                  0.5e-12, 60.5, 0.3)
+    assert measured >= 3 and code == pytest.approx(-48, abs=2) and not flagged
+    assert abs(residual) <= 1.5 * CODE_STEP
+
+
+@pytest.mark.parametrize("error", [40e-12, -40e-12])
+def test_trim_loop_flags_the_end_of_its_range(error):
+    code, residual, _, flagged = trim_loop(error, lambda k: k * 0.5e-12, CODE_STEP,
+                                           0.5e-12, 60.5, 0.3)
+    assert flagged and abs(code) == 63 and abs(residual) == pytest.approx(8.5e-12)
+
+
+@pytest.mark.parametrize("error, step", [(None, 0.5e-12), (1e-12, 0.0), (1e-12, -0.5e-12)])
+def test_trim_loop_rejects_bad_input(error, step):
+    with pytest.raises(ValueError):
+        trim_loop(error, lambda k: k * 0.5e-12, CODE_STEP, step, 60.5, 0.3)

@@ -245,11 +245,12 @@ def test_characterisation_steps_the_lines_through_the_code_impedance():
     check_levels(drives(text, "strobe_path"), held, ctx.params["vdd"], lane.CODE_OHMS)
 
 
-def test_offset_duty_deck_holds_its_code():
+@pytest.mark.parametrize("code", [0, 64])
+def test_offset_duty_deck_holds_its_code(code):
     offset = bench("offset")
     ctx = spice.Context("strobe_lines", "tt", cells=offset.CELLS)
     lib = offset.library(ctx, offset.LEVELS)
     vdd = ctx.params["vdd"]
-    top = offset.dcd_top(netlist.parse(lib), vdd, 0.3)
-    check_levels(drives(lib + top, "strobe_path"), [(0.0, offset.STROBE_CODE)], vdd,
+    top = offset.dcd_top(netlist.parse(lib), vdd, ctx.params["vddq"], 0.3, code)
+    check_levels(drives(lib + top, "strobe_path"), [(0.0, code)], vdd,
                  strobe_lines.DRIVE_OHMS)

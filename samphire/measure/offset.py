@@ -337,3 +337,87 @@ def window_means(values, width):
     if len(values) < width:
         raise ValueError("%d values for a window of %d" % (len(values), width))
     return [sum(values[k:k + width]) / width for k in range(len(values) - width + 1)]
+
+
+# ----------------------------------------------------------------------------
+# Duty-cycle trim
+# ----------------------------------------------------------------------------
+def linear_codes(error_0, error_64):
+    """Errors at codes 32 and 96 from those at codes 0 and 64.
+
+    Within quadrant 0 the error is R + (w/64)S, and quadrant 1 runs from
+    R + S at code 64 to -R at code 128, so code 32 gives R + S/2 and code
+    96 gives S/2.
+    """
+    error_0 = check_number(error_0, "error at code 0")
+    error_64 = check_number(error_64, "error at code 64")
+    return (error_0 + error_64) / 2, (error_64 - error_0) / 2
+
+
+def window_centre(centre, width):
+    """Centre of the passing integer codes of a window of width codes
+    around centre, as the sequencer finds it from the window's edges."""
+    centre = check_number(centre, "centre")
+    width = check_number(width, "width")
+    if width < 2:
+        raise ValueError("a window of %g codes holds too few codes" % width)
+    first = math.ceil(centre - width / 2)
+    last = math.floor(centre + width / 2)
+    return (first + last) / 2
+
+
+def centre_gap(error, code_step, width, phase):
+    """Slice B's found window centre less slice A's, in strobe codes, less
+    the 128 codes between them, for a duty-cycle error in s.
+
+    phase places slice A's true centre between two codes, which sets how
+    the two windows' edges quantise.
+    """
+    error = check_number(error, "error")
+    code_step = check_number(code_step, "code step")
+    if code_step <= 0:
+        raise ValueError("code step must be positive, got %g" % code_step)
+    return window_centre(phase + error / code_step, width) - window_centre(phase, width)
+
+
+def trim_loop(error, trim, code_step, nominal_step, width, phase, limit=63, rounds=8):
+    """The sequencer's closed trim loop on one part.
+
+    error is the untrimmed duty-cycle error (s, clk_b late when positive)
+    and trim(k) the change that dcc_code k makes to it. The code is set from
+    the centre gap at the nominal step, then both centres are measured again
+    and the code corrected with the measured gain (a secant) until the gap
+    is within one strobe code, the code stops moving or rounds run out.
+    Returns the code, the residual error, the measurements used and whether
+    the code ended at either end of its range with the gap still open.
+    """
+    error = check_number(error, "error")
+    nominal_step = check_number(nominal_step, "nominal step")
+    if nominal_step <= 0 or int(limit) != limit or limit < 1 or rounds < 1:
+        raise ValueError("nominal step, limit or rounds is not usable")
+
+    def gap(k):
+        return centre_gap(error + trim(k), code_step, width, phase)
+
+    def clamp(k):
+        return max(-limit, min(limit, int(round(k))))
+
+    code, measured = 0, 1
+    found = gap(code)
+    if abs(found) <= 1:
+        return code, error + trim(code), measured, False
+    gain = nominal_step / code_step
+    following = clamp(-found / gain)
+    for _ in range(rounds):
+        if following == code:
+            break
+        followed = gap(following)
+        measured += 1
+        step = (followed - found) / (following - code)
+        gain = step if step > 0 else gain
+        code, found = following, followed
+        if abs(found) <= 1:
+            break
+        following = clamp(code - found / gain)
+    flagged = abs(code) == limit and abs(found) > 1
+    return code, error + trim(code), measured, flagged
