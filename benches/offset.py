@@ -94,6 +94,12 @@ SETTLE_CYCLES = 1
 WORD_PERIODS  = 4
 SETTLE_TOL    = 0.25e-12
 
+# trim: the code range's end, the sequencer's first guess of a step, and
+# each slice's passing window in strobe codes (about half a UI)
+TRIM_END      = 63
+TRIM_NOMINAL  = 0.5e-12
+EYE_CODES     = 60.5
+
 # The pads' sine sources set no breakpoints, so a maximum step that does not
 # divide the period walks the time points across the edges: 4 ps gave a
 # ripple of +-0.6 ps over 12 periods (offset notes, section 5.5).
@@ -954,34 +960,35 @@ def pin_errors(wave, vdd, pin_a, pin_b, settled):
     return measure.duty_errors(rises_a, rises_b, UI, settled)
 
 
-def run_sample(ctx, lib, vbias, code, start, state, seed, order, share=None):
+def run_sample(ctx, lib, vbias, code, start, state, seed, order, share=None, dcc=0):
     """Duty-cycle error of each period of one sample after the first, from
-    the run-in's state.
+    the run-in's state, at trim code dcc. A seed of None draws no mismatch.
 
     The first period carries the step from the run-in's state to the
-    sample's own and is dropped. The word-clock dividers disturb one period
-    in four by up to a ps, so the later periods are averaged over every run
-    of four, and with the current mixers those means still move by a ratio
-    of about 0.3 to 0.5 a period, so the settled value is extrapolated from
-    the last three.
+    sample's own and is dropped. The rest are averaged over every run of
+    four, which the word clock's divider disturbed on the whole deck, and
+    the settled value is extrapolated from the last three means.
     """
     vdd = ctx.params["vdd"]
     blocks = netlist.parse(lib)
     pin_a, pin_b = clock_pins(blocks)
-    name = "dcd_%s%d_%d" % (share + "_" if share else "", seed, code)
+    name = "dcd_%s%s_%d" % (share + "_" if share else "", seed or "nominal", code)
+    if dcc:
+        name += "_trim%+d" % dcc
     # half a period more, so the last period's clk_b edge falls inside the
     # run at every corner (it fell just outside at tt and ss_cold)
     tstop = (SAMPLE_CYCLES + 1.5) * PERIOD
-    top = dcd_top(blocks, vdd, ctx.params["vddq"], vbias, code, start)
-    values = normal_draws(seed, 1, len(order))
+    top = dcd_top(blocks, vdd, ctx.params["vddq"], vbias, code, start, dcc)
+    values = normal_draws(seed, 1, len(order)) if seed is not None else None
 
     # with a share, the other cells keep their place in the draws but no mismatch
     def draws(device):
         if device["name"] not in order:
             raise spice.SimulationError("%s is no device of the whole duty-cycle deck"
                                         % device["name"])
-        value = values[order[device["name"]]] * SIGMA_FIN / math.sqrt(device["nfin"])
-        return value if share is None or share in device["cells"] else None
+        if values is None or share is not None and share not in device["cells"]:
+            return None
+        return values[order[device["name"]]] * SIGMA_FIN / math.sqrt(device["nfin"])
 
     # A time step that collapses is retried once at half the maximum step,
     # which was met on one ff_cold sample in a flat part of the strobe.
@@ -1007,9 +1014,9 @@ def run_sample(ctx, lib, vbias, code, start, state, seed, order, share=None):
 
 def duty_cycle(ctx, lib, codes=DCD_CODES, seeds=SEEDS, share=None, whole=False):
     """At each code the run-in, then every sample, on the cut deck unless
-    whole. Returns the slave bias, the run-ins' and the samples' periods by
-    code (samples in seed order), the devices in a sample's deck and the
-    retries."""
+    whole. Returns the slave bias, the deck's library and device order, each
+    code's run-in (start, state and periods), the samples' periods by code
+    in seed order, the devices in a sample's deck and the retries."""
     vbias, _ = strobe.slave_bias(ctx)
     order = device_order(lib, ctx.params["vdd"], vbias)
     if not whole:
@@ -1017,15 +1024,46 @@ def duty_cycle(ctx, lib, codes=DCD_CODES, seeds=SEEDS, share=None, whole=False):
     blocks = netlist.parse(lib)
     size = len(expand(blocks, netlist.logical_lines(
         dcd_top(blocks, ctx.params["vdd"], ctx.params["vddq"], vbias, codes[0])))[1])
-    nominal, periods, retries = {}, {}, 0
+    runs, periods, retries = {}, {}, 0
     for code in codes:
-        start, state, nominal[code] = run_in(ctx, lib, vbias, code)
+        runs[code] = run_in(ctx, lib, vbias, code)
+        start, state, _ = runs[code]
         with ThreadPoolExecutor(PROCESSES) as pool:
             results = list(pool.map(lambda seed: run_sample(
                 ctx, lib, vbias, code, start, state, seed, order, share), seeds))
         periods[code] = [errors for errors, _ in results]
         retries += sum(retried for _, retried in results)
-    return vbias, nominal, periods, size, retries
+    return vbias, (lib, order), runs, periods, size, retries
+
+
+def trim_gains(ctx, deck, vbias, runs):
+    """The change of the error per trim step for positive and negative
+    codes, from runs without mismatch at the trim's ends and at code 0."""
+    lib, order = deck
+    code = DCD_CODES[0]
+    start, state, _ = runs[code]
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        results = list(pool.map(lambda dcc: run_sample(
+            ctx, lib, vbias, code, start, state, None, order, dcc=dcc), (0, TRIM_END, -TRIM_END)))
+    base, high, low = settled([errors for errors, _ in results])[0]
+    return (high - base) / TRIM_END, (base - low) / TRIM_END
+
+
+def trimmed(errors, gains, seeds):
+    """Each sample's (code, residual, measurements, flag) at every strobe
+    code, found by the sequencer's closed trim loop on the measured gains.
+    Each seed places slice A's eye centre between two strobe codes at its
+    own fixed phase."""
+    gain_p, gain_n = gains
+
+    def trim(k):
+        return k * (gain_p if k > 0 else gain_n)
+
+    phases = [numpy.random.default_rng(seed).uniform() for seed in seeds]
+    return {code: [measure.trim_loop(error, trim, UI / 128, TRIM_NOMINAL, EYE_CODES, phase,
+                                     TRIM_END)
+                   for error, phase in zip(values, phases)]
+            for code, values in errors.items()}
 
 
 def settled(periods):
@@ -1106,7 +1144,8 @@ def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False,
         if share is not None and share not in CLOCK + LEVELS:
             raise spice.SimulationError("%s is no cell of the clock path" % share)
         seeds = SEEDS[:samples]
-        vbias, nominal, periods, size, retries = duty_cycle(ctx, lib, codes, seeds, share, whole)
+        vbias, deck, runs, periods, size, retries = duty_cycle(ctx, lib, codes, seeds, share,
+                                                              whole)
         figures["clock_devices"] = size
         figures["dcd_retries"] = retries
         figures["vbias_v"] = vbias
@@ -1115,7 +1154,7 @@ def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False,
             simulated[code], settle = settled(periods[code])
             extrapolated.append(settle)
             figures["dcd_nominal_ps_c%d" % code] = measure.settled_value(
-                measure.window_means(nominal[code], WORD_PERIODS), SETTLE_TOL) * 1e12
+                measure.window_means(runs[code][2], WORD_PERIODS), SETTLE_TOL) * 1e12
         figures["dcd_settle_ps"] = max(extrapolated) * 1e12
         errors, linear = code_errors(simulated)
         if all(code in simulated for code in LINEAR_CODES):
@@ -1131,6 +1170,31 @@ def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False,
                                       for code, stats in spreads.items()})
         figures["dcd_worst_code"] = worst
         figures["dcd_3sigma_ps"] = value * 1e12
+
+        # the trim, closed as the sequencer closes it, on each sample
+        gains = trim_gains(ctx, deck, vbias, runs)
+        figures["trim_step_p_ps"], figures["trim_step_n_ps"] = (gain * 1e12 for gain in gains)
+        loops = trimmed(errors, gains, seeds)
+        residuals = {code: measure.spread([loop[1] for loop in found])
+                     for code, found in loops.items()}
+        for code, stats in sorted(residuals.items()):
+            figures["dcd_trimmed_3sigma_ps_c%d" % code] = stats["three_sigma"] * 1e12
+        figures["dcd_trimmed_3sigma_ps"] = measure.worst(
+            {code: stats["three_sigma"] for code, stats in residuals.items()})[1] * 1e12
+        found = [loop for values in loops.values() for loop in values]
+        figures["trim_code_largest"] = max(abs(loop[0]) for loop in found)
+        figures["trim_measurements_largest"] = max(loop[2] for loop in found)
+        figures["trim_flagged"] = sum(loop[3] for loop in found)
+
+        # the worst simulated residual, run again at its code
+        code, index = max(((code, index) for code in codes
+                           for index in range(len(seeds))),
+                          key=lambda pair: abs(loops[pair[0]][pair[1]][1]))
+        dcc, residual = loops[code][index][:2]
+        start, state, _ = runs[code]
+        check, _ = run_sample(ctx, deck[0], vbias, code, start, state, seeds[index], deck[1],
+                              share, dcc)
+        figures["dcd_trim_check_ps"] = abs(settled([check])[0][0] - residual) * 1e12
         figures["dcd_samples"] = len(seeds)
         figures["dcd_cpu_s"] = spice.cpu_seconds() - used
         if per_seed:

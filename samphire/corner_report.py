@@ -31,10 +31,26 @@ FAILED = "failed"
 NOT_RUN = "not run"
 
 # the duty-cycle table's figures, in order: name, label, unit
-DCD_FIGURES = (("dcd_3sigma_ps", "untrimmed duty-cycle error, mean's magnitude plus 3 sigma", "ps"),
-               ("dcd_mean_ps", "mean", "ps"),
-               ("dcd_sigma_ps", "sigma", "ps"),
-               ("dcd_nominal_ps", "without mismatch", "ps"),
+DCD_FIGURES = (("dcd_3sigma_ps", "untrimmed duty-cycle error at the worst code, mean's magnitude "
+                "plus 3 sigma", "ps"),
+               ("dcd_worst_code", "worst strobe code", ""),
+               ("dcd_3sigma_ps_c0", "untrimmed, code 0", "ps"),
+               ("dcd_3sigma_ps_c32", "untrimmed, code 32", "ps"),
+               ("dcd_3sigma_ps_c64", "untrimmed, code 64", "ps"),
+               ("dcd_3sigma_ps_c96", "untrimmed, code 96", "ps"),
+               ("dcd_mean_ps_c0", "mean, code 0", "ps"),
+               ("dcd_mean_ps_c64", "mean, code 64", "ps"),
+               ("dcd_linear_error_ps", "largest departure of codes 32 and 96 from the linear form",
+                "ps"),
+               ("dcd_trimmed_3sigma_ps", "trimmed residual at the worst code, by the sequencer's "
+                "loop", "ps"),
+               ("trim_step_p_ps", "trim step, positive codes", "ps"),
+               ("trim_step_n_ps", "trim step, negative codes", "ps"),
+               ("trim_code_largest", "largest trim code found", ""),
+               ("trim_flagged", "trim loops ended at the end of the range", ""),
+               ("dcd_trim_check_ps", "worst residual rerun against the loop's figure", "ps"),
+               ("dcd_nominal_ps_c0", "without mismatch, code 0", "ps"),
+               ("dcd_nominal_ps_c64", "without mismatch, code 64", "ps"),
                ("dcd_settle_ps", "largest extrapolated settling", "ps"),
                ("dcd_samples", "samples", ""),
                ("clock_devices", "transistors in a sample's deck", ""),
@@ -440,9 +456,11 @@ def dcd_doc(record, runs, json_path):
     parts.append(paragraph(
         "The offset bench draws 48 fixed seeds of threshold mismatch on every transistor of "
         "the strobe path and the byte's clock loads, and measures the duty-cycle error at "
-        "bit 0's slicer clock pins at strobe code 32, on the clock deck of the offset "
-        "design notes. Sign-off runs these samples only at ff_cold, where the "
-        "untrimmed spread is widest, and ``%s`` runs them at every locked corner. This run "
+        "bit 0's slicer clock pins at strobe codes 0, 32, 64 and 96, with the strobe "
+        "driven by the board channel's steady toggle, on the clock deck of the offset "
+        "design notes. The trimmed residual follows each sample through the sequencer's "
+        "closed trim loop. Sign-off runs codes 0 and 64 only at ff_cold, with 32 and 96 from "
+        "the linear form, and ``%s`` runs all four at every locked corner. This run "
         "was made on the tree %s between %s and %s, and its figures are from the schematic "
         "(leaf cells netlisted from xschem with the estimated wire loads, no layout)."
         % (MAKE["dcd"], record["tree"], record["started"], record["finished"])))

@@ -36,7 +36,7 @@ SINGLE_THREAD = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1", "MKL_NUM_T
 # out at any corner.
 OWN_COMMANDS = {
     "offset":     "python3 benches/offset.py",
-    "offset_dcd": "python3 benches/offset.py --part dcd",
+    "offset_dcd": "python3 benches/offset.py --part dcd --codes 0,32,64,96",
     "des":        "python3 benches/des.py",
     "write":      "python3 benches/write.py",
     "resolve":    "python3 benches/resolve.py",

@@ -111,7 +111,7 @@ def test_job_sets():
 def test_dcd_jobs_at_locked_corners_only():
     assert runs.dcd_jobs(corners=["tt"]) == [("offset_dcd", "tt")]
     assert {corner for _, corner in runs.dcd_jobs()} == set(spice.corners())
-    assert runs.commands()["offset_dcd"].endswith("--part dcd")
+    assert runs.commands()["offset_dcd"].endswith("--part dcd --codes 0,32,64,96")
     with pytest.raises(ValueError):
         runs.dcd_jobs(corners=["ss_cold_high"])
     with pytest.raises(ValueError):
@@ -420,7 +420,7 @@ def test_dcd_document_marks_corners_not_run_and_failed(tmp_path):
     cells = [cell.strip() for cell in cells if cell.strip()]
     assert cells[-4:] == [dict(tt="16.6", ss_hot="not run", ss_cold="not run",
                                ff_cold="failed")[name] for name in spice.corners()]
-    samples = next(line for line in text.splitlines() if line.startswith("samples"))
+    samples = next(line for line in text.splitlines() if line.startswith("samples "))
     assert "48" in samples and "failed" in samples
 
 

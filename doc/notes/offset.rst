@@ -143,80 +143,97 @@ bracket. The bench runs at 4 ps with KLU, and at 2 ps on the fast process.
 
 The clock path is ``strobe_path`` (``dqs_rx``, ``slave_delay``,
 ``quad_interp`` and ``clk_tree``) with the byte's eight ``bit_clock_load``
-instances on ``clk`` and ``clk4``, cut as described below. The strobe pads
-are driven at VDDQ through 40 ohm into the 40 ohm termination with 250 fF
-pads, in a static preamble from 0.05 ns, with ``rd_gate`` opened at 0.1 ns,
-``rst`` released at 0.3 ns and the strobe toggling from 0.5 ns. The code is
-32 (mid-weight in the first quadrant, where the restoring stage sees its
-slowest edges), and the slave delay bias is the one that
+instances on ``clk`` and ``clk4``, cut as described below. Each pad is
+driven through 40 ohm into the 40 ohm termination with its 250 fF. The
+source is the board channel's steady toggle at a matched load
+(``samphire.channel.toggle_harmonics``, four odd harmonics of the DRAM's
+4.8 GHz square wave through the channel's S21), scaled to the corner's
+VDDQ and doubled as the open-circuit voltage. The pads therefore carry the
+channel's edges, about 250 mV peak to peak differential, where an offset
+of 1 mV moves the duty cycle by about 0.5 ps. The source's edges of 27 ps
+read the receiver's share about five times low (design review C3). The
+sine series also leaves out the channel's slow tail, which is the lane's
+concern (clock_spacing), so every sample sees the same settled strobe. The
+static preamble holds dqs_t at the wave's minimum and dqs_c at its maximum
+until the toggle starts at 0.5 ns, ``rd_gate`` opens at 0.1 ns and ``rst``
+is released at 0.3 ns. The slave delay bias is the one that
 ``samphire.strobe.slave_bias`` finds without mismatch.
+
+Every seed runs strobe codes 0 and 64 with the same draw on every device.
+Within quadrant 0 the error is R + (w/64)S, and quadrant 1 runs back to
+-R at code 128, so code 0 gives R, code 64 gives R + S, code 32 gives
+R + S/2 and code 96 gives S/2 (``samphire.measure.offset.linear_codes``).
+The bench reports every code's ``|mean| + 3 sigma`` and the worst of the
+four as ``dcd_3sigma_ps``. ``--codes 0,32,64,96`` simulates codes 32 and 96
+too and prints ``dcd_linear_error_ps``, the largest departure of a sample
+from the linear form, and ``make dcd`` runs it so at every corner.
 
 The duty-cycle error of a period is the time from the ``clk_a`` edge of
 bit 0 to the next ``clk_b`` edge, less one UI, at VDD/2. A negative error
 means that slicer B is clocked early.
 
-A run from reset would cost about twice a sample's run, because the clock
-takes about five strobe cycles to settle after the gate opens. One run without mismatch is therefore taken from reset through eight
-cycles, and every node's voltage is saved just before the ninth strobe edge.
-Each sample starts from that state (``uic``) with its sources shifted in
-time and runs eight periods. The first carries the step from the nominal
-state to the sample's own and is dropped. The word-clock dividers disturb
-one period in four by up to about 1 ps (at ff_cold), by an amount that
-mismatch changes, so the remaining periods are averaged over every run of
-four. With the current mixers those means still move by up to a few ps a
-period at ss_hot, shrinking by a ratio of 0.3 to 0.5, so the settled error
-is extrapolated from the last three means
-(``samphire.measure.offset.settled_value``). Steps within 0.25 ps count as
-settled, and a sample whose steps do not shrink fails the bench. A sample
-whose time step collapses is run once more at a 2 ps maximum step
-(``dcd_retries`` counts them). ``dcd_settle_ps`` is the largest extrapolated correction. On seed 5101 at
-ss_hot, the extrapolation from single periods gave -14.3 ps, and a run of
-the same sample from reset read -14.54 then -14.35 ps on its last two
-periods.
+One run without mismatch is taken from reset through eight cycles at each
+code, and every node's voltage is saved just before the ninth strobe
+edge. Each sample starts from that state (``uic``) with its sources shifted
+in time and runs eight and a half periods. The first period carries the
+step from the nominal state to the sample's own and is dropped. The rest
+are averaged over every run of four, and the settled error is extrapolated
+from the last three means (``samphire.measure.offset.settled_value``).
+Steps within 0.25 ps count as settled, and a sample whose steps do not
+shrink fails the bench. The maximum step is a 52nd of the strobe period
+(4.006 ps), so every period sees the same time points (section 5.5). A
+sample whose time step collapses is run once more at half that step
+(``dcd_retries`` counts them). ``dcd_settle_ps`` is the largest
+extrapolated correction.
 
-The bench prints ``dcd_mean_ps`` and ``dcd_3sigma_ps`` (``|mean| + 3
-sigma``) over the 48 samples, and ``dcd_nominal_ps`` without mismatch. Left
-out to save CPU time: the other codes (one mid-weight
-code stands for the sweep), a run from reset for every sample, the
-deserialisers and slicers behind the clock pins (``bit_clock_load`` lumps
-them, as the lane does for its dummy bits), and any step finer than 4 ps
-(at ss_hot the error without mismatch, over two periods after the
-snapshot, read -6.90, -7.10 and -6.88 ps at 2, 4 and 7 ps).
+4.1 Trimmed error
+-----------------
 
-The samples run on a clock deck cut to 564 transistors. Its clock tree is
-the one that the characterisation's strobe runs take, cut to what drives
-``clk`` and ``clkb`` and loads them, with the clkb balance dummies and the
-divider's clock inverter kept and the divider's pins lumped on its clock
-net. Bits 1 to 7 keep their deserialiser inverter pair, and their clock
-buffers become the capacitors at crossing charge that the strobe sweep
-takes (``samphire.bit_load``). The dividers and those buffers carry no
-mismatch to bit 0's clock pins, only load. Every device keeps the draw
-that it has in the whole deck, looked up by its name, so a seed draws the
-same mismatch on both decks. ``--whole`` runs the whole deck of 796
-transistors, and section 5.4 compares the two. The word clock's disturbance
-of one period in four is gone from the cut deck, and the averaging over
-runs of four is kept.
+The trimmed figure follows each sample through the sequencer's trim loop
+(architecture, section 5, step 2) rather than an ideal rounding. Two runs
+without mismatch at trim codes +63 and -63, against one at code 0, give
+the change of the error per step for each sign (``trim_step_p_ps`` and
+``trim_step_n_ps``), at strobe code 0 from its run-in state. For each
+sample and code, slice A's eye is a window of 60.5 strobe codes whose
+centre lies between two codes at a phase fixed by the seed, and slice B's
+window is displaced by the error. The loop sees only the centres of the
+passing codes, sets ``dcc_code`` from their gap at the sequencer's
+nominal 0.5 ps a step, measures again and corrects with the measured gain
+until the centres agree within one strobe code
+(``samphire.measure.offset.trim_loop``). The residual is the error less
+what the found code trims. ``dcd_trimmed_3sigma_ps`` is the worst code's
+``|mean| + 3 sigma`` of the residuals. The sample with the largest residual
+is run again at its found code with its mismatch, and
+``dcd_trim_check_ps`` gives how far that run lies from the residual that
+the loop predicted. ``trim_flagged`` counts the samples that ended at
+either end of the range with the gap still open.
 
-An earlier reduced deck,
-with the interpolator's static weight and quadrant decoding taken out and
-its 40 nets held through their drivers' output resistance, was built and
-checked against the whole deck (section 5.2). Once that decoding moved into
-the training logic, the bench drives those lines itself through the
-logic's 1 kohm line drive, the reduction found no static logic left, and
-it was taken out of the bench.
+4.2 Deck
+--------
 
-Sign-off runs the duty-cycle samples only at ff_cold (``DCD_CORNER``), where
-the untrimmed spread is widest: 21.7, 15.6, 17.0 and 33.0 ps at tt, ss_hot,
-ss_cold and ff_cold in the clean-clone run at 0958c65. At the other corners
-the bench prints the offset figures and a line saying that the samples were
-not run there. ``--part dcd`` runs them at any corner, and ``make dcd`` runs
-them at every locked corner and writes their figures into
-``doc/duty_cycle.rst`` from the run record.
+The samples run on a clock deck cut to the transistors that carry
+mismatch to bit 0's clock pins. Its clock tree is the one that the
+characterisation's strobe runs take, cut to what drives ``clk`` and
+``clkb`` and loads them, with the clkb balance dummies and the divider's
+clock inverter kept and the divider's pins lumped on its clock net. Bits 1
+to 7 keep their deserialiser inverter pair, and their clock buffers become
+the capacitors at crossing charge that the strobe sweep takes
+(``samphire.bit_load``). Every device keeps the draw that it has in the
+whole deck, looked up by its name, so a seed draws the same mismatch on
+both decks. ``--whole`` runs the whole deck, and section 5.4 compares the
+two.
+
+Sign-off runs the duty-cycle samples only at ff_cold (``DCD_CORNER``),
+where the untrimmed spread was widest in ``make dcd`` (section 5.6). At the
+other corners the bench prints the offset figures and a line saying that
+the samples were not run there. ``--part dcd`` runs them at any corner,
+and ``make dcd`` runs them at every locked corner and writes their figures
+into ``doc/duty_cycle.rst`` from the run record.
 
 ``--part dcd --samples N --share CELL`` draws the clock path's mismatch only
-under one cell (for example ``dqs_rx`` or ``quad_interp``), keeping every
+under one cell (for example ``dqs_rx`` or ``interp_buf``), keeping every
 device's draw, for a breakdown, and ``--per-seed`` prints each sample's
-settled error.
+settled error at each code.
 
 5. Results
 ==========
@@ -385,6 +402,24 @@ They agree within 0.059 ps, against the 0.2 ps allowed, and the error
 without mismatch read 0.083 ps cut and 0.092 ps whole. The duty-cycle part
 cost 133 CPU s cut and 181 s whole over the 8 seeds, each run alone on an
 otherwise idle machine.
+
+5.5 Time step and the sine sources
+----------------------------------
+
+The channel's toggle drives the pads from sine sources, which set no
+breakpoints, so nothing ties the time points to the strobe's edges. At the
+4 ps maximum step of the earlier bench a period holds 52.08 steps, and the
+time points walk across the edges by a twelfth of a step a period. One
+sample (seed 5102, code 64, tt, schematic, the tree of 4986530 run for 24
+periods) read a ripple of 12 periods between 0.64 and 1.88 ps, and the
+run without mismatch one between 0.23 and 0.38 ps, so the extrapolation
+could not settle. At a 52nd of the period (4.006 ps) the same sample read
+0.95 ps from its fourth period to its 24th, within 0.01 ps, and the run
+without mismatch 0.29 ps. The characterisation's strobe runs also use sine
+sources, at a 2 ps step, which does not divide the period either. Its
+strobe side was run at tt at 2 ps and at a 104th of the period (2.003 ps)
+on the same tree, and the probe codes' duty-cycle errors moved by at most
+0.04 ps and their delays by at most 0.05 ps, so it keeps its 2 ps step.
 
 6. Failures met
 ===============
