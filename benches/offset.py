@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from samphire import characterise, lane, netlist, spice, strobe  # noqa: E402
-from samphire import bit_load, strobe_lines                   # noqa: E402
+from samphire import bit_load, strobe_lines, trim_lines       # noqa: E402
 from samphire.measure import offset as measure                # noqa: E402
 from samphire.measure.latency import crossings                # noqa: E402
 
@@ -28,7 +28,7 @@ pwl, steps = strobe_bench.pwl, strobe_bench.steps
 RECEIVER = ["rx_summer", "tap_dac", "slicer"]
 CLOCK    = ["dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
             "interp_buf", "interp_restore", "inv", "inv4", "nand2", "dlatch",
-            "dffr", "clk_buf"]
+            "dffr", "clk_buf", "dcc_bank"]
 CELLS    = RECEIVER + CLOCK
 BENCH_CELLS = ("bench_clock_driver", "bench_deserialiser_input")
 LEVELS   = ["slave_delay", "quad_interp", "clk_tree", "strobe_path", "bit_clock_load"]
@@ -843,6 +843,9 @@ def dcd_top(blocks, vdd, vbias, start=0.0):
              "rgate src_gate gate %g" % CONTROL_RES,
              "rrst src_rst rst %g" % CONTROL_RES]
     for port, level in strobe_lines.levels(STROBE_CODE).items():
+        lines.append("r%s %s %s %g" % (port, "high" if level else "0", port,
+                                       strobe_lines.DRIVE_OHMS))
+    for port, level in trim_lines.levels(0).items():
         lines.append("r%s %s %s %g" % (port, "high" if level else "0", port,
                                        strobe_lines.DRIVE_OHMS))
     shared = {"vdd": "vdd", "vss": "0", "vbias": "vbias"}

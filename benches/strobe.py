@@ -17,15 +17,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from samphire import characterise, lane, netlist, spice, strobe   # noqa: E402
-from samphire import strobe_lines                                  # noqa: E402
+from samphire import strobe_lines, trim_lines                      # noqa: E402
 from samphire.bit_load import LUMPED, lumped_load                   # noqa: E402
 from samphire.corner_report import doc_title, paragraph, simple_table  # noqa: E402
 from samphire.corner_runs import tree_state                        # noqa: E402
 from samphire.measure import strobe as measure                     # noqa: E402
+from samphire.measure import trim as trim_measure                  # noqa: E402
 
 CELLS = ["dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
          "interp_buf", "interp_restore", "inv", "inv4", "nand2", "dlatch",
-         "dffr", "clk_buf"]
+         "dffr", "clk_buf", "dcc_bank"]
 DQ_CELLS = ["rx_summer", "tap_dac", "slicer"]
 
 UI             = 1 / 9.6e9
@@ -117,6 +118,19 @@ MIX_GUARD      = 20e-12              # mixing-node crossing to the code edge's s
 SETTLE_LIMIT   = 0.2e-12
 WORKERS        = 2
 
+# trim: one run on the sweep's tree, loads and step at strobe code 0, from
+# dcc_code 0 through each step magnitude of either sign and back to 0. Each
+# code holds TRIM_PERIODS periods and its lines change TRIM_CHANGE after
+# the expected clk edge, once the slicer pins' edges of the code before
+# (up to about 55 ps later with the full trim) have passed. Each clock is
+# read on its last two rising edges before the change, so clk_a's first
+# read comes 1.6 periods after its lines moved and clk_b's 1.1 periods.
+TRIM_STROBE    = 0
+TRIM_CODES     = ((0,) + trim_measure.STEPS + tuple(-k for k in trim_measure.STEPS)
+                  + (0,))
+TRIM_PERIODS   = 3
+TRIM_CHANGE    = 3 * PERIOD / 8
+
 # drift: a mid code, settled edges at the corner, 10 C hotter, 10 mV higher VDD
 DRIFT_CODE     = 128
 DRIFT_CYCLES   = 8
@@ -197,19 +211,21 @@ def strobe_points(preamble, start, cycles, complement):
     return steps(changes, first, STROBE_EDGE)
 
 
-def line_points(schedule, port):
-    """PWL points of one interpolator line from (time, code) pairs."""
+def line_points(schedule, port, decode=strobe_lines.levels):
+    """PWL points of one interpolator or trim line from (time, code)
+    pairs."""
     def level(code):
-        return "{vdd}" if strobe_lines.levels(code)[port] else 0.0
+        return "{vdd}" if decode(code)[port] else 0.0
     changes = [(time, level(code)) for time, code in schedule[1:]]
     return steps(changes, level(schedule[0][1]), CONTROL_EDGE)
 
 
 def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
-         probes, step, tree=None, load=None):
+         probes, step, tree=None, load=None, trim=((0.0, 0),)):
     """The strobe path with its pads, controls, clock load and one
-    transient at a maximum step of step; tree replaces the clock tree, and
-    load, the lumped bit's file, lumps bits 1 to 7."""
+    transient at a maximum step of step; trim gives the dcc_code as
+    (time, code) pairs, tree replaces the clock tree, and load, the lumped
+    bit's file, lumps bits 1 to 7."""
     vdd = ctx.params["vdd"]
     if tree is None:
         includes = ctx.includes(LEVELS)
@@ -241,6 +257,10 @@ def deck(ctx, vbias, title, strobe_t, strobe_c, gate, reset, schedule, tstop,
              "rrst   src_rst rst %g" % CONTROL_RES]
     for port in strobe_lines.PORTS:
         lines += ["v%s src_%s 0 %s" % (port, port, pwl(line_points(schedule, port))),
+                  "r%s src_%s %s %g" % (port, port, port, strobe_lines.DRIVE_OHMS)]
+    for port in trim_lines.PORTS:
+        points = line_points(list(trim), port, trim_lines.levels)
+        lines += ["v%s src_%s 0 %s" % (port, port, pwl(points)),
                   "r%s src_%s %s %g" % (port, port, port, strobe_lines.DRIVE_OHMS)]
     lines += ["", call("xsp", PATH), "", "* clock load"] + clock_load(load is not None)
 
@@ -534,6 +554,72 @@ def delay_tables(swept, estimate):
 
 
 # ----------------------------------------------------------------------------
+# Trim table
+# ----------------------------------------------------------------------------
+def trim_plan(estimate, codes=TRIM_CODES):
+    """Line changes and read slots of the trim run.
+
+    e is the expected last clk edge of a code. Its clk_a reads are the pin
+    edges near e - P and e, its clk_b reads those near e - 1.5 P and
+    e - 0.5 P, and the next code's lines change at e + TRIM_CHANGE.
+    """
+    last = estimate.edges(TRIM_STROBE, SWEEP_START + (RUN_IN - 1) * PERIOD,
+                          SWEEP_START + RUN_IN * PERIOD)[0]
+    ends = [last + number * TRIM_PERIODS * PERIOD for number in range(len(codes))]
+    changes = [(0.0, codes[0])] + [(end + TRIM_CHANGE, code)
+                                   for end, code in zip(ends, codes[1:])]
+    slots_a = [(end - 1.25 * PERIOD, end + TRIM_CHANGE) for end in ends]
+    slots_b = [(end - 1.75 * PERIOD, end + TRIM_CHANGE) for end in ends]
+    tstop = ends[-1] + TRIM_CHANGE + PERIOD / 4
+    cycles = int(numpy.ceil((tstop - SWEEP_START) / PERIOD)) + 1
+    return {"codes": list(codes), "changes": changes, "slots_a": slots_a,
+            "slots_b": slots_b, "tstop": tstop, "cycles": cycles}
+
+
+def read_trim(waves, plan, vdd):
+    """Settle errors and the trim table from the trim run's slicer pins."""
+    t = waves["time"]
+    reference = pad_edges(waves, True)
+    phases, settle = {}, []
+    for side, pin in (("a", SLICER_A), ("b", SLICER_B)):
+        edges = measure.crossings(t, waves[node(pin)], vdd / 2, True)
+        reads = measure.read_pairs(edges, plan["slots_" + side])
+        settle.append(measure.settle_errors(reads, PERIOD))
+        windows = [(second - 1e-12, second + 1e-12) for second in reads[:, 1]]
+        phases[side] = measure.code_phases(reference, reads[:, 1], windows, PERIOD)
+    table = trim_measure.trim_table(plan["codes"], phases["a"], phases["b"], PERIOD)
+    return table, numpy.concatenate(settle)
+
+
+def trim_run(ctx, vbias, estimate):
+    """The trim table at strobe code TRIM_STROBE on the sweep's cut tree
+    with bits 1 to 7 lumped."""
+    vdd = ctx.params["vdd"]
+    plan = trim_plan(estimate)
+    load, _ = lumped_load(ctx)
+    waves = simulate(
+        ctx, vbias, "trim", plan["tstop"], SWEEP_PROBES,
+        strobe_t=strobe_points(SWEEP_PREAMBLE, SWEEP_START, plan["cycles"], False),
+        strobe_c=strobe_points(SWEEP_PREAMBLE, SWEEP_START, plan["cycles"], True),
+        gate=steps([(SWEEP_GATE, "{vdd}")], 0.0, CONTROL_EDGE),
+        reset=steps([(SWEEP_RELEASE, 0.0)], "{vdd}", CONTROL_EDGE),
+        schedule=[(0.0, TRIM_STROBE)], trim=plan["changes"], step=sweep_step(ctx),
+        tree=sweep_tree(ctx), load=load)
+    return read_trim(waves, plan, vdd)
+
+
+def trim_figures(table, settle):
+    figures = {"trim_ps_%s" % key: value * 1e12 for key, value in table.items()
+               if key[0] in "pn" and key[1:].isdigit()}
+    figures.update({"trim_range_ps": table["range"] * 1e12,
+                    "trim_step_ps": table["step"] * 1e12,
+                    "trim_cross_ps": table["cross"] * 1e12,
+                    "trim_zero_repeat_ps": table["repeat"] * 1e12,
+                    "trim_settle_ps": abs(measure.worst(settle)) * 1e12})
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Drift
 # ----------------------------------------------------------------------------
 def moved(ctx, name, temp=0.0, vdd=0.0):
@@ -634,6 +720,7 @@ def run(corner, codes=CI_CODES):
     releases, parked, parked_open = timed(cpu, "cases", cases)
     estimate = Estimate(releases)
     swept = timed(cpu, "sweep", sweep, ctx, vbias, estimate, codes)
+    trim_table, trim_settle = timed(cpu, "trim", trim_run, ctx, vbias, estimate)
     drifts = timed(cpu, "drift", drift, ctx, vbias)
 
     rise, fall = delay_tables(swept, estimate)
@@ -682,6 +769,7 @@ def run(corner, codes=CI_CODES):
         result["quadrant_step_ps"] = measure.quadrant_step_difference([rise, fall],
                                                                       PERIOD) * 1e12
     result.update(drifts)
+    result.update(trim_figures(trim_table, trim_settle))
     result.update({"cpu_%s_s" % name: value for name, value in cpu.items()})
     return result
 

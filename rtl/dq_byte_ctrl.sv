@@ -22,6 +22,8 @@ module dq_byte_ctrl (
   output logic [39:0]      strobe_lines,
   output logic [6:0]       vref_code,
   output logic [7:0][4:0]  tap_code,
+  output logic [6:0]       dcc_code,
+  output logic [11:0]      dcc_lines,
   output logic [4:0]       pu_code,
   output logic [4:0]       pd_code,
   output logic [4:0]       odt_code,
@@ -61,6 +63,7 @@ module dq_byte_ctrl (
   localparam logic [5:0] CYCLES       = 6'h28;
   localparam logic [5:0] CENTRE       = 6'h34;
   localparam logic [5:0] TAP_START    = 6'h35;
+  localparam logic [5:0] DCC          = 6'h36;
 
   localparam logic [2:0] TAP_GROUP      = TAP[5:3];
   localparam logic [2:0] ERRORS_GROUP   = ERRORS[5:3];
@@ -95,6 +98,7 @@ module dq_byte_ctrl (
       pu_code       <= 5'd16;
       pd_code       <= 5'd16;
       odt_code      <= 5'd16;
+      dcc_code      <= 7'd0;
       step_limit[0] <= 8'd32;
       step_limit[1] <= 8'd8;
       step_limit[2] <= 8'd255;
@@ -123,6 +127,7 @@ module dq_byte_ctrl (
             pd_code  <= reg_wdata[9:5];
             odt_code <= reg_wdata[14:10];
           end
+          DCC: if (!busy) dcc_code <= reg_wdata[6:0];
           default: begin
             for (int s = 0; s < 5; s++)
               if (reg_addr == STEP_LIMIT + 6'(s))
@@ -270,6 +275,14 @@ module dq_byte_ctrl (
     .lines (strobe_lines)
   );
 
+  // the trim bank lines likewise follow dcc_code one clk later
+  dq_trim_lines trim_decode (
+    .clk   (clk),
+    .rst_n (rst_clk_n),
+    .code  (dcc_code),
+    .lines (dcc_lines)
+  );
+
   always_ff @(posedge clk or negedge rst_clk_n) begin
     if (!rst_clk_n)
       overflow <= 1'b0;
@@ -325,6 +338,7 @@ module dq_byte_ctrl (
       VREF:         read_value = {9'd0, vref_code};
       CENTRE:       read_value = {1'b0, vref1, centre1};
       TAP_START:    read_value = tap_start;
+      DCC:          read_value = {9'd0, dcc_code};
       default: begin
         if (group == TAP_GROUP)
           read_value = {11'd0, tap_code[slot]};

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy
 from scipy import optimize, signal
 
-from samphire import channel, netlist, spice, strobe, strobe_lines
+from samphire import channel, netlist, spice, strobe, strobe_lines, trim_lines
 from samphire.lane import (BIAS, CONTROL_EDGE, DRAM_EDGE,
                            DRAM_OHMS, DRAM_PAD, OPERATING_POINT, SOURCE_OHMS,
                            STROBE_START, T_TOGGLE, TCK, UI, bias_sinks, code, held_state, pwl,
@@ -37,6 +37,7 @@ CHANNEL_DIR = ROOT / "build" / "channel"
 CELL_DIR = ROOT / "cells"
 TREE_OUTPUTS = ("clk", "clkb")
 DIVIDER_PINS = ("dclk", "1.01f")    # two dffr clock pins, charge per edge at tt
+LOAD_CELLS = ("dcc_bank",)          # leaf cells that drive nothing, kept as loads
 PAD_CAP = "250f*cscale"
 
 # pad pulse: span after the channel's flight time, and maximum time step
@@ -618,7 +619,9 @@ def clock_tree_cut(ctx, kept=TREE_OUTPUTS):
             raise spice.SimulationError("clk_tree calls %s, which is not a leaf cell" % cell)
         wired = dict(zip((port.lower() for port in cells[cell][0]),
                          (net.lower() for net in netlist.element_nodes(line))))
-        driven = {wired[pin] for pin in netlist.schematic_outputs(CELL_DIR / (cell + ".sch"))}
+        outputs = [] if cell in LOAD_CELLS else netlist.schematic_outputs(
+            CELL_DIR / (cell + ".sch"))
+        driven = {wired[pin] for pin in outputs}
         return driven, set(wired.values()) - driven
 
     return ports, netlist.driving_cut(ports, lines, pins, kept)
@@ -684,10 +687,12 @@ def strobe_deck(ctx, vbias, odt_code, schedule, data="strobe.txt", stop_when=Non
         lines += ["v%s %s_src 0 %s" % (port, port, pwl(events, vdd * levels[0][port],
                                                        CONTROL_EDGE)),
                   "r%s %s_src %s %g" % (port, port, port, strobe_lines.DRIVE_OHMS)]
+    for port, level in trim_lines.levels(0).items():
+        lines += static(port, vdd * level, strobe_lines.DRIVE_OHMS)
 
     lines += ["", "* strobe path, this bit's clocks and slicers, seven other bits",
-              "xstrobe dqs_t dqs_c rd_gate vbias %s rx_rst clk clkb rd_clk word_valid"
-              " vdd 0 strobe_path" % " ".join(strobe_lines.PORTS),
+              "xstrobe dqs_t dqs_c rd_gate vbias %s %s rx_rst clk clkb rd_clk word_valid"
+              " vdd 0 strobe_path" % (" ".join(strobe_lines.PORTS), " ".join(trim_lines.PORTS)),
               "xclkbuf clk clkb clk_a clk_b vdd 0 clk_buf",
               "xdcb clk dclk_b vdd 0 inv4",
               "xdca dclk_b dclk_a vdd 0 inv4"]

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy
 
-from samphire import channel, ideal, netlist, spice, strobe, strobe_lines
+from samphire import channel, ideal, netlist, spice, strobe, strobe_lines, trim_lines
 from samphire.measure import bits, clocks, energy, eye, latency, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +36,7 @@ WORD = 4 * TCK
 LEAF_CELLS = ["inv", "inv4", "nand2", "dlatch", "dff", "dffr", "mux2",
               "rx_summer", "tap_dac", "slicer", "clk_buf",
               "dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
-              "interp_buf", "interp_restore", "drv_leg", "predriver", "tx_mux2"]
+              "interp_buf", "interp_restore", "dcc_bank", "drv_leg", "predriver", "tx_mux2"]
 LEVELS = ["dfe_pair", "des_1to4", "slave_delay", "quad_interp", "clk_tree",
           "strobe_path", "dq_drv", "dqs_odt", "tx_clkdiv", "ser_8to2",
           "tx_path", "bit_clock_load", "samphire_dq"]
@@ -125,6 +125,7 @@ class Plan:
     """Codes and event times of one lane run."""
 
     strobe_code: int = 0
+    dcc_code: int = 0               # duty-cycle trim, 0 until the sequencer trains it
     vref_code: int = 50
     tap_code: int = 0
     vbias: float = 0.3
@@ -297,10 +298,13 @@ def code(prefix, value, width, vdd, ohms=CODE_OHMS):
     return lines
 
 
-def strobe_sources(strobe_code, vdd):
-    """The interpolator lines at one strobe code, as dq_byte_ctrl drives them."""
+def strobe_sources(strobe_code, vdd, dcc_code=0):
+    """The interpolator and trim lines at one strobe code and dcc_code, as
+    dq_byte_ctrl drives them."""
     lines = []
     for port, level in strobe_lines.levels(strobe_code).items():
+        lines += static(port, vdd * level, strobe_lines.DRIVE_OHMS)
+    for port, level in trim_lines.levels(dcc_code).items():
         lines += static(port, vdd * level, strobe_lines.DRIVE_OHMS)
     return lines
 
@@ -316,7 +320,7 @@ def bias_sinks(currents):
 def ip_call():
     ports = ["dq", "dqs_t", "dqs_c", "vref", "rd_gate", "rx_rst", "vbias",
              "ibias_a", "ibias_b", "iref_a", "iref_b"]
-    ports += strobe_lines.PORTS + ["tc%d" % k for k in range(5)]
+    ports += strobe_lines.PORTS + trim_lines.PORTS + ["tc%d" % k for k in range(5)]
     ports += ["pu%d" % k for k in range(5)] + ["pd%d" % k for k in range(5)]
     ports += ["odt%d" % k for k in range(5)] + ["odt_en", "wck", "tx_rst"]
     ports += ["tx%d" % k for k in range(8)] + ["wr_clk"]
@@ -416,7 +420,8 @@ def deck_text(ctx, plan, tstop, nodes, step=None):
               "rvref vref_src vref %g" % VREF_OHMS,
               "cvref vref 0 %g" % VREF_DECAP]
     lines += static("vbias", plan.vbias) + bias_sinks(BIAS)
-    lines += strobe_sources(plan.strobe_code, vdd) + code("tc", plan.tap_code, 5, vdd)
+    lines += strobe_sources(plan.strobe_code, vdd, plan.dcc_code)
+    lines += code("tc", plan.tap_code, 5, vdd)
     lines += code("odt", plan.odt_code, 5, vdd) + code("pu", plan.pu_code, 5, vdd)
     lines += code("pd", plan.pd_code, 5, vdd) + [""]
 
@@ -947,7 +952,8 @@ def measure(ctx, plan, wave):
     for supply, value in parts.items():
         figures["energy_%s_pj" % supply] = value * 1e12
     figures.update({"vref_code": plan.vref_code, "tap_code": plan.tap_code,
-                    "strobe_code": plan.strobe_code, "vbias_v": plan.vbias,
+                    "strobe_code": plan.strobe_code, "dcc_code": plan.dcc_code,
+                    "vbias_v": plan.vbias,
                     "odt_code": plan.odt_code, "pu_code": plan.pu_code,
                     "pd_code": plan.pd_code, "summer_gain": plan.gain,
                     "summer_delay_ps": plan.summer_delay * 1e12})

@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 SOURCES = ["dq_sync.sv", "dq_reset_sync.sv", "dq_async_fifo.sv", "dq_word_pack.sv",
            "dq_lane_check.sv", "dq_read.sv", "dq_prbs_tx.sv", "dq_train.sv",
-           "dq_strobe_lines.sv", "dq_byte_ctrl.sv", "bench/dq_bench_phy.sv",
+           "dq_strobe_lines.sv", "dq_trim_lines.sv", "dq_byte_ctrl.sv", "bench/dq_bench_phy.sv",
            "bench/dq_bench_top.sv"]
 TOP = "dq_bench_top"
 MODEL = "samphire.model.byte"

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
-* clk_tree.sp: clock gate, word-clock divider and word valid
+* clk_tree.sp: clock gate, duty-cycle trim, word-clock divider and word valid
 * ----------------------------------------------------------------------------
-.subckt clk_tree in inb rst clk clkb clk4 word_valid vdd vss
+.subckt clk_tree in inb rst dcc_a0 dcc_a1 dcc_a2 dcc_a3 dcc_a4 dcc_a5
++ dcc_b0 dcc_b1 dcc_b2 dcc_b3 dcc_b4 dcc_b5 clk clkb clk4 word_valid vdd vss
 
 * release latches
 * The true gate opens only while in is low. The complement gate copies it
@@ -13,8 +14,9 @@ xlat   rstb  in_n  enable enable_n vdd vss   dlatch
 xlatb  enable inb_n enableb enableb_n vdd vss dlatch
 
 * gate and sampling clock drive, true phase
+* xg1 is an inv4 because the trim bank hangs up to 441 fins on gclk.
 xgate  in    enable gclkb vdd vss            nand2
-xg1    gclkb gclk  vdd vss                   inv
+xg1    gclkb gclk  vdd vss                   inv4
 xg2    gclk  clkd  vdd vss                   inv4
 xg3a   clkd  clk   vdd vss                   inv4
 xg3b   clkd  clk   vdd vss                   inv4
@@ -22,11 +24,18 @@ xg3c   clkd  clk   vdd vss                   inv4
 
 * gate and sampling clock drive, complement phase
 xgateb inb   enableb bclkb vdd vss           nand2
-xgb1   bclkb bclk  vdd vss                   inv
+xgb1   bclkb bclk  vdd vss                   inv4
 xgb2   bclk  clkbd vdd vss                   inv4
 xgb3a  clkbd clkb  vdd vss                   inv4
 xgb3b  clkbd clkb  vdd vss                   inv4
 xgb3c  clkbd clkb  vdd vss                   inv4
+
+* duty-cycle trim
+* Each bank loads the two stages after its gate, because one stage saturates
+* near 19 ps at tt as its edge stops reaching the rail within half a period.
+* Both banks are always present, so code 0 loads the phases alike.
+xtrima gclk  clkd  dcc_a0 dcc_a1 dcc_a2 dcc_a3 dcc_a4 dcc_a5 vdd vss dcc_bank
+xtrimb bclk  clkbd dcc_b0 dcc_b1 dcc_b2 dcc_b3 dcc_b4 dcc_b5 vdd vss dcc_bank
 
 * load balance
 * Every bit of the byte hangs one deserialiser inv4 on clk, so clkb carries

@@ -13,6 +13,7 @@
 + thermometer9 thermometer9_n thermometer10 thermometer10_n thermometer11 thermometer11_n
 + thermometer12 thermometer12_n thermometer13 thermometer13_n thermometer14 thermometer14_n
 + thermometer15 thermometer15_n weight6 weight6_n select_a select_a_n select_b select_b_n
++ dcc_a0 dcc_a1 dcc_a2 dcc_a3 dcc_a4 dcc_a5 dcc_b0 dcc_b1 dcc_b2 dcc_b3 dcc_b4 dcc_b5
 + tc0 tc1 tc2 tc3 tc4 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 odt0 odt1 odt2 odt3 odt4 odt_en
 + wck tx_rst tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 wr_clk rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rd_clk
 + word_valid vddq vdd_rx vdd_des vdd_clk vdd_strobe vdd_tx vdd_load vss
@@ -60,6 +61,7 @@ xstrobe dqs_t dqs_c rd_gate vbias
 +       thermometer9 thermometer9_n thermometer10 thermometer10_n thermometer11 thermometer11_n
 +       thermometer12 thermometer12_n thermometer13 thermometer13_n thermometer14 thermometer14_n
 +       thermometer15 thermometer15_n weight6 weight6_n select_a select_a_n select_b select_b_n
++       dcc_a0 dcc_a1 dcc_a2 dcc_a3 dcc_a4 dcc_a5 dcc_b0 dcc_b1 dcc_b2 dcc_b3 dcc_b4 dcc_b5
 +       rx_rst clk clkb rd_clk word_valid vdd_strobe vss strobe_path
 xload1  clk clkb rd_clk vdd_load vss bit_clock_load
 xload2  clk clkb rd_clk vdd_load vss bit_clock_load

@@ -8,6 +8,7 @@
 + thermometer9 thermometer9_n thermometer10 thermometer10_n thermometer11 thermometer11_n
 + thermometer12 thermometer12_n thermometer13 thermometer13_n thermometer14 thermometer14_n
 + thermometer15 thermometer15_n weight6 weight6_n select_a select_a_n select_b select_b_n
++ dcc_a0 dcc_a1 dcc_a2 dcc_a3 dcc_a4 dcc_a5 dcc_b0 dcc_b1 dcc_b2 dcc_b3 dcc_b4 dcc_b5
 + rst clk clkb clk4 word_valid vdd vss
 
 xrx    dqs_t dqs_c rd_gate p0 p180 vdd vss      dqs_rx
@@ -20,6 +21,8 @@ xqi    p0 p90 p180 p270
 +      thermometer12 thermometer12_n thermometer13 thermometer13_n thermometer14 thermometer14_n
 +      thermometer15 thermometer15_n weight6 weight6_n select_a select_a_n select_b select_b_n
 +      vbias iclk iclkb vdd vss                  quad_interp
-xct    iclk iclkb rst clk clkb clk4 word_valid vdd vss  clk_tree
+xct    iclk iclkb rst
++      dcc_a0 dcc_a1 dcc_a2 dcc_a3 dcc_a4 dcc_a5 dcc_b0 dcc_b1 dcc_b2 dcc_b3 dcc_b4 dcc_b5
++      clk clkb clk4 word_valid vdd vss          clk_tree
 
 .ends

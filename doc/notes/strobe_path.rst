@@ -10,8 +10,8 @@ clocks and the word clock. The differential receiver ``dqs_rx`` gives the 0
 and 180 degree phases, the ``slave_delay`` delays both by a quarter strobe
 period (52.1 ps) to give the 90 and 270 degree phases, ``quad_interp`` places
 the clock edge anywhere in one strobe period in 256 codes, and ``clk_tree``
-gates the result, drives the eight bits and divides it down to the word
-clock. Both clock phases are carried from the interpolator to each bit's
+gates the result, trims its duty cycle, drives the eight bits and divides
+it down to the word clock. Both clock phases are carried from the interpolator to each bit's
 ``clk_buf``, so the sampling edges of slicer A and slicer B come through two
 identical chains.
 
@@ -19,10 +19,11 @@ The levels are ``spice/strobe_path.sp`` (top), ``spice/slave_delay.sp``,
 ``spice/quad_interp.sp`` and ``spice/clk_tree.sp``. The leaf cells are
 ``dqs_rx``, ``delay_bias``, ``delay_cell``, ``interp_mux``, ``interp_buf``,
 ``interp_mix`` and ``interp_restore``, with the shared ``inv``, ``inv4``,
-``nand2``, ``dlatch`` and ``dffr``. ``spice/bit_clock_load.sp`` is the clock
-load of one other bit of the byte. The strobe code is decoded in the
-training logic, which drives the interpolator's weight and quadrant-select
-lines from flops (section 3.6).
+``nand2``, ``dlatch`` and ``dffr``, and ``dcc_bank`` for the duty-cycle
+trim. ``spice/bit_clock_load.sp`` is the clock load of one other bit of the
+byte. The strobe code and ``dcc_code`` are decoded in the training logic,
+which drives the interpolator's weight and quadrant-select lines and the
+trim's bank lines from flops (section 3.6).
 
 2. Ports
 ========
@@ -43,6 +44,10 @@ thermometer1..15 (_n)     in         weight lines of four units each
 weight6, weight6_n        in         weight line of the 64th unit
 select_a, select_a_n      in         side A phase, p0 when low, p180 when high
 select_b, select_b_n      in         side B phase, p90 when low, p270 when high
+dcc_a0..dcc_a5            in         trim lines of the true phase, high loads a
+                                     unit of weight 2^k (clk_a later)
+dcc_b0..dcc_b5            in         trim lines of the complement phase (clk_b
+                                     later)
 rst                       in         high holds the clock gates, dividers and
                                      word_valid
 clk                       out        4.8 GHz sampling clock to the eight bits
@@ -57,7 +62,9 @@ flops in ``dq_byte_ctrl``, and a weight line that is high puts its units on
 side B. The lines are static CMOS levels between code changes. They follow
 ``vbias`` in the order weight0, weight0_n, weight1, weight1_n, thermometer1
 to thermometer15, weight6, select_a and select_b, each line beside its
-complement, as ``samphire.strobe_lines.PORTS`` lists them.
+complement, as ``samphire.strobe_lines.PORTS`` lists them. The twelve trim
+lines follow ``select_b_n`` in the order of ``samphire.trim_lines.PORTS``,
+and a trim line has no complement.
 
 The second phase changed the ports of the levels and cells below. Every
 call in ``spice/*.sp`` follows them.
@@ -65,9 +72,10 @@ call in ``spice/*.sp`` follows them.
 ==================  ===============================================================
 Block               Ports
 ==================  ===============================================================
-strobe_path         ... rst clk clkb clk4 word_valid vdd vss
+strobe_path         ... select_b_n dcc_a0 .. dcc_b5 rst clk clkb clk4 word_valid vdd vss
 quad_interp         p0 p90 p180 p270 weight0 .. select_b_n vbias out outb vdd vss
-clk_tree            in inb rst clk clkb clk4 word_valid vdd vss
+clk_tree            in inb rst dcc_a0 .. dcc_b5 clk clkb clk4 word_valid vdd vss
+dcc_bank            early late line0 .. line5 vdd vss
 clk_buf             clk_in clkb_in clk_a clk_b vdd vss
 bit_clock_load      clk clkb clk4 vdd vss
 ==================  ===============================================================

@@ -36,6 +36,8 @@ module dq_bench_top #(
   logic [7:0][7:0] rx_word;
   logic [4:0]      pu_code, pd_code, odt_code;
   logic [39:0]     strobe_lines;
+  logic [6:0]      dcc_code;
+  logic [11:0]     dcc_lines;
 
   // clocks made here rather than from the testbench, so no edge needs a
   // call into Python
@@ -92,6 +94,8 @@ module dq_bench_top #(
     .strobe_lines (strobe_lines),
     .vref_code    (vref_code),
     .tap_code     (tap_code),
+    .dcc_code     (dcc_code),
+    .dcc_lines    (dcc_lines),
     .pu_code      (pu_code),
     .pd_code      (pd_code),
     .odt_code     (odt_code),

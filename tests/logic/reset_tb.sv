@@ -9,7 +9,7 @@ module reset_tb;
   localparam int CLK_HALF  = 833;
   localparam int WORD_HALF = 416;
   localparam int CHECK_CLK = 2000;
-  localparam int OUTPUTS   = 2 + 64 + 8 + 40 + 7 + 40 + 15 + 16 + 3 + 128 + 8;
+  localparam int OUTPUTS   = 2 + 64 + 8 + 40 + 7 + 40 + 7 + 12 + 15 + 16 + 3 + 128 + 8;
 
   logic             clk, rst_n, rd_clk, word_valid, wr_clk, reg_wr;
   logic [7:0][7:0]  rx_word;
@@ -21,7 +21,8 @@ module reset_tb;
   logic [7:0][7:0]  tx_word;
   logic [7:0]       strobe_code, rd_valid;
   logic [39:0]      strobe_lines;
-  logic [6:0]       vref_code;
+  logic [6:0]       vref_code, dcc_code;
+  logic [11:0]      dcc_lines;
   logic [7:0][4:0]  tap_code;
   logic [4:0]       pu_code, pd_code, odt_code;
   logic [15:0]      reg_rdata;
@@ -33,7 +34,7 @@ module reset_tb;
   dq_byte_ctrl dut (.*);
 
   assign outputs = {rd_gate, rx_rst, tx_word, strobe_code, strobe_lines, vref_code, tap_code,
-                    pu_code, pd_code, odt_code, reg_rdata, rd_pattern, busy, done, rd_data,
+                    dcc_code, dcc_lines, pu_code, pd_code, odt_code, reg_rdata, rd_pattern, busy, done, rd_data,
                     rd_valid};
 
   // clocks are unknown until they start, the strobe clock never starts

@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------------
+# test_trim_lines.py: dcc_code to trim bank lines, Python, RTL and decks
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import re
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from samphire import ideal, lane, netlist, spice, strobe_lines, trim_lines
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def expected(bank_a, bank_b):
+    lines = {"dcc_a%d" % bit: (bank_a >> bit) & 1 for bit in range(6)}
+    lines.update({"dcc_b%d" % bit: (bank_b >> bit) & 1 for bit in range(6)})
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Python map
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("code, bank_a, bank_b", [
+    (0, 0, 0), (1, 0, 1), (5, 0, 5), (32, 0, 32), (63, 0, 63),
+    (-1, 1, 0), (-6, 6, 0), (-33, 33, 0), (-63, 63, 0), (-64, 63, 0)])
+def test_known_codes(code, bank_a, bank_b):
+    assert trim_lines.levels(code) == expected(bank_a, bank_b)
+
+
+def test_sign_picks_the_bank_and_magnitude_its_weight():
+    weights = [1 << bit for bit in range(6)]
+    for code in range(-64, 64):
+        levels = trim_lines.levels(code)
+        assert list(levels) == trim_lines.PORTS
+        bank_a = sum(w for bit, w in enumerate(weights) if levels["dcc_a%d" % bit])
+        bank_b = sum(w for bit, w in enumerate(weights) if levels["dcc_b%d" % bit])
+        assert (bank_a, bank_b) == ((min(-code, 63), 0) if code < 0 else (0, code)), code
+
+
+@pytest.mark.parametrize("code", [64, -65, 1.0, True, "3", None])
+def test_a_bad_code_raises(code):
+    with pytest.raises(ValueError):
+        trim_lines.levels(code)
+
+
+# ----------------------------------------------------------------------------
+# RTL decoder
+# ----------------------------------------------------------------------------
+def rtl_lines(text):
+    bits = text[::-1]
+    assert len(bits) == len(trim_lines.PORTS) and set(bits) <= {"0", "1"}, text
+    return {port: int(bit) for port, bit in zip(trim_lines.PORTS, bits)}
+
+
+def test_rtl_decoder_equals_the_map_for_every_code(tmp_path):
+    binary = tmp_path / "trim_lines.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
+                    str(ROOT / "tests" / "logic" / "trim_lines_tb.sv"),
+                    str(ROOT / "rtl" / "dq_trim_lines.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
+                         check=True)
+    printed = {}
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words and words[0] in ("reset", "before", "after"):
+            key = (words[0],) if words[0] == "reset" else (words[0], int(words[1]))
+            printed[key] = rtl_lines(words[-1])
+    assert len(printed) == 1 + 2 * 128
+
+    assert printed["reset",] == trim_lines.levels(0)
+    for code in range(-64, 64):
+        assert printed["after", code] == trim_lines.levels(code), code
+        before = trim_lines.levels(code - 1) if code > -64 else trim_lines.levels(0)
+        assert printed["before", code] == before, code
+
+
+# ----------------------------------------------------------------------------
+# SPICE ports and bench drives
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("level", ["clk_tree", "strobe_path", "samphire_dq"])
+def test_levels_take_the_lines_in_port_order(level):
+    blocks = netlist.parse((ROOT / "spice" / (level + ".sp")).read_text())
+    ports = [port.lower() for port in blocks[level][0]]
+    start = ports.index(trim_lines.PORTS[0])
+    assert ports[start:start + len(trim_lines.PORTS)] == trim_lines.PORTS
+
+
+def test_each_bank_loads_its_own_phase():
+    blocks = netlist.parse((ROOT / "spice" / "clk_tree.sp").read_text())
+    banks = {}
+    for line in blocks["clk_tree"][1]:
+        if netlist.subcircuit_call(line) == "dcc_bank":
+            nodes = [n.lower() for n in netlist.element_nodes(line)]
+            banks[nodes[2][:5]] = nodes[:2]
+    assert banks == {"dcc_a": ["gclk", "clkd"], "dcc_b": ["bclk", "clkbd"]}
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(name + "_bench", ROOT / "benches" / (name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def level_at(source, time, vdd):
+    """A DC or PWL source's value at one time, {vdd} read as vdd."""
+    text = source.replace("{vdd}", repr(vdd))
+    if "pwl(" not in text.lower():
+        return float(text)
+    values = [float(word) for word in text[text.lower().index("pwl(") + 4:].rstrip(")").split()]
+    return float(numpy.interp(time, values[0::2], values[1::2]))
+
+
+def trim_drives(text, cell):
+    """{port: (source text, ohms)} behind each trim line of the deck's one
+    call of cell, which must reach every line through one resistor from a
+    source or ground, or from a net held by one."""
+    circuit = re.sub(r"^\.control$.*?^\.endc$", "", text, flags=re.M | re.S | re.I)
+    expanded = ideal.expand_includes(circuit, lambda path: Path(path).read_text())
+    blocks = netlist.parse(expanded)
+    top = blocks[""][1]
+    calls = [line for line in top if netlist.subcircuit_call(line) == cell]
+    assert len(calls) == 1
+    wired = dict(zip((p.lower() for p in blocks[cell][0]),
+                     (n.lower() for n in netlist.element_nodes(calls[0]))))
+    sources = {"0": "0"}
+    for line in top:
+        nodes = [n.lower() for n in netlist.element_nodes(line)]
+        if line[0].lower() == "v" and nodes[1] == "0":
+            sources[nodes[0]] = " ".join(netlist._tokens(line)[3:])
+    found = {}
+    for port in trim_lines.PORTS:
+        assert wired[port] == port
+        resistors = [line for line in top if line[0].lower() == "r"
+                     and port in [n.lower() for n in netlist.element_nodes(line)]]
+        assert len(resistors) == 1, port
+        nodes = [n.lower() for n in netlist.element_nodes(resistors[0])]
+        source = nodes[0] if nodes[1] == port else nodes[1]
+        found[port] = (sources[source], ideal.value_of(netlist._tokens(resistors[0])[3]))
+    return found
+
+
+def check_code(found, times_codes, vdd, ohms):
+    for port, (source, resistance) in found.items():
+        assert resistance == pytest.approx(ohms)
+        for time, code in times_codes:
+            assert level_at(source, time, vdd) == pytest.approx(
+                vdd * trim_lines.levels(code)[port]), (port, time, code)
+
+
+def test_lane_drives_its_dcc_code():
+    ctx = spice.Context("trim_lines", "tt", cells=lane.LEAF_CELLS)
+    plan = lane.Plan(strobe_code=106, vref_code=43, tap_code=12, flight=0.9e-9, dcc_code=-21)
+    text = lane.deck_text(ctx, plan, plan.t_end, lane.nodes())
+    check_code(trim_drives(text, "samphire_dq"), [(0.0, -21)], ctx.params["vdd"], strobe_lines.DRIVE_OHMS)
+    assert lane.Plan().dcc_code == 0
+
+
+def test_characterisation_holds_code_0():
+    from samphire import characterise
+    ctx = spice.Context("trim_lines", "tt", cells=lane.LEAF_CELLS)
+    text = characterise.strobe_deck(ctx, 0.3, 16, characterise.strobe_schedule(980e-12))
+    check_code(trim_drives(text, "strobe_path"), [(0.0, 0), (5e-9, 0)], ctx.params["vdd"],
+               strobe_lines.DRIVE_OHMS)
+
+
+def test_characterisation_cut_tree_keeps_both_banks():
+    from samphire import characterise
+    ctx = spice.Context("trim_lines", "tt", cells=lane.LEAF_CELLS)
+    _, body = characterise.clock_tree_cut(ctx)
+    banks = [line for line in body if netlist.subcircuit_call(line) == "dcc_bank"]
+    assert len(banks) == 2
+
+
+def test_offset_duty_deck_holds_code_0():
+    offset = bench("offset")
+    ctx = spice.Context("trim_lines", "tt", cells=offset.CELLS)
+    lib = offset.library(ctx, offset.LEVELS)
+    vdd = ctx.params["vdd"]
+    top = offset.dcd_top(netlist.parse(lib), vdd, 0.3)
+    check_code(trim_drives(lib + top, "strobe_path"), [(0.0, 0)], vdd, strobe_lines.DRIVE_OHMS)
+
+
+def test_strobe_bench_steps_the_trim_lines_with_its_control_edges():
+    strobe = bench("strobe")
+    ctx = spice.Context("trim_lines", "tt", cells=strobe.CELLS)
+    trim = [(0.0, 0), (1e-9, 63), (2e-9, -1), (3e-9, -64), (4e-9, 0)]
+    text = strobe.deck(ctx, 0.3, "trim_lines", strobe_t=[(0.0, 0.0)], strobe_c=[(0.0, 0.0)],
+                       gate=[(0.0, 0.0)], reset=[(0.0, "{vdd}")], schedule=[(0.0, 0)],
+                       tstop=5e-9, probes=["v(clk)"], step=2e-12, trim=trim)
+    settled = [(time + strobe.CONTROL_EDGE, code) for time, code in trim]
+    check_code(trim_drives(text, strobe.PATH), settled, ctx.params["vdd"], strobe_lines.DRIVE_OHMS)
