@@ -124,11 +124,14 @@ WORKERS        = 2
 # the expected clk edge, once the slicer pins' edges of the code before
 # (up to about 55 ps later with the full trim) have passed. Each clock is
 # read on its last two rising edges before the change, so clk_a's first
-# read comes 1.6 periods after its lines moved and clk_b's 1.1 periods.
+# read comes 2.6 periods after its lines moved and clk_b's 2.1 periods. At
+# full trim the loaded net no longer reaches the rail, so an edge depends
+# on the one before, and a read 1.1 periods after the change still missed
+# by 0.61 ps at tt.
 TRIM_STROBE    = 0
 TRIM_CODES     = ((0,) + trim_measure.STEPS + tuple(-k for k in trim_measure.STEPS)
                   + (0,))
-TRIM_PERIODS   = 3
+TRIM_PERIODS   = 4
 TRIM_CHANGE    = 3 * PERIOD / 8
 
 # drift: a mid code, settled edges at the corner, 10 C hotter, 10 mV higher VDD

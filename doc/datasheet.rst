@@ -121,6 +121,7 @@ Port                Direction  Function
 ==================  =========  ============================================
 strobe_lines[39:0]  out        interpolator lines of strobe_code, one clk
                                later
+dcc_lines[11:0]     out        trim bank lines of dcc_code, one clk later
 rd_pattern          out        1: the DRAM sends the rotation pattern, 0: PRBS7
 busy, done          out        training under way, training finished
 rd_data[8][15:0]    out        16-bit word of each bit at its trained rotation
@@ -135,6 +136,13 @@ are v[0], v[1] and v[5:2] >= k for thermometer k, weight6 is
 strobe_code[6], select_a is strobe_code[7] XOR strobe_code[6] and select_b
 is strobe_code[7]. The lines reset to those of code 0, and they change only
 while the gate is closed.
+
+dcc_code is the duty-cycle trim in two's complement. A positive code delays
+clk_b and a negative code delays clk_a, by about 0.4 to 0.5 ps a step, and
+-64 acts as -63. dcc_lines[5:0] are the clk_a bank's lines and
+dcc_lines[11:6] the clk_b bank's, bit k of each carrying weight 2^k of the
+code's magnitude on its own sign's bank and 0 on the other. They reset to
+code 0, where the two banks load the phases alike.
 
 The registers are listed below. The code registers can be written only while
 the sequencer is idle.
@@ -161,6 +169,7 @@ Address  Name             Contents (reset value)
 28-31    STEP_END, TOTAL  clk at the end of steps 1 to 4 and in all (24 bits)
 34       CENTRE           [7:0] step-1 strobe centre, [14:8] step-2 Vref
 35       TAP_START        2 bits a bit: tap code of its step-1 pass, in eights
+36       DCC              [6:0] dcc_code, duty-cycle trim (0)
 =======  ===============  =====================================================
 
 Yosys (read_slang) synthesises the logic with no latch to 16,400 generic

@@ -143,14 +143,47 @@ A ``dlatch`` that is transparent only while ``in`` is low holds the clock
 gate enable, and a ``nand2`` gates ``in``. A second ``dlatch`` copies that
 enable only while ``inb`` is low, and a second ``nand2`` gates ``inb``, so
 the complement chain opens and closes half a period after the true one and
-never cuts a pulse. Each gated phase drives its output through an ``inv``,
-an ``inv4`` and three ``inv4`` in parallel. ``in`` and ``inb`` see the same
+never cuts a pulse. Each gated phase drives its output through an ``inv4``,
+a second ``inv4`` and three ``inv4`` in parallel. ``in`` and ``inb`` see the same
 loads, ``bclk`` carries a dummy ``inv`` for the divider's on ``gclk``, and
 ``clkb`` carries eight dummy ``inv4``, because each bit of the byte hangs
 one deserialiser ``inv4`` on ``clk``. Two ``dffr`` form a Johnson counter on
 the falling edge of the gated clock, and its output is buffered to
 ``clk4``. Two more ``dffr`` count the rising edges of ``clk4`` and assert
 ``word_valid``. Every flip-flop is reset by ``rst``.
+
+The duty-cycle trim is a ``dcc_bank`` on each phase, on the two nets after
+its gate (``gclk`` and ``clkd`` for the true phase, ``bclk`` and ``clkbd``
+for the complement). Each of its six bits is an NMOS slvt capacitor on each
+net, 7 and 5 fins a unit and doubling with the bit, whose source and drain
+sit on a node driven by a local inverter from the bit's line. A high line
+pulls that node to VSS, so the channel inverts while the clock net is above
+the threshold and the unit loads the net. A low line holds the node at VDD,
+where only the overlap and fringe capacitance remain. The local inverters
+have a quarter of the capacitor fins that they drive, so the channel charge
+of every edge does not move the node. ``dcc_code`` is signed. A positive
+code loads the complement phase by its magnitude and delays ``clk_b``, and a
+negative code loads the true phase and delays ``clk_a``. Both banks are
+always present, so code 0 loads the two phases alike and adds no
+duty-cycle error, but its unloaded units still add insertion delay (section
+7). The bank is split over two stages because one stage stops gaining delay
+once its edge no longer reaches the rail within half a period (section
+8.14).
+
+The strobe bench measures the trim table at every corner. One run on the
+sweep's cut tree and lumped loads, at the sweep's time step and strobe
+code 0, holds dcc_code 0, then 1, 2, 4, 8, 16, 32 and 63, the same
+magnitudes negative, and 0 again, each for four periods. The lines change
+3/8 of a period after the expected ``clk`` edge, when the pin edges of the
+code before have passed, and each clock is read on its last two rising
+edges at bit 0's slicer pins. ``trim_ps_p<k>`` is the delay that k steps
+add to ``clk_b`` and ``trim_ps_n<k>`` the delay that -k steps add to
+``clk_a``, each against the first code 0. ``trim_range_ps`` is the smaller
+of the two at 63 and ``trim_step_ps`` that over 63. ``trim_cross_ps`` is the
+largest move of the phase that a code does not load, ``trim_settle_ps`` the
+largest difference between the two reads of a code less one period, and
+``trim_zero_repeat_ps`` the move of either phase from the first code 0 to
+the last.
 
 3.5 Bit clock buffer
 --------------------
@@ -189,6 +222,24 @@ and fifteen ``interp_therm`` gates did inside ``quad_interp`` before
 (section 8.13). ``samphire.strobe_lines.levels`` gives the same map to the
 benches, which drive each line from its own source through the impedance
 and edge that their code lines had.
+
+``dq_trim_lines`` decodes ``dcc_code`` (two's complement) into the twelve
+trim lines and registers them in the same way, resetting to code 0. The
+magnitude m is the code's absolute value, with -64 taken as 63.
+
+=====================  =====================================================
+Line                   High when
+=====================  =====================================================
+dcc_a k                dcc_code < 0 and bit k of m is set
+dcc_b k                dcc_code > 0 and bit k of m is set
+=====================  =====================================================
+
+``samphire.trim_lines.levels`` gives the same map to the benches, which
+drive each trim line as they drive a strobe line, from its own source
+through 1 kohm. The lane
+drives the lines at its own ``dcc_code`` (0 until the sequencer trains it),
+and the characterisation, the offset bench's duty-cycle deck and the
+strobe bench's other runs hold them at code 0.
 
 4. Slave delay bias
 ===================
