@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from samphire import characterise, lane, netlist, spice, strobe  # noqa: E402
-from samphire import bit_load, channel, strobe_lines          # noqa: E402
+from samphire import bit_load, channel, strobe_lines, trim_lines  # noqa: E402
 from samphire.measure import offset as measure                # noqa: E402
 from samphire.measure.latency import crossings                # noqa: E402
 
@@ -28,7 +28,7 @@ pwl, steps = strobe_bench.pwl, strobe_bench.steps
 RECEIVER = ["rx_summer", "tap_dac", "slicer"]
 CLOCK    = ["dqs_rx", "delay_bias", "delay_cell", "interp_mux", "interp_mix",
             "interp_buf", "interp_restore", "inv", "inv4", "nand2", "dlatch",
-            "dffr", "clk_buf"]
+            "dffr", "clk_buf", "dcc_bank"]
 CELLS    = RECEIVER + CLOCK
 BENCH_CELLS = ("bench_clock_driver", "bench_deserialiser_input")
 LEVELS   = ["slave_delay", "quad_interp", "clk_tree", "strobe_path", "bit_clock_load"]
@@ -847,11 +847,11 @@ def clock_pins(blocks):
     return found[0]
 
 
-def dcd_top(blocks, vdd, vddq, vbias, code, start=0.0):
-    """The strobe path at one strobe code and its byte's eight bit clock
-    loads, driven through the pads, bits 1 to 7 lumped where the library
-    holds the lumped bit. With start > 0 the sources begin at that time of
-    the run-in."""
+def dcd_top(blocks, vdd, vddq, vbias, code, start=0.0, dcc=0):
+    """The strobe path at one strobe code and trim code and its byte's
+    eight bit clock loads, driven through the pads, bits 1 to 7 lumped where
+    the library holds the lumped bit. With start > 0 the sources begin at
+    that time of the run-in."""
     control = lambda changes, first: pwl(shifted(steps(changes, first, 25e-12), start))
     lines = ["vsup vdd 0 %g" % vdd,
              "vbias vbias_src 0 %.5f" % vbias,
@@ -868,6 +868,9 @@ def dcd_top(blocks, vdd, vddq, vbias, code, start=0.0):
              "rgate src_gate gate %g" % CONTROL_RES,
              "rrst src_rst rst %g" % CONTROL_RES] + strobe_sources(vddq, start)
     for port, level in strobe_lines.levels(code).items():
+        lines.append("r%s %s %s %g" % (port, "high" if level else "0", port,
+                                       strobe_lines.DRIVE_OHMS))
+    for port, level in trim_lines.levels(dcc).items():
         lines.append("r%s %s %s %g" % (port, "high" if level else "0", port,
                                        strobe_lines.DRIVE_OHMS))
     shared = {"vdd": "vdd", "vss": "0", "vbias": "vbias"}

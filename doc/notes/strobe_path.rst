@@ -10,8 +10,8 @@ clocks and the word clock. The differential receiver ``dqs_rx`` gives the 0
 and 180 degree phases, the ``slave_delay`` delays both by a quarter strobe
 period (52.1 ps) to give the 90 and 270 degree phases, ``quad_interp`` places
 the clock edge anywhere in one strobe period in 256 codes, and ``clk_tree``
-gates the result, drives the eight bits and divides it down to the word
-clock. Both clock phases are carried from the interpolator to each bit's
+gates the result, trims its duty cycle, drives the eight bits and divides
+it down to the word clock. Both clock phases are carried from the interpolator to each bit's
 ``clk_buf``, so the sampling edges of slicer A and slicer B come through two
 identical chains.
 
@@ -19,10 +19,11 @@ The levels are ``spice/strobe_path.sp`` (top), ``spice/slave_delay.sp``,
 ``spice/quad_interp.sp`` and ``spice/clk_tree.sp``. The leaf cells are
 ``dqs_rx``, ``delay_bias``, ``delay_cell``, ``interp_mux``, ``interp_buf``,
 ``interp_mix`` and ``interp_restore``, with the shared ``inv``, ``inv4``,
-``nand2``, ``dlatch`` and ``dffr``. ``spice/bit_clock_load.sp`` is the clock
-load of one other bit of the byte. The strobe code is decoded in the
-training logic, which drives the interpolator's weight and quadrant-select
-lines from flops (section 3.6).
+``nand2``, ``dlatch`` and ``dffr``, and ``dcc_bank`` for the duty-cycle
+trim. ``spice/bit_clock_load.sp`` is the clock load of one other bit of the
+byte. The strobe code and ``dcc_code`` are decoded in the training logic,
+which drives the interpolator's weight and quadrant-select lines and the
+trim's bank lines from flops (section 3.6).
 
 2. Ports
 ========
@@ -43,6 +44,10 @@ thermometer1..15 (_n)     in         weight lines of four units each
 weight6, weight6_n        in         weight line of the 64th unit
 select_a, select_a_n      in         side A phase, p0 when low, p180 when high
 select_b, select_b_n      in         side B phase, p90 when low, p270 when high
+dcc_a0..dcc_a5            in         trim lines of the true phase, high loads a
+                                     unit of weight 2^k (clk_a later)
+dcc_b0..dcc_b5            in         trim lines of the complement phase (clk_b
+                                     later)
 rst                       in         high holds the clock gates, dividers and
                                      word_valid
 clk                       out        4.8 GHz sampling clock to the eight bits
@@ -57,7 +62,9 @@ flops in ``dq_byte_ctrl``, and a weight line that is high puts its units on
 side B. The lines are static CMOS levels between code changes. They follow
 ``vbias`` in the order weight0, weight0_n, weight1, weight1_n, thermometer1
 to thermometer15, weight6, select_a and select_b, each line beside its
-complement, as ``samphire.strobe_lines.PORTS`` lists them.
+complement, as ``samphire.strobe_lines.PORTS`` lists them. The twelve trim
+lines follow ``select_b_n`` in the order of ``samphire.trim_lines.PORTS``,
+and a trim line has no complement.
 
 The second phase changed the ports of the levels and cells below. Every
 call in ``spice/*.sp`` follows them.
@@ -65,9 +72,10 @@ call in ``spice/*.sp`` follows them.
 ==================  ===============================================================
 Block               Ports
 ==================  ===============================================================
-strobe_path         ... rst clk clkb clk4 word_valid vdd vss
+strobe_path         ... select_b_n dcc_a0 .. dcc_b5 rst clk clkb clk4 word_valid vdd vss
 quad_interp         p0 p90 p180 p270 weight0 .. select_b_n vbias out outb vdd vss
-clk_tree            in inb rst clk clkb clk4 word_valid vdd vss
+clk_tree            in inb rst dcc_a0 .. dcc_b5 clk clkb clk4 word_valid vdd vss
+dcc_bank            early late line0 .. line5 vdd vss
 clk_buf             clk_in clkb_in clk_a clk_b vdd vss
 bit_clock_load      clk clkb clk4 vdd vss
 ==================  ===============================================================
@@ -135,14 +143,47 @@ A ``dlatch`` that is transparent only while ``in`` is low holds the clock
 gate enable, and a ``nand2`` gates ``in``. A second ``dlatch`` copies that
 enable only while ``inb`` is low, and a second ``nand2`` gates ``inb``, so
 the complement chain opens and closes half a period after the true one and
-never cuts a pulse. Each gated phase drives its output through an ``inv``,
-an ``inv4`` and three ``inv4`` in parallel. ``in`` and ``inb`` see the same
+never cuts a pulse. Each gated phase drives its output through an ``inv4``,
+a second ``inv4`` and three ``inv4`` in parallel. ``in`` and ``inb`` see the same
 loads, ``bclk`` carries a dummy ``inv`` for the divider's on ``gclk``, and
 ``clkb`` carries eight dummy ``inv4``, because each bit of the byte hangs
 one deserialiser ``inv4`` on ``clk``. Two ``dffr`` form a Johnson counter on
 the falling edge of the gated clock, and its output is buffered to
 ``clk4``. Two more ``dffr`` count the rising edges of ``clk4`` and assert
 ``word_valid``. Every flip-flop is reset by ``rst``.
+
+The duty-cycle trim is a ``dcc_bank`` on each phase, on the two nets after
+its gate (``gclk`` and ``clkd`` for the true phase, ``bclk`` and ``clkbd``
+for the complement). Each of its six bits is an NMOS slvt capacitor on each
+net, 7 and 5 fins a unit and doubling with the bit, whose source and drain
+sit on a node driven by a local inverter from the bit's line. A high line
+pulls that node to VSS, so the channel inverts while the clock net is above
+the threshold and the unit loads the net. A low line holds the node at VDD,
+where only the overlap and fringe capacitance remain. The local inverters
+have a quarter of the capacitor fins that they drive, so the channel charge
+of every edge does not move the node. ``dcc_code`` is signed. A positive
+code loads the complement phase by its magnitude and delays ``clk_b``, and a
+negative code loads the true phase and delays ``clk_a``. Both banks are
+always present, so code 0 loads the two phases alike and adds no
+duty-cycle error, but its unloaded units still add insertion delay (section
+7). The bank is split over two stages because one stage stops gaining delay
+once its edge no longer reaches the rail within half a period (section
+8.14).
+
+The strobe bench measures the trim table at every corner. One run on the
+sweep's cut tree and lumped loads, at the sweep's time step and strobe
+code 0, holds dcc_code 0, then 1, 2, 4, 8, 16, 32 and 63, the same
+magnitudes negative, and 0 again, each for four periods. The lines change
+3/8 of a period after the expected ``clk`` edge, when the pin edges of the
+code before have passed, and each clock is read on its last two rising
+edges at bit 0's slicer pins. ``trim_ps_p<k>`` is the delay that k steps
+add to ``clk_b`` and ``trim_ps_n<k>`` the delay that -k steps add to
+``clk_a``, each against the first code 0. ``trim_range_ps`` is the smaller
+of the two at 63 and ``trim_step_ps`` that over 63. ``trim_cross_ps`` is the
+largest move of the phase that a code does not load, ``trim_settle_ps`` the
+largest difference between the two reads of a code less one period, and
+``trim_zero_repeat_ps`` the move of either phase from the first code 0 to
+the last.
 
 3.5 Bit clock buffer
 --------------------
@@ -181,6 +222,24 @@ and fifteen ``interp_therm`` gates did inside ``quad_interp`` before
 (section 8.13). ``samphire.strobe_lines.levels`` gives the same map to the
 benches, which drive each line from its own source through the impedance
 and edge that their code lines had.
+
+``dq_trim_lines`` decodes ``dcc_code`` (two's complement) into the twelve
+trim lines and registers them in the same way, resetting to code 0. The
+magnitude m is the code's absolute value, with -64 taken as 63.
+
+=====================  =====================================================
+Line                   High when
+=====================  =====================================================
+dcc_a k                dcc_code < 0 and bit k of m is set
+dcc_b k                dcc_code > 0 and bit k of m is set
+=====================  =====================================================
+
+``samphire.trim_lines.levels`` gives the same map to the benches, which
+drive each trim line as they drive a strobe line, from its own source
+through 1 kohm. The lane
+drives the lines at its own ``dcc_code`` (0 until the sequencer trains it),
+and the characterisation, the offset bench's duty-cycle deck and the
+strobe bench's other runs hold them at code 0.
 
 4. Slave delay bias
 ===================
