@@ -89,15 +89,15 @@ GATE_OPEN     = 0.1e-9
 RELEASE       = 0.3e-9
 TOGGLE        = 0.5e-9
 RUN_IN_CYCLES = 8
-SAMPLE_CYCLES = 7
+SAMPLE_CYCLES = 5
 SETTLE_CYCLES = 1
-WORD_PERIODS  = 4
+WORD_PERIODS  = 2
 SETTLE_TOL    = 0.25e-12
 
-# trim: the code range's end, the sequencer's first guess of a step, and
-# each slice's passing window in strobe codes (about half a UI)
+# trim: the code range's end, the sequencer's first guess of a step (the
+# trim table's step at tt), and each slice's passing window in strobe codes
 TRIM_END      = 63
-TRIM_NOMINAL  = 0.5e-12
+TRIM_NOMINAL  = 0.4e-12
 EYE_CODES     = 60.5
 
 # The pads' sine sources set no breakpoints, so a maximum step that does not
@@ -1052,21 +1052,55 @@ def trim_gains(ctx, deck, vbias, runs):
     return (high - base) / TRIM_END, (base - low) / TRIM_END
 
 
-def trimmed(errors, gains, seeds):
+def eye_phases(seeds):
+    """Where slice A's eye centre falls between two strobe codes, fixed by
+    each seed."""
+    return [numpy.random.default_rng(seed).uniform() for seed in seeds]
+
+
+def modelled_loops(errors, gains, seeds):
     """Each sample's (code, residual, measurements, flag) at every strobe
-    code, found by the sequencer's closed trim loop on the measured gains.
-    Each seed places slice A's eye centre between two strobe codes at its
-    own fixed phase."""
+    code, by the sequencer's closed trim loop on a trim that moves the error
+    by the gains measured without mismatch."""
     gain_p, gain_n = gains
 
     def trim(k):
         return k * (gain_p if k > 0 else gain_n)
 
-    phases = [numpy.random.default_rng(seed).uniform() for seed in seeds]
     return {code: [measure.trim_loop(error, trim, UI / 128, TRIM_NOMINAL, EYE_CODES, phase,
                                      TRIM_END)
-                   for error, phase in zip(values, phases)]
+                   for error, phase in zip(values, eye_phases(seeds))]
             for code, values in errors.items()}
+
+
+def simulated_loops(ctx, deck, vbias, runs, errors, seeds, share=None):
+    """Each sample's (code, residual, measurements, flag) at every simulated
+    strobe code, by the sequencer's closed trim loop, each measurement a run
+    of the sample at the trial code."""
+    lib, order = deck
+
+    def loop(code, index, phase):
+        start, state, _ = runs[code]
+        found = {0: errors[code][index]}
+
+        def trim(k):
+            if k not in found:
+                periods, _ = run_sample(ctx, lib, vbias, code, start, state, seeds[index],
+                                        order, share, k)
+                found[k] = settled([periods])[0][0]
+            return found[k] - found[0]
+
+        return measure.trim_loop(found[0], trim, UI / 128, TRIM_NOMINAL, EYE_CODES, phase,
+                                 TRIM_END)
+
+    jobs = [(code, index, phase) for code in runs
+            for index, phase in enumerate(eye_phases(seeds))]
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        results = list(pool.map(lambda job: loop(*job), jobs))
+    loops = {code: [] for code in runs}
+    for (code, _, _), result in zip(jobs, results):
+        loops[code].append(result)
+    return loops
 
 
 def settled(periods):
@@ -1177,27 +1211,25 @@ def run(corner=None, parts=None, samples=len(SEEDS), share=None, per_seed=False,
         # the trim, closed as the sequencer closes it, on each sample
         gains = trim_gains(ctx, deck, vbias, runs)
         figures["trim_step_p_ps"], figures["trim_step_n_ps"] = (gain * 1e12 for gain in gains)
-        loops = trimmed(errors, gains, seeds)
+        loops = simulated_loops(ctx, deck, vbias, runs, errors, seeds, share)
+        modelled = modelled_loops(errors, gains, seeds)
         residuals = {code: measure.spread([loop[1] for loop in found])
                      for code, found in loops.items()}
         for code, stats in sorted(residuals.items()):
             figures["dcd_trimmed_3sigma_ps_c%d" % code] = stats["three_sigma"] * 1e12
         figures["dcd_trimmed_3sigma_ps"] = measure.worst(
             {code: stats["three_sigma"] for code, stats in residuals.items()})[1] * 1e12
+        for code in sorted(set(modelled) - set(loops)):
+            figures["dcd_trimmed_model_3sigma_ps_c%d" % code] = measure.spread(
+                [loop[1] for loop in modelled[code]])["three_sigma"] * 1e12
+        figures["trim_model_error_ps"] = max(
+            abs(model[1] - found[1]) for code in loops
+            for model, found in zip(modelled[code], loops[code])) * 1e12
         found = [loop for values in loops.values() for loop in values]
         figures["trim_code_largest"] = max(abs(loop[0]) for loop in found)
         figures["trim_measurements_largest"] = max(loop[2] for loop in found)
+        figures["trim_runs"] = sum(loop[2] - 1 for loop in found)
         figures["trim_flagged"] = sum(loop[3] for loop in found)
-
-        # the worst simulated residual, run again at its code
-        code, index = max(((code, index) for code in codes
-                           for index in range(len(seeds))),
-                          key=lambda pair: abs(loops[pair[0]][pair[1]][1]))
-        dcc, residual = loops[code][index][:2]
-        start, state, _ = runs[code]
-        check, _ = run_sample(ctx, deck[0], vbias, code, start, state, seeds[index], deck[1],
-                              share, dcc)
-        figures["dcd_trim_check_ps"] = abs(settled([check])[0][0] - residual) * 1e12
         figures["dcd_samples"] = len(seeds)
         figures["dcd_cpu_s"] = spice.cpu_seconds() - used
         if per_seed:

@@ -175,9 +175,9 @@ means that slicer B is clocked early.
 One run without mismatch is taken from reset through eight cycles at each
 code, and every node's voltage is saved just before the ninth strobe
 edge. Each sample starts from that state (``uic``) with its sources shifted
-in time and runs eight and a half periods. The first period carries the
+in time and runs six and a half periods. The first period carries the
 step from the nominal state to the sample's own and is dropped. The rest
-are averaged over every run of four, and the settled error is extrapolated
+are averaged over every run of two, and the settled error is extrapolated
 from the last three means (``samphire.measure.offset.settled_value``).
 Steps within 0.25 ps count as settled, and a sample whose steps do not
 shrink fails the bench. The maximum step is a 52nd of the strobe period
@@ -190,23 +190,29 @@ extrapolated correction.
 -----------------
 
 The trimmed figure follows each sample through the sequencer's trim loop
-(architecture, section 5, step 2) rather than an ideal rounding. Two runs
-without mismatch at trim codes +63 and -63, against one at code 0, give
-the change of the error per step for each sign (``trim_step_p_ps`` and
-``trim_step_n_ps``), at strobe code 0 from its run-in state. For each
-sample and code, slice A's eye is a window of 60.5 strobe codes whose
-centre lies between two codes at a phase fixed by the seed, and slice B's
-window is displaced by the error. The loop sees only the centres of the
-passing codes, sets ``dcc_code`` from their gap at the sequencer's
-nominal 0.5 ps a step, measures again and corrects with the measured gain
-until the centres agree within one strobe code
-(``samphire.measure.offset.trim_loop``). The residual is the error less
-what the found code trims. ``dcd_trimmed_3sigma_ps`` is the worst code's
-``|mean| + 3 sigma`` of the residuals. The sample with the largest residual
-is run again at its found code with its mismatch, and
-``dcd_trim_check_ps`` gives how far that run lies from the residual that
-the loop predicted. ``trim_flagged`` counts the samples that ended at
-either end of the range with the gap still open.
+(architecture, section 5, step 2) rather than an ideal rounding
+(``samphire.measure.offset.trim_loop``). For each sample and code, slice
+A's eye is a window of 60.5 strobe codes whose centre lies between two
+codes at a phase fixed by the seed, and slice B's window is displaced by
+the error. The loop sees only the centres of the passing codes. It sets
+``dcc_code`` from their gap at a first guess of 0.4 ps a step (the trim
+table's step at tt), measures again and corrects with the measured gain
+until the centres agree within one strobe code, and each measurement is a
+run of the sample at the trial code with its own mismatch. The residual is
+the error of the last run. ``dcd_trimmed_3sigma_ps`` is the worst
+simulated code's ``|mean| + 3 sigma`` of the residuals, and ``trim_runs``
+counts the runs that the loops took. ``trim_flagged`` counts the loops
+that ended at either end of the range with the gap still open.
+
+Two runs without mismatch at trim codes +63 and -63, against one at code
+0, give the change of the error per step for each sign
+(``trim_step_p_ps`` and ``trim_step_n_ps``). The same loop on a trim that
+moves each sample's error by those steps gives the estimates at the codes
+that were not simulated (``dcd_trimmed_model_3sigma_ps_c32`` and ``_c96``
+in sign-off), and ``trim_model_error_ps`` is its largest departure from
+the simulated loop. With mismatch the trim moves some samples' error much
+less than without (section 5.6), so these estimates are not the trimmed
+figure.
 
 4.2 Deck
 --------
@@ -420,6 +426,13 @@ sources, at a 2 ps step, which does not divide the period either. Its
 strobe side was run at tt at 2 ps and at a 104th of the period (2.003 ps)
 on the same tree, and the probe codes' duty-cycle errors moved by at most
 0.04 ps and their delays by at most 0.05 ps, so it keeps its 2 ps step.
+
+With the locked step a sample settles within three periods, and the cut
+deck has no word-clock disturbance left, so a sample now runs five periods
+after its first and averages runs of two, where it ran seven and averaged
+runs of four. On 15 runs at tt (six seeds at codes 0 and 64 and the three
+runs of the trim steps, tree of 455244d) the shorter read differed from
+the longer by at most 0.11 ps, for a quarter less CPU a run.
 
 6. Failures met
 ===============
