@@ -145,7 +145,8 @@ def test_delay_tables_take_whole_periods_across_a_gap_from_the_estimate():
 # ----------------------------------------------------------------------------
 CELL_PORTS = {"inv": "a y vdd vss", "inv4": "a y vdd vss", "nand2": "a b y vdd vss",
               "dlatch": "d en q qb vdd vss", "dffr": "d clk rst q qb vdd vss",
-              "clk_buf": "clk_in clkb_in clk_a clk_b vdd vss"}
+              "clk_buf": "clk_in clkb_in clk_a clk_b vdd vss",
+              "dcc_bank": "early late line0 line1 line2 line3 line4 line5 vdd vss"}
 
 
 @pytest.fixture
@@ -177,6 +178,7 @@ def test_sweep_tree_keeps_the_clkb_balance_load(levels):
     kept = called(strobe.sweep_tree(Folder(levels)))
     assert {"xdum%d" % k for k in range(1, 9)} | {"xbdclk", "xdclk"} <= kept
     assert {"xg3a", "xg3b", "xg3c", "xgb3a", "xgb3b", "xgb3c", "xlat", "xlatb"} <= kept
+    assert {"xtrima", "xtrimb"} <= kept
     assert not kept & {"xd1", "xd2", "xw1", "xw2", "xw3a", "xw3b", "xv1", "xv2"}
 
 
