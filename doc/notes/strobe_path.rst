@@ -500,8 +500,8 @@ slave delay's size. Two seeds measure no sigma.
 The hand figures add up to 6.7 ps at 3 sigma without the slave delay and
 about 15 ps with it, against the 3 ps budget. The error that they describe
 is static on a given die, so the trained duty-cycle corrector of the
-architecture (section 4.4) would remove it whole. Neither the corrector nor
-a wider receiver, tree or slave delay has been built.
+architecture (section 4.4) would remove it whole. The corrector's banks
+and lines are now built (section 3.4), and its training step is not.
 
 7. Results
 ==========
@@ -548,8 +548,8 @@ The device counts of the levels are given below.
 ==================  ==========  ================================================
 Level               Devices     Of which
 ==================  ==========  ================================================
-strobe_path         636         dqs_rx 36, slave_delay 26, quad_interp 372,
-                                clk_tree 202
+strobe_path         684         dqs_rx 36, slave_delay 26, quad_interp 372,
+                                clk_tree 250 (two dcc_bank of 24)
 quad_interp         372         two interp_mix of 144, quadrant selects 32,
                                 slew buffers and bias 32, restore and outputs 20
 bit_clock_load      20          clk_buf 16
@@ -561,6 +561,59 @@ With the decoder inside it, ``quad_interp`` held 646 devices and
 release cases with the bias search, 210 to 230 s for the parked cases,
 460 to 640 s for the boundary deck and 340 to 510 s for the quadrant deck at
 each corner (1 ps step, one thread).
+
+The duty-cycle trim was measured by the strobe bench's trim run (section
+3.4) on commit f7de1b2, schematic, at tt and ff_cold. ss_hot and ss_cold
+were not run in the strobe bench. The table gives the delay that k steps
+add to the loaded phase at bit 0's slicer clock pins, against code 0.
+
+===============================  =========  =========
+Figure (ps)                      tt         ff_cold
+===============================  =========  =========
+trim_ps_p1 / trim_ps_n1          0.422 /    0.409 /
+                                 0.424      0.402
+trim_ps_p2 / trim_ps_n2          0.860 /    0.799 /
+                                 0.848      0.797
+trim_ps_p4 / trim_ps_n4          1.713 /    1.591 /
+                                 1.708      1.581
+trim_ps_p8 / trim_ps_n8          3.405 /    3.224 /
+                                 3.399      3.207
+trim_ps_p16 / trim_ps_n16        6.865 /    6.827 /
+                                 6.832      6.772
+trim_ps_p32 / trim_ps_n32        14.53 /    15.15 /
+                                 14.45      15.08
+trim_ps_p63 / trim_ps_n63        30.03 /    31.41 /
+                                 29.95      31.32
+trim_range_ps                    29.95      31.32
+trim_step_ps                     0.475      0.497
+trim_cross_ps                    4.52       3.82
+trim_settle_ps                   0.010      0.009
+trim_zero_repeat_ps              0.006      -0.002
+===============================  =========  =========
+
+The range meets the 25 ps row by 20% at tt and 25% at ff_cold, and the
+step does not shrink at ff_cold (0.497 ps against 0.475 ps at tt). The
+trim grows faster than its code at the top of the
+range (14.5 ps at 32 and 30.0 ps at 63 at tt), because the loaded edges
+grow slower than linearly, so the training loop must use the measured
+gain rather than a fixed step. The unloaded phase moves by up to 4.5 ps the
+same way as the loaded one, through the cross-coupled pairs of every
+``clk_buf``, so the change in the spacing of ``clk_b`` from the midpoint of
+the ``clk_a`` edges is the table's figure less about 15%.
+
+Code 0 costs insertion delay. In decks of the strobe path alone at strobe
+code 0 (the strobe bench's drift deck, settled delay from the pads to bit
+0's slicer pins, same commit), the tree with both banks at code 0 was
+32.4 ps (tt) and 23.8 ps (ff_cold) later than the same tree with the banks
+taken out, and 26.3 and 19.8 ps later than the tree before the trim, whose
+first stage was an ``inv``. ``clk_a`` and ``clk_b`` moved alike within
+0.03 ps. The strobe bench's ``insertion_ps`` is 182.0 ps at tt and
+145.3 ps at ff_cold.
+
+The trim run cost 122 CPU s at tt and 128 CPU s at ff_cold. The whole
+strobe bench took 785 and 921 CPU s, or 663 and 793 CPU s without the trim
+run, and the banks' 48 devices add about 7% to the sweep's deck (660 to
+708 devices).
 
 8. Design changes
 =================
@@ -765,3 +818,55 @@ before and after and 0.6 to 0.9% more Newton iterations after. The
 boundary deck took 71.4 CPU seconds before and 47.4 s after (device
 evaluation 63.8 and 42.6 s), and the settle deck 238.6 s and 163.5 s
 (218.0 and 145.5 s), a third less.
+
+8.14 Trim bank on one stage
+---------------------------
+
+The trim was first a single bank of NMOS slvt capacitors on ``clkd``, as
+the architecture places it. In short decks of the clock tree alone run
+outside the project tree (schematic, 40 ps input edges, 20 fF on ``clk``
+and ``clkb``, the capacitors' source and drain held directly at their
+levels), the delay between all units loaded and all unloaded at tt was
+15.1 ps with 288 fins, 18.9 ps with 432, 19.5 ps with 567 and 16.2 ps with
+800. With 432 fins loaded ``clkd`` rose only to 0.654 V of 0.70 V within
+half a period, and past that each further fin slowed the unloaded state
+about as much as the loaded one. At ff_cold the largest was 24.9 ps. The bank was
+therefore split over two stages, ``gclk`` and ``clkd``, with the same
+lines.
+
+8.15 Trim lines through 1 kohm
+------------------------------
+
+With the capacitors' source and drain on the line itself, behind the
+1 kohm that the benches put behind a logic line, 288 fins on ``clkd`` gave
+6.6 ps of trim at tt instead of 15.1 ps, and 567 fins gave none (the
+loaded state came 0.6 ps earlier than the unloaded one). The channel charge
+of every clock edge flows through the line, and behind 1 kohm the line
+follows the clock. ``dcc_bank`` therefore drives each bit's source and
+drain node from its own inverter with a quarter of the capacitor fins.
+
+8.16 First stage driven by an inv
+---------------------------------
+
+With 96 fins on ``gclk`` and 216 on ``clkd``, all loaded, the 2-fin rvt
+``inv`` that drove ``gclk`` swung it only from 0.02 to 0.55 V at ss_hot
+(VDD 0.665 V) in the decks of section 8.14. ``xg1`` and ``xgb1`` became
+``inv4``, which adds no device.
+
+8.17 Trim range in the strobe bench
+-----------------------------------
+
+Units of 5 fins on each stage gave 30.1 ps at tt between all loaded and
+all unloaded in the decks of section 8.14 (with the ``inv4`` drive and
+the local inverters), but the strobe bench's trim run (three periods a
+code, uncommitted) gave 25.41 ps, only just above the 25 ps row. In the
+bench the tree takes the interpolator's own edges and drives the byte's
+clock load, and the cross-coupled pairs of every ``clk_buf`` pull the
+unloaded phase along by up to 4.3 ps. Units of 7 fins on ``gclk`` and
+5 fins on ``clkd`` gave 29.94 ps at tt and 31.32 ps at ff_cold in the same
+run. 8 and 6 fins lost clock edges at ss_hot in the decks of section 8.14,
+because ``clkd`` then swung only from 0.04 to 0.52 V. The same run at tt
+read the loaded ``clk_b`` at dcc_code 63 0.61 ps late on the first period
+after the change (1.1 periods after the lines moved), because an edge that
+does not reach the rail carries the one before it. The run now holds each
+code four periods.
