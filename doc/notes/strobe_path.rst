@@ -563,43 +563,38 @@ release cases with the bias search, 210 to 230 s for the parked cases,
 each corner (1 ps step, one thread).
 
 The duty-cycle trim was measured by the strobe bench's trim run (section
-3.4) on commit f7de1b2, schematic, at tt and ff_cold. ss_hot and ss_cold
-were not run in the strobe bench. The table gives the delay that k steps
-add to the loaded phase at bit 0's slicer clock pins, against code 0.
+3.4) on commit f7de1b2, schematic, at every corner. The table gives the
+delay that k steps add to the loaded phase at bit 0's slicer clock pins,
+against code 0. Each row k gives ``trim_ps_p<k>`` (``clk_b`` at code k)
+and then ``trim_ps_n<k>`` (``clk_a`` at code -k).
 
-===============================  =========  =========
-Figure (ps)                      tt         ff_cold
-===============================  =========  =========
-trim_ps_p1 / trim_ps_n1          0.422 /    0.409 /
-                                 0.424      0.402
-trim_ps_p2 / trim_ps_n2          0.860 /    0.799 /
-                                 0.848      0.797
-trim_ps_p4 / trim_ps_n4          1.713 /    1.591 /
-                                 1.708      1.581
-trim_ps_p8 / trim_ps_n8          3.405 /    3.224 /
-                                 3.399      3.207
-trim_ps_p16 / trim_ps_n16        6.865 /    6.827 /
-                                 6.832      6.772
-trim_ps_p32 / trim_ps_n32        14.53 /    15.15 /
-                                 14.45      15.08
-trim_ps_p63 / trim_ps_n63        30.03 /    31.41 /
-                                 29.95      31.32
-trim_range_ps                    29.95      31.32
-trim_step_ps                     0.475      0.497
-trim_cross_ps                    4.52       3.82
-trim_settle_ps                   0.010      0.009
-trim_zero_repeat_ps              0.006      -0.002
-===============================  =========  =========
+=====================  ==============  ==============  ==============  ==============
+Figure (ps)            tt              ss_hot          ss_cold         ff_cold
+=====================  ==============  ==============  ==============  ==============
+k = 1                  0.422, 0.424    0.472, 0.475    0.449, 0.452    0.409, 0.402
+k = 2                  0.860, 0.848    0.948, 0.944    0.898, 0.898    0.799, 0.797
+k = 4                  1.713, 1.708    1.894, 1.895    1.804, 1.800    1.591, 1.581
+k = 8                  3.405, 3.399    3.755, 3.754    3.600, 3.592    3.224, 3.207
+k = 16                 6.865, 6.832    7.395, 7.363    7.086, 7.077    6.827, 6.772
+k = 32                 14.53, 14.45    14.36, 14.32    13.98, 13.98    15.15, 15.08
+k = 63                 30.03, 29.95    27.47, 27.36    27.62, 27.58    31.41, 31.32
+trim_range_ps          29.95           27.36           27.58           31.32
+trim_step_ps           0.475           0.434           0.438           0.497
+trim_cross_ps          4.52            5.39            4.85            3.82
+trim_settle_ps         0.010           0.099           0.008           0.009
+trim_zero_repeat_ps    0.006           -0.007          -0.007          -0.002
+=====================  ==============  ==============  ==============  ==============
 
-The range meets the 25 ps row by 20% at tt and 25% at ff_cold, and the
-step does not shrink at ff_cold (0.497 ps against 0.475 ps at tt). The
-trim grows faster than its code at the top of the
-range (14.5 ps at 32 and 30.0 ps at 63 at tt), because the loaded edges
-grow slower than linearly, so the training loop must use the measured
-gain rather than a fixed step. The unloaded phase moves by up to 4.5 ps the
-same way as the loaded one, through the cross-coupled pairs of every
-``clk_buf``, so the change in the spacing of ``clk_b`` from the midpoint of
-the ``clk_a`` edges is the table's figure less about 15%.
+The range meets the 25 ps row at every corner, by 9% at ss_hot and 25% at
+ff_cold, and the step is largest at ff_cold. The trim is not linear in its
+code. At tt and ff_cold the step grows towards the top of the range, and
+at the slow corners it shrinks there (14.36 ps at 32 and 27.47 ps at 63 at
+ss_hot), where the loaded edge no longer reaches the rail, so the training
+loop must use the measured gain rather than a fixed step. The unloaded
+phase moves by up to 5.4 ps the same way as the loaded one, through the
+cross-coupled pairs of every ``clk_buf``, so the change in the spacing of
+``clk_b`` from the midpoint of the ``clk_a`` edges is the table's figure
+less up to 20%.
 
 Code 0 costs insertion delay. In decks of the strobe path alone at strobe
 code 0 (the strobe bench's drift deck, settled delay from the pads to bit
@@ -607,13 +602,16 @@ code 0 (the strobe bench's drift deck, settled delay from the pads to bit
 32.4 ps (tt) and 23.8 ps (ff_cold) later than the same tree with the banks
 taken out, and 26.3 and 19.8 ps later than the tree before the trim, whose
 first stage was an ``inv``. ``clk_a`` and ``clk_b`` moved alike within
-0.03 ps. The strobe bench's ``insertion_ps`` is 182.0 ps at tt and
-145.3 ps at ff_cold.
+0.03 ps. The strobe bench's ``insertion_ps`` was 182.0, 228.1, 211.4 and
+145.3 ps (tt, ss_hot, ss_cold, ff_cold), against 156.4, 194.8, 181.3 and
+126.1 ps in the full sweeps on b736080. The longer path also drifts more
+with temperature. ``drift_ps_per_10c`` was 0.42, 0.61, 1.93 and 0.58 ps,
+against 0.21, 0.48, 1.56 and 0.35 ps in the last sign-off run (8ee03ba).
 
-The trim run cost 122 CPU s at tt and 128 CPU s at ff_cold. The whole
-strobe bench took 785 and 921 CPU s, or 663 and 793 CPU s without the trim
-run, and the banks' 48 devices add about 7% to the sweep's deck (660 to
-708 devices).
+The trim run cost 122, 97, 100 and 128 CPU s. The whole strobe bench took
+785, 677, 744 and 921 CPU s, or 663, 580, 644 and 793 CPU s without the trim
+run, and the banks' 48 devices add about 7% to the sweep's deck (660 to 708
+devices).
 
 8. Design changes
 =================
