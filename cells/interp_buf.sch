@@ -4,46 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {interp_buf.sch: full-swing slew buffer of a mixer input} -520 -400 0 0 0.3 0.3 {}
+T {interp_buf.sch: current-starved slew buffer of a mixer input} -520 -400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -520 -340 0 0 {name=p1 lab=a}
 C {devices/opin.sym} -520 -310 0 0 {name=p2 lab=y}
 C {devices/ipin.sym} -520 -280 0 0 {name=p3 lab=vbn}
 C {devices/ipin.sym} -520 -250 0 0 {name=p4 lab=vbp}
 C {devices/iopin.sym} -520 -220 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -520 -190 0 0 {name=p6 lab=vss}
-C {devices/pfet.sym} -200 -40 0 0 {name=N1 model=pmos_lvt nfin=32}
+C {devices/pfet.sym} -200 -40 0 0 {name=N1 model=pmos_lvt nfin=48}
 C {devices/lab_pin.sym} -180 -70 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -220 -40 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} -180 -10 0 0 {name=l3 lab=ptop}
 C {devices/lab_pin.sym} -180 -40 0 0 {name=l4 lab=vdd}
-T {32 fins: starved half, slower at ff as the slave bias falls} -260 10 0 0 0.2 0.2 {}
-C {devices/pfet.sym} 220 -40 0 0 {name=N2 model=pmos_lvt nfin=16}
+T {48 fins, 1:1 mirror of the 48-fin diode in delay_bias} -260 10 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 220 -40 0 0 {name=N2 model=pmos_lvt nfin=24}
 C {devices/lab_pin.sym} 240 -70 0 0 {name=l5 lab=ptop}
 C {devices/lab_pin.sym} 200 -40 0 0 {name=l6 lab=a}
 C {devices/lab_pin.sym} 240 -10 0 0 {name=l7 lab=y}
 C {devices/lab_pin.sym} 240 -40 0 0 {name=l8 lab=vdd}
-T {16 fins: switch only, current set by N1} 160 10 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 640 -40 0 0 {name=N3 model=nmos_lvt nfin=16}
+T {24 fins: carries N1's current with little drop, 48 fins of load on the mux} 160 10 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 640 -40 0 0 {name=N3 model=nmos_lvt nfin=24}
 C {devices/lab_pin.sym} 660 -70 0 0 {name=l9 lab=y}
 C {devices/lab_pin.sym} 620 -40 0 0 {name=l10 lab=a}
 C {devices/lab_pin.sym} 660 -10 0 0 {name=l11 lab=nbot}
 C {devices/lab_pin.sym} 660 -40 0 0 {name=l12 lab=vss}
-T {16 fins: switch only, current set by N4} 580 10 0 0 0.2 0.2 {}
+T {24 fins: matches N2} 580 10 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1060 -40 0 0 {name=N4 model=nmos_lvt nfin=32}
 C {devices/lab_pin.sym} 1080 -70 0 0 {name=l13 lab=nbot}
 C {devices/lab_pin.sym} 1040 -40 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 1080 -10 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1080 -40 0 0 {name=l16 lab=vss}
-T {32 fins: starved half, from the bench's vbias} 1000 10 0 0 0.2 0.2 {}
-C {devices/pfet.sym} -200 200 0 0 {name=N5 model=pmos_lvt nfin=1}
-C {devices/lab_pin.sym} -180 170 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} -220 200 0 0 {name=l18 lab=a}
-C {devices/lab_pin.sym} -180 230 0 0 {name=l19 lab=y}
-C {devices/lab_pin.sym} -180 200 0 0 {name=l20 lab=vdd}
-T {1 fin: plain half, faster at ff, so the sum holds 60 ps} -260 250 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 220 200 0 0 {name=N6 model=nmos_lvt nfin=1}
-C {devices/lab_pin.sym} 240 170 0 0 {name=l21 lab=y}
-C {devices/lab_pin.sym} 200 200 0 0 {name=l22 lab=a}
-C {devices/lab_pin.sym} 240 230 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 240 200 0 0 {name=l24 lab=vss}
-T {1 fin: plain half, matches N5} 160 250 0 0 0.2 0.2 {}
+T {32 fins at the bench vbias, as the slave delay: edges track its quarter period} 1000 10 0 0 0.2 0.2 {}

@@ -18,7 +18,8 @@ xmbc   p270 p90  select_b select_b_n bnc0 vdd vss  interp_mux
 
 * slew-limited mixer inputs
 * The buffers are starved from the slave delay's bias, which the bench sets
-* for a quarter period at each corner, so their edges hardly move with it.
+* for a quarter period at each corner. Their slew capacitors scale with the
+* slave delay's starved-node loads, so the edges track the quarter period.
 * Each buffer has its own PMOS bias node, because a shared one carried the
 * kick of a quadrant swap on side A into the edge of side B for one period.
 xbiasa vbias vbpa  vdd vss  delay_bias
@@ -29,10 +30,20 @@ xba    an0   an    vbias vbpa vdd vss  interp_buf
 xbb    bn0   bn    vbias vbpb vdd vss  interp_buf
 xbac   anc0  anc   vbias vbpc vdd vss  interp_buf
 xbbc   bnc0  bnc   vbias vbpd vdd vss  interp_buf
-csa    an    vss   {6f*cscale}
-csb    bn    vss   {6f*cscale}
-csac   anc   vss   {6f*cscale}
-csbc   bnc   vss   {6f*cscale}
+
+* bias decoupling
+* The starving gates kick vbias on every edge. Without this capacitor the
+* ff_cold transients stopped on vbias (time step too small) with 100 fF and
+* less, and with 300 fF or more the duty-cycle samples, fed through 1 kohm,
+* no longer settled within their run.
+cvbias vbias vss   {200f*cscale}
+
+* slew capacitors
+* 18 fF with the mixer gates gives 56 to 72 ps edges from ss_hot to ff_cold.
+csa    an    vss   {18f*cscale}
+csb    bn    vss   {18f*cscale}
+csac   anc   vss   {18f*cscale}
+csbc   bnc   vss   {18f*cscale}
 
 * true and complement mixers
 xmix   an  bn  weight0 weight1 thermometer1 thermometer2 thermometer3 thermometer4
