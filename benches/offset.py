@@ -102,8 +102,9 @@ EYE_CODES     = 60.5
 
 # The pads' sine sources set no breakpoints, so a maximum step that does not
 # divide the period walks the time points across the edges: 4 ps gave a
-# ripple of +-0.6 ps over 12 periods (offset notes, section 5.5).
-DCD_STEP      = PERIOD / 52
+# ripple of +-0.6 ps over 12 periods. A 52nd of the period still read a
+# sample 0.5 ps off the finer steps (offset notes, section 5.5).
+DCD_STEP      = PERIOD / 78
 
 # The duty-cycle samples run in CI only at the corner where the untrimmed
 # spread is widest: dcd_3sigma_ps was 21.7, 15.6, 17.0 and 33.0 ps at tt,
