@@ -346,6 +346,111 @@ def release_case(ctx, vbias, code):
             "power": power}
 
 
+# ----------------------------------------------------------------------------
+# Gate release on the receiver's worst offset seed
+# ----------------------------------------------------------------------------
+RECEIVER       = "dqs_rx"
+RECEIVER_PATH  = "n_xs_xrx_"            # dqs_rx's devices in the offset bench's clock deck
+TRIP_SPAN      = (-0.12, 0.12, 2e-3)    # pad difference swept for each seed's trip point
+
+
+def receiver_draws(ctx, vbias, seeds):
+    """Threshold shift of every dqs_rx device at each seed, by device name,
+    as the offset bench's duty-cycle samples draw them."""
+    import offset
+    lib = offset.library(ctx, offset.LEVELS)
+    order = offset.device_order(lib, ctx.params["vdd"], vbias)
+    names = {name[len(RECEIVER_PATH):]: index for name, index in order.items()
+             if name.startswith(RECEIVER_PATH)}
+    if not names:
+        raise spice.SimulationError("the offset bench's clock deck holds no %s" % RECEIVER)
+    return lib, {seed: {name: offset.normal_draws(seed, 1, len(order))[index]
+                        for name, index in names.items()} for seed in seeds}
+
+
+def receiver_trips(ctx, lib, draws):
+    """Pad difference (dqs_t less dqs_c) at which each seed's second stage
+    crosses, from one DC sweep of one dqs_rx a seed on shared pads."""
+    import offset
+    vdd, vddq = ctx.params["vdd"], ctx.params["vddq"]
+    seeds = sorted(draws)
+    top = ["vsup vdd 0 {vdd}", "vgate rd_gate 0 {vdd}",
+           "vcm cm 0 %g" % (vddq / 4), "vdiff diff 0 0",
+           "et dqs_t cm diff 0 0.5", "ec dqs_c cm diff 0 -0.5"]
+    top += ["xrx%d dqs_t dqs_c rd_gate out%d outb%d vdd 0 %s" % (seed, seed, seed, RECEIVER)
+            for seed in seeds]
+
+    def shift(device):
+        seed = int(device["path"][0][len("xrx"):])
+        value = draws[seed].get(device["name"].split("_")[-1])
+        if value is None:
+            raise spice.SimulationError("no draw for %s" % device["name"])
+        return value * offset.SIGMA_FIN / numpy.sqrt(device["nfin"])
+
+    control = [".control", "dc vdiff %g %g %g" % TRIP_SPAN]
+    control += ["meas dc trip%d when v(xrx%d.s2)=v(xrx%d.s2b)" % (seed, seed, seed)
+                for seed in seeds]
+    control += [".endc"]
+    deck, _ = offset.flat_deck(ctx, "strobe bench: receiver trip points", lib,
+                               "\n".join(top) + "\n", shift, control, vdd)
+    figures = spice.run(deck, Path(ctx.workdir) / "receiver_trips", "receiver_trips")
+    missing = [seed for seed in seeds if "trip%d" % seed not in figures]
+    if missing:
+        raise spice.SimulationError("no trip point for seeds %s" % missing[:3])
+    return {seed: figures["trip%d" % seed] for seed in seeds}
+
+
+def worst_seed(trips):
+    """The seed whose trip point lies nearest the static preamble, where
+    dqs_t is low and the pad difference negative."""
+    if not trips:
+        raise ValueError("no trip points")
+    for seed, trip in trips.items():
+        if not numpy.isfinite(trip):
+            raise ValueError("trip point of seed %s is %r" % (seed, trip))
+    return min(trips, key=lambda seed: (trips[seed], seed))
+
+
+def with_receiver_shifts(text, shifts):
+    """Cell netlist text whose dqs_rx devices carry the given threshold shifts."""
+    lines, inside, done = text.splitlines(), False, set()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", RECEIVER]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].lower() in shifts:
+            lines[number] = line + " delvtrand=%.6g" % shifts[words[0].lower()]
+            done.add(words[0].lower())
+    if done != set(shifts):
+        raise spice.SimulationError("%s has no devices %s" % (RECEIVER, sorted(set(shifts) - done)))
+    return "\n".join(lines) + "\n"
+
+
+def offset_release_case(ctx, vbias, code=MID_CODES[0]):
+    """The release case with the offset bench's worst dqs_rx seed drawn on
+    the receiver alone."""
+    import offset
+    lib, draws = receiver_draws(ctx, vbias, offset.SEEDS)
+    trips = receiver_trips(ctx, lib, draws)
+    seed = worst_seed(trips)
+    fins = {}
+    for line in netlist.parse(Path(ctx.netlist).read_text())[RECEIVER][1]:
+        words = line.split()
+        if words[0][0].lower() == "n":
+            fins[words[0].lower()] = offset.fin_count(words[1:], line)
+    shifts = {name: draws[seed][name] * offset.SIGMA_FIN / numpy.sqrt(fins[name])
+              for name in fins}
+    other = copy.copy(ctx)
+    other.workdir = Path(ctx.workdir) / "offset_release"
+    other.workdir.mkdir(parents=True, exist_ok=True)
+    other.netlist = other.workdir / "cells.spice"
+    other.netlist.write_text(with_receiver_shifts(Path(ctx.netlist).read_text(), shifts))
+    result = release_case(other, vbias, code)
+    return {"seed": seed, "trip": trips[seed], "false": result["false"]}
+
+
 def interp_edge(waves, start, stop):
     """Shortest 10 to 90% edge at the two mixer inputs over a window."""
     t = waves["time"]
@@ -632,6 +737,7 @@ def run(corner, codes=CI_CODES):
         return releases, parked[0], parked[1]
 
     releases, parked, parked_open = timed(cpu, "cases", cases)
+    worst = timed(cpu, "offset_release", offset_release_case, ctx, vbias)
     estimate = Estimate(releases)
     swept = timed(cpu, "sweep", sweep, ctx, vbias, estimate, codes)
     drifts = timed(cpu, "drift", drift, ctx, vbias)
@@ -671,7 +777,10 @@ def run(corner, codes=CI_CODES):
             codes, characterise.PROBE_CODES, rise, PERIOD, CODES) * 1e12,
         "parked_edges": parked,
         "parked_open_edges": parked_open,
-        "false_edges": sum(r["false"] for r in releases.values()),
+        "false_edges": sum(r["false"] for r in releases.values()) + worst["false"],
+        "offset_release_false_edges": worst["false"],
+        "offset_release_seed": worst["seed"],
+        "offset_release_trip_mv": worst["trip"] * 1e3,
         "interp_edge_ps": min(r["edge"] for r in releases.values()) * 1e12,
         "clk4_after_clk_ps": quadrant0["clk4"][0] * 1e12,
         "word_valid_after_clk_ps": quadrant0["valid"][0] * 1e12,

@@ -74,9 +74,8 @@ COLLAPSED    = re.compile(r"TRAN:\s+Timestep too small", re.I)
 
 # bursts
 STROBE_START    = 50e-12    # first dqs_t edge at the DRAM
-EARLY_CYCLES    = 8         # toggling ahead of the release, for the strobe path to settle
-T_TOGGLE        = STROBE_START + EARLY_CYCLES * TCK   # first edge after rx_rst falls
-TOGGLE_PREAMBLE = 8         # longer than the strobe path's delay at ss_hot
+T_TOGGLE        = STROBE_START  # first toggling edge, the first after rx_rst falls
+TOGGLE_PREAMBLE = 8         # the datasheet's toggling preamble
 POSTAMBLE       = 6         # the last word's capture, see Plan.t_read_end
 WRITE_BITS      = 32
 WRITE_GAP       = 2 * UI    # odt_en falling to the first write bit at the AP pad
@@ -88,7 +87,8 @@ ENERGY_WEIGHTS = {"vdd_rx": 1.0, "vdd_des": 1.0, "vdd_clk": 1.0,
 
 # Storage nodes of every flip-flop, latch, slicer and strobe receiver at
 # reset, as a fraction of VDD. Each holds a 0, because every data input is
-# 0 at reset, and dqs_rx holds the static preamble (dqs_t low). The slicers
+# 0 at reset, and dqs_rx holds the static preamble (dqs_t low) with its
+# source tie set (q high) while rd_gate is low. The slicers
 # start in their reset phase. rx_rst and tx_rst are high at t = 0, so dffr
 # holds its reset with its master input left free. Source stepping failed
 # at ss_cold on the lane and the strobe characterisation without dffr's
@@ -98,7 +98,7 @@ RESET_STATE = {
     "dffr":   {"my": 1, "sx": 1, "sy": 0},
     "dlatch": {"x": 0, "y": 1},
     "slicer": {"q": 0, "qb": 1, "op": 0, "on": 0},
-    "dqs_rx": {"x": 0, "y": 1},
+    "dqs_rx": {"x": 0, "y": 1, "q": 1, "qb": 0},
 }
 
 # The initial states pin every storage node through the operating point,
@@ -163,8 +163,8 @@ class Plan:
 
     @property
     def release(self):
-        """rx_rst falls one strobe period before the edge at T_TOGGLE
-        reaches the AP, after EARLY_CYCLES of toggling."""
+        """rx_rst falls one strobe period before the first toggling edge
+        reaches the AP."""
         return self.t_toggle + self.flight - TCK
 
     @property
@@ -264,7 +264,7 @@ def dram(plan, vddq):
     dq = [(plan.t_bit0 + k * UI, vddq * bit) for k, bit in enumerate(plan.read_bits)]
     dq.append((plan.t_burst_end, 0.0))
     strobe_t, strobe_c = [], []
-    cycles = EARLY_CYCLES + TOGGLE_PREAMBLE + len(plan.read_bits) // 2 + POSTAMBLE
+    cycles = TOGGLE_PREAMBLE + len(plan.read_bits) // 2 + POSTAMBLE
     for cycle in range(cycles):
         start = STROBE_START + cycle * TCK
         strobe_t += [(start, vddq), (start + UI, 0.0)]

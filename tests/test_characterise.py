@@ -328,6 +328,16 @@ def test_strobe_schedule_reads_code_zero_last():
         ch.strobe_schedule(-1 * PS)
 
 
+def test_first_edge_schedule_follows_the_lane_protocol():
+    flight = 910 * PS
+    schedule = ch.first_edge_schedule(flight, 950 * PS)
+    first_at_pads = lane.STROBE_START + flight
+    assert schedule["origin"] == pytest.approx(lane.STROBE_START)
+    assert schedule["origin"] == pytest.approx(lane.Plan(flight=flight).t_toggle)
+    assert first_at_pads - schedule["gate"] == pytest.approx(2 * TCK)
+    assert first_at_pads - schedule["release"] == pytest.approx(TCK)
+
+
 def test_check_channels_keeps_the_table_order():
     assert ch.check_channels(["board"]) == ("board",)
     assert ch.check_channels(("pop", "board")) == ("board", "pop")

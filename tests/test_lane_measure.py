@@ -58,8 +58,9 @@ def test_plan_orders_the_read_and_the_write():
     first_edge = lane.STROBE_START + plan.flight
     framing_edge = plan.t_toggle + plan.flight
     assert first_edge - plan.t_gate_open == pytest.approx(2 * TCK)
-    assert framing_edge - first_edge == pytest.approx(lane.EARLY_CYCLES * TCK)
+    assert framing_edge == pytest.approx(first_edge)
     assert framing_edge - plan.release == pytest.approx(TCK)
+    assert plan.t_bit0 - plan.t_toggle == pytest.approx(8 * TCK)
     assert plan.t_gate_open > 0
     assert plan.t_gate_close > plan.t_postamble_end + plan.flight
     assert plan.t_strobe_off + plan.flight > plan.t_gate_close
@@ -90,7 +91,7 @@ def test_dram_holds_the_static_preamble_from_the_start():
     lines = {line.split()[0]: line for line in lane.dram(plan, VDDQ)}
     assert "pwl(0.00000e+00 0.5 " in lines["vdram_dqs_c"]
     assert "pwl(0.00000e+00 0 " in lines["vdram_dqs_t"]
-    cycles = lane.EARLY_CYCLES + lane.TOGGLE_PREAMBLE + 64 + lane.POSTAMBLE
+    cycles = 8 + 64 + lane.POSTAMBLE
     assert lines["vdram_dqs_t"].count(" 0.5 ") == 2 * cycles
     last = lines["vdram_dqs_c"].split()[-2:]
     assert float(last[0]) == pytest.approx(plan.t_strobe_off + lane.DRAM_EDGE / 2)
