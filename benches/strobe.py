@@ -282,7 +282,7 @@ RELEASE_PROBES = [node(n) for n in (PAD_T, PAD_C, CLOCK, WORD_CLOCK, WORD_VALID,
                   + MIXER_INPUTS] + ["i(vsup)"]
 
 
-def release_case(ctx, vbias, code):
+def release_case(ctx, vbias, code, step=CASE_STEP):
     """Static preamble, gate opened, rst released, then the strobe starts."""
     vdd = ctx.params["vdd"]
     tstop = TOGGLE + RELEASE_CYCLES * PERIOD + 0.3e-9
@@ -292,7 +292,7 @@ def release_case(ctx, vbias, code):
         strobe_c=strobe_points(PREAMBLE, TOGGLE, RELEASE_CYCLES + 2, True),
         gate=steps([(GATE_OPEN, "{vdd}")], 0.0, CONTROL_EDGE),
         reset=steps([(RELEASE, 0.0)], "{vdd}", CONTROL_EDGE),
-        schedule=[(0.0, code)], step=CASE_STEP)
+        schedule=[(0.0, code)], step=step)
     t = waves["time"]
     reference = pad_edges(waves, True)
     reference = reference[reference > TOGGLE - PERIOD / 4]
@@ -447,8 +447,16 @@ def offset_release_case(ctx, vbias, code=MID_CODES[0]):
     other.workdir.mkdir(parents=True, exist_ok=True)
     other.netlist = other.workdir / "cells.spice"
     other.netlist.write_text(with_receiver_shifts(Path(ctx.netlist).read_text(), shifts))
-    result = release_case(other, vbias, code)
-    return {"seed": seed, "trip": trips[seed], "false": result["false"]}
+
+    # The step collapsed once at ff_cold (seed 5122, 2.29 ns), so a run that
+    # stops on it is repeated at half the step.
+    try:
+        result = release_case(other, vbias, code)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        result = release_case(other, vbias, code, step=CASE_STEP / 2)
+    return {"seed": seed, "trip": trips[seed], "false": int(result["false"])}
 
 
 def interp_edge(waves, start, stop):

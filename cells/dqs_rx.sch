@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} -180 -40 0 0 {name=l1 lab=bdeg}
 C {devices/lab_pin.sym} -220 -10 0 0 {name=l2 lab=tbias}
 C {devices/lab_pin.sym} -180 20 0 0 {name=l3 lab=tbias}
 C {devices/lab_pin.sym} -180 -10 0 0 {name=l4 lab=vdd}
-T {48 fins slvt diode: a tenth of each tail, 28 uA at tt} -260 40 0 0 0.2 0.2 {}
+T {48 fins slvt diode: a tenth of each tail, 20 uA at tt} -260 40 0 0 0.2 0.2 {}
 C {devices/res.sym} 220 -10 0 0 {name=R1 value="\{4000*rscale\}"}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 220 20 0 0 {name=l6 lab=bdeg}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1080 440 0 0 {name=l33 lab=srct}
 C {devices/lab_pin.sym} 1040 470 0 0 {name=l34 lab=q}
 C {devices/lab_pin.sym} 1080 500 0 0 {name=l35 lab=srcc}
 C {devices/lab_pin.sym} 1080 470 0 0 {name=l36 lab=vss}
-T {32 fins: ties the sources until the first strobe edge, holds them within 10 mV} 1000 520 0 0 0.2 0.2 {}
+T {32 fins: ties the sources until the first strobe edge, within 16 mV at ss_hot} 1000 520 0 0 0.2 0.2 {}
 C {devices/pfet.sym} -200 710 0 0 {name=N7 model=pmos_lvt nfin=32}
 C {devices/lab_pin.sym} -180 680 0 0 {name=l37 lab=srct}
 C {devices/lab_pin.sym} -220 710 0 0 {name=l38 lab=qb}

@@ -225,7 +225,10 @@ tap DAC                each bit two half sources of 6 fins a unit, with
                        scale
 slicer                 input pair 96 fins, PMOS cross pair 48, NMOS cross
                        pair 16, tail 72, set devices 12, hold devices 4
-dqs_rx                 480 fins a side, loads and cross pair scaled
+dqs_rx                 rvt input pair 480 fins a side on split 480-fin
+                       tails (400 ohm degeneration), 6 kohm and 0.4 pF
+                       between the sources, 1.1 kohm loads, second stage
+                       pair 32 fins, 32-fin source tie
 interpolator           15 thermometer slices of 4 units, binary units of 1
                        and 2, a 64th unit on the earlier phase, slew
                        buffers into 6 fF, 64-fin restoring stage
@@ -234,7 +237,13 @@ interpolator           15 thermometer slices of 4 units, binary units of 1
 The read energy of the receiver slice at tt (resolve bench, both slices,
 at tap code 16) is 153 fJ/bit in the summers, 71 fJ/bit in the tap DACs and
 21 fJ/bit in the slicers. The strobe path draws 1.08 mW at ss_hot (strobe
-bench). The strobe path is not matched to the DQ path, so the sampling
+bench, before the receiver's shelf). With the gate open and no strobe the
+receiver draws 0.630, 0.509, 0.361 and 0.792 mA at tt, ss_hot, ss_cold and
+ff_cold, against 0.750, 0.514, 0.561 and 1.093 mA before its shelf. The
+receiver's first stage has a low-frequency shelf, a zero at 66 MHz and a
+DC gain 8 to 12 times below its gain at 4.8 GHz, which equalises the board
+channel's slow tail after the static preamble, so the eight periods of the
+toggling preamble suffice. The strobe path is not matched to the DQ path, so the sampling
 point drifts after training. At ss_hot it moves by 0.49 ps per 10 C and by
 -3.45 ps per 10 mV of VDD against the DQ path, so a temperature step of
 about 107 C moves it by 0.05 UI, and a supply step of about 15 mV does the

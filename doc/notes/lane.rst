@@ -31,6 +31,21 @@ run at 6959033, strobe code 220, rotation 17) was of the latest kind: bit
 127 was the oldest bit of its word, which was captured 1.16 ns after bit
 127's sampling edge. read_errors and read_bits stayed 0 and 128.
 
+The read burst starts as the datasheet's read protocol states it. The
+DRAM holds the static preamble (dqs_t low, dqs_c high) from the operating
+point and toggles the strobe for eight periods before bit 0. rd_gate opens
+two strobe periods and rx_rst falls one strobe period before the first
+toggling edge reaches the AP pads. The first toggling edges reach the pads
+short of the static difference, so the clock gate's first whole edge came
+one strobe period after the first toggling edge at tt and ss_hot and two at
+ss_cold, 8 to 12 ps later than a settled edge. The characterisation's
+first-edge run takes the same start, so the word framing and the model's
+frame agree. The lane ran sixteen toggling
+periods before (section 4), because the strobe path had not settled after
+eight. The receiver's low-frequency shelf (strobe path notes, section 3.1)
+now holds the sampling clocks within 1.2 ps of their settled spacing from
+bit 0 at every corner (section 5).
+
 2. Time step and operating point
 ================================
 
@@ -292,3 +307,102 @@ fix.
      - The fast process runs at a 3 ps step, which held every lane figure
        within 0.6 ps of a 2 ps run, and a run whose step collapses is
        repeated at 2 ps (section 2).
+   * - The lane ran sixteen toggling periods before bit 0 while the
+       datasheet states eight (design review, finding C8).
+     - The strobe path needed the eight periods more to settle from the
+       channel's slow tail (the row above).
+     - The receiver equalises the tail with a low-frequency shelf, and the
+       lane and the characterisation's first-edge run start as the
+       datasheet states.
+
+5. Read start on the stated protocol
+====================================
+
+The lane bench was run once at each corner on the tree of 03afab8
+(schematic), with the codes that the logic trained on the model at that
+corner. The table below compares it with the sign-off run at 8ee03ba, which
+ran sixteen toggling periods with the receiver before its shelf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure (8ee03ba / 03afab8)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - read_errors, of 128 bits
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - clock_spacing_error_ps (limit 3)
+     - 0.55 / 0.60
+     - 13.06 / 0.88
+     - 8.71 / 0.78
+     - 6.13 / 0.85
+   * - clock_spacing_first_ps, clock_spacing_last_ps
+     - \- / 0.54, 0.49
+     - \- / 0.82, -0.08
+     - \- / 0.26, 0.44
+     - \- / -0.84, -0.16
+   * - clock_drift_ps (limit 1)
+     - 0.94 / 1.04
+     - 4.76 / 0.95
+     - 4.41 / 1.02
+     - 2.78 / 0.71
+   * - eye_width_ui, worse slice
+     - 0.512 / 0.468
+     - 0.517 / 0.441
+     - 0.483 / 0.490
+     - 0.548 / 0.586
+   * - the model's eye at the same codes (UI)
+     - 0.555 / 0.512
+     - 0.558 / 0.483
+     - 0.523 / 0.523
+     - 0.575 / 0.606
+   * - model_eye_error_pct
+     - 8.5 / 9.5
+     - 8.0 / 9.4
+     - 8.4 / 6.6
+     - 4.9 / 3.4
+   * - centre_offset_ps, worse slice
+     - 7.6 / 12.5
+     - 14.4 / 13.0
+     - 8.4 / 11.4
+     - 1.5 / 1.5
+   * - energy_pj_bit
+     - 0.277 / 0.277
+     - 0.252 / 0.252
+     - 0.239 / 0.239
+     - 0.305 / 0.304
+   * - latency_ns
+     - 1.97 / 1.45
+     - 2.00 / 1.70
+     - 1.89 / 2.00
+     - 1.94 / 1.52
+   * - trained codes, Vref / tap / strobe
+     - 44 / 16 / 219, 43 / 19 / 96
+     - 43 / 12 / 151, 41 / 11 / 44
+     - 42 / 16 / 62, 42 / 17 / 181
+     - 47 / 19 / 14, 48 / 20 / 19
+   * - CPU time of the bench (s)
+     - 639 / 528
+     - 573 / 527
+     - 683 / 577
+     - 835 / 710
+
+Every read was free of errors and the word framing matched the alignment
+search at every corner. The clocks' spacing holds 3 ps from bit 0 at every
+corner, with at most 0.88 ps. The drift misses 1 ps at tt (1.04 ps) and at
+ss_cold (1.02 ps), where clk_a's phase moves by 0.6 and 0.8 ps from bit 0 to
+the end and the 5 ps steps scatter the later edges (section 3). The eye
+after the DFE narrowed at tt and ss_hot. The model's own eye at the trained
+codes narrowed with it (0.555 to 0.512 UI and 0.558 to 0.483 UI), so the
+logic trained a different point on the characterised blocks, and the
+trained instant now lies 10 to 13 ps after the eye's centre at tt, ss_hot
+and ss_cold. The cause of that move has not been isolated. The latency
+moves with the word boundary that the shorter preamble gives bit 0. The
+lane costs 46 to 125 CPU seconds less a corner, because the burst starts
+eight periods earlier.

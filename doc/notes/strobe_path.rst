@@ -79,14 +79,135 @@ bit_clock_load      clk clkb clk4 vdd vss
 ------------
 
 ``dqs_rx`` has two differential gain stages and a CMOS output stage. The
-first stage is a PMOS slvt pair of 480 fins a side with 40-fin slvt diode
-loads and a 20-fin cross-coupled pair, fed by a 16-fin tail (0.57 mA at tt),
-so every device carries the current density of the earlier 240-fin design
-and the output common mode stays near 0.27 V at tt and 0.25 V at ss_hot.
-The second stage is an NMOS slvt pair with PMOS diode loads. Cross-coupled
-inverters hold the two CMOS phases complementary, and a NAND with
-``rd_gate`` parks both outputs low. The first tail is switched off and the
-second tail is gated by ``rd_gate`` while the gate is closed.
+first stage is a PMOS rvt pair of 480 fins a side with 1.1 kohm loads
+(times rscale) to VSS. Each source has its own tail, a 480-fin slvt device
+with 400 ohm of degeneration (times rscale), and the two sources are joined
+by 6 kohm (times rscale) in parallel with 0.4 pF (times cscale). The tails
+copy a 48-fin diode at 10:1, whose current is set by 17 kohm (times rscale),
+so the tail current falls as the loads rise and the first stage's output
+common mode stays between 0.19 and 0.23 V. The rvt pair lifts the sources
+to 0.37 to 0.46 V, which keeps the pair in saturation, and the tails keep
+at least 0.14 V at ss_cold. The second stage is an NMOS slvt pair of 32
+fins with 8-fin PMOS diode loads and a 4-fin cross-coupled pair.
+Cross-coupled inverters hold the two CMOS phases complementary, and a NAND
+with ``rd_gate`` parks both outputs low.
+
+While ``rd_gate`` is low the reference is open, a 2-fin PMOS holds the tail
+bias at VDD, the second tail is off, and a transmission gate of 32 fins a
+side ties the two sources together. The tie is held by a latch (``q``),
+which is set while ``rd_gate`` is low and cleared by the first rising edge
+of ``out`` after the gate opens. The capacitor between the sources
+therefore starts empty when the strobe starts toggling, whatever the
+static preamble did to the sources at the corner. A 2-fin dummy gate on
+``outb`` balances the latch's load on ``out``.
+
+3.1.1 Low-frequency shelf
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The source resistor and capacitor give the first stage a shelf: a zero at
+66 MHz, and a DC gain about ten times below the gain at the strobe
+frequency. It flattens the board channel's slow tail (architecture,
+section 2), which after the static preamble leaves the pads' period
+average 15.7 mV short about 1 ns after the first toggling edge and 2.6 mV
+short about 10 ns after it. A plain high-pass is not used, because it
+either decays the whole toggling step with its own time constant or
+leaves nothing of the static preamble while ``rd_gate`` is open. The
+table below gives the first stage's small-signal gain (``s1b`` less
+``s1`` over ``dqs_t`` less ``dqs_c``) with the tie open, both pads at
+0.125 V, and the receiver's supply current in the same state.
+
+========  ==========  ======  ==========  =========  =============  ============
+Corner    4.8 GHz     DC      Ratio       1 GHz      Output CM (V)  Current (mA)
+========  ==========  ======  ==========  =========  =============  ============
+tt        4.11        0.384   10.7        3.47       0.224          0.630
+ss_hot    3.04        0.366   8.3         3.18       0.218          0.509
+ss_cold   4.47        0.386   11.6        4.33       0.191          0.361
+ff_cold   4.94        0.395   12.5        2.89       0.233          0.792
+========  ==========  ======  ==========  =========  =============  ============
+
+The receiver before the shelf drew 0.750, 0.514, 0.561 and 1.093 mA at the
+same corners. Its first stage had a gain of 1.41 at tt and 0.61 at ss_hot,
+flat to 4.8 GHz, because the 480-fin pair worked with 50 mV across it
+(section 8.14).
+
+3.1.2 Static floor
+~~~~~~~~~~~~~~~~~~
+
+The shelf lowers the static preamble at the decision point as much as it
+lowers the tail, while every offset after the equaliser keeps its size. The
+static preamble at the pads (0.25 V at tt, 0.259 V at ss and 0.233 V at
+ff_cold, architecture, section 2) must stay above 5 sigma of all of them.
+The table below refers each device's offset to the pads at DC: the pad
+difference that nulls ``s2`` less ``s2b`` when one device carries its own
+1-sigma threshold shift (20 mV over the square root of its fins), from a DC
+sweep of ``dqs_rx`` alone with the tie open. Each value holds for either
+device of its pair, with opposite signs.
+
+=======================  ======  ======  ======  =======  =======
+Device (each of a pair)  Fins    tt      ss_hot  ss_cold  ff_cold
+=======================  ======  ======  ======  =======  =======
+input pair (mV)          480     0.91    0.91    0.91     0.91
+split tails (mV)         480     4.07    3.85    4.17     4.28
+second-stage pair (mV)   32      9.20    9.67    9.16     8.96
+second-stage loads (mV)  8       6.68    6.53    8.62     6.78
+second-stage cross (mV)  4       4.79    4.67    6.35     4.88
+all, root-sum-square     \       18.4    18.6    20.8     18.4
+static preamble / sigma  \       13.6    13.9    12.5     12.7
+=======================  ======  ======  ======  =======  =======
+
+The loads of the first stage are resistors and carry no mismatch. The
+pair's own offset is attenuated with the signal, so it counts at its own
+size, while the tails act through the source resistor and the second
+stage through the first stage's DC gain. The static preamble stays above
+12.5 sigma at every corner. The strobe bench checks it once more in a
+transient. It draws the receiver's devices as the offset bench's
+duty-cycle samples draw them at each of the 48 seeds, finds each seed's
+trip point in one DC sweep, and repeats its release case (code 32) with
+the seed whose trip point lies nearest the static preamble, with mismatch
+on the receiver alone. Its false edges count into ``false_edges``, and the
+bench prints the seed and its trip point. The table below gives that case
+on 03afab8 (schematic). The full strobe bench ran at tt only, and the case
+alone at the other corners.
+
+========  ======  ===============  ===========  ==========================
+Corner    Seed    Trip point (mV)  False edges  CPU (s)
+========  ======  ===============  ===========  ==========================
+tt        5122    -44.4            0            104 (in the whole bench)
+ss_hot    5122    -45.6            0            79
+ss_cold   5122    -48.9            0            93
+ff_cold   5122    -44.1            0            182 (with the retry, 8.19)
+========  ======  ===============  ===========  ==========================
+
+The 48 trip points spread by 20.7 mV sigma at tt, so seed 5122 lies
+2.2 sigma from their mean. The whole strobe bench at tt on the same tree
+gave no false edge, no parked edge, no reversal, a largest step of
+1.43 ps, a settled duty-cycle error of 0.27 ps and 1.366 mW, in 668 CPU
+seconds.
+
+3.1.3 Duty-cycle share
+~~~~~~~~~~~~~~~~~~~~~~
+
+The receiver's offsets move the duty cycle through the slope of the strobe
+at its output, so each offset counts at its size referred to the pads at
+4.8 GHz: its DC figure of section 3.1.2 over the ratio of the shelf. At tt
+the 48 seeds of the offset bench (all of the receiver's devices drawn as
+the offset bench's duty-cycle samples draw them, from the strobe bench's
+trip-point run) give 20.7 mV sigma at DC and 1.9 mV at 4.8 GHz, which is
+1.0 ps sigma (3.0 ps at 3 sigma) at the 0.52 ps/mV of the strobe after the
+channel (hand conversion). The split tails carry 5.8 mV of the 20.7 mV at
+DC, 0.54 mV at 4.8 GHz. The receiver before the shelf gave 7.1 mV sigma at
+both frequencies (section 8.14), 3.7 ps sigma by the same conversion.
+
+The offset bench's duty-cycle samples (``--part dcd --share dqs_rx
+--samples 12 --per-seed`` at tt) gave 8.49 ps at 3 sigma (2.78 ps sigma)
+for the receiver before the shelf (7bf095c, schematic). That deck's pads
+switch in 27 ps, so it reads the receiver's share about five times low.
+On 03afab8 the same run stopped at its first seed: every sample starts
+from the run-in's node voltages with ``uic``, ngspice leaves the nodes on
+the ideal resistors (the sources, the loads, the tails' degeneration) near
+0 V at the first time point, and the sources need about 0.5 ns to charge
+through the tails, so the first periods carry no ``clk_b`` edge (section
+8.18). The bench's figure after the shelf is therefore missing.
 
 3.2 Slave delay
 ---------------
@@ -439,10 +560,58 @@ there, and the two samples are far above the tree's hand figure and of the
 slave delay's size. Two seeds measure no sigma.
 
 The hand figures add up to 6.7 ps at 3 sigma without the slave delay and
-about 15 ps with it, against the 3 ps budget. The error that they describe
+about 15 ps with it, against the 3 ps budget. The receiver's rows predate
+its shelf, and section 3.1.3 gives its share since. The error that they describe
 is static on a given die, so the trained duty-cycle corrector of the
 architecture (section 4.4) would remove it whole. Neither the corrector nor
 a wider receiver, tree or slave delay has been built.
+
+6.6 Settling after the static preamble (C7, T1 to T4)
+------------------------------------------------------
+
+The strobe deck of the characterisation was run with the lane's read
+start: DQS from the bench DRAM through the board channel, the static
+preamble from t = 0, ``rd_gate`` open two periods and ``rst`` low one
+period before the first toggling edge reaches the pads, the byte's clock
+load, and the lane's trained code at the corner (170 at ss_hot, 62 at
+ss_cold, 2 ps maximum step, 10 ns from the first edge at the pads, about
+80 CPU seconds a run). The spacing of each differential pair of nodes was
+taken as the departure of the second node's rising edge from the midpoint
+of the first node's rising edges around it (the pads and ``s1`` by their
+differential crossings). The table gives its magnitude 1.67 ns after the
+first toggling edge at the pads (bit 0) and 4 ns after it, before the
+shelf (at 7bf095c) and after it (03afab8).
+
+===========================  ==============  ==============  ==============
+Spacing at 1.67 / 4 ns (ps)  ss_hot before   ss_hot after    ss_cold after
+===========================  ==============  ==============  ==============
+pads                         7.43 / 3.88     7.45 / 3.89     7.48 / 3.91
+``s1`` (first stage)         7.20 / 3.83     0.12 / 0.49     0.01 / 0.27
+``p0``, ``p180``             11.58 / 6.05    0.26 / 0.38     0.13 / 0.28
+``p90``, ``p270``            12.09 / 6.43    0.28 / 0.40     0.14 / 0.29
+``an``, ``anc``              16.27 / 8.16    0.34 / 0.47     0.14 / 0.33
+``bn``, ``bnc``              17.62 / 8.97    0.37 / 0.52     0.09 / 0.37
+``mix``, ``mixc``            23.35 / 10.66   0.23 / 0.68     0.04 / 0.42
+``clk_a``, ``clk_b``         26.20 / 11.14   0.22 / 1.08     0.16 / 0.09
+===========================  ==============  ==============  ==============
+
+Before the shelf the same run at ss_cold gave 7.46, 9.65, 10.13, 11.75,
+14.37, 14.83 and 14.98 ps at 1.67 ns from the pads to ``clk_a``. Three
+stages multiply a crossing error. The old receiver's first stage
+multiplied it by 1.3 at ss_cold and 1.6 at ss_hot, and the shelf removes
+that. The slave delay adds about 5%. The larger part comes after the
+slave delay, in the interpolator's slew-limited mixer inputs (``interp_mux``
+and ``interp_buf`` into the 6 fF slew capacitors of ``quad_interp``), by
+1.2 to 1.45, and at ss_hot in the mixing node by a further 1.3. The mixer
+inputs do not reach the rail within a short half period, so the level from
+which each edge starts depends on the width of the pulse before it. At
+ss_cold ``bn`` reached 0.591 V after a high phase of 73 ps, 0.627 V after
+89 ps and 0.645 V after 99 ps (VDD 0.665 V), and each edge that starts
+lower crosses earlier, which narrows a short pulse further. ``p0`` and
+``p90`` swing rail to rail at every pulse width. That stage lies outside
+the receiver and is not changed here. The settled values after the shelf
+(0.9 to 1.1 ps at ss_hot) are the path's own duty-cycle error at code 170,
+which the strobe bench also reports.
 
 7. Results
 ==========
@@ -489,14 +658,17 @@ The device counts of the levels are given below.
 ==================  ==========  ================================================
 Level               Devices     Of which
 ==================  ==========  ================================================
-strobe_path         636         dqs_rx 36, slave_delay 26, quad_interp 372,
+strobe_path         644         dqs_rx 44, slave_delay 26, quad_interp 372,
                                 clk_tree 202
 quad_interp         372         two interp_mix of 144, quadrant selects 32,
                                 slew buffers and bias 32, restore and outputs 20
 bit_clock_load      20          clk_buf 16
 ==================  ==========  ================================================
 
-With the decoder inside it, ``quad_interp`` held 646 devices and
+The receiver held 36 devices before its shelf, which added 8 transistors
+besides 7 resistors and a capacitor. The power rows of the table above
+predate the shelf (section 3.1.1 gives the receiver's current since). With
+the decoder inside it, ``quad_interp`` held 646 devices and
 ``strobe_path`` 910. The schematic before that held 506 devices in
 ``strobe_path`` (quad_interp 290, clk_tree 154). The decks took 210 to 280 CPU seconds for the two
 release cases with the bias search, 210 to 230 s for the parked cases,
@@ -706,3 +878,75 @@ before and after and 0.6 to 0.9% more Newton iterations after. The
 boundary deck took 71.4 CPU seconds before and 47.4 s after (device
 evaluation 63.8 and 42.6 s), and the settle deck 238.6 s and 163.5 s
 (218.0 and 145.5 s), a third less.
+
+8.14 Receiver pair in triode
+----------------------------
+
+A DC sweep of the receiver before the shelf, each device shifted by its
+own 1-sigma threshold, gave 7.13 mV sigma at the pads at tt, against the
+3.58 mV of the hand budget (section 6.5). The 480-fin pair worked with about
+50 mV from source to drain, so the first stage gained 1.41 at tt and 0.61
+at ss_hot rather than the 4.3 that the devices' gm gave, and the second
+stage's offsets reached the pads almost whole. The first stage now has
+resistor loads and an rvt pair, whose sources sit higher, and gains 3.0
+to 4.9 at 4.8 GHz.
+
+8.15 Tail output resistance
+---------------------------
+
+With plain 480-fin tails the first stage's DC gain would not fall below
+an eighth of its gain at 4.8 GHz at tt, however large the source
+resistor: each tail's 5 kohm output resistance lay in parallel with it.
+400 ohm of degeneration under each tail raised that resistance about three
+times and cut the tails' current mismatch by the same factor.
+
+8.16 Pair near triode at ss_hot
+-------------------------------
+
+With an lvt pair, 1.2 kohm loads and 4.5 kohm between the sources the pair
+had 80 mV from source to drain at ss_hot, and the first stage's DC gain
+fell only 5.6 times below its gain at 4.8 GHz there, against 10.9 at
+ss_cold. An rvt pair with 1.1 kohm loads gave 7.3 and 10.2 with 4.2 kohm,
+and 8.3 and 11.6 with the 6 kohm of section 3.1.
+
+8.17 Shelf charged by the static preamble
+-----------------------------------------
+
+In the deck of section 6.6 the first shelf, with no tie, left the two
+sources 38 mV apart at ss_hot while the gate was closed (the tails'
+leakage). In the two static periods after the gate opened one side of the
+pair was off, so its tail charged the source capacitor quickly, and when
+the strobe started the capacitor held up to 62 mV of the static preamble,
+which the limiting pair released over about a nanosecond. An 8-fin NMOS tie
+closed while ``rd_gate`` was low still left ``clk_b`` 6.5 ps from the
+midpoint at bit 0 at ss_hot (code 170), against 1.0 ps at ss_cold. An
+8-fin transmission gate held until the first rising ``out`` left 27 mV
+between the sources at the first edge and 4.4 ps at bit 0. The tie is now
+a transmission gate of 32 fins a side held the same way (section 3.1). A
+netlist of that receiver without the wire loads on the latch gave 1.2 ps
+at ss_hot and 0.8 ps at ss_cold, and the cell of 03afab8 gave 0.22 and
+0.16 ps (section 6.6).
+
+8.18 Duty-cycle samples from a snapshot
+---------------------------------------
+
+The offset bench's duty-cycle samples with mismatch on the receiver alone
+stopped at tt with 'clk_a period from 0.238 ns holds 0 clk_b edges'. A
+sample starts from the node voltages of the run-in with ``uic``, and in
+the sample's first time point the sources, the first-stage loads and the
+tails' degeneration nodes of the new receiver sat near 0 V instead of
+their printed values (0.41, 0.01 to 0.39 and 0.62 V). The sources carry
+about 0.3 pF each and charge through the tails, so the first stage gave no
+output for about 0.5 ns and the clocks lost three periods. The receiver
+before the shelf had no node of that kind. The offset bench is unchanged,
+so its receiver share after the shelf is missing (section 3.1.3).
+
+8.19 Worst-seed release at ff_cold
+----------------------------------
+
+The release case with the worst receiver seed stopped at ff_cold with
+'Timestep too small' at 2.29 ns, after source stepping had met a singular
+clock-tree latch node and gmin stepping had found the operating point. The
+same case without mismatch passed at codes 32 and 160. The case now runs
+once more at half the step (2.5 ps) when its step collapses, and then
+passed with no false edge.
