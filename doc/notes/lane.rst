@@ -43,7 +43,7 @@ first-edge run takes the same start, so the word framing and the model's
 frame agree. The lane ran sixteen toggling
 periods before (section 4), because the strobe path had not settled after
 eight. The receiver's low-frequency shelf (strobe path notes, section 3.1)
-now holds the sampling clocks within 1.2 ps of their settled spacing from
+now holds clk_b within 0.88 ps of the midpoint of the clk_a edges from
 bit 0 at every corner (section 5).
 
 2. Time step and operating point
