@@ -999,7 +999,7 @@ def run_sample(ctx, lib, vbias, code, start, state, seed, order, share=None, dcc
     for retry, step in enumerate((DCD_STEP, DCD_STEP / 2)):
         control = [".control"] + spice.WRDATA_SETTINGS + [
             "save v(xb0.%s) v(xb0.%s)" % (pin_a, pin_b),
-            "tran %g %.6e 0 %g uic" % (PRINT_STEP, tstop, step),
+            "tran %g %.6e 0 %g" % (PRINT_STEP, tstop, step),
             "let t_end = time[length(time)-1]",
             "print t_end",
             "wrdata %s.txt v(xb0.%s) v(xb0.%s)" % (name, pin_a, pin_b),

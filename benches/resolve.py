@@ -58,13 +58,14 @@ def lead_table(text=None):
     return table
 
 
-def duty_cycle_error(corner):
-    """clk_b's lead at a locked, crossed or wire-scaled corner.
+def duty_cycle_error(corner, table=None):
+    """clk_b's lead at a locked, crossed or wire-scaled corner, from the
+    deck's table unless one is given.
 
     A crossed corner takes the lead of the locked corner of its process
     nearest in temperature, because the offset bench was not run there.
     """
-    table = lead_table()
+    table = lead_table() if table is None else table
     entry = spice.corner_entry(corner)
     base = spice.base_corner(corner)
     if base in table:

@@ -197,11 +197,11 @@ foreach code 16 31
 end
 
 * clk_b lead at each locked corner (supply in V, temperature in C, lead in
-* ps): the offset bench's untrimmed dcd_3sigma_ps (mean magnitude plus 3
-* sigma over 48 seeds, clean-clone run at 0958c65), rounded up to whole ps
+* ps): the 3 ps that the trimmed duty-cycle error may reach at 3 sigma
+* (duty_cycle_trimmed), so the loop holds for any residual that passes it
 compose lead_supply values 0.700 0.665 0.665 0.735
 compose lead_temp   values 25    105   (-40) (-40)
-compose lead_ps     values 22    16    18    34
+compose lead_ps     values 3     3     3     3
 let temperature = @rpad[temp]
 let duty_cycle_error_ps = given_lead * 1e12
 if given_lead lt 0

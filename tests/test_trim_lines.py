@@ -176,13 +176,15 @@ def test_characterisation_cut_tree_keeps_both_banks():
     assert len(banks) == 2
 
 
-def test_offset_duty_deck_holds_code_0():
+@pytest.mark.parametrize("dcc", [0, 37, -63])
+def test_offset_duty_deck_holds_its_trim_code(dcc):
     offset = bench("offset")
     ctx = spice.Context("trim_lines", "tt", cells=offset.CELLS)
     lib = offset.library(ctx, offset.LEVELS)
     vdd = ctx.params["vdd"]
-    top = offset.dcd_top(netlist.parse(lib), vdd, 0.3)
-    check_code(trim_drives(lib + top, "strobe_path"), [(0.0, 0)], vdd, strobe_lines.DRIVE_OHMS)
+    top = offset.dcd_top(netlist.parse(lib), vdd, ctx.params["vddq"], 0.3, 64, dcc=dcc)
+    check_code(trim_drives(lib + top, "strobe_path"), [(0.0, dcc)], vdd,
+               strobe_lines.DRIVE_OHMS)
 
 
 def test_strobe_bench_steps_the_trim_lines_with_its_control_edges():

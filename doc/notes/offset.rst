@@ -174,8 +174,11 @@ means that slicer B is clocked early.
 
 One run without mismatch is taken from reset through eight cycles at each
 code, and every node's voltage is saved just before the ninth strobe
-edge. Each sample starts from that state (``uic``) with its sources shifted
-in time and runs six and a half periods. The first period carries the
+edge. Each sample starts from that state with its sources shifted in time
+and runs six and a half periods. The state enters as ``.ic`` on the
+sample's own operating point rather than with ``uic``, because ngspice
+started the receiver's resistor-fed nodes near 0 V under ``uic`` and the
+sample lost its first clk_b edges. The first period carries the
 step from the nominal state to the sample's own and is dropped. The rest
 are averaged over every run of two, and the settled error is extrapolated
 from the last three means (``samphire.measure.offset.settled_value``).
