@@ -32,14 +32,14 @@ xbac   anc0  anc   vbias vbpc vdd vss  interp_buf
 xbbc   bnc0  bnc   vbias vbpd vdd vss  interp_buf
 
 * bias decoupling
-* The starving gates kick vbias on every edge. Without this capacitor the
-* ff_cold transients stopped on vbias (time step too small) with 100 fF and
-* less, and with 300 fF or more the duty-cycle samples, fed through 1 kohm,
-* no longer settled within their run.
+* The starving gates kick vbias on every edge. With 150 fF or less here the
+* ff_cold transients stopped on vbias (time step too small), and with 300 fF
+* and 1 pF a trial sizing's duty-cycle samples, fed through 1 kohm, did not
+* settle within their run.
 cvbias vbias vss   {200f*cscale}
 
 * slew capacitors
-* 18 fF with the mixer gates gives 56 to 72 ps edges from ss_hot to ff_cold.
+* 18 fF with the mixer gates gives edges of 62 ps at tt and 72 ps at ff_cold.
 csa    an    vss   {18f*cscale}
 csb    bn    vss   {18f*cscale}
 csac   anc   vss   {18f*cscale}

@@ -91,10 +91,44 @@ second tail is gated by ``rd_gate`` while the gate is closed.
 3.2 Slave delay
 ---------------
 
-Each phase passes two current-starved inverters and two ``inv`` cells. The
-starving NMOS devices take ``vbias`` directly, and ``delay_bias`` mirrors the
-same current into the starving PMOS devices, so the rising and falling edges
-see the same current.
+Each phase passes an ``inv4``, two current-starved ``delay_cell`` stages and
+a second ``inv4``. The starving NMOS devices (32 fins) take ``vbias``
+directly, and ``delay_bias`` (a 32-fin NMOS into a 48-fin PMOS diode)
+mirrors the same current into the 48-fin starving PMOS devices, so the
+rising and falling edges see the same current. The PMOS devices are half as
+wide again as the NMOS devices because the mirror otherwise ran out of
+current at ss_hot before the delay reached a quarter period. The 32-fin
+switches carry that current with little drop, and their threshold sigma of
+3.5 mV costs little on the slow starved edges that they take.
+
+Each starved node carries 8 fF (times cscale). With that load the bias
+search puts the starving devices near strong inversion, where a threshold
+offset moves their current far less than in the weak inversion of the
+4-fin design (gm/Id of 18.5 /V at tt). The table below gives the bias at
+each corner and the gm/Id of the starving NMOS at that bias, read from a DC
+sweep of the device at 0.35 V drain voltage.
+
+=======  ==========  ===========  ===========================
+Corner   vbias (V)   gm/Id (/V)   Current (uA a fin)
+=======  ==========  ===========  ===========================
+tt       0.3817      10.1         8.6
+ss_hot   0.5292      4.1          17.3
+ss_cold  0.4626      7.0          12.7
+ff_cold  0.3450      15.6         6.6
+=======  ==========  ===========  ===========================
+
+A larger load would bring tt nearer 8 /V, but ss_hot limits it, because
+vbias = VDD there already gives 49.0 ps against the 52.1 ps target
+(51.8 ps with 5 fF at the 16-fin size). The bias varies this much
+between corners because the loads follow cscale and the fixed part of the
+delay (the two ``inv4`` and the switches) is slowest at ss_hot. At ff_cold
+the bias falls furthest towards weak inversion.
+
+The first ``inv4`` keeps the load on ``dqs_rx`` at 16 fins, where the
+switches of a delay cell would present 64. The last ``inv4`` takes the slow
+starved edge on 8-fin devices. With 2-fin ``inv`` cells there, the share of
+every ``inv`` on the clock path was 6.5 ps at 3 sigma, and without them it
+is 2.1 ps (section 9.1).
 
 3.3 Interpolator
 ----------------
@@ -113,14 +147,18 @@ disabled slice leaves its inner node at the rail and the mixing node sees no
 phase gate through it. Each mixing node carries 14 fF (times cscale) besides
 the 128 fins of its restoring stage, so it integrates the slice currents.
 
-Each mixer input comes from an ``interp_buf`` into a 6 fF slew capacitor
-(times cscale). The buffer has a current-starved half, biased from
-``vbias`` through its own ``delay_bias`` cell, and a plain 1-fin inverter
-half. The
-bench sets ``vbias`` for a quarter period at each corner, which leaves the
-starved half slowest at ff_cold, while the plain half is slowest at ss_hot,
-so the sum keeps the 10 to 90% edges between 57 and 76 ps at every corner
-and still swings rail to rail within half a period.
+Each mixer input comes from an ``interp_buf`` into an 18 fF slew capacitor
+(times cscale). The buffer is a current-starved inverter with 16-fin
+switches, a 32-fin starving NMOS at ``vbias`` and a 48-fin starving PMOS
+biased from its own ``delay_bias`` cell. It has the same current density as
+the slave delay's starving devices, so its edges follow the bias that the
+bench sets for a quarter period and are longest at ff_cold, where the bias
+is lowest. The shortest 10 to 90% edge at the mixer inputs over the
+strobe testbench's release cases is 62.3 ps at tt, 55.1 ps at ss_cold and
+71.7 ps at ff_cold (section 9.3). At tt and ff_cold the inputs swing to
+within 30 mV of each rail. The
+plain 1-fin half of the earlier buffer is gone, because a 1-fin device
+carries 20 mV of threshold sigma.
 
 A second mixer works on the complement phases. ``interp_restore`` (64-fin
 devices) restores each mixing node, and three cross-coupled inverter pairs
@@ -186,13 +224,19 @@ and edge that their code lines had.
 ===================
 
 ``samphire.strobe.slave_bias(ctx)`` returns ``(vbias, delay)`` for the
-context's corner. It bisects vbias between 0.25 V and VDD in eight short
+context's corner. It searches vbias between 0.25 V and VDD in eight short
 transients of the slave delay alone, driven by ``inv4`` cells and loaded by
 two ``interp_mux`` inputs per phase, and raises if the best point is more
 than 15% from 52.1 ps. A bias too low to pass an edge counts as an infinite
 delay. Benches must call it at their own corner, because nothing is cached.
-The slew buffers take the same bias, and the search does not model them,
-because they load only ``vbias`` and their own ``delay_bias`` cells.
+
+The search range was kept. The bias lies between 0.345 V (ff_cold) and
+0.529 V (ss_hot), and the delay at VDD is 49.0 ps at ss_hot, the corner
+with the highest bias, so the target stays inside the range with 6% to
+spare there. The slew buffers take the same bias, and the search
+does not model them, because they load only ``vbias`` and their own
+``delay_bias`` cells. ``quad_interp`` decouples ``vbias`` with 200 fF
+(times cscale) against the kicks of the starving gates (section 8.16).
 
 5. Timing after reset
 =====================
@@ -489,14 +533,17 @@ The device counts of the levels are given below.
 ==================  ==========  ================================================
 Level               Devices     Of which
 ==================  ==========  ================================================
-strobe_path         636         dqs_rx 36, slave_delay 26, quad_interp 372,
+strobe_path         628         dqs_rx 36, slave_delay 26, quad_interp 364,
                                 clk_tree 202
-quad_interp         372         two interp_mix of 144, quadrant selects 32,
-                                slew buffers and bias 32, restore and outputs 20
+quad_interp         364         two interp_mix of 144, quadrant selects 32,
+                                slew buffers and bias 24, restore and outputs 20
 bit_clock_load      20          clk_buf 16
 ==================  ==========  ================================================
 
-With the decoder inside it, ``quad_interp`` held 646 devices and
+The slew buffers lost their plain halves (section 8.14), which took 8
+devices from ``quad_interp``. The figures of the results table were made
+before that change. With the decoder inside it, ``quad_interp`` held
+646 devices and
 ``strobe_path`` 910. The schematic before that held 506 devices in
 ``strobe_path`` (quad_interp 290, clk_tree 154). The decks took 210 to 280 CPU seconds for the two
 release cases with the bias search, 210 to 230 s for the parked cases,
@@ -706,3 +753,188 @@ before and after and 0.6 to 0.9% more Newton iterations after. The
 boundary deck took 71.4 CPU seconds before and 47.4 s after (device
 evaluation 63.8 and 42.6 s), and the settle deck 238.6 s and 163.5 s
 (218.0 and 145.5 s), a third less.
+
+8.14 Starved stages in weak inversion
+-------------------------------------
+
+With mismatch, the duty-cycle error at the slicers' clock pins reached
+34.8, 19.4 and 36.8 ps at 3 sigma at codes 0, 32 and 64 at tt (section 9).
+The starving devices of the slave delay (4 fins) and of the slew buffers
+(32 fins) ran at a gm/Id of 18.5 /V, and the 1-fin plain halves of the
+buffers carried 20 mV of threshold sigma each. The starving devices now have
+32 fins (NMOS) and 48 fins (PMOS) at a gm/Id of about 10 /V at tt, the
+plain halves are gone, and ``inv4`` cells replace the 2-fin ``inv`` cells
+of the slave delay (sections 3.2 and 3.3).
+
+8.15 Slave delay range at ss_hot
+--------------------------------
+
+The first resized slave delay (16-fin starving devices and switches,
+6 fF on each starved node) gave 52.1 ps at 0.4355 V at tt, but at ss_hot it
+still gave 60.8 ps at vbias = VDD, so the bias search failed there. Above
+about 0.55 V the delay hardly fell, because the ``delay_bias`` diode pulled
+``vbp`` down until its NMOS left saturation, and the PMOS edges then set
+the delay. Starving PMOS devices half as wide again as the NMOS devices,
+with a diode of the same size, and 4 fF at the 16-fin size (8 fF at the
+32-fin size) gave 46.5 ps and 49.0 ps at VDD at ss_hot.
+
+8.16 Time step on vbias at ff_cold
+----------------------------------
+
+With the starving gates on ``vbias`` grown to 416 fins, the ff_cold
+transients of the release case and of the offset bench's run-in stopped with
+"timestep too small" on ``vbias`` (100 ohm and 1 kohm behind the node). A
+decoupling capacitor of 150 fF or less did not prevent it, while 200 fF,
+300 fF and 1 pF did. With 300 fF and 1 pF the duty-cycle samples at codes
+32 and 64 at ff_cold did not settle within their run, in a trial whose
+mixing-node capacitors were 18 fF. The samples start from the run-in's state
+without mismatch, so ``vbias`` recovered from the step in gate charge
+through 1 kohm over several periods. ``quad_interp`` has 200 fF, with
+which every ff_cold run of section 9 settled.
+
+8.17 Slew buffer size
+---------------------
+
+A buffer with 16-fin starving devices and 5 fF slew capacitors met the edge
+rule (62.0 ps at tt, 76.3 ps at ff_cold), but with mismatch it left 41.1 ps
+at 3 sigma at code 0 at ff_cold, where one buffer alone sets each mixing
+edge. Buffers with 32-fin and 48-fin starving devices and 18 fF brought
+that to 24.5 ps. Before that, 14 fF slew capacitors on 16-fin buffers
+failed, because the mixer inputs swung only to 0.4 V and the release case
+lost its clock pulses.
+
+9. Duty-cycle budget by stage
+=============================
+
+The duty-cycle error at the slicers' clock pins is measured by the offset
+testbench's duty-cycle samples on the cut clock deck (556 devices). Each
+run draws seeds 5101 to 5112, with a threshold offset of 20 mV over the
+square root of the fin count on every device of the deck, or, for a share,
+on the devices of one cell alone (``--share``). A share therefore holds
+every instance of its cell on the clock path, so ``inv`` covers the slave
+delay (before the change), the restoring pairs and the clock gate alike.
+Codes other than 32 were run by changing the bench's code constant for the
+run. Code 96 gives S/2 and is taken for each seed as half the difference
+between its errors at codes 64 and 0. All figures come from the schematic,
+before the change at 7bf095c and after it at a45e09b.
+
+9.1 Shares at tt
+----------------
+
+The table below gives each cell's share at tt and code 32 as 3 sigma of its
+12 samples, without the mean, which is the 0.27 ps of the deck without
+mismatch in every run.
+
+=================  ==================  ==================
+Cell               Before (ps)         After (ps)
+=================  ==================  ==================
+dqs_rx             8.34                9.01
+delay_bias         10.00               1.91
+delay_cell         11.56               2.90
+interp_mux         1.60                2.04
+interp_buf         5.24                2.95
+interp_mix         0.99                0.79
+interp_restore     0.55                0.49
+inv                6.54                2.12
+inv4               1.07                1.57
+nand2              0.68                0.44
+clk_buf            1.14                0.87
+dlatch, dffr       0.00                0.00
+root-sum-square    19.50               10.72
+without dqs_rx     17.62               5.81
+all mismatch       17.03               12.91
+=================  ==================  ==================
+
+The slave delay's cells fell by four to five times, and the slew buffers'
+share, now with the starved halves alone, by 1.8 times. ``inv4`` rose
+because it now holds the four inverters of the slave delay. The flops and
+latches of the dividers lie outside the cut deck's clock path. The mixer
+slices of ``interp_mix`` keep their 1-fin devices, which act in parallel,
+64 units a side, and whose share is 0.79 ps.
+
+The pads of the duty-cycle deck switch in 27 ps, so ``dqs_rx`` converts its
+offset at about 0.11 ps/mV where the channel's edges give 0.52 ps/mV, and
+its share reads about five times low here. Scaled by five it would be
+about 45 ps, above the limit below on its own. ``dqs_rx`` is designed apart
+from this change.
+
+9.2 Untrimmed error
+-------------------
+
+The table below gives the bench's figure (the mean's magnitude plus
+3 sigma) with all mismatch at each code.
+
+=======  ==========  ==========  ==============  ==============  =======
+Code     tt before   tt after    ff_cold before  ff_cold after   Limit
+=======  ==========  ==========  ==============  ==============  =======
+0        34.81       14.48       not run         24.54           20
+32       19.36       13.94       34.64           17.92           20
+64       36.83       15.64       not run         24.67           20
+96       29.75       7.82        not run         17.54           20
+=======  ==========  ==========  ==============  ==============  =======
+
+At tt the worst code is now within the 20 ps untrimmed limit (15.6 ps at
+code 64), and S fell from 59.5 to 15.6 ps at 3 sigma. At ff_cold, the
+worst corner, codes 0 and 64 miss it by about 4.7 ps. Two shares were run
+there at code 0, where one buffer alone sets each mixing edge. They are
+given below as 3 sigma, with the whole run for comparison.
+
+=================  ==========================
+Mismatch on        ff_cold, code 0 (ps)
+=================  ==========================
+interp_buf         15.13
+dqs_rx             6.86
+all                24.46
+=================  ==========================
+
+The slew buffers set most of the error at ff_cold. There the bias that
+sets a quarter period leaves their starving devices at a gm/Id of 15.6 /V
+and their edges at their longest (72 ps), so a current error moves the
+mixing edge furthest. Wider buffers helped at this corner (section 8.17),
+and a bias for the buffers alone, nearer strong inversion at ff_cold, would
+help more. Neither was tried further.
+
+9.3 Strobe testbench
+--------------------
+
+The strobe testbench (``python3 benches/strobe.py``, CI codes) ran at
+a45e09b at tt, ss_cold and ff_cold. ss_hot was not run. Every row is met,
+as the table below gives.
+
+=================================  ========  ========  ========  ================
+Figure                             tt        ss_cold   ff_cold   Limit
+=================================  ========  ========  ========  ================
+vbias (V)                          0.3817    0.4626    0.3450
+slave delay (ps)                   52.08     52.08     52.08     52.1 within 15%
+range (UI)                         1.996     1.995     1.996     1 or more at ss
+largest step (ps)                  1.478     1.376     1.703     5 or less at ss
+reversals                          0         0         0         0
+settle failures                    0         0         0         0
+settled duty-cycle error (ps)      0.265     0.317     0.199
+mixer input edge, 10 to 90% (ps)   62.26     55.14     71.71     60 or more at ff
+false edges / parked edges         0 / 0     0 / 0     0 / 0     0
+power (mW)                         2.539     2.528     2.883
+drift per 10 C (ps)                0.72      2.26      0.50
+CPU time (s)                       579       565       711
+=================================  ========  ========  ========  ================
+
+The power rose from 1.37 mW at tt (strobe testbench notes, section 5),
+because each of the five ``delay_bias`` cells now draws the current of a
+32-fin starving device, about 0.28 mA at tt. In the read energy, which
+counts one eighth of the strobe path, the rise is about 0.015 pJ/bit. The
+starved stages no longer speed up with temperature as they did in weak
+inversion, so the sampling point now drifts against the DQ path by 0.72 ps
+per 10 C at tt and 2.26 ps at ss_cold, where it drifted by 0.23 ps and
+1.56 ps.
+
+9.4 CPU time
+------------
+
+The change adds no device to the duty-cycle deck and takes 8 from
+``quad_interp`` (556 devices in the cut clock deck, 564 before), and wider
+fins cost little. The duty-cycle samples took 125.7 CPU seconds for 12
+seeds at ff_cold and code 32, against 128.4 s before (93.6 s against 88.6 s at
+tt). At code 64 at ff_cold two samples took the bench's retry at half the
+maximum step, and the run took 144.2 s. The strobe testbench took 579, 565 and
+711 CPU seconds at tt, ss_cold and ff_cold, against 693, 749 and 859 s in
+the last whole sign-off run, made on another day.
