@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 660 -40 0 0 {name=l9 lab=y}
 C {devices/lab_pin.sym} 620 -10 0 0 {name=l10 lab=a}
 C {devices/lab_pin.sym} 660 20 0 0 {name=l11 lab=na}
 C {devices/lab_pin.sym} 660 -10 0 0 {name=l12 lab=vss}
-T {3 fins: drives the 32 switch fins of one slew buffer} 580 40 0 0 0.2 0.2 {}
+T {3 fins: drives the 48 switch fins of one slew buffer} 580 40 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1060 -10 0 0 {name=N4 model=nmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1080 -40 0 0 {name=l13 lab=na}
 C {devices/lab_pin.sym} 1040 -10 0 0 {name=l14 lab=selb}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 660 200 0 0 {name=l25 lab=y}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l26 lab=b}
 C {devices/lab_pin.sym} 660 260 0 0 {name=l27 lab=nb}
 C {devices/lab_pin.sym} 660 230 0 0 {name=l28 lab=vss}
-T {3 fins: drives the 32 switch fins of one slew buffer} 580 280 0 0 0.2 0.2 {}
+T {3 fins: drives the 48 switch fins of one slew buffer} 580 280 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1060 230 0 0 {name=N8 model=nmos_lvt nfin=3}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l29 lab=nb}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l30 lab=sel}

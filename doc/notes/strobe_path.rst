@@ -148,7 +148,7 @@ phase gate through it. Each mixing node carries 14 fF (times cscale) besides
 the 128 fins of its restoring stage, so it integrates the slice currents.
 
 Each mixer input comes from an ``interp_buf`` into an 18 fF slew capacitor
-(times cscale). The buffer is a current-starved inverter with 16-fin
+(times cscale). The buffer is a current-starved inverter with 24-fin
 switches, a 32-fin starving NMOS at ``vbias`` and a 48-fin starving PMOS
 biased from its own ``delay_bias`` cell. It has the same current density as
 the slave delay's starving devices, so its edges follow the bias that the
@@ -798,8 +798,12 @@ which every ff_cold run of section 9 settled.
 A buffer with 16-fin starving devices and 5 fF slew capacitors met the edge
 rule (62.0 ps at tt, 76.3 ps at ff_cold), but with mismatch it left 41.1 ps
 at 3 sigma at code 0 at ff_cold, where one buffer alone sets each mixing
-edge. Buffers with 32-fin and 48-fin starving devices and 18 fF brought
-that to 24.5 ps. Before that, 14 fF slew capacitors on 16-fin buffers
+edge. Buffers with 32-fin and 48-fin starving devices, 24-fin switches
+and 18 fF brought that to 24.5 ps. The phase muxes now drive 48 switch
+fins where they drove 32, and their share rose from 1.60 to 2.04 ps at tt
+(section 9.1). A trial with 64-fin and 96-fin starving devices and 44 fF
+stopped on ``vbias`` at ff_cold (time step too small) in the release case,
+with the 200 fF decoupling. Before that, 14 fF slew capacitors on 16-fin buffers
 failed, because the mixer inputs swung only to 0.4 V and the release case
 lost its clock pulses.
 
