@@ -78,6 +78,24 @@ def test_rtl_decoder_equals_the_map_for_every_code(tmp_path):
         assert printed["before", code] == before, code
 
 
+def test_dcc_register_resets_to_0_and_drives_the_lines(tmp_path):
+    binary = tmp_path / "dcc_reg.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("dq_*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
+                    str(ROOT / "tests" / "logic" / "dcc_reg_tb.sv")] + sources, check=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
+                         check=True)
+    shown = [line.split() for line in run.stdout.splitlines()
+             if line.startswith(("reset", "written"))]
+    assert [words[0] for words in shown] == ["reset"] + ["written"] * 4
+
+    # written 16'hff85, 16'h007b, 16'h003f and 16'h0040: only [6:0] is kept
+    for words, code in zip(shown, [0, 5, -5, 63, -64]):
+        assert int(words[1]) == code
+        assert rtl_lines(words[2]) == trim_lines.levels(code)
+        assert int(words[3], 16) == code & 0x7f
+
+
 # ----------------------------------------------------------------------------
 # SPICE ports and bench drives
 # ----------------------------------------------------------------------------
@@ -100,7 +118,8 @@ def test_each_bank_loads_its_own_phase():
 
 
 def bench(name):
-    spec = importlib.util.spec_from_file_location(name + "_bench", ROOT / "benches" / (name + ".py"))
+    path = ROOT / "benches" / (name + ".py")
+    spec = importlib.util.spec_from_file_location(name + "_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -156,7 +175,8 @@ def test_lane_drives_its_dcc_code():
     ctx = spice.Context("trim_lines", "tt", cells=lane.LEAF_CELLS)
     plan = lane.Plan(strobe_code=106, vref_code=43, tap_code=12, flight=0.9e-9, dcc_code=-21)
     text = lane.deck_text(ctx, plan, plan.t_end, lane.nodes())
-    check_code(trim_drives(text, "samphire_dq"), [(0.0, -21)], ctx.params["vdd"], strobe_lines.DRIVE_OHMS)
+    check_code(trim_drives(text, "samphire_dq"), [(0.0, -21)], ctx.params["vdd"],
+               strobe_lines.DRIVE_OHMS)
     assert lane.Plan().dcc_code == 0
 
 
