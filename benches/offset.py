@@ -94,6 +94,10 @@ SETTLE_CYCLES = 1
 WORD_PERIODS  = 2
 SETTLE_TOL    = 0.25e-12
 
+# The receiver's shelf capacitor (6 kohm and 0.4 pF, 2.4 ns) relaxes to each
+# sample's own offset at a ratio of about 0.84 a run of two periods.
+SETTLE_RATIO  = 0.9
+
 # trim: the code range's end, the sequencer's first guess of a step (the
 # trim table's step at tt), and each slice's passing window in strobe codes
 TRIM_END      = 63
@@ -1108,7 +1112,7 @@ def settled(periods):
     """Settled duty-cycle error of each sample's periods, and the largest
     extrapolation that took."""
     windows = [measure.window_means(values, WORD_PERIODS) for values in periods]
-    errors = [measure.settled_value(means, SETTLE_TOL) for means in windows]
+    errors = [measure.settled_value(means, SETTLE_TOL, SETTLE_RATIO) for means in windows]
     return errors, max(abs(error - means[-1]) for error, means in zip(errors, windows))
 
 
