@@ -406,3 +406,22 @@ and ss_cold. The cause of that move has not been isolated. The latency
 moves with the word boundary that the shorter preamble gives bit 0. The
 lane costs 46 to 125 CPU seconds less a corner, because the burst starts
 eight periods earlier.
+
+6. Write burst lost on the merged tree
+======================================
+
+With the duty-cycle trim, the starved stages and the equalised receiver
+merged (tree bb52bdc, schematic), the lane at tt stops after its transient,
+because no write bit reaches the AP pad after the termination turns off at
+17.5 ns. From 17.8 to 18.4 ns the gate of the 16-leg pull-up segment
+(``xip.xtx.pu_gate4``) is at 0.70 V and VDDQ at 0.50 V, yet the leg node
+and ``dq`` stay near 0.01 V, so the pull-up carries no current. One leg
+driven alone in a short deck with the same corner header and cells reached
+0.25 V. The failure came first on the trim's branch alone, and it stays
+with the trim banks taken out of ``clk_tree``, with the slave delay and
+slew buffers from before the starved-stage change, and with the strobe
+lines of the run that passed, so the three blocks' netlists and the
+strobe code are ruled out. The decks that fail and the one that passes
+(the equalised receiver alone, tree 03afab8) differ otherwise only in the
+static trim lines, Vref, the slave bias (0.382 against 0.303 V) and the tap
+code. The cause is open and the lane's rows stand on the pending list.

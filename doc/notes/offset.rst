@@ -437,6 +437,38 @@ runs of four. On 15 runs at tt (six seeds at codes 0 and 64 and the three
 runs of the trim steps, tree of 455244d) the shorter read differed from
 the longer by at most 0.11 ps, for a quarter less CPU a run.
 
+5.6 Codes 0 and 64 with the trim
+--------------------------------
+
+The table below gives the duty-cycle part on 12 seeds (5101 to 5112) with
+the starved stages near strong inversion and the trim banks, before the
+equalised receiver was merged (tree b17626a, schematic, ``--part dcd
+--samples 12``). Figures are ``|mean| + 3 sigma`` in ps.
+
+=================================  ========  ========
+Figure                             tt        ff_cold
+=================================  ========  ========
+untrimmed, code 0                  22.82     28.36
+untrimmed, code 32 (linear form)   23.29     15.76
+untrimmed, code 64                 25.64     28.45
+untrimmed, code 96 (linear form)   7.30      22.55
+trimmed, code 0                    1.37      2.37
+trimmed, code 64                   1.94      1.35
+trim step, positive / negative     0.39/0.39 0.43/0.43
+loops ended at the range's end     0         1
+CPU time of the part (s)           352       572
+=================================  ========  ========
+
+The untrimmed error misses the 20 ps limit at both corners. The loop on
+the steps measured without mismatch departed by up to 1.4 ps from the loop
+run on each sample, and on the tree before the starved-stage change one
+sample (seed 5105, code 64, tt) took only 14.5 ps from a trim code of +62,
+against 24.8 ps without mismatch, which is why each loop runs on the
+sample itself. The tt run on the merged tree stopped on one loop's
+settling (steps of -0.27 and -0.29 ps) before the extrapolation was given
+the shelf's slower ratio, and was not repeated. The 48-seed figures come
+from the sign-off run.
+
 6. Failures met
 ===============
 
