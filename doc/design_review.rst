@@ -421,3 +421,46 @@ the log of a gmin retry, the strobe sweep's cut clock tree keeps the clkb
 balance load, and the lane notes give 2.4 fF a slicer clock pin. The
 slicer's kickback in the model, the bathtub's span, the training trace and
 ``eye_tt.png`` belong to the training work and stay open.
+
+4. Strobe timing work in progress
+=================================
+
+The findings of the review of the strobe-timing plan and of the
+strobe-tail change are answered in part on this tree. The list below
+gives what was built for each and the run that covers it so far. None of
+them is closed, because the lane stops at tt on the merged tree (lane
+notes, section 6) and the whole sign-off run has not judged them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - #
+     - Built
+     - Run so far
+   * - C3
+     - The offset bench runs codes 0 and 64 a seed with the pads driven by
+       the board channel's steady toggle, and codes 32 and 96 from the
+       linear form.
+     - 12 seeds at ff_cold: 28.45 ps at the worst code (offset notes, 5.6).
+   * - C4
+     - Starving devices of 32 and 48 fins near strong inversion, no plain
+       half in the slew buffers, a share of every cell measured alone.
+     - shares at tt in the strobe path notes, section 9; gm/Id and the
+       mixers' 1-fin units stay open (pending strobe_sources).
+   * - C7, T1 to T4
+     - A shelf in dqs_rx (6 kohm and 0.4 pF between split tails, zero at
+       66 MHz), its sources tied until the first strobe edge.
+     - lane on the receiver's own branch: spacing 0.60 to 0.88 ps, drift
+       0.71 to 1.04 ps; worst-seed gate release with 0 false edges at every
+       corner (strobe path notes, sections 3.1 and 6.6).
+   * - C8
+     - The lane runs the datasheet's eight toggling periods.
+     - lane notes, section 5.
+   * - D1
+     - The trim (dcc_bank on two stages of each phase, dcc_code register),
+       the strobe bench's trim table and the trim_range row, and the
+       sequencer's closed loop run on each offset-bench sample.
+     - trim range 27.4 to 31.3 ps at the four corners (strobe bench on the
+       trim's branch); trimmed residual 1.35 to 2.37 ps on 12 seeds at tt
+       and ff_cold.
