@@ -411,7 +411,8 @@ eight periods earlier.
 ======================================
 
 With the duty-cycle trim, the starved stages and the equalised receiver
-merged (tree bb52bdc, schematic), the lane at tt stops after its transient,
+merged (tree bb52bdc, schematic), the lane at tt, ss_hot and ss_cold stops
+after its transient,
 because no write bit reaches the AP pad after the termination turns off at
 17.5 ns. From 17.8 to 18.4 ns the gate of the 16-leg pull-up segment
 (``xip.xtx.pu_gate4``) is at 0.70 V and VDDQ at 0.50 V, yet the leg node
@@ -425,3 +426,5 @@ strobe code are ruled out. The decks that fail and the one that passes
 (the equalised receiver alone, tree 03afab8) differ otherwise only in the
 static trim lines, Vref, the slave bias (0.382 against 0.303 V) and the tap
 code. The cause is open and the lane's rows stand on the pending list.
+The resolve deck on the same run gave a loop slack of 13.90, 17.43, 15.20
+and 13.76 ps at tt, ss_hot, ss_cold and ff_cold with the 3 ps lead.
