@@ -4,15 +4,16 @@
 
 import importlib.util
 import re
-import subprocess
 from pathlib import Path
 
 import numpy
 import pytest
 
+import rtl_decoder
 from samphire import ideal, lane, netlist, spice, strobe_lines
 
 ROOT = Path(__file__).resolve().parents[1]
+LOGIC = ROOT / "tests" / "logic"
 
 # weight0, weight1, thermometer lines high (1 to n), weight6, select_a, select_b
 KNOWN = {
@@ -88,26 +89,9 @@ def test_a_bad_code_raises(code):
 # ----------------------------------------------------------------------------
 # RTL decoder
 # ----------------------------------------------------------------------------
-def rtl_lines(text):
-    """Line levels by port from one printed vector, bit 0 last."""
-    bits = text[::-1]
-    assert len(bits) == len(strobe_lines.PORTS) and set(bits) <= {"0", "1"}, text
-    return {port: int(bit) for port, bit in zip(strobe_lines.PORTS, bits)}
-
-
 def test_rtl_decoder_equals_the_map_for_every_code(tmp_path):
-    binary = tmp_path / "strobe_lines.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
-                    str(ROOT / "tests" / "logic" / "strobe_lines_tb.sv"),
-                    str(ROOT / "rtl" / "dq_strobe_lines.sv")], check=True)
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
-                         check=True)
-    printed = {}
-    for line in run.stdout.splitlines():
-        words = line.split()
-        if words and words[0] in ("reset", "before", "after"):
-            key = (words[0],) if words[0] == "reset" else (words[0], int(words[1]))
-            printed[key] = rtl_lines(words[-1])
+    printed = rtl_decoder.decoder_lines(tmp_path, LOGIC / "strobe_lines_tb.sv",
+                                        [ROOT / "rtl" / "dq_strobe_lines.sv"], strobe_lines.PORTS)
     assert len(printed) == 1 + 2 * strobe_lines.CODES
 
     # reset to code 0, and each code only after the clk edge that takes it

@@ -4,15 +4,16 @@
 
 import importlib.util
 import re
-import subprocess
 from pathlib import Path
 
 import numpy
 import pytest
 
+import rtl_decoder
 from samphire import ideal, lane, netlist, spice, strobe_lines, trim_lines
 
 ROOT = Path(__file__).resolve().parents[1]
+LOGIC = ROOT / "tests" / "logic"
 
 
 def expected(bank_a, bank_b):
@@ -50,25 +51,9 @@ def test_a_bad_code_raises(code):
 # ----------------------------------------------------------------------------
 # RTL decoder
 # ----------------------------------------------------------------------------
-def rtl_lines(text):
-    bits = text[::-1]
-    assert len(bits) == len(trim_lines.PORTS) and set(bits) <= {"0", "1"}, text
-    return {port: int(bit) for port, bit in zip(trim_lines.PORTS, bits)}
-
-
 def test_rtl_decoder_equals_the_map_for_every_code(tmp_path):
-    binary = tmp_path / "trim_lines.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
-                    str(ROOT / "tests" / "logic" / "trim_lines_tb.sv"),
-                    str(ROOT / "rtl" / "dq_trim_lines.sv")], check=True)
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
-                         check=True)
-    printed = {}
-    for line in run.stdout.splitlines():
-        words = line.split()
-        if words and words[0] in ("reset", "before", "after"):
-            key = (words[0],) if words[0] == "reset" else (words[0], int(words[1]))
-            printed[key] = rtl_lines(words[-1])
+    printed = rtl_decoder.decoder_lines(tmp_path, LOGIC / "trim_lines_tb.sv",
+                                        [ROOT / "rtl" / "dq_trim_lines.sv"], trim_lines.PORTS)
     assert len(printed) == 1 + 2 * 128
 
     assert printed["reset",] == trim_lines.levels(0)
@@ -79,20 +64,15 @@ def test_rtl_decoder_equals_the_map_for_every_code(tmp_path):
 
 
 def test_dcc_register_resets_to_0_and_drives_the_lines(tmp_path):
-    binary = tmp_path / "dcc_reg.vvp"
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("dq_*.sv"))
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary),
-                    str(ROOT / "tests" / "logic" / "dcc_reg_tb.sv")] + sources, check=True)
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
-                         check=True)
-    shown = [line.split() for line in run.stdout.splitlines()
-             if line.startswith(("reset", "written"))]
+    sources = sorted((ROOT / "rtl").glob("dq_*.sv"))
+    lines = rtl_decoder.simulate(tmp_path, LOGIC / "dcc_reg_tb.sv", sources)
+    shown = [line.split() for line in lines if line.startswith(("reset", "written"))]
     assert [words[0] for words in shown] == ["reset"] + ["written"] * 4
 
     # written 16'hff85, 16'h007b, 16'h003f and 16'h0040: only [6:0] is kept
     for words, code in zip(shown, [0, 5, -5, 63, -64]):
         assert int(words[1]) == code
-        assert rtl_lines(words[2]) == trim_lines.levels(code)
+        assert rtl_decoder.line_levels(words[2], trim_lines.PORTS) == trim_lines.levels(code)
         assert int(words[3], 16) == code & 0x7f
 
 
