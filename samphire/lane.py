@@ -82,6 +82,9 @@ WRITE_GAP       = 2 * UI    # odt_en falling to the first write bit at the AP pa
 IDLE_WORDS      = 1         # tx_word idle words ahead of the write burst
 
 SUPPLIES = ["vdd_rx", "vdd_des", "vdd_clk", "vdd_strobe", "vdd_tx", "vdd_load"]
+# The IP's VDDQ pin is past its 99th port, where a node called vddq would
+# be read as the corner's vddq parameter (spice.check_calls).
+VDDQ_RAIL = "vddq_rail"
 ENERGY_WEIGHTS = {"vdd_rx": 1.0, "vdd_des": 1.0, "vdd_clk": 1.0,
                   "vdd_strobe": 1.0 / 8}
 
@@ -324,7 +327,7 @@ def ip_call():
     ports += ["pu%d" % k for k in range(5)] + ["pd%d" % k for k in range(5)]
     ports += ["odt%d" % k for k in range(5)] + ["odt_en", "wck", "tx_rst"]
     ports += ["tx%d" % k for k in range(8)] + ["wr_clk"]
-    ports += ["rx%d" % k for k in range(8)] + ["rd_clk", "word_valid", "vddq"]
+    ports += ["rx%d" % k for k in range(8)] + ["rd_clk", "word_valid", VDDQ_RAIL]
     ports += SUPPLIES + ["0"]
     return "xip " + " ".join(ports) + " samphire_dq"
 
@@ -412,7 +415,7 @@ def deck_text(ctx, plan, tstop, nodes, step=None):
     lines = ["samphire-dq lane at %s" % ctx.corner,
              ctx.includes(LEVELS).rstrip(), ".include %s" % CHANNEL, ""]
     lines += ["* supplies"] + ["v%s %s 0 {vdd}" % (s, s) for s in SUPPLIES]
-    lines += ["vvddq vddq 0 {vddq}", ""]
+    lines += ["vvddq %s 0 {vddq}" % VDDQ_RAIL, ""]
     lines += ["* bench DRAM and board channels"] + dram(plan, vddq) + [""]
 
     lines += ["* vref, biases and codes",

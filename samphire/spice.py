@@ -218,8 +218,59 @@ SOURCE_ONLY = re.compile(r"(?<=\s)gminsteps=0\b", re.I)
 SOURCE_FAILED = re.compile(r"source stepping failed", re.I)
 
 
+# ----------------------------------------------------------------------------
+# Subcircuit calls
+# ----------------------------------------------------------------------------
+# ngspice-45 takes a call's node from the 100th on for a parameter when it
+# bears a parameter's name. The node comes out as "{vddq}", cut from the
+# deck's own vddq, and the run goes on without an error.
+CALL_NODE_LIMIT = 99
+HEADER_PARAMS = ("vdd", "vddq", "rscale", "cscale", "wscale")
+PARAM_NAME = re.compile(r"(\w+)\s*=")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I | re.M)
+
+
+def logical_lines(text):
+    """Lines with their '+' continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    return lines
+
+
+def check_calls(deck_text, workdir=None):
+    """Raises SimulationError where a subcircuit call in the deck or in a
+    file it includes carries a parameter's name past its 99th node."""
+    texts = [deck_text]
+    for path in INCLUDE.findall(deck_text):
+        path = Path(path) if workdir is None else Path(workdir) / path
+        if not path.is_file():
+            raise SimulationError("deck includes %s, which does not exist" % path)
+        texts.append(path.read_text(errors="replace"))
+    lines = [line for text in texts for line in logical_lines(text)]
+
+    names = set(HEADER_PARAMS)
+    for line in lines:
+        if line.lower().startswith(".param"):
+            names.update(name.lower() for name in PARAM_NAME.findall(line[6:]))
+    for line in lines:
+        if line[0] not in "xX":
+            continue
+        words = [w for w in line.split() if "=" not in w and w.lower() != "params:"]
+        for position, node in enumerate(words[1:-1][CALL_NODE_LIMIT:], CALL_NODE_LIMIT + 1):
+            if node.lower() in names:
+                raise SimulationError("call %s: node %d is %s, the name of a parameter, "
+                                      "which ngspice reads as the parameter past node %d"
+                                      % (words[0], position, node, CALL_NODE_LIMIT))
+
+
 def batch(deck_text, workdir, name):
     """Writes and runs one deck; returns its log text, exit code and path."""
+    check_calls(deck_text, workdir)
     deck = workdir / (name + ".sp")
     deck.write_text(deck_text)
     log = workdir / (name + ".log")

@@ -411,20 +411,22 @@ eight periods earlier.
 ======================================
 
 With the duty-cycle trim, the starved stages and the equalised receiver
-merged (tree bb52bdc, schematic), the lane at tt, ss_hot and ss_cold stops
-after its transient,
-because no write bit reaches the AP pad after the termination turns off at
-17.5 ns. From 17.8 to 18.4 ns the gate of the 16-leg pull-up segment
-(``xip.xtx.pu_gate4``) is at 0.70 V and VDDQ at 0.50 V, yet the leg node
-and ``dq`` stay near 0.01 V, so the pull-up carries no current. One leg
-driven alone in a short deck with the same corner header and cells reached
-0.25 V. The failure came first on the trim's branch alone, and it stays
-with the trim banks taken out of ``clk_tree``, with the slave delay and
-slew buffers from before the starved-stage change, and with the strobe
-lines of the run that passed, so the three blocks' netlists and the
-strobe code are ruled out. The decks that fail and the one that passes
-(the equalised receiver alone, tree 03afab8) differ otherwise only in the
-static trim lines, Vref, the slave bias (0.382 against 0.303 V) and the tap
-code. The cause is open and the lane's rows stand on the pending list.
-The resolve deck on the same run gave a loop slack of 13.90, 17.43, 15.20
-and 13.76 ps at tt, ss_hot, ss_cold and ff_cold with the 3 ps lead.
+merged (tree bb52bdc, schematic), the lane at tt, ss_hot and ss_cold stopped
+after its transient, because no write bit reached the AP pad after the
+termination turned off at 17.5 ns. The pull-up segments' gates were at
+0.70 V and VDDQ at 0.50 V, yet the leg nodes and ``dq`` stayed near 0.01 V,
+and the VDDQ source carried 0.5 nA through the whole run.
+
+The cause was ngspice-45's reading of a long subcircuit call. From the
+100th node on, a node that bears the name of a parameter is taken for the
+parameter. The trim's twelve lines moved the IP's VDDQ pin from the 94th to
+the 106th port, and the lane deck called its rail ``vddq``, which is also
+the corner header's parameter, so the expanded netlist gave the drivers'
+and terminations' drains a node named ``{vddq}`` with nothing on it. The
+run printed no warning. A deck of two resistors shows the same cut with the
+node at position 100 and none at position 99.
+
+The lane deck now names its rail ``vddq_rail``, and the runner refuses any
+deck, or any file that it includes, with a subcircuit call that carries a
+parameter's name past its 99th node (``spice.check_calls``, with tests that
+run ngspice on both names).
