@@ -67,8 +67,7 @@ SWEEP_STEP   = 0.5e-3
 
 # transient
 OUTPUT_STEP  = 1e-12
-MAX_STEP     = 5e-12
-FAST_STEP    = 3e-12        # fast process, see max_step
+MAX_STEP     = 3e-12        # every corner, see max_step
 RETRY_STEP   = 2e-12        # a fast-process run whose step collapsed
 COLLAPSED    = re.compile(r"TRAN:\s+Timestep too small", re.I)
 
@@ -397,16 +396,19 @@ def reset_state(text, vdd):
 
 
 def max_step(ctx):
-    """The transient's largest step at the context's corner.
+    """The transient's largest step, the same at every corner.
 
     At ff_cold a 5 ps step spans the strobe path's fastest edges, and the
     step after one of them failed its Newton iteration at every length down
     to 6e-24 s, and 4 ps stopped the same way at 15.2 ns. 3 ps ran through
     the whole lane within 0.6 ps of a 2 ps run on every clock and eye
     figure (lane notes, section 2). Shorter steps on those edges alone
-    (trtol 1) ran through but cost as much as 2 ps everywhere.
+    (trtol 1) ran through but cost as much as 2 ps everywhere. At tt the
+    5 ps step scattered clk_a's edges by about 0.5 ps once the write clock
+    started, which put the drift figure over its 1 ps (lane notes,
+    section 2), so the slow corners take 3 ps too.
     """
-    return FAST_STEP if ctx.process == "ff" else MAX_STEP
+    return MAX_STEP
 
 
 def deck_text(ctx, plan, tstop, nodes, step=None):

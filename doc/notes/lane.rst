@@ -49,7 +49,7 @@ bit 0 at every corner (section 5).
 2. Time step and operating point
 ================================
 
-The lane runs with a 5 ps maximum step. It was checked once against 1 ps on
+The lane first ran with a 5 ps maximum step. It was checked once against 1 ps on
 a 4 ns slice of the same deck at tt: clock edges moved by at most 1.86 ps
 (clk_a), 1.42 ps (clk_b) and 2.06 ps (rd_clk), and the summer outputs at the
 sampling edges by at most 0.82 mV, for 2.6 times less CPU. The operating
@@ -128,6 +128,25 @@ against 1 ps (section 2, first paragraph), so the fast process runs at
 3 ps. A different code can still meet an edge that collapses the step, as
 4 ps did, so such a run is repeated at 2 ps, and the lane prints the step
 that it ran at (``tran_step_ps``).
+
+On the merged strobe-timing tree (bcca9cb, schematic) the lane at tt read
+a clock drift of 1.06 ps at the 5 ps step against the 1 ps limit. clk_a's
+edges fell smoothly by about 0.4 ps over the first 8 ns of the burst and
+then scattered by about 0.5 ps from one edge to the next once the write
+clock started. The same deck at 3 ps gave the figures below, so every
+corner now runs at 3 ps. It cost 58 CPU s more at tt.
+
+==========================  ==========  ==========
+Figure (tt, bcca9cb)        5 ps        3 ps
+==========================  ==========  ==========
+read_errors / read_bits     0 / 128     0 / 128
+write_errors / write_bits   0 / 32      0 / 32
+eye_width_ui                0.5119      0.5097
+clock_spacing_error_ps      1.34        0.68
+clock_drift_ps              1.06        0.55
+centre_offset_ps            4.92        3.25
+tran_cpu_s / cpu_s          444 / 617   486 / 675
+==========================  ==========  ==========
 
 After the slave-bias search was made exact, the slave bias at ss_cold moved
 from 0.3505 V to 0.3514 V, and source stepping then failed on both the lane
