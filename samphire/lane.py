@@ -499,8 +499,8 @@ def simulate(ctx, plan, name, tstop, currents=True):
     """One lane transient; returns its waveforms, its operating point's
     path in words and the maximum step that it ran at.
 
-    A run at the fast process's step whose time step collapses runs once
-    more at RETRY_STEP, the step that every earlier ff_cold lane ran at.
+    A run at the fast process whose time step collapses runs once more at
+    RETRY_STEP, the step that every earlier ff_cold lane ran at.
     """
     step = max_step(ctx)
     while True:

@@ -121,19 +121,16 @@ def test_reset_state_fails_on_a_node_held_two_ways():
 # ----------------------------------------------------------------------------
 # Transient step
 # ----------------------------------------------------------------------------
-def test_step_limit_is_5_ps_except_at_the_fast_process(ctx, text):
-    assert lane.max_step(ctx) == 5e-12
-    assert " 0 5e-12\n" in text
-    fast = spice.Context("lane_netlist", "ff_cold", cells=lane.LEAF_CELLS)
-    slow = spice.Context("lane_netlist", "ss_hot", cells=lane.LEAF_CELLS)
-    assert lane.max_step(fast) == 3e-12
-    assert lane.max_step(slow) == 5e-12
-
-
-def test_step_limit_follows_signoff_process(monkeypatch, ctx):
-    monkeypatch.setattr(ctx, "under_signoff", True)
-    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+def test_step_limit_is_3_ps_at_every_corner(ctx, text):
     assert lane.max_step(ctx) == 3e-12
-    monkeypatch.delenv("SIGNOFF_PROCESS")
-    with pytest.raises(KeyError):
-        lane.max_step(ctx)
+    assert " 0 3e-12\n" in text
+    for corner in ("ff_cold", "ss_hot", "ss_cold"):
+        other = spice.Context("lane_netlist", corner, cells=lane.LEAF_CELLS)
+        assert lane.max_step(other) == 3e-12
+
+
+def test_step_limit_under_signoff_takes_no_process(monkeypatch, ctx):
+    monkeypatch.setattr(ctx, "under_signoff", True)
+    for process in ("ff", "ss", "tt"):
+        monkeypatch.setenv("SIGNOFF_PROCESS", process)
+        assert lane.max_step(ctx) == 3e-12

@@ -287,7 +287,7 @@ def test_lane_reads_the_operating_point_of_the_retry(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, [log(SOURCE_ONLY_FAILED), log(GMIN_COMPLETED, SOLUTION, END)])
     _, paths, step = lane.simulate(LaneCorner(tmp_path, "tt"), lane.Plan(), "lane", TSTOP)
     assert paths == [("dynamic gmin", [])]
-    assert step == 5e-12
+    assert step == 3e-12
 
 
 def test_fast_lane_whose_step_collapsed_runs_again_at_2_ps(tmp_path, monkeypatch):
