@@ -136,7 +136,7 @@ TRIM_CHANGE    = 3 * PERIOD / 8
 
 # drift: a mid code, settled edges at the corner, 10 C hotter, 10 mV higher VDD
 DRIFT_CODE     = 128
-DRIFT_CYCLES   = 8
+DRIFT_CYCLES   = 10
 DRIFT_TEMP     = 10.0
 DRIFT_VDD      = 10e-3
 RETRAIN_LIMIT  = 0.05 * UI

@@ -238,9 +238,18 @@ dqs_rx                 rvt input pair 480 fins a side on split 480-fin
                        tails (400 ohm degeneration), 6 kohm and 0.4 pF
                        between the sources, 1.1 kohm loads, second stage
                        pair 32 fins, 32-fin source tie
+slave delay            two starved inverters a phase, 32-fin NMOS and
+                       48-fin PMOS starving devices, 32-fin switching
+                       pair, 8 fF on each starved node
 interpolator           15 thermometer slices of 4 units, binary units of 1
-                       and 2, a 64th unit on the earlier phase, slew
-                       buffers into 6 fF, 64-fin restoring stage
+                       and 2, a 64th unit on the earlier phase, starved
+                       slew buffers (32-fin NMOS and 48-fin PMOS starving
+                       devices, 24-fin pair) into 18 fF, 64-fin restoring
+                       stage
+duty-cycle trim        one dcc_bank on each of two stages of each phase in
+                       clk_tree, six binary NMOS capacitors a bank (early
+                       stage 7 to 224 fins, late stage 5 to 160 fins), each
+                       switched by its own inverter from a trim line
 =====================  ====================================================
 
 The read energy of the receiver slice at tt (resolve bench, both slices,

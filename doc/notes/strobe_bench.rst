@@ -267,7 +267,7 @@ point with no rejected step, and the device loads take 90% of its time
 ========
 
 The strobe path is not matched to the DQ path, so the sampling point moves
-after training. The drift runs hold code 128 for eight periods and take the
+after training. The drift runs hold code 128 for ten periods and take the
 settled delay from the strobe's zero crossing at the pads to bit 0's clk_a
 pin, whose last three edges must agree within 0.2 ps. The DQ path is the
 characterisation's summer step (``dfe_pair`` at tap code 16 with its bench
@@ -452,4 +452,18 @@ code before read within 0.15 ps. A jump of some 30 codes moves many lines
 at once, and the mixer takes longer to settle from it. Such a code is now
 held one period more, and the run at 9b67375 met the check at every code
 (0.096 ps on the falling edge).
+
+6.12 Drift runs at the slow process
+-----------------------------------
+
+The first sign-off run with the equalised receiver and the starved-stage
+sources (b679546) stopped the strobe bench at ss_hot and ss_cold in the
+drift runs, whose last three clk_a edges after eight periods were 0.24 and
+0.27 ps further apart than the 0.2 ps that the settled delay allows. The
+clock's period after the first toggling edge settles by a ratio of about
+0.55 a period. At ss_hot its departures were 11.9, -1.46, -0.81, -0.42,
+-0.24 and -0.14 ps, against -0.04 ps for the last period at tt, and the
+three conditions departed alike, within 0.01 ps. The drift runs now hold
+their code for ten periods, so the last two periods at ss_hot are expected
+near -0.08 and -0.05 ps.
 
