@@ -99,8 +99,10 @@ PARTS          = 2
 CODE_PERIODS   = 2
 # A code reached by a jump over a gap of the CI codes (some 30 codes) moves
 # many lines at once, and its first falling read came up to 0.83 ps short at
-# tt, so it is held one period more.
+# tt, so it is held one period more. So is the first code of a quadrant,
+# whose new phase pair read up to 0.26 ps apart at ss_hot after two periods.
 JUMP_PERIODS   = 1
+QUADRANT_CODES = 64
 
 # CI codes: quadrants 0 and 1, whose weights run both ways, the boundaries
 # 127 to 128, 191 to 192 and 255 to 0, and the probe codes 160 and 224
@@ -554,7 +556,7 @@ def sweep_plan(codes, estimate):
     The first code runs in for RUN_IN periods and is read on the last two
     rising edges and the two falling edges before them. Every later code
     lasts CODE_PERIODS periods, JUMP_PERIODS more when it is not the code
-    after the one before: it changes MIX_GUARD after the mixing node formed
+    after the one before or starts a quadrant: it changes MIX_GUARD after the mixing node formed
     the previous code's second rising read, and is read on the last two
     rising edges of its span and the two falling edges before them. With n
     periods a code these come n - 1 and n periods after the change, and
@@ -570,7 +572,8 @@ def sweep_plan(codes, estimate):
     for number, code in enumerate(codes[1:], start=1):
         changes.append((last - lead + MIX_GUARD, code))
         moved = estimate.rise(code) - estimate.rise(codes[number - 1])
-        periods = CODE_PERIODS + (JUMP_PERIODS if code != codes[number - 1] + 1 else 0)
+        held = code != codes[number - 1] + 1 or code % QUADRANT_CODES == 0
+        periods = CODE_PERIODS + (JUMP_PERIODS if held else 0)
         slots.append((last + (periods - 1.75) * PERIOD + moved,
                       last + periods * PERIOD + moved + PERIOD / 4))
         last = last + periods * PERIOD + moved

@@ -283,17 +283,19 @@ planted faults are not built yet. The trained DFE weight misses the
 brute-force optimum by more than one step at some corners, because the
 weight figure is flat to within one or two strobe codes over many tap codes
 and the scan stops on that plateau. Two logic bench cases miss on the tt
-parameters of the cases (board and flat_top). The sampling clock's
-duty-cycle error with mismatch is 16.8 to 34.3 ps at 3 sigma over the
-corners against its 3 ps budget (strobe_dcd), so the DFE loop, measured
-with clk_b early by that error, misses its slack at tt (-5.3 ps) and
-ff_cold (-18.6 ps). From bit 0 of the burst, clk_b departs from the
-midpoint of the clk_a edges by up to 13.1 ps and clk_a drifts against the
-data by up to 4.8 ps (ss_hot), against 3 ps and 1 ps, because the board
-channel's slow tail offsets the strobe after its static preamble. The
-whole CI run took 136 CPU minutes at 8ee03ba, within its budget, while the
-model bench and the offset bench's trip searches at ss_cold and ff_cold
-still exceed their own allotments. The crossed corners (section 4.1 of the design notes and
+parameters of the cases (board and flat_top). At ff_cold the training puts
+the tap at code 30 on that plateau, where the model's eye is 24.4% wider
+than the transistors' slice B against the 20% limit (4.4% with the tap
+held at code 19).
+
+The untrimmed duty-cycle error at the slicers' clock pins is 22.8 ps at
+3 sigma at ff_cold over 48 seeds, at the worst of strobe codes 0, 32, 64
+and 96, against its 20 ps limit, and the duty-cycle trim leaves 1.92 ps
+against 3 ps. Until the sequencer trains the trim, dcc_code stays at 0 and
+the lane runs with it there. The whole CI run and the offset bench's
+duty-cycle part are recorded in the README; the offset bench's duty-cycle
+samples and the model bench at ff_cold exceed their own CPU allotments.
+The crossed corners (section 4.1 of the design notes and
 ``doc/crossed_corners.rst``) and the wire-load runs of the lane, model and
 resolve benches (``doc/wire_loads.rst``) predate the current strobe path
 and resolve deck. With doubled wire loads the offset held 15 mV at every

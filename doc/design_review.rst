@@ -422,45 +422,74 @@ balance load, and the lane notes give 2.4 fF a slicer clock pin. The
 slicer's kickback in the model, the bathtub's span, the training trace and
 ``eye_tt.png`` belong to the training work and stay open.
 
-4. Strobe timing work in progress
-=================================
+4. Review of the strobe-timing plan
+===================================
 
-The findings of the review of the strobe-timing plan and of the
-strobe-tail change are answered in part on this tree. The list below
-gives what was built for each and the run that covers it so far. None of
-them is closed, because the lane stops at tt on the merged tree (lane
-notes, section 6) and the whole sign-off run has not judged them.
+The review of the strobe-timing plan and of its strobe-tail change raised
+C3, C4, C7, C8, D1 and T1 to T4. Each is answered on this tree as listed
+below, with the run that covers it. The figures come from the schematic,
+in the clean-clone sign-off run at 63535ea unless stated. C6, the per-slice
+checker and the trim's training step, and the logic-bench case of D1 belong
+to the training work and stay open.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 46 46
+   :widths: 8 30 30 32
 
    * - #
-     - Built
-     - Run so far
+     - Failing case
+     - Fix
+     - Covered by
    * - C3
-     - The offset bench runs codes 0 and 64 a seed with the pads driven by
-       the board channel's steady toggle, and codes 32 and 96 from the
-       linear form.
-     - 12 seeds at ff_cold: 28.45 ps at the worst code (offset notes, 5.6).
+     - The duty-cycle error with mismatch was judged at strobe code 32
+       alone, with pads that switched in 27 ps.
+     - The offset bench runs codes 0 and 64 a seed and takes 32 and 96 from
+       the linear form, with the pads driven by the board channel's steady
+       toggle, and judges the worst code.
+     - offset bench at ff_cold, 48 seeds: 22.80, 14.93, 21.42 and 16.45 ps
+       at codes 0, 32, 64 and 96, against 20 ps (duty_cycle_untrimmed, on
+       the pending list with three attempts). ``make dcd`` with all four
+       codes at every corner was not run on this tree (make_dcd).
    * - C4
-     - Starving devices of 32 and 48 fins near strong inversion, no plain
-       half in the slew buffers, a share of every cell measured alone.
-     - shares at tt in the strobe path notes, section 9; gm/Id and the
-       mixers' 1-fin units stay open (pending strobe_sources).
+     - interp_buf and the slave delay ran in weak inversion with 1-fin
+       plain halves, and the budget left the interpolator out.
+     - Starving devices of 32 (NMOS) and 48 (PMOS) fins, no plain half in
+       the slew buffers, and a share for every stage, each measured with
+       mismatch on that stage alone.
+     - strobe path notes, section 9 (shares at tt). The starving devices
+       run at 10.1 /V rather than about 8, and the mixers' 1-fin units
+       remain (strobe_sources).
    * - C7, T1 to T4
+     - The board channel's slow tail offset the strobe after its static
+       preamble, so clk_b was up to 13.1 ps from the midpoint of the clk_a
+       edges from bit 0, and clk_a drifted by up to 4.8 ps.
      - A shelf in dqs_rx (6 kohm and 0.4 pF between split tails, zero at
-       66 MHz), its sources tied until the first strobe edge.
-     - lane on the receiver's own branch: spacing 0.60 to 0.88 ps, drift
-       0.71 to 1.04 ps; worst-seed gate release with 0 false edges at every
-       corner (strobe path notes, sections 3.1 and 6.6).
+       66 MHz, DC gain 8 to 12 times below the strobe frequency), no
+       high-pass, a static preamble above 12.5 sigma of every offset, and
+       a tie across the sources held until the first strobe edge. The tail
+       is stated from the first toggling edge at the pads (strobe path
+       notes, section 3.1.1).
+     - lane clock_spacing_error_ps 0.68, 1.09, 0.63 and 1.28 ps and
+       clock_drift_ps 0.55, 0.98, 0.74 and 0.92 ps at tt, ss_hot, ss_cold
+       and ff_cold; gate release on the worst offset seed (5122) with 0
+       false edges at every corner. The package-on-package lane that T2
+       asks to print its spacing is not built (pop_lane).
    * - C8
-     - The lane runs the datasheet's eight toggling periods.
-     - lane notes, section 5.
+     - The lane ran sixteen toggling periods while the datasheet states
+       eight.
+     - The lane runs the datasheet's read protocol, eight toggling periods.
+     - lane at every corner, 0 read errors in 128 bits (lane notes,
+       section 5).
    * - D1
-     - The trim (dcc_bank on two stages of each phase, dcc_code register),
-       the strobe bench's trim table and the trim_range row, and the
-       sequencer's closed loop run on each offset-bench sample.
-     - trim range 27.4 to 31.3 ps at the four corners (strobe bench on the
-       trim's branch); trimmed residual 1.35 to 2.37 ps on 12 seeds at tt
-       and ff_cold.
+     - An open-loop trim at a fixed gain left up to 4.9 ps at 3 sigma and
+       its step shrinks at the fast corner.
+     - dcc_bank on two stages of each phase in clk_tree, the dcc_code
+       register, the strobe bench's trim table at every corner, and the
+       sequencer's closed loop run on simulated trials of each offset-bench
+       sample. The resolve deck advances clk_b by 3 ps, the trimmed limit.
+     - trimmed residual 1.92 ps at ff_cold (48 seeds, 137 loop runs, one
+       loop ended at code 63); trim_range 27.9 and 29.8 ps at tt and
+       ff_cold against 25; dfe_loop_slack 13.90, 17.43, 15.20 and 13.76 ps
+       at the four corners. With
+       mismatch the bank moves a sample's error less than without
+       (trim_linearity).

@@ -94,6 +94,19 @@ def test_a_code_after_a_jump_is_held_one_period_more():
     numpy.testing.assert_allclose(fall[1:, 0] - last, (periods - 1.5) * PERIOD, atol=1e-15)
 
 
+def test_the_first_code_of_a_quadrant_is_held_one_period_more():
+    codes = [62, 63, 64, 65, 127, 128, 129]
+    held = numpy.array([0, 1, 0, 1, 1, 0])
+    grid = Grid()
+    plan = strobe.sweep_plan(codes, grid)
+    rises, _ = clock(plan, codes, grid)
+    rise = strobe.measure.read_pairs(rises, plan["slots"])
+    periods = strobe.CODE_PERIODS + strobe.JUMP_PERIODS * held
+    last = rise[:-1, 1] + numpy.diff(codes) * STEP
+    numpy.testing.assert_allclose(rise[1:, 0] - last, (periods - 1) * PERIOD, atol=1e-15)
+    numpy.testing.assert_allclose(rise[1:, 1] - last, periods * PERIOD, atol=1e-15)
+
+
 def test_slots_leave_out_the_rising_edge_one_period_after_the_change(monkeypatch):
     """With three periods a code the slots hold no rising edge one period
     after a change: a slot stretched back to it holds three and raises."""

@@ -467,3 +467,13 @@ three conditions departed alike, within 0.01 ps. The drift runs now hold
 their code for ten periods, so the last two periods at ss_hot are expected
 near -0.08 and -0.05 ps.
 
+6.13 Quadrant starts at the slow process
+----------------------------------------
+
+The sign-off run at 63535ea read codes 64 and 192 on their two rising edges
+0.26 ps apart at ss_hot and 0.22 ps apart at ss_cold, against 0.2 ps, and
+no other code beyond 0.19 ps. Both start a quadrant, where the phase muxes
+hand the mixer a new phase pair and the starved slew buffers take longer to
+settle at the slow process than one step of the weights. The first code of
+a quadrant is now held one period more, as a code after a jump is.
+
