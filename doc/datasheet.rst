@@ -254,18 +254,20 @@ duty-cycle trim        one dcc_bank on each of two stages of each phase in
 
 The read energy of the receiver slice at tt (resolve bench, both slices,
 at tap code 16) is 153 fJ/bit in the summers, 71 fJ/bit in the tap DACs and
-21 fJ/bit in the slicers. The strobe path draws 1.08 mW at ss_hot (strobe
-bench, before the receiver's shelf). With the gate open and no strobe the
+21 fJ/bit in the slicers. The strobe path draws 2.97 mW at ss_hot and
+2.64 mW at tt (strobe bench, code 32, clean-clone sign-off run at 20453b9),
+against 1.37 mW at tt before its starved stages moved nearer strong
+inversion. With the gate open and no strobe the
 receiver draws 0.630, 0.509, 0.361 and 0.792 mA at tt, ss_hot, ss_cold and
 ff_cold, against 0.750, 0.514, 0.561 and 1.093 mA before its shelf. The
 receiver's first stage has a low-frequency shelf, a zero at 66 MHz and a
 DC gain 8 to 12 times below its gain at 4.8 GHz, which equalises the board
 channel's slow tail after the static preamble, so the eight periods of the
 toggling preamble suffice. The strobe path is not matched to the DQ path, so the sampling
-point drifts after training. At ss_hot it moves by 0.49 ps per 10 C and by
--3.45 ps per 10 mV of VDD against the DQ path, so a temperature step of
-about 107 C moves it by 0.05 UI, and a supply step of about 15 mV does the
-same. The retraining interval is therefore set by supply drift more than by
+point drifts after training. At ss_hot it moves by 0.77 ps per 10 C and by
+-4.34 ps per 10 mV of VDD against the DQ path, so a temperature step of
+about 68 C moves it by 0.05 UI, and a supply step of about 12 mV does the
+same (same run). At ss_cold the temperature step is 26 C. The retraining interval is therefore set by supply drift more than by
 temperature. The README gives the temperature step at every corner.
 
 The board channel loses 8.00 dB and the package-on-package channel 3.00 dB

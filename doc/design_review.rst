@@ -428,7 +428,7 @@ slicer's kickback in the model, the bathtub's span, the training trace and
 The review of the strobe-timing plan and of its strobe-tail change raised
 C3, C4, C7, C8, D1 and T1 to T4. Each is answered on this tree as listed
 below, with the run that covers it. The figures come from the schematic,
-in the clean-clone sign-off run at 63535ea unless stated. C6, the per-slice
+in the clean-clone sign-off run at 20453b9 unless stated. C6, the per-slice
 checker and the trim's training step, and the logic-bench case of D1 belong
 to the training work and stay open.
 
@@ -488,8 +488,9 @@ to the training work and stay open.
        sequencer's closed loop run on simulated trials of each offset-bench
        sample. The resolve deck advances clk_b by 3 ps, the trimmed limit.
      - trimmed residual 1.92 ps at ff_cold (48 seeds, 137 loop runs, one
-       loop ended at code 63); trim_range 27.9 and 29.8 ps at tt and
-       ff_cold against 25; dfe_loop_slack 13.90, 17.43, 15.20 and 13.76 ps
-       at the four corners. With
+       loop ended at code 63); trim_range 27.90, 25.38, 24.74 and 29.80 ps
+       at tt, ss_hot, ss_cold and ff_cold against 25, so ss_cold stands
+       pending with three attempts (trim_range); dfe_loop_slack 13.90,
+       17.43, 15.20 and 13.76 ps at the four corners. With
        mismatch the bank moves a sample's error less than without
        (trim_linearity).

@@ -475,5 +475,7 @@ The sign-off run at 63535ea read codes 64 and 192 on their two rising edges
 no other code beyond 0.19 ps. Both start a quadrant, where the phase muxes
 hand the mixer a new phase pair and the starved slew buffers take longer to
 settle at the slow process than one step of the weights. The first code of
-a quadrant is now held one period more, as a code after a jump is.
+a quadrant is now held one period more, as a code after a jump is. The
+sign-off run at 20453b9 met the check at every corner, with 0.18 ps at
+ss_hot (code 0's falling read) the largest.
 

@@ -28,17 +28,17 @@ each corner, closes its loops.
 
 The figures below come from the schematic (transistor netlists with the
 0.15 fF wire loads, no layout) and from the link model, from the
-`signoff run` that `.ci/run` made on a clean clone at commit 8ee03ba with an
+`signoff run` that `.ci/run` made on a clean clone at commit 20453b9 with an
 empty HOME. It passed: `make check` ended with SIGNOFF OPEN, because
-everything that failed stands on `signoff/pending`. Every figure is as in
-the three runs before it (cf6dec8, a6418e0, de31b97) except those that the
-coarser time steps moved: the lane at ff_cold, which now runs at a 3 ps
-maximum step, the strobe bench's settle, duty-cycle and drift figures,
-each by less than 0.03 ps, and the duty-cycle spread at ff_cold on its cut
-clock deck (34.33 to 34.34 ps). Each lane run simulates
+everything that failed stands on `signoff/pending`. Each lane run simulates
 one burst, so 128 read bits and 32 write bits were compared at each corner,
 which proves no low error rate. The lane's codes are those that the
-training logic found on the model at the same corner for the lane's own bit.
+training logic found on the model at the same corner for the lane's own bit,
+and its duty-cycle trim stays at code 0 until the sequencer trains it. The
+lane runs the datasheet's read protocol, eight toggling preamble periods,
+at a 3 ps maximum step at every corner, and its clock figures hold from
+bit 0 of the burst (without mismatch; the duty-cycle figures below give
+the mismatch).
 
 The lane bench's figures are listed below for each corner.
 
@@ -46,101 +46,110 @@ The lane bench's figures are listed below for each corner.
 |---|---|---|---|---|---|
 | read errors / read bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, 127 bits or more |
 | write errors / write bits | 0 / 32 | 0 / 32 | 0 / 32 | 0 / 32 | 0 errors, 32 bits or more |
-| write eye at the DRAM pad, width (UI) | 0.561 | 0.579 | 0.554 | 0.574 | |
-| write eye margin over VDDQ/4 on the 1 side / under it on the 0 side (mV) | 25.9 / 55.3 | 26.1 / 51.6 | 23.8 / 52.6 | 27.5 / 58.5 | |
-| eye width after the DFE at +-25 mV about the trip points, worse slice (UI) | 0.512 | 0.517 | 0.483 | 0.548 | 0.20 or more at ss |
-| the model's eye at the same codes (UI) | 0.555 | 0.558 | 0.523 | 0.575 | |
-| model against transistors, eye width (%) | 8.5 | 8.0 | 8.4 | 4.9 | 20 or less |
-| trained sampling instant to the eye's centre, worse slice (ps) | 7.6 | 14.4 | 8.4 | 1.5 | design target 5 |
-| clk_b from the midpoint of the clk_a edges, worst from bit 0 (ps) | 0.55 | 13.06 | 8.71 | 6.13 | 3 or less (own row, pending) |
-| clk_a's phase against the data, bit 0 to the end (ps) | 0.94 | 4.76 | 4.41 | 2.78 | 1 or less (own row, pending) |
-| latency, first bit at the pad to the 8-bit word (ns) | 1.97 | 2.00 | 1.89 | 1.94 | 2.5 or less at ss |
-| read energy (pJ/bit) | 0.277 | 0.252 | 0.239 | 0.305 | 0.6 or less at tt |
+| write eye at the DRAM pad, width (UI) | 0.567 | 0.579 | 0.557 | 0.574 |  |
+| write eye margin over VDDQ/4 on the 1 side / under it on the 0 side (mV) | 26.1 / 55.5 | 26.1 / 51.4 | 23.9 / 52.6 | 27.5 / 58.5 |  |
+| eye width after the DFE at +-25 mV about the trip points, worse slice (UI) | 0.510 | 0.462 | 0.523 | 0.451 | 0.20 or more at ss |
+| eye width of slice A / slice B (UI) | 0.510 / 0.565 | 0.514 / 0.462 | 0.582 / 0.523 | 0.598 / 0.451 |  |
+| the model's eye at the same codes (UI) | 0.550 | 0.515 | 0.559 | 0.561 |  |
+| model against transistors, eye width (%) | 7.9 | 11.6 | 7.0 | 24.4 | 20 or less (ff_cold pending) |
+| trained sampling instant to the eye's centre, worse slice (ps) | 3.3 | 10.2 | 4.3 | 11.6 | design target 5 |
+| clk_b from the midpoint of the clk_a edges, worst from bit 0 (ps) | 0.68 | 1.09 | 0.63 | 1.28 | 3 or less (own row) |
+| clk_a's phase against the data, bit 0 to the end (ps) | 0.55 | 0.98 | 0.74 | 0.92 | 1 or less (own row) |
+| latency, first bit at the pad to the 8-bit word (ns) | 1.65 | 1.78 | 1.97 | 1.31 | 2.5 or less at ss |
+| read energy (pJ/bit) | 0.291 | 0.276 | 0.258 | 0.317 | 0.6 or less at tt |
 | word framing against an alignment search (bits) | 0 | 0 | 0 | 0 | 0 (own row) |
-| trained codes: Vref / tap / strobe | 44 / 16 / 219 | 43 / 12 / 151 | 42 / 16 / 62 | 47 / 19 / 14 | from the logic |
+| trained codes: Vref / tap / strobe | 44 / 12 / 63 | 42 / 13 / 115 | 43 / 16 / 137 | 47 / 30 / 230 | from the logic |
 | ODT code (ohm) | 16 (39.5) | 20 (40.5) | 18 (40.7) | 12 (41.0) | nearest 40 ohm |
-| transient's maximum step (ps) | 5 | 5 | 5 | 3 | |
-| CPU time of the bench, whole / transient (s) | 639 / 418 | 573 / 381 | 683 / 434 | 835 / 608 | 15 min |
+| duty-cycle trim code (dcc_code) | 0 | 0 | 0 | 0 | 0 until trained |
+| transient's maximum step (ps) | 3 | 3 | 3 | 3 |  |
+| CPU time of the bench, whole / transient (s) | 680 / 500 | 649 / 483 | 691 / 505 | 744 / 550 | 15 min |
 
 The write margin is set by the 1 side, which sits closer to VDDQ/4 than the
-0 side at every corner. The model bench's figures are listed below. The
-model trains two bytes of 16 bits on each channel with the logic in Icarus,
-and a third byte with the closed bit on the board channel.
+0 side at every corner. At ff_cold the training put the tap at code 30,
+where slice B's transistor eye is 0.451 UI and the model's 0.561, 24.4%
+apart. Held at code 19, the same lane gave 0.551 UI against the model's
+0.575 (4.4%, development run on 7c98ff5), so the model misses slice B
+where the tap over-equalises (model_agreement, pending). The model bench's
+figures are listed below. The model trains two bytes of 16 bits on each
+channel with the logic in Icarus, and a third byte with the closed bit on
+the board channel.
 
 | Figure (model bench, model) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| trained weight from the brute-force optimum, board (steps) | 0 | 4 | 4 | 5 | 1 or less (pending) |
-| the same, package-on-package (steps) | 6 | 0 | 8 | 0 | 1 or less (pending) |
-| board weight less package-on-package weight, smallest over 16 bits (steps) | 3 | -1 | -3 | 8 | 1 or more (pending) |
+| trained weight from the brute-force optimum, board (steps) | 7 | 0 | 5 | 0 | 1 or less (pending) |
+| the same, package-on-package (steps) | 10 | 6 | 0 | 0 | 1 or less (pending) |
+| board weight less package-on-package weight, smallest over 16 bits (steps) | -4 | -3 | 9 | 2 | 1 or more (pending) |
 | bits trained to an error-free burst | 16 | 16 | 16 | 16 | 16 |
 | closed bit flagged, and no other | 1 | 1 | 1 | 1 | 1 |
-| timing margin at an estimated 1e-12 (UI) | 0.602 | 0.616 | 0.582 | 0.603 | 0.15 or more (stretch) |
-| training time of a byte (us) | 112 | 87 | 99 | 131 | 20 or less (stretch, not met) |
-| CPU time of the bench (s) | 205 | 182 | 233 | 222 | 3 min (not met, pending) |
+| timing margin at an estimated 1e-12 (UI) | 0.596 | 0.583 | 0.614 | 0.603 | 0.15 or more (stretch) |
+| training time of a byte (us) | 88 | 83 | 112 | 135 | 20 or less (stretch, not met) |
+| CPU time of the bench (s) | 181 | 165 | 185 | 195 | 3 min (ff_cold over, pending) |
 
 The margin at 1e-12 is an estimate that assumes 2 mV rms input noise, 1 ps
 rms random jitter, random data and correct previous decisions.
 
 The logic bench gave 2 failed cases of 14 (listed on `signoff/pending`),
-cal_fail_flagged = 1 and 0 unknown outputs after reset in Icarus, in 104
+cal_fail_flagged = 1 and 0 unknown outputs after reset in Icarus, in 91
 CPU seconds. Its cases still carry the tt block parameters of the circuits
 before the receiver and strobe repairs.
 
 The block benches' figures are listed below, from the same run. The offset
 bench draws 48 fixed seeds of threshold mismatch (20 mV over the square root
 of the fin count) on every device of the summer, tap DAC and slicer, and of
-the strobe path for the duty-cycle figure, which sign-off takes at ff_cold
-alone, where its spread was widest. The strobe bench sweeps codes 0 to 128,
+the strobe path for the duty-cycle figures, which sign-off takes at ff_cold
+alone. Each seed runs strobe codes 0 and 64 with the pads driven by the
+board channel's steady toggle, codes 32 and 96 follow from the linear form,
+and the trimmed figure comes from the sequencer's closed trim loop run on
+simulated trials of each sample. The strobe bench sweeps codes 0 to 128,
 160, 190 to 194, 224 and 252 to 255 with the wrap at a 1.5 ps maximum step
-(1.25 ps at ff_cold). The duty-cycle samples run on the clock deck cut to
-what drives the clocks, with bits 1 to 7 lumped.
+(1.25 ps at ff_cold), and prints the trim table at every corner.
 
 | Figure (block benches, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| resolve time, 20 mV, tap settled within 10% (ps) | 50.1 | 57.3 | 57.2 | 39.1 | 90 or less at ss |
+| resolve time, 20 mV, tap settled within 10% (ps) | 50.0 | 57.3 | 57.5 | 37.7 | 90 or less at ss |
 | tap span referred to the pad (mV) | 108.6 | 147.5 | 99.7 | 84.5 | 70 or more |
-| DFE loop slack, clk_b early by the corner's untrimmed duty-cycle error at 3 sigma, toggling pad (ps) | -5.26 | 4.34 | 0.31 | -18.59 | 0 or more (own row, pending) |
-| clk_b lead in the loop case (ps) | 22 | 16 | 18 | 34 | |
+| DFE loop slack, clk_b early by the trimmed limit of 3 ps, toggling pad (ps) | 13.90 | 17.43 | 15.20 | 13.76 | 0 or more (own row) |
 | summer gain at code 31, previous 0 / 1 | 1.89 / 1.82 | 1.47 / 1.49 | 2.38 / 2.14 | 2.04 / 1.96 | within 20% |
 | offset at 3 sigma, worst of codes 0 and 31 and both states (mV) | 14.52 | 14.56 | 13.89 | 14.66 | 15 or less |
 | offset samples | 48 | 48 | 48 | 48 | 30 or more |
-| duty-cycle error at the slicers' clock pins, 3 sigma (ps) | not run | not run | not run | 34.34 | 3 (budget, pending) |
-| strobe range (UI) | 2.00 | 2.00 | 2.00 | 2.00 | 1 or more at ss |
-| largest strobe step, either edge (ps) | 1.43 | 1.42 | 1.36 | 1.66 | 5 or less at ss |
+| duty-cycle error untrimmed, 3 sigma, worst of codes 0, 32, 64 and 96 (ps) | not run | not run | not run | 22.80 | 20 or less (own row, pending) |
+| duty-cycle error after the closed trim loop, 3 sigma (ps) | not run | not run | not run | 1.92 | 3 or less (own row) |
+| strobe range (UI) | 2.00 | 1.99 | 1.99 | 2.00 | 1 or more at ss |
+| largest strobe step, either edge (ps) | 1.51 | 1.34 | 1.33 | 1.69 | 5 or less at ss |
 | strobe reversals, either edge, wrap included | 0 | 0 | 0 | 0 | 0 |
 | codes whose two reads differ by more than 0.2 ps | 0 | 0 | 0 | 0 | 0 (own row) |
-| settled clock duty-cycle error (ps) | 0.27 | 0.35 | 0.30 | 0.21 | |
-| interpolator input edge, 10 to 90% (ps) | 68.3 | 57.3 | 59.0 | 71.7 | 60 or more at ff_cold (design rule) |
-| sampling-point drift against the DQ path per 10 C (ps) | 0.21 | 0.48 | 1.56 | 0.35 | |
-| temperature step that moves it by 0.05 UI (C) | 246 | 108 | 33 | 148 | |
-| edges with a parked strobe / false edges at release | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
-| CPU time of the strobe / offset / resolve bench (s) | 693 / 175 / 52 | 660 / 162 / 47 | 749 / 198 / 52 | 859 / 736 / 62 | 15 / 3 (12 more at one corner) / 1.5 min |
+| settled clock duty-cycle error (ps) | 0.27 | 0.78 | 0.43 | 0.19 |  |
+| trim range, smaller sign at magnitude 63 (ps) | 27.90 | 25.38 | 24.74 | 29.80 | 25 or more (own row, ss_cold pending) |
+| trim step at code 1, mean of both signs (ps) | 0.443 | 0.403 | 0.393 | 0.473 | about 0.5 (design) |
+| interpolator input edge, 10 to 90% (ps) | 62.3 | 55.8 | 55.3 | 72.1 | 60 or more at ff_cold (design rule) |
+| strobe path power, code 32 (mW) | 2.64 | 2.97 | 2.56 | 2.92 |  |
+| sampling-point drift against the DQ path per 10 C (ps) | 0.71 | 0.77 | 2.02 | 0.51 |  |
+| temperature step that moves it by 0.05 UI (C) | 74 | 68 | 26 | 101 |  |
+| edges with a parked strobe / false edges at release, worst offset seed included | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
+| CPU time of the strobe / offset / resolve bench (s) | 905 / 156 / 47 | 808 / 148 / 41 | 882 / 172 / 47 | 1107 / 1851 / 53 | 15 / 3 (12 more at one corner) / 1.5 min |
 
-`make dcd` ran the duty-cycle samples at every locked corner on commit
-4d18d7b (`doc/duty_cycle.rst`, generated): 21.88, 16.78, 17.47 and 34.33 ps
-at 3 sigma at tt, ss_hot, ss_cold and ff_cold, against the 3 ps budget
-(strobe_dcd). The settled duty-cycle error fell from 2.1 to 3.0 ps to 0.2 to 0.4 ps
-because the strobe sweep's cut clock tree now keeps the clkb balance load.
+At ff_cold the untrimmed duty-cycle error is 22.80, 14.93, 21.42 and
+16.45 ps at codes 0, 32, 64 and 96, and the trim loops took 137 runs, of
+which one ended at code 63 with its gap still open. `make dcd`, which runs
+all four codes at every locked corner, was not run on this tree
+(make_dcd); its last run, on commit 4d18d7b before the strobe-timing work
+(`doc/duty_cycle.rst`, generated), judged code 32 alone.
 `make strobe_full` swept all 256 codes at every locked corner on commit
 b736080 (`doc/strobe_full_*.rst`, generated): the steps of quadrants 2 and 3
 lie within 0.044 ps of those of quadrants 0 and 1, with no reversal and no
-settle failure.
+settle failure. It was not run again on this tree.
 
-The benches print their own CPU time. In the last whole run, at 8ee03ba,
-the lane bench took 573 to 835 CPU seconds a corner, the model bench 182
-to 233, the strobe bench 660 to 859, the offset bench 162 to 198 (736 at
-ff_cold with the duty-cycle samples), the resolve bench 47 to 62 and the
-logic bench 104, 8,120 CPU seconds for the benches in all. The whole
-`.ci/run` took 136 CPU minutes (8,137 s of user and system time from
-`/usr/bin/time`) and 20:13 (mm:ss) on this 8-core machine, with nothing
-else running. Three whole runs of the tree before these cuts took 170 to
-204 CPU minutes on the same machine, a spread of about 20%, and 136 plus
-20% stays within the 170 CPU minutes that leave room for the flow and the
-faults. The cuts were the strobe sweep's and drift runs' time step (1 ps to
-1.5 ps, 1.25 ps at ff_cold; strobe bench notes, section 3), the ff_cold
-lane's (2 ps to 3 ps; lane notes, section 2) and the duty-cycle samples'
-cut clock deck (offset notes, section 5.4). The run before this work, at
-4d501dd, took 528 CPU minutes.
+The benches print their own CPU time. In the run at 20453b9 the benches
+took 9,799 CPU seconds in all, and the whole `.ci/run` took 164 CPU
+minutes (9,822 s of user and system time from `/usr/bin/time`) and
+27:55 (mm:ss) on this 8-core machine, with nothing else running. The
+offset bench's duty-cycle part at ff_cold, with the trim loops' simulated
+trials, is the largest single cost and is over its 12-minute allotment
+(offset_cpu), as are the offset bench's trip searches at ff_cold (222 s)
+and the model bench at ss_cold and ff_cold (185 and 195 s; model_cpu). Three whole
+runs of an earlier tree took 170 to 204 CPU minutes on the same machine, a
+spread of about 20%, so the present run leaves little room for that spread
+and for the flow and the faults within the 200 CPU minutes of a CI run.
 
 Outside sign-off, the offset bench was run at every locked corner and the
 strobe bench at ss_cold with doubled wire loads on commit e325d71
