@@ -556,9 +556,10 @@ def sweep_plan(codes, estimate):
     The first code runs in for RUN_IN periods and is read on the last two
     rising edges and the two falling edges before them. Every later code
     lasts CODE_PERIODS periods, JUMP_PERIODS more when it is not the code
-    after the one before or starts a quadrant: it changes MIX_GUARD after the mixing node formed
-    the previous code's second rising read, and is read on the last two
-    rising edges of its span and the two falling edges before them. With n
+    after the one before or starts a quadrant: it changes MIX_GUARD after
+    the mixing node formed the previous code's second rising read, and is
+    read on the last two rising edges of its span and the two falling edges
+    before them. With n
     periods a code these come n - 1 and n periods after the change, and
     n - 1.5 and n - 0.5 for the falling edges, so the edges of the first
     n - 2 periods are not read. A slot runs from a quarter period before

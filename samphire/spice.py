@@ -29,6 +29,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 END_TOLERANCE = 1e-12
+HEADER_PARAMS = ("vdd", "vddq", "rscale", "cscale", "wscale")
 
 
 class SimulationError(RuntimeError):
@@ -146,7 +147,7 @@ class Context:
             match = re.match(r"\.temp\s+(\S+)", line.strip(), re.I)
             if match:
                 params["temp"] = float(match.group(1))
-        for key in ("vdd", "vddq", "rscale", "cscale", "wscale", "temp"):
+        for key in HEADER_PARAMS + ("temp",):
             if key not in params:
                 raise SimulationError("header %s sets no %s" % (self.header, key))
         return params
@@ -225,7 +226,6 @@ SOURCE_FAILED = re.compile(r"source stepping failed", re.I)
 # bears a parameter's name. The node comes out as "{vddq}", cut from the
 # deck's own vddq, and the run goes on without an error.
 CALL_NODE_LIMIT = 99
-HEADER_PARAMS = ("vdd", "vddq", "rscale", "cscale", "wscale")
 PARAM_NAME = re.compile(r"(\w+)\s*=")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I | re.M)
 
