@@ -287,16 +287,21 @@ weight figure is flat to within one or two strobe codes over many tap codes
 and the scan stops on that plateau. Two logic bench cases miss on the tt
 parameters of the cases (board and flat_top). At ff_cold the training puts
 the tap at code 30 on that plateau, where the model's eye is 24.4% wider
-than the transistors' slice B against the 20% limit (4.4% with the tap
-held at code 19).
+than the transistors' slice B against the 20% limit (lane bench, schematic
+against the model, clean-clone sign-off run at 20453b9), and 4.4% with the
+tap held at code 19 (development run on 7c98ff5).
 
 The untrimmed duty-cycle error at the slicers' clock pins is 22.8 ps at
 3 sigma at ff_cold over 48 seeds, at the worst of strobe codes 0, 32, 64
 and 96, against its 20 ps limit, and the duty-cycle trim leaves 1.92 ps
-against 3 ps. Until the sequencer trains the trim, dcc_code stays at 0 and
+against 3 ps (offset bench, schematic, clean-clone sign-off run at
+20453b9). The trim range is 24.74 ps at ss_cold against 25 ps (strobe
+bench, same run). The lane's clock figures hold from bit 0 of the burst
+without mismatch; with mismatch the duty-cycle figures above apply. Until the sequencer trains the trim, dcc_code stays at 0 and
 the lane runs with it there. The whole CI run and the offset bench's
 duty-cycle part are recorded in the README; the offset bench's duty-cycle
-samples and the model bench at ff_cold exceed their own CPU allotments.
+samples and trip searches at ff_cold and the model bench at ss_cold and
+ff_cold exceed their own CPU allotments.
 The crossed corners (section 4.1 of the design notes and
 ``doc/crossed_corners.rst``) and the wire-load runs of the lane, model and
 resolve benches (``doc/wire_loads.rst``) predate the current strobe path
