@@ -12,7 +12,7 @@ CELL_NETS  := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 LEVEL_NETS := $(patsubst spice/%.sp,build/spice/%.sp,$(LEVELS))
 CHANNELS   := build/channel/board.sp build/channel/pop.sp
 
-.PHONY: all deps cells levels channels lane model logic resolve strobe strobe_full crossed wireloads dcd plots test check clean
+.PHONY: all deps cells levels channels lane pop_lane model logic resolve strobe strobe_full crossed wireloads dcd plots test check clean
 
 all: cells levels channels
 
@@ -52,6 +52,10 @@ $(CHANNELS) &: samphire/channel.py
 # ----------------------------------------------------------------------------
 lane: deps all
 	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+# the lane on the package-on-package channel, recorded in doc/ (outside sign-off)
+pop_lane: deps all
+	$(PYTHON) benches/lane.py --channel pop --corner $(CORNER) --record doc/pop_lane_$(CORNER).rst
 
 model: all
 	$(PYTHON) benches/lane.py --model --corner $(CORNER)

@@ -5,12 +5,13 @@
 """As the model bench (--model) it measures the blocks at the corner, builds
 the link model and runs the training logic on both channels. As the lane
 bench it goes on to the transistor lane with the codes that the logic found
-for the lane's own bit, and compares the lane with the model. Under
-`signoff run` the corner, header and leaf cells come from signoff's
-environment."""
+for the lane's own bit, and compares the lane with the model, on the board
+channel or on the one that --channel names. Under `signoff run` the corner,
+header and leaf cells come from signoff's environment."""
 
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,7 +24,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from samphire import characterise, lane, spice, training     # noqa: E402
-from samphire.measure import prbs                            # noqa: E402
+from samphire.corner_report import doc_title, paragraph, simple_table  # noqa: E402
+from samphire.measure import bits, prbs                      # noqa: E402
 from samphire.model import byte, eye, stats, train           # noqa: E402
 
 CHANNELS     = ("board", "pop")
@@ -73,7 +75,7 @@ def blocks(ctx, notes, channels=characterise.CHANNELS):
 
 def lane_codes(run, termination, figures):
     """The codes that the logic found for the lane's own bit, bit 0 of its
-    first byte on the board channel, with what the lane needs besides."""
+    first byte on one channel, with what the lane needs besides."""
     return {"strobe_code": run["strobe_code"], "vref_code": run["vref_code"],
             "tap_code": run["tap_codes"][0], "vbias": figures["vbias_v"],
             "termination": termination}
@@ -143,25 +145,30 @@ def model_bench(ctx, notes):
 # ----------------------------------------------------------------------------
 # Lane bench
 # ----------------------------------------------------------------------------
-def lane_bench(ctx, notes):
-    """The lane's own byte alone is trained here; the model bench judges the
-    training of every byte."""
-    termination, params, measured = blocks(ctx, notes, ("board",))
+def lane_bench(ctx, notes, channel_name="board", absent=None):
+    """The lane's own byte alone is trained here, on the model of the lane's
+    channel; the model bench judges the training of every byte. A figure
+    that the run cannot give is named in absent with the reason."""
+    absent = {} if absent is None else absent
+    channels = ("board",) if channel_name == "board" else ("board", channel_name)
+    termination, params, measured = blocks(ctx, notes, channels)
+    block = params[channel_name]
     specs = byte_specs()[0][0]
-    run = training.train({"board": params["board"]}, {"board": [specs]},
-                         ctx.workdir / "training")["board"][0]
+    run = training.train({channel_name: block}, {channel_name: [specs]},
+                         ctx.workdir / "training")[channel_name][0]
     codes = lane_codes(run, termination, measured)
     notes.append("lane codes from the logic: strobe %d, Vref %d, tap %d, %d clk of training"
                  % (codes["strobe_code"], codes["vref_code"], codes["tap_code"],
                     run["clk_total"]))
-    figures, plan, wave = lane.run_codes(ctx, codes, drive=termination)
+    figures, plan, wave = lane.run_codes(ctx, codes, drive=termination,
+                                         channel_name=channel_name)
 
-    model = byte.ByteModel(params["board"], specs, neighbour_seed=run["neighbour_seed"])
+    model = byte.ByteModel(block, specs, neighbour_seed=run["neighbour_seed"])
     taps = [codes["tap_code"]] * 8
     modelled = eye.byte_eye(model, codes["strobe_code"], codes["vref_code"], taps,
                             around="clock")[0]
     figures["model_eye_width_ui"] = modelled["width_ui"]
-    instant = params["board"].slicer_instant * 1e12
+    instant = block.slicer_instant * 1e12
     for side in "ab":
         figures["centre_offset_%s_ps" % side] = figures["eye_centre_%s_ps" % side] - instant
     try:
@@ -170,6 +177,7 @@ def lane_bench(ctx, notes):
     except ValueError:
         notes.append("a slice's eye is closed at every offset, so centre_offset_ps has no "
                      "value and its row fails at this corner")
+        absent["centre_offset_ps"] = "a slice's eye is closed at every offset"
     measured_width = figures["eye_width_ui"]
     if measured_width > 0:
         figures["model_eye_error_pct"] = \
@@ -177,7 +185,124 @@ def lane_bench(ctx, notes):
     else:
         notes.append("the lane's eye is closed, so model_eye_error_pct has no value "
                      "and model_agreement fails at this corner")
+        absent["model_eye_error_pct"] = "the lane's eye is closed"
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Record of a lane run
+# ----------------------------------------------------------------------------
+CHANNEL_TITLES = {"board": "board", "pop": "package-on-package"}
+MAKE_TARGETS   = {"pop": "pop_lane"}
+
+RECORD_ROWS = [
+    (("read_errors", "read_bits"),        "%d / %d",      "bits",
+     "PRBS7 read burst, errors / bits compared"),
+    (("write_errors", "write_bits"),      "%d / %d",      "bits",
+     "write burst at the bench DRAM receiver, errors / bits compared"),
+    (("eye_width_a_ui", "eye_width_b_ui"), "%.3f / %.3f", "UI",
+     "eye after the DFE at 25 mV about the trip points, slice A / B"),
+    (("model_eye_width_ui",),             "%.3f",         "UI",
+     "the model's eye on the same channel at the same codes"),
+    (("model_eye_error_pct",),            "%.1f",         "%",
+     "model against transistors, eye width of the worse slice"),
+    (("centre_offset_ps",),               "%.1f",         "ps",
+     "trained sampling instant to the eye centre, worse slice"),
+    (("clock_spacing_error_ps",),         "%.2f",         "ps",
+     "clk_b from the midpoint of the clk_a edges, worst from bit 0"),
+    (("clock_drift_ps",),                 "%.2f",         "ps",
+     "clk_a's phase against the data, bit 0 to the end"),
+    (("latency_ns",),                     "%.2f",         "ns",
+     "first bit at the pad to the 8-bit word"),
+    (("energy_pj_bit",),                  "%.3f",         "pJ/bit",
+     "read energy, termination excluded"),
+    (("strobe_code", "vref_code", "tap_code"), "%d / %d / %d", "code",
+     "strobe, Vref and tap, trained by the logic on the model"),
+    (("odt_code", "odt_ohm"),             "%d (%.1f)",    "code (ohm)",
+     "ODT code nearest 40 ohm at VDDQ/2"),
+    (("pu_code", "pd_code"),              "%d / %d",      "code",
+     "write driver pull-up / pull-down, from the same table"),
+    (("dcc_code",),                       "%d",           "code",
+     "duty-cycle trim, untrained"),
+    (("tran_step_ps",),                   "%g",           "ps",
+     "maximum time step of the transient"),
+    (("cpu_s", "tran_cpu_s"),             "%.0f / %.0f",  "s",
+     "CPU time of the bench, whole / transient"),
+]
+
+
+def commit_state(record=None):
+    """The short commit of HEAD, with '+ uncommitted changes' when the tree
+    differs from it anywhere but in the record itself."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if head.returncode != 0 or not head.stdout.strip():
+        raise RuntimeError("git rev-parse failed: %s" % head.stderr.strip())
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if status.returncode != 0:
+        raise RuntimeError("git status failed: %s" % status.stderr.strip())
+    changed = [line[3:] for line in status.stdout.splitlines() if line[3:] != record]
+    return head.stdout.strip() + (" + uncommitted changes" if changed else "")
+
+
+def record_cell(keys, form, figures, absent):
+    """One value of the record's table. A figure that is neither given as a
+    finite number nor named in absent fails."""
+    missing = [key for key in keys if key not in figures]
+    reasons = [absent[key] for key in missing if key in absent]
+    if missing and len(reasons) == len(missing):
+        return "none (%s)" % "; ".join(reasons)
+    if missing:
+        raise ValueError("the record lacks %s" % ", ".join(missing))
+    values = []
+    for key in keys:
+        value = figures[key]
+        if isinstance(value, bool):
+            raise ValueError("%s must be a number, got %r" % (key, value))
+        values.append(bits.check_number(value, key))
+    return form % tuple(values)
+
+
+def record_text(figures, corner, channel_name, command, commit, absent=None):
+    """The generated record of one lane run as reStructuredText."""
+    absent = {} if absent is None else absent
+    if channel_name not in CHANNEL_TITLES:
+        raise ValueError("no channel named %r" % (channel_name,))
+    if not commit:
+        raise ValueError("the record must name the commit it ran on")
+    rows = [[" / ".join(keys), record_cell(keys, form, figures, absent), unit, about]
+            for keys, form, unit, about in RECORD_ROWS]
+    named = CHANNEL_TITLES[channel_name]
+    target = MAKE_TARGETS.get(channel_name)
+    made = "`make %s CORNER=%s` (%s)" % (target, corner, command) if target else \
+        "`%s`" % command
+    lines = [".. Generated by %s on commit %s. Do not edit." % (made, commit), "",
+             doc_title("Lane on the %s channel at %s" % (named, corner)),
+             paragraph(
+                 "The transistor lane ran one read burst and one write burst through the "
+                 "%s channel at %s on commit %s. Its figures come from the schematic "
+                 "(transistor netlists with the 0.15 fF wire loads, no layout). The strobe, "
+                 "Vref and tap codes are those that the training logic found in Icarus on "
+                 "the link model of the same channel for the lane's own bit, and the ODT "
+                 "and drive codes come from the write bench's impedance table. dcc_code "
+                 "stays 0 because the sequencer does not train the duty-cycle trim yet. A "
+                 "burst of %s read bits proves no error rate."
+                 % (named, corner, commit, record_cell(("read_bits",), "%d", figures,
+                                                       absent))).rstrip(), "",
+             "1. Figures", "==========", "",
+             "The figures of the run are listed below.", "",
+             simple_table(["Figure", "Value", "Unit", "Content"], rows).rstrip()]
+    return "\n".join(lines) + "\n"
+
+
+def write_record(path, figures, corner, channel_name, commit, absent=None):
+    path = Path(path).resolve()
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else Path(path.name)
+    command = "python3 benches/lane.py --channel %s --corner %s --record %s" \
+        % (channel_name, corner, shown.as_posix())
+    text = record_text(figures, corner, channel_name, command, commit, absent)
+    path.write_text(text)
 
 
 def main(argv=None):
@@ -187,11 +312,22 @@ def main(argv=None):
                         help="stop after the model and the training")
     parser.add_argument("--plots", help="with --model, write the training trace and "
                         "the bathtub into this folder")
+    parser.add_argument("--channel", default="board", choices=CHANNELS,
+                        help="the lane bench's channel (default: board)")
+    parser.add_argument("--record", help="write the lane run's generated record here")
     args = parser.parse_args(argv)
+    if args.model and (args.channel != "board" or args.record):
+        parser.error("--channel and --record are for the lane bench; the model bench "
+                     "trains both channels")
 
-    ctx = spice.Context("model" if args.model else "lane", args.corner,
+    bench = "lane" if args.channel == "board" else "lane_" + args.channel
+    ctx = spice.Context("model" if args.model else bench, args.corner,
                         cells=lane.LEAF_CELLS)
-    notes = []
+    notes, absent = [], {}
+    if args.record:
+        shown = Path(args.record).resolve()
+        shown = shown.relative_to(ROOT).as_posix() if shown.is_relative_to(ROOT) else None
+        commit = commit_state(shown)
     if args.model:
         figures, plots = model_bench(ctx, notes)
         order = MODEL_FIGURES
@@ -201,7 +337,7 @@ def main(argv=None):
             plots_model.training(Path(args.plots) / "training_trace.png", plots["traces"], title)
             plots_model.bathtub(Path(args.plots) / "bathtub.png", plots["bathtub"], title)
     else:
-        figures = lane_bench(ctx, notes)
+        figures = lane_bench(ctx, notes, args.channel, absent)
         order = LANE_FIGURES
     for note in notes:
         print("* " + note)
@@ -210,6 +346,8 @@ def main(argv=None):
         value = figures[key]
         if isinstance(value, (int, float, numpy.integer, numpy.floating)):
             print("%s = %.6g" % (key, value))
+    if args.record:
+        write_record(args.record, figures, ctx.corner, args.channel, commit, absent)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 # lane.py: transistor lane deck, its run and its figures
 # ----------------------------------------------------------------------------
 """The whole lane in one transient: a PRBS7 read burst from the bench DRAM
-through the board channel into the IP, then a 32-bit write burst back.
+through the board channel (or the package-on-package channel) into the IP,
+then a 32-bit write burst back.
 
 The strobe, Vref and tap codes come from the training logic. The ODT and
 driver codes are those nearest 40 ohm in the write bench's impedance table,
@@ -40,7 +41,7 @@ LEAF_CELLS = ["inv", "inv4", "nand2", "dlatch", "dff", "dffr", "mux2",
 LEVELS = ["dfe_pair", "des_1to4", "slave_delay", "quad_interp", "clk_tree",
           "strobe_path", "dq_drv", "dqs_odt", "tx_clkdiv", "ser_8to2",
           "tx_path", "bit_clock_load", "samphire_dq"]
-CHANNEL = ROOT / "build" / "channel" / "board.sp"
+CHANNEL_DIR = ROOT / "build" / "channel"
 
 # bench DRAM, nominal at every corner
 DRAM_OHMS  = 40.0
@@ -72,7 +73,7 @@ RETRY_STEP   = 2e-12        # a fast-process run whose step collapsed
 COLLAPSED    = re.compile(r"TRAN:\s+Timestep too small", re.I)
 
 # bursts
-STROBE_START    = 50e-12    # first dqs_t edge at the DRAM
+STROBE_START    = 50e-12    # first dqs_t edge at the DRAM, board channel
 T_TOGGLE        = STROBE_START  # first toggling edge, the first after rx_rst falls
 TOGGLE_PREAMBLE = 8         # the datasheet's toggling preamble
 POSTAMBLE       = 6         # the last word's capture, see Plan.t_read_end
@@ -134,7 +135,9 @@ class Plan:
     odt_code: int = 16
     pu_code: int = 16
     pd_code: int = 16
-    flight: float = 0.0             # board channel, DRAM pad to AP pad
+    channel: str = "board"
+    flight: float = 0.0             # DRAM pad to AP pad on that channel
+    dram_start: float = STROBE_START    # first dqs_t edge at the DRAM
     summer_delay: float = None      # DRAM bit start to summer-output peak
     thresholds: dict = None         # previous bit -> summer outputs 25 mV about its trip point
     gain: float = 1.0               # summer slope about the trip points, both states' mean
@@ -145,7 +148,10 @@ class Plan:
     write: bool = True
     notes: list = field(default_factory=list)
 
-    t_toggle = T_TOGGLE
+    @property
+    def t_toggle(self):
+        """First toggling edge at the DRAM, the first after rx_rst falls."""
+        return self.dram_start
 
     @property
     def t_bit0(self):
@@ -162,7 +168,7 @@ class Plan:
     @property
     def t_gate_open(self):
         """Two strobe periods before the first toggling edge reaches the AP."""
-        return STROBE_START + self.flight - 2 * TCK
+        return self.dram_start + self.flight - 2 * TCK
 
     @property
     def release(self):
@@ -225,6 +231,25 @@ class Plan:
         return self.t_write_pad + self.flight + (WRITE_BITS + 2.5) * UI
 
 
+def channel_file(name):
+    """The built SPICE model of a channel, or ValueError for an unknown name."""
+    if name not in channel.CHANNELS:
+        raise ValueError("no channel named %r, only %s" % (name, ", ".join(channel.CHANNELS)))
+    return CHANNEL_DIR / (name + ".sp")
+
+
+def dram_start(name):
+    """The DRAM's first strobe edge on a channel.
+
+    The start is moved by the channel's flight time short of the board's,
+    so that the first toggling edge reaches the AP pads when the board's
+    does. On the package-on-package channel rd_gate would otherwise open
+    before t = 0.
+    """
+    channel_file(name)
+    return STROBE_START + (channel.delay("board") - channel.delay(name))
+
+
 def check_codes(codes):
     """The training codes as ints, or ValueError."""
     limits = {"strobe_code": STROBE_CODES, "vref_code": VREF_CODES, "tap_code": TAP_CODES}
@@ -269,7 +294,7 @@ def dram(plan, vddq):
     strobe_t, strobe_c = [], []
     cycles = TOGGLE_PREAMBLE + len(plan.read_bits) // 2 + POSTAMBLE
     for cycle in range(cycles):
-        start = STROBE_START + cycle * TCK
+        start = plan.dram_start + cycle * TCK
         strobe_t += [(start, vddq), (start + UI, 0.0)]
         strobe_c += [(start, 0.0), (start + UI, vddq)]
     strobe_c.append((plan.t_strobe_off, 0.0))
@@ -279,7 +304,7 @@ def dram(plan, vddq):
         lines += ["vdram_%s dram_src_%s 0 %s" % (pin, pin, pwl(events, start, DRAM_EDGE)),
                   "rdram_%s dram_src_%s dram_%s %g" % (pin, pin, pin, DRAM_OHMS),
                   "cdram_%s dram_%s 0 %g" % (pin, pin, DRAM_PAD),
-                  "xch_%s dram_%s %s board_channel" % (pin, pin, pin)]
+                  "xch_%s dram_%s %s %s_channel" % (pin, pin, pin, plan.channel)]
     return lines
 
 
@@ -415,10 +440,10 @@ def deck_text(ctx, plan, tstop, nodes, step=None):
     vdd, vddq = ctx.params["vdd"], ctx.params["vddq"]
     write = write_bench()
     lines = ["samphire-dq lane at %s" % ctx.corner,
-             ctx.includes(LEVELS).rstrip(), ".include %s" % CHANNEL, ""]
+             ctx.includes(LEVELS).rstrip(), ".include %s" % channel_file(plan.channel), ""]
     lines += ["* supplies"] + ["v%s %s 0 {vdd}" % (s, s) for s in SUPPLIES]
     lines += ["vvddq %s 0 {vddq}" % VDDQ_RAIL, ""]
-    lines += ["* bench DRAM and board channels"] + dram(plan, vddq) + [""]
+    lines += ["* bench DRAM and %s channels" % plan.channel] + dram(plan, vddq) + [""]
 
     lines += ["* vref, biases and codes",
               "vvref vref_src 0 %.5g" % (plan.vref_code * VREF_STEP),
@@ -621,8 +646,9 @@ def termination_codes(ctx):
             "pd_ohms": table["pd"][chosen["pd"]]}
 
 
-def run_codes(ctx, codes, name="lane", drive=None):
-    """The lane at the context's corner with the training codes.
+def run_codes(ctx, codes, name="lane", drive=None, channel_name="board"):
+    """The lane at the context's corner and on channel_name with the
+    training codes.
 
     codes holds strobe_code, vref_code and tap_code. It may hold
     summer_delay (s), which is otherwise taken from the lane's own summer
@@ -634,6 +660,7 @@ def run_codes(ctx, codes, name="lane", drive=None):
     """
     start = spice.cpu_seconds()
     chosen = check_codes(codes)
+    first_edge = dram_start(channel_name)
     write = write_bench()
 
     def note(text):
@@ -653,7 +680,8 @@ def run_codes(ctx, codes, name="lane", drive=None):
     plan = Plan(strobe_code=chosen["strobe_code"], vref_code=chosen["vref_code"],
                 tap_code=chosen["tap_code"], vbias=vbias,
                 odt_code=drive["odt"], pu_code=drive["pu"], pd_code=drive["pd"],
-                flight=channel.delay("board"), thresholds=thresholds, gain=gain,
+                channel=channel_name, flight=channel.delay(channel_name),
+                dram_start=first_edge, thresholds=thresholds, gain=gain,
                 launch_offset=timing["launch_offset"], tx_latency=timing["tx_latency"])
     if codes.get("summer_delay") is not None:
         plan.summer_delay = bits.check_number(codes["summer_delay"], "summer_delay")
@@ -662,6 +690,8 @@ def run_codes(ctx, codes, name="lane", drive=None):
 
     note("codes strobe %d, vref %d (%.1f mV), tap %d"
          % (plan.strobe_code, plan.vref_code, plan.vref_code * VREF_STEP * 1e3, plan.tap_code))
+    note("%s channel, %.1f ps of flight, first DRAM strobe edge at %.1f ps"
+         % (plan.channel, plan.flight * 1e12, plan.dram_start * 1e12))
     note(bias_note)
     note("ODT code %d (%.1f ohm), pull-up %d (%.1f ohm), pull-down %d (%.1f ohm), "
          "nearest 40 ohm at VDDQ/2"
