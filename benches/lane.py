@@ -258,7 +258,8 @@ def record_cell(keys, form, figures, absent):
     values = []
     for key in keys:
         value = figures[key]
-        if isinstance(value, bool):
+        if isinstance(value, bool) or \
+                not isinstance(value, (int, float, numpy.integer, numpy.floating)):
             raise ValueError("%s must be a number, got %r" % (key, value))
         values.append(bits.check_number(value, key))
     return form % tuple(values)
