@@ -449,3 +449,27 @@ The lane deck now names its rail ``vddq_rail``, and the runner refuses any
 deck, or any file that it includes, with a subcircuit call that carries a
 parameter's name past its 99th node (``spice.check_calls``, with tests that
 run ngspice on both names).
+
+7. Package-on-package lane
+==========================
+
+``make pop_lane`` runs the lane bench with ``--channel pop``, which places
+the package-on-package channel on dq, dqs_t and dqs_c. The blocks are
+characterised on both channels, because the board channel still times the
+strobe run, and the logic trains the lane's byte in Icarus on the
+package-on-package model. The model eye that is compared with the lane
+comes from the same model. The board lane is the default, and its deck is
+the same as before the channel choice.
+
+The package-on-package channel has 166.2 ps of flight against the board's
+913.3 ps. With the board's DRAM start, rd_gate would open 201 ps before
+t = 0, so the DRAM's whole burst starts 747.1 ps later on this channel
+(first strobe edge at 797.1 ps). The first toggling edge then reaches the
+AP pads when the board's does, and every event at the AP keeps the board
+lane's time.
+
+The run at tt on commit f70666e (schematic) read 0 errors in 128 bits and
+wrote 0 errors in 32, with the model's eye within 1.2% of the lane's. The
+logic trained tap code 1 here, where the board lane at tt took code 12 in
+the sign-off run at 20453b9. Its figures are in ``doc/pop_lane_tt.rst``,
+which the target writes. No other corner has been run on this channel.
