@@ -34,11 +34,11 @@ everything that failed stands on `signoff/pending`. Each lane run simulates
 one burst, so 128 read bits and 32 write bits were compared at each corner,
 which proves no low error rate. The lane's codes are those that the
 training logic found on the model at the same corner for the lane's own bit,
-and its duty-cycle trim stays at code 0 until the sequencer trains it. The
-lane runs the datasheet's read protocol, eight toggling preamble periods,
-at a 3 ps maximum step at every corner, and its clock figures hold from
-bit 0 of the burst (without mismatch; the duty-cycle figures below give
-the mismatch).
+with the duty-cycle trim at code 0, which the sequencer does not train. The
+datasheet (`doc/datasheet.rst`) gives these tables again with the blocks
+and their sizes, the read protocol, the training logic, the read energy by
+block, the crossed-corner and wire-load runs, and every open item with its
+reason.
 
 The lane bench's figures are listed below for each corner.
 
@@ -64,15 +64,9 @@ The lane bench's figures are listed below for each corner.
 | transient's maximum step (ps) | 3 | 3 | 3 | 3 |  |
 | CPU time of the bench, whole / transient (s) | 680 / 500 | 649 / 483 | 691 / 505 | 744 / 550 | 15 min |
 
-The write margin is set by the 1 side, which sits closer to VDDQ/4 than the
-0 side at every corner. At ff_cold the training put the tap at code 30,
-where slice B's transistor eye is 0.451 UI and the model's 0.561, 24.4%
-apart. Held at code 19, the same lane gave 0.551 UI against the model's
-0.575 (4.4%, development run on 7c98ff5), so the model misses slice B
-where the tap over-equalises (model_agreement, pending). The model bench's
-figures are listed below. The model trains two bytes of 16 bits on each
-channel with the logic in Icarus, and a third byte with the closed bit on
-the board channel.
+The model bench's figures are listed below. The model trains two bytes of
+16 bits on each channel with the logic in Icarus, and a third byte with the
+closed bit on the board channel.
 
 | Figure (model bench, model) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -93,16 +87,8 @@ cal_fail_flagged = 1 and 0 unknown outputs after reset in Icarus, in 91
 CPU seconds. Its cases still carry the tt block parameters of the circuits
 before the receiver and strobe repairs.
 
-The block benches' figures are listed below, from the same run. The offset
-bench draws 48 fixed seeds of threshold mismatch (20 mV over the square root
-of the fin count) on every device of the summer, tap DAC and slicer, and of
-the strobe path for the duty-cycle figures, which sign-off takes at ff_cold
-alone. Each seed runs strobe codes 0 and 64 with the pads driven by the
-board channel's steady toggle, codes 32 and 96 follow from the linear form,
-and the trimmed figure comes from the sequencer's closed trim loop run on
-simulated trials of each sample. The strobe bench sweeps codes 0 to 128,
-160, 190 to 194, 224 and 252 to 255 with the wrap at a 1.5 ps maximum step
-(1.25 ps at ff_cold), and prints the trim table at every corner.
+The block benches' figures are listed below, from the same run. The
+duty-cycle rows of the offset bench run at ff_cold alone.
 
 | Figure (block benches, schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -128,17 +114,6 @@ simulated trials of each sample. The strobe bench sweeps codes 0 to 128,
 | edges with a parked strobe / false edges at release, worst offset seed included | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own rows) |
 | CPU time of the strobe / offset / resolve bench (s) | 905 / 156 / 47 | 808 / 148 / 41 | 882 / 172 / 47 | 1107 / 1851 / 53 | 15 / 3 (12 more at one corner) / 1.5 min |
 
-At ff_cold the untrimmed duty-cycle error is 22.80, 14.93, 21.42 and
-16.45 ps at codes 0, 32, 64 and 96, and the trim loops took 137 runs, of
-which one ended at code 63 with its gap still open. `make dcd`, which runs
-all four codes at every locked corner, was not run on this tree
-(make_dcd); its last run, on commit 4d18d7b before the strobe-timing work
-(`doc/duty_cycle.rst`, generated), judged code 32 alone.
-`make strobe_full` swept all 256 codes at every locked corner on commit
-b736080 (`doc/strobe_full_*.rst`, generated): the steps of quadrants 2 and 3
-lie within 0.044 ps of those of quadrants 0 and 1, with no reversal and no
-settle failure. It was not run again on this tree.
-
 The benches print their own CPU time. In the run at 20453b9 the benches
 took 9,799 CPU seconds in all, and the whole `.ci/run` took 164 CPU
 minutes (9,822 s of user and system time from `/usr/bin/time`) and
@@ -151,22 +126,9 @@ runs of an earlier tree took 170 to 204 CPU minutes on the same machine, a
 spread of about 20%, so the present run leaves little room for that spread
 and for the flow and the faults within the 200 CPU minutes of a CI run.
 
-Outside sign-off, the offset bench was run at every locked corner and the
-strobe bench at ss_cold with doubled wire loads on commit e325d71
-(`doc/wire_loads_offset.rst` and `doc/wire_loads_strobe_ss_cold.rst`,
-generated against the run at cf6dec8). The offset held 15 mV at every
-corner (13.95 to 14.69 mV). The strobe bench at ss_cold+w2 met every row
-but the settle check, where two codes (20 and 24) read 0.21 and 0.23 ps
-apart on the falling edge against 0.2 ps (wire_loads). The earlier
-wire-load runs of the other benches, on a clone of 4d501dd, are in
-`doc/wire_loads.rst`, and `make crossed` ran every block's shortest bench
-at the four crossed corners on the same clone (`doc/crossed_corners.rst`).
-Neither was run again on this tree, and both predate the interpolator's
-decode in the logic and the resolve deck (crossed_corners). The design
-notes (section 4.1) give those runs. The logic's OpenROAD flow, the
-package-on-package lane and the planted faults are not built yet. Their
-rows stand on `signoff/pending` with every other open item. The channel
-losses (8.00 dB and 3.00 dB at 4.8 GHz) are in
+The logic's OpenROAD flow, the package-on-package lane and the planted
+faults are not built yet. Their rows stand on `signoff/pending` with every
+other open item. The channel losses (8.00 dB and 3.00 dB at 4.8 GHz) are in
 `doc/plots/channel_loss.png`, from the channel model.
 `doc/plots/training_trace.png` (the three eye widths against the tap code on
 both channels, with the trained and the brute-force codes) and
