@@ -676,8 +676,9 @@ model_agreement             24.4% at ff_cold (schematic against model)  The tap 
                                                                         held at 19 the error was 4.4% (development run on
                                                                         7c98ff5). The model has no kickback or slice B
                                                                         duty-cycle term.
-duty_cycle_untrimmed        22.80 ps at 3 sigma at ff_cold, code 0      interp_buf alone gives 15.1 of 24.5 ps at ff_cold
-                            (schematic)                                 (strobe path notes, section 9). A bias of its own
+duty_cycle_untrimmed        22.80 ps at 3 sigma at ff_cold, code 0      interp_buf alone gave 15.1 of 24.5 ps at ff_cold
+                            (schematic)                                 (12 seeds, schematic, development run on a45e09b,
+                                                                        strobe path notes, section 9.2). A bias of its own
                                                                         for the slew buffers is the next step.
 trim_range                  24.74 ps at ss_cold (schematic)             Larger second-stage units lost clock edges at
                                                                         ss_hot. A stronger drive of clkd is the next step.
