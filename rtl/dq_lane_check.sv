@@ -37,6 +37,8 @@ module dq_lane_check (
   logic [3:0]  words;
   logic        late;
   logic [6:0]  whole;
+  logic [15:0] wrong_held;
+  logic        counted;
 
   assign late     = sync_pos[7:5] != 3'd0;
 
@@ -49,7 +51,7 @@ module dq_lane_check (
     logic [15:0] lowest, aligned, after, expected, mask, wrong, pattern_word;
     logic [31:0] window;
     logic [6:0]  first, last;
-    logic [4:0]  shift, count;
+    logic [4:0]  shift;
     logic [3:0]  word_at;
     logic        take;
 
@@ -59,11 +61,22 @@ module dq_lane_check (
       words    <= '0;
       synced   <= 1'b0;
       sync_pos <= '0;
-      errors   <= '0;
-      word     <= '0;
+      errors     <= '0;
+      wrong_held <= '0;
+      counted    <= 1'b0;
+      word       <= '0;
       valid    <= 1'b0;
     end else begin
-      valid <= 1'b0;
+      valid   <= 1'b0;
+      counted <= 1'b0;
+
+      // The miscompared bits of a word are counted one clk after the
+      // compare, because aligner, generator and count together exceed the
+      // clk period at the slow library corner. The count is read only after
+      // the guard time that follows the last word.
+      if (counted)
+        errors <= errors + 8'($countones(wrong_held));
+
       if (clear) begin
         older    <= '0;
         state    <= '0;
@@ -71,6 +84,7 @@ module dq_lane_check (
         synced   <= 1'b0;
         sync_pos <= '0;
         errors   <= '0;
+        counted  <= 1'b0;
       end else if (load) begin
         older <= chunk;
 
@@ -118,17 +132,14 @@ module dq_lane_check (
                  : (word_at == 4'd0 && !fixed) ? 16'hff80
                  : (word_at == 4'd7) ? 16'h7fff : 16'hffff;
         wrong    = (aligned ^ expected) & mask;
-        count    = 5'(wrong[0])  + 5'(wrong[1])  + 5'(wrong[2])  + 5'(wrong[3])
-                 + 5'(wrong[4])  + 5'(wrong[5])  + 5'(wrong[6])  + 5'(wrong[7])
-                 + 5'(wrong[8])  + 5'(wrong[9])  + 5'(wrong[10]) + 5'(wrong[11])
-                 + 5'(wrong[12]) + 5'(wrong[13]) + 5'(wrong[14]) + 5'(wrong[15]);
 
         if (take) begin
           word   <= aligned;
           valid  <= 1'b1;
           state  <= expected[15:9];
-          words  <= words + 4'd1;
-          errors <= errors + {3'b000, count};
+          words      <= words + 4'd1;
+          wrong_held <= wrong;
+          counted    <= 1'b1;
         end
       end
     end

@@ -167,6 +167,8 @@ module dq_train (
   // time-outs
   logic [23:0] step_begin;
   logic [13:0] step_count;
+  logic        over_limit, over_seen;
+  logic [2:0]  over_step;
   logic        expired;
 
   logic composite_pass;
@@ -228,11 +230,24 @@ module dq_train (
   assign longer  = weight - now_start[slot] > best_end[slot] - best_start[slot];
 
   // step time-out in units of 1024 clk, from the clk count at the end of
-  // the step before
+  // the step before. The compare is registered with the step it was made
+  // for, because the subtract and compare alone fill the clk period at the
+  // slow library corner; a result never carries into the next step.
   assign step_begin  = (step >= 3'd2 && step <= 3'd5) ? step_end[step - 3'd2] : 24'd0;
   assign step_count  = 14'((total - step_begin) >> 10);
-  assign expired     = step >= 3'd1 && step <= 3'd5
+  assign over_limit  = step >= 3'd1 && step <= 3'd5
                     && step_count >= {6'd0, step_limit[step - 3'd1]};
+  assign expired     = over_seen && over_step == step;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      over_seen <= 1'b0;
+      over_step <= '0;
+    end else begin
+      over_seen <= over_limit;
+      over_step <= step;
+    end
+  end
 
   // --------------------------------------------------------------------------
   // Per-bit codes and eye edges
