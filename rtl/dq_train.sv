@@ -104,6 +104,7 @@ module dq_train (
   localparam logic [5:0] FAIL         = 6'd48;
   localparam logic [5:0] FINISH       = 6'd49;
   localparam logic [5:0] S1_SCAN      = 6'd50;
+  localparam logic [5:0] S3_WIDTH     = 6'd51;
 
   localparam logic [7:0] COARSE_STEP = 8'd8;
   localparam logic [7:0] RECENTRE    = 8'd64;
@@ -155,8 +156,8 @@ module dq_train (
   logic [4:0] best_end [8];
   logic [1:0] misses [8];
   logic [7:0] run_open;
-  logic [7:0] span;
-  logic [6:0] width;
+  logic [7:0][6:0] widths;
+  logic [6:0]      width;
   logic [15:0] figure, best;
   logic [4:0] trained;
   logic       longer;
@@ -222,8 +223,7 @@ module dq_train (
                    ? edge_high[slot] : walk_high;
 
   // width of the bit in this slot, in passing strobe codes
-  assign span    = edge_high[slot] - edge_low[slot] + 8'd1;
-  assign width   = !open[slot] ? 7'd0 : span[7] ? WIDTH_MAX : span[6:0];
+  assign width   = widths[slot];
   assign figure  = {now_min[slot], now_sum[slot]};
   assign best    = {best_min[slot], best_sum[slot]};
   assign trained = 5'((6'(best_start[slot]) + 6'(best_end[slot])) >> 1);
@@ -255,7 +255,8 @@ module dq_train (
   for (genvar b = 0; b < 8; b++) begin : g_bit
     logic [4:0] tap, turn;
     logic [1:0] start_tap;
-    logic [7:0] low, high;
+    logic [7:0] low, high, span;
+    logic [6:0] held_width;
 
     assign tap_code[b]  = tap;
     assign rotation[b]  = turn;
@@ -263,15 +264,23 @@ module dq_train (
     assign edge_low[b]  = low;
     assign edge_high[b] = high;
     assign late[b]      = check_pos[b] >= 8'd32;
+    assign widths[b]    = held_width;
+    assign span         = high - low + 8'd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
       if (!rst_n) begin
-        tap       <= '0;
-        turn      <= '0;
-        start_tap <= '0;
-        low       <= '0;
-        high      <= '0;
+        tap        <= '0;
+        turn       <= '0;
+        start_tap  <= '0;
+        low        <= '0;
+        high       <= '0;
+        held_width <= '0;
       end else begin
+        // Widths are held a clk before the figure reads them, because edge
+        // subtract, slot select and accumulate together exceed the clk
+        // period at the slow library corner; S3_WIDTH waits for them.
+        held_width <= !open[b] ? 7'd0 : span[7] ? WIDTH_MAX : span[6:0];
+
         case (state)
           IDLE: begin
             if (train_start) begin
@@ -671,7 +680,7 @@ module dq_train (
           stride    <= 3'd1;
           slot      <= '0;
           walk_seen <= 1'b0;
-          state     <= ((check_pass & active) == 8'd0) ? S3_ACC : S3_LA;
+          state     <= ((check_pass & active) == 8'd0) ? S3_WIDTH : S3_LA;
         end
 
         S3_LA: begin
@@ -749,12 +758,14 @@ module dq_train (
           armed <= armed | (open & ~check_pass);
           found <= found_next;
           if (right_stop) begin
-            state <= S3_ACC;
+            state <= S3_WIDTH;
           end else begin
             pointer <= pointer - 8'd1;
             state   <= S3_RB;
           end
         end
+
+        S3_WIDTH: state <= S3_ACC;
 
         // figure: smallest width of the three levels, then their sum
         S3_ACC: begin
