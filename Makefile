@@ -2,9 +2,10 @@
 # Makefile: build, lane run and tests of samphire-dq
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CORNER  ?= tt
-XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+CORNER     ?= tt
+XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 SCHEMATICS := $(wildcard cells/*.sch)
 LEVELS     := $(wildcard spice/*.sp)
@@ -12,7 +13,7 @@ CELL_NETS  := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 LEVEL_NETS := $(patsubst spice/%.sp,build/spice/%.sp,$(LEVELS))
 CHANNELS   := build/channel/board.sp build/channel/pop.sp
 
-.PHONY: all deps cells levels channels lane pop_lane model logic resolve strobe strobe_full crossed wireloads dcd plots test check clean
+.PHONY: all deps cells levels channels lane pop_lane model logic flow resolve strobe strobe_full crossed wireloads dcd plots test check clean
 
 all: cells levels channels
 
@@ -62,6 +63,11 @@ model: all
 
 logic: logic-lint logic-synth
 	$(PYTHON) benches/logic.py
+
+# the training logic through the stock OpenROAD flow, and its layout plot
+flow:
+	$(PYTHON) benches/flow.py
+	$(PYTHON_EXE) flow/plot_layout.py build/flow/results/asap7/dq_byte_ctrl/base/6_final.gds doc/plots/flow_layout.png
 
 resolve: all
 	$(PYTHON) benches/resolve.py --corner $(CORNER)
