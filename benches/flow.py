@@ -66,7 +66,7 @@ def library_files(work, corner):
     """The Liberty files of a library corner, as the platform's config names them."""
     variable = LIBRARY_CORNERS[corner]
     done = make_flow(work, 1, "print-%s" % variable, capture=True)
-    match = re.search(r"^%s\s*=\s*(.+)$" % variable, done.stdout, re.M)
+    match = re.search(r"^%s\s*[:=]\s*(.+)$" % variable, done.stdout, re.M)
     if done.returncode or not match:
         raise FlowError("the flow's config gives no %s" % variable)
     files = match.group(1).split()
