@@ -710,3 +710,64 @@ fault_circuit               not built                                   Planted 
 fault_logic                 not built                                   Planted logic fault.
 fault_layout                not built                                   Planted fault in the logic's layout.
 ==========================  ==========================================  ====================================================
+
+11. Training logic layout
+=========================
+
+``dq_byte_ctrl`` goes through the kit's stock OpenROAD flow for ASAP7 by
+``benches/flow.py`` with ``flow/config.mk`` and the SDC
+``flow/dq_byte_ctrl.sdc`` (clk at 600 MHz, rd_clk and wr_clk at 1.2 GHz,
+the three asynchronous to one another, 20 ps of uncertainty and a derate of
+0.95 early and 1.05 late on cells and nets). Synthesis maps to the slow
+library, and the flow repairs timing at the slow and the fast library
+corner. The bench times the routed block with the parasitics extracted from
+the final layout, one library corner a session. Its figures are listed
+below (layout, development run of the flow bench on the RTL of commit
+94899d2; the whole sign-off run is in the README).
+
+===================================  =============  ===========
+Figure                               Value          Limit
+===================================  =============  ===========
+routing violations, unrouted nets    0, 0           0
+worst setup slack, slow / fast (ps)  80.4 / 411.5   0 or more
+worst hold slack, slow / fast (ps)   58.9 / 19.3    0 or more
+standard cells (fill excluded)       24,715
+cell area (um2)                      3,243
+core / die area (um2)                6,764 / 7,476
+===================================  =============  ===========
+
+The routed block is drawn in ``doc/plots/flow_layout.png`` (routing metal
+M2 to M7). The flow costs about 185 CPU minutes, 149 of them in the
+detailed router, which starts from 6,138 violations, most of them on M2
+next to the cells' pins (notes on the flow, section 3).
+
+12. Planted faults
+==================
+
+Four slips that a designer could make are kept as patches under
+``tests/faults/`` and planted in copies of the project by signoff's fault
+check. Each must turn a row that passes into one that fails. They are
+listed below.
+
+=======================  ==========================================  ==============================
+Entry                    Slip                                        Row that catches it
+=======================  ==========================================  ==============================
+fault_circuit_model_row  tap_dac's code pins in reverse order        weight_optimum_board (model)
+fault_circuit            tap_dac's bit-4 sources at half width       tap_span (resolve deck)
+fault_logic              drive codes left out of the reset           logic_reset (Icarus)
+fault_layout             detailed routing left off in the flow       flow_routed (flow bench)
+=======================  ==========================================  ==============================
+
+The notes on the faults give each slip and its verification run.
+
+13. Package-on-package lane
+===========================
+
+``make pop_lane`` runs the lane on the package-on-package channel at one
+corner with the codes that the training logic found on the model of that
+channel, and writes ``doc/pop_lane_CORNER.rst``. At tt (schematic, commit
+f70666e) it read 0 errors in 128 bits and wrote 0 errors in 32. The eye
+after the DFE was 0.773 UI on slice A and 0.762 UI on slice B, against the
+model's 0.771 UI (1.2%), with the logic's codes strobe 57, Vref 47 and
+tap 1 (tap 12 on the board channel at tt) and dcc_code 0, untrained. The
+clock spacing error was 0.63 ps and the drift 0.40 ps. Only tt was run.
