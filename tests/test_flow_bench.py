@@ -2,16 +2,13 @@
 # test_flow_bench.py: report readers of the flow bench
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import json
-from pathlib import Path
 
 import pytest
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "flow.py"
-spec = importlib.util.spec_from_file_location("flow_bench", BENCH)
-flow = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(flow)
+from bench_module import load
+
+flow = load("flow")
 
 ROUTE_END = "[INFO DRT-0198] Complete detail routing.\nTotal wire length = 41234 um.\n"
 

@@ -2,12 +2,12 @@
 # test_lane_channel.py: the lane's channel choice and its record
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from bench_module import load
 from samphire import channel, lane, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,14 +17,7 @@ CODES = {"strobe_code": 63, "vref_code": 44, "tap_code": 12, "vbias": 0.3}
 PINS = ("dq", "dqs_t", "dqs_c")
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load("lane")
 
 
 @pytest.fixture(scope="module")
