@@ -13,7 +13,7 @@ CELL_NETS  := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 LEVEL_NETS := $(patsubst spice/%.sp,build/spice/%.sp,$(LEVELS))
 CHANNELS   := build/channel/board.sp build/channel/pop.sp
 
-.PHONY: all deps cells levels channels lane pop_lane model logic flow resolve strobe strobe_full crossed wireloads dcd plots test check clean
+.PHONY: all deps cells levels channels lane pop_lane stopped_strobe model logic flow resolve strobe strobe_full crossed wireloads dcd plots test check clean
 
 all: cells levels channels
 
@@ -57,6 +57,11 @@ lane: deps all
 # the lane on the package-on-package channel, recorded in doc/ (outside sign-off)
 pop_lane: deps all
 	$(PYTHON) benches/lane.py --channel pop --corner $(CORNER) --record doc/pop_lane_$(CORNER).rst
+
+# read checks with the DRAM's strobe stopped and missing, recorded in doc/
+# (outside sign-off); the record is written before a miss fails the target
+stopped_strobe: deps all
+	$(PYTHON) benches/lane.py --strobe stopped missing --corner $(CORNER) --record doc/lane_strobe_$(CORNER).rst
 
 model: all
 	$(PYTHON) benches/lane.py --model --corner $(CORNER)

@@ -6,7 +6,9 @@
 the link model and runs the training logic on both channels. As the lane
 bench it goes on to the transistor lane with the codes that the logic found
 for the lane's own bit, and compares the lane with the model, on the board
-channel or on the one that --channel names. Under `signoff run` the corner,
+channel or on the one that --channel names. With --strobe it runs instead
+the lane's read controls with the DRAM's strobe stopped or missing, at
+fixed codes, and counts the clock edges. Under `signoff run` the corner,
 header and leaf cells come from signoff's environment."""
 
 import argparse
@@ -306,6 +308,215 @@ def write_record(path, figures, corner, channel_name, commit, absent=None):
     path.write_text(text)
 
 
+# ----------------------------------------------------------------------------
+# Stopped and missing strobe
+# ----------------------------------------------------------------------------
+STROBE_CASES = ("stopped", "missing")
+STROBE_TARGET = "stopped_strobe"
+
+# codes that the board lane printed in the clean-clone sign-off run at 20453b9
+PRINTED_RUN   = "the clean-clone sign-off run at 20453b9"
+PRINTED_CODES = {"tt":      {"strobe_code": 63,  "vref_code": 44, "tap_code": 12},
+                 "ss_hot":  {"strobe_code": 115, "vref_code": 42, "tap_code": 13},
+                 "ss_cold": {"strobe_code": 137, "vref_code": 43, "tap_code": 16},
+                 "ff_cold": {"strobe_code": 230, "vref_code": 47, "tap_code": 30}}
+
+STROBE_ABOUT = {
+    "stopped": "the DRAM holds its static preamble (dqs_t low, dqs_c high) and never "
+               "toggles",
+    "missing": "the DRAM's strobe driver is off, so both pads are terminated to 0 V by "
+               "the AP's ODT"}
+
+STROBE_RECORD_ROWS = [
+    (("rd_clk_rising_edges", "rd_clk_falling_edges"), "%d / %d", "edges",
+     "rd_clk at the IP's output, rising / falling"),
+    (("clk_a_rising_edges", "clk_a_falling_edges"),   "%d / %d", "edges",
+     "clk_a at slicer A's clock pin, rising / falling"),
+    (("clk_b_rising_edges", "clk_b_falling_edges"),   "%d / %d", "edges",
+     "clk_b at slicer B's clock pin, rising / falling"),
+    (("rd_clk_lowest_mv", "rd_clk_highest_mv"),       "%.1f / %.1f", "mV",
+     "rd_clk, lowest / highest level over the run"),
+    (("clk_a_lowest_mv", "clk_a_highest_mv"),         "%.1f / %.1f", "mV",
+     "clk_a, lowest / highest level over the run"),
+    (("clk_b_lowest_mv", "clk_b_highest_mv"),         "%.1f / %.1f", "mV",
+     "clk_b, lowest / highest level over the run"),
+    (("rd_gate_from_ns", "rd_gate_to_ns"),            "%.3f to %.3f", "ns",
+     "rd_gate high, at VDD/2"),
+    (("rx_rst_from_ns", "rx_rst_to_ns"),              "%.3f to %.3f", "ns",
+     "rx_rst low, at VDD/2"),
+    (("span_ns",),                                    "%.3f", "ns",
+     "simulated span, the whole of which is counted"),
+    (("tran_step_ps",),                               "%g", "ps",
+     "maximum time step of the transient"),
+    (("tran_cpu_s",),                                 "%.0f", "s",
+     "CPU time of the transient"),
+]
+STROBE_SETUP = ["strobe_code", "vref_code", "tap_code", "vbias_v", "odt_code", "odt_ohm",
+                "cpu_s"]
+
+
+def parse_codes(text):
+    """STROBE,VREF,TAP as the lane's codes, or ValueError."""
+    parts = [part.strip() for part in str(text).split(",")]
+    if len(parts) != 3 or not all(part.isdigit() for part in parts):
+        raise ValueError("codes must be STROBE,VREF,TAP as three whole numbers, got %r"
+                         % (text,))
+    return lane.check_codes(dict(zip(("strobe_code", "vref_code", "tap_code"),
+                                     (int(part) for part in parts))))
+
+
+def printed_codes(corner):
+    if corner not in PRINTED_CODES:
+        raise ValueError("no board lane codes were printed at %s; give --codes" % corner)
+    return dict(PRINTED_CODES[corner])
+
+
+def run_failure(error):
+    """An error's text without the machine's paths."""
+    return " ".join(str(error).replace(str(ROOT) + os.sep, "").split())
+
+
+def strobe_bench(ctx, states, codes, channel_name="board"):
+    """Every case in states at one slave bias and one set of termination
+    codes. A case whose run or measurement fails is kept with its reason."""
+    start = spice.cpu_seconds()
+    drive = lane.termination_codes(ctx)
+    vbias, _ = lane.strobe.slave_bias(ctx)
+    cases = {}
+    for state in states:
+        try:
+            figures, plan = lane.run_strobe_check(ctx, codes, state, drive, vbias,
+                                                  channel_name)
+            cases[state] = {"figures": figures, "operating_point": plan.notes[-1]}
+        except (spice.SimulationError, ValueError) as error:
+            cases[state] = {"error": run_failure(error)}
+        print("* %s strobe: %s" % (state, cases[state].get("error") or "ran"), flush=True)
+    setup = dict(codes, vbias_v=vbias, odt_code=drive["odt"], odt_ohm=drive["odt_ohms"],
+                 cpu_s=spice.cpu_seconds() - start)
+    return cases, setup
+
+
+def strobe_result(case):
+    """The case's result against the expectation of no clock edge."""
+    if "error" in case:
+        return "failed (%s)" % case["error"]
+    figures = case["figures"]
+    counts = []
+    for clock in lane.CHECK_CLOCKS:
+        keys = ["%s_%s_edges" % (clock, edge) for edge in ("rising", "falling")]
+        for key in keys:
+            value = figures.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, numpy.integer)) \
+                    or value < 0:
+                raise ValueError("%s must be a count, got %r" % (key, value))
+        counts.append((clock, sum(figures[key] for key in keys)))
+    if not any(count for _, count in counts):
+        return "met, 0 edges"
+    return "miss, %s against 0" % ", ".join("%d %s" % (count, clock) for clock, count in counts)
+
+
+def strobe_record_text(cases, setup, corner, channel_name, command, commit, codes_from,
+                       target=None):
+    """The generated record of the stopped and missing strobe runs."""
+    if channel_name not in CHANNEL_TITLES:
+        raise ValueError("no channel named %r" % (channel_name,))
+    if not commit:
+        raise ValueError("the record must name the commit it ran on")
+    if not cases or set(cases) - set(STROBE_CASES):
+        raise ValueError("cases must be some of %s, got %s" % (STROBE_CASES, sorted(cases)))
+    if not codes_from:
+        raise ValueError("the record must say where its codes come from")
+    states = [state for state in STROBE_CASES if state in cases]
+    given = {key: record_cell((key,), "%.6g", setup, {}) for key in STROBE_SETUP}
+
+    results = {state: strobe_result(cases[state]) for state in states}
+    rows = [["result against 0 edges"] + [results[state] for state in states] + ["", ""]]
+    for keys, form, unit, about in STROBE_RECORD_ROWS:
+        cells = []
+        for state in states:
+            case = cases[state]
+            if "error" in case:
+                cells.append("none (run failed)")
+            else:
+                cells.append(record_cell(keys, form, case["figures"], {}))
+        rows.append([" / ".join(keys)] + cells + [unit, about])
+    for state in states:
+        if "error" not in cases[state] and not cases[state].get("operating_point"):
+            raise ValueError("the %s case does not say how its operating point converged"
+                             % state)
+    rows.append(["operating point"] + [cases[s].get("operating_point", "none (run failed)")
+                                       for s in states] + ["", "how ngspice found it"])
+
+    named = CHANNEL_TITLES[channel_name]
+    made = "`make %s CORNER=%s` (%s)" % (target, corner, command) if target else \
+        "`%s`" % command
+    cases_text = " and ".join("the %s strobe" % state for state in states)
+    about = " ".join("With a %s strobe %s." % (state, STROBE_ABOUT[state]) for state in states)
+    failed = [state for state in states if results[state].startswith("failed")]
+    missed = [state for state in states if results[state].startswith("miss")]
+    if not failed and not missed:
+        verdict = "Every case met the expectation of no edge on rd_clk, clk_a and clk_b."
+    else:
+        verdict = " ".join(
+            ["The %s case missed it (%s)." % (state, results[state]) for state in missed] +
+            ["The %s case failed, so it shows nothing about the edges." % state
+             for state in failed])
+    lines = [".. Generated by %s on commit %s. Do not edit." % (made, commit), "",
+             doc_title("Lane with a stopped and a missing strobe at %s" % corner),
+             paragraph(
+                 "The transistor lane ran a read check on the %s channel at %s on commit %s "
+                 "with %s, one transient for each. Its figures come from the schematic "
+                 "(transistor netlists with the 0.15 fF wire loads, no layout). %s rd_gate "
+                 "and rx_rst follow the lane's read about a burst of %d bits: rd_gate opens "
+                 "two strobe periods before the first toggling edge would reach the AP "
+                 "pads and closes one period after a postamble of %d periods, and rx_rst "
+                 "falls one period before that edge and rises half a word after rd_gate "
+                 "closes. The DRAM sends no data and no write burst follows, so the ODT "
+                 "stays on for the whole run."
+                 % (named, corner, commit, cases_text, about, lane.CHECK_BITS,
+                    lane.POSTAMBLE)).rstrip(), "",
+             paragraph(
+                 "The strobe, Vref and tap codes are %s / %s / %s, from %s. The slave delay "
+                 "bias (%s V) and the ODT code (%s, %s ohm at VDDQ/2) were found again at "
+                 "the corner, as the lane bench finds them. An edge is a crossing of VDD/2 "
+                 "in either direction, as the lane's clock figures take it, and every edge "
+                 "of the run counts. The expectation is 0 edges on every clock in both "
+                 "cases."
+                 % (given["strobe_code"], given["vref_code"], given["tap_code"], codes_from,
+                    given["vbias_v"], given["odt_code"], given["odt_ohm"])).rstrip(), "",
+             "1. Figures", "==========", "",
+             "The figures of the runs are listed below.", "",
+             simple_table(["Figure"] + states + ["Unit", "Content"], rows).rstrip(), "",
+             paragraph(
+                 "%s The bench took %s CPU seconds in all, with the slave bias search and "
+                 "the impedance table." % (verdict, record_cell(("cpu_s",), "%.0f", setup,
+                                                              {}))).rstrip()]
+    return "\n".join(lines) + "\n"
+
+
+def strobe_command(states, corner, channel_name, codes_text, shown):
+    command = "python3 benches/lane.py --strobe %s --corner %s" % (" ".join(states), corner)
+    if channel_name != "board":
+        command += " --channel %s" % channel_name
+    if codes_text:
+        command += " --codes %s" % codes_text
+    return command + " --record %s" % shown
+
+
+def write_strobe_record(path, cases, setup, corner, channel_name, commit, codes_text=None):
+    path = Path(path).resolve()
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else Path(path.name)
+    states = [state for state in STROBE_CASES if state in cases]
+    command = strobe_command(states, corner, channel_name, codes_text, shown.as_posix())
+    codes_from = "the command line" if codes_text else \
+        "the board lane at %s in %s" % (corner, PRINTED_RUN)
+    target = STROBE_TARGET if channel_name == "board" and not codes_text and \
+        states == list(STROBE_CASES) else None
+    text = strobe_record_text(cases, setup, corner, channel_name, command, commit, codes_from,
+                              target)
+    path.write_text(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
@@ -315,13 +526,33 @@ def main(argv=None):
                         "the bathtub into this folder")
     parser.add_argument("--channel", default="board", choices=CHANNELS,
                         help="the lane bench's channel (default: board)")
+    parser.add_argument("--strobe", nargs="+", choices=STROBE_CASES,
+                        help="instead of the lane bench, read checks with the DRAM's "
+                        "strobe stopped or missing, at fixed codes")
+    parser.add_argument("--codes", help="with --strobe, STROBE,VREF,TAP in place of the "
+                        "codes that the board lane printed at the corner")
     parser.add_argument("--record", help="write the lane run's generated record here")
     args = parser.parse_args(argv)
-    if args.model and (args.channel != "board" or args.record):
-        parser.error("--channel and --record are for the lane bench; the model bench "
-                     "trains both channels")
+    if args.model and (args.channel != "board" or args.record or args.strobe):
+        parser.error("--channel, --strobe and --record are for the lane bench; the model "
+                     "bench trains both channels")
+    if args.strobe and args.plots:
+        parser.error("--plots is for the model bench")
+    if args.codes and not args.strobe:
+        parser.error("--codes is for --strobe; the lane bench trains its codes")
+    if args.strobe and len(set(args.strobe)) != len(args.strobe):
+        parser.error("--strobe names a case twice")
+    codes = None
+    if args.strobe:
+        try:
+            codes = parse_codes(args.codes) if args.codes else \
+                printed_codes(args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
+        except ValueError as error:
+            parser.error(str(error))
 
     bench = "lane" if args.channel == "board" else "lane_" + args.channel
+    if args.strobe:
+        bench += "_strobe"
     ctx = spice.Context("model" if args.model else bench, args.corner,
                         cells=lane.LEAF_CELLS)
     notes, absent = [], {}
@@ -329,6 +560,8 @@ def main(argv=None):
         shown = Path(args.record).resolve()
         shown = shown.relative_to(ROOT).as_posix() if shown.is_relative_to(ROOT) else None
         commit = commit_state(shown)
+    if args.strobe:
+        return strobe_main(ctx, args, codes, commit if args.record else None)
     if args.model:
         figures, plots = model_bench(ctx, notes)
         order = MODEL_FIGURES
@@ -349,6 +582,27 @@ def main(argv=None):
             print("%s = %.6g" % (key, value))
     if args.record:
         write_record(args.record, figures, ctx.corner, args.channel, commit, absent)
+
+
+def strobe_main(ctx, args, codes, commit):
+    """Runs the strobe cases, prints and records them, and exits 1 when a
+    case failed or saw an edge."""
+    print("* codes strobe %d, vref %d, tap %d" % (codes["strobe_code"], codes["vref_code"],
+                                                 codes["tap_code"]), flush=True)
+    cases, setup = strobe_bench(ctx, args.strobe, codes, args.channel)
+    for key in STROBE_SETUP:
+        print("%s = %.6g" % (key, setup[key]))
+    results = {}
+    for state in args.strobe:
+        results[state] = strobe_result(cases[state])
+        print("%s: %s" % (state, results[state]))
+        for key, value in sorted(cases[state].get("figures", {}).items()):
+            print("%s_%s = %.6g" % (state, key, value))
+    if args.record:
+        write_strobe_record(args.record, cases, setup, ctx.corner, args.channel, commit,
+                            args.codes)
+    if any(not result.startswith("met") for result in results.values()):
+        sys.exit(1)
 
 
 if __name__ == "__main__":

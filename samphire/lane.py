@@ -81,6 +81,14 @@ WRITE_BITS      = 32
 WRITE_GAP       = 2 * UI    # odt_en falling to the first write bit at the AP pad
 IDLE_WORDS      = 1         # tx_word idle words ahead of the write burst
 
+# the DRAM's strobe: toggling as in a read, held in its static preamble, or
+# with its driver off
+STROBE_STATES   = ("toggling", "stopped", "missing")
+CHECK_BITS      = 16        # burst length that times a strobe check's controls
+CHECK_TAIL      = WORD      # run on after rx_rst rises
+CHECK_CLOCKS    = {"rd_clk": "v(rd_clk)", "clk_a": "v(xip.clk_a)", "clk_b": "v(xip.clk_b)"}
+CHECK_CONTROLS  = {"rd_gate": "v(rd_gate)", "rx_rst": "v(rx_rst)"}
+
 SUPPLIES = ["vdd_rx", "vdd_des", "vdd_clk", "vdd_strobe", "vdd_tx", "vdd_load"]
 # The IP's VDDQ pin is past its 99th port, where a node called vddq would
 # be read as the corner's vddq parameter (spice.check_calls).
@@ -146,6 +154,7 @@ class Plan:
     read_bits: list = field(default_factory=prbs.read_burst)
     write_bits: list = field(default_factory=lambda: prbs.prbs7(WRITE_BITS))
     write: bool = True
+    strobe_state: str = "toggling"
     notes: list = field(default_factory=list)
 
     @property
@@ -288,22 +297,32 @@ def dram(plan, vddq):
 
     The static preamble (dqs_t low, dqs_c high) is already there at t = 0.
     While the DRAM receives, the same 40 ohm to a source at 0 V is its ODT.
+    A stopped strobe stays in the static preamble for the whole run, and a
+    missing one leaves both strobe pads to the channel and the AP's ODT.
     """
+    if plan.strobe_state not in STROBE_STATES:
+        raise ValueError("no strobe state %r, only %s"
+                         % (plan.strobe_state, ", ".join(STROBE_STATES)))
     dq = [(plan.t_bit0 + k * UI, vddq * bit) for k, bit in enumerate(plan.read_bits)]
     dq.append((plan.t_burst_end, 0.0))
     strobe_t, strobe_c = [], []
-    cycles = TOGGLE_PREAMBLE + len(plan.read_bits) // 2 + POSTAMBLE
-    for cycle in range(cycles):
-        start = plan.dram_start + cycle * TCK
-        strobe_t += [(start, vddq), (start + UI, 0.0)]
-        strobe_c += [(start, 0.0), (start + UI, vddq)]
-    strobe_c.append((plan.t_strobe_off, 0.0))
+    if plan.strobe_state == "toggling":
+        cycles = TOGGLE_PREAMBLE + len(plan.read_bits) // 2 + POSTAMBLE
+        for cycle in range(cycles):
+            start = plan.dram_start + cycle * TCK
+            strobe_t += [(start, vddq), (start + UI, 0.0)]
+            strobe_c += [(start, 0.0), (start + UI, vddq)]
+        strobe_c.append((plan.t_strobe_off, 0.0))
     lines = []
     for pin, events, start in (("dq", dq, 0.0), ("dqs_t", strobe_t, 0.0),
                                ("dqs_c", strobe_c, vddq)):
-        lines += ["vdram_%s dram_src_%s 0 %s" % (pin, pin, pwl(events, start, DRAM_EDGE)),
-                  "rdram_%s dram_src_%s dram_%s %g" % (pin, pin, pin, DRAM_OHMS),
-                  "cdram_%s dram_%s 0 %g" % (pin, pin, DRAM_PAD),
+        if pin != "dq" and plan.strobe_state == "missing":
+            lines += ["* dram %s driver off" % pin]
+        else:
+            source = pwl(events, start, DRAM_EDGE) if events else "%.5g" % start
+            lines += ["vdram_%s dram_src_%s 0 %s" % (pin, pin, source),
+                      "rdram_%s dram_src_%s dram_%s %g" % (pin, pin, pin, DRAM_OHMS)]
+        lines += ["cdram_%s dram_%s 0 %g" % (pin, pin, DRAM_PAD),
                   "xch_%s dram_%s %s %s_channel" % (pin, pin, pin, plan.channel)]
     return lines
 
@@ -458,7 +477,7 @@ def deck_text(ctx, plan, tstop, nodes, step=None):
     lines += ["* read controls"]
     lines += control("rd_gate", 0.0, [(plan.t_gate_open, vdd), (plan.t_gate_close, 0.0)])
     lines += control("rx_rst", vdd, [(plan.release, 0.0), (plan.t_read_end, vdd)])
-    lines += control("odt_en", vdd, [(plan.t_odt_off, 0.0)]) + [""]
+    lines += control("odt_en", vdd, [(plan.t_odt_off, 0.0)] if plan.write else []) + [""]
 
     # wck and tx_rst as the write bench drives them, so that its launch
     # timing holds here
@@ -520,16 +539,18 @@ def nodes(currents=True):
     return names
 
 
-def simulate(ctx, plan, name, tstop, currents=True):
+def simulate(ctx, plan, name, tstop, currents=True, names=None):
     """One lane transient; returns its waveforms, its operating point's
-    path in words and the maximum step that it ran at.
+    path in words and the maximum step that it ran at. names replaces the
+    lane's saved vectors.
 
     A run at the fast process whose time step collapses runs once more at
     RETRY_STEP, the step that every earlier ff_cold lane ran at.
     """
     step = max_step(ctx)
     while True:
-        text = deck_text(ctx, plan, tstop, nodes(currents), step).replace(
+        saved_names = nodes(currents) if names is None else names
+        text = deck_text(ctx, plan, tstop, saved_names, step).replace(
             "wrdata lane.data", "wrdata %s.data" % name)
         try:
             _, log = spice.run_logged(text, ctx.workdir, name, tstop=tstop)
@@ -993,3 +1014,87 @@ def measure(ctx, plan, wave):
                     "pd_code": plan.pd_code, "summer_gain": plan.gain,
                     "summer_delay_ps": plan.summer_delay * 1e12})
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Stopped and missing strobe
+# ----------------------------------------------------------------------------
+def strobe_check_plan(codes, vbias, drive, state, channel_name="board"):
+    """A read check with the DRAM's strobe stopped or missing.
+
+    rd_gate and rx_rst follow the lane's read about a burst of CHECK_BITS,
+    and the DRAM sends no data. Without a write burst the ODT stays on.
+    """
+    if state not in STROBE_STATES[1:]:
+        raise ValueError("a strobe check takes a stopped or missing strobe, not %r" % (state,))
+    chosen = check_codes(codes)
+    return Plan(strobe_code=chosen["strobe_code"], vref_code=chosen["vref_code"],
+                tap_code=chosen["tap_code"], vbias=bits.check_number(vbias, "vbias"),
+                odt_code=drive["odt"], pu_code=drive["pu"], pd_code=drive["pd"],
+                channel=channel_name, flight=channel.delay(channel_name),
+                dram_start=dram_start(channel_name), read_bits=[0] * CHECK_BITS,
+                write=False, strobe_state=state)
+
+
+def check_stop(plan):
+    return plan.t_read_end + CHECK_TAIL
+
+
+def control_window(t, v, vdd, asserted, name):
+    """The one interval in which a control sits at its asserted level
+    (high or low), as (start, stop); raises unless it changes exactly twice."""
+    rising, falling = (latency.crossings(t, v, vdd / 2, edge) for edge in (True, False))
+    if rising.size != 1 or falling.size != 1:
+        raise ValueError("%s crossed VDD/2 %d times rising and %d falling, not once each"
+                         % (name, rising.size, falling.size))
+    start, stop = (rising[0], falling[0]) if asserted else (falling[0], rising[0])
+    if not start < stop:
+        raise ValueError("%s left its asserted level before it reached it" % name)
+    return float(start), float(stop)
+
+
+def strobe_check_figures(wave, vdd):
+    """Edges of rd_clk, clk_a and clk_b over the whole run, each clock's
+    lowest and highest level, and the windows of rd_gate and rx_rst."""
+    t = wave["time"]
+    figures = {"span_ns": (t[-1] - t[0]) * 1e9}
+    for clock, vector in CHECK_CLOCKS.items():
+        v = wave[vector]
+        rises, falls = clocks.edge_counts(t, v, vdd / 2)
+        figures.update({"%s_rising_edges" % clock: rises, "%s_falling_edges" % clock: falls,
+                        "%s_lowest_mv" % clock: float(numpy.min(v)) * 1e3,
+                        "%s_highest_mv" % clock: float(numpy.max(v)) * 1e3})
+    figures["edges"] = sum(figures["%s_%s_edges" % (clock, edge)]
+                           for clock in CHECK_CLOCKS for edge in ("rising", "falling"))
+    for control_name, asserted in (("rd_gate", True), ("rx_rst", False)):
+        start, stop = control_window(t, wave[CHECK_CONTROLS[control_name]], vdd, asserted,
+                                     control_name)
+        figures["%s_from_ns" % control_name] = start * 1e9
+        figures["%s_to_ns" % control_name] = stop * 1e9
+    return figures
+
+
+def run_strobe_check(ctx, codes, state, drive=None, vbias=None, channel_name="board"):
+    """One read check with a stopped or missing strobe at the context's
+    corner. vbias and drive are found again here when not given. Returns
+    its figures and plan."""
+    start = spice.cpu_seconds()
+    if vbias is None:
+        vbias, _ = strobe.slave_bias(ctx)
+    drive = termination_codes(ctx) if drive is None else drive
+    plan = strobe_check_plan(codes, vbias, drive, state, channel_name)
+    names = list(CHECK_CLOCKS.values()) + list(CHECK_CONTROLS.values()) + [
+        "v(dqs_t)", "v(dqs_c)", "v(word_valid)"]
+
+    before = spice.cpu_seconds()
+    wave, paths, step = simulate(ctx, plan, "strobe_" + state, check_stop(plan), names=names)
+    tran_cpu = spice.cpu_seconds() - before
+    figures = strobe_check_figures(wave, ctx.params["vdd"])
+    figures.update({"strobe_code": plan.strobe_code, "vref_code": plan.vref_code,
+                    "tap_code": plan.tap_code, "vbias_v": plan.vbias,
+                    "odt_code": plan.odt_code, "odt_ohm": drive["odt_ohms"],
+                    "op_stated_path": int(all(p[0] == OP_PATH and not p[1] for p in paths)),
+                    "tran_step_ps": step * 1e12, "tran_cpu_s": tran_cpu,
+                    "cpu_s": spice.cpu_seconds() - start})
+    plan.notes.append("operating point by %s" % "; ".join(spice.describe(p) for p in paths))
+    return figures, plan

@@ -109,3 +109,18 @@ def phases(edges, t0, ui):
     bit = first + numpy.concatenate([[0.0], numpy.cumsum(counts)])
     return edges - t0 - bit * ui
 
+
+
+def edge_counts(t, v, level, start=None, stop=None):
+    """Rising and falling crossings of level from start to stop, the whole
+    waveform by default, as (rising, falling)."""
+    t, v = check_waveform(t, v)
+    start = t[0] if start is None else check_number(start, "start")
+    stop = t[-1] if stop is None else check_number(stop, "stop")
+    if not start < stop:
+        raise ValueError("window %g s to %g s is empty" % (start, stop))
+    counts = []
+    for rising in (True, False):
+        times = crossings(t, v, level, rising)
+        counts.append(int(numpy.count_nonzero((times >= start) & (times <= stop))))
+    return counts[0], counts[1]
