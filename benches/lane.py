@@ -351,8 +351,8 @@ STROBE_RECORD_ROWS = [
     (("tran_cpu_s",),                                 "%.0f", "s",
      "CPU time of the transient"),
 ]
-STROBE_SETUP = ["strobe_code", "vref_code", "tap_code", "vbias_v", "odt_code", "odt_ohm",
-                "cpu_s"]
+STROBE_SETUP = {"strobe_code": "%d", "vref_code": "%d", "tap_code": "%d", "vbias_v": "%.4f",
+                "odt_code": "%d", "odt_ohm": "%.1f", "cpu_s": "%.0f"}
 
 
 def parse_codes(text):
@@ -385,9 +385,10 @@ def strobe_bench(ctx, states, codes, channel_name="board"):
     cases = {}
     for state in states:
         try:
-            figures, plan = lane.run_strobe_check(ctx, codes, state, drive, vbias,
-                                                  channel_name)
-            cases[state] = {"figures": figures, "operating_point": plan.notes[-1]}
+            figures, edges, plan = lane.run_strobe_check(ctx, codes, state, drive, vbias,
+                                                         channel_name)
+            cases[state] = {"figures": figures, "edges": edges,
+                            "operating_point": plan.notes[-1]}
         except (spice.SimulationError, ValueError) as error:
             cases[state] = {"error": run_failure(error)}
         print("* %s strobe: %s" % (state, cases[state].get("error") or "ran"), flush=True)
@@ -396,23 +397,67 @@ def strobe_bench(ctx, states, codes, channel_name="board"):
     return cases, setup
 
 
-def strobe_result(case):
-    """The case's result against the expectation of no clock edge."""
+def edge_count(figures, clock):
+    total = 0
+    for edge in ("rising", "falling"):
+        key = "%s_%s_edges" % (clock, edge)
+        value = figures.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, numpy.integer)) or value < 0:
+            raise ValueError("%s must be a count, got %r" % (key, value))
+        total += int(value)
+    return total
+
+
+def strobe_results(case):
+    """The case's results against the expectation of no edge, rd_clk's
+    first and then the sampling clocks'."""
     if "error" in case:
-        return "failed (%s)" % case["error"]
+        return ["failed (%s)" % case["error"]] * 2
     figures = case["figures"]
-    counts = []
-    for clock in lane.CHECK_CLOCKS:
-        keys = ["%s_%s_edges" % (clock, edge) for edge in ("rising", "falling")]
-        for key in keys:
-            value = figures.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, numpy.integer)) \
-                    or value < 0:
-                raise ValueError("%s must be a count, got %r" % (key, value))
-        counts.append((clock, sum(figures[key] for key in keys)))
-    if not any(count for _, count in counts):
-        return "met, 0 edges"
-    return "miss, %s against 0" % ", ".join("%d %s" % (count, clock) for clock, count in counts)
+    rd_clk = edge_count(figures, "rd_clk")
+    sampling = [(clock, edge_count(figures, clock)) for clock in ("clk_a", "clk_b")]
+    results = ["met, 0 edges" if rd_clk == 0 else "miss, %d edges against 0" % rd_clk]
+    if not any(count for _, count in sampling):
+        results.append("met, 0 edges")
+    else:
+        results.append("miss, %s against 0" % " and ".join(
+            "%d %s" % (count, clock) for clock, count in sampling))
+    return results
+
+
+def strobe_sentence(state, figures):
+    """One case's outcome in a sentence, a miss named as one."""
+    rd_clk = edge_count(figures, "rd_clk")
+    sampling = {clock: edge_count(figures, clock) for clock in ("clk_a", "clk_b")}
+    if rd_clk:
+        first = "The %s case made %d rd_clk edge%s against 0, a miss of design review R3" \
+            % (state, rd_clk, "" if rd_clk == 1 else "s")
+    else:
+        first = "The %s case made no rd_clk edge, as design review R3 asks" % state
+    if not any(sampling.values()):
+        return first + ", and no edge on clk_a or clk_b."
+    return first + ", and %s against 0, a miss of the read protocol's parked strobe." \
+        % " and ".join("%d %s edge%s" % (count, clock, "" if count == 1 else "s")
+                       for clock, count in sampling.items())
+
+
+def edge_list(case, shown=4):
+    """The first few clock edges of a case in words."""
+    if "error" in case:
+        return "none (run failed)"
+    if "edges" not in case:
+        raise ValueError("the case does not list its edges")
+    edges = case["edges"]
+    counted = sum(edge_count(case["figures"], clock) for clock in lane.CHECK_CLOCKS)
+    if len(edges) != counted:
+        raise ValueError("%d edges listed against %d counted" % (len(edges), counted))
+    if not edges:
+        return "none"
+    words = ["%s %s at %.3f" % (clock, kind, bits.check_number(time, "edge time") * 1e9)
+             for time, clock, kind in edges[:shown]]
+    if len(edges) > shown:
+        words.append("%d more" % (len(edges) - shown))
+    return ", ".join(words)
 
 
 def strobe_record_text(cases, setup, corner, channel_name, command, commit, codes_from,
@@ -427,10 +472,14 @@ def strobe_record_text(cases, setup, corner, channel_name, command, commit, code
     if not codes_from:
         raise ValueError("the record must say where its codes come from")
     states = [state for state in STROBE_CASES if state in cases]
-    given = {key: record_cell((key,), "%.6g", setup, {}) for key in STROBE_SETUP}
+    given = {key: record_cell((key,), form, setup, {}) for key, form in STROBE_SETUP.items()}
 
-    results = {state: strobe_result(cases[state]) for state in states}
-    rows = [["result against 0 edges"] + [results[state] for state in states] + ["", ""]]
+    results = {state: strobe_results(cases[state]) for state in states}
+    rows = [["rd_clk against 0 edges"] + [results[state][0] for state in states] +
+            ["", "design review R3"],
+            ["clk_a and clk_b against 0 edges"] + [results[state][1] for state in states] +
+            ["", "the read protocol"],
+            ["edges"] + [edge_list(cases[state]) for state in states] + ["ns", "the first four edges"]]
     for keys, form, unit, about in STROBE_RECORD_ROWS:
         cells = []
         for state in states:
@@ -452,15 +501,12 @@ def strobe_record_text(cases, setup, corner, channel_name, command, commit, code
         "`%s`" % command
     cases_text = " and ".join("the %s strobe" % state for state in states)
     about = " ".join("With a %s strobe %s." % (state, STROBE_ABOUT[state]) for state in states)
-    failed = [state for state in states if results[state].startswith("failed")]
-    missed = [state for state in states if results[state].startswith("miss")]
-    if not failed and not missed:
-        verdict = "Every case met the expectation of no edge on rd_clk, clk_a and clk_b."
-    else:
-        verdict = " ".join(
-            ["The %s case missed it (%s)." % (state, results[state]) for state in missed] +
-            ["The %s case failed, so it shows nothing about the edges." % state
-             for state in failed])
+    failed = [state for state in states if "error" in cases[state]]
+    sentences = [strobe_sentence(state, cases[state]["figures"])
+                 for state in states if state not in failed]
+    sentences += ["The %s case failed, so it shows nothing about the edges." % state
+                  for state in failed]
+    verdict = " ".join(sentences)
     lines = [".. Generated by %s on commit %s. Do not edit." % (made, commit), "",
              doc_title("Lane with a stopped and a missing strobe at %s" % corner),
              paragraph(
@@ -489,8 +535,7 @@ def strobe_record_text(cases, setup, corner, channel_name, command, commit, code
              simple_table(["Figure"] + states + ["Unit", "Content"], rows).rstrip(), "",
              paragraph(
                  "%s The bench took %s CPU seconds in all, with the slave bias search and "
-                 "the impedance table." % (verdict, record_cell(("cpu_s",), "%.0f", setup,
-                                                              {}))).rstrip()]
+                 "the impedance table." % (verdict, given["cpu_s"])).rstrip()]
     return "\n".join(lines) + "\n"
 
 
@@ -594,14 +639,17 @@ def strobe_main(ctx, args, codes, commit):
         print("%s = %.6g" % (key, setup[key]))
     results = {}
     for state in args.strobe:
-        results[state] = strobe_result(cases[state])
-        print("%s: %s" % (state, results[state]))
+        results[state] = strobe_results(cases[state])
+        print("%s: rd_clk %s; clk_a and clk_b %s" % (state, results[state][0],
+                                                    results[state][1]))
+        for time, clock, kind in cases[state].get("edges", []):
+            print("%s: %s %s at %.4f ns" % (state, clock, kind, time * 1e9))
         for key, value in sorted(cases[state].get("figures", {}).items()):
             print("%s_%s = %.6g" % (state, key, value))
     if args.record:
         write_strobe_record(args.record, cases, setup, ctx.corner, args.channel, commit,
                             args.codes)
-    if any(not result.startswith("met") for result in results.values()):
+    if any(not result.startswith("met") for pair in results.values() for result in pair):
         sys.exit(1)
 
 

@@ -88,6 +88,10 @@ CHECK_BITS      = 16        # burst length that times a strobe check's controls
 CHECK_TAIL      = WORD      # run on after rx_rst rises
 CHECK_CLOCKS    = {"rd_clk": "v(rd_clk)", "clk_a": "v(xip.clk_a)", "clk_b": "v(xip.clk_b)"}
 CHECK_CONTROLS  = {"rd_gate": "v(rd_gate)", "rx_rst": "v(rx_rst)"}
+CHECK_PROBES    = ["v(dqs_t)", "v(dqs_c)", "v(word_valid)", "v(xip.clk)", "v(xip.clkb)",
+                   "v(xip.xstrobe.p0)", "v(xip.xstrobe.p180)", "v(xip.xstrobe.iclk)",
+                   "v(xip.xstrobe.iclkb)", "v(xip.xstrobe.xct.enable)",
+                   "v(xip.xstrobe.xct.enableb)"]
 
 SUPPLIES = ["vdd_rx", "vdd_des", "vdd_clk", "vdd_strobe", "vdd_tx", "vdd_load"]
 # The IP's VDDQ pin is past its 99th port, where a node called vddq would
@@ -1056,6 +1060,10 @@ def control_window(t, v, vdd, asserted, name):
 def strobe_check_figures(wave, vdd):
     """Edges of rd_clk, clk_a and clk_b over the whole run, each clock's
     lowest and highest level, and the windows of rd_gate and rx_rst."""
+    missing = [name for name in ["time"] + list(CHECK_CLOCKS.values()) +
+               list(CHECK_CONTROLS.values()) if name not in wave]
+    if missing:
+        raise ValueError("the run saved no %s" % ", ".join(missing))
     t = wave["time"]
     figures = {"span_ns": (t[-1] - t[0]) * 1e9}
     for clock, vector in CHECK_CLOCKS.items():
@@ -1066,6 +1074,7 @@ def strobe_check_figures(wave, vdd):
                         "%s_highest_mv" % clock: float(numpy.max(v)) * 1e3})
     figures["edges"] = sum(figures["%s_%s_edges" % (clock, edge)]
                            for clock in CHECK_CLOCKS for edge in ("rising", "falling"))
+    figures["rd_clk_edges"] = figures["rd_clk_rising_edges"] + figures["rd_clk_falling_edges"]
     for control_name, asserted in (("rd_gate", True), ("rx_rst", False)):
         start, stop = control_window(t, wave[CHECK_CONTROLS[control_name]], vdd, asserted,
                                      control_name)
@@ -1074,22 +1083,36 @@ def strobe_check_figures(wave, vdd):
     return figures
 
 
+def clock_edges(wave, vdd):
+    """Every edge of the checked clocks as (time, clock, "rising" or
+    "falling"), in time order."""
+    t = wave["time"]
+    found = []
+    for clock, vector in CHECK_CLOCKS.items():
+        for rising in (True, False):
+            for time in latency.crossings(t, wave[vector], vdd / 2, rising):
+                found.append((float(time), clock, "rising" if rising else "falling"))
+    return sorted(found)
+
+
 def run_strobe_check(ctx, codes, state, drive=None, vbias=None, channel_name="board"):
     """One read check with a stopped or missing strobe at the context's
     corner. vbias and drive are found again here when not given. Returns
-    its figures and plan."""
+    its figures, its clock edges and its plan. The strobe path's phases,
+    the clock tree's input and outputs and its release latches are saved
+    beside the figures' vectors."""
     start = spice.cpu_seconds()
     if vbias is None:
         vbias, _ = strobe.slave_bias(ctx)
     drive = termination_codes(ctx) if drive is None else drive
     plan = strobe_check_plan(codes, vbias, drive, state, channel_name)
-    names = list(CHECK_CLOCKS.values()) + list(CHECK_CONTROLS.values()) + [
-        "v(dqs_t)", "v(dqs_c)", "v(word_valid)"]
+    names = list(CHECK_CLOCKS.values()) + list(CHECK_CONTROLS.values()) + CHECK_PROBES
 
     before = spice.cpu_seconds()
     wave, paths, step = simulate(ctx, plan, "strobe_" + state, check_stop(plan), names=names)
     tran_cpu = spice.cpu_seconds() - before
     figures = strobe_check_figures(wave, ctx.params["vdd"])
+    edges = clock_edges(wave, ctx.params["vdd"])
     figures.update({"strobe_code": plan.strobe_code, "vref_code": plan.vref_code,
                     "tap_code": plan.tap_code, "vbias_v": plan.vbias,
                     "odt_code": plan.odt_code, "odt_ohm": drive["odt_ohms"],
@@ -1097,4 +1120,4 @@ def run_strobe_check(ctx, codes, state, drive=None, vbias=None, channel_name="bo
                     "tran_step_ps": step * 1e12, "tran_cpu_s": tran_cpu,
                     "cpu_s": spice.cpu_seconds() - start})
     plan.notes.append("operating point by %s" % "; ".join(spice.describe(p) for p in paths))
-    return figures, plan
+    return figures, edges, plan
