@@ -385,10 +385,8 @@ def strobe_bench(ctx, states, codes, channel_name="board"):
     cases = {}
     for state in states:
         try:
-            figures, edges, plan = lane.run_strobe_check(ctx, codes, state, drive, vbias,
-                                                         channel_name)
-            cases[state] = {"figures": figures, "edges": edges,
-                            "operating_point": plan.notes[-1]}
+            run = lane.run_strobe_check(ctx, codes, state, drive, vbias, channel_name)
+            cases[state] = {key: run[key] for key in ("figures", "edges", "operating_point")}
         except (spice.SimulationError, ValueError) as error:
             cases[state] = {"error": run_failure(error)}
         print("* %s strobe: %s" % (state, cases[state].get("error") or "ran"), flush=True)

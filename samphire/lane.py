@@ -1098,7 +1098,8 @@ def clock_edges(wave, vdd):
 def run_strobe_check(ctx, codes, state, drive=None, vbias=None, channel_name="board"):
     """One read check with a stopped or missing strobe at the context's
     corner. vbias and drive are found again here when not given. Returns
-    its figures, its clock edges and its plan. The strobe path's phases,
+    its figures, its clock edges, its operating point's path in words and
+    its plan, by those names. The strobe path's phases,
     the clock tree's input and outputs and its release latches are saved
     beside the figures' vectors."""
     start = spice.cpu_seconds()
@@ -1119,5 +1120,6 @@ def run_strobe_check(ctx, codes, state, drive=None, vbias=None, channel_name="bo
                     "op_stated_path": int(all(p[0] == OP_PATH and not p[1] for p in paths)),
                     "tran_step_ps": step * 1e12, "tran_cpu_s": tran_cpu,
                     "cpu_s": spice.cpu_seconds() - start})
-    plan.notes.append("operating point by %s" % "; ".join(spice.describe(p) for p in paths))
-    return figures, edges, plan
+    path = "; ".join(spice.describe(p) for p in paths)
+    plan.notes.append("operating point by %s" % path)
+    return {"figures": figures, "edges": edges, "operating_point": path, "plan": plan}

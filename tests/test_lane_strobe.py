@@ -461,3 +461,56 @@ def test_a_failure_is_told_without_the_machines_paths():
     text = bench.run_failure(error)
     assert text == "build/run/strobe_missing.sp: ngspice exit 1: Error: timestep too small"
     assert str(Path(bench.ROOT)) not in text
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def quiet_bench(monkeypatch):
+    monkeypatch.setattr(lane, "termination_codes", lambda ctx: dict(DRIVE))
+    monkeypatch.setattr(lane.strobe, "slave_bias", lambda ctx: (0.31, 52e-12))
+
+
+def test_a_failed_case_is_kept_with_its_reason(monkeypatch, quiet_bench):
+    def run(ctx, codes, state, drive, vbias, channel_name):
+        if state == "missing":
+            raise spice.SimulationError("%s: transient stopped at 3e-09 s of 7e-09 s"
+                                        % (bench.ROOT / "build" / "strobe_missing.sp"))
+        figures = case_figures()
+        return {"figures": figures, "edges": listed(figures), "operating_point": "source",
+                "plan": None}
+
+    monkeypatch.setattr(lane, "run_strobe_check", run)
+    found, setup = bench.strobe_bench(None, ["stopped", "missing"], dict(CODES))
+    assert found["missing"] == {"error": "build/strobe_missing.sp: transient stopped at "
+                                         "3e-09 s of 7e-09 s"}
+    assert found["stopped"]["figures"] == case_figures()
+    assert setup["vbias_v"] == 0.31 and setup["odt_code"] == 16 and setup["cpu_s"] >= 0
+
+
+@pytest.mark.parametrize("changes, status", [({}, None), ({"clk_a_rising_edges": 1}, 1),
+                                             ({"rd_clk_falling_edges": 1}, 1)])
+def test_the_bench_fails_on_a_miss_after_its_record(monkeypatch, tmp_path, changes, status):
+    figures = case_figures(**changes)
+    given = {"stopped": {"figures": figures, "edges": listed(figures),
+                         "operating_point": "source stepping"}}
+    monkeypatch.setattr(bench, "strobe_bench", lambda ctx, states, codes, name: (
+        given, dict(SETUP)))
+
+    class Args:
+        strobe = ["stopped"]
+        channel = "board"
+        record = str(tmp_path / "lane_strobe_tt.rst")
+        codes = None
+
+    class Context:
+        corner = "tt"
+
+    if status is None:
+        assert bench.strobe_main(Context(), Args(), dict(CODES), "abc1234") is None
+    else:
+        with pytest.raises(SystemExit) as stop:
+            bench.strobe_main(Context(), Args(), dict(CODES), "abc1234")
+        assert stop.value.code == status
+    assert "on commit abc1234" in (tmp_path / "lane_strobe_tt.rst").read_text()
