@@ -473,3 +473,73 @@ wrote 0 errors in 32, with the model's eye within 1.2% of the lane's. The
 logic trained tap code 1 here, where the board lane at tt took code 12 in
 the sign-off run at 20453b9. Its figures are in ``doc/pop_lane_tt.rst``,
 which the target writes. No other corner has been run on this channel.
+
+8. Stopped and missing strobe
+=============================
+
+``make stopped_strobe`` runs the lane bench with ``--strobe stopped
+missing`` and writes ``doc/lane_strobe_CORNER.rst``. Each case is the lane
+deck of section 1 with the DRAM's strobe stopped (held in the static
+preamble, dqs_t low and dqs_c high, for the whole run) or missing (the
+DRAM's strobe drivers left out, so that the AP's ODT terminates both pads
+to 0 V through the channel). rd_gate and rx_rst keep the read's timing
+about a burst of 16 bits, so the gate stays open for 5.2 ns against the
+16.9 ns of the 128-bit read. The DRAM holds dq low, wck stays low, and
+odt_en stays high because no write follows. Each run ends one word after
+rx_rst rises, at 7.0 ns. The strobe, Vref and tap codes are those that
+the board lane printed at the same corner in the clean-clone sign-off run
+at 20453b9, and the slave bias and the ODT code are found again at the
+corner. Every crossing of VDD/2 on rd_clk, clk_a and clk_b counts, and the
+strobe path's phases (p0, p180), the clock tree's input (iclk, iclkb), its
+outputs (clk, clkb) and its release latches (enable, enableb) are saved
+beside them.
+
+The run at tt on commit 86e3b94 (schematic, codes 63 / 44 / 12) is
+summarised below. Both operating points converged by source stepping and
+both transients reached 7.005 ns.
+
+==============================  ====================  ====================
+Figure                          Stopped               Missing
+==============================  ====================  ====================
+rd_clk edges                    0                     0
+clk_a edges                     1, rising at 5.992    1, rising at 5.992
+                                ns                    ns
+clk_b edges                     0                     0
+CPU time of the transient (s)   132                   147
+==============================  ====================  ====================
+
+rd_clk made no edge in either case, as design review R3 asks. clk_a made
+one rising edge 236 ps after rd_gate closed, which misses the read
+protocol's statement that a parked or missing strobe makes no edge. The
+two cases differ only while the gate is open, because dqs_rx resolves two
+pads at 0 V as the static preamble (p180 high). The saved nodes give the
+sequence below.
+
+==========================  ===================================================
+Time (ns)                   Event
+==========================  ===================================================
+0                           rd_gate low and rx_rst high. p0 and p180 are
+                            parked low, the interpolator's outputs iclk and
+                            iclkb sit high, enable is low, and clk and clkb
+                            are low.
+0.547                       rd_gate rises.
+0.755                       rx_rst falls.
+0.912 (stopped), 1.031      p180 rises.
+(missing)
+1.058, 1.178                iclk falls, and the release latch, transparent
+                            while iclk is low, sets enable 35 ps later.
+5.756                       rd_gate falls and p180 parks low 20 ps later.
+5.925                       iclk returns to its parked level, high.
+5.983                       clk rises, because enable is still set, and clk_a
+                            follows 9 ps later.
+6.172                       rx_rst rises. enable stays set, because the latch
+                            is closed while iclk is high.
+==========================  ===================================================
+
+Until the first read, clk and clkb are both low and clk_buf's
+cross-coupled outputs both sit at 49 mV against their drivers. After the
+read the clock tree is left with clk high and enable set. A later read
+would bring clk low as soon as its static preamble pulls iclk low, which
+in this timing comes 0.30 ns after rx_rst falls, so the dividers may count
+an extra falling gclk edge before the first toggling edge. That case
+needs two reads in one run and has not been simulated.
