@@ -524,8 +524,7 @@ Time (ns)                   Event
                             are low.
 0.547                       rd_gate rises.
 0.755                       rx_rst falls.
-0.912 (stopped), 1.031      p180 rises.
-(missing)
+0.912, 1.031                p180 rises (stopped, missing).
 1.058, 1.178                iclk falls, and the release latch, transparent
                             while iclk is low, sets enable 35 ps later.
 5.756                       rd_gate falls and p180 parks low 20 ps later.
