@@ -697,18 +697,13 @@ model_cpu                   185 and 195 CPU s at ss_cold and ff_cold    Mostly t
                             against 180
 offset_cpu                  1,851 CPU s at ff_cold, of which 1,627 s    Each trim loop run simulates its own sample. No cut
                             the duty-cycle part, against 12 minutes     has been tried.
-lane_stopped_strobe         not built                                   A lane run with a stopped and a missing strobe.
-flow                        not built                                   The OpenROAD flow script of the logic.
-flow_routed                 not built                                   As flow.
-setup_slack_slow            not built                                   As flow.
-setup_slack_fast            not built                                   As flow.
-hold_slack_slow             not built                                   As flow.
-hold_slack_fast             not built                                   As flow.
-pop_lane                    not built                                   The package-on-package lane on transistors at tt.
-fault_circuit_model_row     not built                                   Planted circuit fault that moves a model row.
-fault_circuit               not built                                   Planted circuit fault.
-fault_logic                 not built                                   Planted logic fault.
-fault_layout                not built                                   Planted fault in the logic's layout.
+lane_stopped_strobe         clk_a one edge 236 ps after rd_gate closes  rd_clk made no edge (R3 met at tt), but the clock
+                            with a stopped or missing strobe, tt        tree's release latch stays set after the read, so
+                            (schematic, 86e3b94)                        clk rises when the gate closes. A run of two reads
+                                                                        and the other corners are not made.
+flow_cpu                    about 185 CPU minutes for the flow bench    The detailed router starts from 6,138 violations
+                            (layout, development run) against 10        on M2 (section 11).
+ci_cpu                      whole CI run over 200 CPU minutes           The flow bench and its layout fault (README).
 ==========================  ==========================================  ====================================================
 
 11. Training logic layout
@@ -722,8 +717,8 @@ the three asynchronous to one another, 20 ps of uncertainty and a derate of
 library, and the flow repairs timing at the slow and the fast library
 corner. The bench times the routed block with the parasitics extracted from
 the final layout, one library corner a session. Its figures are listed
-below (layout, development run of the flow bench on the RTL of commit
-94899d2; the whole sign-off run is in the README).
+below (layout, clean-clone sign-off run at 36052a6, which gave the figures
+of the development run on the RTL of commit 94899d2 again).
 
 ===================================  =============  ===========
 Figure                               Value          Limit

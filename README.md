@@ -30,7 +30,12 @@ The figures below come from the schematic (transistor netlists with the
 0.15 fF wire loads, no layout) and from the link model, from the
 `signoff run` that `.ci/run` made on a clean clone at commit 20453b9 with an
 empty HOME. It passed: `make check` ended with SIGNOFF OPEN, because
-everything that failed stands on `signoff/pending`. Each lane run simulates
+everything that failed stands on `signoff/pending`. The `.ci/run` on a clean
+clone at commit 36052a6, which adds the flow and the faults, gave every
+figure of these tables again to the digits printed, except the offset bench
+at ff_cold, which had not finished after its 40 minutes and gave no value
+(CPU paragraph below), and the CPU times. The flow's and the faults'
+figures follow the tables. Each lane run simulates
 one burst, so 128 read bits and 32 write bits were compared at each corner,
 which proves no low error rate. The lane's codes are those that the
 training logic found on the model at the same corner for the lane's own bit,
@@ -117,18 +122,56 @@ duty-cycle rows of the offset bench run at ff_cold alone.
 The benches print their own CPU time. In the run at 20453b9 the benches
 took 9,799 CPU seconds in all, and the whole `.ci/run` took 164 CPU
 minutes (9,822 s of user and system time from `/usr/bin/time`) and
-27:55 (mm:ss) on this 8-core machine, with nothing else running. The
-offset bench's duty-cycle part at ff_cold, with the trim loops' simulated
-trials, is the largest single cost and is over its 12-minute allotment
-(offset_cpu), as are the offset bench's trip searches at ff_cold (222 s)
-and the model bench at ss_cold and ff_cold (185 and 195 s; model_cpu). Three whole
-runs of an earlier tree took 170 to 204 CPU minutes on the same machine, a
-spread of about 20%, so the present run leaves little room for that spread
-and for the flow and the faults within the 200 CPU minutes of a CI run.
+27:55 (mm:ss) on this 8-core machine, with nothing else running. That run
+had no flow and no faults. The run at 36052a6 adds them and is far over
+the 200 CPU minutes of a CI run (flow_cpu and ci_cpu on
+`signoff/pending`): 33,613 CPU s (560 CPU minutes of user and system time
+from `/usr/bin/time`) and 1:38:16 (h:mm:ss) on this 8-core machine. The
+flow bench took 11,706 CPU s (8 threads) and its layout fault 2,786 s. For its first 45 minutes a release run at lower priority and
+another lane run shared the machine, and the benches' CPU read 60 to 80%
+above the run at 20453b9 for the same simulations (lane 1,101 to 1,268 s,
+strobe 1,548 to 1,969 s, model 334 to 426 s a corner). Under that load the
+offset bench at ff_cold had not finished after its 40 minutes and gave no
+value, so its time-out is now 60 minutes.
 
-The logic's OpenROAD flow, the package-on-package lane and the planted
-faults are not built yet. Their rows stand on `signoff/pending` with every
-other open item. The channel losses (8.00 dB and 3.00 dB at 4.8 GHz) are in
+The training logic goes through the kit's stock OpenROAD flow in the flow
+bench, whose figures from the run at 36052a6 are listed below (layout,
+with the parasitics extracted from the routed block).
+
+| Figure (flow bench, layout) | Value | Limit |
+|---|---|---|
+| routing violations, with unrouted nets | 0 | 0 |
+| worst setup slack at the slow / fast library corner, 5% derate (ps) | 80.4 / 411.5 | 0 or more |
+| worst hold slack at the slow / fast library corner, 5% derate (ps) | 58.9 / 19.3 | 0 or more |
+| standard cells (fill excluded) / cell area (um2) | 24,715 / 3,243 | |
+| core / die area (um2) | 6,764 / 7,476 | |
+| CPU time of the bench (s) | 11,706 | 10 min (pending) |
+
+Four planted faults, each a patch under `tests/faults/` applied by the
+faults check to a copy of the project, were run again in the run at
+36052a6. The figures of the faulted copies are listed below.
+
+| Fault | Row it is aimed at | Faulted figure | Clean figure |
+|---|---|---|---|
+| tap_dac's code pins in reverse order | weight_optimum_board (model) | 29, 20, 29, 24 steps at tt, ss_hot, ss_cold, ff_cold | 7, 0, 5, 0 |
+| tap_dac's bit-4 sources at half width | tap_span (resolve deck, schematic) | 80.2, 109.1, 73.6, 62.4 mV | 108.6, 147.5, 99.7, 84.5 |
+| drive codes left out of the reset | logic_reset (Icarus) | 15 unknown outputs | 0 |
+| detailed routing left off in the flow | flow_routed (flow bench, layout) | 24,085 violations (every signal net unrouted) | 0 |
+
+The faults check counted three of the four as caught. It refused the
+first, because weight_optimum_board already fails at tt and ss_cold without
+the fault, although the fault moves it at ss_hot and ff_cold too (from 0 to
+20 and 24 steps). It stands on `signoff/pending` until that row is met.
+
+`make pop_lane` ran the lane on the package-on-package
+channel at tt once (schematic, commit f70666e, `doc/pop_lane_tt.rst`):
+0 errors in 128 read bits and 0 in 32 write bits, an eye of 0.762 UI on the
+worse slice against the model's 0.771 UI (1.2%), with the logic's codes
+strobe 57, Vref 47 and tap 1. `make stopped_strobe` ran the lane at tt with
+a stopped and a missing strobe (schematic, commit 86e3b94,
+`doc/lane_strobe_tt.rst`): rd_clk made no edge, but clk_a made one edge
+236 ps after rd_gate closed in both cases (lane_stopped_strobe, pending).
+The channel losses (8.00 dB and 3.00 dB at 4.8 GHz) are in
 `doc/plots/channel_loss.png`, from the channel model.
 `doc/plots/training_trace.png` (the three eye widths against the tap code on
 both channels, with the trained and the brute-force codes) and
@@ -160,7 +203,9 @@ with doubled wire loads and `make dcd` the offset bench's duty-cycle
 samples at every locked corner (sign-off runs them at ff_cold alone), and
 each writes its table into `doc`. `make pop_lane` runs the lane bench on
 the package-on-package channel at `CORNER` (tt by default) and writes its
-record into `doc`. `make flow` runs the flow bench in `build/flow` (the
+record into `doc`. `make stopped_strobe` runs the lane with a stopped and a
+missing strobe at `CORNER` and counts the clock edges into
+`doc/lane_strobe_CORNER.rst`. `make flow` runs the flow bench in `build/flow` (the
 training logic through the kit's stock OpenROAD flow) and draws the routed
 block into `doc/plots/flow_layout.png`. `make plots` remakes the committed
 plots.
