@@ -80,6 +80,14 @@ cause and fix.
      - Each bit's width is held in a register a clk before the figure reads
        it, and the sequencer waits one clk (S3_WIDTH) before the figure.
 
+   * - In the clean-clone sign-off run at 36052a6 the offset bench at
+       ff_cold had not finished after its 40 minutes and gave no value.
+     - The flow's router ran eight threads beside the corner benches, and a
+       release run at lower priority shared the machine, so the bench's two
+       simulators got less than a core each.
+     - The offset bench's time-out is 60 minutes. The figures do not
+       depend on it.
+
 The logic bench gave the same pass and fail of every case after each
 change, with the same checks and 15 to 90 more clk a case.
 
