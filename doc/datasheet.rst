@@ -701,8 +701,8 @@ lane_stopped_strobe         clk_a one edge 236 ps after rd_gate closes  rd_clk m
                             with a stopped or missing strobe, tt        tree's release latch stays set after the read, so
                             (schematic, 86e3b94)                        clk rises when the gate closes. A run of two reads
                                                                         and the other corners are not made.
-flow_cpu                    about 185 CPU minutes for the flow bench    The detailed router starts from 6,138 violations
-                            (layout, development run) against 10        on M2 (section 11).
+flow_cpu                    195 CPU minutes for the flow bench          The detailed router starts from 6,138 violations
+                            (layout, run at 36052a6) against 10         on M2 (section 11).
 ci_cpu                      whole CI run over 200 CPU minutes           The flow bench and its layout fault (README).
 ==========================  ==========================================  ====================================================
 
@@ -732,7 +732,8 @@ core / die area (um2)                6,764 / 7,476
 ===================================  =============  ===========
 
 The routed block is drawn in ``doc/plots/flow_layout.png`` (routing metal
-M2 to M7). The flow costs about 185 CPU minutes, 149 of them in the
+M2 to M7). The flow bench took 195 CPU minutes in the run at 36052a6, and
+149 of the 185 minutes of the development run went to the
 detailed router, which starts from 6,138 violations, most of them on M2
 next to the cells' pins (notes on the flow, section 3).
 
