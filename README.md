@@ -132,7 +132,10 @@ another lane run shared the machine, and the benches' CPU read 60 to 80%
 above the run at 20453b9 for the same simulations (lane 1,101 to 1,268 s,
 strobe 1,548 to 1,969 s, model 334 to 426 s a corner). Under that load the
 offset bench at ff_cold had not finished after its 40 minutes and gave no
-value, so its time-out is now 60 minutes.
+value, so its time-out is now 60 minutes. Run alone with `signoff sim` on
+36052a6 while the faults check ran, the offset bench at ff_cold gave
+14.66 mV, 22.80 ps untrimmed and 1.92 ps after the trim loop, as at
+20453b9, in 3,697 CPU s and about 34 minutes.
 
 The training logic goes through the kit's stock OpenROAD flow in the flow
 bench, whose figures from the run at 36052a6 are listed below (layout,
