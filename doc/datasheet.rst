@@ -528,7 +528,7 @@ resolve time, 20 mV, tap within 10% (ps)           50.0           57.3          
 tap span referred to the pad (mV)                  108.6          147.5          99.7           84.5           70 or more
 DFE loop slack, clk_b 3 ps early (ps)              13.90          17.43          15.20          13.76          0 or more
 summer gain at code 31, previous 0 / 1             1.89 / 1.82    1.47 / 1.49    2.38 / 2.14    2.04 / 1.96    within 20%
-offset at 3 sigma, worst code and state (mV)       14.52          14.56          13.89          14.66          15 or less
+trip-point spread at 3 sigma, worst case (mV)      14.52          14.56          13.89          14.66          15 or less
 duty-cycle error untrimmed, 3 sigma (ps)           not run        not run        not run        22.80          20 or less
 duty-cycle error after the trim loop (ps)          not run        not run        not run        1.92           3 or less
 strobe range (UI)                                  2.00           1.99           1.99           2.00           1 or more at ss
@@ -543,6 +543,13 @@ strobe path power at code 32 (mW)                  2.64           2.97          
 sampling-point drift per 10 C (ps)                 0.71           0.77           2.02           0.51
 edges parked / false edges at release              0 / 0          0 / 0          0 / 0          0 / 0          0
 =================================================  =============  =============  =============  =============  ======================
+
+The trip-point spread is the worst of tap codes 0 and 31 and both
+previous-bit states over the 48 seeds. At tap code 31 each state's trip
+point also moves with the tap DAC's current error, which the weight
+training absorbs. Code 31 with a previous 1 exceeds 15 mV at 3 sigma at
+ff_cold when more than 48 seeds are drawn, so the worst-case figure reads
+low. The offset common to both states stays near the code-0 figure.
 
 At ff_cold the untrimmed duty-cycle error is 22.80, 14.93, 21.42 and
 16.45 ps at strobe codes 0, 32, 64 and 96 (codes 32 and 96 from the linear
@@ -601,7 +608,7 @@ Figure                                      ss_cold_high  ff_hot_low    ss_rc_lo
 resolve time (ps)                           53.1          47.3          55.7          failed        90 or less
 tap span (mV)                               98.1          122.7         144.6         failed        70 or more
 DFE loop slack, old bench (ps)              -2.8          -3 (floor)    9.6           failed        0 or more
-offset at 3 sigma (mV)                      13.37         16.35         17.69         13.77         15 or less
+trip-point spread at 3 sigma (mV)           13.37         16.35         17.69         13.77         15 or less
 strobe range (UI) / largest step (ps)       failed        2.00 / 1.52   2.00 / 1.47   failed        1 / 5
 weight from the optimum, board (steps)      0             0             0             4             1 or less
 the same, package-on-package (steps)        7             0             0             0             1 or less
@@ -640,7 +647,7 @@ tap span (mV)                               108.6 (108.6)  147.5 (147.5)  99.7 (
 DFE loop slack, old bench (ps)              -3 (-3)        6.9 (4.3)      2.8 (0.3)      -3 (-3)
 largest strobe step (ps)                    1.70           1.90 (1.42)    1.76 (1.35)    1.80
 strobe codes failing the settle check       0 (0)          0 (0)          2 (0)          0 (0)
-offset at 3 sigma (mV), e325d71             14.32 (14.52)  14.58 (14.56)  13.95 (13.89)  14.69 (14.66)
+trip-point spread, 3 sigma (mV), e325d71    14.32 (14.52)  14.58 (14.56)  13.95 (13.89)  14.69 (14.66)
 weight from the optimum, board / pop        0 / 5 (0 / 0)  0 / 0 (4 / 0)  7 / 13 (6/13)  4 / 0 (4 / 7)
 ==========================================  =============  =============  =============  =============
 

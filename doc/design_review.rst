@@ -413,6 +413,12 @@ clock_drift and the weight rows).
        a write-bench option with an ideal line; all four were mended.
      - pytest ``tests/test_ideal.py`` (planted cases) and
        ``tests/test_bench_decks.py``.
+   * - O1
+     - Code 31 after a 1 exceeds 15 mV at ff_cold on 192 seeds (schematic,
+       9b93229), but not on 48.
+     - the offset row reads low
+     - Renamed a trip-point spread, led by the trained tap weight's error.
+     - datasheet, section 8.4.
 
 The minor findings of that review that touch the files changed here were
 fixed: centre_offset_ps reports the worse slice, the write eye prints its

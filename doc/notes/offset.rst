@@ -268,10 +268,12 @@ samples                          48
 ===============================  =========
 
 The means lie within 1 mV of zero in every case. The worst case is code 31
-with a previous 1, whose trip point sits 73 mV above Vref, and it meets
-the specification's 15 mV with 0.4 mV to spare. Code 31 stands as the
-bound of any trained code, because the trip points sit farthest from Vref
-there. The same cells gave 35.2 mV at this corner before the repair.
+with a previous 1, whose trip point sits 73 mV above Vref. The 48 seeds put
+it 0.4 mV under the specification's 15 mV, which lies within their sampling
+error, and with more seeds the same case exceeds 15 mV at ff_cold. Code 31
+stands as the bound of any trained code, because the trip points sit
+farthest from Vref there. The same cells gave 35.2 mV at this corner before
+the repair.
 
 The duty-cycle error at bit 0's slicer clock pins, at strobe code 32, is
 given below in ps.

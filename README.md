@@ -101,7 +101,7 @@ duty-cycle rows of the offset bench run at ff_cold alone.
 | tap span referred to the pad (mV) | 108.6 | 147.5 | 99.7 | 84.5 | 70 or more |
 | DFE loop slack, clk_b early by the trimmed limit of 3 ps, toggling pad (ps) | 13.90 | 17.43 | 15.20 | 13.76 | 0 or more (own row) |
 | summer gain at code 31, previous 0 / 1 | 1.89 / 1.82 | 1.47 / 1.49 | 2.38 / 2.14 | 2.04 / 1.96 | within 20% |
-| offset at 3 sigma, worst of codes 0 and 31 and both states (mV) | 14.52 | 14.56 | 13.89 | 14.66 | 15 or less |
+| trip-point spread at 3 sigma over 48 seeds, worst of codes 0 and 31 and both states (mV) | 14.52 | 14.56 | 13.89 | 14.66 | 15 or less |
 | offset samples | 48 | 48 | 48 | 48 | 30 or more |
 | duty-cycle error untrimmed, 3 sigma, worst of codes 0, 32, 64 and 96 (ps) | not run | not run | not run | 22.80 | 20 or less (own row, pending) |
 | duty-cycle error after the closed trim loop, 3 sigma (ps) | not run | not run | not run | 1.92 | 3 or less (own row) |
